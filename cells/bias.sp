@@ -2,65 +2,65 @@
 .subckt bias en vbp vbn vdd vss
 
 * enable inverter
-Nenb_p enb en vdd vdd pmos_rvt l=20n nfin=1  ; static control
-Nenb_n enb en vss vss nmos_rvt l=20n nfin=1  ; static control
+Nenb_p enb en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; static control
+Nenb_n enb en vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; static control
 
 * constant-gm core
-Npa_a pa_mid ptat_p vdd vdd pmos_rvt l=20n nfin=8  ; eight fins of the DAC stack
-Npa_b ptat_n ptat_p pa_mid vdd pmos_rvt l=20n nfin=8  ; eight fins of the DAC stack
-Npb_a pb_mid ptat_p vdd vdd pmos_rvt l=20n nfin=8  ; eight fins of the DAC stack
-Npb_b ptat_p ptat_p pb_mid vdd pmos_rvt l=20n nfin=8  ; eight fins of the DAC stack
-Nna_a ptat_n ptat_n na_mid vss nmos_rvt l=20n nfin=2  ; unit side of the 1:8 pair
-Nna_b na_mid ptat_n vss vss nmos_rvt l=20n nfin=2  ; unit side of the 1:8 pair
-Nnb_a ptat_p ptat_n nb_mid vss nmos_rvt l=20n nfin=16  ; 8x side, weak inversion
-Nnb_b nb_mid ptat_n ptat_source vss nmos_rvt l=20n nfin=16  ; 8x side, weak inversion
+Npa_a pa_mid ptat_p vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=3.67e-15 psej=2.84e-07 pdej=3.4e-08  ; eight fins of the DAC stack
+Npa_b ptat_n ptat_p pa_mid vdd pmos_rvt l=20n nfin=8 asej=3.67e-15 adej=7.34e-15 psej=3.4e-08 pdej=2.84e-07  ; eight fins of the DAC stack
+Npb_a pb_mid ptat_p vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=3.67e-15 psej=2.84e-07 pdej=3.4e-08  ; eight fins of the DAC stack
+Npb_b ptat_p ptat_p pb_mid vdd pmos_rvt l=20n nfin=8 asej=3.67e-15 adej=7.34e-15 psej=3.4e-08 pdej=2.84e-07  ; eight fins of the DAC stack
+Nna_a ptat_n ptat_n na_mid vss nmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.84e-15 psej=3.4e-08 pdej=1.22e-07  ; unit side of the 1:8 pair
+Nna_b na_mid ptat_n vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08  ; unit side of the 1:8 pair
+Nnb_a ptat_p ptat_n nb_mid vss nmos_rvt l=20n nfin=16 asej=7.34e-15 adej=1.47e-14 psej=3.4e-08 pdej=5e-07  ; 8x side, weak inversion
+Nnb_b nb_mid ptat_n ptat_source vss nmos_rvt l=20n nfin=16 asej=1.47e-14 adej=7.34e-15 psej=5e-07 pdej=3.4e-08  ; 8x side, weak inversion
 Rgm ptat_source vss {90k*rfac}
 
 * threshold-referenced core
 * The constant-gm current rises about 1.7 times from -40 to 125 C. This core falls with
 * temperature, and the sum of the two holds the ring frequency within the DAC range.
-Nvt_a ctat_b ctat_a vt_mid vss nmos_rvt l=20n nfin=16  ; low current density, falls with temperature
-Nvt_b vt_mid ctat_a vss vss nmos_rvt l=20n nfin=16  ; low current density, falls with temperature
-Nfollow ctat_p ctat_b ctat_a vss nmos_slvt l=20n nfin=8  ; low threshold keeps ctat_b below vdd at -40 C
+Nvt_a ctat_b ctat_a vt_mid vss nmos_rvt l=20n nfin=16 asej=7.34e-15 adej=1.47e-14 psej=3.4e-08 pdej=5e-07  ; low current density, falls with temperature
+Nvt_b vt_mid ctat_a vss vss nmos_rvt l=20n nfin=16 asej=1.47e-14 adej=7.34e-15 psej=5e-07 pdej=3.4e-08  ; low current density, falls with temperature
+Nfollow ctat_p ctat_b ctat_a vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07  ; low threshold keeps ctat_b below vdd at -40 C
 Rvt ctat_a vss {220k*rfac}
-Npc_a pc_mid ctat_p vdd vdd pmos_rvt l=20n nfin=8  ; eight fins of the DAC stack
-Npc_b ctat_p ctat_p pc_mid vdd pmos_rvt l=20n nfin=8  ; eight fins of the DAC stack
-Npd_a pd_mid ctat_p vdd vdd pmos_rvt l=20n nfin=8  ; eight fins of the DAC stack
-Npd_b ctat_b ctat_p pd_mid vdd pmos_rvt l=20n nfin=8  ; eight fins of the DAC stack
+Npc_a pc_mid ctat_p vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=3.67e-15 psej=2.84e-07 pdej=3.4e-08  ; eight fins of the DAC stack
+Npc_b ctat_p ctat_p pc_mid vdd pmos_rvt l=20n nfin=8 asej=3.67e-15 adej=7.34e-15 psej=3.4e-08 pdej=2.84e-07  ; eight fins of the DAC stack
+Npd_a pd_mid ctat_p vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=3.67e-15 psej=2.84e-07 pdej=3.4e-08  ; eight fins of the DAC stack
+Npd_b ctat_b ctat_p pd_mid vdd pmos_rvt l=20n nfin=8 asej=3.67e-15 adej=7.34e-15 psej=3.4e-08 pdej=2.84e-07  ; eight fins of the DAC stack
 Ccomp ctat_b vss {20f*cfac}
 
 * summed output
-Nsum_ptat_a vbp ptat_n sum_ptat_mid vss nmos_rvt l=20n nfin=2  ; copies the constant-gm current
-Nsum_ptat_b sum_ptat_mid ptat_n vss vss nmos_rvt l=20n nfin=2  ; copies the constant-gm current
-Nsum_vt_a vbp ctat_a sum_vt_mid vss nmos_rvt l=20n nfin=24  ; copies the threshold-referenced current
-Nsum_vt_b sum_vt_mid ctat_a vss vss nmos_rvt l=20n nfin=24  ; copies the threshold-referenced current
-Nout_a out_mid vbp vdd vdd pmos_rvt l=20n nfin=160  ; 160 DAC LSB fins
-Nout_b vbp vbp out_mid vdd pmos_rvt l=20n nfin=160  ; 160 DAC LSB fins
-Nvbn_p_a vbn_p_mid vbp vdd vdd pmos_rvt l=20n nfin=160  ; copies the summed current
-Nvbn_p_b vbn vbp vbn_p_mid vdd pmos_rvt l=20n nfin=160  ; copies the summed current
-Nvbn_a vbn vbn vbn_mid vss nmos_rvt l=20n nfin=4  ; NMOS diode of the summed current
-Nvbn_b vbn_mid vbn vss vss nmos_rvt l=20n nfin=4  ; NMOS diode of the summed current
+Nsum_ptat_a vbp ptat_n sum_ptat_mid vss nmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.84e-15 psej=3.4e-08 pdej=1.22e-07  ; copies the constant-gm current
+Nsum_ptat_b sum_ptat_mid ptat_n vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08  ; copies the constant-gm current
+Nsum_vt_a vbp ctat_a sum_vt_mid vss nmos_rvt l=20n nfin=24 asej=1.1e-14 adej=2.2e-14 psej=3.4e-08 pdej=7.16e-07  ; copies the threshold-referenced current
+Nsum_vt_b sum_vt_mid ctat_a vss vss nmos_rvt l=20n nfin=24 asej=2.2e-14 adej=1.1e-14 psej=7.16e-07 pdej=3.4e-08  ; copies the threshold-referenced current
+Nout_a out_mid vbp vdd vdd pmos_rvt l=20n nfin=160 asej=1.47e-13 adej=7.34e-14 psej=4.39e-06 pdej=3.4e-08  ; 160 DAC LSB fins
+Nout_b vbp vbp out_mid vdd pmos_rvt l=20n nfin=160 asej=7.34e-14 adej=1.47e-13 psej=3.4e-08 pdej=4.39e-06  ; 160 DAC LSB fins
+Nvbn_p_a vbn_p_mid vbp vdd vdd pmos_rvt l=20n nfin=160 asej=1.47e-13 adej=7.34e-14 psej=4.39e-06 pdej=3.4e-08  ; copies the summed current
+Nvbn_p_b vbn vbp vbn_p_mid vdd pmos_rvt l=20n nfin=160 asej=7.34e-14 adej=1.47e-13 psej=3.4e-08 pdej=4.39e-06  ; copies the summed current
+Nvbn_a vbn vbn vbn_mid vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; NMOS diode of the summed current
+Nvbn_b vbn_mid vbn vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=1.84e-15 psej=1.76e-07 pdej=3.4e-08  ; NMOS diode of the summed current
 
 * start-up leg
 * The sense inverter fires while vbn of the constant-gm core sits near ground and pulls its PMOS
 * gate down. A small copy of that core's current into ctat_b then starts the second core.
-Nsense_p1 sense_top ptat_n vdd vdd pmos_rvt l=20n nfin=1  ; four-gate stack, loses to the pull-down
-Nsense_p2 sense_mid1 ptat_n sense_top vdd pmos_rvt l=20n nfin=1  ; four-gate stack
-Nsense_p3 sense_mid2 ptat_n sense_mid1 vdd pmos_rvt l=20n nfin=1  ; four-gate stack
-Nsense_p4 kick ptat_n sense_mid2 vdd pmos_rvt l=20n nfin=1  ; four-gate stack
-Nsense_n kick ptat_n vss vss nmos_rvt l=20n nfin=4  ; wins once the core is biased
-Nkick ptat_p kick kick_mid vss nmos_rvt l=20n nfin=1  ; short pulse only
-Nkick_en kick_mid en vss vss nmos_rvt l=20n nfin=1  ; no start-up while disabled
-Ninject_a inject_mid ptat_p vdd vdd pmos_rvt l=20n nfin=1  ; 1/8 of the core current, small error
-Ninject_b ctat_b ptat_p inject_mid vdd pmos_rvt l=20n nfin=1  ; 1/8 of the core current, small error
+Nsense_p1 sense_top ptat_n vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; four-gate stack, loses to the pull-down
+Nsense_p2 sense_mid1 ptat_n sense_top vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=3.4e-08 pdej=3.4e-08  ; four-gate stack
+Nsense_p3 sense_mid2 ptat_n sense_mid1 vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=3.4e-08 pdej=3.4e-08  ; four-gate stack
+Nsense_p4 kick ptat_n sense_mid2 vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  ; four-gate stack
+Nsense_n kick ptat_n vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; wins once the core is biased
+Nkick ptat_p kick kick_mid vss nmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  ; short pulse only
+Nkick_en kick_mid en vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; no start-up while disabled
+Ninject_a inject_mid ptat_p vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; 1/8 of the core current, small error
+Ninject_b ctat_b ptat_p inject_mid vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  ; 1/8 of the core current, small error
 
 * power down
-Npoff_ptat ptat_p en vdd vdd pmos_rvt l=20n nfin=1  ; parks the constant-gm core
-Npoff_vt ctat_p en vdd vdd pmos_rvt l=20n nfin=1  ; parks the threshold-referenced core
-Npoff_out vbp en vdd vdd pmos_rvt l=20n nfin=1  ; parks the DAC sources
-Nnoff_ptat ptat_n enb vss vss nmos_rvt l=20n nfin=1  ; parks the constant-gm core
-Nnoff_vt ctat_a enb vss vss nmos_rvt l=20n nfin=1  ; parks the threshold-referenced core
-Nnoff_out vbn enb vss vss nmos_rvt l=20n nfin=1  ; parks the NMOS output
+Npoff_ptat ptat_p en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the constant-gm core
+Npoff_vt ctat_p en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the threshold-referenced core
+Npoff_out vbp en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the DAC sources
+Nnoff_ptat ptat_n enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the constant-gm core
+Nnoff_vt ctat_a enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the threshold-referenced core
+Nnoff_out vbn enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the NMOS output
 
 * wire loads
 Cw_enb enb vss {cwire*cfac}

@@ -2,82 +2,82 @@
 .subckt pfd ref fb up upb dn dnb vdd vss
 
 * input buffers
-Nref_inp refb ref vdd vdd pmos_rvt l=20n nfin=2  ; light load on the clock source
-Nref_inn refb ref vss vss nmos_rvt l=20n nfin=2  ; light load on the clock source
-Nref_bufp r refb vdd vdd pmos_rvt l=20n nfin=3  ; drives both halves
-Nref_bufn r refb vss vss nmos_rvt l=20n nfin=3  ; drives both halves
-Nfb_inp fbb fb vdd vdd pmos_rvt l=20n nfin=2  ; same as the reference path
-Nfb_inn fbb fb vss vss nmos_rvt l=20n nfin=2  ; same as the reference path
-Nfb_bufp f fbb vdd vdd pmos_rvt l=20n nfin=3  ; same as the reference path
-Nfb_bufn f fbb vss vss nmos_rvt l=20n nfin=3  ; same as the reference path
+Nref_inp refb ref vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; light load on the clock source
+Nref_inn refb ref vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; light load on the clock source
+Nref_bufp r refb vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives both halves
+Nref_bufn r refb vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives both halves
+Nfb_inp fbb fb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; same as the reference path
+Nfb_inn fbb fb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; same as the reference path
+Nfb_bufp f fbb vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; same as the reference path
+Nfb_bufn f fbb vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; same as the reference path
 
 * up half: arm while ref is low
-Nup_arma up_arm r vdd vdd pmos_rvt l=20n nfin=2  ; rearms within one inverter delay
-Nup_armu up_x qu up_arm vdd pmos_rvt l=20n nfin=2  ; with its partner, holds off only while both are set
-Nup_armd up_x qd up_arm vdd pmos_rvt l=20n nfin=2  ; with its partner, holds off only while both are set
+Nup_arma up_arm r vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; rearms within one inverter delay
+Nup_armu up_x qu up_arm vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; with its partner, holds off only while both are set
+Nup_armd up_x qd up_arm vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; with its partner, holds off only while both are set
 
 * up half: fire on the rising edge
-Nup_fire up_s r up_fire vss nmos_rvt l=20n nfin=4  ; sets faster than the arm node falls
-Nup_firx up_fire up_x vss vss nmos_rvt l=20n nfin=4  ; sets faster than the arm node falls
-Nup_hold up_s up_x vdd vdd pmos_rvt l=20n nfin=2  ; restores the state node after a clear
+Nup_fire up_s r up_fire vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; sets faster than the arm node falls
+Nup_firx up_fire up_x vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=1.84e-15 psej=1.76e-07 pdej=3.4e-08  ; sets faster than the arm node falls
+Nup_hold up_s up_x vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; restores the state node after a clear
 
 * up half: pass pair clears once both edges are in
-Nup_passa up_x qu up_pass vss nmos_rvt l=20n nfin=3  ; must beat the arm pull-up
-Nup_passb up_pass qd vss vss nmos_rvt l=20n nfin=3  ; must beat the arm pull-up
+Nup_passa up_x qu up_pass vss nmos_rvt l=20n nfin=3 asej=1.38e-15 adej=2.75e-15 psej=3.4e-08 pdej=1.49e-07  ; must beat the arm pull-up
+Nup_passb up_pass qd vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=1.38e-15 psej=1.49e-07 pdej=3.4e-08  ; must beat the arm pull-up
 
 * up half: state inverter
-Nup_statep qu up_s vdd vdd pmos_rvt l=20n nfin=4  ; drives the pass gates and outputs
-Nup_staten qu up_s vss vss nmos_rvt l=20n nfin=4  ; drives the pass gates and outputs
+Nup_statep qu up_s vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; drives the pass gates and outputs
+Nup_staten qu up_s vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; drives the pass gates and outputs
 
 * up half: state keeper
-Nup_keepp up_s qu up_keepp vdd pmos_rvt l=20n nfin=1  ; weak, two gates long
-Nup_keeppb up_keepp qu vdd vdd pmos_rvt l=20n nfin=1  ; weak, two gates long
-Nup_keepn up_s qu up_keepn vss nmos_rvt l=20n nfin=1  ; weak, two gates long
-Nup_keepnb up_keepn qu vss vss nmos_rvt l=20n nfin=1  ; weak, two gates long
+Nup_keepp up_s qu up_keepp vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  ; weak, two gates long
+Nup_keeppb up_keepp qu vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; weak, two gates long
+Nup_keepn up_s qu up_keepn vss nmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  ; weak, two gates long
+Nup_keepnb up_keepn qu vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; weak, two gates long
 
 * down half: arm while fb is low
-Ndn_arma dn_arm f vdd vdd pmos_rvt l=20n nfin=2  ; mirror of the up half
-Ndn_armd dn_x qd dn_arm vdd pmos_rvt l=20n nfin=2  ; mirror of the up half
-Ndn_armu dn_x qu dn_arm vdd pmos_rvt l=20n nfin=2  ; mirror of the up half
+Ndn_arma dn_arm f vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up half
+Ndn_armd dn_x qd dn_arm vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up half
+Ndn_armu dn_x qu dn_arm vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up half
 
 * down half: fire on the rising edge
-Ndn_fire dn_s f dn_fire vss nmos_rvt l=20n nfin=4  ; mirror of the up half
-Ndn_firx dn_fire dn_x vss vss nmos_rvt l=20n nfin=4  ; mirror of the up half
-Ndn_hold dn_s dn_x vdd vdd pmos_rvt l=20n nfin=2  ; mirror of the up half
+Ndn_fire dn_s f dn_fire vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; mirror of the up half
+Ndn_firx dn_fire dn_x vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=1.84e-15 psej=1.76e-07 pdej=3.4e-08  ; mirror of the up half
+Ndn_hold dn_s dn_x vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up half
 
 * down half: pass pair
-Ndn_passa dn_x qd dn_pass vss nmos_rvt l=20n nfin=3  ; mirror of the up half
-Ndn_passb dn_pass qu vss vss nmos_rvt l=20n nfin=3  ; mirror of the up half
+Ndn_passa dn_x qd dn_pass vss nmos_rvt l=20n nfin=3 asej=1.38e-15 adej=2.75e-15 psej=3.4e-08 pdej=1.49e-07  ; mirror of the up half
+Ndn_passb dn_pass qu vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=1.38e-15 psej=1.49e-07 pdej=3.4e-08  ; mirror of the up half
 
 * down half: state inverter
-Ndn_statep qd dn_s vdd vdd pmos_rvt l=20n nfin=4  ; mirror of the up half
-Ndn_staten qd dn_s vss vss nmos_rvt l=20n nfin=4  ; mirror of the up half
+Ndn_statep qd dn_s vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; mirror of the up half
+Ndn_staten qd dn_s vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; mirror of the up half
 
 * down half: state keeper
-Ndn_keepp dn_s qd dn_keepp vdd pmos_rvt l=20n nfin=1  ; mirror of the up half
-Ndn_keeppb dn_keepp qd vdd vdd pmos_rvt l=20n nfin=1  ; mirror of the up half
-Ndn_keepn dn_s qd dn_keepn vss nmos_rvt l=20n nfin=1  ; mirror of the up half
-Ndn_keepnb dn_keepn qd vss vss nmos_rvt l=20n nfin=1  ; mirror of the up half
+Ndn_keepp dn_s qd dn_keepp vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  ; mirror of the up half
+Ndn_keeppb dn_keepp qd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; mirror of the up half
+Ndn_keepn dn_s qd dn_keepn vss nmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  ; mirror of the up half
+Ndn_keepnb dn_keepn qd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; mirror of the up half
 
 * up outputs
-Nup_midp up_mid qu vdd vdd pmos_rvt l=20n nfin=2  ; first stage of the true output
-Nup_midn up_mid qu vss vss nmos_rvt l=20n nfin=2  ; first stage of the true output
-Nup_outp up up_mid vdd vdd pmos_rvt l=20n nfin=3  ; drives the pump switches
-Nup_outn up up_mid vss vss nmos_rvt l=20n nfin=3  ; drives the pump switches
-Nup_gatep up_gate vss qu vdd pmos_rvt l=20n nfin=2  ; always-on gate matches the true path delay
-Nup_gaten up_gate vdd qu vss nmos_rvt l=20n nfin=2  ; always-on gate matches the true path delay
-Nup_barp upb up_gate vdd vdd pmos_rvt l=20n nfin=3  ; drives the pump switches
-Nup_barn upb up_gate vss vss nmos_rvt l=20n nfin=3  ; drives the pump switches
+Nup_midp up_mid qu vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; first stage of the true output
+Nup_midn up_mid qu vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; first stage of the true output
+Nup_outp up up_mid vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump switches
+Nup_outn up up_mid vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump switches
+Nup_gatep up_gate vss qu vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; always-on gate matches the true path delay
+Nup_gaten up_gate vdd qu vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; always-on gate matches the true path delay
+Nup_barp upb up_gate vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump switches
+Nup_barn upb up_gate vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump switches
 
 * down outputs
-Ndn_midp dn_mid qd vdd vdd pmos_rvt l=20n nfin=2  ; mirror of the up outputs
-Ndn_midn dn_mid qd vss vss nmos_rvt l=20n nfin=2  ; mirror of the up outputs
-Ndn_outp dn dn_mid vdd vdd pmos_rvt l=20n nfin=3  ; mirror of the up outputs
-Ndn_outn dn dn_mid vss vss nmos_rvt l=20n nfin=3  ; mirror of the up outputs
-Ndn_gatep dn_gate vss qd vdd pmos_rvt l=20n nfin=2  ; mirror of the up outputs
-Ndn_gaten dn_gate vdd qd vss nmos_rvt l=20n nfin=2  ; mirror of the up outputs
-Ndn_barp dnb dn_gate vdd vdd pmos_rvt l=20n nfin=3  ; mirror of the up outputs
-Ndn_barn dnb dn_gate vss vss nmos_rvt l=20n nfin=3  ; mirror of the up outputs
+Ndn_midp dn_mid qd vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up outputs
+Ndn_midn dn_mid qd vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up outputs
+Ndn_outp dn dn_mid vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; mirror of the up outputs
+Ndn_outn dn dn_mid vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; mirror of the up outputs
+Ndn_gatep dn_gate vss qd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up outputs
+Ndn_gaten dn_gate vdd qd vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up outputs
+Ndn_barp dnb dn_gate vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; mirror of the up outputs
+Ndn_barn dnb dn_gate vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; mirror of the up outputs
 
 * wire loads
 Cw_refb refb vss {cwire*cfac}

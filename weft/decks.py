@@ -10,8 +10,8 @@ INVERTER = "line_driver"
 # kit cell's parasitic network, with time constants far below a picosecond, stalls
 # the time step at every edge.
 DRIVER = [".subckt line_driver vss vdd a y",
-          "Nn y a vss vss nmos_rvt l=20n nfin=3",
-          "Np y a vdd vdd pmos_rvt l=20n nfin=3",
+          "Nn y a vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07",
+          "Np y a vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07",
           "Cw y vss {cwire*cfac}",
           ".ends line_driver"]
 

@@ -69,18 +69,18 @@ Vlogic vdd_logic 0 {vdd}
 
 * logic-level driver
 .subckt drive in out vdd vss
-Np out in vdd vdd pmos_rvt l=20n nfin=2  ; stands in for an ASAP7 inverter
-Nn out in vss vss nmos_rvt l=20n nfin=2  ; stands in for an ASAP7 inverter
+Np out in vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; stands in for an ASAP7 inverter
+Nn out in vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; stands in for an ASAP7 inverter
 .ends drive
 
 * divided clock load
 .subckt fbload fb vdd vss
-Npfd_p pfd_in fb vdd vdd pmos_rvt l=20n nfin=2  ; the detector's input stage
-Npfd_n pfd_in fb vss vss nmos_rvt l=20n nfin=2  ; the detector's input stage
-Nflop_p flop_in fb vdd vdd pmos_rvt l=20n nfin=2  ; the retiming flop's input stage
-Nflop_n flop_in fb vss vss nmos_rvt l=20n nfin=2  ; the retiming flop's input stage
-Nlogic_p logic_in fb vdd vdd pmos_rvt l=20n nfin=1  ; one logic input
-Nlogic_n logic_in fb vss vss nmos_rvt l=20n nfin=1  ; one logic input
+Npfd_p pfd_in fb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; the detector's input stage
+Npfd_n pfd_in fb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; the detector's input stage
+Nflop_p flop_in fb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; the retiming flop's input stage
+Nflop_n flop_in fb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; the retiming flop's input stage
+Nlogic_p logic_in fb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; one logic input
+Nlogic_n logic_in fb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; one logic input
 Cw_pfd_in pfd_in vss {cwire*cfac}
 Cw_flop_in flop_in vss {cwire*cfac}
 Cw_logic_in logic_in vss {cwire*cfac}
@@ -111,10 +111,10 @@ Cw_n3 n3 0 {cwire*cfac}
 SOURCE_STAGE = """\
 * ring's output stage
 .subckt ringstage in out vdd vss
-Np_a p_mid in vdd vdd pmos_rvt l=20n nfin=105  ; the ring's stacked inverter
-Np_b out in p_mid vdd pmos_rvt l=20n nfin=105  ; the ring's stacked inverter
-Nn_a out in n_mid vss nmos_rvt l=20n nfin=90  ; the ring's stacked inverter
-Nn_b n_mid in vss vss nmos_rvt l=20n nfin=90  ; the ring's stacked inverter
+Np_a p_mid in vdd vdd pmos_rvt l=20n nfin=105 asej=9.64e-14 adej=4.82e-14 psej=2.9e-06 pdej=3.4e-08  ; the ring's stacked inverter
+Np_b out in p_mid vdd pmos_rvt l=20n nfin=105 asej=4.82e-14 adej=9.64e-14 psej=3.4e-08 pdej=2.9e-06  ; the ring's stacked inverter
+Nn_a out in n_mid vss nmos_rvt l=20n nfin=90 asej=4.13e-14 adej=8.26e-14 psej=3.4e-08 pdej=2.5e-06  ; the ring's stacked inverter
+Nn_b n_mid in vss vss nmos_rvt l=20n nfin=90 asej=8.26e-14 adej=4.13e-14 psej=2.5e-06 pdej=3.4e-08  ; the ring's stacked inverter
 Cw_p_mid p_mid vss {cwire*cfac}
 Cw_n_mid n_mid vss {cwire*cfac}
 .ends ringstage

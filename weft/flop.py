@@ -16,8 +16,8 @@ INVERTER = "INVx1_ASAP7_75t_R"
 # The kit inverter's two devices without its extracted parasitics, as the harness supplies it
 INVERTER_SCHEMATIC = [
     f".subckt {INVERTER} VSS VDD A Y",
-    "N0 Y A VSS VSS nmos_rvt l=20n nfin=3",
-    "N1 Y A VDD VDD pmos_rvt l=20n nfin=3",
+    "N0 Y A VSS VSS nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07",
+    "N1 Y A VDD VDD pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07",
     ".ends",
 ]
 

@@ -78,8 +78,10 @@ def fit_subcircuit(presets, phase_s, vdd, hold_s):
     early = decks.EARLY_PULSE
     return [
         ".subckt ring_divider_fit vctl fbb vss",
-        "Ndiode_a vctl vctl dmid vss nmos_rvt l=20n nfin=10",
-        "Ndiode_b dmid vctl vss vss nmos_rvt l=20n nfin=10",
+        "Ndiode_a vctl vctl dmid vss nmos_rvt l=20n nfin=10"
+        " asej=4.59e-15 adej=9.18e-15 psej=3.4e-08 pdej=3.38e-07",
+        "Ndiode_b dmid vctl vss vss nmos_rvt l=20n nfin=10"
+        " asej=9.18e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.4e-08",
         f"Cfit vctl vss {c_fit:.6e}",
         f"Badvance vss advance I = time < {hold_s:.6e} ? 0 : exp({a2:.9e}*v(vctl)*v(vctl)"
         f" + {a1:.9e}*v(vctl) + {a0:.9e})/{f0:.6e} - 1",

@@ -99,8 +99,10 @@ def oscillator_deck(corner, case, path, admittance=False):
         "Iprobe 0 vctl dc 0 ac 1",
         "* diode alone, for the fit's own capacitance",
         "Idiode 0 dnode dc 100u ac 1",
-        "Ndiode_a dnode dnode dmid 0 nmos_rvt l=20n nfin=10",
-        "Ndiode_b dmid dnode 0 0 nmos_rvt l=20n nfin=10",
+        "Ndiode_a dnode dnode dmid 0 nmos_rvt l=20n nfin=10"
+        " asej=4.59e-15 adej=9.18e-15 psej=3.4e-08 pdej=3.38e-07",
+        "Ndiode_b dmid dnode 0 0 nmos_rvt l=20n nfin=10"
+        " asej=9.18e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.4e-08",
         "* Hold one ring node while the operating point is solved, because the divider's",
         "* first cell has no clean state with the ring at its balance point, and hold that",
         "* cell's precharged nodes high, because its keepers latch them.",
