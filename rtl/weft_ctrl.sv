@@ -16,6 +16,7 @@ module weft_ctrl
   output logic [3:0]  trim,
   output logic        cp_en,
   output logic        bias_en,
+  output logic        bias_fast,
   output logic [4:0]  ratio,
   output logic        lock,
   output logic        lol,
@@ -221,14 +222,16 @@ module weft_ctrl
         STATE_BIAS: begin
           bias_count <= bias_count + 5'd1;
           if ((preset && relock) || bias_count == 5'd31) begin
+            // Start a preset entry at the fine step, because its code is already near lock
             if (preset) begin
-              band    <= band_value;
-              trim    <= trim_table[band_value];
-              current <= STATE_ACQUIRE;
+              band      <= band_value;
+              trim      <= trim_table[band_value];
+              reversals <= 4'd8;
+              current   <= STATE_ACQUIRE;
             end else begin
-              current <= STATE_SEARCH;
+              reversals <= '0;
+              current   <= STATE_SEARCH;
             end
-            reversals <= '0;
             sign_seen <= 1'b0;
           end
         end
@@ -297,6 +300,7 @@ module weft_ctrl
 
   assign cp_en    = current == STATE_ACQUIRE || current == STATE_LOCKED;
   assign bias_en  = current != STATE_RESET;
+  assign bias_fast = current == STATE_RESET || current == STATE_BIAS;
   assign lock     = current == STATE_LOCKED;
   assign state    = current;
 

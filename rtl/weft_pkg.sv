@@ -39,6 +39,9 @@ package weft_pkg;
   localparam logic [4:0] RATIO_MAX   = 5'd24;
   localparam logic [4:0] RATIO_RESET = 5'd16;
 
+  // Pump trim table at reset, band b in bits 4b+3 to 4b
+  localparam logic [63:0] TRIM_RESET = {16{4'd8}};
+
   // Lock window and rail margin
   localparam int WINDOW_CYCLES = 64;
   localparam logic [9:0] RAIL_MARGIN = 10'd64;

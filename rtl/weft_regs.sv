@@ -55,7 +55,7 @@ module weft_regs
       fine_select   <= 2'd2;
       balance_limit <= 8'd16;
       span_limit    <= 8'd16;
-      trim_table    <= {16{4'd8}};
+      trim_table    <= TRIM_RESET;
     end else begin
       ratio_written <= 1'b0;
       lol_clear     <= 1'b0;

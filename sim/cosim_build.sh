@@ -34,7 +34,7 @@ ln -s "$root/rtl/sim/weft_cosim.sv" "$outdir/weft_cosim.v"
 
 # Build from a mended copy of the installed Verilator shim. It tests output
 # bits with an int shift (1 << i), which wraps above bit 31 and garbles the
-# top byte of the 40-bit output vector, so shift a 64-bit one instead. It also
+# top byte of the 41-bit output vector, so shift a 64-bit one instead. It also
 # frees its VerilatedContext on leaving Cosim_setup, and the first $fopen then
 # corrupts the heap, so keep the context for the life of the model.
 sed -e 's/(1 << /(1ULL << /g' \

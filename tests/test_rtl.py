@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
-PRESET = "band 7\ntrim 9\ncode 500\nratio 16\nstep 5\n"
+PRESET = "band 7\ntrim 9\ncode 500\nratio 16\nstep 3\n"
 PRODUCT_SOURCES = [
     ROOT / "rtl" / name
     for name in ("weft_pkg.sv", "weft_accum.sv", "weft_fbcount.sv", "weft_lock.sv", "weft_regs.sv", "weft_ctrl.sv")
@@ -84,7 +84,7 @@ def test_smoke_starts_in_acquire_and_follows_the_sign(cosim_library, tmp_path):
     assert values["state_first_edge"] == 4
     assert values["pump_first_edge"] == 1
     assert values["code_start"] == 500
-    assert values["code_after_early"] == 452
+    assert values["code_after_early"] == 499
     assert values["code_after_late"] == 500
 
     # Check the log cycle by cycle
@@ -97,10 +97,11 @@ def test_smoke_starts_in_acquire_and_follows_the_sign(cosim_library, tmp_path):
     signs = [row[3] for row in rows]
     assert codes[0] == 500
 
-    # Each early level moves the code 8 LSB, two edges after it is sampled
+    # A preset start takes the fine step of 1/8 LSB, two edges after each sign is sampled
     for k in range(len(rows) - 2):
         change = codes[k + 2] - codes[k + 1]
-        assert change == (-8 if signs[k] else 8), f"cycle {k}: {codes}"
+        assert change in ((-1, 0) if signs[k] else (0, 1)), f"cycle {k}: {codes}"
+    assert min(codes) == 499, codes
 
 
 @pytest.mark.parametrize(

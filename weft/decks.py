@@ -22,7 +22,7 @@ TRIM = [f"trim{i}" for i in range(4)]
 RATIO = [f"r{i}" for i in range(5)]
 
 # Vectors of the co-simulation wrapper, most significant bit first as d_cosim lists them
-OUTPUT_BITS = (["state2", "state1", "state0", "lock"] + RATIO[::-1] + ["bias_en", "cp_en"]
+OUTPUT_BITS = (["state2", "state1", "state0", "lock"] + RATIO[::-1] + ["bias_fast", "bias_en", "cp_en"]
                + TRIM[::-1] + SEG[::-1] + CODE[::-1])
 INPUT_BITS = ["fbclk", "early", "ref"]
 

@@ -6,7 +6,7 @@ module weft_cosim
   import weft_pkg::*;
 (
   input  logic [2:0]  sense,
-  output logic [39:0] drive
+  output logic [40:0] drive
 );
 
   logic        ref_clk;
@@ -27,6 +27,7 @@ module weft_cosim
   logic [3:0]  trim;
   logic        cp_en;
   logic        bias_en;
+  logic        bias_fast;
   logic [4:0]  ratio;
   logic        lock;
   logic        lol;
@@ -44,12 +45,12 @@ module weft_cosim
   int          cycle;
 
   assign {fbclk, early, ref_clk} = sense;
-  logic [39:0] preset_drive;
+  logic [40:0] preset_drive;
 
   // Present the preset levels during the boot writes
   // The analog operating point is solved before the writes run, so it then starts with the
   // bias on and the DAC at its preset code, as it would after BIAS, and not from reset.
-  assign drive = booting ? preset_drive : {state, lock, ratio, bias_en, cp_en, trim, seg, code};
+  assign drive = booting ? preset_drive : {state, lock, ratio, bias_fast, bias_en, cp_en, trim, seg, code};
   assign current = state_t'(state);
 
   // The boot clock runs the register writes before the first reference edge,
@@ -60,7 +61,7 @@ module weft_cosim
     .clk (ctrl_clk),
     .rst_n, .early, .fbclk,
     .addr, .wdata, .we, .rdata,
-    .code, .seg, .trim, .cp_en, .bias_en, .ratio,
+    .code, .seg, .trim, .cp_en, .bias_en, .bias_fast, .ratio,
     .lock, .lol, .cal_fail, .state
   );
 
@@ -196,7 +197,7 @@ module weft_cosim
     cycle    = 0;
 
     read_preset();
-    preset_drive = {STATE_BIAS, 1'b0, 5'(preset_ratio), 1'b1, 1'b0, 4'(preset_trim),
+    preset_drive = {STATE_BIAS, 1'b0, 5'(preset_ratio), 1'b0, 1'b1, 1'b0, 4'(preset_trim),
                     15'((1 << preset_band) - 1), 10'(preset_code)};
     log_file = $fopen("ctrl.log", "w");
     if (log_file == 0) $fatal(1, "weft_cosim: cannot write ctrl.log in the run folder");

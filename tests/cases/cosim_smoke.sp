@@ -11,7 +11,7 @@ Abridge [fb_a early_a ref_a] [fbclk early ref] bridge
 
 * Control logic
 Actrl [fbclk early ref]
-+ [st2 st1 st0 lock r4 r3 r2 r1 r0 bias_en cp_en t3 t2 t1 t0
++ [st2 st1 st0 lock r4 r3 r2 r1 r0 bias_fast bias_en cp_en t3 t2 t1 t0
 +  s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
 +  c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] ctrl
 .model ctrl d_cosim simulation="./weft_cosim.so" delay=10p

@@ -20,6 +20,7 @@ module weft_reset_tb;
   logic [3:0]  trim;
   logic        cp_en;
   logic        bias_en;
+  logic        bias_fast;
   logic [4:0]  ratio;
   logic        lock;
   logic        lol;
@@ -52,7 +53,7 @@ module weft_reset_tb;
   always @(negedge clk) begin
     if (checking) begin
       logic [OUTPUT_BITS-1:0] outputs;
-      outputs = {rdata, code, seg, trim, cp_en, bias_en, ratio, lock, lol, cal_fail, state};
+      outputs = {rdata, code, seg, trim, cp_en, bias_en, bias_fast, ratio, lock, lol, cal_fail, state};
       for (int i = 0; i < OUTPUT_BITS; i++) begin
         checked_outputs++;
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_outputs++;
