@@ -1,10 +1,9 @@
-"""Phase-domain loop model."""
+"""Discrete-time loop."""
 
 import math
 from dataclasses import dataclass, fields, replace
 
 import numpy as np
-from scipy.optimize import brentq
 
 CENTRE_CODE = 460.0
 
@@ -280,120 +279,3 @@ def dac_swing_lsb(params, drift_ps=None, cycles=4096, window=1024):
     """Peak-to-peak DAC code in lock with the noise off."""
     _, dac_code = steady_state(params, drift_ps, cycles, window)
     return int(np.ptp(dac_code))
-
-
-# Linearised loop
-
-def integral_gain(params):
-    """DAC drift per cycle, per cycle, per ps of phase error (K_bb x step x LSB)."""
-    if params.step_lsb == 0:
-        return 0.0
-    return bang_bang_gain(params.sigma_ps) * params.step_lsb * params.lsb_ps
-
-
-def integral_zero_mhz(params):
-    """Frequency where the integral path's gain meets the proportional gain."""
-    return integral_gain(params) * params.f_ref_hz / (2 * math.pi * params.g_small) / 1e6
-
-
-def closed_loop_poles(params):
-    """Poles of the sampled closed loop in z.
-
-    The characteristic equation is multiplied out in w = 1/z from
-    z - 1 + G(z) = 0, with G the correction delivered per cycle per ps of error.
-    """
-    a, r = pole_factors(params)
-    g = params.g_small
-    c = integral_gain(params)
-    w = np.polynomial.Polynomial([0, 1])
-    one = np.polynomial.Polynomial([1])
-    if c == 0:
-        characteristic = (one - w) * (one - a * w) + g * (1 - a) * w
-    else:
-        pole_shaping = (one - a * w) - r * (1 - a) * (one - w)
-        characteristic = ((one - w) ** 2 * (one - a * w) + g * (1 - a) * w * (one - w)
-                          + c * w ** (params.latency_cycles + 1) * pole_shaping)
-    coefficients = characteristic.coef
-    while coefficients.size > 1 and coefficients[-1] == 0:
-        coefficients = coefficients[:-1]
-    return np.roots(coefficients)
-
-
-def closed_loop(params, f_hz):
-    """Output phase over reference phase, continuous time, at f_hz.
-
-    The sampled loop H(z) is shaped by the way each cycle's correction is
-    delivered between edges (a step through the vctl pole for the pump, a
-    ramp for the DAC), which is what an oscillator phase measurement sees.
-    """
-    f_hz = np.asarray(f_hz, dtype=float)
-    t = 1 / params.f_ref_hz
-    a, r = pole_factors(params)
-    g = params.g_small
-    c = integral_gain(params)
-    jwt = 2j * math.pi * f_hz * t
-    z = np.exp(jwt)
-    w = 1 / z
-
-    # Pump and DAC delivery within a cycle
-    if params.pole_hz is None:
-        pump_shape = np.ones_like(z)
-    else:
-        pump_shape = 1 / (1 + 1j * f_hz / params.pole_hz)
-    dac_shape = (1 - w) / jwt * pump_shape
-
-    # Sampled loop
-    integral = c * w ** params.latency_cycles / (1 - w)
-    dac_sampled = 1 - r * (1 - a) * (1 - w) / (1 - a * w)
-    delivered = g * (1 - a) / (1 - a * w) + integral * dac_sampled
-
-    return (z - 1) / jwt * (g * pump_shape + integral * dac_shape) / (z - 1 + delivered)
-
-
-def check_stable(params):
-    poles = closed_loop_poles(params)
-    largest = float(np.max(np.abs(poles)))
-    if largest >= 1:
-        raise ValueError(f"the linearised loop is unstable (pole at |z| = {largest:.3f})")
-
-
-def frequency_grid(params, points=4000):
-    return np.geomspace(1e3, params.f_ref_hz / 2, points)
-
-
-def bandwidth_mhz(params):
-    """-3 dB frequency of the closed loop."""
-    check_stable(params)
-    f_hz = frequency_grid(params)
-
-    # Find the first fall through -3 dB
-    level = 1 / math.sqrt(2)
-    magnitude = np.abs(closed_loop(params, f_hz))
-    below = np.nonzero(magnitude < level)[0]
-    if below.size == 0 or below[0] == 0:
-        raise ValueError("the closed loop does not fall through -3 dB below f_ref/2")
-    i = below[0]
-
-    # Refine between the grid points
-    crossing = brentq(lambda f: abs(closed_loop(params, f)) - level, f_hz[i - 1], f_hz[i],
-                      xtol=1.0)
-    return crossing / 1e6
-
-
-def peaking_db(params):
-    """Largest closed-loop gain above its DC value of 1."""
-    check_stable(params)
-    magnitude = np.abs(closed_loop(params, frequency_grid(params)))
-    return float(max(20 * math.log10(np.max(magnitude)), 0.0))
-
-
-def spur_estimate_dbc(params):
-    """Reference spur left by the flop's offset: 20 log10(f_out g dt |H_p(f_ref)|)."""
-    if params.pole_hz is None:
-        pole_gain = 1.0
-    else:
-        pole_gain = 1 / math.hypot(1, params.f_ref_hz / params.pole_hz)
-    beta_half = params.f_out_hz * params.g_small * abs(params.offset_ps) * 1e-12 * pole_gain
-    if beta_half == 0:
-        raise ValueError("no offset, so no spur to estimate")
-    return 20 * math.log10(beta_half)
