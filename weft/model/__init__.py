@@ -1,10 +1,25 @@
-"""Phase-domain model of the weft loop."""
+"""Phase-domain model of the weft loop.
 
+The model is the hybrid loop sampled at f_ref: the proportional pump path,
+the vctl pole, the latency and the bang-bang integral path, with a
+time-domain run of the accumulator and its transfer functions built with
+python-control. You give it one corner's measured blocks (ring curves per
+band, pump ratio per trim, vctl pole and noise spectra) as a CornerBlocks,
+and it returns the band, trim, bandwidth, peaking, limit cycle and random
+jitter, the jitter being an estimate from simulated sensitivities and device
+noise.
+"""
+
+from .blocks import (BandCurve, CornerBlocks, Spectrum, alpha, lnf_per_lsb, lock_code,
+                     loop_gain, search_band, trim_table)
+from .corner import limit_cycle, loop_params, sweep_ratios
 from .loop import (CENTRE_CODE, LoopParams, LoopRun, bang_bang_gain, dac_swing_lsb,
                    detector_charge_ps, from_presets, limit_cycle_ps, lsb_drift_ps, pole_factors,
                    proportional_gain, ripple_pole_hz, simulate, steady_state)
-from .transfer import (bandwidth_mhz, check_stable, closed_loop, closed_loop_poles,
+from .noise import (integrated_jitter_ps, output_noise, rj_ps, vctl_gain_hz_per_a,
+                    vctl_to_phase)
+from .transfer import (bandwidth_mhz, check_stable, closed_loop, closed_loop_poles, dac_path,
                        delivery_kernels, error_transfer, flop_transfer, frequency_grid,
                        integral_gain, integral_path, integral_zero_mhz, open_loop, peaking_db,
                        proportional_path, pump_pole, response, ring_transfer,
-                       spur_estimate_dbc, dac_path)
+                       spur_estimate_dbc)

@@ -1,0 +1,282 @@
+"""Measured blocks of one corner."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+BANDS = 16
+TRIMS = 16
+DAC_CODES = 1024
+RESERVED_NAMES = ("ring", "flop", "total")
+
+
+def finite_tuple(values, name, positive=True):
+    """Values as a tuple of floats, each finite and, by default, positive."""
+    try:
+        numbers = tuple(float(value) for value in values)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} must be a sequence of numbers") from error
+    for value in numbers:
+        if not math.isfinite(value) or (positive and not value > 0):
+            raise ValueError(f"{name} holds {value}, which is not a positive finite number")
+    return numbers
+
+
+def check_rising(values, name):
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must rise strictly: {values}")
+
+
+@dataclass(frozen=True)
+class BandCurve:
+    """One band of the ring with the vctl pole settled and real loads.
+
+    codes are the DAC codes measured, ascending, f_hz the ring frequency at
+    each and ictl_ua the summed control current (base plus DAC).
+    """
+
+    band: int
+    codes: tuple
+    f_hz: tuple
+    ictl_ua: tuple
+
+    def __post_init__(self):
+        if int(self.band) != self.band or not 0 <= self.band < BANDS:
+            raise ValueError(f"band {self.band} is not a band from 0 to {BANDS - 1}")
+        codes = finite_tuple(self.codes, f"band {self.band} codes", positive=False)
+        f_hz = finite_tuple(self.f_hz, f"band {self.band} f_hz")
+        ictl_ua = finite_tuple(self.ictl_ua, f"band {self.band} ictl_ua")
+        if len(codes) < 3 or not len(codes) == len(f_hz) == len(ictl_ua):
+            raise ValueError(f"band {self.band} needs at least 3 codes, each with f_hz "
+                             f"and ictl_ua ({len(codes)}, {len(f_hz)}, {len(ictl_ua)})")
+        if codes[0] < 0 or codes[-1] > DAC_CODES - 1:
+            raise ValueError(f"band {self.band} codes lie outside 0 to {DAC_CODES - 1}")
+        check_rising(codes, f"band {self.band} codes")
+        check_rising(f_hz, f"band {self.band} f_hz over code")
+        check_rising(ictl_ua, f"band {self.band} ictl_ua over code")
+        object.__setattr__(self, "codes", codes)
+        object.__setattr__(self, "f_hz", f_hz)
+        object.__setattr__(self, "ictl_ua", ictl_ua)
+
+    def check_code(self, code):
+        if not self.codes[0] <= code <= self.codes[-1]:
+            raise ValueError(f"code {code} lies outside the codes measured on band "
+                             f"{self.band} ({self.codes[0]:g} to {self.codes[-1]:g})")
+
+    def ln_f(self):
+        """ln f over code, a monotone cubic through the measured points."""
+        return PchipInterpolator(self.codes, np.log(self.f_hz))
+
+    def ln_ictl(self):
+        return PchipInterpolator(self.codes, np.log(self.ictl_ua))
+
+    def f_at_hz(self, code):
+        self.check_code(code)
+        return float(np.exp(self.ln_f()(code)))
+
+    def ictl_at_ua(self, code):
+        self.check_code(code)
+        return float(np.exp(self.ln_ictl()(code)))
+
+
+@dataclass(frozen=True)
+class Spectrum:
+    """One-sided spectral density of one source on a frequency grid.
+
+    density is in A^2/Hz for a current noise into vctl and in rad^2/Hz for the
+    ring's free-running phase noise, which also gives the carrier it was
+    measured at.
+    """
+
+    name: str
+    f_hz: tuple
+    density: tuple
+    carrier_hz: float = 0.0
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name:
+            raise ValueError(f"a spectrum needs a source name, not {self.name!r}")
+        f_hz = finite_tuple(self.f_hz, f"{self.name} f_hz")
+        density = finite_tuple(self.density, f"{self.name} density")
+        if len(f_hz) < 2 or len(f_hz) != len(density):
+            raise ValueError(f"{self.name} needs at least 2 frequencies, each with a density")
+        check_rising(f_hz, f"{self.name} f_hz")
+        if not math.isfinite(self.carrier_hz) or self.carrier_hz < 0:
+            raise ValueError(f"{self.name} carrier_hz {self.carrier_hz} is not a frequency")
+        object.__setattr__(self, "f_hz", f_hz)
+        object.__setattr__(self, "density", density)
+
+    def at(self, f_hz):
+        """Density at f_hz, interpolated in log-log, never extrapolated."""
+        f_hz = np.asarray(f_hz, dtype=float)
+        if np.min(f_hz) < self.f_hz[0] * (1 - 1e-9) or np.max(f_hz) > self.f_hz[-1] * (1 + 1e-9):
+            raise ValueError(f"{self.name} was measured from {self.f_hz[0]:g} to "
+                             f"{self.f_hz[-1]:g} Hz, not over {np.min(f_hz):g} to "
+                             f"{np.max(f_hz):g} Hz")
+        return np.exp(np.interp(np.log(f_hz), np.log(self.f_hz), np.log(self.density)))
+
+
+@dataclass(frozen=True)
+class CornerBlocks:
+    """Block measurements of one corner, as the model takes them.
+
+    bands holds a BandCurve for every band measured, with f at centre_code
+    for all 16 and the other codes for the bands used. pump_ratio is
+    I_cp / I_ctl at trim codes 0 to 15, detector_slope the pump's charge slope
+    near the locked offset as a share of its large-signal value, and pole_hz
+    the vctl pole measured with the ring oscillating. vctl_noise holds one
+    Spectrum of current noise into vctl for each source and ring_noise one of
+    free-running phase noise for each carrier measured. dac_step_lsb is the
+    largest DAC step at the codes used, in nominal LSB.
+
+    flop_sigma_ps sets K_bb = sqrt(2/pi) / sigma_t and so the integral zero.
+    Give it the whole rms timing noise at the flop's input, because the
+    flop's own noise alone overstates K_bb.
+    """
+
+    corner: str
+    bands: tuple
+    pump_ratio: tuple
+    detector_slope: float
+    pole_hz: float
+    vctl_noise: tuple
+    ring_noise: tuple
+    flop_sigma_ps: float
+    dac_step_lsb: float = 1.0
+    latency_cycles: int = 2
+    f_ref_hz: float = 312.5e6
+    centre_code: int = 460
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ValueError(f"corner {self.corner!r} needs a name")
+
+        # Check the bands
+        bands = tuple(self.bands)
+        if not bands or not all(isinstance(curve, BandCurve) for curve in bands):
+            raise ValueError(f"{self.corner}: bands must hold at least one BandCurve")
+        numbers = [curve.band for curve in bands]
+        if len(set(numbers)) != len(numbers):
+            raise ValueError(f"{self.corner}: a band is given twice in {numbers}")
+        object.__setattr__(self, "bands", bands)
+
+        # Check the pump and the loop
+        pump_ratio = finite_tuple(self.pump_ratio, f"{self.corner} pump_ratio")
+        if len(pump_ratio) != TRIMS:
+            raise ValueError(f"{self.corner}: pump_ratio needs {TRIMS} values, not "
+                             f"{len(pump_ratio)}")
+        object.__setattr__(self, "pump_ratio", pump_ratio)
+        for name in ("detector_slope", "pole_hz", "flop_sigma_ps", "dac_step_lsb", "f_ref_hz"):
+            value = getattr(self, name)
+            try:
+                good = math.isfinite(value) and value > 0
+            except TypeError:
+                good = False
+            if not good:
+                raise ValueError(f"{self.corner}: {name} {value!r} must be positive and finite")
+        if int(self.latency_cycles) != self.latency_cycles or self.latency_cycles < 1:
+            raise ValueError(f"{self.corner}: latency_cycles {self.latency_cycles} must be a "
+                             "whole number >= 1")
+        if not 0 <= self.centre_code < DAC_CODES:
+            raise ValueError(f"{self.corner}: centre_code {self.centre_code} is not a DAC code")
+
+        # Check the noise sources
+        vctl_noise = tuple(self.vctl_noise)
+        ring_noise = tuple(self.ring_noise)
+        if not vctl_noise or not all(isinstance(item, Spectrum) for item in vctl_noise):
+            raise ValueError(f"{self.corner}: vctl_noise must hold at least one Spectrum")
+        if not ring_noise or not all(isinstance(item, Spectrum) for item in ring_noise):
+            raise ValueError(f"{self.corner}: ring_noise must hold at least one Spectrum")
+        names = [item.name for item in vctl_noise]
+        if len(set(names)) != len(names) or set(names) & set(RESERVED_NAMES):
+            raise ValueError(f"{self.corner}: vctl sources {names} must be unique and not "
+                             f"named {RESERVED_NAMES}")
+        for item in ring_noise:
+            if not item.carrier_hz > 0:
+                raise ValueError(f"{self.corner}: ring noise {item.name} has no carrier")
+        object.__setattr__(self, "vctl_noise", vctl_noise)
+        object.__setattr__(self, "ring_noise", ring_noise)
+
+    def curve(self, band):
+        for item in self.bands:
+            if item.band == band:
+                return item
+        raise ValueError(f"{self.corner}: band {band} was not measured")
+
+
+def target_hz(blocks, ratio):
+    if int(ratio) != ratio or ratio < 1:
+        raise ValueError(f"ratio {ratio} must be a positive integer")
+    return ratio * blocks.f_ref_hz
+
+
+def check_trims(trims):
+    trims = tuple(trims)
+    if len(trims) != BANDS or any(int(trim) != trim or not 0 <= trim < TRIMS for trim in trims):
+        raise ValueError(f"trims must hold {BANDS} trim codes from 0 to {TRIMS - 1}: {trims}")
+    return tuple(int(trim) for trim in trims)
+
+
+# Band and code
+
+def search_band(blocks, ratio):
+    """Band whose f at centre_code lies nearest N f_ref in ln f."""
+    missing = sorted(set(range(BANDS)) - {curve.band for curve in blocks.bands})
+    if missing:
+        raise ValueError(f"{blocks.corner}: the search needs every band, and {missing} "
+                         "were not measured")
+    ln_target = math.log(target_hz(blocks, ratio))
+    distance = {curve.band: abs(math.log(curve.f_at_hz(blocks.centre_code)) - ln_target)
+                for curve in blocks.bands}
+    return min(sorted(distance), key=distance.get)
+
+
+def lock_code(blocks, band, ratio):
+    """DAC code at which the band runs at N f_ref, on ln f interpolated over code."""
+    curve = blocks.curve(band)
+    ln_f = curve.ln_f()
+    ln_target = math.log(target_hz(blocks, ratio))
+    low, high = curve.codes[0], curve.codes[-1]
+    if not ln_f(low) <= ln_target <= ln_f(high):
+        raise ValueError(f"{blocks.corner}: band {band} spans {curve.f_hz[0] / 1e9:.3f} to "
+                         f"{curve.f_hz[-1] / 1e9:.3f} GHz over the codes measured and cannot "
+                         f"reach {math.exp(ln_target) / 1e9:.4f} GHz")
+    return float(brentq(lambda code: ln_f(code) - ln_target, low, high, xtol=1e-9))
+
+
+def alpha(blocks, band, code):
+    """Ring gain d ln f / d ln I_ctl, local slope."""
+    curve = blocks.curve(band)
+    curve.check_code(code)
+    return float(curve.ln_f().derivative()(code) / curve.ln_ictl().derivative()(code))
+
+
+def lnf_per_lsb(blocks, band, code):
+    """DAC gain d ln f / d code, local slope."""
+    curve = blocks.curve(band)
+    curve.check_code(code)
+    return float(curve.ln_f().derivative()(code))
+
+
+# Loop gain and trim
+
+def loop_gain(blocks, band, code, trim):
+    """Large-signal proportional gain g = alpha I_cp / I_ctl."""
+    if int(trim) != trim or not 0 <= trim < TRIMS:
+        raise ValueError(f"trim {trim} is not a trim code from 0 to {TRIMS - 1}")
+    return alpha(blocks, band, code) * blocks.pump_ratio[int(trim)]
+
+
+def trim_table(blocks, g_target=0.29):
+    """Trim code per band whose g at centre_code lies nearest g_target."""
+    if not 0 < g_target < 1:
+        raise ValueError(f"g_target {g_target} must lie between 0 and 1")
+    table = []
+    for band in range(BANDS):
+        slope = alpha(blocks, band, blocks.centre_code)
+        gains = [slope * ratio for ratio in blocks.pump_ratio]
+        table.append(int(np.argmin([abs(g - g_target) for g in gains])))
+    return tuple(table)
