@@ -22,7 +22,7 @@ def test_limit_cycle_whole_lsb_step():
     swing_ps = model.limit_cycle_ps(params)
     swing_lsb = model.dac_swing_lsb(params)
     print(f"whole-LSB step: limit cycle {swing_ps:.1f} ps, DAC swing {swing_lsb} LSB")
-    assert 12 <= swing_ps <= 24
+    assert swing_ps == pytest.approx(16, abs=3)
     assert swing_lsb > 4
 
 
