@@ -1,7 +1,11 @@
 """Model of one corner from its measured blocks."""
 
+import ast
 import math
+import subprocess
+import sys
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -70,7 +74,7 @@ def test_search_band_in_both_orders():
 
 
 def test_search_band_is_nearest_in_ln_f():
-    # 5 GHz lies nearer 4.1 GHz in f and nearer 6 GHz in ln f
+    # Put 5 GHz nearer 4.1 GHz in f and nearer 6 GHz in ln f
     far = [band_curve(band, 12e9 * (1 + 0.1 * band)) for band in range(16) if band not in (3, 4)]
     blocks = corner(bands=(*far, band_curve(3, 4.1e9), band_curve(4, 6.0e9)))
     assert model.search_band(blocks, 16) == 4
@@ -260,3 +264,29 @@ def test_garbled_blocks_fail():
         model.sweep_ratios(good, (5,) * 15)
     with pytest.raises(ValueError):
         model.rj_ps(good, 16, (5,) * 15 + (16,))
+
+
+# Packaging
+
+def test_package_imports_only_numpy_scipy_and_control():
+    allowed = {"math", "dataclasses", "numpy", "scipy", "control"}
+    package = Path(model.__file__).parent
+    for source in sorted(package.glob("*.py")):
+        for node in ast.walk(ast.parse(source.read_text())):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom) and node.level == 0:
+                names = [node.module]
+            else:
+                continue
+            outside = {name.split(".")[0] for name in names} - allowed
+            assert not outside, f"{source.name} imports {outside}"
+        print(f"{source.name}: imports within {sorted(allowed)}")
+
+    # Check a fresh interpreter loads no other part of weft with the model
+    loaded = subprocess.run(
+        [sys.executable, "-c", "import sys, weft.model; print(' '.join(sorted(sys.modules)))"],
+        capture_output=True, text=True, check=True, cwd=package.parent.parent).stdout.split()
+    others = [name for name in loaded if name.startswith("weft.")
+              and not name.startswith("weft.model")]
+    assert not others

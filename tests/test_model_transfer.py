@@ -97,7 +97,7 @@ def test_flop_noise_reaches_the_output_through_the_integral_path():
     above_zero = abs(model.flop_transfer(params, 3 * zero_hz))
     print(f"flop to output: {low:.4f} at 1 kHz, {above_zero:.4f} at 3 f_zero")
 
-    # A static flop offset n leaves a sawtooth from n to (1 - g) n, whose mean is (1 - g/2) n
+    # Expect 1 - g/2 at DC, the mean of the sawtooth from n to (1 - g) n that an offset leaves
     assert low == pytest.approx(1 - 0.29 / 2, abs=2e-3)
     assert above_zero == pytest.approx(1 / 3, rel=0.1)
 

@@ -1,13 +1,12 @@
 """Phase-domain model of the weft loop.
 
-The model is the hybrid loop sampled at f_ref: the proportional pump path,
-the vctl pole, the latency and the bang-bang integral path, with a
-time-domain run of the accumulator and its transfer functions built with
-python-control. You give it one corner's measured blocks (ring curves per
-band, pump ratio per trim, vctl pole and noise spectra) as a CornerBlocks,
-and it returns the band, trim, bandwidth, peaking, limit cycle and random
-jitter, the jitter being an estimate from simulated sensitivities and device
-noise.
+This is the hybrid loop sampled at f_ref, with its proportional pump path,
+vctl pole, latency and bang-bang integral path, run cycle by cycle and as
+transfer functions built with python-control. You give it one corner's
+measured blocks as a CornerBlocks (ring curves per band, pump ratio per trim,
+vctl pole and noise spectra), and it returns the band, trim, bandwidth,
+peaking, limit cycle and random jitter. The jitter is an estimate from
+simulated sensitivities and device noise, not a measurement.
 """
 
 from .blocks import (BandCurve, CornerBlocks, Spectrum, alpha, lnf_per_lsb, lock_code,

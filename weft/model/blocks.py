@@ -132,9 +132,9 @@ class CornerBlocks:
     free-running phase noise for each carrier measured. dac_step_lsb is the
     largest DAC step at the codes used, in nominal LSB.
 
-    flop_sigma_ps sets K_bb = sqrt(2/pi) / sigma_t and so the integral zero.
-    Give it the whole rms timing noise at the flop's input, because the
-    flop's own noise alone overstates K_bb.
+    flop_sigma_ps is the rms timing noise at the flop's input. It sets
+    K_bb = sqrt(2/pi) / sigma_t, and so the integral zero, as well as the
+    flop's own share of the output noise.
     """
 
     corner: str

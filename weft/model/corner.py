@@ -2,7 +2,7 @@
 
 from dataclasses import replace
 
-from .blocks import (check_trims, lnf_per_lsb, lock_code, loop_gain, search_band)
+from .blocks import check_trims, lnf_per_lsb, lock_code, loop_gain, search_band
 from .loop import LoopParams, dac_swing_lsb, limit_cycle_ps, lsb_drift_ps
 from .transfer import bandwidth_mhz, peaking_db
 

@@ -106,9 +106,9 @@ def ring_transfer(params, f_hz):
 def flop_transfer(params, f_hz):
     """Output phase over the flop's timing noise, which drives the integral path alone.
 
-    The noise n enters the sign with the error, so the output moves by
-    K_I(f) n directly and by H(f) times the error that the integral path's
-    own sampled response L_I(z) n leaves at the edges.
+    The noise n adds to the error at the sign, so the output moves by
+    K_I(f) n, less H(f) L_I(z) n as the loop corrects what the integral
+    path's sampled response puts on the edges.
     """
     _, integral = delivery_kernels(params, f_hz)
     integral_sampled = (integral_path(params) * dac_path(params)
