@@ -2,38 +2,39 @@
 .subckt capbank node seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 vss
 
 * segments, fastest band first
-* Each segment is graded from the measured ring so that every band step is 8.2% in ln f at tt.
-* The fast bands need larger steps in C because the lightly starved ring is less sensitive there.
-Cseg0 node plate0 {2.65f*cfac}  ; step 0 of the graded ladder
-Nsw0 plate0 seg0 vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg1 node plate1 {2.67f*cfac}  ; step 1 of the graded ladder
-Nsw1 plate1 seg1 vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg2 node plate2 {2.85f*cfac}  ; step 2 of the graded ladder
-Nsw2 plate2 seg2 vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg3 node plate3 {2.97f*cfac}  ; step 3 of the graded ladder
-Nsw3 plate3 seg3 vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg4 node plate4 {3.26f*cfac}  ; step 4 of the graded ladder
-Nsw4 plate4 seg4 vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=2.57e-07 pdej=2.57e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg5 node plate5 {3.45f*cfac}  ; step 5 of the graded ladder
-Nsw5 plate5 seg5 vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=2.57e-07 pdej=2.57e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg6 node plate6 {3.74f*cfac}  ; step 6 of the graded ladder
-Nsw6 plate6 seg6 vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=2.57e-07 pdej=2.57e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg7 node plate7 {3.97f*cfac}  ; step 7 of the graded ladder
-Nsw7 plate7 seg7 vss vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg8 node plate8 {4.27f*cfac}  ; step 8 of the graded ladder
-Nsw8 plate8 seg8 vss vss nmos_rvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=3.11e-07 pdej=3.11e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg9 node plate9 {4.62f*cfac}  ; step 9 of the graded ladder
-Nsw9 plate9 seg9 vss vss nmos_rvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=3.11e-07 pdej=3.11e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg10 node plate10 {5.01f*cfac}  ; step 10 of the graded ladder
-Nsw10 plate10 seg10 vss vss nmos_rvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg11 node plate11 {5.49f*cfac}  ; step 11 of the graded ladder
-Nsw11 plate11 seg11 vss vss nmos_rvt l=20n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=3.65e-07 pdej=3.65e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg12 node plate12 {5.85f*cfac}  ; step 12 of the graded ladder
-Nsw12 plate12 seg12 vss vss nmos_rvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=3.92e-07 pdej=3.92e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg13 node plate13 {6.32f*cfac}  ; step 13 of the graded ladder
-Nsw13 plate13 seg13 vss vss nmos_rvt l=20n nfin=13 asej=1.19e-14 adej=1.19e-14 psej=4.19e-07 pdej=4.19e-07  ; two fins per fF keeps R_on C under 3 ps
-Cseg14 node plate14 {6.88f*cfac}  ; step 14 of the graded ladder
-Nsw14 plate14 seg14 vss vss nmos_rvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=4.46e-07 pdej=4.46e-07  ; two fins per fF keeps R_on C under 3 ps
+* Each segment is graded from the measured ring so that every band step is 8.4% in ln f at tt.
+* An off segment still loads the node with its switch's drain and the plate wire, about a fifth
+* of band 0's load at ss, so the switches carry one fin per fF and no more.
+Cseg0 node plate0 {3.61f*cfac}  ; step 0 of the graded ladder
+Nsw0 plate0 seg0 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; one fin per fF keeps the off-state load small
+Cseg1 node plate1 {3.63f*cfac}  ; step 1 of the graded ladder
+Nsw1 plate1 seg1 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; one fin per fF keeps the off-state load small
+Cseg2 node plate2 {3.69f*cfac}  ; step 2 of the graded ladder
+Nsw2 plate2 seg2 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; one fin per fF keeps the off-state load small
+Cseg3 node plate3 {3.94f*cfac}  ; step 3 of the graded ladder
+Nsw3 plate3 seg3 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; one fin per fF keeps the off-state load small
+Cseg4 node plate4 {4.08f*cfac}  ; step 4 of the graded ladder
+Nsw4 plate4 seg4 vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07  ; one fin per fF keeps the off-state load small
+Cseg5 node plate5 {4.26f*cfac}  ; step 5 of the graded ladder
+Nsw5 plate5 seg5 vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07  ; one fin per fF keeps the off-state load small
+Cseg6 node plate6 {4.52f*cfac}  ; step 6 of the graded ladder
+Nsw6 plate6 seg6 vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07  ; one fin per fF keeps the off-state load small
+Cseg7 node plate7 {4.90f*cfac}  ; step 7 of the graded ladder
+Nsw7 plate7 seg7 vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07  ; one fin per fF keeps the off-state load small
+Cseg8 node plate8 {5.26f*cfac}  ; step 8 of the graded ladder
+Nsw8 plate8 seg8 vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07  ; one fin per fF keeps the off-state load small
+Cseg9 node plate9 {5.62f*cfac}  ; step 9 of the graded ladder
+Nsw9 plate9 seg9 vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07  ; one fin per fF keeps the off-state load small
+Cseg10 node plate10 {6.02f*cfac}  ; step 10 of the graded ladder
+Nsw10 plate10 seg10 vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=2.57e-07 pdej=2.57e-07  ; one fin per fF keeps the off-state load small
+Cseg11 node plate11 {6.55f*cfac}  ; step 11 of the graded ladder
+Nsw11 plate11 seg11 vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=2.57e-07 pdej=2.57e-07  ; one fin per fF keeps the off-state load small
+Cseg12 node plate12 {7.17f*cfac}  ; step 12 of the graded ladder
+Nsw12 plate12 seg12 vss vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07  ; one fin per fF keeps the off-state load small
+Cseg13 node plate13 {7.67f*cfac}  ; step 13 of the graded ladder
+Nsw13 plate13 seg13 vss vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07  ; one fin per fF keeps the off-state load small
+Cseg14 node plate14 {8.29f*cfac}  ; step 14 of the graded ladder
+Nsw14 plate14 seg14 vss vss nmos_rvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=3.11e-07 pdej=3.11e-07  ; one fin per fF keeps the off-state load small
 
 * wire loads
 Cw_plate0 plate0 vss {cwire*cfac}
