@@ -1,12 +1,4 @@
-* detector and pump charge at one phase error
-
-* phase error and clock shape
-* The leading clock's first edge is at 0.7 ns at every phase error, so no run idles before its
-* first cycle.
-.param dt=0 fb_high=1.6n pump_on=1
-.param first_edge=0.7n period=3.2n edge=20p
-.param ref_leads={dt >= 0 ? 1 : 0}
-.param ref_edge={dt >= 0 ? first_edge : first_edge - dt}
+* detector and pump charge sweep
 
 * supplies
 Vcore vdd 0 {vdd}
@@ -20,24 +12,10 @@ Nn out in vss vss nmos_rvt l=20n nfin=2  ; stands in for an ASAP7 inverter
 .ends drive
 
 * clock sources
-* Each source is the complement of its clock, because the driver inverts. The operating point
-* can leave one half of the detector set, which then swallows an edge in every cycle. So the
-* clock that leads gives one early pulse at 0.3 ns. A half that is already set ignores it, and
-* either way the detector enters the sweep in the state that the sweep expects.
-Vref_src ref_src 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+edge} {vdd*(1-ref_leads)} 0.5n {vdd*(1-ref_leads)}
-+ {0.5n+edge} {vdd}
-+ {ref_edge} {vdd} {ref_edge+edge} 0 {ref_edge+period/2} 0 {ref_edge+period/2+edge} {vdd}
-+ {ref_edge+period} {vdd} {ref_edge+period+edge} 0 {ref_edge+1.5*period} 0
-+ {ref_edge+1.5*period+edge} {vdd}
-+ {ref_edge+2*period} {vdd} {ref_edge+2*period+edge} 0 {ref_edge+2.5*period} 0
-+ {ref_edge+2.5*period+edge} {vdd})
-Vfb_src fb_src 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+edge} {vdd*ref_leads} 0.5n {vdd*ref_leads}
-+ {0.5n+edge} {vdd}
-+ {ref_edge+dt} {vdd} {ref_edge+dt+edge} 0 {ref_edge+dt+fb_high} 0 {ref_edge+dt+fb_high+edge} {vdd}
-+ {ref_edge+dt+period} {vdd} {ref_edge+dt+period+edge} 0 {ref_edge+dt+period+fb_high} 0
-+ {ref_edge+dt+period+fb_high+edge} {vdd}
-+ {ref_edge+dt+2*period} {vdd} {ref_edge+dt+2*period+edge} 0 {ref_edge+dt+2*period+fb_high} 0
-+ {ref_edge+dt+2*period+fb_high+edge} {vdd})
+* Each source is the complement of its clock, because the driver inverts. The sweep writes both
+* sources as one long clock pattern, a phase error a cycle.
+Vref_src ref_src 0 {vdd}
+Vfb_src fb_src 0 {vdd}
 
 * clock drivers
 Xdrive_ref ref_src ref vdd_drive 0 drive
@@ -47,18 +25,18 @@ Xdrive_fb fb_src fb vdd_drive 0 drive
 Vbias_enb bias_enb 0 0
 Xdrive_bias_en bias_enb bias_en vdd_drive 0 drive
 
-* pump enable at trim 5
+* pump enable at trim 8
 * The pump has its own enable, as in the core, so a run with the pump off keeps the bias and the
-* DAC running and vctl where the band search leaves it.
-Vcp_enb cp_enb 0 {vdd*(1-pump_on)}
+* DAC running and vctl where the band search leaves it. The sweep writes the enable's pattern.
+Vcp_enb cp_enb 0 0
 Xdrive_cp_en cp_enb cp_en vdd_drive 0 drive
-Vtrimb0 trimb0 0 0
+Vtrimb0 trimb0 0 {vdd}
 Xdrive_trim0 trimb0 trim0 vdd_drive 0 drive
 Vtrimb1 trimb1 0 {vdd}
 Xdrive_trim1 trimb1 trim1 vdd_drive 0 drive
-Vtrimb2 trimb2 0 0
+Vtrimb2 trimb2 0 {vdd}
 Xdrive_trim2 trimb2 trim2 vdd_drive 0 drive
-Vtrimb3 trimb3 0 {vdd}
+Vtrimb3 trimb3 0 0
 Xdrive_trim3 trimb3 trim3 vdd_drive 0 drive
 
 * DAC at code 512
@@ -115,15 +93,8 @@ Cw_n3 n3 0 {cwire*cfac}
 option method=gear
 option rshunt=1e10
 
-* charge of the third cycle
-* The third cycle's later edge is at 7.1 ns plus the phase error's size. Each run's window is
-* 2.5 ns long and ends 0.2 ns after that edge, which holds the cycle's whole pulse and none of
-* the second cycle's. The sweep rewrites these two lines for every point and stops the run at the
-* window's end. They show the window at zero phase error.
-tran 2p 7.3n
-meas tran charge integ i(vcharge) from=4.8n to=7.3n
-let end_time = time[length(time) - 1]
-echo "charge = $&charge"
-echo "end_time = $&end_time"
+* charge of each cycle
+* The sweep replaces this line with the whole run and one charge window a phase error.
+tran 2p 4n
 echo weft_run_complete
 .endc

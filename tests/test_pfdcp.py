@@ -1,5 +1,6 @@
 """Detector and pump charge figures."""
 
+import math
 import re
 
 import numpy as np
@@ -15,9 +16,12 @@ OFF_CHARGE_C = {1e-9: 0.2e-15, -1e-9: -0.5e-15}
 
 
 def write_rows(path, rows, end_s=None):
-    lines = ["* dt_s fb_high_s pump_on charge_c end_s"]
-    lines += [f"{dt:.6e} {high:.6e} {on:d} {charge:.6e} {end_s or pfdcp.charge_window(dt)[1]:.6e}"
-              for dt, high, on, charge in rows]
+    """A charge file with each row's window at 10 ns plus its index periods."""
+    lines = ["* dt_s fb_high_s pump_on charge_c start_s stop_s end_s"]
+    stops = [10e-9 + k * pfdcp.PERIOD_S for k in range(len(rows))]
+    end = end_s if end_s is not None else stops[-1]
+    lines += [f"{dt:.6e} {high:.6e} {on:d} {charge:.6e} {stop - pfdcp.WINDOW_S:.9e} {stop:.9e} {end:.9e}"
+              for (dt, high, on, charge), stop in zip(rows, stops)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -114,10 +118,12 @@ def test_missing_file_raises(tmp_path):
         pfdcp.read_charge(tmp_path / "absent.txt")
 
 
-@pytest.mark.parametrize("line", ["1e-12 1.6e-9 1 charge: no such vector 1e-8",
-                                  "1e-12 1.6e-9 1 nan 1e-8", "1e-12 1.6e-9 1 2e-17",
-                                  "1e-12 1.6e-9 2e-17 1.03e-8", "1e-12 1.6e-9 2 2e-17 1.03e-8",
-                                  "1e-12 1.6e-9 off 2e-17 1.03e-8"])
+@pytest.mark.parametrize("line", ["1e-12 1.6e-9 1 charge: no such vector 7.5e-9 1e-8 1e-8",
+                                  "1e-12 1.6e-9 1 nan 7.5e-9 1e-8 1e-8",
+                                  "1e-12 1.6e-9 1 2e-17 7.5e-9 1e-8",
+                                  "1e-12 1.6e-9 2 2e-17 7.5e-9 1e-8 1e-8",
+                                  "1e-12 1.6e-9 off 2e-17 7.5e-9 1e-8 1e-8",
+                                  "1e-12 1.6e-9 1 2e-17 7e-9 1e-8 1e-8"])
 def test_garbled_line_raises(tmp_path, line):
     print(f"garbled line {line!r}")
     path = tmp_path / "pfdcp_charge.txt"
@@ -130,10 +136,7 @@ def test_garbled_line_raises(tmp_path, line):
 def test_short_run_raises(tmp_path):
     print("transient cut short")
     path = tmp_path / "pfdcp_charge.txt"
-    write_rows(path, linear_rows(), end_s=1.7e-9)
-    with pytest.raises(WaveError):
-        pfdcp.read_charge(path)
-    write_rows(path, [(1.5e-9, 1.6e-9, 1, K_C_PER_S * 1.5e-9)], end_s=7.3e-9)
+    write_rows(path, linear_rows(), end_s=11e-9)
     with pytest.raises(WaveError):
         pfdcp.read_charge(path)
 
@@ -141,7 +144,7 @@ def test_short_run_raises(tmp_path):
 def test_empty_file_and_missing_zero_raise(tmp_path):
     print("empty file and sweep without zero")
     path = tmp_path / "pfdcp_charge.txt"
-    path.write_text("* dt_s fb_high_s charge_c end_s\n")
+    path.write_text("* dt_s fb_high_s pump_on charge_c start_s stop_s end_s\n")
     with pytest.raises(WaveError):
         pfdcp.read_charge(path)
     rows = [row for row in linear_rows() if row[0] != 0]
@@ -153,11 +156,30 @@ def fake_corner(tmp_path):
     return spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
-def linear_log(deck):
-    found = re.search(r"^\.param dt=(\S+) fb_high=\S+ pump_on=(\d)$", deck.read_text(), re.M)
-    dt = float(found.group(1))
-    charge = K_C_PER_S * dt if found.group(2) == "1" else OFF_CHARGE_C[round(dt, 12)]
-    return f"charge = {charge:.6e}\nend_time = {pfdcp.charge_window(dt)[1]:.6e}\nweft_run_complete\n"
+def deck_cycles(text):
+    """(index, start, stop) of every charge window in a run deck."""
+    return [(int(k), float(start), float(stop)) for k, start, stop in
+            re.findall(r"^meas tran charge_(\d+) integ i\(vcharge\) from=(\S+) to=(\S+)$", text, re.M)]
+
+
+def linear_log(deck, zero_charge_c=0.0, edges=(1.0e-9, 1.03e-9, 1.005e-9, 1.031e-9)):
+    """Stand-in for ngspice: each window's charge from the phase error of its cycle."""
+    text = deck.read_text()
+    name = re.search(r"run (\w+) of", text).group(1)
+    plan = dict(pfdcp.runs(pfdcp.sweep_points()))[name]
+    lines = []
+    for k, start, stop in deck_cycles(text):
+        cycle = plan[k]
+        if cycle.pump_on:
+            charge = K_C_PER_S * cycle.dt + (zero_charge_c if cycle.dt == 0 else 0.0)
+        else:
+            charge = OFF_CHARGE_C[round(cycle.dt, 12)]
+        lines.append(f"charge_{k} = {charge:.6e}")
+    if "meas tran up_rise" in text:
+        lines += [f"{key} = {value:.6e}" for key, value in
+                  zip(("up_rise", "up_fall", "dn_rise", "dn_fall"), edges)]
+    end = float(re.search(r"^tran \S+ (\S+) ", text, re.M).group(1))
+    return "\n".join(lines + [f"end_time = {end:.6e}", "weft_run_complete"]) + "\n"
 
 
 def test_sweep_points_cover_the_method():
@@ -170,71 +192,119 @@ def test_sweep_points_cover_the_method():
         assert np.any(np.isclose(nominal, ps * 1e-12, atol=1e-16))
         assert np.any(np.isclose(nominal, -ps * 1e-12, atol=1e-16))
     small = np.sort(nominal[np.abs(nominal) <= 10.001e-12])
-    assert np.max(np.diff(small)) <= 2.001e-12
+    assert np.max(np.diff(small)) <= 3.001e-12
 
 
-def test_point_deck_sets_the_phase_error():
-    print("deck of one point")
-    template = ("* title\n.param dt=0 fb_high=1.6n pump_on=1\nR1 a 0 1k\ntran 2p 8.8n\n"
-                "meas tran charge integ i(vcharge) from=6.3n to=8.8n\n")
-    deck = pfdcp.point_deck(template, "/h.spice", "/n.spice", -25e-12, 1.2e-9).splitlines()
-    assert deck[0].startswith("*")
-    assert deck[1:3] == [".include /h.spice", ".include /n.spice"]
-    assert ".param dt=-2.500000e-11 fb_high=1.200000e-09 pump_on=1" in deck
-    assert "* title" not in deck
-    off = pfdcp.point_deck(template, "/h.spice", "/n.spice", 1e-9, 1.6e-9, 0).splitlines()
-    assert ".param dt=1.000000e-09 fb_high=1.600000e-09 pump_on=0" in off
+def test_runs_hold_every_point_once():
+    print("runs against the sweep points")
+    plan = pfdcp.runs(pfdcp.sweep_points())
+    measured = sorted((c.dt, c.high, c.pump_on) for _, cycles in plan for c in cycles if c.measured)
+    assert measured == sorted(pfdcp.sweep_points())
+    near = dict(plan)["near"]
+    assert all(abs(c.dt) <= 25e-12 for c in near)
+    assert [c.dt for c in near if c.measured] == sorted(c.dt for c in near if c.measured)
+    assert not near[0].measured
+
+
+def test_near_only_runs_the_points_within_25_ps():
+    print("near points alone")
+    plan = pfdcp.runs(pfdcp.sweep_points(), near_only=True)
+    assert [name for name, _ in plan] == ["near"]
+    dt = sorted(c.dt for c in plan[0][1] if c.measured)
+    assert dt[0] == pytest.approx(-25e-12) and dt[-1] == pytest.approx(25e-12)
+    assert 0.0 in dt
+
+
+def test_pump_off_cycles_come_last():
+    print("pump-off cycles after the pump-on cycles")
+    far = dict(pfdcp.runs(pfdcp.sweep_points()))["far"]
+    states = [c.pump_on for c in far]
+    first_off = states.index(0)
+    assert all(states[:first_off]) and not any(states[first_off:])
+    assert not far[first_off].measured
+
+
+@pytest.mark.parametrize("name", ["near", "far"])
+def test_schedule_known_answer(name):
+    print(f"windows of run {name}")
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))[name]
+    rows = pfdcp.schedule(cycles)
+    for k, (cycle, row) in enumerate(zip(cycles, rows)):
+        assert row["ref"] == pytest.approx(0.7e-9 + k * 3.2e-9, abs=1e-18)
+        assert row["fb"] == pytest.approx(row["ref"] + cycle.dt, abs=1e-18)
+        assert row["stop"] == pytest.approx(row["ref"] + max(cycle.dt, 0) + 0.2e-9, abs=1e-18)
+        assert row["stop"] - row["start"] == pytest.approx(2.5e-9, abs=1e-18)
+
+
+def test_schedule_rejects_crowded_cycles():
+    print("cycles too close for their windows")
     with pytest.raises(WaveError):
-        pfdcp.point_deck("* title\nR1 a 0 1k\n", "/h.spice", "/n.spice", 0.0, 1.6e-9)
+        pfdcp.schedule([pfdcp.Cycle(0.0, measured=False), pfdcp.Cycle(1.5e-9), pfdcp.Cycle(-1.5e-9)])
     with pytest.raises(WaveError):
-        pfdcp.point_deck("* title\n.param dt=0 fb_high=1.6n\n", "/h.spice", "/n.spice", 0.0, 1.6e-9)
+        pfdcp.schedule([pfdcp.Cycle(0.0, measured=False), pfdcp.Cycle(2.4e-9)])
     with pytest.raises(WaveError):
-        pfdcp.point_deck(template, "/h.spice", "/n.spice", 0.0, 1.6e-9, 2)
+        pfdcp.schedule([pfdcp.Cycle(-0.5e-9)])
+    with pytest.raises(WaveError):
+        pfdcp.schedule([pfdcp.Cycle(0.0, pump_on=2)])
+    with pytest.raises(WaveError):
+        pfdcp.schedule([])
 
 
-def test_bench_template_has_one_phase_error_line():
-    print("bench template")
-    deck = pfdcp.point_deck(pfdcp.TEMPLATE.read_text(), "/h.spice", "/n.spice", 5e-12, 1.6e-9)
-    assert ".param dt=5.000000e-12 fb_high=1.600000e-09 pump_on=1" in deck
+def test_run_deck_sets_the_clocks_and_windows():
+    print("deck of the far run")
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["far"]
+    deck = pfdcp.run_deck(pfdcp.TEMPLATE.read_text(), "/h.spice", "/n.spice", "far", cycles, 0.7)
+    lines = deck.splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+    rows = pfdcp.schedule(cycles)
+    windows = deck_cycles(deck)
+    assert [k for k, _, _ in windows] == [k for k, c in enumerate(cycles) if c.measured]
+    for k, start, stop in windows:
+        assert start == pytest.approx(rows[k]["start"], rel=1e-6)
+        assert stop == pytest.approx(rows[k]["stop"], rel=1e-6)
+    assert re.search(rf"^tran 2p {rows[-1]['stop']:.6e} 0 {pfdcp.MAX_STEP}$", deck, re.M)
+    step = float(re.search(r"^Vcp_enb cp_enb 0 pwl\(0 0 (\S+) 0 ", deck, re.M).group(1))
+    first_off = [c.pump_on for c in cycles].index(0)
+    assert rows[first_off - 1]["stop"] < step < rows[first_off]["early"]
+    assert "meas tran up_rise" not in deck
     assert spice.DONE in deck
 
 
-@pytest.mark.parametrize("dt, start, stop", [(0.0, 4.8e-9, 7.3e-9), (1.5e-9, 6.3e-9, 8.8e-9),
-                                             (-1.5e-9, 6.3e-9, 8.8e-9), (25e-12, 4.825e-9, 7.325e-9),
-                                             (-1e-9, 5.8e-9, 8.3e-9)])
-def test_charge_window_known_answer(dt, start, stop):
-    print(f"charge window at {dt * 1e12:g} ps")
-    assert pfdcp.charge_window(dt) == pytest.approx((start, stop), abs=1e-15)
+def pwl_points(deck, name):
+    """(time, value) pairs of a PWL source, {vdd} read as 1."""
+    found = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)", deck, re.M | re.S).group(1)
+    values = found.replace("\n+", " ").replace("{vdd}", "1").split()
+    return [(float(values[i]), float(values[i + 1])) for i in range(0, len(values), 2)]
 
 
-def test_charge_window_holds_one_whole_pulse():
-    print("charge window of every point against the clock edges")
-    deck = pfdcp.TEMPLATE.read_text()
-    found = re.search(r"^\.param first_edge=(\S+)n period=(\S+)n ", deck, re.M)
-    assert float(found.group(1)) * 1e-9 == pytest.approx(pfdcp.FIRST_EDGE_S, abs=1e-15)
-    assert float(found.group(2)) * 1e-9 == pytest.approx(pfdcp.PERIOD_S, abs=1e-15)
-    assert re.search(r"^\.param ref_edge=\{dt >= 0 \? first_edge : first_edge - dt\}$", deck, re.M)
-    for dt, high, on in pfdcp.sweep_points():
-        ref_edge = 0.7e-9 + max(-dt, 0.0)
-        start, stop = pfdcp.charge_window(dt)
-        second_end = ref_edge + 3.2e-9 + max(dt, 0.0)
-        third_start = ref_edge + 6.4e-9 + min(dt, 0.0)
-        third_end = ref_edge + 6.4e-9 + max(dt, 0.0)
-        assert second_end + 0.5e-9 < start < third_start - 0.5e-9
-        assert stop - third_end == pytest.approx(0.2e-9, abs=1e-15)
+def clock_rises(points):
+    """Times where a source's complement falls, so the clock itself rises."""
+    return [t for (t, v), (_, before) in zip(points[1:], points) if v == 0 and before == 1]
 
 
-def test_point_deck_sets_the_window():
-    print("transient and charge window of one point")
-    deck = pfdcp.point_deck(pfdcp.TEMPLATE.read_text(), "/h.spice", "/n.spice", 1e-9, 1.6e-9, 0)
-    assert re.search(r"^tran 2p 8\.300000e-09$", deck, re.M)
-    assert re.search(r"^meas tran charge integ i\(vcharge\) from=5\.800000e-09 to=8\.300000e-09$",
-                     deck, re.M)
-    retry = pfdcp.point_deck(pfdcp.TEMPLATE.read_text(), "/h.spice", "/n.spice", -1e-9, 1.6e-9,
-                             max_step="1.9p")
-    assert re.search(r"^tran 2p 8\.300000e-09 0 1\.9p$", retry, re.M)
-    with pytest.raises(WaveError):
-        pfdcp.point_deck("* t\n.param dt=0 fb_high=1.6n pump_on=1\ntran 2p 8.8n\n", "/h", "/n", 0.0, 1.6e-9)
+def test_run_deck_clock_edges_known_answer():
+    print("clock edges of the near run")
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
+    deck = pfdcp.run_deck(pfdcp.TEMPLATE.read_text(), "/h", "/n", "near", cycles, 0.7, edges_at=9)
+    ref = clock_rises(pwl_points(deck, "Vref_src"))
+    fb = clock_rises(pwl_points(deck, "Vfb_src"))
+    assert len(ref) == len(fb) == len(cycles) + 1
+    assert ref[0] == pytest.approx(0.32e-9) and fb[0] == pytest.approx(0.32e-9)
+    for k, cycle in enumerate(cycles, start=1):
+        assert ref[k] == pytest.approx(0.72e-9 + (k - 1) * 3.2e-9, abs=1e-15)
+        assert fb[k] - ref[k] == pytest.approx(cycle.dt, abs=1e-15)
+    assert re.search(r"^meas tran dn_fall when v\(dn\)=0\.3500 fall=1 from=\S+ to=\S+$", deck, re.M)
+
+
+def test_run_deck_needs_its_lines():
+    print("template without its source or run lines")
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
+    template = pfdcp.TEMPLATE.read_text()
+    for line in ("Vref_src ref_src 0 {vdd}", "Vfb_src fb_src 0 {vdd}", "Vcp_enb cp_enb 0 0", "tran 2p 4n"):
+        assert line in template
+        with pytest.raises(WaveError):
+            pfdcp.run_deck(template.replace(line, "* gone"), "/h", "/n", "near", cycles, 0.7)
 
 
 def test_bench_enable_reaches_the_pump_alone():
@@ -245,15 +315,26 @@ def test_bench_enable_reaches_the_pump_alone():
     assert pump != bias
     pump_source = re.search(rf"^Xdrive\S* (\S+) {pump} vdd_drive 0 drive$", deck, re.M).group(1)
     bias_source = re.search(rf"^Xdrive\S* (\S+) {bias} vdd_drive 0 drive$", deck, re.M).group(1)
-    assert re.search(rf"^V\S+ {pump_source} 0 \{{vdd\*\(1-pump_on\)\}}$", deck, re.M)
+    assert re.search(rf"^V\S+ {pump_source} 0 0$", deck, re.M)
     assert re.search(rf"^V\S+ {bias_source} 0 0$", deck, re.M)
 
 
-def test_sweep_gathers_rows_in_order(tmp_path, monkeypatch):
+def test_bench_trim_is_code_8():
+    print("trim lines of the bench template")
+    deck = pfdcp.TEMPLATE.read_text()
+    code = 0
+    for bit in range(4):
+        level = re.search(rf"^Vtrimb{bit} trimb{bit} 0 (\S+)$", deck, re.M).group(1)
+        code |= (level == "0") << bit
+    assert code == pfdcp.TRIM == 8
+
+
+def test_sweep_gathers_rows(tmp_path, monkeypatch):
     print("sweep with a linear stand-in for ngspice")
     monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: linear_log(deck))
-    rows = pfdcp.sweep(fake_corner(tmp_path), workers=2)
-    assert [row[:3] for row in rows] == [tuple(point) for point in pfdcp.sweep_points()]
+    rows, edges = pfdcp.sweep(fake_corner(tmp_path), workers=2)
+    assert sorted(row[:3] for row in rows) == sorted(pfdcp.sweep_points())
+    assert edges == {"up_rise": 1.0e-9, "up_fall": 1.03e-9, "dn_rise": 1.005e-9, "dn_fall": 1.031e-9}
     path = tmp_path / pfdcp.CHARGE_FILE
     pfdcp.write_charge(path, rows)
     result = pfdcp.figures(pfdcp.read_charge(path))
@@ -261,14 +342,16 @@ def test_sweep_gathers_rows_in_order(tmp_path, monkeypatch):
     assert result["k_fc_per_ps"] == pytest.approx(0.011, rel=1e-5)
     assert result["reversals"] == 0
     assert result["off_charge_fc"] == pytest.approx(0.5, rel=1e-5)
+    assert result["zero_charge_fc"] == pytest.approx(0, abs=1e-9)
+    assert pfdcp.overlap(**edges) == pytest.approx(25e-12, abs=1e-16)
 
 
-def test_failed_point_fails_the_sweep(tmp_path, monkeypatch):
-    print("one point fails in ngspice")
+def test_failed_run_fails_the_sweep(tmp_path, monkeypatch):
+    print("one run fails in ngspice")
 
     def run(deck, folder):
-        if "dt=1.000000e-12 " in deck.read_text():
-            raise spice.SpiceError("point.sp failed (exit 1, timestep too small)")
+        if "run far" in deck.read_text():
+            raise spice.SpiceError("run.sp failed (exit 1, singular matrix)")
         return linear_log(deck)
 
     monkeypatch.setattr(pfdcp.spice, "run", run)
@@ -276,43 +359,55 @@ def test_failed_point_fails_the_sweep(tmp_path, monkeypatch):
         pfdcp.sweep(fake_corner(tmp_path), workers=2)
 
 
-def test_point_without_charge_fails(tmp_path, monkeypatch):
-    print("point log without its charge")
-    monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: "end_time = 9.6e-09\n")
+def test_run_without_charge_fails(tmp_path, monkeypatch):
+    print("run log without its charges")
+    monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: "end_time = 5.6e-08\n")
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
     with pytest.raises(spice.SpiceError):
-        pfdcp.run_point(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), 0, 0.0, 1.6e-9)
+        pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles)
+
+
+def test_run_without_edges_fails(tmp_path, monkeypatch):
+    print("near run log without its edges")
+    monkeypatch.setattr(pfdcp.spice, "run",
+                        lambda deck, folder: re.sub(r"^up_fall = .*\n", "", linear_log(deck), flags=re.M))
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
+    with pytest.raises(spice.SpiceError):
+        pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles)
 
 
 def test_too_small_step_is_run_once_more(tmp_path, monkeypatch):
-    print("a point stops on a too-small step, then passes with the step cap")
+    print("a run stops on a too-small step, then passes with the step cap")
     decks = []
 
     def run(deck, folder):
         decks.append(deck.read_text())
         if len(decks) == 1:
-            raise spice.SpiceError("point.sp failed (exit 1, timestep too small)")
+            raise spice.SpiceError("run.sp failed (exit 1, timestep too small)")
         return linear_log(deck)
 
     monkeypatch.setattr(pfdcp.spice, "run", run)
-    row = pfdcp.run_point(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), 0, 25e-12, 1.6e-9)
-    assert row[3] == pytest.approx(K_C_PER_S * 25e-12)
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
+    rows, _ = pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles)
+    assert [row[3] for row in rows] == pytest.approx([K_C_PER_S * c.dt for c in cycles if c.measured])
     assert len(decks) == 2
     assert re.search(rf"^tran \S+ \S+ 0 {pfdcp.RETRY_STEP}$", decks[1], re.M)
-    assert not re.search(r"^tran \S+ \S+ 0 ", decks[0], re.M)
+    assert re.search(rf"^tran \S+ \S+ 0 {pfdcp.MAX_STEP}$", decks[0], re.M)
 
 
 @pytest.mark.parametrize("reason", ["timestep too small", "singular matrix"])
 def test_second_failure_or_other_fault_is_raised(tmp_path, monkeypatch, reason):
-    print(f"a point fails with {reason} every time")
+    print(f"a run fails with {reason} every time")
     calls = []
 
     def run(deck, folder):
         calls.append(deck)
-        raise spice.SpiceError(f"point.sp failed (exit 1, {reason})")
+        raise spice.SpiceError(f"run.sp failed (exit 1, {reason})")
 
     monkeypatch.setattr(pfdcp.spice, "run", run)
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
     with pytest.raises(spice.SpiceError):
-        pfdcp.run_point(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), 0, 25e-12, 1.6e-9)
+        pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles)
     assert len(calls) == (2 if reason == "timestep too small" else 1)
 
 
@@ -365,3 +460,88 @@ def test_off_runs_in_the_sweep():
     print("pump-off points of the sweep")
     off = [(dt, high) for dt, high, on in pfdcp.sweep_points() if not on]
     assert sorted(off) == [(-1e-9, pfdcp.NOMINAL_HIGH_S), (1e-9, pfdcp.NOMINAL_HIGH_S)]
+
+
+@pytest.mark.parametrize("offset_c, expected_fc", [(0.12e-15, 0.12), (-0.12e-15, -0.12), (0.0, 0.0)])
+def test_zero_charge_known_answer(offset_c, expected_fc):
+    print(f"charge of {expected_fc} fC at zero")
+    rows = [(dt, 1.6e-9, 1, K_C_PER_S * dt + (offset_c if dt == 0 else 0.0)) for dt in SWEEP_S]
+    result = pfdcp.figures(np.array(rows + off_rows()))
+    assert result["zero_charge_fc"] == pytest.approx(expected_fc, abs=1e-9)
+    near = pfdcp.near_figures(np.array([row for row in rows if abs(row[0]) <= 25e-12]))
+    assert near["zero_charge_fc"] == pytest.approx(expected_fc, abs=1e-9)
+    assert near["points"] == 11
+
+
+def test_zero_charge_needs_one_point_at_zero():
+    print("no point or two points at zero")
+    with pytest.raises(WaveError):
+        pfdcp.zero_charge([1e-12, -1e-12], [1e-17, -1e-17])
+    with pytest.raises(WaveError):
+        pfdcp.zero_charge([0.0, 0.0, 1e-12], [1e-17, 2e-17, 3e-17])
+
+
+@pytest.mark.parametrize("edges, width", [((1.000e-9, 1.030e-9, 1.000e-9, 1.030e-9), 30e-12),
+                                          ((1.000e-9, 1.030e-9, 1.005e-9, 1.031e-9), 25e-12),
+                                          ((1.005e-9, 1.031e-9, 1.000e-9, 1.030e-9), 25e-12),
+                                          ((1.000e-9, 1.015e-9, 1.000e-9, 1.030e-9), 15e-12),
+                                          ((1.000e-9, 1.030e-9, 1.000e-9, 1.015e-9), 15e-12)])
+def test_overlap_known_answer_in_both_orders(edges, width):
+    print(f"overlap of UP and DN edges {edges}")
+    assert pfdcp.overlap(*edges) == pytest.approx(width, abs=1e-16)
+
+
+@pytest.mark.parametrize("edges", [(1.030e-9, 1.000e-9, 1.000e-9, 1.030e-9),
+                                   (1.000e-9, 1.030e-9, 1.030e-9, 1.000e-9),
+                                   (1.000e-9, 1.010e-9, 1.020e-9, 1.030e-9),
+                                   (1.000e-9, math.nan, 1.000e-9, 1.030e-9),
+                                   (1.000e-9, "1.03e-9", 1.000e-9, 1.030e-9)])
+def test_overlap_rejects_swapped_or_garbled_edges(edges):
+    print(f"bad edges {edges}")
+    with pytest.raises(WaveError):
+        pfdcp.overlap(*edges)
+
+
+@pytest.mark.parametrize("up, down, pct", [(10e-6, -10e-6, 0.0), (10.5e-6, -9.5e-6, 10.0),
+                                           (9.5e-6, -10.5e-6, -10.0), (20e-6, -10e-6, 66.6667)])
+def test_match_known_answer(up, down, pct):
+    print(f"match of {up * 1e6:g} uA up and {down * 1e6:g} uA down")
+    assert 100 * pfdcp.match(up, down) == pytest.approx(pct, rel=1e-5, abs=1e-9)
+
+
+@pytest.mark.parametrize("up, down", [(-10e-6, 10e-6), (10e-6, 10e-6), (-10e-6, -10e-6), (0.0, -10e-6),
+                                      (math.nan, -10e-6), (10e-6, math.inf)])
+def test_match_rejects_wrong_signs_and_garbage(up, down):
+    print(f"bad pump currents {up} and {down}")
+    with pytest.raises(WaveError):
+        pfdcp.match(up, down)
+
+
+def test_pump_deck_steps_both_sides_at_each_level():
+    print("pump deck at 0.46 V and 50 mV above")
+    deck = pfdcp.pump_deck("/h.spice", "/n.spice", 0.665, 0.46, 0.05, trim=8)
+    assert deck.splitlines()[0].startswith("*")
+    assert deck.splitlines()[1:3] == [".include /h.spice", ".include /n.spice"]
+    levels = re.search(r"^Vvctl vctl 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    assert [float(value) for value in levels] == pytest.approx([0, 0.46, 1e-9, 0.46, 1.02e-9, 0.51])
+    assert [re.search(rf"^Vtrim{i} trim{i} 0 \{{vdd\*(\d)\}}$", deck, re.M).group(1)
+            for i in range(4)] == ["0", "0", "0", "1"]
+    for side in ("idle", "up", "down"):
+        assert re.search(rf"^meas tran {side}_0 find i\(vcharge\) at=9\.9000e-10$", deck, re.M)
+        assert re.search(rf"^meas tran {side}_1 find i\(vcharge\) at=1\.5000e-09$", deck, re.M)
+    assert deck.count("\ntran ") == 3
+    assert deck.index("alter Vup dc=0.665") < deck.index("meas tran up_0")
+    assert deck.index("alter Vdn dc=0.665") < deck.index("meas tran down_0")
+    assert spice.DONE in deck
+
+
+def test_pump_currents_take_off_the_idle_current(tmp_path, monkeypatch):
+    print("pump currents from a stand-in log")
+    log = ("idle_0 = 1.0e-07\nup_0 = 2.01e-05\ndown_0 = -1.89e-05\n"
+           "idle_1 = -1.0e-07\nup_1 = 1.79e-05\ndown_1 = -1.91e-05\nweft_run_complete\n")
+    monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: log)
+    found = pfdcp.pump_currents(fake_corner(tmp_path), 0.46)
+    assert np.allclose(found, [(2.0e-05, -1.9e-05), (1.8e-05, -1.9e-05)], rtol=0, atol=1e-12)
+    monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: "up_0 = 2.0e-05\nweft_run_complete\n")
+    with pytest.raises(spice.SpiceError):
+        pfdcp.pump_currents(fake_corner(tmp_path), 0.46)

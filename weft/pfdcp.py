@@ -1,11 +1,13 @@
 """Detector and pump charge sweep."""
 
 import math
+import os
 import re
 import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,19 +19,30 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches/pfdcp.sp"
 CHARGE_FILE = "pfdcp_charge.txt"
 WORKERS = 2
+PRINT_STEP = "2p"
+MAX_STEP = "2p"
 RETRY_STEP = "1.9p"
 NOMINAL_HIGH_S = 1.6e-9
 LINEAR_LOW_S = 25e-12
 LINEAR_HIGH_S = 1.5e-9
 SMALL_SPAN_S = 10e-12
+NEAR_SPAN_S = 25e-12
 OFF_SIZE_S = 1e-9
+PRE_PULSE_S = 0.3e-9
 FIRST_EDGE_S = 0.7e-9
 PERIOD_S = 3.2e-9
+EDGE_S = 20e-12
 SETTLE_S = 0.2e-9
 WINDOW_S = 2.5e-9
+GUARD_S = 0.3e-9
+TRIM = 8
+VCTL_HIGH_V = 0.46
+COMPLIANCE_V = 0.05
+STEP_AT_S = 1e-9
+READ_AT_S = 1.5e-9
 
 # Phase errors of the sweep at the nominal high time, one sign
-SMALL_PS = (1, 2, 4, 5, 6, 8, 10)
+SMALL_PS = (1, 2, 4, 5, 8, 10)
 LARGE_PS = (25, 100, 500, 1500)
 
 # Early end repeated with a short divided-clock high time
@@ -37,27 +50,117 @@ LARGE_PS = (25, 100, 500, 1500)
 # rather than edges loses this point's charge.
 ENDS = ((-1.5e-9, 1.2e-9),)
 
-# Pump held off by its enable, one run of each sign
+# Pump held off by its enable, one cycle of each sign
 OFF_S = (OFF_SIZE_S, -OFF_SIZE_S)
 
 
+@dataclass(frozen=True)
+class Cycle:
+    """One reference cycle of a run: phase error, divided-clock high time, pump enable."""
+
+    dt: float
+    high: float = NOMINAL_HIGH_S
+    pump_on: int = 1
+    measured: bool = True
+
+
 def sweep_points():
-    """(dt, divided-clock high time, pump on) of every run, the nominal sweep first."""
+    """(dt, divided-clock high time, pump on) of every measured cycle, the nominal sweep first."""
     sizes = [ps * 1e-12 for ps in SMALL_PS + LARGE_PS]
     nominal = sorted([0.0] + sizes + [-size for size in sizes])
     return ([(dt, NOMINAL_HIGH_S, 1) for dt in nominal] + [(dt, high, 1) for dt, high in ENDS]
             + [(dt, NOMINAL_HIGH_S, 0) for dt in OFF_S])
 
 
-def charge_window(dt):
-    """(start, stop) of the third cycle's charge window at phase error dt.
+def runs(points, near_only=False):
+    """Split the points into runs of consecutive cycles, each run one ngspice deck.
 
-    The leading clock's first edge is at FIRST_EDGE_S, so the cycle's later edge is two periods
-    and abs(dt) after it. The window ends SETTLE_S after that edge and is WINDOW_S long at every
-    point, so each run stops as soon as that cycle's charge is in.
+    The points within NEAR_SPAN_S form one run and the rest another, each in rising order of
+    phase error behind one cycle that is not measured. A large pulse moves vctl by tens of mV
+    and the next cycle starts before it has settled, so the small points never follow one. The
+    pump-off cycles come last, behind one more cycle that is not measured, in which the enable
+    falls.
     """
-    stop = FIRST_EDGE_S + 2 * PERIOD_S + abs(dt) + SETTLE_S
-    return stop - WINDOW_S, stop
+    near = sorted((p for p in points if p[2] == 1 and abs(p[0]) <= NEAR_SPAN_S * (1 + 1e-9)),
+                  key=lambda p: p[0])
+    far_on = sorted((p for p in points if p[2] == 1 and abs(p[0]) > NEAR_SPAN_S * (1 + 1e-9)),
+                    key=lambda p: (p[0], p[1]))
+    far_off = sorted((p for p in points if p[2] == 0), key=lambda p: p[0])
+    if not near:
+        raise WaveError("no point within the near span")
+    result = [("near", [Cycle(0.0, measured=False)] + [Cycle(*p) for p in near])]
+    if near_only:
+        return result
+    far = [Cycle(0.0, measured=False)] + [Cycle(*p) for p in far_on]
+    if far_off:
+        far += [Cycle(0.3e-9, pump_on=0, measured=False)]
+        far += [Cycle(*p) for p in far_off]
+    return result + [("far", far)]
+
+
+def schedule(cycles):
+    """Edge times and charge window of every cycle, checked against the cycles around it.
+
+    Cycle k's reference edge is at FIRST_EDGE_S + k periods. Its window ends SETTLE_S after its
+    later edge and is WINDOW_S long, so every window holds the same idle charge. A window must
+    stay GUARD_S clear of the pulses of the cycles before and after it.
+    """
+    if not cycles:
+        raise WaveError("a run needs at least one cycle")
+    rows = []
+    for k, cycle in enumerate(cycles):
+        if not (math.isfinite(cycle.dt) and 0 < cycle.high < PERIOD_S - 2 * EDGE_S):
+            raise WaveError(f"cycle {k}: phase error {cycle.dt!r} or high time {cycle.high!r}")
+        if cycle.pump_on not in (0, 1):
+            raise WaveError(f"cycle {k}: pump_on is {cycle.pump_on!r}, not 0 or 1")
+        ref = FIRST_EDGE_S + k * PERIOD_S
+        fb = ref + cycle.dt
+        stop = ref + max(cycle.dt, 0.0) + SETTLE_S
+        rows.append({"ref": ref, "fb": fb, "fb_fall": fb + cycle.high,
+                     "early": min(ref, fb), "late": max(ref, fb),
+                     "start": stop - WINDOW_S, "stop": stop})
+    for k, row in enumerate(rows):
+        # Check the clocks
+        if row["early"] < PRE_PULSE_S + 0.2e-9 + 2 * EDGE_S + 0.1e-9:
+            raise WaveError(f"cycle {k}: first edge at {row['early']:g} s meets the start pulse")
+        if k > 0 and row["fb"] < rows[k - 1]["fb_fall"] + 2 * EDGE_S:
+            raise WaveError(f"cycle {k}: divided clock rises before it has fallen")
+
+        # Check the window of a measured cycle
+        if not cycles[k].measured:
+            continue
+        if row["start"] > row["early"] - GUARD_S:
+            raise WaveError(f"cycle {k}: window opens after its earlier edge")
+        if k > 0 and row["start"] < rows[k - 1]["late"] + GUARD_S:
+            raise WaveError(f"cycle {k}: window opens within the previous pulse")
+        if k + 1 < len(rows) and row["stop"] > rows[k + 1]["early"] - GUARD_S:
+            raise WaveError(f"cycle {k}: window closes within the next pulse")
+    return rows
+
+
+def clock_source(name, node, edges):
+    """A PWL source for the complement of a clock: edges is a list of (rise, fall) times."""
+    values = ["0", "{vdd}"]
+    for rise, fall in edges:
+        values += [f"{rise:.6e}", "{vdd}", f"{rise + EDGE_S:.6e}", "0",
+                   f"{fall:.6e}", "0", f"{fall + EDGE_S:.6e}", "{vdd}"]
+    lines = [f"{name} {node} 0 pwl({' '.join(values[:8])}"]
+    for i in range(8, len(values), 8):
+        lines.append("+ " + " ".join(values[i:i + 8]))
+    lines[-1] += ")"
+    return lines
+
+
+def enable_source(cycles, rows):
+    """The pump enable's complement: low while the pump is on, stepped up once before the off cycles."""
+    states = [cycle.pump_on for cycle in cycles]
+    if all(states):
+        return ["Vcp_enb cp_enb 0 0"]
+    first_off = states.index(0)
+    if any(states[first_off:]) or first_off == 0:
+        raise WaveError("the pump-off cycles must follow every pump-on cycle")
+    step = (rows[first_off - 1]["stop"] + rows[first_off]["early"]) / 2
+    return [f"Vcp_enb cp_enb 0 pwl(0 0 {step:.6e} 0 {step + EDGE_S:.6e} {{vdd}})"]
 
 
 def one_line(lines, pattern, what):
@@ -67,91 +170,123 @@ def one_line(lines, pattern, what):
     return found[0]
 
 
-def point_deck(template, header, netlist, dt, high, pump_on=1, max_step=None):
-    """One run's deck: the corner and the cells, then the template at this phase error.
+def run_deck(template, header, netlist, name, cycles, vdd, max_step=None, edges_at=None):
+    """One run's deck: the corner and the cells, then the template with this run's cycles.
 
-    The transient stops at the end of this point's charge window. max_step, when given, caps
-    the transient's internal step below its print step.
+    Every measured cycle k prints charge_k, its charge in its window. edges_at, when given, is
+    the index of a cycle whose UP and DN edges are printed at half the supply.
     """
-    if pump_on not in (0, 1):
-        raise WaveError(f"pump_on is {pump_on!r}, not 0 or 1")
+    rows = schedule(cycles)
     lines = template.splitlines()
-    param = one_line(lines, r"^\.param dt=\S+ fb_high=\S+ pump_on=\S+$",
-                     "'.param dt=... fb_high=... pump_on=...'")
+    ref = one_line(lines, r"^Vref_src ref_src 0 ", "'Vref_src ref_src 0 ...'")
+    fb = one_line(lines, r"^Vfb_src fb_src 0 ", "'Vfb_src fb_src 0 ...'")
+    enable = one_line(lines, r"^Vcp_enb cp_enb 0 ", "'Vcp_enb cp_enb 0 ...'")
     run = one_line(lines, r"^tran \S+ \S+$", "'tran STEP STOP'")
-    measure = one_line(lines, r"^meas tran charge integ i\(vcharge\) from=\S+ to=\S+$",
-                       "'meas tran charge integ i(vcharge) from=... to=...'")
-    start, stop = charge_window(dt)
-    lines[param] = f".param dt={dt:.6e} fb_high={high:.6e} pump_on={pump_on}"
-    lines[run] = f"tran {lines[run].split()[1]} {stop:.6e}" + (f" 0 {max_step}" if max_step else "")
-    lines[measure] = f"meas tran charge integ i(vcharge) from={start:.6e} to={stop:.6e}"
-    title = (f"* detector and pump charge at {dt * 1e12:g} ps, high time {high * 1e9:g} ns, "
-             f"pump {'on' if pump_on else 'off'}")
+    pre = (PRE_PULSE_S, PRE_PULSE_S + 0.2e-9)
+    stop = rows[-1]["stop"]
+    control = [f"tran {PRINT_STEP} {stop:.6e} 0 {max_step or MAX_STEP}"]
+    for k, (cycle, row) in enumerate(zip(cycles, rows)):
+        if cycle.measured:
+            control += [f"meas tran charge_{k} integ i(vcharge) from={row['start']:.6e} "
+                        f"to={row['stop']:.6e}",
+                        f'echo "charge_{k} = $&charge_{k}"']
+    if edges_at is not None:
+        row = rows[edges_at]
+        for signal in ("up", "dn"):
+            for edge in ("rise", "fall"):
+                control += [f"meas tran {signal}_{edge} when v({signal})={vdd / 2:.4f} {edge}=1 "
+                            f"from={row['start']:.6e} to={row['stop']:.6e}",
+                            f'echo "{signal}_{edge} = $&{signal}_{edge}"']
+    control += ["let end_time = time[length(time) - 1]", 'echo "end_time = $&end_time"']
+    lines[run:run + 1] = control
+    lines[enable:enable + 1] = enable_source(cycles, rows)
+    lines[fb:fb + 1] = clock_source("Vfb_src", "fb_src",
+                                    [pre] + [(row["fb"], row["fb_fall"]) for row in rows])
+    lines[ref:ref + 1] = clock_source("Vref_src", "ref_src",
+                                      [pre] + [(row["ref"], row["ref"] + PERIOD_S / 2)
+                                               for row in rows])
+    title = f"* detector and pump charge, run {name} of {sum(c.measured for c in cycles)} points"
     return "\n".join([title, f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def run_point(corner, template, index, dt, high, pump_on=1):
-    """Simulate one point in its own folder and return (dt, high, pump on, charge, end time).
+def run_one(corner, template, name, cycles):
+    """Simulate one run in its own folder and return its rows and, for the run holding zero,
+    its UP and DN edges.
 
-    ngspice at times stops on a too-small step where it lands on a source corner. Such a point
-    is run once more with the internal step capped at RETRY_STEP, which moves its time points.
+    ngspice at times stops on a too-small step where it lands on a source corner. Such a run
+    is repeated once with the internal step capped at RETRY_STEP, which moves its time points.
     """
-    folder = spice.prepare(corner.folder / f"point{index:02d}")
-    deck = folder / "point.sp"
-    deck.write_text(point_deck(template, corner.header, corner.netlist, dt, high, pump_on))
+    folder = spice.prepare(corner.folder / name)
+    zero = [k for k, c in enumerate(cycles) if c.measured and c.pump_on and c.dt == 0]
+    edges_at = zero[0] if zero else None
+    deck = folder / "run.sp"
+    deck.write_text(run_deck(template, corner.header, corner.netlist, name, cycles, corner.vdd,
+                             edges_at=edges_at))
     try:
         log = spice.run(deck, folder)
     except spice.SpiceError as error:
         if "timestep too small" not in str(error):
             raise
-        print(f"point at {dt * 1e12:g} ps stopped on a too-small step, running it again "
-              f"with a {RETRY_STEP} step cap", flush=True)
-        deck = folder / "point_retry.sp"
-        deck.write_text(point_deck(template, corner.header, corner.netlist, dt, high, pump_on,
-                                   RETRY_STEP))
+        print(f"run {name} stopped on a too-small step, running it again with a {RETRY_STEP} "
+              "step cap", flush=True)
+        deck = folder / "run_retry.sp"
+        deck.write_text(run_deck(template, corner.header, corner.netlist, name, cycles,
+                                 corner.vdd, RETRY_STEP, edges_at))
         log = spice.run(deck, folder)
-    found = spice.values(log, ["charge", "end_time"])
-    return dt, high, pump_on, found["charge"], found["end_time"]
+    measured = [k for k, c in enumerate(cycles) if c.measured]
+    names = [f"charge_{k}" for k in measured] + ["end_time"]
+    if edges_at is not None:
+        names += ["up_rise", "up_fall", "dn_rise", "dn_fall"]
+    found = spice.values(log, names)
+    windows = schedule(cycles)
+    rows = [(cycles[k].dt, cycles[k].high, cycles[k].pump_on, found[f"charge_{k}"],
+             windows[k]["start"], windows[k]["stop"], found["end_time"]) for k in measured]
+    edges = ({key: found[key] for key in ("up_rise", "up_fall", "dn_rise", "dn_fall")}
+             if edges_at is not None else None)
+    return rows, edges
 
 
-def sweep(corner, workers=WORKERS):
-    """Run every point, at most workers at a time, and return the rows in sweep order.
+def sweep(corner, workers=WORKERS, near_only=False):
+    """Run every run, at most workers at a time, and return the rows and the zero-error edges.
 
-    The first failure cancels the points not yet started and is raised.
+    The first failure cancels the runs not yet started and is raised.
     """
     template = TEMPLATE.read_text()
-    points = sweep_points()
-    rows = [None] * len(points)
+    plan = runs(sweep_points(), near_only)
+    rows, edges = [], None
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {pool.submit(run_point, corner, template, i, dt, high, pump_on): i
-                for i, (dt, high, pump_on) in enumerate(points)}
+        jobs = {pool.submit(run_one, corner, template, name, cycles): name for name, cycles in plan}
         try:
-            for done, job in enumerate(as_completed(jobs), start=1):
-                rows[jobs[job]] = job.result()
-                dt, high, pump_on, charge, _ = rows[jobs[job]]
-                print(f"point {done} of {len(points)}: {dt * 1e12:g} ps at high time {high * 1e9:g} ns "
-                      f"with the pump {'on' if pump_on else 'off'} gives {charge * 1e15:.5f} fC "
-                      f"after {time.monotonic() - start:.0f} s", flush=True)
+            for job in as_completed(jobs):
+                found, zero_edges = job.result()
+                rows += found
+                edges = zero_edges or edges
+                print(f"run {jobs[job]}: {len(found)} points after "
+                      f"{time.monotonic() - start:.0f} s", flush=True)
         except BaseException:
             for job in jobs:
                 job.cancel()
             raise
-    return rows
+    rows.sort(key=lambda row: (-row[2], row[1] != NOMINAL_HIGH_S, row[0]))
+    for dt, high, pump_on, charge, *_ in rows:
+        print(f"  {dt * 1e12:8g} ps, high time {high * 1e9:g} ns, pump {'on' if pump_on else 'off'}: "
+              f"{charge * 1e15:.5f} fC", flush=True)
+    return rows, edges
 
 
 def write_charge(path, rows):
-    lines = ["* dt_s fb_high_s pump_on charge_c end_s"]
-    lines += [f"{dt:.9e} {high:.9e} {pump_on:d} {charge:.9e} {end:.9e}"
-              for dt, high, pump_on, charge, end in rows]
+    lines = ["* dt_s fb_high_s pump_on charge_c start_s stop_s end_s"]
+    lines += [f"{dt:.9e} {high:.9e} {pump_on:d} {charge:.9e} {start:.9e} {stop:.9e} {end:.9e}"
+              for dt, high, pump_on, charge, start, stop, end in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read_charge(path):
     """Rows of (dt, divided-clock high time, pump on, charge) from the sweep's charge file.
 
-    Every run must have reached the end of its charge window, so a transient that ngspice cut
-    short fails here.
+    Every window must be WINDOW_S long and its run must have reached the window's end, so a
+    transient that ngspice cut short fails here.
     """
     try:
         text = Path(path).read_text()
@@ -166,13 +301,15 @@ def read_charge(path):
             values = [float(field) for field in fields]
         except ValueError:
             raise WaveError(f"{path}:{number}: unreadable line {line!r}") from None
-        if len(values) != 5 or not all(math.isfinite(value) for value in values):
-            raise WaveError(f"{path}:{number}: expected five finite numbers, got {line!r}")
+        if len(values) != 7 or not all(math.isfinite(value) for value in values):
+            raise WaveError(f"{path}:{number}: expected seven finite numbers, got {line!r}")
         if values[2] not in (0, 1):
             raise WaveError(f"{path}:{number}: pump_on is {fields[2]}, not 0 or 1")
-        stop = charge_window(values[0])[1]
-        if values[4] < stop * (1 - 1e-6):
-            raise WaveError(f"{path}:{number}: run stopped at {values[4]:g} s, not {stop:g} s")
+        start, stop, end = values[4:]
+        if abs(stop - start - WINDOW_S) > 1e-15:
+            raise WaveError(f"{path}:{number}: window of {stop - start:g} s, not {WINDOW_S:g} s")
+        if end < stop * (1 - 1e-6):
+            raise WaveError(f"{path}:{number}: run stopped at {end:g} s, not {stop:g} s")
         rows.append(values[:4])
     if not rows:
         raise WaveError(f"{path}: no charge rows")
@@ -243,6 +380,85 @@ def off_charge(dt, charge, size_s=OFF_SIZE_S):
     return worst
 
 
+def zero_charge(dt, charge):
+    """Charge of the one point at zero phase error."""
+    dt = np.asarray(dt, dtype=float)
+    at_zero = np.isclose(dt, 0, rtol=0, atol=1e-15)
+    if np.count_nonzero(at_zero) != 1:
+        raise WaveError(f"need one point at zero, found {np.count_nonzero(at_zero)}")
+    return float(np.asarray(charge, dtype=float)[at_zero][0])
+
+
+def overlap(up_rise, up_fall, dn_rise, dn_fall):
+    """Time during which UP and DN are both high: the earlier fall less the later rise."""
+    times = (up_rise, up_fall, dn_rise, dn_fall)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in times):
+        raise WaveError(f"edge times {times!r} are not all finite numbers")
+    if up_fall <= up_rise or dn_fall <= dn_rise:
+        raise WaveError(f"a pulse falls before it rises: UP {up_rise:g} to {up_fall:g} s, "
+                        f"DN {dn_rise:g} to {dn_fall:g} s")
+    width = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if width < 0:
+        raise WaveError(f"UP and DN do not overlap at zero phase error ({width:g} s)")
+    return width
+
+
+def match(up_a, down_a):
+    """Difference of the up and down currents' sizes as a share of their mean.
+
+    up_a is the current into vctl with UP asserted, and down_a with DN asserted, so up_a must
+    be positive and down_a negative.
+    """
+    if not (math.isfinite(up_a) and math.isfinite(down_a)):
+        raise WaveError(f"pump currents {up_a!r} and {down_a!r} are not finite")
+    if not (up_a > 0 > down_a):
+        raise WaveError(f"up current {up_a:g} A and down current {down_a:g} A have the wrong signs")
+    return (up_a + down_a) / ((up_a - down_a) / 2)
+
+
+def pump_deck(header, netlist, vdd, vctl_v, margin_v=COMPLIANCE_V, trim=TRIM):
+    """The pump alone on a vctl source, run idle, with UP and with DN asserted.
+
+    vctl sits at vctl_v from the operating point and steps up by margin_v at STEP_AT_S. The
+    pump's sense filter holds its current for tens of ns, so the reading just after the step
+    shows the output's compliance at a fixed current, as in a pulse.
+    """
+    bits = [(trim >> i) & 1 for i in range(4)]
+    high = vctl_v + margin_v
+    lines = ["* pump up and down currents", f".include {header}", f".include {netlist}",
+             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
+    lines += [f"Vtrim{i} trim{i} 0 {{vdd*{bit}}}" for i, bit in enumerate(bits)]
+    lines += ["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+              "Xcp up upb dn dnb en trim0 trim1 trim2 trim3 cp_out vdd 0 cp",
+              "Vcharge cp_out vctl 0",
+              f"Vvctl vctl 0 pwl(0 {vctl_v:.4f} {STEP_AT_S:.4e} {vctl_v:.4f} "
+              f"{STEP_AT_S + EDGE_S:.4e} {high:.4f})",
+              ".options rshunt=1e10", ".control", "set noaskquit"]
+    sides = (("idle", ()), ("up", (f"alter Vup dc={vdd}", "alter Vupb dc=0")),
+             ("down", ("alter Vup dc=0", f"alter Vupb dc={vdd}", f"alter Vdn dc={vdd}",
+                       "alter Vdnb dc=0")))
+    for side, alters in sides:
+        lines += list(alters)
+        lines += [f"tran 5p {READ_AT_S + 2 * EDGE_S:.4e}",
+                  f"meas tran {side}_0 find i(vcharge) at={STEP_AT_S - 10e-12:.4e}",
+                  f"meas tran {side}_1 find i(vcharge) at={READ_AT_S:.4e}",
+                  f'echo "{side}_0 = $&{side}_0"', f'echo "{side}_1 = $&{side}_1"']
+    lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(corner, vctl_v, margin_v=COMPLIANCE_V):
+    """(up, down) currents at vctl_v and margin_v above it, each less the idle current."""
+    folder = spice.prepare(corner.folder / "pump")
+    deck = folder / "pump.sp"
+    deck.write_text(pump_deck(corner.header, corner.netlist, corner.vdd, vctl_v, margin_v))
+    names = [f"{side}_{k}" for k in range(2) for side in ("idle", "up", "down")]
+    found = spice.run_with_retries(deck, folder, (("KLU", {".options ": ".options klu "}),),
+                                   read=lambda log: spice.values(log, names))
+    return [(found[f"up_{k}"] - found[f"idle_{k}"], found[f"down_{k}"] - found[f"idle_{k}"])
+            for k in range(2)]
+
+
 def figures(rows, nominal_high_s=NOMINAL_HIGH_S):
     """Bench figures from the charge rows.
 
@@ -258,8 +474,7 @@ def figures(rows, nominal_high_s=NOMINAL_HIGH_S):
     nominal = on & np.isclose(rows[:, 1], nominal_high_s, rtol=1e-6, atol=0)
     ends = on & ~nominal
     dt, charge = rows[nominal, 0], rows[nominal, 3]
-    if not np.any(np.isclose(dt, 0, atol=1e-15)):
-        raise WaveError("the sweep has no point at zero")
+    at_zero = zero_charge(dt, charge)
     slope = gain_slope(dt, charge)
     worst = gain_error(dt, charge, slope)
     if np.any(ends):
@@ -273,20 +488,54 @@ def figures(rows, nominal_high_s=NOMINAL_HIGH_S):
         "slope_small_ratio": small_slope(dt, charge) / slope,
         "off_charge_fc": leak * 1e15,
         "off_charge_ratio": leak / (slope * OFF_SIZE_S),
+        "zero_charge_fc": at_zero * 1e15,
     }
+
+
+def near_figures(rows, nominal_high_s=NOMINAL_HIGH_S):
+    """The figures that the points within NEAR_SPAN_S give alone."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 4:
+        raise WaveError(f"charge rows need four columns, got shape {rows.shape}")
+    nominal = (rows[:, 2] == 1) & np.isclose(rows[:, 1], nominal_high_s, rtol=1e-6, atol=0)
+    dt, charge = rows[nominal, 0], rows[nominal, 3]
+    return {"reversals": reversals(dt, charge), "points": int(dt.size),
+            "zero_charge_fc": zero_charge(dt, charge) * 1e15}
 
 
 def main():
     corner = spice.Corner.from_env()
-    print(f"pfdcp at {corner.name}: {len(sweep_points())} points on {WORKERS} workers", flush=True)
+    near_only = os.environ.get("WEFT_PFDCP_POINTS", "all") == "near"
+    if os.environ.get("WEFT_PFDCP_POINTS", "all") not in ("all", "near"):
+        raise WaveError("WEFT_PFDCP_POINTS must be all or near")
+    plan = runs(sweep_points(), near_only)
+    print(f"pfdcp at {corner.name}: {sum(c.measured for _, cycles in plan for c in cycles)} "
+          f"points in {len(plan)} runs on {WORKERS} workers", flush=True)
     start = time.monotonic()
-    rows = sweep(corner)
+
+    # Measure the pump currents at the top of the loop's vctl range and above it
+    (up_high, down_high), (up_margin, down_margin) = pump_currents(corner, VCTL_HIGH_V)
+    print(f"pump at vctl {VCTL_HIGH_V:.3f} V: up {up_high * 1e6:.3f} uA, down "
+          f"{down_high * 1e6:.3f} uA; at {VCTL_HIGH_V + COMPLIANCE_V:.3f} V on the same current: "
+          f"up {up_margin * 1e6:.3f} uA, down {down_margin * 1e6:.3f} uA", flush=True)
+
+    # Sweep the phase error
+    rows, edges = sweep(corner, near_only=near_only)
     path = corner.folder / CHARGE_FILE
     write_charge(path, rows)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"sweep took {(time.monotonic() - start) / 60:.2f} min and "
           f"{(used.ru_utime + used.ru_stime) / 60:.2f} CPU min, charge rows in {path}", flush=True)
-    for name, value in figures(read_charge(path)).items():
+    if edges is None:
+        raise WaveError("no run printed the edges at zero phase error")
+    print("edges at zero: " + ", ".join(f"{key} {value * 1e9:.4f} ns" for key, value in edges.items()),
+          flush=True)
+    results = (near_figures if near_only else figures)(read_charge(path))
+    results["overlap_ps"] = overlap(**edges) * 1e12
+    results["updn_vctl_v"] = VCTL_HIGH_V
+    results["updn_match_pct"] = 100 * match(up_high, down_high)
+    results["updn_match_margin_pct"] = 100 * match(up_margin, down_margin)
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
 
