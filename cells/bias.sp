@@ -30,12 +30,14 @@ Npd_b ctat_b ctat_p pd_mid vdd pmos_rvt l=20n nfin=8 asej=3.67e-15 adej=7.34e-15
 Ccomp ctat_b vss {20f*cfac}
 
 * summed output
-Nsum_ptat_a vbp ptat_n sum_ptat_mid vss nmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.84e-15 psej=3.4e-08 pdej=1.22e-07  ; copies the constant-gm current
-Nsum_ptat_b sum_ptat_mid ptat_n vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08  ; copies the constant-gm current
-Nsum_vt_a vbp ctat_a sum_vt_mid vss nmos_rvt l=20n nfin=24 asej=1.1e-14 adej=2.2e-14 psej=3.4e-08 pdej=7.16e-07  ; copies the threshold-referenced current
-Nsum_vt_b sum_vt_mid ctat_a vss vss nmos_rvt l=20n nfin=24 asej=2.2e-14 adej=1.1e-14 psej=7.16e-07 pdej=3.4e-08  ; copies the threshold-referenced current
-Nout_a out_mid vbp vdd vdd pmos_rvt l=20n nfin=160 asej=1.47e-13 adej=7.34e-14 psej=4.39e-06 pdej=3.4e-08  ; 160 DAC LSB fins
-Nout_b vbp vbp out_mid vdd pmos_rvt l=20n nfin=160 asej=7.34e-14 adej=1.47e-13 psej=3.4e-08 pdej=4.39e-06  ; 160 DAC LSB fins
+* The output branch carries eight times the current of the DAC's 160-fin reference, so that it
+* charges the bias line filter within the bias wait and gives the filter a low source resistance.
+Nsum_ptat_a vbp ptat_n sum_ptat_mid vss nmos_rvt l=20n nfin=16 asej=7.34e-15 adej=1.47e-14 psej=3.4e-08 pdej=5e-07  ; eight copies of the constant-gm current
+Nsum_ptat_b sum_ptat_mid ptat_n vss vss nmos_rvt l=20n nfin=16 asej=1.47e-14 adej=7.34e-15 psej=5e-07 pdej=3.4e-08  ; eight copies of the constant-gm current
+Nsum_vt_a vbp ctat_a sum_vt_mid vss nmos_rvt l=20n nfin=192 asej=8.81e-14 adej=1.76e-13 psej=3.4e-08 pdej=5.252e-06  ; eight copies of the threshold-referenced current
+Nsum_vt_b sum_vt_mid ctat_a vss vss nmos_rvt l=20n nfin=192 asej=1.76e-13 adej=8.81e-14 psej=5.252e-06 pdej=3.4e-08  ; eight copies of the threshold-referenced current
+Nout_a out_mid vbp vdd vdd pmos_rvt l=20n nfin=1280 asej=1.18e-12 adej=5.88e-13 psej=3.463e-05 pdej=3.4e-08  ; 160 DAC LSB fins at eight times the current
+Nout_b vbp vbp out_mid vdd pmos_rvt l=20n nfin=1280 asej=5.88e-13 adej=1.18e-12 psej=3.4e-08 pdej=3.463e-05  ; 160 DAC LSB fins at eight times the current
 Nvbn_p_a vbn_p_mid vbp vdd vdd pmos_rvt l=20n nfin=160 asej=1.47e-13 adej=7.34e-14 psej=4.39e-06 pdej=3.4e-08  ; copies the summed current
 Nvbn_p_b vbn vbp vbn_p_mid vdd pmos_rvt l=20n nfin=160 asej=7.34e-14 adej=1.47e-13 psej=3.4e-08 pdej=4.39e-06  ; copies the summed current
 Nvbn_a vbn vbn vbn_mid vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; NMOS diode of the summed current
@@ -53,6 +55,19 @@ Nkick ptat_p kick kick_mid vss nmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16
 Nkick_en kick_mid en vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; no start-up while disabled
 Ninject_a inject_mid ptat_p vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; 1/8 of the core current, small error
 Ninject_b ctat_b ptat_p inject_mid vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  ; 1/8 of the core current, small error
+
+* threshold-referenced start-up leg
+* The injected copy alone took 70 ns to lift ctat_b at ss. A larger copy joins it while a
+* second sense inverter sees ctat_a near ground, and stops once that core runs. A hard pull
+* on ctat_p instead set the core ringing at tt.
+Nvsense_p1 vsense_top ctat_a vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; four-gate stack, loses to the pull-down
+Nvsense_p2 vsense_mid1 ctat_a vsense_top vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=3.4e-08 pdej=3.4e-08  ; four-gate stack
+Nvsense_p3 vsense_mid2 ctat_a vsense_mid1 vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=3.4e-08 pdej=3.4e-08  ; four-gate stack
+Nvsense_p4 vkick ctat_a vsense_mid2 vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  ; four-gate stack
+Nvsense_n vkick ctat_a vss vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; low threshold, wins at the core's 0.21 V at ff
+Nvinject_a vinject_mid ptat_p vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=3.67e-15 psej=2.84e-07 pdej=3.4e-08  ; one core current, lifts ctat_b within 15 ns at ss
+Nvinject_b vinject ptat_p vinject_mid vdd pmos_rvt l=20n nfin=8 asej=3.67e-15 adej=7.34e-15 psej=3.4e-08 pdej=2.84e-07  ; one core current, lifts ctat_b within 15 ns at ss
+Nvinject_sw ctat_b vkick vinject vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; passes the copy while the core is off
 
 * power down
 Npoff_ptat ptat_p en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the constant-gm core
@@ -88,4 +103,10 @@ Cw_sense_mid2 sense_mid2 vss {cwire*cfac}
 Cw_inject_mid inject_mid vss {cwire*cfac}
 Cw_kick kick vss {cwire*cfac}
 Cw_kick_mid kick_mid vss {cwire*cfac}
+Cw_vsense_top vsense_top vss {cwire*cfac}
+Cw_vsense_mid1 vsense_mid1 vss {cwire*cfac}
+Cw_vsense_mid2 vsense_mid2 vss {cwire*cfac}
+Cw_vkick vkick vss {cwire*cfac}
+Cw_vinject_mid vinject_mid vss {cwire*cfac}
+Cw_vinject vinject vss {cwire*cfac}
 .ends bias

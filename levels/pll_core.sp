@@ -1,15 +1,16 @@
 * PLL analog core
 .subckt pll_core ref fb early clkout vctl code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14
-+ trim0 trim1 trim2 trim3 cp_en bias_en r0 r1 r2 r3 r4 vdd vss
++ trim0 trim1 trim2 trim3 cp_en bias_en bias_fast r0 r1 r2 r3 r4 vdd vss
 
 * detector, pump and retiming flop
 Xpfd ref fb up upb dn dnb vdd vss pfd
 Xcp up upb dn dnb cp_en trim0 trim1 trim2 trim3 vctl vdd vss cp
 Xbbpd ref fb early vdd vss bbpd
 
-* bias and integral DAC
-Xbias bias_en vbp vbn vdd vss bias
+* bias, bias line filter and integral DAC
+Xbias bias_en vbp_raw vbn vdd vss bias
+Xfilt bias_fast vbp_raw vbp vdd vss biasfilt
 Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vbp vctl vdd vss dac
 
 * oscillator, divider and output buffer
@@ -23,6 +24,7 @@ Cw_upb upb vss {cwire*cfac}
 Cw_dn dn vss {cwire*cfac}
 Cw_dnb dnb vss {cwire*cfac}
 Cw_vctl vctl vss {cwire*cfac}
+Cw_vbp_raw vbp_raw vss {cwire*cfac}
 Cw_vbp vbp vss {cwire*cfac}
 Cw_vbn vbn vss {cwire*cfac}
 Cw_n1 n1 vss {cwire*cfac}
