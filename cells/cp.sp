@@ -12,12 +12,13 @@ Ntrim2_p trimb2 trim2 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 
 Ntrim2_n trimb2 trim2 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; static control
 
 * sense of the control current
-* The sense stacks and the unit diode set I_cp/I_ctl. At trim 8 both stacks draw 1.4 I_ctl from
-* the 28-fin unit diode, and the 21-fin base leg copies 21/28 of it. The ratio is about 0.97 at
-* the tt lock point, once the drop across the source and switches is taken off. To move the
-* ratio, change the unit diode's fin count (one fin is about 3.5%) and keep the replica copy at
-* its fin count divided by 1.4. Trim bit 3 switches in the second stack, which doubles every
-* leg's current, so the trim spans 0.5 to 2 times code 8 with codes 7 and 8 equal.
+* The sense stacks and the unit diode set I_cp/I_ctl. At trim 8 the two stacks (7 and 9 fins
+* against the ring diode's 10) draw 1.6 I_ctl from the 29-fin unit diode, and the 19-fin base leg
+* copies 19/29 of it. Less the drop across the sources and switches, the ratio is 0.96 at the tt
+* lock point. To move the ratio, change the unit diode's fin count (one fin is about 3.5%) and
+* keep the replica copies near its fin count over 1.6 and over 0.7. Trim bit 3 switches in the
+* second stack. It is larger than the first so that code 8 stays above code 7, and the base leg
+* is smaller than the three trim legs together so that code 15 passes twice code 8.
 * The gates see vctl through a 20 ns filter, so the pump's own charge on vctl does not move its
 * current within a pulse and the gain stays the same for both signs. The filter's current is
 * drawn from vctl through the pump's own port, so keep its resistor large: at 200k a 1 mV
@@ -26,43 +27,43 @@ Rsense vctl sense_gate {2meg*rfac}
 Csense sense_gate vss {10f*cfac}
 Nsense_a sense_mid sense_gate vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=3.21e-15 psej=2.57e-07 pdej=3.4e-08  ; 0.7 of the ring diode's fins
 Nsense_b sense_en sense_gate sense_mid vss nmos_rvt l=20n nfin=7 asej=3.21e-15 adej=6.43e-15 psej=3.4e-08 pdej=2.57e-07  ; 0.7 of the ring diode's fins
-Nsense_hi_a sense_hi_mid sense_gate vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=3.21e-15 psej=2.57e-07 pdej=3.4e-08  ; same as the first stack
-Nsense_hi_b sense_hi sense_gate sense_hi_mid vss nmos_rvt l=20n nfin=7 asej=3.21e-15 adej=3.21e-15 psej=3.4e-08 pdej=3.4e-08  ; same as the first stack
-Nsense_hi_sw sense_en trim3 sense_hi vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; on for codes 8 to 15
-Nsense_sw vbp en sense_en vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07  ; cuts the sense current when off, wide for both stacks
+Nsense_hi_a sense_hi_mid sense_gate vss vss nmos_rvt l=20n nfin=9 asej=8.26e-15 adej=4.13e-15 psej=3.11e-07 pdej=3.4e-08  ; 0.9 of the ring diode's fins
+Nsense_hi_b sense_hi sense_gate sense_hi_mid vss nmos_rvt l=20n nfin=9 asej=4.13e-15 adej=4.13e-15 psej=3.4e-08 pdej=3.4e-08  ; 0.9 of the ring diode's fins
+Nsense_hi_sw sense_en trim3 sense_hi vss nmos_rvt l=20n nfin=8 asej=3.67e-15 adej=7.34e-15 psej=3.4e-08 pdej=2.84e-07  ; on for codes 8 to 15, wide for a small drop
+Nsense_sw vbp en sense_en vss nmos_rvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=3.92e-07 pdej=3.92e-07  ; cuts the sense current when off, wide for both stacks
 
 * up unit diode
-Npdiode_a pdiode_mid vbp vdd vdd pmos_rvt l=20n nfin=28 asej=2.57e-14 adej=1.29e-14 psej=8.24e-07 pdej=3.4e-08  ; sets the ratio, 28/3 units
-Npdiode_b vbp vbp pdiode_mid vdd pmos_rvt l=20n nfin=28 asej=1.29e-14 adej=2.57e-14 psej=3.4e-08 pdej=8.24e-07  ; sets the ratio, 28/3 units
+Npdiode_a pdiode_mid vbp vdd vdd pmos_rvt l=20n nfin=29 asej=2.66e-14 adej=1.33e-14 psej=8.51e-07 pdej=3.4e-08  ; sets the ratio
+Npdiode_b vbp vbp pdiode_mid vdd pmos_rvt l=20n nfin=29 asej=1.33e-14 adej=2.66e-14 psej=3.4e-08 pdej=8.51e-07  ; sets the ratio
 Npoff vbp en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the up sources when off
 
 * down unit diode
 * Set the down unit to 14/15 of the up unit. In the short pulses at zero phase error the up
 * switch passes less charge than the down switch at equal units.
-Ndcopy_a dcopy_mid vbp vdd vdd pmos_rvt l=20n nfin=14 asej=1.29e-14 adej=6.43e-15 psej=4.46e-07 pdej=3.4e-08  ; half the unit diode
-Ndcopy_b vbn vbp dcopy_mid vdd pmos_rvt l=20n nfin=14 asej=6.43e-15 adej=1.29e-14 psej=3.4e-08 pdej=4.46e-07  ; half the unit diode
+Ndcopy_a dcopy_mid vbp vdd vdd pmos_rvt l=20n nfin=14 asej=1.29e-14 adej=6.43e-15 psej=4.46e-07 pdej=3.4e-08  ; 14 fins of the unit diode's current
+Ndcopy_b vbn vbp dcopy_mid vdd pmos_rvt l=20n nfin=14 asej=6.43e-15 adej=1.29e-14 psej=3.4e-08 pdej=4.46e-07  ; 14 fins of the unit diode's current
 Nndiode_a ndiode_mid vbn vss vss nmos_rvt l=20n nfin=15 asej=1.38e-14 adej=6.88e-15 psej=4.73e-07 pdej=3.4e-08  ; 15 fins take the 14-fin copy
 Nndiode_b vbn vbn ndiode_mid vss nmos_rvt l=20n nfin=15 asej=6.88e-15 adej=1.38e-14 psej=3.4e-08 pdej=4.73e-07  ; 15 fins take the 14-fin copy
 Nnoff vbn enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the down sources when off
 
 * dump node replica of vctl
 * The replica diode runs at the ring diode's current density, so the idle sources see about vctl.
-* Trim bit 3 doubles the unit current, so it switches out half of the copy.
-Nrcopy_a rcopy_mid vbp vdd vdd pmos_rvt l=20n nfin=20 asej=1.84e-14 adej=9.18e-15 psej=6.08e-07 pdej=3.4e-08  ; I_ctl with bit 3 set
-Nrcopy_b vrep vbp rcopy_mid vdd pmos_rvt l=20n nfin=20 asej=9.18e-15 adej=1.84e-14 psej=3.4e-08 pdej=6.08e-07  ; I_ctl with bit 3 set
-Nrcopy_lo_a rcopy_lo_mid vbp vdd vdd pmos_rvt l=20n nfin=20 asej=1.84e-14 adej=9.18e-15 psej=6.08e-07 pdej=3.4e-08  ; second half with bit 3 clear
-Nrcopy_lo_b rcopy_lo vbp rcopy_lo_mid vdd pmos_rvt l=20n nfin=20 asej=9.18e-15 adej=9.18e-15 psej=3.4e-08 pdej=3.4e-08  ; second half with bit 3 clear
+* Trim bit 3 raises the unit current 1.6/0.7 times, so it switches out part of the copy.
+Nrcopy_a rcopy_mid vbp vdd vdd pmos_rvt l=20n nfin=18 asej=1.65e-14 adej=8.26e-15 psej=5.54e-07 pdej=3.4e-08  ; I_ctl with bit 3 set, 29/1.6 fins
+Nrcopy_b vrep vbp rcopy_mid vdd pmos_rvt l=20n nfin=18 asej=8.26e-15 adej=1.65e-14 psej=3.4e-08 pdej=5.54e-07  ; I_ctl with bit 3 set, 29/1.6 fins
+Nrcopy_lo_a rcopy_lo_mid vbp vdd vdd pmos_rvt l=20n nfin=23 asej=2.11e-14 adej=1.06e-14 psej=6.89e-07 pdej=3.4e-08  ; adds the rest of 29/0.7 fins with bit 3 clear
+Nrcopy_lo_b rcopy_lo vbp rcopy_lo_mid vdd pmos_rvt l=20n nfin=23 asej=1.06e-14 adej=1.06e-14 psej=3.4e-08 pdej=3.4e-08  ; adds the rest of 29/0.7 fins with bit 3 clear
 Nrcopy_lo_sw vrep trim3 rcopy_lo vdd pmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; on with bit 3 clear
 Nrdiode_a rdiode_mid vrep vss vss nmos_rvt l=20n nfin=10 asej=9.18e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.4e-08  ; same as the ring diode
 Nrdiode_b vrep vrep rdiode_mid vss nmos_rvt l=20n nfin=10 asej=4.59e-15 adej=9.18e-15 psej=3.4e-08 pdej=3.38e-07  ; same as the ring diode
 
 * up base leg
-Nupbase_a upbase_mid vbp vdd vdd pmos_rvt l=20n nfin=21 asej=1.93e-14 adej=9.64e-15 psej=6.35e-07 pdej=3.4e-08  ; seven units of three fins, base of the trim
-Nupbase_b up_src vbp upbase_mid vdd pmos_rvt l=20n nfin=21 asej=9.64e-15 adej=1.93e-14 psej=3.4e-08 pdej=6.35e-07  ; seven units of three fins, base of the trim
+Nupbase_a upbase_mid vbp vdd vdd pmos_rvt l=20n nfin=19 asej=1.74e-14 adej=8.72e-15 psej=5.81e-07 pdej=3.4e-08  ; base of the trim, 19 fins against the legs' 21
+Nupbase_b up_src vbp upbase_mid vdd pmos_rvt l=20n nfin=19 asej=8.72e-15 adej=1.74e-14 psej=3.4e-08 pdej=5.81e-07  ; base of the trim, 19 fins against the legs' 21
 
 * up trim legs
-Nup0_a up0_mid vbp vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=1.38e-15 psej=1.49e-07 pdej=3.4e-08  ; one unit
-Nup0_b up0_leg vbp up0_mid vdd pmos_rvt l=20n nfin=3 asej=1.38e-15 adej=1.38e-15 psej=3.4e-08 pdej=3.4e-08  ; one unit
+Nup0_a up0_mid vbp vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=1.38e-15 psej=1.49e-07 pdej=3.4e-08  ; one unit of three fins
+Nup0_b up0_leg vbp up0_mid vdd pmos_rvt l=20n nfin=3 asej=1.38e-15 adej=1.38e-15 psej=3.4e-08 pdej=3.4e-08  ; one unit of three fins
 Nup0_sw up_src trimb0 up0_leg vdd pmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.84e-15 psej=3.4e-08 pdej=1.22e-07  ; small drop at the unit current
 Nup1_a up1_mid vbp vdd vdd pmos_rvt l=20n nfin=6 asej=5.51e-15 adej=2.75e-15 psej=2.3e-07 pdej=3.4e-08  ; two units
 Nup1_b up1_leg vbp up1_mid vdd pmos_rvt l=20n nfin=6 asej=2.75e-15 adej=2.75e-15 psej=3.4e-08 pdej=3.4e-08  ; two units
@@ -72,12 +73,12 @@ Nup2_b up2_leg vbp up2_mid vdd pmos_rvt l=20n nfin=12 asej=5.51e-15 adej=5.51e-1
 Nup2_sw up_src trimb2 up2_leg vdd pmos_rvt l=20n nfin=6 asej=2.75e-15 adej=5.51e-15 psej=3.4e-08 pdej=2.3e-07  ; small drop at the unit current
 
 * down base leg
-Ndnbase_a dnbase_mid vbn vss vss nmos_rvt l=20n nfin=21 asej=1.93e-14 adej=9.64e-15 psej=6.35e-07 pdej=3.4e-08  ; seven units of three fins, base of the trim
-Ndnbase_b dn_src vbn dnbase_mid vss nmos_rvt l=20n nfin=21 asej=9.64e-15 adej=1.93e-14 psej=3.4e-08 pdej=6.35e-07  ; seven units of three fins, base of the trim
+Ndnbase_a dnbase_mid vbn vss vss nmos_rvt l=20n nfin=19 asej=1.74e-14 adej=8.72e-15 psej=5.81e-07 pdej=3.4e-08  ; base of the trim, 19 fins against the legs' 21
+Ndnbase_b dn_src vbn dnbase_mid vss nmos_rvt l=20n nfin=19 asej=8.72e-15 adej=1.74e-14 psej=3.4e-08 pdej=5.81e-07  ; base of the trim, 19 fins against the legs' 21
 
 * down trim legs
-Ndn0_a dn0_mid vbn vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=1.38e-15 psej=1.49e-07 pdej=3.4e-08  ; one unit
-Ndn0_b dn0_leg vbn dn0_mid vss nmos_rvt l=20n nfin=3 asej=1.38e-15 adej=1.38e-15 psej=3.4e-08 pdej=3.4e-08  ; one unit
+Ndn0_a dn0_mid vbn vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=1.38e-15 psej=1.49e-07 pdej=3.4e-08  ; one unit of three fins
+Ndn0_b dn0_leg vbn dn0_mid vss nmos_rvt l=20n nfin=3 asej=1.38e-15 adej=1.38e-15 psej=3.4e-08 pdej=3.4e-08  ; one unit of three fins
 Ndn0_sw dn_src trim0 dn0_leg vss nmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.84e-15 psej=3.4e-08 pdej=1.22e-07  ; small drop at the unit current
 Ndn1_a dn1_mid vbn vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=2.75e-15 psej=2.3e-07 pdej=3.4e-08  ; two units
 Ndn1_b dn1_leg vbn dn1_mid vss nmos_rvt l=20n nfin=6 asej=2.75e-15 adej=2.75e-15 psej=3.4e-08 pdej=3.4e-08  ; two units
@@ -111,7 +112,7 @@ Ndn_dgn dn_dgate dn_gate vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-
 
 * steering switches
 * The main switches carry up to twice I_ctl at code 15, so they are six fins wide to keep the up
-* source saturated 50 mV above the highest vctl at ss.
+* source within 6% of its current 50 mV above the highest vctl at ss.
 Nup_main vctl up_gate up_src vdd pmos_slvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07  ; low threshold and six fins for headroom at vctl
 Nup_dump vrep up_dgate up_src vdd pmos_slvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07  ; same as the main switch
 Ndn_main vctl dn_gate dn_src vss nmos_slvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07  ; low threshold and six fins for headroom at vctl

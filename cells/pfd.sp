@@ -19,15 +19,16 @@ Nup_armd up_x qd up_arm vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 ps
 * up half: fire on the rising edge
 Nup_fire up_s r up_fire vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; sets faster than the arm node falls
 Nup_firx up_fire up_x vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=1.84e-15 psej=1.76e-07 pdej=3.4e-08  ; sets faster than the arm node falls
-Nup_hold up_s up_x vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; restores the state node after a clear, wide to beat the fire stack
+Nup_hold up_s up_x vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; restores the state node after a clear, wide to beat the fire stack
 
 * up half: pass pair clears once both edges are in
 * The clear path (pass pair, hold and state inverter) sets how long UP and DN are both high at
-* zero phase error, 22 ps at tt with these sizes. Do not shorten it further: with eight-fin pass
-* devices and a six-fin hold it fell to 18 ps, the pump's switches no longer opened fully within
-* it, and the charge at 25 ps rose to 1.2 times the linear gain.
-Nup_passa up_x qu up_pass vss nmos_rvt l=20n nfin=6 asej=2.75e-15 adej=5.51e-15 psej=3.4e-08 pdej=2.3e-07  ; six fins pull the arm node down fast, which sets the overlap
-Nup_passb up_pass qd vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=2.75e-15 psej=2.3e-07 pdej=3.4e-08  ; six fins pull the arm node down fast, which sets the overlap
+* zero phase error. With three-fin pass devices and a two-fin hold it was 36 ps at tt. Do not
+* shorten it much below these sizes' figure: at six and four fins it was 22 ps at tt and 19 ps at
+* ff, the pump's switches no longer opened fully within it, and the charge at 25 ps at ff rose to
+* 1.16 times the linear gain.
+Nup_passa up_x qu up_pass vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; four fins pull the arm node down fast, which sets the overlap
+Nup_passb up_pass qd vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=1.84e-15 psej=1.76e-07 pdej=3.4e-08  ; four fins pull the arm node down fast, which sets the overlap
 
 * up half: state inverter
 Nup_statep qu up_s vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; drives the pass gates and outputs
@@ -47,11 +48,11 @@ Ndn_armu dn_x qu dn_arm vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 ps
 * down half: fire on the rising edge
 Ndn_fire dn_s f dn_fire vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; mirror of the up half
 Ndn_firx dn_fire dn_x vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=1.84e-15 psej=1.76e-07 pdej=3.4e-08  ; mirror of the up half
-Ndn_hold dn_s dn_x vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; mirror of the up half
+Ndn_hold dn_s dn_x vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; mirror of the up half
 
 * down half: pass pair
-Ndn_passa dn_x qd dn_pass vss nmos_rvt l=20n nfin=6 asej=2.75e-15 adej=5.51e-15 psej=3.4e-08 pdej=2.3e-07  ; mirror of the up half
-Ndn_passb dn_pass qu vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=2.75e-15 psej=2.3e-07 pdej=3.4e-08  ; mirror of the up half
+Ndn_passa dn_x qd dn_pass vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; mirror of the up half
+Ndn_passb dn_pass qu vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=1.84e-15 psej=1.76e-07 pdej=3.4e-08  ; mirror of the up half
 
 * down half: state inverter
 Ndn_statep qd dn_s vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07  ; mirror of the up half

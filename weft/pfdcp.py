@@ -76,8 +76,9 @@ def runs(points, near_only=False):
     """Split the points into runs of consecutive cycles, each run one ngspice deck.
 
     The points within NEAR_SPAN_S form one run and the rest another, each in rising order of
-    phase error behind one cycle that is not measured. A large pulse moves vctl by tens of mV
-    and the next cycle starts before it has settled, so the small points never follow one. The
+    phase error behind one cycle that is not measured. A large pulse moves vctl by tens of mV,
+    and the pump's sense filter holds a share of that for tens of ns, so the small points never
+    follow one. The rising order keeps each divided-clock edge after the last one's fall. The
     pump-off cycles come last, behind one more cycle that is not measured, in which the enable
     falls.
     """
