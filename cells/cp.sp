@@ -111,8 +111,8 @@ Ndn_dgp dn_dgate dn_gate vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-
 Ndn_dgn dn_dgate dn_gate vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; one inverter of lag, drives the six-fin dump switch
 
 * steering switches
-* The main switches carry up to twice I_ctl at code 15, so they are six fins wide to keep the up
-* source within 6% of its current 50 mV above the highest vctl at ss.
+* The main switches carry up to twice I_ctl at code 15, so they are six fins wide. At ss the up
+* source then loses 6% of its current from 0.46 to 0.51 V, where the two-fin switches lost 15%.
 Nup_main vctl up_gate up_src vdd pmos_slvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07  ; low threshold and six fins for headroom at vctl
 Nup_dump vrep up_dgate up_src vdd pmos_slvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07  ; same as the main switch
 Ndn_main vctl dn_gate dn_src vss nmos_slvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07  ; low threshold and six fins for headroom at vctl
