@@ -86,7 +86,8 @@ Cw_n3 n3 0 {cwire*cfac}
 .control
 * integration and operating point
 * Gear at a 2 ps step lands within 0.002 fC of trap at 1 ps. Trap at 5 ps misses by about
-* 0.02 fC and at times stops on a too-small step. The shunts keep the operating point's gmin
+* 0.02 fC and at times stops on a too-small step. Gear at 4 ps ran 1.75 times faster, but its
+* charges moved by 0.01 to 0.045 fC against a 1.9 ps cap, as much as two 1 ps steps near zero. The shunts keep the operating point's gmin
 * stepping clear of singular matrices. With the pump off at ss, 1e12 was too weak to find an
 * operating point, because the parked pump leaves its replica and source nodes on leakage alone.
 * At 1e10 the shunt on the pump's output adds about 0.0001 fC to a window's charge.
