@@ -1,0 +1,105 @@
+"""Start-up bench measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from weft import startup
+from weft.wave import WaveError
+
+
+def exponential(tau=20e-9, start=10e-9, stop=400e-9, points=4001):
+    t = np.linspace(0.0, stop, points)
+    ratio = np.where(t < start, 0.0, 1.0 - np.exp(-(t - start) / tau))
+    return t, ratio
+
+
+def test_settle_time_of_an_exponential():
+    print("settling of a known exponential")
+    t, ratio = exponential()
+    expected = 20e-9 * math.log(100)
+    assert startup.settle_time(t, ratio, 10e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_scales_with_tolerance_and_start():
+    print("settling against tolerance and start time")
+    t, ratio = exponential(tau=10e-9)
+    assert startup.settle_time(t, ratio, 10e-9, tolerance=0.05) == pytest.approx(
+        10e-9 * math.log(20), rel=1e-3)
+    assert startup.settle_time(t, ratio, 0.0) == pytest.approx(10e-9 + 10e-9 * math.log(100),
+                                                                rel=1e-3)
+
+
+def test_settle_time_from_above_and_after_a_late_step():
+    print("settling from above, then a late excursion")
+    t, ratio = exponential()
+    above = 2.0 - ratio
+    assert startup.settle_time(t, above, 10e-9) == pytest.approx(20e-9 * math.log(100), rel=1e-3)
+    late = ratio.copy()
+    late[(t > 300e-9) & (t < 310e-9)] = 1.05
+    assert startup.settle_time(t, late, 10e-9) > 290e-9
+
+
+def test_response_that_never_settles_fails():
+    print("a response still outside the band fails")
+    t, ratio = exponential(tau=200e-9)
+    with pytest.raises(WaveError):
+        startup.settle_time(t, ratio, 10e-9)
+
+
+def test_garbled_response_fails():
+    print("non-finite or unordered input fails")
+    t, ratio = exponential()
+    ratio[5] = np.nan
+    with pytest.raises(WaveError):
+        startup.settle_time(t, ratio, 0.0)
+    with pytest.raises(WaveError):
+        startup.settle_time(t[::-1], exponential()[1], 0.0)
+
+
+def test_garbled_window_file_fails(tmp_path):
+    print("a garbled window file fails")
+    path = tmp_path / "startup_window_c460.txt"
+    path.write_text("0 0.1 0 2e-5\n1e-12 garbled 1e-12 2e-5\n")
+    with pytest.raises(WaveError):
+        startup.read_window(path, 0.7)
+    with pytest.raises(WaveError):
+        startup.read_window(tmp_path / "missing.txt", 0.7)
+
+
+def test_window_frequency_and_current(tmp_path):
+    print("frequency and current of a synthetic window")
+    t = np.arange(0, 3e-9, 1e-12)
+    n3 = 0.35 + 0.35 * np.sin(2 * np.pi * 5e9 * t)
+    current = np.full_like(t, 2.4e-5)
+    path = tmp_path / "window.txt"
+    np.savetxt(path, np.column_stack([t, n3, t, current]))
+    f_hz, i_a = startup.read_window(path, 0.7)
+    assert f_hz == pytest.approx(5e9, rel=1e-3)
+    assert i_a == pytest.approx(2.4e-5)
+
+
+def test_ring_gain_and_step_signs():
+    print("ring gain and the sign of the step")
+    assert startup.ring_gain(4.9e9, 5.1e9, 2.3e-5, 2.5e-5) == pytest.approx(
+        math.log(5.1 / 4.9) / math.log(2.5 / 2.3))
+    assert startup.ring_gain(5.1e9, 4.9e9, 2.5e-5, 2.3e-5) == pytest.approx(
+        math.log(5.1 / 4.9) / math.log(2.5 / 2.3))
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    falling = np.array([2.0e-5, 2.0e-5, 1.96e-5, 1.96e-5])
+    assert startup.step_percent(t, falling, 0.33, 0.5e-9, 2.5e-9) == pytest.approx(
+        100 * (0.98 ** 0.33 - 1))
+    assert startup.step_percent(t, falling[::-1], 0.33, 0.5e-9, 2.5e-9) > 0
+    with pytest.raises(WaveError):
+        startup.step_percent(t, falling, 0.33, 0.5e-9, 5e-9)
+    with pytest.raises(WaveError):
+        startup.ring_gain(5e9, 5e9, 2e-5, 2e-5)
+
+
+def test_filter_values_from_the_cell():
+    print("filter values read from the cell text")
+    text = "Rfilt vin vout {200k*rfac}  ; reason\nCfilt vout vdd {2p*cfac}  ; reason\n"
+    assert startup.filter_values(text) == (pytest.approx(200e3), pytest.approx(2e-12))
+    with pytest.raises(WaveError):
+        startup.filter_values("Rfilt vin vout {200k*rfac}\n")
