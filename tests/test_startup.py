@@ -103,3 +103,31 @@ def test_filter_values_from_the_cell():
     assert startup.filter_values(text) == (pytest.approx(200e3), pytest.approx(2e-12))
     with pytest.raises(WaveError):
         startup.filter_values("Rfilt vin vout {200k*rfac}\n")
+
+
+def test_next_band_brackets_the_target():
+    print("band search steps toward 5 GHz and stops at a bracket")
+    ladder = {b: 6.774e9 * 0.945 ** (b - 8) for b in range(16)}
+    seen = {8: ladder[8]}
+    order = []
+    band = startup.next_band(seen)
+    while band is not None:
+        order.append(band)
+        seen[band] = ladder[band]
+        band = startup.next_band(seen)
+    assert seen[13] >= 5e9 > seen[14]
+    assert 13 in seen and 14 in seen and len(order) <= 4
+    slow = {b: 4.5e9 * 0.95 ** (b - 8) for b in range(16)}
+    seen = {8: slow[8]}
+    band = startup.next_band(seen)
+    while band is not None:
+        seen[band] = slow[band]
+        band = startup.next_band(seen)
+    assert min(b for b in seen if slow[b] >= 5e9) == max(b for b in seen if slow[b] >= 5e9)
+    assert any(slow[b] < 5e9 for b in seen)
+
+
+def test_next_band_fails_past_the_last_band():
+    print("a target beyond every band fails")
+    with pytest.raises(WaveError):
+        startup.next_band({14: 9e9, 15: 8e9})

@@ -173,24 +173,50 @@ def run_band(corner, band, long_run):
     folder = spice.prepare(corner.folder)
     deck = folder / f"startup_b{band}{'' if long_run else '_probe'}.sp"
     deck.write_text(deck_text(corner, band, long_run))
-    # Only the solver changes on a retry, because a shunt would load the filtered line.
-    log = spice.run_with_retries(deck, folder, retries=spice.RETRIES[:1])
+    # A retry never adds a shunt, because it would load the filtered line. At ff the time
+    # step stalled in the parked bias under a 50 ps cap and ran under 20 ps.
+    retries = (("a 20 ps step cap", {" 0 50p\n": " 0 20p\n"}),) + spice.RETRIES[:1]
+    log = spice.run_with_retries(deck, folder, retries=retries)
     return spice.values(log, ["i_final", "line_offset"])
 
 
-def pick_band(corner):
-    """The band whose code-460 window runs nearest 5 GHz, stepping from band 8."""
+def next_band(seen, target_hz=TARGET_HZ):
+    """The band to probe next, or None once two probed neighbours bracket the target.
+
+    seen maps probed bands to their frequencies. A higher band is slower. With two
+    probes, the next band is extrapolated in log frequency, so a far target takes
+    few probes.
+    """
+    bands = sorted(seen)
+    for low, high in zip(bands, bands[1:]):
+        if high == low + 1 and seen[low] >= target_hz > seen[high]:
+            return None
+    last = bands[-1] if len(bands) == 1 else max(seen, key=lambda b: -abs(math.log(seen[b] / target_hz)))
+    step = 1 if seen[last] > target_hz else -1
+    if len(bands) >= 2:
+        per_band = math.log(seen[bands[0]] / seen[bands[-1]]) / (bands[-1] - bands[0])
+        if per_band > 0:
+            jump = round(math.log(seen[last] / target_hz) / per_band)
+            step = jump if jump != 0 else step
+    band = min(max(last + step, 0), 15)
+    while band in seen:
+        band += 1 if seen[last] > target_hz else -1
+    if not 0 <= band <= 15:
+        raise WaveError(f"no pair of bands around {target_hz / 1e9:g} GHz in {bands}")
+    return band
+
+
+def pick_band(corner, probes=8):
+    """The band whose code-460 window runs nearest 5 GHz, starting from band 8."""
     seen = {}
     band = FIRST_BAND
-    while 0 <= band < 16 and band not in seen and len(seen) < 6:
+    while band is not None:
+        if len(seen) == probes:
+            raise WaveError(f"no pair of bands around {TARGET_HZ / 1e9:g} GHz in {sorted(seen)}")
         run_band(corner, band, long_run=False)
         seen[band] = read_window(corner.folder / f"startup_window_c{CODE}.txt", corner.vdd)[0]
         print(f"band {band} runs at {seen[band] / 1e9:.3f} GHz", flush=True)
-        band += 1 if seen[band] > TARGET_HZ else -1
-    faster = [b for b, f in seen.items() if f >= TARGET_HZ]
-    slower = [b for b, f in seen.items() if f < TARGET_HZ]
-    if not faster or not slower:
-        raise WaveError(f"no pair of bands around {TARGET_HZ / 1e9:g} GHz in {sorted(seen)}")
+        band = next_band(seen)
     return min(seen, key=lambda b: abs(math.log(seen[b] / TARGET_HZ)))
 
 
