@@ -130,15 +130,17 @@ def deck_text(corner, band, long_run):
               "* The held ring draws its current from vdd, not from vctl.",
               "Rhold n1 0 {rhold}",
               "Ikick 0 n1 pulse(0 500u 0 5p 5p 20p 1)",
-              ".ic v(xdiv.ta)={vdd} v(xdiv.tm)={vdd}"]
+              "* The windows' operating point failed at ff with the ring at its balance point.",
+              ".ic v(n1)=0 v(xdiv.ta)={vdd} v(xdiv.tm)={vdd}"]
 
-    # Tighter charge tolerance: the enable edge stopped the time step at tt and ss without it.
+    # Tighten the charge tolerance, because the enable edge stopped the time step at tt and ss.
     lines = [line.replace("itl1=1000", "chgtol=1e-18 itl1=1000") if line.startswith(".options")
              else line for line in lines]
 
     control = [".control", "set noaskquit"]
     if long_run:
-        control += [f"tran 0.1n {STOP_S:.4e} 0 50p",
+        # At ff the time step stalled in the parked bias under a 50 ps cap.
+        control += [f"tran 0.1n {STOP_S:.4e} 0 20p",
                     "wrdata startup_run.txt i(vsense) v(vbp) v(vbp_raw)"]
 
     # final state, enabled with the filter settled
@@ -150,7 +152,8 @@ def deck_text(corner, band, long_run):
     # oscillating windows about the code
     control += ["alterparam rhold=1e12"]
     for code in (FIT_CODES if long_run else (CODE,)):
-        control += [f"alterparam bit_{line}={value}" for line, value in decks.code_bits(code).items()]
+        control += [f"alterparam bit_{line}={value}"
+                    for line, value in decks.code_bits(code).items()]
         control += ["reset", f"tran 1p {WINDOW_S:.4e} 0 3p",
                     f"wrdata startup_window_c{code}.txt v(n3) i(vsense)"]
     control += [f'echo "{spice.DONE}"', ".endc", ".end"]
@@ -173,10 +176,8 @@ def run_band(corner, band, long_run):
     folder = spice.prepare(corner.folder)
     deck = folder / f"startup_b{band}{'' if long_run else '_probe'}.sp"
     deck.write_text(deck_text(corner, band, long_run))
-    # A retry never adds a shunt, because it would load the filtered line. At ff the time
-    # step stalled in the parked bias under a 50 ps cap and ran under 20 ps.
-    retries = (("a 20 ps step cap", {" 0 50p\n": " 0 20p\n"}),) + spice.RETRIES[:1]
-    log = spice.run_with_retries(deck, folder, retries=retries)
+    # A retry never adds a shunt, because it would load the filtered line.
+    log = spice.run_with_retries(deck, folder, retries=spice.RETRIES[:1])
     return spice.values(log, ["i_final", "line_offset"])
 
 
@@ -191,7 +192,7 @@ def next_band(seen, target_hz=TARGET_HZ):
     for low, high in zip(bands, bands[1:]):
         if high == low + 1 and seen[low] >= target_hz > seen[high]:
             return None
-    last = bands[-1] if len(bands) == 1 else max(seen, key=lambda b: -abs(math.log(seen[b] / target_hz)))
+    last = min(seen, key=lambda b: abs(math.log(seen[b] / target_hz)))
     step = 1 if seen[last] > target_hz else -1
     if len(bands) >= 2:
         per_band = math.log(seen[bands[0]] / seen[bands[-1]]) / (bands[-1] - bands[0])
