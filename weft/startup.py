@@ -26,6 +26,7 @@ WINDOW_SETTLE_S = 1e-9
 WINDOW_PERIODS = 5
 NOISE_FREQUENCIES = (1e6, 10e6)
 NOISE_CODE = 301
+KLU_RETRY = (("KLU", {"method=trap ": "method=trap klu "}),)
 FILTER_RESISTOR = re.compile(r"^Rfilt\s+vin\s+vout\s+\{([0-9.eE+-]+)k\*rfac\}", re.MULTILINE)
 FILTER_CAPACITOR = re.compile(r"^Cfilt\s+vout\s+vdd\s+\{([0-9.eE+-]+)p\*cfac\}", re.MULTILINE)
 
@@ -90,8 +91,9 @@ def filter_values(netlist_text):
 def deck_text(corner, band, long_run):
     """The deck at one band: start-up run, final state and oscillating windows."""
     vdd = corner.vdd
+    # KLU stalled the start-up run in the parked bias at ff, and the sparse solver did not.
     lines = decks.header(corner, f"weft start-up at band {band}", ["vco"],
-                         nodeset={"vbp_raw": 0.48})
+                         nodeset={"vbp_raw": 0.48}, solver="sparse")
     bits = {**decks.code_bits(CODE), **decks.band_bits(band)}
     lines += [f".param supply0=0 fast0=0 fast1={vdd} enb1={vdd} rhold=1",
               ".param " + " ".join(f"bit_{line}={value}" for line, value in bits.items())]
@@ -177,7 +179,7 @@ def run_band(corner, band, long_run):
     deck = folder / f"startup_b{band}{'' if long_run else '_probe'}.sp"
     deck.write_text(deck_text(corner, band, long_run))
     # A retry never adds a shunt, because it would load the filtered line.
-    log = spice.run_with_retries(deck, folder, retries=spice.RETRIES[:1])
+    log = spice.run_with_retries(deck, folder, retries=KLU_RETRY)
     return spice.values(log, ["i_final", "line_offset"])
 
 
