@@ -30,16 +30,16 @@ Npd_b ctat_b ctat_p pd_mid vdd pmos_rvt l=20n nfin=8 asej=3.67e-15 adej=7.34e-15
 Ccomp ctat_b vss {20f*cfac}
 
 * summed output
-* The output branch carries eight times the current of the DAC's 160-fin reference, so that it
-* charges the bias line filter within the bias wait and gives the filter a low source resistance.
+* The output diode has eight times the fins of a 160-fin reference and carries eight times its
+* current, so vbp is unchanged while the diode charges the bias line filter within the bias wait.
 Nsum_ptat_a vbp ptat_n sum_ptat_mid vss nmos_rvt l=20n nfin=16 asej=7.34e-15 adej=1.47e-14 psej=3.4e-08 pdej=5e-07  ; eight copies of the constant-gm current
 Nsum_ptat_b sum_ptat_mid ptat_n vss vss nmos_rvt l=20n nfin=16 asej=1.47e-14 adej=7.34e-15 psej=5e-07 pdej=3.4e-08  ; eight copies of the constant-gm current
-Nsum_vt_a vbp ctat_a sum_vt_mid vss nmos_rvt l=20n nfin=192 asej=8.81e-14 adej=1.76e-13 psej=3.4e-08 pdej=5.252e-06  ; eight copies of the threshold-referenced current
-Nsum_vt_b sum_vt_mid ctat_a vss vss nmos_rvt l=20n nfin=192 asej=1.76e-13 adej=8.81e-14 psej=5.252e-06 pdej=3.4e-08  ; eight copies of the threshold-referenced current
+Nsum_vt_a vbp ctat_a sum_vt_mid vss nmos_rvt l=20n nfin=192 asej=8.81e-14 adej=1.76e-13 psej=3.4e-08 pdej=5.252e-06  ; twelve times the threshold-referenced core's current
+Nsum_vt_b sum_vt_mid ctat_a vss vss nmos_rvt l=20n nfin=192 asej=1.76e-13 adej=8.81e-14 psej=5.252e-06 pdej=3.4e-08  ; twelve times the threshold-referenced core's current
 Nout_a out_mid vbp vdd vdd pmos_rvt l=20n nfin=1280 asej=1.18e-12 adej=5.88e-13 psej=3.463e-05 pdej=3.4e-08  ; 160 DAC LSB fins at eight times the current
 Nout_b vbp vbp out_mid vdd pmos_rvt l=20n nfin=1280 asej=5.88e-13 adej=1.18e-12 psej=3.4e-08 pdej=3.463e-05  ; 160 DAC LSB fins at eight times the current
-Nvbn_p_a vbn_p_mid vbp vdd vdd pmos_rvt l=20n nfin=160 asej=1.47e-13 adej=7.34e-14 psej=4.39e-06 pdej=3.4e-08  ; copies the summed current
-Nvbn_p_b vbn vbp vbn_p_mid vdd pmos_rvt l=20n nfin=160 asej=7.34e-14 adej=1.47e-13 psej=3.4e-08 pdej=4.39e-06  ; copies the summed current
+Nvbn_p_a vbn_p_mid vbp vdd vdd pmos_rvt l=20n nfin=160 asej=1.47e-13 adej=7.34e-14 psej=4.39e-06 pdej=3.4e-08  ; an eighth of the summed current, so vbn is unchanged
+Nvbn_p_b vbn vbp vbn_p_mid vdd pmos_rvt l=20n nfin=160 asej=7.34e-14 adej=1.47e-13 psej=3.4e-08 pdej=4.39e-06  ; an eighth of the summed current, so vbn is unchanged
 Nvbn_a vbn vbn vbn_mid vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; NMOS diode of the summed current
 Nvbn_b vbn_mid vbn vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=1.84e-15 psej=1.76e-07 pdej=3.4e-08  ; NMOS diode of the summed current
 
