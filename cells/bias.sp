@@ -32,6 +32,8 @@ Ccomp ctat_b vss {20f*cfac}
 * summed output
 * The output diode has eight times the fins of a 160-fin reference and carries eight times its
 * current, so vbp is unchanged while the diode charges the bias line filter within the bias wait.
+* Keep the factor at eight. At sixteen the larger mirror gates on ctat_a set the bias ringing
+* at ff, and at thirty-two at tt as well.
 Nsum_ptat_a vbp ptat_n sum_ptat_mid vss nmos_rvt l=20n nfin=16 asej=7.34e-15 adej=1.47e-14 psej=3.4e-08 pdej=5e-07  ; eight copies of the constant-gm current
 Nsum_ptat_b sum_ptat_mid ptat_n vss vss nmos_rvt l=20n nfin=16 asej=1.47e-14 adej=7.34e-15 psej=5e-07 pdej=3.4e-08  ; eight copies of the constant-gm current
 Nsum_vt_a vbp ctat_a sum_vt_mid vss nmos_rvt l=20n nfin=192 asej=8.81e-14 adej=1.76e-13 psej=3.4e-08 pdej=5.252e-06  ; twelve times the threshold-referenced core's current
