@@ -228,7 +228,8 @@ def noise_deck_text(corner):
 
     Each circuit drives a held vctl, and a current-controlled source turns the held
     current into the output voltage, one volt per ampere. The circuits share only the
-    ideal supply, so each output sees its own devices alone.
+    ideal supply, so each output sees its own devices alone. The kit's cards have no
+    noise section, so BSIM-CMG's default flicker parameters apply.
     """
     guesses = {node: 0.48 for node in ("raw_op", "vbp_op", "raw_f", "vbp_f", "vbp_u")}
     lines = decks.header(corner, "weft bias line noise", nodeset={**guesses, "vctl_op": 0.4},
@@ -278,6 +279,7 @@ def noise_deck_text(corner):
 
 def noise_figures(corner):
     """Current noise into vctl at 1 and 10 MHz, with amplitude ratios to the diode alone."""
+    print("noise of the bias line at code 301", flush=True)
     folder = spice.prepare(corner.folder)
     deck = folder / "startup_noise.sp"
     deck.write_text(noise_deck_text(corner))
@@ -310,6 +312,7 @@ def noise_figures(corner):
 
 def figures(corner):
     band = pick_band(corner)
+    print(f"start-up run and windows at band {band}", flush=True)
     final = run_band(corner, band, long_run=True)
     folder = corner.folder
 
