@@ -123,7 +123,9 @@ def sweep_deck(header, netlist, cells, vctl, vbp, path, first=0, last=CODES - 1)
         lines += [f"Xdac{i} {ports} vbp out{i} vdd 0 {cell_lines[0].split()[1]}",
                   f"Vsense{i} out{i} vctl 0",
                   f"Cw_out{i} out{i} 0 {{cwire*cfac}}"]
-    lines += [".options klu",
+    # Shunt every node with 10 GOhm, which the operating point needs. The 1 GOhm of the other
+    # benches took 0.5 nA from every stack's middle node, 8% of a one-fin LSB source.
+    lines += [".options klu rshunt=1e10",
               ".control",
               f"dc vcode {first} {last} 1",
               f"wrdata {SWEEP_FILE} vdd " + " ".join(f"code{bit}" for bit in range(BITS)) + " "
