@@ -6,4 +6,6 @@
 
 **Why it misses.** A one-fin stack at vbp runs at about 18 nA, deep in weak inversion, and 15 mV of offset on each of its two devices gives it a relative sigma of 38% (200 stacks at tt, 37% for 32-fin stacks). A 31 LSB cell of four stacks keeps 20%, or 6 LSB. Reaching a boundary sigma near 0.25 LSB by averaging alone needs several thousand stacks, which neither the bench nor the loop run can carry.
 
-**Run.** The `dac` bench could not be run in full. Its DC sweep needs dynamic gmin stepping at nearly every code, because the OSDI devices get no Newton limiting, and 16 copies of this cell took about 75 s a code (7 codes in 9 minutes), about 21 hours a worker for 1024 codes. The figure instead comes from one operating point a corner at code 1023, with every source steered, on the bench's 30 seeds and the drawn cell. A 0 V source in series with each steer device gives each source's current, and each code's current is the sum of the sources that it steers. Since vctl, vbp and the supply are held by ideal sources, the sources share no node, so the sum is exact apart from the 10 GOhm node shunts.
+**Run.** The `dac` bench could not be run in full. Its DC sweep needs dynamic gmin stepping at nearly every code, because the OSDI devices get no Newton limiting. Under `signoff sim signoff/pll.toml dac --corner tt` the lock run gave vctl = 0.4043 V and vbp = 0.4821 V, and the two workers of 15 and 16 copies took about 4 minutes for their first two codes, which puts 1024 codes near 30 hours. That run was stopped and exited with 1. The figure instead comes from one operating point a corner at code 1023, with every source steered, on the bench's 30 seeds and the drawn cell. A 0 V source in series with each steer device gives each source's current, and each code's current is the sum of the sources that it steers. Since vctl, vbp and the supply are held by ideal sources, the sources share no node, so the sum is exact apart from the 10 GOhm node shunts.
+
+**Compliance.** At code 1023 the drawn cell's current falls by 5.1% from vctl = 0.4 V to 0.5 V at tt and by 3.0% from the lock voltage (0.415 V) to 0.465 V at ss, against 5.0% and 2.9% for the old cell.
