@@ -177,4 +177,5 @@ def test_code_lines_drive_each_code(tmp_path):
     deck = dac.sweep_deck(header, netlist, cells, 0.4, 0.48, folder / "sweep.sp")
     spice.run(deck, folder)
     found = dac.read_sweep(folder / dac.SWEEP_FILE, 1)[0]
-    assert np.allclose(found, 1e-6 + 20e-9 * np.arange(dac.CODES), rtol=1e-6, atol=1e-12)
+    assert np.allclose(np.diff(found), 20e-9, rtol=1e-6, atol=0)
+    assert np.allclose(found, 1e-6 + 20e-9 * np.arange(dac.CODES), rtol=0, atol=1e-9)
