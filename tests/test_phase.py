@@ -151,30 +151,96 @@ def test_static_phase_offset():
 
 def test_spur_of_a_known_modulation():
     for beta in (0.01, 0.02, 0.002):
-        spur = phase.spur_dbc(modulated_edges(beta), F_REF_HZ, 16)
+        spur = phase.spur_dbc(modulated_edges(beta, cycles=128), F_REF_HZ, 16)
         expected = 20 * math.log10(beta / 2)
         print(f"beta {beta}: {spur:.3f} dBc against {expected:.3f} dBc")
         assert spur == pytest.approx(expected, abs=0.05)
 
     # Reject a tone at twice f_ref and a partial last cycle
-    second = phase.spur_dbc(modulated_edges(0.02, harmonic=2), F_REF_HZ, 16)
+    second = phase.spur_dbc(modulated_edges(0.02, cycles=128, harmonic=2), F_REF_HZ, 16)
     assert second < -100
-    ragged = modulated_edges(0.01, cycles=41)[:-5]
+    ragged = modulated_edges(0.01, cycles=129)[:-5]
     assert phase.spur_dbc(ragged, F_REF_HZ, 16) == pytest.approx(-46.02, abs=0.05)
 
 
+def test_spur_needs_128_cycles():
+    edges = modulated_edges(0.01, cycles=127)
+    with pytest.raises(WaveError):
+        phase.spur_dbc(edges, F_REF_HZ, 16)
+    with pytest.raises(WaveError):
+        phase.limit_tone_dbc(edges, F_REF_HZ, 16)
+
+
+def two_tone_edges(beta_ref, tones, ratio=16, cycles=144):
+    """Oscillator edges with beta_ref at f_ref and (beta, harmonic) tones below it."""
+    f_out = ratio * F_REF_HZ
+    count = np.arange(cycles * ratio, dtype=float)
+    t = count / f_out
+    for _ in range(8):
+        swing = beta_ref * np.sin(2 * math.pi * F_REF_HZ * t + 0.3)
+        for beta, harmonic in tones:
+            swing += beta * np.sin(2 * math.pi * harmonic * F_REF_HZ * t + 1.1)
+        t = (count - swing / (2 * math.pi)) / f_out
+    return 2e-9 + t
+
+
+def test_spur_and_limit_tone_of_a_known_record():
+    edges = two_tone_edges(0.004, [(0.02, 1 / 8)])
+    spur = phase.spur_dbc(edges, F_REF_HZ, 16)
+    tone, tone_hz = phase.limit_tone_dbc(edges, F_REF_HZ, 16)
+    print(f"spur {spur:.2f} dBc, tone {tone:.2f} dBc at {tone_hz / 1e6:.2f} MHz")
+    assert spur == pytest.approx(20 * math.log10(0.002), abs=1.0)
+    assert tone == pytest.approx(20 * math.log10(0.01), abs=1.0)
+    assert tone_hz == pytest.approx(F_REF_HZ / 8)
+
+
+def test_limit_tone_picks_the_larger_in_either_order():
+    for large, small in ((1 / 8, 1 / 4), (1 / 4, 1 / 8)):
+        edges = two_tone_edges(0.002, [(0.02, large), (0.005, small)])
+        tone, tone_hz = phase.limit_tone_dbc(edges, F_REF_HZ, 16)
+        print(f"tones at f_ref x {large} and x {small}: {tone:.2f} dBc at {tone_hz / 1e6:.2f} MHz")
+        assert tone_hz == pytest.approx(large * F_REF_HZ)
+        assert tone == pytest.approx(20 * math.log10(0.01), abs=1.0)
+
+
 def test_spur_rejects_bad_input():
-    edges = modulated_edges(0.01)
+    edges = modulated_edges(0.01, cycles=128)
     with pytest.raises(WaveError):
         phase.spur_dbc(edges, F_REF_HZ, 20)
-    with pytest.raises(WaveError):
-        phase.spur_dbc(edges[:31], F_REF_HZ, 16)
     with pytest.raises(WaveError):
         phase.spur_dbc(np.append(edges, math.nan), F_REF_HZ, 16)
     with pytest.raises(WaveError):
         phase.spur_dbc([], F_REF_HZ, 16)
     with pytest.raises(WaveError):
         phase.spur_dbc(edges, 0.0, 16)
+
+
+def test_locked_cycles_counts_the_clean_end():
+    errors = np.full(150, 5e-12)
+    slips = np.zeros(150, dtype=bool)
+    errors[:12] = 200e-12
+    assert phase.locked_cycles(errors, slips) == 138
+    errors[100] = -21e-12
+    assert phase.locked_cycles(errors, slips) == 49
+    slips[140] = True
+    assert phase.locked_cycles(errors, slips) == 9
+    assert phase.locked_cycles(np.full(10, 1e-12), np.zeros(10)) == 10
+    with pytest.raises(WaveError):
+        phase.locked_cycles(errors, slips[:-1])
+    with pytest.raises(WaveError):
+        phase.locked_cycles(np.append(errors[:-1], math.nan), slips)
+
+
+def test_fine_step_cycle_after_coarse_and_medium_steps():
+    # Eight-LSB steps, then one-LSB steps, then the fine step toggling one code
+    codes = [300, 308, 316, 308, 316, 315, 314, 313, 314, 315, 314.5, 314.2, 315, 314.9, 315.1]
+    print(f"fine step from cycle {phase.fine_step_cycle(codes)}")
+    assert phase.fine_step_cycle(codes) == 10
+    assert phase.fine_step_cycle([316.0, 316.03, 316.06, 315.97, 316.0, 316.03, 315.99]) == 0
+    assert phase.fine_step_cycle([316, 308, 316.5, 316.4]) == 3
+    for bad in ([316.0], [316.0, math.nan], None):
+        with pytest.raises(WaveError):
+            phase.fine_step_cycle(bad)
 
 
 def test_decay_rate_of_a_known_step():
@@ -220,3 +286,86 @@ def test_model_error_rejects_bad_input():
                                 (good, np.append(good[:-1], math.nan)), (None, good)):
         with pytest.raises(WaveError):
             phase.model_err_pct(measured, predicted)
+
+
+def step_response(gain, decay, drift_ps=0.4, residual_ps=2.0, step_ps=-100.0, step_index=10,
+                  cycles=26):
+    """A loop settled on its drift and residual, then a reference step: errors in ps."""
+    settled = residual_ps + drift_ps / gain
+    stored = gain * (settled - residual_ps) / (1 - decay) * decay
+    errors = [settled]
+    for n in range(cycles - 1):
+        stored = decay * stored + gain * (errors[-1] - residual_ps)
+        following = errors[-1] + drift_ps - (1 - decay) * stored
+        if n + 1 == step_index:
+            following += step_ps
+        errors.append(following)
+    return np.array(errors)
+
+
+DECAY = math.exp(-2 * math.pi * 71e6 / F_REF_HZ)
+
+
+def test_step_fit_finds_a_known_gain():
+    for gain in (0.28, 0.2, 0.4):
+        for drift, residual in ((0.4, 2.0), (-1.5, -6.0)):
+            errors = step_response(gain, DECAY, drift, residual)
+            fitted, constant = phase.fit_step_gain(errors, 10, DECAY)
+            print(f"g {gain} drift {drift} residual {residual}: fitted {fitted:.5f}")
+            assert fitted == pytest.approx(gain, rel=1e-4)
+            assert constant == pytest.approx(drift + gain * residual, abs=1e-3)
+
+
+def test_step_fit_refuses_a_wrong_sign_or_a_garbled_series():
+    errors = step_response(0.28, DECAY)
+    wrong = 2 * errors[:11].mean() - errors
+    wrong[:10] = errors[:10]
+    with pytest.raises(WaveError):
+        phase.fit_step_gain(step_response(-0.05, DECAY, drift_ps=0.0, residual_ps=0.0), 10, DECAY)
+    for bad in (np.append(errors[:-1], math.nan), errors[:13], None, np.full(26, 3.0)):
+        with pytest.raises(WaveError):
+            phase.fit_step_gain(bad, 10, DECAY)
+    with pytest.raises(WaveError):
+        phase.fit_step_gain(errors, 10, 1.2)
+
+
+def test_step_decay_rate_of_known_roots():
+    # Without a pole the loop decays by 1 - g a cycle
+    assert phase.step_decay_rate(0.3, 1e-12) == pytest.approx(-math.log(0.7), rel=1e-6)
+    # With the pole the roots of z^2 - (1 + a - g (1 - a)) z + a are real here
+    middle = (1 + DECAY - 0.28 * (1 - DECAY)) / 2
+    largest = middle + math.sqrt(middle ** 2 - DECAY)
+    assert phase.step_decay_rate(0.28, DECAY) == pytest.approx(-math.log(largest), rel=1e-9)
+    with pytest.raises(WaveError):
+        phase.step_decay_rate(-0.1, DECAY)
+
+
+def test_step_comparison_catches_a_gain_20_percent_off():
+    measured = step_response(0.28, DECAY)
+    assert phase.step_comparison(measured, measured, 10, DECAY)[0] == pytest.approx(0, abs=1e-6)
+    for model_gain in (0.28 * 1.2, 0.28 / 1.2):
+        model = step_response(model_gain, DECAY, drift_ps=0.4 * model_gain / 0.28)
+        model[:10] = measured[:10]
+        error, rate, gap, fitted, model_fitted = phase.step_comparison(measured, model, 10, DECAY)
+        third = abs(model[13] - measured[13])
+        print(f"model g {model_gain:.3f}: error {error:.1f} %, rate {rate:.1f} %, gap {gap:.1f} %, "
+              f"gap at the third cycle {third:.2f} ps")
+        assert error >= 20
+        assert third == pytest.approx(8, abs=3)
+        assert fitted == pytest.approx(0.28, rel=1e-4)
+        assert model_fitted == pytest.approx(model_gain, rel=1e-4)
+    reversed_error = phase.step_comparison(
+        step_response(0.28 * 1.2, DECAY, drift_ps=0.48), measured, 10, DECAY)[0]
+    assert reversed_error >= 20
+
+
+def test_step_comparison_rejects_bad_input():
+    measured = step_response(0.28, DECAY)
+    with pytest.raises(WaveError):
+        phase.step_comparison(measured[:20], measured, 10, DECAY)
+    with pytest.raises(WaveError):
+        phase.step_comparison(measured, np.append(measured[:-1], math.nan), 10, DECAY)
+    with pytest.raises(WaveError):
+        phase.step_comparison(step_response(0.28, DECAY, step_ps=-0.5), measured, 10, DECAY)
+    with pytest.raises(WaveError):
+        phase.step_comparison(measured, measured, 2, DECAY)

@@ -79,3 +79,29 @@ def test_header_rejects_an_unknown_solver(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     with pytest.raises(ValueError):
         decks.header(corner, "title", solver="gmres")
+
+
+def test_ring_gain_is_local():
+    # ln f = 22.3 + 0.5 u - 0.1 u^2 with u = ln(I / 20 uA): the slope at 25 uA is 0.5 - 0.2 ln 1.25
+    def point(ictl):
+        u = math.log(ictl / 20e-6)
+        return Point(7, 0, math.exp(22.3 + 0.5 * u - 0.1 * u * u), 0.4, ictl)
+    points = [point(i) for i in (16e-6, 20e-6, 26e-6, 22e-6)]
+    for at in (25e-6, 17e-6):
+        expected = 0.5 - 0.2 * math.log(at / 20e-6)
+        assert presets.ring_gain(points, at) == pytest.approx(expected, rel=1e-6)
+        assert presets.ring_gain(points[::-1], at) == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(spice.SpiceError):
+        presets.ring_gain(points, 30e-6)
+    with pytest.raises(spice.SpiceError):
+        presets.ring_gain(points[:2] + points[:1], 18e-6)
+
+
+def test_fit_runs_measure_after_the_settle_and_read_the_dac(tmp_path):
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    fit = presets.oscillator_deck(corner, (8, 410), tmp_path / "fit.sp", admittance=True,
+                                  settle_s=presets.FIT_SETTLE_S).read_text()
+    band = presets.oscillator_deck(corner, (8, 410), tmp_path / "band.sp").read_text()
+    assert "rise=1 from=1.2000e-08" in fit and "rise=1 from=1.5000e-09" in band
+    assert "tran 1p 1.5500e-08 0 2p" in fit
+    assert 'echo "b_dac = $&b_dac"' in fit and "b_dac" not in band

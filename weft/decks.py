@@ -79,11 +79,23 @@ def trim_bits(trim):
     return {line: (trim >> i) & 1 for i, line in enumerate(TRIM)}
 
 
+def boot_levels(band, trim, code, ratio):
+    """Logic line levels (0 or 1) that the co-simulation wrapper drives while it boots.
+
+    The logic is in BIAS then, so the bias is on and the pump is parked.
+    """
+    levels = {**code_bits(code), **band_bits(band), **trim_bits(trim), **ratio_bits(ratio)}
+    levels.update({"cp_en": 0, "bias_en": 1})
+    return levels
+
+
 def logic(used, clock="ref_a", fb="fb_a", early="early"):
     """The control logic in d_cosim, with each used output through a kit inverter.
 
     The bridges drive the inverted level, so each kit inverter restores it and
-    the analog input sees a real edge from a real output stage.
+    the analog input sees a real edge from a real output stage. The divided
+    clock and the early line each carry one kit inverter's gate as the logic's
+    input load.
     """
     if not COSIM.is_file():
         raise FileNotFoundError(f"{COSIM} is missing; run 'make build'")
@@ -100,7 +112,21 @@ def logic(used, clock="ref_a", fb="fb_a", early="early"):
              "Aout [" + " ".join(f"~q_{name}" for name in used) + "] ["
              + " ".join(f"nb_{name}" for name in used) + "] to_analog"]
     lines += [f"Xdrv_{name} 0 vdd nb_{name} {name} {INVERTER}" for name in used]
+
+    # Load the logic's inputs with a kit gate each
+    for name, node in (("fbclk", fb), ("early", early)):
+        lines += [f"Xgate_{name} 0 vdd {node} gate_{name} {INVERTER}",
+                  f"Cw_gate_{name} gate_{name} 0 {{cwire*cfac}}"]
     return lines
+
+
+def initial_levels(levels, vdd):
+    """An .ic line that holds logic lines at their levels while the operating point is solved.
+
+    The co-simulation drives its outputs only once the transient starts, so
+    without it every line would start low and kick the DAC and the bias.
+    """
+    return ".ic " + " ".join(f"v({line})={vdd * value:.4f}" for line, value in levels.items())
 
 
 # Early clock pulse that puts the detector in a known state. The operating point
@@ -108,11 +134,27 @@ def logic(used, clock="ref_a", fb="fb_a", early="early"):
 EARLY_PULSE = (0.3e-9, 0.5e-9)
 
 
-def reference(first_edge_s, period_s=3.2e-9, node="ref_a"):
-    """Reference clock with 20 ps edges through a driver, after one early pulse."""
+def reference(first_edge_s, period_s=3.2e-9, node="ref_a", step=None):
+    """Reference clock with 20 ps edges through a driver, after one early pulse.
+
+    step, when given, is (edge index, delay, edge count): that edge and every
+    later one come the delay late, and the clock stops after the count.
+    """
     high = period_s / 2 - 20e-12
     start, stop = EARLY_PULSE
-    return [f"Vref ref_mid 0 pulse({{vdd}} 0 {first_edge_s:.6e} 20p 20p {high:.6e} {period_s:.6e})",
+    if step is None:
+        source = f"pulse({{vdd}} 0 {first_edge_s:.6e} 20p 20p {high:.6e} {period_s:.6e})"
+    else:
+        index, delay, count = step
+        if not 0 <= index < count:
+            raise ValueError(f"step at edge {index} of {count}")
+        points = ["0 {vdd}"]
+        for n in range(count):
+            edge = first_edge_s + n * period_s + (delay if n >= index else 0.0)
+            points += [f"{edge:.6e} {{vdd}}", f"{edge + 20e-12:.6e} 0",
+                       f"{edge + 20e-12 + high:.6e} 0", f"{edge + 40e-12 + high:.6e} {{vdd}}"]
+        source = "pwl(" + " ".join(points) + ")"
+    return [f"Vref ref_mid 0 {source}",
             f"Vref_early ref_src ref_mid pwl(0 0 {start:.4e} 0 {start + 20e-12:.4e} {{-vdd}} "
             f"{stop:.4e} {{-vdd}} {stop + 20e-12:.4e} 0)",
             f"Xref_inv 0 vdd ref_src {node} {INVERTER}",

@@ -14,17 +14,37 @@ from weft.presets import F_REF_HZ, RATIO, SERIALIZER_LOAD
 
 T_REF_S = 1 / F_REF_HZ
 SETTLING_CYCLES = 150
-CHECK_CYCLES = 10
 PHASE_STEP_S = 200e-12
-CHECK_STEP_S = 30e-12
-# Least time from the transistor run's start to its first regular reference edge
-CHECK_LEAST_START_S = 3e-9
-FIRST_EDGE_S = 1.0e-9
 EDGE_SHARPNESS = 55.0
 
-# The detector's edges stall the solver at steps above 2 ps, and the OSDI devices
-# give ngspice no truncation error to shorten the step by.
-MAX_STEP = "2p"
+# Start of the settling run's regular cycles
+# The first regular edge comes START_POLES vctl time constants after the early pulse, so
+# that the pump's enable and the early pulse have left vctl before the loop is compared.
+START_POLES = 3
+
+# Transistor run: count and sign over the first cycles, then a reference step
+CHECK_CYCLES = 10
+CHECK_STEP_S = 30e-12
+REF_STEP_INDEX = 10
+REF_STEP_S = 100e-12
+COMPARE_CYCLES = 16
+# Least time from the transistor run's start to its first regular reference edge
+CHECK_LEAST_START_S = 3e-9
+
+# Largest time step of each run
+# ngspice takes truncation error from the OSDI devices' reactive nodes, so the step
+# follows the edges without a cap. The caps keep the quiet part of each cycle short of
+# the fitted ring's and the logic's edges.
+SETTLING_MAX_STEP = "10p"
+CHECK_MAX_STEP = "2p"
+
+# Solver tolerances of the loop runs
+# With the default tolerances the settling run stopped with a time step near 1e-24 s at a
+# reference or divided-clock edge, on a voltage source's branch current, at 2 ps and at
+# 10 ps caps. A 100 pA current tolerance alone did not cure it, and with the charge
+# tolerance ten times tighter as well the runs went through. 100 pA over a cycle is 0.3 aC.
+LOOP_OPTIONS = "abstol=1e-10 chgtol=1e-15"
+
 STATES = {0: "RESET", 1: "BIAS", 2: "SEARCH", 3: "TRIM", 4: "ACQUIRE", 5: "LOCKED"}
 
 
@@ -38,6 +58,14 @@ class Trace:
     states: np.ndarray
     seconds: float
     extra: dict
+
+
+@dataclass(frozen=True)
+class Divider:
+    """The divider chain's delay from the ring's rising edge and its output's high time."""
+
+    delay_s: float
+    high_s: float
 
 
 def read_control_log(path):
@@ -60,21 +88,47 @@ def read_control_log(path):
     return np.array(codes), np.array(states), np.array(early)
 
 
-def fit_subcircuit(presets, phase_s, vdd, hold_s):
+def settling_times(presets, divider):
+    """Hold release, first divided-clock edge and first regular reference edge of the settling run.
+
+    The fitted ring's advance is held at zero until START_POLES vctl time
+    constants after the early pulse. The first divided-clock edge then comes
+    half a low time later, with the reference PHASE_STEP_S ahead of it.
+    """
+    hold_s = decks.EARLY_PULSE[1] + START_POLES * presets.tau_s
+    first_fb_s = hold_s + (T_REF_S - divider.high_s) / 2
+    first_edge_s = first_fb_s - PHASE_STEP_S
+    if first_edge_s < hold_s:
+        raise spice.SpiceError(f"divided clock high for {divider.high_s * 1e9:.3f} ns leaves no "
+                               "room for the start's phase error")
+    return hold_s, first_fb_s, first_edge_s
+
+
+def fit_subcircuit(presets, divider, first_fb_s, hold_s, vdd):
     """The settling run's ring and divider, fitted to the oscillator at this corner.
 
     The vctl diode is the ring's own device, so vctl carries the same current
-    and pole. The oscillator's time advance (ps) is integrated on a node that
-    stays small, since a whole-phase node would lose precision over 2400 cycles.
-    The divided clock gives the same early pulse as the reference, then stays
-    low, with the oscillator's advance held at zero, until hold_s.
+    and pole. The ring's load on vctl is its measured total less the diode and
+    the DAC, which the run places itself. The oscillator's time advance (ps) is
+    integrated on a node that stays small, since a whole-phase node would lose
+    precision over 2400 cycles. The divided clock rises the chain's delay after
+    every 16th ring edge and stays high for the measured high time. It gives
+    the same early pulse as the reference, then stays low, with the advance
+    held at zero, until hold_s.
     """
     f0 = RATIO * F_REF_HZ
     a2, a1, a0 = presets.lnf_per_vctl
-    c_fit = presets.c_vctl_f - presets.c_diode_f
+    c_fit = presets.c_vctl_f - presets.c_diode_f - presets.c_dac_f
     if c_fit <= 0:
         raise spice.SpiceError(f"fitted vctl capacitance {c_fit:.3g} F is not positive")
-    theta = -2 * math.pi * F_REF_HZ * phase_s
+    if not 0 < divider.high_s < T_REF_S:
+        raise spice.SpiceError(f"divided clock high time {divider.high_s:.3g} s is not within "
+                               "a reference period")
+
+    # Place the threshold for the high time and the phase for the first edge
+    level = math.cos(math.pi * divider.high_s / T_REF_S)
+    theta = math.asin(level) - 2 * math.pi * F_REF_HZ * (first_fb_s - divider.delay_s)
+    ratio = f"exp({a2:.9e}*v(vctl)*v(vctl) + {a1:.9e}*v(vctl) + {a0:.9e})/{f0:.6e}"
     early = decks.EARLY_PULSE
     return [
         ".subckt ring_divider_fit vctl fbb vss",
@@ -83,13 +137,13 @@ def fit_subcircuit(presets, phase_s, vdd, hold_s):
         "Ndiode_b dmid vctl vss vss nmos_rvt l=20n nfin=10"
         " asej=9.18e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.4e-08",
         f"Cfit vctl vss {c_fit:.6e}",
-        f"Badvance vss advance I = time < {hold_s:.6e} ? 0 : exp({a2:.9e}*v(vctl)*v(vctl)"
-        f" + {a1:.9e}*v(vctl) + {a0:.9e})/{f0:.6e} - 1",
+        f"Badvance vss advance I = time < {hold_s:.6e} ? 0 : {ratio} - 1",
         "Cadvance advance vss 1p",
         f"Bfb fbb vss V = time < {early[0] + 10e-12:.6e} ? {vdd:.6f} : "
         f"time < {early[1] + 10e-12:.6e} ? 0 : time < {hold_s:.6e} ? {vdd:.6f} : "
-        f"{vdd / 2:.6f}*(1 - tanh({EDGE_SHARPNESS}*sin(2*pi*{F_REF_HZ:.6e}"
-        f"*(time + v(advance)*1e-12) + {theta:.9f})))",
+        f"{vdd / 2:.6f}*(1 - tanh({EDGE_SHARPNESS}*(sin(2*pi*{F_REF_HZ:.6e}"
+        f"*(time + v(advance)*1e-12 - {divider.delay_s:.6e}*{ratio}) + {theta:.9f})"
+        f" - {level:.9f})))",
         ".ends ring_divider_fit",
     ]
 
@@ -97,9 +151,8 @@ def fit_subcircuit(presets, phase_s, vdd, hold_s):
 def start_levels(presets, core=""):
     """Node levels of the preset start, for .ic, with core as the path of pll_core.
 
-    The bias starts from its measured operating state. Its enable comes from the
-    logic, which drives it low at the operating point, and the threshold-referenced
-    core would otherwise take tens of nanoseconds to restart.
+    The bias starts from its measured operating state, and the logic lines at
+    the levels that the logic drives while it boots.
     """
     inner = f"{core}." if core else ""
     levels = {"vctl": presets.vctl_v, f"{inner}vbp": presets.nodeset["vbp"],
@@ -108,13 +161,23 @@ def start_levels(presets, core=""):
     return levels
 
 
-def settling_deck(corner, presets, path, trim):
+def line_levels(presets, trim, code, used):
+    """Boot levels of the logic lines that a deck uses."""
+    levels = decks.boot_levels(presets.band, trim, code, RATIO)
+    missing = [line for line in used if line not in levels]
+    if missing:
+        raise spice.SpiceError(f"no boot level for {missing}")
+    return {line: levels[line] for line in used}
+
+
+def settling_deck(corner, presets, path, trim, divider):
     """Detector, pump, DAC, bias and flop on transistors, ring and divider fitted."""
     used = decks.CODE + decks.TRIM + ["cp_en", "bias_en"]
+    hold_s, first_fb_s, first_edge_s = settling_times(presets, divider)
     lines = decks.header(corner, "weft loop settling run", nodeset=presets.nodeset)
-    lines += fit_subcircuit(presets, FIRST_EDGE_S + PHASE_STEP_S, corner.vdd,
-                            decks.EARLY_PULSE[1] + 0.1e-9)
-    lines += decks.reference(FIRST_EDGE_S)
+    lines[-1] += " " + LOOP_OPTIONS
+    lines += fit_subcircuit(presets, divider, first_fb_s, hold_s, corner.vdd)
+    lines += decks.reference(first_edge_s)
     lines += [
         "Xfit vctl fbb 0 ring_divider_fit",
         f"Xfb_inv 0 vdd fbb fb_a {decks.INVERTER}",
@@ -126,13 +189,14 @@ def settling_deck(corner, presets, path, trim):
         "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
     ]
     lines += decks.logic(used)
-    stop = FIRST_EDGE_S + (SETTLING_CYCLES + 0.5) * T_REF_S
+    stop = first_edge_s + (SETTLING_CYCLES + 0.5) * T_REF_S
     lines += [
         ".ic v(xfit.advance)=0 " + " ".join(f"v({node})={value:.5f}"
                                             for node, value in start_levels(presets).items()),
+        decks.initial_levels(line_levels(presets, trim, presets.code, used), corner.vdd),
         ".control",
         "set noaskquit",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP}",
+        f"tran 1p {stop:.6e} 0 {SETTLING_MAX_STEP}",
         "wrdata settling.txt v(ref_a) v(fb_a) v(xfit.advance) v(vctl)",
         f'echo "{spice.DONE}"',
         ".endc",
@@ -150,11 +214,12 @@ def write_preset(folder, presets, trim, code=None, hold=False):
         f"ratio {RATIO}\nstep 5\nhold {int(hold)}\n")
 
 
-def run_settling(corner, presets, folder, trim):
+def run_settling(corner, presets, folder, trim, divider):
     """Run the settling form and return its trace."""
     write_preset(folder, presets, trim)
-    deck = settling_deck(corner, presets, folder / "settling.sp", trim)
-    print(f"settling run: {SETTLING_CYCLES} cycles, ring and divider fitted", flush=True)
+    deck = settling_deck(corner, presets, folder / "settling.sp", trim, divider)
+    print(f"settling run: {SETTLING_CYCLES} cycles, ring and divider fitted, "
+          f"step cap {SETTLING_MAX_STEP}", flush=True)
     start = time.monotonic()
     spice.run_with_retries(deck, folder)
     return read_settling(folder, corner.vdd, time.monotonic() - start)
@@ -180,18 +245,20 @@ def oscillator_edges(t, advance_ps, start_s, stop_s):
     return np.interp(whole, cycles, t[keep])
 
 
-def check_deck(corner, presets, path, first_edge_s, stop_s):
-    """The whole transistor PLL started in lock."""
+def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=None):
+    """The whole transistor PLL started at a held code, with an optional reference step."""
     used = decks.CODE + decks.SEG + decks.TRIM + ["cp_en", "bias_en"] + decks.RATIO
     lines = decks.header(corner, "weft loop transistor run", ["vco", "divider", "pll_core"],
                          nodeset={**presets.nodeset, **{f"xcore.n{i}": corner.vdd / 2
                                                          for i in (1, 2, 3)}})
-    lines += decks.reference(first_edge_s)
+    lines[-1] += " " + LOOP_OPTIONS
+    lines += decks.reference(first_edge_s, step=step)
     lines += [
         "Xcore ref_a fb early clkout vctl " + " ".join(decks.CODE) + " "
         + " ".join(decks.SEG) + " " + " ".join(decks.TRIM) + " cp_en bias_en "
         + " ".join(decks.RATIO) + " vdd 0 pll_core",
         f"Cload clkout 0 {{{SERIALIZER_LOAD}*cfac}}",
+        "Cw_clkout clkout 0 {cwire*cfac}",
     ]
     lines += decks.logic(used, fb="fb")
     lines += [
@@ -199,9 +266,10 @@ def check_deck(corner, presets, path, first_edge_s, stop_s):
         "* latches have no clean state with the ring at its balance point.",
         ".ic v(xcore.n1)=0 " + " ".join(f"v({node})={value:.5f}"
                                        for node, value in start_levels(presets, "xcore").items()),
+        decks.initial_levels(line_levels(presets, trim, code, used), corner.vdd),
         ".control",
         "set noaskquit",
-        f"tran 1p {stop_s:.6e} 0 {MAX_STEP}",
+        f"tran 1p {stop_s:.6e} 0 {CHECK_MAX_STEP}",
         "wrdata check.txt v(ref_a) v(fb) v(xcore.n3)",
         f'echo "{spice.DONE}"',
         ".endc",
@@ -212,7 +280,7 @@ def check_deck(corner, presets, path, first_edge_s, stop_s):
 
 
 def regular_start(fb_edges):
-    """The transistor run's first regular reference edge, from the locating run's divided clock.
+    """The divided-clock edge that the transistor run's first regular reference edge meets.
 
     The first divided-clock edge after the early pulse closes that pulse's up state, and the
     reference meets the next one, a little ahead of it. A later edge would leave that one
@@ -225,30 +293,75 @@ def regular_start(fb_edges):
         raise spice.SpiceError("no second divided-clock edge after "
                                f"{CHECK_LEAST_START_S * 1e9:g} ns in the transistor run: "
                                f"{np.round(fb_edges * 1e9, 3)} ns")
-    return fb_edges[1] - CHECK_STEP_S - 8e-12
+    return float(fb_edges[1])
 
 
-def run_check(corner, presets, folder, trim, code):
-    """Ten reference cycles on transistors alone, started in lock with a small error.
+def divider_timing(ring_edges, fb_rises, fb_falls):
+    """The divider's delay from the ring's last rising edge and its output's mean high time.
 
-    The DAC holds the settled code. In lock the integral path moves it by 1/32
-    LSB a cycle, a third of an LSB over the run, so the run shows the count
-    and the proportional correction.
+    Only divided-clock periods after the early pulse count. The delay is taken
+    modulo a ring period, which is all that the fitted divider needs.
+    """
+    ring_edges = phase.edge_array(ring_edges, "ring", least=2)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    fb_falls = np.asarray(fb_falls, dtype=float)
+    fb_rises = fb_rises[fb_rises > decks.EARLY_PULSE[1] + 0.1e-9]
+    delays, highs = [], []
+    for rise in fb_rises:
+        before = ring_edges[ring_edges < rise]
+        falls = fb_falls[fb_falls > rise]
+        if before.size == 0 or falls.size == 0:
+            continue
+        delays.append(rise - before[-1])
+        highs.append(falls[0] - rise)
+    if not delays:
+        raise spice.SpiceError("no whole divided-clock pulse after the early pulse")
+    return Divider(float(np.mean(delays)), float(np.mean(highs)))
+
+
+def run_locate(corner, presets, folder, trim):
+    """Locate the divided clock's edges and time the divider, with the reference held low.
+
+    The run holds the preset code. It returns the second divided-clock edge
+    after the early pulse, the divider's timing and the run's seconds.
     """
     level = corner.vdd / 2
-
-    # Find the divided clock's edges with the reference held low
-    write_preset(folder, presets, trim, code, hold=True)
-    print(f"transistor run: locating the divided clock at code {code}", flush=True)
+    write_preset(folder, presets, trim, presets.code, hold=True)
+    print(f"transistor run: locating the divided clock at code {presets.code}", flush=True)
     # Two divided-clock periods and a little after the early pulse hold the two edges needed
-    deck = check_deck(corner, presets, folder / "check_edges.sp", 1.0,
+    deck = check_deck(corner, presets, folder / "locate.sp", trim, presets.code, 1.0,
                       decks.EARLY_PULSE[1] + 2.2 * T_REF_S)
+    start = time.monotonic()
     spice.run_with_retries(deck, folder)
+    seconds = time.monotonic() - start
     waves = wave.read_wrdata(folder / "check.txt", ["ref", "fb", "ring"])
-    first = regular_start(wave.crossings(*waves["fb"], level, "rise"))
-    stop = first + (CHECK_CYCLES + 0.5) * T_REF_S
-    print(f"transistor run: {CHECK_CYCLES} cycles from {first * 1e9:.3f} ns", flush=True)
-    deck = check_deck(corner, presets, folder / "check.sp", first, stop)
+    fb_rises = wave.crossings(*waves["fb"], level, "rise")
+    divider = divider_timing(wave.crossings(*waves["ring"], level, "rise"), fb_rises,
+                             wave.crossings(*waves["fb"], level, "fall"))
+    print(f"transistor run: divider delay {divider.delay_s * 1e12:.1f} ps, "
+          f"high {divider.high_s * 1e9:.3f} ns", flush=True)
+    return regular_start(fb_rises), divider, seconds
+
+
+def run_check(corner, presets, folder, trim, code, located_s):
+    """The transistor run from the settled code held: count, sign, then a reference step.
+
+    The located edge came at the preset code, and the held code moves it by
+    the ring's frequency change over the time from the start. The integral
+    path is open, so the error settles on the offset that the held code
+    leaves, and the step response is the proportional path's alone.
+    """
+    level = corner.vdd / 2
+    shift = math.exp(-presets.lsb_ppm * 1e-6 * (code - presets.code))
+    first = located_s * shift - CHECK_STEP_S - 8e-12
+    count = REF_STEP_INDEX + COMPARE_CYCLES
+    stop = first + (count - 0.5) * T_REF_S + REF_STEP_S
+    write_preset(folder, presets, trim, code, hold=True)
+    print(f"transistor run: {count} cycles at code {code} from {first * 1e9:.3f} ns, "
+          f"reference step of {REF_STEP_S * 1e12:.0f} ps at cycle {REF_STEP_INDEX}, "
+          f"step cap {CHECK_MAX_STEP}", flush=True)
+    deck = check_deck(corner, presets, folder / "check.sp", trim, code, first, stop,
+                      step=(REF_STEP_INDEX, REF_STEP_S, count))
     start = time.monotonic()
     spice.run_with_retries(deck, folder)
     seconds = time.monotonic() - start
@@ -290,21 +403,67 @@ def model_start(trace, skip, presets):
             "earlier_signs": [1 if value == 0 else -1 for value in pending]}
 
 
+def step_model(params, errors_ps, step_index, cycles=COMPARE_CYCLES):
+    """The model's answer to the measured reference step, with the measured cycles before it.
+
+    The held code leaves the model linear, so its answer is the settled error
+    before the step plus its response to the step from rest.
+    """
+    from weft import model
+
+    errors_ps = phase.series_array(errors_ps, "measured response", step_index + 1)
+    if step_index < 3:
+        raise WaveError("the step needs three settled cycles before it")
+    settled = float(np.mean(errors_ps[step_index - 3:step_index]))
+    response = model.simulate(params, cycles=cycles,
+                              phase0_ps=float(errors_ps[step_index]) - settled).phase_ps
+    return np.concatenate((errors_ps[:step_index], settled + response))
+
+
+def spur_figures(trace, skip, errors, slips):
+    """Reference spur and largest limit-cycle tone over the locked cycles at the run's end.
+
+    Returns the spur, the tone, its frequency and the cycles used, with NaN
+    figures and the reason when the record is too short.
+    """
+    locked_count = phase.locked_cycles(errors, slips)
+    start = trace.ref_edges[skip + errors.size - locked_count]
+    stop = start + locked_count * T_REF_S
+    edges = oscillator_edges(trace.extra["t"], trace.extra["advance_ps"], start, stop)
+    cycles = edges.size // RATIO
+    try:
+        spur = phase.spur_dbc(edges, F_REF_HZ, RATIO)
+        tone, tone_hz = phase.limit_tone_dbc(edges, F_REF_HZ, RATIO)
+    except WaveError as error:
+        print(f"settling run: no spur ({error})", flush=True)
+        return math.nan, math.nan, math.nan, cycles
+    return spur, tone, tone_hz, cycles
+
+
 def figures(corner, folder):
     """Run the loop bench at this corner and return its figures."""
     from weft import flop, model, presets as preset_module
 
+    bench_start = time.monotonic()
     found = preset_module.measure(corner, folder / "presets")
     trim = found.trim
+    presets_s = time.monotonic() - bench_start
+
+    # Time the divider and locate its edges on transistors
+    located_s, divider, locate_s = run_locate(corner, found, folder / "check", trim)
 
     # Search the flop's offsets over fixed seeds alongside the settling run
     with ThreadPoolExecutor(max_workers=1) as pool:
+        flop_start = time.monotonic()
         flop_job = pool.submit(flop.offsets_ps, corner.header, corner.netlist, folder / "flop")
-        trace = run_settling(corner, found, folder / "settling", trim)
+        flop_job.add_done_callback(lambda _: print(
+            f"flop seeds: {(time.monotonic() - flop_start) / 60:.2f} min", flush=True))
+        trace = run_settling(corner, found, folder / "settling", trim, divider)
         offsets_ps = flop_job.result()
 
     # Read the settling run from the first regular edge
-    skip = int(np.count_nonzero(trace.ref_edges < FIRST_EDGE_S - 0.1e-9))
+    _, _, first_edge_s = settling_times(found, divider)
+    skip = int(np.count_nonzero(trace.ref_edges < first_edge_s - 0.1e-9))
     errors, slips = phase.phase_errors(trace.ref_edges[skip:], trace.fb_edges)
     cycles = min(errors.size, trace.codes.size - skip)
     errors, slips = errors[:cycles], slips[:cycles]
@@ -314,41 +473,61 @@ def figures(corner, folder):
         raise spice.SpiceError(f"the logic starts in state {first_state}, not ACQUIRE or LOCKED")
     locked = phase.locked(errors, slips, codes)
     offset_ps = phase.static_phase_offset_ps(errors)
-    window = trace.ref_edges[-33], trace.ref_edges[-1]
-    edges = oscillator_edges(trace.extra["t"], trace.extra["advance_ps"], *window)
-    spur = phase.spur_dbc(edges, F_REF_HZ, RATIO)
+    fine_cycle = phase.fine_step_cycle(codes)
+    spur, tone, tone_hz, spur_cycles = spur_figures(trace, skip, errors, slips)
 
-    # Compare the model from the run's own first state
-    params = model.from_presets(found, sigma_ps=0.0)
+    # Compare the model's acquisition from the run's own first state
+    acquisition = {} if fine_cycle > 0 else {"acquire_steps_lsb": (), "acquire_changes": ()}
+    params = model.from_presets(found, sigma_ps=0.0, **acquisition)
     start = model_start(trace, skip, found)
     predicted = model.simulate(params, cycles=64, phase0_ps=errors[0] * 1e12, **start).phase_ps
-    model_err = phase.model_err_pct(errors[:64] * 1e12, predicted)
+    try:
+        settling_model_err = phase.model_err_pct(errors[:64] * 1e12, predicted)
+    except WaveError as error:
+        print(f"settling run: no acquisition comparison ({error})", flush=True)
+        settling_model_err = math.nan
 
     # Add the retiming flop's offset over fixed seeds
     spe = offset_ps + abs(float(np.mean(offsets_ps))) + 3 * float(np.std(offsets_ps))
 
-    # Ten cycles on transistors alone from the settled state
+    # Run the transistors from the settled code held
     settled_code = int(round(float(np.mean(codes[-32:]))))
-    check = run_check(corner, found, folder / "check", trim, settled_code)
+    check = run_check(corner, found, folder / "check", trim, settled_code, located_s)
     regular = check.ref_edges[check.ref_edges > decks.EARLY_PULSE[1] + 0.1e-9]
     check_errors, check_slips = phase.phase_errors(regular, check.fb_edges)
+    if check_errors.size < REF_STEP_INDEX + COMPARE_CYCLES:
+        raise spice.SpiceError(f"the transistor run gave {check_errors.size} cycles")
+
     # Count from the divided-clock edge that meets the first regular reference edge; the
     # edge before it comes from the divider's start state.
     counted = check.fb_edges[check.fb_edges > regular[0] - T_REF_S / 2]
+    counted = counted[counted < regular[CHECK_CYCLES] + T_REF_S / 2]
     counts = ring_counts(counted, check.extra["ring_edges"])
     count_ok = int(not np.any(check_slips) and np.all(counts == RATIO))
-    start_ps = check_errors[0] * 1e12
-    late_ps = float(np.mean(check_errors[-4:])) * 1e12
+    check_ps = check_errors * 1e12
 
     # Judge the correction by the fitted per-cycle ratio after the first cycle
     # The code is held, so the error settles on the offset that the ring's frequency
     # leaves, and a right-signed correction pulls it there with a ratio between 0 and 1.
     try:
-        check_ratio = math.exp(-phase.decay_rate(check_errors[1:] * 1e12))
+        check_ratio = math.exp(-phase.decay_rate(check_ps[1:CHECK_CYCLES]))
         sign_ok = 1
     except WaveError as error:
         print(f"transistor run: {error}", flush=True)
         check_ratio, sign_ok = math.nan, 0
+
+    # Compare the reference step with the model from the same state
+    open_loop = model.from_presets(found, sigma_ps=0.0, step_lsb=0.0, acquire_steps_lsb=(),
+                                   acquire_changes=())
+    decay = phase.pole_decay(found.pole_hz, F_REF_HZ)
+    try:
+        predicted = step_model(open_loop, check_ps, REF_STEP_INDEX)
+        model_err, rate_pct, gap_pct, check_g, model_fit_g = phase.step_comparison(
+            check_ps, predicted, REF_STEP_INDEX, decay)
+    except WaveError as error:
+        print(f"transistor run: no step comparison ({error})", flush=True)
+        model_err = rate_pct = gap_pct = check_g = model_fit_g = math.nan
+    step_ps = check_ps[REF_STEP_INDEX] - float(np.mean(check_ps[REF_STEP_INDEX - 3:REF_STEP_INDEX]))
 
     return {
         "locked": int(locked and count_ok and sign_ok),
@@ -361,20 +540,36 @@ def figures(corner, folder):
         "flop_sigma_ps": float(np.std(offsets_ps)),
         "dac_spread_lsb": float(np.ptp(codes[-32:])),
         "first_state": first_state,
+        "fine_step_cycle": fine_cycle,
+        "spur_cycles": spur_cycles,
+        "limit_tone_dbc": tone,
+        "limit_tone_mhz": tone_hz / 1e6,
+        "settling_model_err_pct": settling_model_err,
+        "step_rate_err_pct": rate_pct,
+        "step_gap_pct": gap_pct,
+        "step_ps": step_ps,
+        "check_fit_g": check_g,
+        "model_fit_g": model_fit_g,
         "preset_band": found.band,
         "preset_code": found.code,
         "preset_vctl_v": found.vctl_v,
         "preset_trim": trim,
         "model_g": params.g,
+        "model_alpha": found.alpha,
         "model_pole_mhz": params.pole_hz / 1e6,
+        "divider_delay_ps": divider.delay_s * 1e12,
+        "divider_high_ns": divider.high_s * 1e9,
         "form_two_run": 1,
-        "settling_s_per_cycle": trace.seconds / SETTLING_CYCLES,
-        "check_s_per_cycle": check.seconds / CHECK_CYCLES,
         "check_count_ok": count_ok,
         "check_sign_ok": sign_ok,
-        "check_start_ps": start_ps,
-        "check_end_ps": late_ps,
+        "check_start_ps": check_ps[0],
+        "check_end_ps": float(np.mean(check_ps[CHECK_CYCLES - 4:CHECK_CYCLES])),
         "check_ratio_per_cycle": check_ratio,
         "check_code": check.extra["code"],
         "settled_code": settled_code,
+        "presets_minutes": presets_s / 60,
+        "locate_minutes": locate_s / 60,
+        "settling_minutes": trace.seconds / 60,
+        "check_minutes": check.seconds / 60,
+        "bench_minutes": (time.monotonic() - bench_start) / 60,
     }

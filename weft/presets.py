@@ -13,7 +13,15 @@ CENTRE_CODE = 410
 RATIO = 16
 SERIALIZER_LOAD = "10f"
 G_TARGET = 0.29
-WORKERS = 4
+WORKERS = 2
+
+# Start of the oscillator's measured window in the band runs and in the fit runs
+# The fit runs wait until the vctl pole has settled, since at 1.5 ns the ring still ran
+# 0.5 to 0.66% fast. FIT_POLES is the least number of vctl time constants allowed.
+BAND_SETTLE_S = 1.5e-9
+FIT_SETTLE_S = 12e-9
+FIT_POLES = 4
+WINDOW_S = 3.5e-9
 
 # Inner nodes of the bias that hold its operating state
 BIAS_NODES = ("ptat_p", "ptat_n", "ctat_a", "ctat_b", "ctat_p")
@@ -46,6 +54,7 @@ class Presets:
     gm_s: float = math.nan
     c_vctl_f: float = math.nan
     c_diode_f: float = math.nan
+    c_dac_f: float = math.nan
     nodeset: dict = field(default_factory=dict)
     bias_nodes: dict = field(default_factory=dict)
     trim: int = 5
@@ -60,20 +69,26 @@ class Presets:
         return self.gm_s / (2 * math.pi * self.c_vctl_f)
 
     @property
+    def tau_s(self):
+        """Time constant of the vctl pole."""
+        return self.c_vctl_f / self.gm_s
+
+    @property
     def lsb_ps(self):
         """Divided-clock drift per reference cycle for one whole DAC LSB."""
         return self.lsb_ppm * 1e-6 / F_REF_HZ * 1e12
 
 
-def oscillator_deck(corner, case, path, admittance=False):
+def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S):
     """A deck that runs the oscillator with its real loads at one (band, code) case.
 
-    It prints f, vctl, ictl, vbp and vbn, and with admittance also the
-    admittance of vctl and of the fit's diode at 10 MHz. The operating point
-    holds ring node n1 low.
+    It prints f, vctl, ictl, vbp and vbn over five periods after settle_s, and
+    with admittance also the admittance of vctl, of the DAC alone and of the
+    fit's diode at 10 MHz. The operating point holds ring node n1 low.
     """
     vdd = corner.vdd
     band, code = case
+    stop = settle_s + WINDOW_S
     ring = {node: vdd / 2 for node in ("n2", "n3")}
     # The small-signal point of the admittance run failed with KLU at ss at every shunt and ring
     # hold, and solved with the sparse solver at tt, ss and ff, so that run uses it.
@@ -110,14 +125,14 @@ def oscillator_deck(corner, case, path, admittance=False):
         ".ic v(xdiv.ta)={vdd} v(xdiv.tm)={vdd}",
         ".control",
         "set noaskquit",
-        "* Run long enough for five periods of the slowest band at ss after 1.5 ns",
-        "tran 1p 5n 0 2p",
-        f"meas tran t_a when v(n3)={vdd / 2} rise=1 from=1.5n",
-        f"meas tran t_b when v(n3)={vdd / 2} rise=6 from=1.5n",
-        "meas tran v_avg avg v(vctl) from=1.5n to=5n",
-        "meas tran i_avg avg i(vsense) from=1.5n to=5n",
-        "meas tran vbp_avg avg v(vbp) from=1.5n to=5n",
-        "meas tran vbn_avg avg v(vbn) from=1.5n to=5n",
+        "* Run long enough for five periods of the slowest band at ss",
+        f"tran 1p {stop:.4e} 0 2p",
+        f"meas tran t_a when v(n3)={vdd / 2} rise=1 from={settle_s:.4e}",
+        f"meas tran t_b when v(n3)={vdd / 2} rise=6 from={settle_s:.4e}",
+        f"meas tran v_avg avg v(vctl) from={settle_s:.4e} to={stop:.4e}",
+        f"meas tran i_avg avg i(vsense) from={settle_s:.4e} to={stop:.4e}",
+        f"meas tran vbp_avg avg v(vbp) from={settle_s:.4e} to={stop:.4e}",
+        f"meas tran vbn_avg avg v(vbn) from={settle_s:.4e} to={stop:.4e}",
         "let f_case = 5/(t_b - t_a)",
         'echo "f = $&f_case"',
         'echo "vctl = $&v_avg"',
@@ -127,7 +142,8 @@ def oscillator_deck(corner, case, path, admittance=False):
     ]
     if admittance:
         for node in BIAS_NODES:
-            lines += [f"meas tran {node}_avg avg v(xbias.{node}) from=1.5n to=5n",
+            lines += [f"meas tran {node}_avg avg v(xbias.{node}) from={settle_s:.4e} "
+                      f"to={stop:.4e}",
                       f'echo "bias_{node} = $&{node}_avg"']
         lines += [
             "alter Rdiv_link 1e12",
@@ -138,9 +154,11 @@ def oscillator_deck(corner, case, path, admittance=False):
             "let g_vctl = real(y_vctl)",
             "let b_vctl = imag(y_vctl)",
             "let b_diode = imag(y_diode)",
+            "let b_dac = imag(-i(vsense)/v(vctl))",
             'echo "g_vctl = $&g_vctl"',
             'echo "b_vctl = $&b_vctl"',
             'echo "b_diode = $&b_diode"',
+            'echo "b_dac = $&b_dac"',
         ]
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
@@ -198,23 +216,24 @@ RETRIES = (
 )
 
 
-def run_case(corner, folder, case, name, admittance=False):
+def run_case(corner, folder, case, name, admittance=False, settle_s=BAND_SETTLE_S):
     """Run the oscillator at one case and return its printed values."""
     names = ["f", "vctl", "ictl", "vbp", "vbn"]
-    names += (["g_vctl", "b_vctl", "b_diode"] + [f"bias_{node}" for node in BIAS_NODES]
+    names += (["g_vctl", "b_vctl", "b_diode", "b_dac"] + [f"bias_{node}" for node in BIAS_NODES]
               if admittance else [])
-    deck = oscillator_deck(corner, case, folder / f"{name}.sp", admittance)
+    deck = oscillator_deck(corner, case, folder / f"{name}.sp", admittance, settle_s)
     held_high = ("n1 held high", {".ic v(n1)=0\n": f".ic v(n1)={corner.vdd}\n"})
     return spice.run_with_retries(deck, folder, (held_high,) + RETRIES,
                                   read=lambda log: spice.values(log, names))
 
 
-def run_cases(corner, folder, cases, name, admittance=False):
+def run_cases(corner, folder, cases, name, admittance=False, settle_s=BAND_SETTLE_S):
     """Run the oscillator at each case, one process each, and return points and values."""
     spice.prepare(folder)
     print(f"  oscillator cases {name}: {cases}", flush=True)
     with ThreadPoolExecutor(max_workers=min(WORKERS, len(cases))) as pool:
-        jobs = [pool.submit(run_case, corner, folder, case, f"{name}_{index}", admittance)
+        jobs = [pool.submit(run_case, corner, folder, case, f"{name}_{index}", admittance,
+                            settle_s)
                 for index, case in enumerate(cases)]
         found = [job.result() for job in jobs]
     points = [Point(band, code, values["f"], values["vctl"], values["ictl"])
@@ -267,6 +286,23 @@ def lnf_slope(points, code):
     return float(2 * a2 * code + a1)
 
 
+def ring_gain(points, ictl_a):
+    """Local alpha = d ln f / d ln I_ctl at ictl_a, from a quadratic through the points.
+
+    A straight line over the code range ran 28% above the local slope at ff.
+    """
+    lnictl = np.log([p.ictl_a for p in points])
+    if np.unique(lnictl).size < 3:
+        raise spice.SpiceError("the ring gain needs three distinct control currents")
+    if not min(lnictl) <= math.log(ictl_a) <= max(lnictl):
+        raise spice.SpiceError(f"control current {ictl_a:.4g} A lies outside the fitted points")
+    a2, a1, _ = np.polyfit(lnictl, np.log([p.f_hz for p in points]), 2)
+    alpha = float(2 * a2 * math.log(ictl_a) + a1)
+    if not alpha > 0:
+        raise spice.SpiceError(f"frequency does not rise with the control current ({alpha:.3g})")
+    return alpha
+
+
 def trim_for(g_target, alpha, ratio_at_5):
     """Pump trim code that brings g nearest g_target: I_cp scales as (5 + trim)/10."""
     scale = g_target / (alpha * ratio_at_5)
@@ -290,14 +326,15 @@ def measure(corner, folder, ratio=RATIO, trim=None):
 
     # Fit the code within the band
     sweep = [(band, code) for code in (CENTRE_CODE - 160, CENTRE_CODE, CENTRE_CODE + 160)]
-    points, _ = run_cases(corner, folder, sweep, "codes")
+    points, _ = run_cases(corner, folder, sweep, "codes", settle_s=FIT_SETTLE_S)
     code, slope = code_for(points, target)
     if not 64 <= code <= 959:
         raise spice.SpiceError(f"band {band} needs code {code} for {target / 1e9:.3f} GHz, "
                                "within 64 LSB of a rail")
 
     # Check the preset and read the pump and vctl there
-    final, (probe,) = run_cases(corner, folder, [(band, code)], "preset", admittance=True)
+    final, (probe,) = run_cases(corner, folder, [(band, code)], "preset", admittance=True,
+                                settle_s=FIT_SETTLE_S)
     points.append(final[0])
     presets = Presets(band=band, code=code, vctl_v=final[0].vctl_v, points=points,
                       nodeset={"vbp": probe["vbp"], "vbn": probe["vbn"],
@@ -306,8 +343,7 @@ def measure(corner, folder, ratio=RATIO, trim=None):
     vctl = np.array([p.vctl_v for p in points])
     lnf = np.log([p.f_hz for p in points])
     presets.lnf_per_vctl = tuple(np.polyfit(vctl, lnf, 2))
-    lnictl = np.log([p.ictl_a for p in points])
-    presets.alpha = float(np.polyfit(lnictl, lnf, 1)[0])
+    presets.alpha = ring_gain(points, final[0].ictl_a)
     presets.lsb_ppm = lnf_slope(points, code) * 1e6
     presets.ictl_a = final[0].ictl_a
     if trim is None:
@@ -319,8 +355,16 @@ def measure(corner, folder, ratio=RATIO, trim=None):
     presets.gm_s = probe["g_vctl"]
     presets.c_vctl_f = probe["b_vctl"] / omega
     presets.c_diode_f = probe["b_diode"] / omega
+    presets.c_dac_f = probe["b_dac"] / omega
+    if not 0 < presets.c_dac_f < presets.c_vctl_f:
+        raise spice.SpiceError(f"DAC capacitance {presets.c_dac_f:.3g} F lies outside 0 to "
+                               f"the vctl total {presets.c_vctl_f:.3g} F")
+    if FIT_POLES * presets.tau_s > FIT_SETTLE_S:
+        raise spice.SpiceError(f"the fit runs start at {FIT_SETTLE_S * 1e9:g} ns, within "
+                               f"{FIT_POLES} vctl time constants of {presets.tau_s * 1e9:.2f} ns")
     print(f"  band {band} code {code} trim {trim}: {final[0].f_hz / 1e9:.4f} GHz, "
           f"vctl {presets.vctl_v:.4f} V, alpha {presets.alpha:.3f}, "
           f"LSB {presets.lsb_ppm:.0f} ppm, g {presets.g:.3f}, "
-          f"pole {presets.pole_hz / 1e6:.0f} MHz", flush=True)
+          f"pole {presets.pole_hz / 1e6:.0f} MHz, DAC {presets.c_dac_f * 1e15:.0f} fF "
+          f"of {presets.c_vctl_f * 1e15:.0f} fF", flush=True)
     return presets
