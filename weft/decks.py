@@ -82,10 +82,11 @@ def trim_bits(trim):
 def boot_levels(band, trim, code, ratio):
     """Logic line levels (0 or 1) that the co-simulation wrapper drives while it boots.
 
-    The logic is in BIAS then, so the bias is on and the pump is parked.
+    The wrapper presents the lines as they leave BIAS, so the bias is on, its
+    filter is no longer bypassed and the pump is parked.
     """
     levels = {**code_bits(code), **band_bits(band), **trim_bits(trim), **ratio_bits(ratio)}
-    levels.update({"cp_en": 0, "bias_en": 1})
+    levels.update({"cp_en": 0, "bias_en": 1, "bias_fast": 0})
     return levels
 
 

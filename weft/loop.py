@@ -4,7 +4,7 @@ import math
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -406,18 +406,37 @@ def model_start(trace, skip, presets):
 def step_model(params, errors_ps, step_index, cycles=COMPARE_CYCLES):
     """The model's answer to the measured reference step, with the measured cycles before it.
 
-    The held code leaves the model linear, so its answer is the settled error
-    before the step plus its response to the step from rest.
+    With the code held the model is its proportional path through the vctl
+    pole, e[n+1] = e[n] + d - (1 - a) S[n] with S[n] = a S[n-1] + g e[n], as
+    in model.simulate with the integral path open. Its state at the step is
+    taken from the measured cycles: the pole's charge from the errors before
+    the step, the drift d from the last three cycles before it, and the error
+    at the step itself.
     """
-    from weft import model
-
     errors_ps = phase.series_array(errors_ps, "measured response", step_index + 1)
-    if step_index < 3:
-        raise WaveError("the step needs three settled cycles before it")
-    settled = float(np.mean(errors_ps[step_index - 3:step_index]))
-    response = model.simulate(params, cycles=cycles,
-                              phase0_ps=float(errors_ps[step_index]) - settled).phase_ps
-    return np.concatenate((errors_ps[:step_index], settled + response))
+    if step_index < 4:
+        raise WaveError("the step needs four cycles before it")
+    decay = phase.pole_decay(params.pole_hz, params.f_ref_hz)
+    gain = params.g_small
+
+    # Charge the pole from the cycles before the step
+    stored = np.empty(step_index)
+    total = 0.0
+    for n in range(step_index):
+        total = decay * total + gain * errors_ps[n]
+        stored[n] = total
+    settled = range(step_index - 4, step_index - 1)
+    drift = float(np.mean([errors_ps[n + 1] - errors_ps[n] + (1 - decay) * stored[n]
+                           for n in settled]))
+
+    # Run the loop on from the error at the step
+    answer = np.empty(cycles)
+    error = float(errors_ps[step_index])
+    for n in range(cycles):
+        answer[n] = error
+        total = decay * total + gain * error
+        error += drift - (1 - decay) * total
+    return np.concatenate((errors_ps[:step_index], answer))
 
 
 def spur_figures(trace, skip, errors, slips):
@@ -477,8 +496,9 @@ def figures(corner, folder):
     spur, tone, tone_hz, spur_cycles = spur_figures(trace, skip, errors, slips)
 
     # Compare the model's acquisition from the run's own first state
-    acquisition = {} if fine_cycle > 0 else {"acquire_steps_lsb": (), "acquire_changes": ()}
-    params = model.from_presets(found, sigma_ps=0.0, **acquisition)
+    params = model.from_presets(found, sigma_ps=0.0)
+    if fine_cycle == 0:
+        params = replace(params, acquire_steps_lsb=(), acquire_changes=())
     start = model_start(trace, skip, found)
     predicted = model.simulate(params, cycles=64, phase0_ps=errors[0] * 1e12, **start).phase_ps
     try:
@@ -517,8 +537,8 @@ def figures(corner, folder):
         check_ratio, sign_ok = math.nan, 0
 
     # Compare the reference step with the model from the same state
-    open_loop = model.from_presets(found, sigma_ps=0.0, step_lsb=0.0, acquire_steps_lsb=(),
-                                   acquire_changes=())
+    open_loop = replace(model.from_presets(found, sigma_ps=0.0, step_lsb=0.0),
+                        acquire_steps_lsb=(), acquire_changes=())
     decay = phase.pole_decay(found.pole_hz, F_REF_HZ)
     try:
         predicted = step_model(open_loop, check_ps, REF_STEP_INDEX)
