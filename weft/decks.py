@@ -27,16 +27,18 @@ OUTPUT_BITS = (["state2", "state1", "state0", "lock"] + RATIO[::-1] + ["bias_fas
 INPUT_BITS = ["fbclk", "early", "ref"]
 
 
-def header(corner, title, levels=(), nodeset=None, solver="klu"):
+def header(corner, title, levels=(), nodeset=None, solver="klu", method="trap"):
     """Title, corner set-up, cells and levels for a deck of this corner.
 
     The operating point converges only with a shunt on every node and guesses
     for the bias and control nets, because the divider's latches, the detector
     and the flop have several states at mid-rail clocks. solver is "klu" or
-    "sparse", ngspice's default.
+    "sparse", ngspice's default, and method "trap" or "gear".
     """
     if solver not in ("klu", "sparse"):
         raise ValueError(f"unknown solver {solver!r}")
+    if method not in ("trap", "gear"):
+        raise ValueError(f"unknown integration method {method!r}")
     lines = [title,
              f".include {corner.header}",
              f".include {corner.netlist}"]
@@ -45,7 +47,7 @@ def header(corner, title, levels=(), nodeset=None, solver="klu"):
     guesses = {"vbp": 0.48, "vbn": 0.34, "vctl": 0.4, **(nodeset or {})}
     lines += ["Vdd vdd 0 {vdd}",
               ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guesses.items()),
-              ".options method=trap " + ("klu " if solver == "klu" else "")
+              f".options method={method} " + ("klu " if solver == "klu" else "")
               + "itl1=1000 itl6=1000 rshunt=1e9"]
     return lines
 

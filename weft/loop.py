@@ -3,7 +3,6 @@
 import math
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -44,6 +43,7 @@ CHECK_MAX_STEP = "2p"
 # 10 ps caps. A 100 pA current tolerance alone did not cure it, and with the charge
 # tolerance ten times tighter as well the runs went through. 100 pA over a cycle is 0.3 aC.
 LOOP_OPTIONS = "abstol=1e-10 chgtol=1e-15"
+LOOP_METHOD = "gear"
 
 STATES = {0: "RESET", 1: "BIAS", 2: "SEARCH", 3: "TRIM", 4: "ACQUIRE", 5: "LOCKED"}
 
@@ -174,7 +174,8 @@ def settling_deck(corner, presets, path, trim, divider):
     """Detector, pump, DAC, bias and flop on transistors, ring and divider fitted."""
     used = decks.CODE + decks.TRIM + ["cp_en", "bias_en"]
     hold_s, first_fb_s, first_edge_s = settling_times(presets, divider)
-    lines = decks.header(corner, "weft loop settling run", nodeset=presets.nodeset)
+    lines = decks.header(corner, "weft loop settling run", nodeset=presets.nodeset,
+                         method=LOOP_METHOD)
     lines[-1] += " " + LOOP_OPTIONS
     lines += fit_subcircuit(presets, divider, first_fb_s, hold_s, corner.vdd)
     lines += decks.reference(first_edge_s)
@@ -250,7 +251,8 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
     used = decks.CODE + decks.SEG + decks.TRIM + ["cp_en", "bias_en"] + decks.RATIO
     lines = decks.header(corner, "weft loop transistor run", ["vco", "divider", "pll_core"],
                          nodeset={**presets.nodeset, **{f"xcore.n{i}": corner.vdd / 2
-                                                         for i in (1, 2, 3)}})
+                                                         for i in (1, 2, 3)}},
+                         method=LOOP_METHOD)
     lines[-1] += " " + LOOP_OPTIONS
     lines += decks.reference(first_edge_s, step=step)
     lines += [
@@ -471,14 +473,13 @@ def figures(corner, folder):
     # Time the divider and locate its edges on transistors
     located_s, divider, locate_s = run_locate(corner, found, folder / "check", trim)
 
-    # Search the flop's offsets over fixed seeds alongside the settling run
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        flop_start = time.monotonic()
-        flop_job = pool.submit(flop.offsets_ps, corner.header, corner.netlist, folder / "flop")
-        flop_job.add_done_callback(lambda _: print(
-            f"flop seeds: {(time.monotonic() - flop_start) / 60:.2f} min", flush=True))
-        trace = run_settling(corner, found, folder / "settling", trim, divider)
-        offsets_ps = flop_job.result()
+    # Search the flop's offsets over fixed seeds
+    flop_start = time.monotonic()
+    offsets_ps = flop.offsets_ps(corner.header, corner.netlist, folder / "flop")
+    flop_s = time.monotonic() - flop_start
+
+    # Settle the loop from the preset with the ring and divider fitted
+    trace = run_settling(corner, found, folder / "settling", trim, divider)
 
     # Read the settling run from the first regular edge
     _, _, first_edge_s = settling_times(found, divider)
@@ -589,6 +590,7 @@ def figures(corner, folder):
         "settled_code": settled_code,
         "presets_minutes": presets_s / 60,
         "locate_minutes": locate_s / 60,
+        "flop_minutes": flop_s / 60,
         "settling_minutes": trace.seconds / 60,
         "check_minutes": check.seconds / 60,
         "bench_minutes": (time.monotonic() - bench_start) / 60,

@@ -13,7 +13,7 @@ CENTRE_CODE = 410
 RATIO = 16
 SERIALIZER_LOAD = "10f"
 G_TARGET = 0.29
-WORKERS = 2
+WORKERS = 1
 
 # Start of the oscillator's measured window in the band runs and in the fit runs
 # The fit runs wait until the vctl pole has settled, since at 1.5 ns the ring still ran
