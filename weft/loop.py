@@ -31,17 +31,18 @@ COMPARE_CYCLES = 16
 CHECK_LEAST_START_S = 3e-9
 
 # Largest time step of each run
-# ngspice takes truncation error from the OSDI devices' reactive nodes, so the step
-# follows the edges without a cap. The caps keep the quiet part of each cycle short of
-# the fitted ring's and the logic's edges.
+# ngspice takes truncation error from the OSDI devices' reactive nodes, so the edges set their
+# own steps and the cap holds only the quiet part of each cycle. At tt the settling run at a
+# 10 ps cap kept every phase error of its first 41 cycles within 1.1 ps of a run at 2 ps, and
+# its locked error within 0.2 ps, at a third of the time per cycle.
 SETTLING_MAX_STEP = "10p"
-CHECK_MAX_STEP = "2p"
+CHECK_MAX_STEP = "5p"
 
-# Solver tolerances of the loop runs
-# With the default tolerances the settling run stopped with a time step near 1e-24 s at a
-# reference or divided-clock edge, on a voltage source's branch current, at 2 ps and at
-# 10 ps caps. A 100 pA current tolerance alone did not cure it, and with the charge
-# tolerance ten times tighter as well the runs went through. 100 pA over a cycle is 0.3 aC.
+# Integration and tolerances of the loop runs
+# With trap the settling run stopped with a time step near 1e-23 s at an edge of the reference
+# or the divided clock, at 2 ps and 10 ps caps, on KLU and the sparse solver and with 1e8
+# shunts, and gear alone stopped the same way at 2 ps. Gear with a 100 pA current tolerance
+# and a 1e-15 C charge tolerance ran all 150 cycles. 100 pA over a cycle is 0.3 aC.
 LOOP_OPTIONS = "abstol=1e-10 chgtol=1e-15"
 LOOP_METHOD = "gear"
 

@@ -23,6 +23,9 @@ FIT_SETTLE_S = 12e-9
 FIT_POLES = 4
 WINDOW_S = 3.5e-9
 
+# Nets of the oscillator deck that carry a wire load in the analog core
+CORE_WIRES = ("n1", "n2", "n3", "vctl", "vbp", "vbn", "clkout")
+
 # Inner nodes of the bias that hold its operating state
 BIAS_NODES = ("ptat_p", "ptat_n", "ctat_a", "ctat_b", "ctat_p")
 
@@ -110,6 +113,10 @@ def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S
         "Xdiv div_in 0 0 vdd div_out div_modout vdd 0 div23_tspc",
         "Xbuf n3 clkout vdd 0 buf",
         f"Cload clkout 0 {{{SERIALIZER_LOAD}*cfac}}",
+        "* The analog core's wire loads, which slow the ring by 0.33% at tt",
+    ]
+    lines += [f"Cw_{node} {node} 0 {{cwire*cfac}}" for node in CORE_WIRES]
+    lines += [
         "* ac probe on vctl",
         "Iprobe 0 vctl dc 0 ac 1",
         "* diode alone, for the fit's own capacitance",
@@ -309,24 +316,14 @@ def trim_for(g_target, alpha, ratio_at_5):
     return int(min(15, max(0, round(10 * scale - 5))))
 
 
-def measure(corner, folder, ratio=RATIO, trim=None):
-    """Find the band and code that hold ratio x f_ref, and fit the ring there."""
-    target = ratio * F_REF_HZ
-    print(f"presets at {corner.name}: target {target / 1e9:.4f} GHz", flush=True)
+def fit_band(corner, folder, band, target, settle_s, trim=None):
+    """Preset code, ring fit and pump trim in one band, measured after settle_s.
 
-    # Scan the bands at the centre code
-    coarse, _ = run_cases(corner, folder, [(band, CENTRE_CODE) for band in (0, 5, 10, 15)],
-                          "bands_coarse")
-    band = nearest_band(coarse, target)
-    step = (math.log(coarse[0].f_hz) - math.log(coarse[-1].f_hz)) / 15
-    guess = int(round(math.log(coarse[0].f_hz / target) / step))
-    candidates = sorted({max(0, min(15, b)) for b in (guess - 1, guess, guess + 1)})
-    fine, _ = run_cases(corner, folder, [(b, CENTRE_CODE) for b in candidates], "bands_fine")
-    band = nearest_band(fine, target)
-
+    Returns the presets and the preset run's point.
+    """
     # Fit the code within the band
     sweep = [(band, code) for code in (CENTRE_CODE - 160, CENTRE_CODE, CENTRE_CODE + 160)]
-    points, _ = run_cases(corner, folder, sweep, "codes", settle_s=FIT_SETTLE_S)
+    points, _ = run_cases(corner, folder, sweep, "codes", settle_s=settle_s)
     code, slope = code_for(points, target)
     if not 64 <= code <= 959:
         raise spice.SpiceError(f"band {band} needs code {code} for {target / 1e9:.3f} GHz, "
@@ -334,7 +331,7 @@ def measure(corner, folder, ratio=RATIO, trim=None):
 
     # Check the preset and read the pump and vctl there
     final, (probe,) = run_cases(corner, folder, [(band, code)], "preset", admittance=True,
-                                settle_s=FIT_SETTLE_S)
+                                settle_s=settle_s)
     points.append(final[0])
     presets = Presets(band=band, code=code, vctl_v=final[0].vctl_v, points=points,
                       nodeset={"vbp": probe["vbp"], "vbn": probe["vbn"],
@@ -359,9 +356,38 @@ def measure(corner, folder, ratio=RATIO, trim=None):
     if not 0 < presets.c_dac_f < presets.c_vctl_f:
         raise spice.SpiceError(f"DAC capacitance {presets.c_dac_f:.3g} F lies outside 0 to "
                                f"the vctl total {presets.c_vctl_f:.3g} F")
-    if FIT_POLES * presets.tau_s > FIT_SETTLE_S:
-        raise spice.SpiceError(f"the fit runs start at {FIT_SETTLE_S * 1e9:g} ns, within "
-                               f"{FIT_POLES} vctl time constants of {presets.tau_s * 1e9:.2f} ns")
+    return presets, final
+
+
+def measure(corner, folder, ratio=RATIO, trim=None):
+    """Find the band and code that hold ratio x f_ref, and fit the ring there."""
+    target = ratio * F_REF_HZ
+    print(f"presets at {corner.name}: target {target / 1e9:.4f} GHz", flush=True)
+
+    # Scan the bands at the centre code
+    coarse, _ = run_cases(corner, folder, [(band, CENTRE_CODE) for band in (0, 5, 10, 15)],
+                          "bands_coarse")
+    band = nearest_band(coarse, target)
+    step = (math.log(coarse[0].f_hz) - math.log(coarse[-1].f_hz)) / 15
+    guess = int(round(math.log(coarse[0].f_hz / target) / step))
+    candidates = sorted({max(0, min(15, b)) for b in (guess - 1, guess, guess + 1)})
+    fine, _ = run_cases(corner, folder, [(b, CENTRE_CODE) for b in candidates], "bands_fine")
+    band = nearest_band(fine, target)
+
+    # Fit the ring after its vctl pole has settled, waiting longer once if the pole is slow
+    settle_s = FIT_SETTLE_S
+    for attempt in range(2):
+        presets, final = fit_band(corner, folder, band, target, settle_s, trim)
+        if FIT_POLES * presets.tau_s <= settle_s:
+            break
+        if attempt == 1:
+            raise spice.SpiceError(f"the fit runs start at {settle_s * 1e9:g} ns, within "
+                                   f"{FIT_POLES} vctl time constants of "
+                                   f"{presets.tau_s * 1e9:.2f} ns")
+        settle_s = math.ceil(FIT_POLES * presets.tau_s * 1.2 / 1e-9) * 1e-9
+        print(f"  vctl time constant {presets.tau_s * 1e9:.2f} ns: fitting again from "
+              f"{settle_s * 1e9:g} ns", flush=True)
+    code, trim = presets.code, presets.trim
     print(f"  band {band} code {code} trim {trim}: {final[0].f_hz / 1e9:.4f} GHz, "
           f"vctl {presets.vctl_v:.4f} V, alpha {presets.alpha:.3f}, "
           f"LSB {presets.lsb_ppm:.0f} ppm, g {presets.g:.3f}, "
