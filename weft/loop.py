@@ -34,9 +34,11 @@ CHECK_LEAST_START_S = 3e-9
 # ngspice takes truncation error from the OSDI devices' reactive nodes, so the edges set their
 # own steps and the cap holds only the quiet part of each cycle. At tt the settling run at a
 # 10 ps cap kept every phase error of its first 41 cycles within 1.1 ps of a run at 2 ps, and
-# its locked error within 0.2 ps, at a third of the time per cycle.
+# its locked error within 0.2 ps, at a third of the time per cycle. The ring's edges set the
+# transistor run's steps: its 26 cycles took 909 s at 5 ps and 937 s at 2 ps, and at 5 ps the
+# ring ran 0.23% slow, so it keeps 2 ps.
 SETTLING_MAX_STEP = "10p"
-CHECK_MAX_STEP = "5p"
+CHECK_MAX_STEP = "2p"
 
 # Integration and tolerances of the loop runs
 # With trap the settling run stopped with a time step near 1e-23 s at an edge of the reference
