@@ -239,7 +239,8 @@ def synthetic_runs(monkeypatch, tmp_path, gain_scale=1.0):
     from weft import flop, presets as preset_module
 
     found = Presets(band=7, code=325, vctl_v=0.398, lnf_per_vctl=(0.0, 0.0, math.log(5e9)),
-                    alpha=0.44, lsb_ppm=371.0, icp_a=14e-6, ictl_a=21.3e-6, gm_s=344e-6,
+                    alpha=0.44, lsb_ppm=371.0, icp_a=14e-6, pump_k_a=13.4e-6, ictl_a=21.3e-6,
+                    gm_s=344e-6, g_dac_s=20e-6,
                     c_vctl_f=773e-15, c_diode_f=0.6e-15, c_dac_f=123e-15,
                     points=[Point(7, 325, 5e9, 0.398, 21.3e-6)], trim=13)
     divider = loop.Divider(110e-12, 1.6e-9)

@@ -105,3 +105,29 @@ def test_fit_runs_measure_after_the_settle_and_read_the_dac(tmp_path):
     assert "rise=1 from=1.2000e-08" in fit and "rise=1 from=1.5000e-09" in band
     assert "tran 1p 1.5500e-08 0 2p" in fit
     assert 'echo "b_dac = $&b_dac"' in fit and "b_dac" not in band
+
+
+def test_pump_gain_from_late_and_early_charges():
+    # 13 uA per unit error over 50 ps, with 0.4 fC of idle charge in both runs
+    late, early = 13e-6 * 50e-12 + 0.4e-15, -13e-6 * 50e-12 + 0.4e-15
+    assert presets.pump_gain(late, early) == pytest.approx(13e-6)
+    with pytest.raises(spice.SpiceError):
+        presets.pump_gain(early, late)
+    with pytest.raises(spice.SpiceError):
+        presets.pump_gain(late, early, skew_s=0.0)
+
+
+def test_gain_takes_the_pump_charge_and_the_ring_share():
+    found = presets.Presets(band=7, code=325, vctl_v=0.4, alpha=0.44, icp_a=14e-6,
+                            pump_k_a=13.3e-6, ictl_a=21.3e-6, gm_s=344e-6, g_dac_s=24e-6)
+    assert found.ring_share == pytest.approx(320 / 344)
+    assert found.g == pytest.approx(0.44 * 13.3 / 21.3 * 320 / 344)
+
+
+def test_charge_deck_measures_the_third_cycle(tmp_path):
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    late = presets.charge_deck(corner, 0.398, 13, 50e-12, tmp_path / "late.sp").read_text()
+    early = presets.charge_deck(corner, 0.398, 13, -50e-12, tmp_path / "early.sp").read_text()
+    assert "pulse({vdd} 0 5.500000e-10 " in late and "pulse({vdd} 0 4.500000e-10 " in early
+    assert "integ i(vcp) from=5.300000e-09 to=8.500000e-09" in late
+    assert "Vvctl vctl 0 0.39800" in late

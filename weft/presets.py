@@ -9,6 +9,7 @@ import numpy as np
 from weft import decks, spice
 
 F_REF_HZ = 312.5e6
+F_REF_PERIOD_S = 1 / F_REF_HZ
 CENTRE_CODE = 410
 RATIO = 16
 SERIALIZER_LOAD = "10f"
@@ -53,19 +54,32 @@ class Presets:
     alpha: float = math.nan
     lsb_ppm: float = math.nan
     icp_a: float = math.nan
+    pump_k_a: float = math.nan
     ictl_a: float = math.nan
     gm_s: float = math.nan
     c_vctl_f: float = math.nan
     c_diode_f: float = math.nan
     c_dac_f: float = math.nan
+    g_dac_s: float = math.nan
     nodeset: dict = field(default_factory=dict)
     bias_nodes: dict = field(default_factory=dict)
     trim: int = 5
 
     @property
     def g(self):
-        """Proportional fraction of the phase error removed each cycle."""
-        return self.alpha * self.icp_a / self.ictl_a
+        """Proportional fraction of the phase error removed each cycle.
+
+        The pump's charge per unit phase error, pump_k_a, stands in for I_cp,
+        since its switching edges deliver less than I_cp times the error. The
+        DAC's output conductance takes its share of that charge, and only the
+        rest reaches the ring's diode.
+        """
+        return self.alpha * self.pump_k_a / self.ictl_a * self.ring_share
+
+    @property
+    def ring_share(self):
+        """Share of a charge on vctl that the ring's diode carries."""
+        return 1 - self.g_dac_s / self.gm_s
 
     @property
     def pole_hz(self):
@@ -162,10 +176,12 @@ def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S
             "let b_vctl = imag(y_vctl)",
             "let b_diode = imag(y_diode)",
             "let b_dac = imag(-i(vsense)/v(vctl))",
+            "let g_dac = real(-i(vsense)/v(vctl))",
             'echo "g_vctl = $&g_vctl"',
             'echo "b_vctl = $&b_vctl"',
             'echo "b_diode = $&b_diode"',
             'echo "b_dac = $&b_dac"',
+            'echo "g_dac = $&g_dac"',
         ]
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
@@ -213,6 +229,79 @@ def pump_current(corner, folder, vctl_v, trim):
     return (abs(found["icp_up"]) + abs(found["icp_dn"])) / 2
 
 
+# Detector and pump runs for the charge per unit phase error
+CHARGE_SKEW_S = 50e-12
+CHARGE_EDGE_S = 0.5e-9
+
+
+def charge_deck(corner, vctl_v, trim, skew_s, path):
+    """Detector and pump on a vctl held at the preset, with the divided clock skew_s late.
+
+    The reference and divided clock come through kit inverters with 20 ps edges
+    from sources, and the detector also drives the retiming flop, as in the
+    loop. The third cycle's charge into vctl is printed as q.
+    """
+    vdd = corner.vdd
+    high = F_REF_PERIOD_S / 2 - 20e-12
+    start = CHARGE_EDGE_S + 2 * F_REF_PERIOD_S - F_REF_PERIOD_S / 2
+    stop = start + F_REF_PERIOD_S
+    lines = decks.header(corner, "weft detector and pump charge", solver="sparse")
+    lines += decks.level(decks.trim_bits(trim))
+    lines += [
+        f"Vvctl vctl 0 {vctl_v:.5f}",
+        "Vcp_en cp_en 0 {vdd}",
+        f"Vref ref_src 0 pulse({{vdd}} 0 {CHARGE_EDGE_S:.6e} 20p 20p {high:.6e} "
+        f"{F_REF_PERIOD_S:.6e})",
+        f"Vfb fb_src 0 pulse({{vdd}} 0 {CHARGE_EDGE_S + skew_s:.6e} 20p 20p {high:.6e} "
+        f"{F_REF_PERIOD_S:.6e})",
+        f"Xref_inv 0 vdd ref_src ref {decks.INVERTER}",
+        f"Xfb_inv 0 vdd fb_src fb {decks.INVERTER}",
+        "Cw_ref ref 0 {cwire*cfac}",
+        "Cw_fb fb 0 {cwire*cfac}",
+        "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "Xbbpd ref fb early vdd 0 bbpd",
+        f"Xgate_early 0 vdd early gate_early {decks.INVERTER}",
+        "Cw_early early 0 {cwire*cfac}",
+        "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl_cp vdd 0 cp",
+        "Vcp vctl_cp vctl 0",
+        ".control",
+        "set noaskquit",
+        f"tran 1p {stop + 0.1e-9:.6e} 0 2p",
+        f"meas tran q_cycle integ i(vcp) from={start:.6e} to={stop:.6e}",
+        'echo "q = $&q_cycle"',
+        f'echo "{spice.DONE}"',
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pump_gain(q_late_c, q_early_c, skew_s=CHARGE_SKEW_S):
+    """Charge per unit phase error (A) from the charges at a late and an early divided clock.
+
+    The difference cancels the pump's idle current and its offset.
+    """
+    if not skew_s > 0:
+        raise spice.SpiceError(f"skew {skew_s} s must be positive")
+    gain = (q_late_c - q_early_c) / (2 * skew_s)
+    if not gain > 0:
+        raise spice.SpiceError(f"the pump gives {q_late_c:.3g} C late and {q_early_c:.3g} C "
+                               "early, which does not correct the error")
+    return gain
+
+
+def pump_charge_gain(corner, folder, vctl_v, trim):
+    """The pump's charge per unit phase error at vctl_v, through the detector."""
+    spice.prepare(folder)
+    charges = []
+    for name, skew in (("late", CHARGE_SKEW_S), ("early", -CHARGE_SKEW_S)):
+        path = charge_deck(corner, vctl_v, trim, skew, folder / f"charge_{name}.sp")
+        found = spice.run_with_retries(path, folder, read=lambda log: spice.values(log, ["q"]))
+        charges.append(found["q"])
+    return pump_gain(*charges)
+
+
 # Solver settings tried in turn when a run finds no operating point or first step
 # At a few DAC codes the operating point fails with n1 held low. Holding n1 high, another
 # node shunt or the default sparse solver each start such a run.
@@ -226,8 +315,8 @@ RETRIES = (
 def run_case(corner, folder, case, name, admittance=False, settle_s=BAND_SETTLE_S):
     """Run the oscillator at one case and return its printed values."""
     names = ["f", "vctl", "ictl", "vbp", "vbn"]
-    names += (["g_vctl", "b_vctl", "b_diode", "b_dac"] + [f"bias_{node}" for node in BIAS_NODES]
-              if admittance else [])
+    names += (["g_vctl", "b_vctl", "b_diode", "b_dac", "g_dac"]
+              + [f"bias_{node}" for node in BIAS_NODES] if admittance else [])
     deck = oscillator_deck(corner, case, folder / f"{name}.sp", admittance, settle_s)
     held_high = ("n1 held high", {".ic v(n1)=0\n": f".ic v(n1)={corner.vdd}\n"})
     return spice.run_with_retries(deck, folder, (held_high,) + RETRIES,
@@ -348,11 +437,16 @@ def fit_band(corner, folder, band, target, settle_s, trim=None):
         trim = trim_for(G_TARGET, presets.alpha, ratio_at_5)
     presets.trim = trim
     presets.icp_a = pump_current(corner, folder, presets.vctl_v, trim)
+    presets.pump_k_a = pump_charge_gain(corner, folder, presets.vctl_v, trim)
     omega = 2 * math.pi * 10e6
     presets.gm_s = probe["g_vctl"]
     presets.c_vctl_f = probe["b_vctl"] / omega
     presets.c_diode_f = probe["b_diode"] / omega
     presets.c_dac_f = probe["b_dac"] / omega
+    presets.g_dac_s = probe["g_dac"]
+    if not 0 <= presets.g_dac_s < presets.gm_s:
+        raise spice.SpiceError(f"DAC conductance {presets.g_dac_s:.3g} S lies outside 0 to the "
+                               f"vctl total {presets.gm_s:.3g} S")
     if not 0 < presets.c_dac_f < presets.c_vctl_f:
         raise spice.SpiceError(f"DAC capacitance {presets.c_dac_f:.3g} F lies outside 0 to "
                                f"the vctl total {presets.c_vctl_f:.3g} F")
@@ -390,7 +484,9 @@ def measure(corner, folder, ratio=RATIO, trim=None):
     code, trim = presets.code, presets.trim
     print(f"  band {band} code {code} trim {trim}: {final[0].f_hz / 1e9:.4f} GHz, "
           f"vctl {presets.vctl_v:.4f} V, alpha {presets.alpha:.3f}, "
-          f"LSB {presets.lsb_ppm:.0f} ppm, g {presets.g:.3f}, "
+          f"LSB {presets.lsb_ppm:.0f} ppm, pump {presets.pump_k_a * 1e6:.2f} uA per unit "
+          f"error against {presets.icp_a * 1e6:.2f} uA, ring share {presets.ring_share:.3f}, "
+          f"g {presets.g:.3f}, "
           f"pole {presets.pole_hz / 1e6:.0f} MHz, DAC {presets.c_dac_f * 1e15:.0f} fF "
           f"of {presets.c_vctl_f * 1e15:.0f} fF", flush=True)
     return presets
