@@ -103,7 +103,7 @@ def test_fit_runs_measure_after_the_settle_and_read_the_dac(tmp_path):
                                   settle_s=presets.FIT_SETTLE_S).read_text()
     band = presets.oscillator_deck(corner, (8, 410), tmp_path / "band.sp").read_text()
     assert "rise=1 from=1.2000e-08" in fit and "rise=1 from=1.5000e-09" in band
-    assert "tran 1p 1.5500e-08 0 2p" in fit
+    assert "tran 1p 1.4000e-08 0 2p" in fit and "tran 1p 5.0000e-09 0 2p" in band
     assert 'echo "b_dac = $&b_dac"' in fit and "b_dac" not in band
 
 

@@ -22,7 +22,8 @@ WORKERS = 1
 BAND_SETTLE_S = 1.5e-9
 FIT_SETTLE_S = 12e-9
 FIT_POLES = 4
-WINDOW_S = 3.5e-9
+BAND_WINDOW_S = 3.5e-9
+FIT_WINDOW_S = 2e-9
 
 # Nets of the oscillator deck that carry a wire load in the analog core
 CORE_WIRES = ("n1", "n2", "n3", "vctl", "vbp", "vbn", "clkout")
@@ -105,7 +106,7 @@ def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S
     """
     vdd = corner.vdd
     band, code = case
-    stop = settle_s + WINDOW_S
+    stop = settle_s + (BAND_WINDOW_S if settle_s == BAND_SETTLE_S else FIT_WINDOW_S)
     ring = {node: vdd / 2 for node in ("n2", "n3")}
     # The small-signal point of the admittance run failed with KLU at ss at every shunt and ring
     # hold, and solved with the sparse solver at tt, ss and ff, so that run uses it.
@@ -146,7 +147,7 @@ def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S
         ".ic v(xdiv.ta)={vdd} v(xdiv.tm)={vdd}",
         ".control",
         "set noaskquit",
-        "* Run long enough for five periods of the slowest band at ss",
+        "* Run long enough for five periods of the slowest band at ss, or of the fitted band",
         f"tran 1p {stop:.4e} 0 2p",
         f"meas tran t_a when v(n3)={vdd / 2} rise=1 from={settle_s:.4e}",
         f"meas tran t_b when v(n3)={vdd / 2} rise=6 from={settle_s:.4e}",
