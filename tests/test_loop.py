@@ -271,7 +271,7 @@ def synthetic_runs(monkeypatch, tmp_path, gain_scale=1.0):
     ring = np.concatenate([np.linspace(a, b, 17)[:-1] for a, b in zip(check_fb[:-1], check_fb[1:])]
                           + [check_fb[-1:] + np.arange(17) * 200e-12])
     check = loop.Trace(np.concatenate(([0.3e-9], check_ref)), check_fb, np.full(count, 325.0),
-                       np.full(count, 4), 300.0, {"ring_edges": ring, "code": 325})
+                       np.full(count, 4), 300.0, {"ring_edges": ring, "code": 325, "settle": 0})
 
     monkeypatch.setattr(preset_module, "measure", lambda corner, folder: found)
     monkeypatch.setattr(loop, "run_locate", lambda *args: (3.8e-9, divider, 60.0))
@@ -302,3 +302,12 @@ def test_bench_catches_a_transistor_gain_20_percent_off(monkeypatch, tmp_path):
     found = loop.figures(corner, tmp_path)
     print(f"model_err_pct = {found['model_err_pct']:.2f}")
     assert found["model_err_pct"] >= 20
+
+
+def test_settle_cycles_cover_three_time_constants():
+    presets = Presets(band=7, code=334, vctl_v=0.4, c_vctl_f=855e-15, gm_s=300e-6)
+    # tau 2.85 ns: three of them end at 8.55 ns, two cycles after an edge at 4.3 ns
+    assert loop.settle_cycles(presets, 4.3e-9) == 2
+    assert loop.settle_cycles(presets, 9e-9) == 0
+    quick = Presets(band=7, code=334, vctl_v=0.4, c_vctl_f=400e-15, gm_s=300e-6)
+    assert loop.settle_cycles(quick, 4.3e-9) == 0

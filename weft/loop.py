@@ -359,14 +359,15 @@ def run_check(corner, presets, folder, trim, code, located_s):
     level = corner.vdd / 2
     shift = math.exp(-presets.lsb_ppm * 1e-6 * (code - presets.code))
     first = located_s * shift - CHECK_STEP_S - 8e-12
-    count = REF_STEP_INDEX + COMPARE_CYCLES
+    settle = settle_cycles(presets, first)
+    count = settle + REF_STEP_INDEX + COMPARE_CYCLES
     stop = first + (count - 0.5) * T_REF_S + REF_STEP_S
     write_preset(folder, presets, trim, code, hold=True)
     print(f"transistor run: {count} cycles at code {code} from {first * 1e9:.3f} ns, "
-          f"reference step of {REF_STEP_S * 1e12:.0f} ps at cycle {REF_STEP_INDEX}, "
-          f"step cap {CHECK_MAX_STEP}", flush=True)
+          f"{settle} to settle, reference step of {REF_STEP_S * 1e12:.0f} ps at cycle "
+          f"{settle + REF_STEP_INDEX}, step cap {CHECK_MAX_STEP}", flush=True)
     deck = check_deck(corner, presets, folder / "check.sp", trim, code, first, stop,
-                      step=(REF_STEP_INDEX, REF_STEP_S, count))
+                      step=(settle + REF_STEP_INDEX, REF_STEP_S, count))
     start = time.monotonic()
     spice.run_with_retries(deck, folder)
     seconds = time.monotonic() - start
@@ -376,7 +377,17 @@ def run_check(corner, presets, folder, trim, code, located_s):
     ring_edges = wave.crossings(*waves["ring"], level, "rise")
     codes, states, _ = read_control_log(folder / "ctrl.log")
     return Trace(ref_edges, fb_edges, codes, states, seconds,
-                 {"ring_edges": ring_edges, "code": code})
+                 {"ring_edges": ring_edges, "code": code, "settle": settle})
+
+
+def settle_cycles(presets, first_edge_s):
+    """Regular cycles that the transistor run gives its start before the count begins.
+
+    The ring starts with its vctl and bias a little off their running levels, and at ss it
+    ran 1.4% fast for the first 3 ns, so the count and the sign are read only from
+    START_POLES vctl time constants after the run's start.
+    """
+    return max(0, math.ceil((START_POLES * presets.tau_s - first_edge_s) / T_REF_S))
 
 
 def ring_counts(fb_edges, ring_edges):
@@ -519,11 +530,13 @@ def figures(corner, folder):
     check = run_check(corner, found, folder / "check", trim, settled_code, located_s)
     regular = check.ref_edges[check.ref_edges > decks.EARLY_PULSE[1] + 0.1e-9]
     check_errors, check_slips = phase.phase_errors(regular, check.fb_edges)
-    if check_errors.size < REF_STEP_INDEX + COMPARE_CYCLES:
+    settle = check.extra["settle"]
+    if check_errors.size < settle + REF_STEP_INDEX + COMPARE_CYCLES:
         raise spice.SpiceError(f"the transistor run gave {check_errors.size} cycles")
+    regular = regular[settle:]
+    check_errors, check_slips = check_errors[settle:], check_slips[settle:]
 
-    # Count from the divided-clock edge that meets the first regular reference edge; the
-    # edge before it comes from the divider's start state.
+    # Count from the divided-clock edge that meets the first counted reference edge
     counted = check.fb_edges[check.fb_edges > regular[0] - T_REF_S / 2]
     counted = counted[counted < regular[CHECK_CYCLES] + T_REF_S / 2]
     counts = ring_counts(counted, check.extra["ring_edges"])
@@ -590,6 +603,7 @@ def figures(corner, folder):
         "check_end_ps": float(np.mean(check_ps[CHECK_CYCLES - 4:CHECK_CYCLES])),
         "check_ratio_per_cycle": check_ratio,
         "check_code": check.extra["code"],
+        "check_settle_cycles": settle,
         "settled_code": settled_code,
         "presets_minutes": presets_s / 60,
         "locate_minutes": locate_s / 60,

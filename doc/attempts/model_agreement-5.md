@@ -1,0 +1,7 @@
+# model_agreement, attempt 5
+
+**Change.** The model's g takes the pump's charge per unit phase error instead of its DC current, and the share of a vctl charge that the ring's diode carries. The charge comes from two runs of the detector and pump on vctl held at the preset, with the divided clock 50 ps late and 50 ps early, through kit inverters and with the retiming flop on the detector's inputs (`presets.pump_charge_gain`). At tt it is 13.41 µA per unit error against the 14.01 µA DC current. The share is one less the DAC's output conductance over vctl's, read in the same small-signal run as vctl's admittance (0.968 at tt). The fit runs also carry the analog core's wire loads on the ring nodes, vctl and the bias lines, which moved the preset code at tt from 325 to 334.
+
+**Figure.** RESULT_TT
+
+**Run.** `signoff sim signoff/pll.toml loop --corner tt --out build/loop_tt` on commit b4c8a0c.
