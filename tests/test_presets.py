@@ -55,12 +55,21 @@ def test_nearest_band_in_ln_f():
     assert presets.nearest_band(points, 4.7e9) == 9
 
 
+def test_trim_law():
+    assert [presets.trim_scale(t) for t in (0, 7, 8, 15)] == [0.5, 1.0, 1.0, 2.0]
+    assert presets.trim_scale(3) == pytest.approx(10 / 14)
+    assert presets.trim_scale(11) == pytest.approx(20 / 14)
+
+
 def test_trim_for_known_scale():
-    # alpha 0.4 and I_cp/I_ctl 0.6 at trim 5 give g 0.24, so g 0.29 needs 1.21 times: trim 7
-    assert presets.trim_for(0.29, 0.4, 0.6) == 7
+    # alpha 0.4 and I_cp/I_ctl 0.6 at trim 8 give g 0.24, so g 0.29 needs 1.21 times: trim 9
+    print([round(0.24 * presets.trim_scale(t), 3) for t in range(16)])
+    assert presets.trim_for(0.29, 0.4, 0.6) == 9
+    assert presets.trim_for(0.29, 0.4, 0.725) == 7
     assert presets.trim_for(0.29, 0.8, 0.6) == 1
     assert presets.trim_for(0.29, 0.4, 0.25) == 15
-    assert presets.trim_for(0.29, 0.4, 5.0) == 0
+    with pytest.raises(spice.SpiceError):
+        presets.trim_for(0.29, 0.0, 0.6)
 
 
 def test_admittance_run_uses_the_sparse_solver_and_opens_the_divider_link(tmp_path):

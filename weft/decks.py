@@ -27,13 +27,15 @@ OUTPUT_BITS = (["state2", "state1", "state0", "lock"] + RATIO[::-1] + ["bias_fas
 INPUT_BITS = ["fbclk", "early", "ref"]
 
 
-def header(corner, title, levels=(), nodeset=None, solver="klu", method="trap"):
+def header(corner, title, levels=(), nodeset=None, solver="klu", method="trap", shunt="1e9",
+           iteration_limits=True):
     """Title, corner set-up, cells and levels for a deck of this corner.
 
     The operating point converges only with a shunt on every node and guesses
     for the bias and control nets, because the divider's latches, the detector
     and the flop have several states at mid-rail clocks. solver is "klu" or
-    "sparse", ngspice's default, and method "trap" or "gear".
+    "sparse", ngspice's default, and method "trap" or "gear". iteration_limits
+    raises the operating point's iteration limits to 1000.
     """
     if solver not in ("klu", "sparse"):
         raise ValueError(f"unknown solver {solver!r}")
@@ -48,7 +50,7 @@ def header(corner, title, levels=(), nodeset=None, solver="klu", method="trap"):
     lines += ["Vdd vdd 0 {vdd}",
               ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guesses.items()),
               f".options method={method} " + ("klu " if solver == "klu" else "")
-              + "itl1=1000 itl6=1000 rshunt=1e9"]
+              + ("itl1=1000 itl6=1000 " if iteration_limits else "") + f"rshunt={shunt}"]
     return lines
 
 

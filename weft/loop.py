@@ -48,6 +48,13 @@ CHECK_MAX_STEP = "2p"
 LOOP_OPTIONS = "abstol=1e-10 chgtol=1e-15"
 LOOP_METHOD = "gear"
 
+# Operating point of the loop runs
+# With the detector of the shorter clear path, the settling deck's operating point failed at tt
+# with 1e9 shunts and iteration limits of 1000: gmin stepping, source stepping and the
+# transient start all failed. Either change alone did not cure it, and 1e10 shunts with the
+# default iteration limits solved it.
+LOOP_SHUNT = "1e10"
+
 STATES = {0: "RESET", 1: "BIAS", 2: "SEARCH", 3: "TRIM", 4: "ACQUIRE", 5: "LOCKED"}
 
 
@@ -159,7 +166,7 @@ def start_levels(presets, core=""):
     """
     inner = f"{core}." if core else ""
     levels = {"vctl": presets.vctl_v, f"{inner}vbp": presets.nodeset["vbp"],
-              f"{inner}vbn": presets.nodeset["vbn"]}
+              f"{inner}vbp_raw": presets.nodeset["vbp"], f"{inner}vbn": presets.nodeset["vbn"]}
     levels.update({f"{inner}xbias.{node}": value for node, value in presets.bias_nodes.items()})
     return levels
 
@@ -175,10 +182,10 @@ def line_levels(presets, trim, code, used):
 
 def settling_deck(corner, presets, path, trim, divider):
     """Detector, pump, DAC, bias and flop on transistors, ring and divider fitted."""
-    used = decks.CODE + decks.TRIM + ["cp_en", "bias_en"]
+    used = decks.CODE + decks.TRIM + ["cp_en", "bias_en", "bias_fast"]
     hold_s, first_fb_s, first_edge_s = settling_times(presets, divider)
     lines = decks.header(corner, "weft loop settling run", nodeset=presets.nodeset,
-                         method=LOOP_METHOD)
+                         method=LOOP_METHOD, shunt=LOOP_SHUNT, iteration_limits=False)
     lines[-1] += " " + LOOP_OPTIONS
     lines += fit_subcircuit(presets, divider, first_fb_s, hold_s, corner.vdd)
     lines += decks.reference(first_edge_s)
@@ -189,7 +196,8 @@ def settling_deck(corner, presets, path, trim, divider):
         "Xpfd ref_a fb_a up upb dn dnb vdd 0 pfd",
         "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl vdd 0 cp",
         "Xbbpd ref_a fb_a early vdd 0 bbpd",
-        "Xbias bias_en vbp vbn vdd 0 bias",
+        "Xbias bias_en vbp_raw vbn vdd 0 bias",
+        "Xfilt bias_fast vbp_raw vbp vdd 0 biasfilt",
         "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
     ]
     lines += decks.logic(used)
@@ -251,16 +259,16 @@ def oscillator_edges(t, advance_ps, start_s, stop_s):
 
 def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=None):
     """The whole transistor PLL started at a held code, with an optional reference step."""
-    used = decks.CODE + decks.SEG + decks.TRIM + ["cp_en", "bias_en"] + decks.RATIO
+    used = decks.CODE + decks.SEG + decks.TRIM + ["cp_en", "bias_en", "bias_fast"] + decks.RATIO
     lines = decks.header(corner, "weft loop transistor run", ["vco", "divider", "pll_core"],
                          nodeset={**presets.nodeset, **{f"xcore.n{i}": corner.vdd / 2
                                                          for i in (1, 2, 3)}},
-                         method=LOOP_METHOD)
+                         method=LOOP_METHOD, shunt=LOOP_SHUNT, iteration_limits=False)
     lines[-1] += " " + LOOP_OPTIONS
     lines += decks.reference(first_edge_s, step=step)
     lines += [
         "Xcore ref_a fb early clkout vctl " + " ".join(decks.CODE) + " "
-        + " ".join(decks.SEG) + " " + " ".join(decks.TRIM) + " cp_en bias_en "
+        + " ".join(decks.SEG) + " " + " ".join(decks.TRIM) + " cp_en bias_en bias_fast "
         + " ".join(decks.RATIO) + " vdd 0 pll_core",
         f"Cload clkout 0 {{{SERIALIZER_LOAD}*cfac}}",
         "Cw_clkout clkout 0 {cwire*cfac}",

@@ -26,7 +26,7 @@ BAND_WINDOW_S = 3.5e-9
 FIT_WINDOW_S = 2e-9
 
 # Nets of the oscillator deck that carry a wire load in the analog core
-CORE_WIRES = ("n1", "n2", "n3", "vctl", "vbp", "vbn", "clkout")
+CORE_WIRES = ("n1", "n2", "n3", "vctl", "vbp_raw", "vbp", "vbn", "clkout")
 
 # Inner nodes of the bias that hold its operating state
 BIAS_NODES = ("ptat_p", "ptat_n", "ctat_a", "ctat_b", "ctat_p")
@@ -115,7 +115,9 @@ def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S
     lines += decks.level({**decks.code_bits(code), **decks.band_bits(band)})
     lines += [
         "Vbias_en bias_en 0 {vdd}",
-        "Xbias bias_en vbp vbn vdd 0 bias",
+        "Vbias_fast bias_fast 0 0",
+        "Xbias bias_en vbp_raw vbn vdd 0 bias",
+        "Xfilt bias_fast vbp_raw vbp vdd 0 biasfilt",
         "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
         "Vsense vctl_dac vctl 0",
         "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
@@ -246,7 +248,9 @@ def charge_deck(corner, vctl_v, trim, skew_s, path):
     high = F_REF_PERIOD_S / 2 - 20e-12
     start = CHARGE_EDGE_S + 2 * F_REF_PERIOD_S - F_REF_PERIOD_S / 2
     stop = start + F_REF_PERIOD_S
-    lines = decks.header(corner, "weft detector and pump charge", solver="sparse")
+    # Solve the detector's operating point as the loop runs do, and step with gear as they do
+    lines = decks.header(corner, "weft detector and pump charge", solver="sparse", method="gear",
+                         shunt="1e10", iteration_limits=False)
     lines += decks.level(decks.trim_bits(trim))
     lines += [
         f"Vvctl vctl 0 {vctl_v:.5f}",
@@ -400,10 +404,21 @@ def ring_gain(points, ictl_a):
     return alpha
 
 
-def trim_for(g_target, alpha, ratio_at_5):
-    """Pump trim code that brings g nearest g_target: I_cp scales as (5 + trim)/10."""
-    scale = g_target / (alpha * ratio_at_5)
-    return int(min(15, max(0, round(10 * scale - 5))))
+# Pump trim code whose current the trim law is referred to
+TRIM_REFERENCE = 8
+
+
+def trim_scale(trim):
+    """I_cp at a trim code against trim 8: seven base units plus bits 0 to 2, doubled by bit 3."""
+    return (7 + (trim & 7)) * (2 if trim & 8 else 1) / 14
+
+
+def trim_for(g_target, alpha, ratio_at_reference):
+    """Pump trim code that brings g nearest g_target, from I_cp/I_ctl at trim 8."""
+    if not alpha > 0 or not ratio_at_reference > 0:
+        raise spice.SpiceError(f"alpha {alpha} and I_cp/I_ctl {ratio_at_reference} must be positive")
+    return min(range(16), key=lambda trim: (abs(alpha * ratio_at_reference * trim_scale(trim)
+                                                 - g_target), trim))
 
 
 def fit_band(corner, folder, band, target, settle_s, trim=None):
@@ -434,8 +449,8 @@ def fit_band(corner, folder, band, target, settle_s, trim=None):
     presets.lsb_ppm = lnf_slope(points, code) * 1e6
     presets.ictl_a = final[0].ictl_a
     if trim is None:
-        ratio_at_5 = pump_current(corner, folder, presets.vctl_v, 5) / presets.ictl_a
-        trim = trim_for(G_TARGET, presets.alpha, ratio_at_5)
+        ratio = pump_current(corner, folder, presets.vctl_v, TRIM_REFERENCE) / presets.ictl_a
+        trim = trim_for(G_TARGET, presets.alpha, ratio)
     presets.trim = trim
     presets.icp_a = pump_current(corner, folder, presets.vctl_v, trim)
     presets.pump_k_a = pump_charge_gain(corner, folder, presets.vctl_v, trim)
