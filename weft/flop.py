@@ -154,8 +154,9 @@ def edge_deck(header, netlist, cells, skews_s, path):
         ]
         vectors += [f"v(clk{i})", f"v(d{i})", f"v(q{i})"]
 
-    # Hold the step to 1 ps, because the OSDI devices do not limit it through truncation
-    # error. KLU runs the copies about a third faster than the default solver.
+    # Cap the step at 1 ps, a choice of this bench, since ngspice does limit the step by the
+    # OSDI devices' truncation error. KLU runs the copies about a third faster than the default
+    # solver.
     lines += [
         ".option klu",
         ".control",
