@@ -55,6 +55,15 @@ LOOP_METHOD = "gear"
 # default iteration limits solved it.
 LOOP_SHUNT = "1e10"
 
+# Settings tried in turn when a loop run finds no operating point or first step
+# At ff the transistor run's operating point failed with 1e10 and 1e9 shunts, with and without
+# iteration limits of 1000, and solved with 1e11.
+LOOP_RETRIES = (
+    ("a shunt of 1e11", {"rshunt=1e10": "rshunt=1e11"}),
+    ("a shunt of 1e9", {"rshunt=1e10": "rshunt=1e9"}),
+    ("the sparse solver", {" klu ": " "}),
+)
+
 STATES = {0: "RESET", 1: "BIAS", 2: "SEARCH", 3: "TRIM", 4: "ACQUIRE", 5: "LOCKED"}
 
 
@@ -233,7 +242,7 @@ def run_settling(corner, presets, folder, trim, divider):
     print(f"settling run: {SETTLING_CYCLES} cycles, ring and divider fitted, "
           f"step cap {SETTLING_MAX_STEP}", flush=True)
     start = time.monotonic()
-    spice.run_with_retries(deck, folder)
+    spice.run_with_retries(deck, folder, LOOP_RETRIES)
     return read_settling(folder, corner.vdd, time.monotonic() - start)
 
 
@@ -345,7 +354,7 @@ def run_locate(corner, presets, folder, trim):
     deck = check_deck(corner, presets, folder / "locate.sp", trim, presets.code, 1.0,
                       decks.EARLY_PULSE[1] + 2.2 * T_REF_S)
     start = time.monotonic()
-    spice.run_with_retries(deck, folder)
+    spice.run_with_retries(deck, folder, LOOP_RETRIES)
     seconds = time.monotonic() - start
     waves = wave.read_wrdata(folder / "check.txt", ["ref", "fb", "ring"])
     fb_rises = wave.crossings(*waves["fb"], level, "rise")
@@ -377,7 +386,7 @@ def run_check(corner, presets, folder, trim, code, located_s):
     deck = check_deck(corner, presets, folder / "check.sp", trim, code, first, stop,
                       step=(settle + REF_STEP_INDEX, REF_STEP_S, count))
     start = time.monotonic()
-    spice.run_with_retries(deck, folder)
+    spice.run_with_retries(deck, folder, LOOP_RETRIES)
     seconds = time.monotonic() - start
     waves = wave.read_wrdata(folder / "check.txt", ["ref", "fb", "ring"])
     ref_edges = wave.crossings(*waves["ref"], level, "rise")
