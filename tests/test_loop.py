@@ -1,12 +1,14 @@
-"""Loop bench parsing: the logic's log, the settling trace and the model's start."""
+"""Loop bench parts: the logic's log, the settling trace, the fitted divider and the step model."""
 
 import math
 
 import numpy as np
+from dataclasses import replace
 import pytest
 
-from weft import loop, spice
+from weft import decks, loop, model, phase, spice
 from weft.presets import Point, Presets
+from weft.wave import WaveError
 
 LOG = """weft_cosim: boot done at 0.193 ns, band 8 trim 14 code 301 ratio 16 step 1/32
 cycle 0 code 301 state 4 early 0
@@ -85,7 +87,7 @@ def test_regular_start_meets_the_second_edge_after_the_early_pulse():
     # Edges at 0.2 ns (inside the early pulse), 0.73 ns (closes it), 3.81 ns and 7.0 ns
     edges = np.array([0.2, 0.73, 3.81, 7.0]) * 1e-9
     start = loop.regular_start(edges)
-    assert start == pytest.approx(3.81e-9 - loop.CHECK_STEP_S - 8e-12)
+    assert start == pytest.approx(3.81e-9)
     # The first edge after the pulse never starts the regular cycles
     assert start > 3e-9
 
@@ -109,3 +111,203 @@ def test_ring_counts_known_and_a_slip_caught():
     assert list(loop.ring_counts(fb, ring)) == [16, 17, 16]
     with pytest.raises(spice.SpiceError):
         loop.ring_counts(fb[:1], ring)
+
+
+def test_divider_timing_from_known_edges():
+    ring = 1e-9 + np.arange(400) * 200e-12
+    rises = np.array([0.41e-9, ring[20] + 95e-12, ring[36] + 95e-12, ring[52] + 95e-12])
+    falls = np.array([0.51e-9, rises[1] + 1.6e-9, rises[2] + 1.6e-9])
+    divider = loop.divider_timing(ring, rises, falls)
+    print(divider)
+    assert divider.delay_s == pytest.approx(95e-12)
+    assert divider.high_s == pytest.approx(1.6e-9)
+
+    # Leave out the early pulse, whose high time is 0.1 ns
+    with pytest.raises(spice.SpiceError):
+        loop.divider_timing(ring, rises[:1], falls[:1])
+    with pytest.raises(WaveError):
+        loop.divider_timing(ring[::-1], rises, falls)
+
+
+@pytest.mark.parametrize("high_s", [1.2e-9, 1.6e-9, 1.9e-9])
+def test_fitted_divider_edge_and_high_time(high_s):
+    presets = Presets(band=8, code=301, vctl_v=0.4, lnf_per_vctl=(0.0, 0.0, math.log(5e9)),
+                      c_vctl_f=700e-15, c_diode_f=1e-15, c_dac_f=200e-15, gm_s=300e-6)
+    divider = loop.Divider(95e-12, high_s)
+    hold_s, first_fb_s, first_edge_s = loop.settling_times(presets, divider)
+    assert first_edge_s - decks.EARLY_PULSE[1] >= loop.START_POLES * presets.tau_s
+    assert first_fb_s - first_edge_s == pytest.approx(loop.PHASE_STEP_S)
+    lines = loop.fit_subcircuit(presets, divider, first_fb_s, hold_s, 0.7)
+    assert "Cfit vctl vss 4.990000e-13" in lines
+
+    # Evaluate the divided clock's phase at the locked frequency, advance zero
+    text = [line for line in lines if line.startswith("Bfb")][0]
+    level = float(text.rsplit("- ", 1)[1].split(")")[0])
+    theta = float(text.split(") + ")[-1].split(")")[0])
+    t = np.arange(hold_s, hold_s + 2 * loop.T_REF_S, 0.1e-12)
+    high = np.sin(2 * math.pi * 312.5e6 * (t - 95e-12) + theta) > level
+    rises = t[1:][high[1:] & ~high[:-1]]
+    falls = t[1:][~high[1:] & high[:-1]]
+    print(f"high {high_s * 1e9} ns: rises {rises * 1e9} ns, falls {falls * 1e9} ns")
+    assert rises[0] == pytest.approx(first_fb_s, abs=0.2e-12)
+    assert falls[falls > rises[0]][0] - rises[0] == pytest.approx(high_s, abs=0.3e-12)
+    assert not high[0]
+
+
+def test_fitted_ring_refuses_a_load_below_the_dac():
+    presets = Presets(band=8, code=301, vctl_v=0.4, lnf_per_vctl=(0.0, 0.0, math.log(5e9)),
+                      c_vctl_f=200e-15, c_diode_f=1e-15, c_dac_f=200e-15, gm_s=300e-6)
+    with pytest.raises(spice.SpiceError):
+        loop.fit_subcircuit(presets, loop.Divider(95e-12, 1.6e-9), 8e-9, 7e-9, 0.7)
+
+
+def test_line_levels_follow_the_boot_drive():
+    presets = Presets(band=7, code=316, vctl_v=0.4)
+    levels = loop.line_levels(presets, 14, 316, decks.CODE + decks.TRIM + ["cp_en", "bias_en"])
+    assert [levels[f"code{i}"] for i in range(10)] == [0, 0, 1, 1, 1, 1, 0, 0, 1, 0]
+    assert [levels[f"trim{i}"] for i in range(4)] == [0, 1, 1, 1]
+    assert levels["cp_en"] == 0 and levels["bias_en"] == 1
+    assert "seg0" not in levels
+    with_segments = loop.line_levels(presets, 14, 316, decks.SEG)
+    assert sum(with_segments.values()) == 7 and with_segments["seg6"] == 1
+    with pytest.raises(spice.SpiceError):
+        loop.line_levels(presets, 14, 316, ["bias_fast_typo"])
+    line = decks.initial_levels({"code0": 1, "cp_en": 0}, 0.7)
+    assert line == ".ic v(code0)=0.7000 v(cp_en)=0.0000"
+
+
+def test_reference_step_delays_the_later_edges():
+    lines = decks.reference(4e-9, step=(2, 100e-12, 4))
+    pwl = lines[0].split("pwl(")[1].rstrip(")").split()
+    times = [float(value) for value in pwl[0::2]]
+    falls = times[1::4]
+    print(f"reference edges at {np.round(np.array(falls) * 1e9, 4)} ns")
+    assert falls == pytest.approx([4e-9, 7.2e-9, 10.5e-9, 13.7e-9])
+    assert np.all(np.diff(times) > 0)
+    assert "pulse(" in decks.reference(4e-9)[0]
+    with pytest.raises(ValueError):
+        decks.reference(4e-9, step=(4, 100e-12, 4))
+
+
+def proportional_run(gain, decay, drift_ps, start_ps, step_ps=-100.0, step_index=10, cycles=26):
+    """Errors of the proportional path through the pole from rest, with a reference step."""
+    errors = []
+    error, stored = start_ps, 0.0
+    for n in range(cycles):
+        if n == step_index:
+            error += step_ps
+        errors.append(error)
+        stored = decay * stored + gain * error
+        error += drift_ps - (1 - decay) * stored
+    return np.array(errors)
+
+
+def test_step_model_matches_its_own_loop():
+    params = model.LoopParams(g=0.28, pole_hz=71e6, sigma_ps=0.0, step_lsb=0.0,
+                              acquire_steps_lsb=(), acquire_changes=())
+    decay = phase.pole_decay(71e6, 312.5e6)
+
+    # Build a measured run from the same loop: settled at 3 ps, then a step of -100 ps
+    settled = np.full(10, 3.0)
+    answer = model.simulate(params, cycles=16, phase0_ps=-100.0).phase_ps + 3.0
+    measured = np.concatenate((settled, answer))
+    predicted = loop.step_model(params, measured, 10)
+    assert predicted[:10] == pytest.approx(settled)
+    assert predicted[10:] == pytest.approx(answer, abs=1e-3)
+    error = phase.step_comparison(measured, predicted, 10, decay)
+    print(f"model error {error[0]:.4f} %, fitted g {error[3]:.4f}")
+    assert error[0] == pytest.approx(0, abs=1e-3)
+    assert error[3] == pytest.approx(0.28, rel=1e-4)
+
+    # A loop with g 20% high fails the comparison
+    faster = model.simulate(params.__class__(**{**params.__dict__, "g": 0.336}), cycles=16,
+                            phase0_ps=-100.0).phase_ps + 3.0
+    error = phase.step_comparison(np.concatenate((settled, faster)), predicted, 10, decay)
+    assert error[0] >= 20
+    with pytest.raises(WaveError):
+        loop.step_model(params, measured, 3)
+
+    # Start from a loop still settling: the model carries the measured pole charge and drift
+    measured = proportional_run(0.28, decay, drift_ps=0.8, start_ps=30.0)
+    predicted = loop.step_model(params, measured, 10)
+    print(f"still settling: {np.round(measured[8:14], 3)} against {np.round(predicted[8:14], 3)}")
+    assert predicted == pytest.approx(measured, rel=1e-6, abs=1e-6)
+
+
+def synthetic_runs(monkeypatch, tmp_path, gain_scale=1.0):
+    """Stand-ins for every simulation of the bench, from a known loop."""
+    from weft import flop, presets as preset_module
+
+    found = Presets(band=7, code=325, vctl_v=0.398, lnf_per_vctl=(0.0, 0.0, math.log(5e9)),
+                    alpha=0.44, lsb_ppm=371.0, icp_a=14e-6, pump_k_a=13.4e-6, ictl_a=21.3e-6,
+                    gm_s=344e-6, g_dac_s=20e-6,
+                    c_vctl_f=773e-15, c_diode_f=0.6e-15, c_dac_f=123e-15,
+                    points=[Point(7, 325, 5e9, 0.398, 21.3e-6)], trim=13)
+    divider = loop.Divider(110e-12, 1.6e-9)
+    _, _, first = loop.settling_times(found, divider)
+    period = loop.T_REF_S
+
+    # Settle from 200 ps at 0.7 a cycle onto a 3 ps offset, with a small f_ref tone
+    cycles = loop.SETTLING_CYCLES
+    ref = np.concatenate(([decks.EARLY_PULSE[0]], first + np.arange(cycles + 1) * period))
+    errors = 3e-12 + 197e-12 * 0.7 ** np.arange(cycles + 1)
+    fb = np.concatenate(([decks.EARLY_PULSE[0] + 10e-12], ref[1:] + errors))
+    t = np.arange(0, ref[-1] + period / 2, 2e-12)
+    advance = 0.2 * np.sin(2 * math.pi * 312.5e6 * t)
+    codes = np.concatenate(([325.0, 325.0], 325 + 0.03 * np.sin(np.arange(cycles + 1))))
+    states = np.full(codes.size, 4)
+    early = np.zeros(codes.size, dtype=int)
+    settling = loop.Trace(ref, fb, codes, states, 120.0,
+                          {"t": t, "advance_ps": advance, "vctl": np.full(t.size, 0.398),
+                           "early": early})
+
+    # Hold the code, correct 30 ps, then answer a 100 ps reference step
+    count = loop.REF_STEP_INDEX + loop.COMPARE_CYCLES
+    decay = phase.pole_decay(found.pole_hz, 312.5e6)
+    check_errors = proportional_run(found.g * gain_scale, decay, 0.5, 30.0) * 1e-12
+    check_ref = 4e-9 + np.arange(count) * period
+    check_ref[loop.REF_STEP_INDEX:] += 100e-12
+    check_fb = np.concatenate(([0.7e-9], check_ref + check_errors))
+    ring = np.concatenate([np.linspace(a, b, 17)[:-1] for a, b in zip(check_fb[:-1], check_fb[1:])]
+                          + [check_fb[-1:] + np.arange(17) * 200e-12])
+    check = loop.Trace(np.concatenate(([0.3e-9], check_ref)), check_fb, np.full(count, 325.0),
+                       np.full(count, 4), 300.0, {"ring_edges": ring, "code": 325, "settle": 0})
+
+    monkeypatch.setattr(preset_module, "measure", lambda corner, folder: found)
+    monkeypatch.setattr(loop, "run_locate", lambda *args: (3.8e-9, divider, 60.0))
+    monkeypatch.setattr(loop, "run_settling", lambda *args: settling)
+    monkeypatch.setattr(flop, "offsets_ps", lambda *args: np.linspace(-1.0, 1.0, 30))
+    monkeypatch.setattr(loop, "run_check", lambda *args: check)
+    return spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
+
+
+def test_bench_figures_from_known_runs(monkeypatch, tmp_path):
+    corner = synthetic_runs(monkeypatch, tmp_path)
+    found = loop.figures(corner, tmp_path)
+    for name in ("locked", "spe_ps", "spur_dbc", "model_err_pct", "fine_step_cycle",
+                 "spur_cycles", "limit_tone_dbc", "settling_model_err_pct", "settling_minutes"):
+        print(f"{name} = {found[name]}")
+    assert found["locked"] == 1
+    assert found["fine_step_cycle"] == 0
+    assert found["spur_cycles"] >= 128
+    # The advance carries 0.2 ps at f_ref: beta = 2 pi 5 GHz 0.2 ps
+    assert found["spur_dbc"] == pytest.approx(20 * math.log10(math.pi * 5e9 * 0.2e-12), abs=0.5)
+    assert found["model_err_pct"] == pytest.approx(0, abs=1e-3)
+    assert found["spe_ps"] == pytest.approx(3 + 3 * np.std(np.linspace(-1, 1, 30)), abs=0.01)
+    assert found["settling_minutes"] == pytest.approx(2.0)
+
+
+def test_bench_catches_a_transistor_gain_20_percent_off(monkeypatch, tmp_path):
+    corner = synthetic_runs(monkeypatch, tmp_path, gain_scale=1.2)
+    found = loop.figures(corner, tmp_path)
+    print(f"model_err_pct = {found['model_err_pct']:.2f}")
+    assert found["model_err_pct"] >= 20
+
+
+def test_settle_cycles_cover_three_time_constants():
+    presets = Presets(band=7, code=334, vctl_v=0.4, c_vctl_f=855e-15, gm_s=300e-6)
+    # tau 2.85 ns: three of them end at 8.55 ns, two cycles after an edge at 4.3 ns
+    assert loop.settle_cycles(presets, 4.3e-9) == 2
+    assert loop.settle_cycles(presets, 9e-9) == 0
+    quick = Presets(band=7, code=334, vctl_v=0.4, c_vctl_f=400e-15, gm_s=300e-6)
+    assert loop.settle_cycles(quick, 4.3e-9) == 0

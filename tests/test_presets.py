@@ -55,12 +55,21 @@ def test_nearest_band_in_ln_f():
     assert presets.nearest_band(points, 4.7e9) == 9
 
 
+def test_trim_law():
+    assert [presets.trim_scale(t) for t in (0, 7, 8, 15)] == [0.5, 1.0, 1.0, 2.0]
+    assert presets.trim_scale(3) == pytest.approx(10 / 14)
+    assert presets.trim_scale(11) == pytest.approx(20 / 14)
+
+
 def test_trim_for_known_scale():
-    # alpha 0.4 and I_cp/I_ctl 0.6 at trim 5 give g 0.24, so g 0.29 needs 1.21 times: trim 7
-    assert presets.trim_for(0.29, 0.4, 0.6) == 7
+    # alpha 0.4 and I_cp/I_ctl 0.6 at trim 8 give g 0.24, so g 0.29 needs 1.21 times: trim 9
+    print([round(0.24 * presets.trim_scale(t), 3) for t in range(16)])
+    assert presets.trim_for(0.29, 0.4, 0.6) == 9
+    assert presets.trim_for(0.29, 0.4, 0.725) == 7
     assert presets.trim_for(0.29, 0.8, 0.6) == 1
     assert presets.trim_for(0.29, 0.4, 0.25) == 15
-    assert presets.trim_for(0.29, 0.4, 5.0) == 0
+    with pytest.raises(spice.SpiceError):
+        presets.trim_for(0.29, 0.0, 0.6)
 
 
 def test_admittance_run_uses_the_sparse_solver_and_opens_the_divider_link(tmp_path):
@@ -79,3 +88,55 @@ def test_header_rejects_an_unknown_solver(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     with pytest.raises(ValueError):
         decks.header(corner, "title", solver="gmres")
+
+
+def test_ring_gain_is_local():
+    # ln f = 22.3 + 0.5 u - 0.1 u^2 with u = ln(I / 20 uA): the slope at 25 uA is 0.5 - 0.2 ln 1.25
+    def point(ictl):
+        u = math.log(ictl / 20e-6)
+        return Point(7, 0, math.exp(22.3 + 0.5 * u - 0.1 * u * u), 0.4, ictl)
+    points = [point(i) for i in (16e-6, 20e-6, 26e-6, 22e-6)]
+    for at in (25e-6, 17e-6):
+        expected = 0.5 - 0.2 * math.log(at / 20e-6)
+        assert presets.ring_gain(points, at) == pytest.approx(expected, rel=1e-6)
+        assert presets.ring_gain(points[::-1], at) == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(spice.SpiceError):
+        presets.ring_gain(points, 30e-6)
+    with pytest.raises(spice.SpiceError):
+        presets.ring_gain(points[:2] + points[:1], 18e-6)
+
+
+def test_fit_runs_measure_after_the_settle_and_read_the_dac(tmp_path):
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    fit = presets.oscillator_deck(corner, (8, 410), tmp_path / "fit.sp", admittance=True,
+                                  settle_s=presets.FIT_SETTLE_S).read_text()
+    band = presets.oscillator_deck(corner, (8, 410), tmp_path / "band.sp").read_text()
+    assert "rise=1 from=1.2000e-08" in fit and "rise=1 from=1.5000e-09" in band
+    assert "tran 1p 1.4000e-08 0 2p" in fit and "tran 1p 5.0000e-09 0 2p" in band
+    assert 'echo "b_dac = $&b_dac"' in fit and "b_dac" not in band
+
+
+def test_pump_gain_from_late_and_early_charges():
+    # 13 uA per unit error over 50 ps, with 0.4 fC of idle charge in both runs
+    late, early = 13e-6 * 50e-12 + 0.4e-15, -13e-6 * 50e-12 + 0.4e-15
+    assert presets.pump_gain(late, early) == pytest.approx(13e-6)
+    with pytest.raises(spice.SpiceError):
+        presets.pump_gain(early, late)
+    with pytest.raises(spice.SpiceError):
+        presets.pump_gain(late, early, skew_s=0.0)
+
+
+def test_gain_takes_the_pump_charge_and_the_ring_share():
+    found = presets.Presets(band=7, code=325, vctl_v=0.4, alpha=0.44, icp_a=14e-6,
+                            pump_k_a=13.3e-6, ictl_a=21.3e-6, gm_s=344e-6, g_dac_s=24e-6)
+    assert found.ring_share == pytest.approx(320 / 344)
+    assert found.g == pytest.approx(0.44 * 13.3 / 21.3 * 320 / 344)
+
+
+def test_charge_deck_measures_the_third_cycle(tmp_path):
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    late = presets.charge_deck(corner, 0.398, 13, 50e-12, tmp_path / "late.sp").read_text()
+    early = presets.charge_deck(corner, 0.398, 13, -50e-12, tmp_path / "early.sp").read_text()
+    assert "pulse({vdd} 0 5.500000e-10 " in late and "pulse({vdd} 0 4.500000e-10 " in early
+    assert "integ i(vcp) from=5.300000e-09 to=8.500000e-09" in late
+    assert "Vvctl vctl 0 0.39800" in late

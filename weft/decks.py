@@ -27,16 +27,20 @@ OUTPUT_BITS = (["state2", "state1", "state0", "lock"] + RATIO[::-1] + ["bias_fas
 INPUT_BITS = ["fbclk", "early", "ref"]
 
 
-def header(corner, title, levels=(), nodeset=None, solver="klu"):
+def header(corner, title, levels=(), nodeset=None, solver="klu", method="trap", shunt="1e9",
+           iteration_limits=True):
     """Title, corner set-up, cells and levels for a deck of this corner.
 
     The operating point converges only with a shunt on every node and guesses
     for the bias and control nets, because the divider's latches, the detector
     and the flop have several states at mid-rail clocks. solver is "klu" or
-    "sparse", ngspice's default.
+    "sparse", ngspice's default, and method "trap" or "gear". iteration_limits
+    raises the operating point's iteration limits to 1000.
     """
     if solver not in ("klu", "sparse"):
         raise ValueError(f"unknown solver {solver!r}")
+    if method not in ("trap", "gear"):
+        raise ValueError(f"unknown integration method {method!r}")
     lines = [title,
              f".include {corner.header}",
              f".include {corner.netlist}"]
@@ -45,8 +49,8 @@ def header(corner, title, levels=(), nodeset=None, solver="klu"):
     guesses = {"vbp": 0.48, "vbn": 0.34, "vctl": 0.4, **(nodeset or {})}
     lines += ["Vdd vdd 0 {vdd}",
               ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guesses.items()),
-              ".options method=trap " + ("klu " if solver == "klu" else "")
-              + "itl1=1000 itl6=1000 rshunt=1e9"]
+              f".options method={method} " + ("klu " if solver == "klu" else "")
+              + ("itl1=1000 itl6=1000 " if iteration_limits else "") + f"rshunt={shunt}"]
     return lines
 
 
@@ -79,11 +83,24 @@ def trim_bits(trim):
     return {line: (trim >> i) & 1 for i, line in enumerate(TRIM)}
 
 
+def boot_levels(band, trim, code, ratio):
+    """Logic line levels (0 or 1) that the co-simulation wrapper drives while it boots.
+
+    The wrapper presents the lines as they leave BIAS, so the bias is on, its
+    filter is no longer bypassed and the pump is parked.
+    """
+    levels = {**code_bits(code), **band_bits(band), **trim_bits(trim), **ratio_bits(ratio)}
+    levels.update({"cp_en": 0, "bias_en": 1, "bias_fast": 0})
+    return levels
+
+
 def logic(used, clock="ref_a", fb="fb_a", early="early"):
     """The control logic in d_cosim, with each used output through a kit inverter.
 
     The bridges drive the inverted level, so each kit inverter restores it and
-    the analog input sees a real edge from a real output stage.
+    the analog input sees a real edge from a real output stage. The divided
+    clock and the early line each carry one kit inverter's gate as the logic's
+    input load.
     """
     if not COSIM.is_file():
         raise FileNotFoundError(f"{COSIM} is missing; run 'make build'")
@@ -100,7 +117,21 @@ def logic(used, clock="ref_a", fb="fb_a", early="early"):
              "Aout [" + " ".join(f"~q_{name}" for name in used) + "] ["
              + " ".join(f"nb_{name}" for name in used) + "] to_analog"]
     lines += [f"Xdrv_{name} 0 vdd nb_{name} {name} {INVERTER}" for name in used]
+
+    # Load the logic's inputs with a kit gate each
+    for name, node in (("fbclk", fb), ("early", early)):
+        lines += [f"Xgate_{name} 0 vdd {node} gate_{name} {INVERTER}",
+                  f"Cw_gate_{name} gate_{name} 0 {{cwire*cfac}}"]
     return lines
+
+
+def initial_levels(levels, vdd):
+    """An .ic line that holds logic lines at their levels while the operating point is solved.
+
+    The co-simulation drives its outputs only once the transient starts, so
+    without it every line would start low and kick the DAC and the bias.
+    """
+    return ".ic " + " ".join(f"v({line})={vdd * value:.4f}" for line, value in levels.items())
 
 
 # Early clock pulse that puts the detector in a known state. The operating point
@@ -108,11 +139,27 @@ def logic(used, clock="ref_a", fb="fb_a", early="early"):
 EARLY_PULSE = (0.3e-9, 0.5e-9)
 
 
-def reference(first_edge_s, period_s=3.2e-9, node="ref_a"):
-    """Reference clock with 20 ps edges through a driver, after one early pulse."""
+def reference(first_edge_s, period_s=3.2e-9, node="ref_a", step=None):
+    """Reference clock with 20 ps edges through a driver, after one early pulse.
+
+    step, when given, is (edge index, delay, edge count): that edge and every
+    later one come the delay late, and the clock stops after the count.
+    """
     high = period_s / 2 - 20e-12
     start, stop = EARLY_PULSE
-    return [f"Vref ref_mid 0 pulse({{vdd}} 0 {first_edge_s:.6e} 20p 20p {high:.6e} {period_s:.6e})",
+    if step is None:
+        source = f"pulse({{vdd}} 0 {first_edge_s:.6e} 20p 20p {high:.6e} {period_s:.6e})"
+    else:
+        index, delay, count = step
+        if not 0 <= index < count:
+            raise ValueError(f"step at edge {index} of {count}")
+        points = ["0 {vdd}"]
+        for n in range(count):
+            edge = first_edge_s + n * period_s + (delay if n >= index else 0.0)
+            points += [f"{edge:.6e} {{vdd}}", f"{edge + 20e-12:.6e} 0",
+                       f"{edge + 20e-12 + high:.6e} 0", f"{edge + 40e-12 + high:.6e} {{vdd}}"]
+        source = "pwl(" + " ".join(points) + ")"
+    return [f"Vref ref_mid 0 {source}",
             f"Vref_early ref_src ref_mid pwl(0 0 {start:.4e} 0 {start + 20e-12:.4e} {{-vdd}} "
             f"{stop:.4e} {{-vdd}} {stop + 20e-12:.4e} 0)",
             f"Xref_inv 0 vdd ref_src {node} {INVERTER}",

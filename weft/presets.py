@@ -9,11 +9,24 @@ import numpy as np
 from weft import decks, spice
 
 F_REF_HZ = 312.5e6
+F_REF_PERIOD_S = 1 / F_REF_HZ
 CENTRE_CODE = 410
 RATIO = 16
 SERIALIZER_LOAD = "10f"
 G_TARGET = 0.29
-WORKERS = 4
+WORKERS = 1
+
+# Start of the oscillator's measured window in the band runs and in the fit runs
+# The fit runs wait until the vctl pole has settled, since at 1.5 ns the ring still ran
+# 0.5 to 0.66% fast. FIT_POLES is the least number of vctl time constants allowed.
+BAND_SETTLE_S = 1.5e-9
+FIT_SETTLE_S = 12e-9
+FIT_POLES = 4
+BAND_WINDOW_S = 3.5e-9
+FIT_WINDOW_S = 2e-9
+
+# Nets of the oscillator deck that carry a wire load in the analog core
+CORE_WIRES = ("n1", "n2", "n3", "vctl", "vbp_raw", "vbp", "vbn", "clkout")
 
 # Inner nodes of the bias that hold its operating state
 BIAS_NODES = ("ptat_p", "ptat_n", "ctat_a", "ctat_b", "ctat_p")
@@ -42,22 +55,41 @@ class Presets:
     alpha: float = math.nan
     lsb_ppm: float = math.nan
     icp_a: float = math.nan
+    pump_k_a: float = math.nan
     ictl_a: float = math.nan
     gm_s: float = math.nan
     c_vctl_f: float = math.nan
     c_diode_f: float = math.nan
+    c_dac_f: float = math.nan
+    g_dac_s: float = math.nan
     nodeset: dict = field(default_factory=dict)
     bias_nodes: dict = field(default_factory=dict)
     trim: int = 5
 
     @property
     def g(self):
-        """Proportional fraction of the phase error removed each cycle."""
-        return self.alpha * self.icp_a / self.ictl_a
+        """Proportional fraction of the phase error removed each cycle.
+
+        The pump's charge per unit phase error, pump_k_a, stands in for I_cp,
+        since its switching edges deliver less than I_cp times the error. The
+        DAC's output conductance takes its share of that charge, and only the
+        rest reaches the ring's diode.
+        """
+        return self.alpha * self.pump_k_a / self.ictl_a * self.ring_share
+
+    @property
+    def ring_share(self):
+        """Share of a charge on vctl that the ring's diode carries."""
+        return 1 - self.g_dac_s / self.gm_s
 
     @property
     def pole_hz(self):
         return self.gm_s / (2 * math.pi * self.c_vctl_f)
+
+    @property
+    def tau_s(self):
+        """Time constant of the vctl pole."""
+        return self.c_vctl_f / self.gm_s
 
     @property
     def lsb_ps(self):
@@ -65,15 +97,16 @@ class Presets:
         return self.lsb_ppm * 1e-6 / F_REF_HZ * 1e12
 
 
-def oscillator_deck(corner, case, path, admittance=False):
+def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S):
     """A deck that runs the oscillator with its real loads at one (band, code) case.
 
-    It prints f, vctl, ictl, vbp and vbn, and with admittance also the
-    admittance of vctl and of the fit's diode at 10 MHz. The operating point
-    holds ring node n1 low.
+    It prints f, vctl, ictl, vbp and vbn over five periods after settle_s, and
+    with admittance also the admittance of vctl, of the DAC alone and of the
+    fit's diode at 10 MHz. The operating point holds ring node n1 low.
     """
     vdd = corner.vdd
     band, code = case
+    stop = settle_s + (BAND_WINDOW_S if settle_s == BAND_SETTLE_S else FIT_WINDOW_S)
     ring = {node: vdd / 2 for node in ("n2", "n3")}
     # The small-signal point of the admittance run failed with KLU at ss at every shunt and ring
     # hold, and solved with the sparse solver at tt, ss and ff, so that run uses it.
@@ -82,7 +115,9 @@ def oscillator_deck(corner, case, path, admittance=False):
     lines += decks.level({**decks.code_bits(code), **decks.band_bits(band)})
     lines += [
         "Vbias_en bias_en 0 {vdd}",
-        "Xbias bias_en vbp vbn vdd 0 bias",
+        "Vbias_fast bias_fast 0 0",
+        "Xbias bias_en vbp_raw vbn vdd 0 bias",
+        "Xfilt bias_fast vbp_raw vbp vdd 0 biasfilt",
         "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
         "Vsense vctl_dac vctl 0",
         "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
@@ -95,6 +130,10 @@ def oscillator_deck(corner, case, path, admittance=False):
         "Xdiv div_in 0 0 vdd div_out div_modout vdd 0 div23_tspc",
         "Xbuf n3 clkout vdd 0 buf",
         f"Cload clkout 0 {{{SERIALIZER_LOAD}*cfac}}",
+        "* The analog core's wire loads, which slow the ring by 0.33% at tt",
+    ]
+    lines += [f"Cw_{node} {node} 0 {{cwire*cfac}}" for node in CORE_WIRES]
+    lines += [
         "* ac probe on vctl",
         "Iprobe 0 vctl dc 0 ac 1",
         "* diode alone, for the fit's own capacitance",
@@ -110,14 +149,14 @@ def oscillator_deck(corner, case, path, admittance=False):
         ".ic v(xdiv.ta)={vdd} v(xdiv.tm)={vdd}",
         ".control",
         "set noaskquit",
-        "* Run long enough for five periods of the slowest band at ss after 1.5 ns",
-        "tran 1p 5n 0 2p",
-        f"meas tran t_a when v(n3)={vdd / 2} rise=1 from=1.5n",
-        f"meas tran t_b when v(n3)={vdd / 2} rise=6 from=1.5n",
-        "meas tran v_avg avg v(vctl) from=1.5n to=5n",
-        "meas tran i_avg avg i(vsense) from=1.5n to=5n",
-        "meas tran vbp_avg avg v(vbp) from=1.5n to=5n",
-        "meas tran vbn_avg avg v(vbn) from=1.5n to=5n",
+        "* Run long enough for five periods of the slowest band at ss, or of the fitted band",
+        f"tran 1p {stop:.4e} 0 2p",
+        f"meas tran t_a when v(n3)={vdd / 2} rise=1 from={settle_s:.4e}",
+        f"meas tran t_b when v(n3)={vdd / 2} rise=6 from={settle_s:.4e}",
+        f"meas tran v_avg avg v(vctl) from={settle_s:.4e} to={stop:.4e}",
+        f"meas tran i_avg avg i(vsense) from={settle_s:.4e} to={stop:.4e}",
+        f"meas tran vbp_avg avg v(vbp) from={settle_s:.4e} to={stop:.4e}",
+        f"meas tran vbn_avg avg v(vbn) from={settle_s:.4e} to={stop:.4e}",
         "let f_case = 5/(t_b - t_a)",
         'echo "f = $&f_case"',
         'echo "vctl = $&v_avg"',
@@ -127,7 +166,8 @@ def oscillator_deck(corner, case, path, admittance=False):
     ]
     if admittance:
         for node in BIAS_NODES:
-            lines += [f"meas tran {node}_avg avg v(xbias.{node}) from=1.5n to=5n",
+            lines += [f"meas tran {node}_avg avg v(xbias.{node}) from={settle_s:.4e} "
+                      f"to={stop:.4e}",
                       f'echo "bias_{node} = $&{node}_avg"']
         lines += [
             "alter Rdiv_link 1e12",
@@ -138,9 +178,13 @@ def oscillator_deck(corner, case, path, admittance=False):
             "let g_vctl = real(y_vctl)",
             "let b_vctl = imag(y_vctl)",
             "let b_diode = imag(y_diode)",
+            "let b_dac = imag(-i(vsense)/v(vctl))",
+            "let g_dac = real(-i(vsense)/v(vctl))",
             'echo "g_vctl = $&g_vctl"',
             'echo "b_vctl = $&b_vctl"',
             'echo "b_diode = $&b_diode"',
+            'echo "b_dac = $&b_dac"',
+            'echo "g_dac = $&g_dac"',
         ]
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
@@ -188,6 +232,81 @@ def pump_current(corner, folder, vctl_v, trim):
     return (abs(found["icp_up"]) + abs(found["icp_dn"])) / 2
 
 
+# Detector and pump runs for the charge per unit phase error
+CHARGE_SKEW_S = 50e-12
+CHARGE_EDGE_S = 0.5e-9
+
+
+def charge_deck(corner, vctl_v, trim, skew_s, path):
+    """Detector and pump on a vctl held at the preset, with the divided clock skew_s late.
+
+    The reference and divided clock come through kit inverters with 20 ps edges
+    from sources, and the detector also drives the retiming flop, as in the
+    loop. The third cycle's charge into vctl is printed as q.
+    """
+    vdd = corner.vdd
+    high = F_REF_PERIOD_S / 2 - 20e-12
+    start = CHARGE_EDGE_S + 2 * F_REF_PERIOD_S - F_REF_PERIOD_S / 2
+    stop = start + F_REF_PERIOD_S
+    # Solve the detector's operating point as the loop runs do, and step with gear as they do
+    lines = decks.header(corner, "weft detector and pump charge", solver="sparse", method="gear",
+                         shunt="1e10", iteration_limits=False)
+    lines += decks.level(decks.trim_bits(trim))
+    lines += [
+        f"Vvctl vctl 0 {vctl_v:.5f}",
+        "Vcp_en cp_en 0 {vdd}",
+        f"Vref ref_src 0 pulse({{vdd}} 0 {CHARGE_EDGE_S:.6e} 20p 20p {high:.6e} "
+        f"{F_REF_PERIOD_S:.6e})",
+        f"Vfb fb_src 0 pulse({{vdd}} 0 {CHARGE_EDGE_S + skew_s:.6e} 20p 20p {high:.6e} "
+        f"{F_REF_PERIOD_S:.6e})",
+        f"Xref_inv 0 vdd ref_src ref {decks.INVERTER}",
+        f"Xfb_inv 0 vdd fb_src fb {decks.INVERTER}",
+        "Cw_ref ref 0 {cwire*cfac}",
+        "Cw_fb fb 0 {cwire*cfac}",
+        "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "Xbbpd ref fb early vdd 0 bbpd",
+        f"Xgate_early 0 vdd early gate_early {decks.INVERTER}",
+        "Cw_early early 0 {cwire*cfac}",
+        "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl_cp vdd 0 cp",
+        "Vcp vctl_cp vctl 0",
+        ".control",
+        "set noaskquit",
+        f"tran 1p {stop + 0.1e-9:.6e} 0 2p",
+        f"meas tran q_cycle integ i(vcp) from={start:.6e} to={stop:.6e}",
+        'echo "q = $&q_cycle"',
+        f'echo "{spice.DONE}"',
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pump_gain(q_late_c, q_early_c, skew_s=CHARGE_SKEW_S):
+    """Charge per unit phase error (A) from the charges at a late and an early divided clock.
+
+    The difference cancels the pump's idle current and its offset.
+    """
+    if not skew_s > 0:
+        raise spice.SpiceError(f"skew {skew_s} s must be positive")
+    gain = (q_late_c - q_early_c) / (2 * skew_s)
+    if not gain > 0:
+        raise spice.SpiceError(f"the pump gives {q_late_c:.3g} C late and {q_early_c:.3g} C "
+                               "early, which does not correct the error")
+    return gain
+
+
+def pump_charge_gain(corner, folder, vctl_v, trim):
+    """The pump's charge per unit phase error at vctl_v, through the detector."""
+    spice.prepare(folder)
+    charges = []
+    for name, skew in (("late", CHARGE_SKEW_S), ("early", -CHARGE_SKEW_S)):
+        path = charge_deck(corner, vctl_v, trim, skew, folder / f"charge_{name}.sp")
+        found = spice.run_with_retries(path, folder, read=lambda log: spice.values(log, ["q"]))
+        charges.append(found["q"])
+    return pump_gain(*charges)
+
+
 # Solver settings tried in turn when a run finds no operating point or first step
 # At a few DAC codes the operating point fails with n1 held low. Holding n1 high, another
 # node shunt or the default sparse solver each start such a run.
@@ -198,23 +317,24 @@ RETRIES = (
 )
 
 
-def run_case(corner, folder, case, name, admittance=False):
+def run_case(corner, folder, case, name, admittance=False, settle_s=BAND_SETTLE_S):
     """Run the oscillator at one case and return its printed values."""
     names = ["f", "vctl", "ictl", "vbp", "vbn"]
-    names += (["g_vctl", "b_vctl", "b_diode"] + [f"bias_{node}" for node in BIAS_NODES]
-              if admittance else [])
-    deck = oscillator_deck(corner, case, folder / f"{name}.sp", admittance)
+    names += (["g_vctl", "b_vctl", "b_diode", "b_dac", "g_dac"]
+              + [f"bias_{node}" for node in BIAS_NODES] if admittance else [])
+    deck = oscillator_deck(corner, case, folder / f"{name}.sp", admittance, settle_s)
     held_high = ("n1 held high", {".ic v(n1)=0\n": f".ic v(n1)={corner.vdd}\n"})
     return spice.run_with_retries(deck, folder, (held_high,) + RETRIES,
                                   read=lambda log: spice.values(log, names))
 
 
-def run_cases(corner, folder, cases, name, admittance=False):
+def run_cases(corner, folder, cases, name, admittance=False, settle_s=BAND_SETTLE_S):
     """Run the oscillator at each case, one process each, and return points and values."""
     spice.prepare(folder)
     print(f"  oscillator cases {name}: {cases}", flush=True)
     with ThreadPoolExecutor(max_workers=min(WORKERS, len(cases))) as pool:
-        jobs = [pool.submit(run_case, corner, folder, case, f"{name}_{index}", admittance)
+        jobs = [pool.submit(run_case, corner, folder, case, f"{name}_{index}", admittance,
+                            settle_s)
                 for index, case in enumerate(cases)]
         found = [job.result() for job in jobs]
     points = [Point(band, code, values["f"], values["vctl"], values["ictl"])
@@ -267,10 +387,86 @@ def lnf_slope(points, code):
     return float(2 * a2 * code + a1)
 
 
-def trim_for(g_target, alpha, ratio_at_5):
-    """Pump trim code that brings g nearest g_target: I_cp scales as (5 + trim)/10."""
-    scale = g_target / (alpha * ratio_at_5)
-    return int(min(15, max(0, round(10 * scale - 5))))
+def ring_gain(points, ictl_a):
+    """Local alpha = d ln f / d ln I_ctl at ictl_a, from a quadratic through the points.
+
+    A straight line over the code range ran 28% above the local slope at ff.
+    """
+    lnictl = np.log([p.ictl_a for p in points])
+    if np.unique(lnictl).size < 3:
+        raise spice.SpiceError("the ring gain needs three distinct control currents")
+    if not min(lnictl) <= math.log(ictl_a) <= max(lnictl):
+        raise spice.SpiceError(f"control current {ictl_a:.4g} A lies outside the fitted points")
+    a2, a1, _ = np.polyfit(lnictl, np.log([p.f_hz for p in points]), 2)
+    alpha = float(2 * a2 * math.log(ictl_a) + a1)
+    if not alpha > 0:
+        raise spice.SpiceError(f"frequency does not rise with the control current ({alpha:.3g})")
+    return alpha
+
+
+# Pump trim code whose current the trim law is referred to
+TRIM_REFERENCE = 8
+
+
+def trim_scale(trim):
+    """I_cp at a trim code against trim 8: seven base units plus bits 0 to 2, doubled by bit 3."""
+    return (7 + (trim & 7)) * (2 if trim & 8 else 1) / 14
+
+
+def trim_for(g_target, alpha, ratio_at_reference):
+    """Pump trim code that brings g nearest g_target, from I_cp/I_ctl at trim 8."""
+    if not alpha > 0 or not ratio_at_reference > 0:
+        raise spice.SpiceError(f"alpha {alpha} and I_cp/I_ctl {ratio_at_reference} must be positive")
+    return min(range(16), key=lambda trim: (abs(alpha * ratio_at_reference * trim_scale(trim)
+                                                 - g_target), trim))
+
+
+def fit_band(corner, folder, band, target, settle_s, trim=None):
+    """Preset code, ring fit and pump trim in one band, measured after settle_s.
+
+    Returns the presets and the preset run's point.
+    """
+    # Fit the code within the band
+    sweep = [(band, code) for code in (CENTRE_CODE - 160, CENTRE_CODE, CENTRE_CODE + 160)]
+    points, _ = run_cases(corner, folder, sweep, "codes", settle_s=settle_s)
+    code, slope = code_for(points, target)
+    if not 64 <= code <= 959:
+        raise spice.SpiceError(f"band {band} needs code {code} for {target / 1e9:.3f} GHz, "
+                               "within 64 LSB of a rail")
+
+    # Check the preset and read the pump and vctl there
+    final, (probe,) = run_cases(corner, folder, [(band, code)], "preset", admittance=True,
+                                settle_s=settle_s)
+    points.append(final[0])
+    presets = Presets(band=band, code=code, vctl_v=final[0].vctl_v, points=points,
+                      nodeset={"vbp": probe["vbp"], "vbn": probe["vbn"],
+                               "vctl": final[0].vctl_v},
+                      bias_nodes={node: probe[f"bias_{node}"] for node in BIAS_NODES})
+    vctl = np.array([p.vctl_v for p in points])
+    lnf = np.log([p.f_hz for p in points])
+    presets.lnf_per_vctl = tuple(np.polyfit(vctl, lnf, 2))
+    presets.alpha = ring_gain(points, final[0].ictl_a)
+    presets.lsb_ppm = lnf_slope(points, code) * 1e6
+    presets.ictl_a = final[0].ictl_a
+    if trim is None:
+        ratio = pump_current(corner, folder, presets.vctl_v, TRIM_REFERENCE) / presets.ictl_a
+        trim = trim_for(G_TARGET, presets.alpha, ratio)
+    presets.trim = trim
+    presets.icp_a = pump_current(corner, folder, presets.vctl_v, trim)
+    presets.pump_k_a = pump_charge_gain(corner, folder, presets.vctl_v, trim)
+    omega = 2 * math.pi * 10e6
+    presets.gm_s = probe["g_vctl"]
+    presets.c_vctl_f = probe["b_vctl"] / omega
+    presets.c_diode_f = probe["b_diode"] / omega
+    presets.c_dac_f = probe["b_dac"] / omega
+    presets.g_dac_s = probe["g_dac"]
+    if not 0 <= presets.g_dac_s < presets.gm_s:
+        raise spice.SpiceError(f"DAC conductance {presets.g_dac_s:.3g} S lies outside 0 to the "
+                               f"vctl total {presets.gm_s:.3g} S")
+    if not 0 < presets.c_dac_f < presets.c_vctl_f:
+        raise spice.SpiceError(f"DAC capacitance {presets.c_dac_f:.3g} F lies outside 0 to "
+                               f"the vctl total {presets.c_vctl_f:.3g} F")
+    return presets, final
 
 
 def measure(corner, folder, ratio=RATIO, trim=None):
@@ -288,39 +484,25 @@ def measure(corner, folder, ratio=RATIO, trim=None):
     fine, _ = run_cases(corner, folder, [(b, CENTRE_CODE) for b in candidates], "bands_fine")
     band = nearest_band(fine, target)
 
-    # Fit the code within the band
-    sweep = [(band, code) for code in (CENTRE_CODE - 160, CENTRE_CODE, CENTRE_CODE + 160)]
-    points, _ = run_cases(corner, folder, sweep, "codes")
-    code, slope = code_for(points, target)
-    if not 64 <= code <= 959:
-        raise spice.SpiceError(f"band {band} needs code {code} for {target / 1e9:.3f} GHz, "
-                               "within 64 LSB of a rail")
-
-    # Check the preset and read the pump and vctl there
-    final, (probe,) = run_cases(corner, folder, [(band, code)], "preset", admittance=True)
-    points.append(final[0])
-    presets = Presets(band=band, code=code, vctl_v=final[0].vctl_v, points=points,
-                      nodeset={"vbp": probe["vbp"], "vbn": probe["vbn"],
-                               "vctl": final[0].vctl_v},
-                      bias_nodes={node: probe[f"bias_{node}"] for node in BIAS_NODES})
-    vctl = np.array([p.vctl_v for p in points])
-    lnf = np.log([p.f_hz for p in points])
-    presets.lnf_per_vctl = tuple(np.polyfit(vctl, lnf, 2))
-    lnictl = np.log([p.ictl_a for p in points])
-    presets.alpha = float(np.polyfit(lnictl, lnf, 1)[0])
-    presets.lsb_ppm = lnf_slope(points, code) * 1e6
-    presets.ictl_a = final[0].ictl_a
-    if trim is None:
-        ratio_at_5 = pump_current(corner, folder, presets.vctl_v, 5) / presets.ictl_a
-        trim = trim_for(G_TARGET, presets.alpha, ratio_at_5)
-    presets.trim = trim
-    presets.icp_a = pump_current(corner, folder, presets.vctl_v, trim)
-    omega = 2 * math.pi * 10e6
-    presets.gm_s = probe["g_vctl"]
-    presets.c_vctl_f = probe["b_vctl"] / omega
-    presets.c_diode_f = probe["b_diode"] / omega
+    # Fit the ring after its vctl pole has settled, waiting longer once if the pole is slow
+    settle_s = FIT_SETTLE_S
+    for attempt in range(2):
+        presets, final = fit_band(corner, folder, band, target, settle_s, trim)
+        if FIT_POLES * presets.tau_s <= settle_s:
+            break
+        if attempt == 1:
+            raise spice.SpiceError(f"the fit runs start at {settle_s * 1e9:g} ns, within "
+                                   f"{FIT_POLES} vctl time constants of "
+                                   f"{presets.tau_s * 1e9:.2f} ns")
+        settle_s = math.ceil(FIT_POLES * presets.tau_s * 1.2 / 1e-9) * 1e-9
+        print(f"  vctl time constant {presets.tau_s * 1e9:.2f} ns: fitting again from "
+              f"{settle_s * 1e9:g} ns", flush=True)
+    code, trim = presets.code, presets.trim
     print(f"  band {band} code {code} trim {trim}: {final[0].f_hz / 1e9:.4f} GHz, "
           f"vctl {presets.vctl_v:.4f} V, alpha {presets.alpha:.3f}, "
-          f"LSB {presets.lsb_ppm:.0f} ppm, g {presets.g:.3f}, "
-          f"pole {presets.pole_hz / 1e6:.0f} MHz", flush=True)
+          f"LSB {presets.lsb_ppm:.0f} ppm, pump {presets.pump_k_a * 1e6:.2f} uA per unit "
+          f"error against {presets.icp_a * 1e6:.2f} uA, ring share {presets.ring_share:.3f}, "
+          f"g {presets.g:.3f}, "
+          f"pole {presets.pole_hz / 1e6:.0f} MHz, DAC {presets.c_dac_f * 1e15:.0f} fF "
+          f"of {presets.c_vctl_f * 1e15:.0f} fF", flush=True)
     return presets
