@@ -243,6 +243,8 @@ def test_decks_include_the_netlist_and_have_no_switch(tmp_path):
         assert not re.search(r"^S\w+ ", text, re.MULTILINE)
         assert f"wrdata {kind}_17.txt" in text
     assert "uic" in div.deck(corner, "source", 17)
+    assert re.search(r"^tran 2\.4p \S+ 0 6p uic$", div.deck(corner, "source", 17), re.MULTILINE)
+    assert re.search(r"^tran 2\.4p \S+ 0 2\.4p$", div.deck(corner, "fastest", 17), re.MULTILINE)
     assert "Xvco" in div.deck(corner, "fastest", 17) and "Xvco" not in div.deck(corner, "source", 17)
     with pytest.raises(WaveError):
         div.deck(corner, "locked", 17)

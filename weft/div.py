@@ -21,6 +21,13 @@ SOURCE_HZ = 8.25e9
 PERIODS = 4
 WORKERS = 2
 STEP = "2.4p"
+
+# Step limit of the source runs
+# The source runs let the step grow to 6 ps between edges, which cuts their cost by 25 to 45%.
+# Against a 2.4 ps limit at ratio 13 (tt) and ratio 24 (ss), the counts were equal, the chain
+# delay moved by under 4 ps and the high time by under 1 ps. The ring runs keep 2.4 ps, because
+# at 6 ps their ring ran 1% slow and saved only a tenth of the time.
+SOURCE_STEP_LIMIT = "6p"
 EDGE_S = 30e-12
 
 # Run lengths
@@ -234,13 +241,14 @@ def deck(corner, kind, ratio, ring_hz=PILOT_FLOOR_HZ, setting=0):
         period, locked, fast = source_plan(ratio)
         clock = clock_source([(period, locked), (1 / SOURCE_HZ, fast)])
         parts += ["", SOURCE_STAGE.replace("{clock}", clock)]
-        stop, start = source_stop(ratio), " uic"
+        stop, start, limit = source_stop(ratio), " uic", SOURCE_STEP_LIMIT
         probes = "v(n3) v(fb) i(vdiv) i(vbuf) v(xdiv.out0) v(xdiv.out1) v(xdiv.out2)"
     elif kind == "fastest":
         _, hold, shunt = STARTS[setting]
         parts += [f".include {ROOT / 'levels/vco.sp'}", "",
                   RING.replace("{hold}", hold).replace("{shunt}", shunt)]
         stop, start, probes = fastest_stop(ratio, ring_hz), "", "v(n3) v(fb)"
+        limit = STEP
     else:
         raise WaveError(f"unknown run kind {kind!r}")
     parts += [COMMON, ratio_bits(ratio), f"""\
@@ -250,7 +258,7 @@ option method=trap
 * run and write the waves
 * Source runs start from uic, because the divider's latch loops have no clean operating point.
 * The ring runs start from the operating point with n1 held.
-tran {STEP} {stop:.6e} 0 {STEP}{start}
+tran {STEP} {stop:.6e} 0 {limit}{start}
 wrdata {kind}_{ratio}.txt {probes}
 echo {spice.DONE}
 .endc
