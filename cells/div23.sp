@@ -85,8 +85,8 @@ Nyb_na yb a yb_low vss nmos_rvt l=20n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=3.
 Nyb_np yb_low pb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; drives the RC lag only
 
 * output hold-off delay
-* An RC lag on yb delays only the falling edge of out, which widens the divided clock's high time by about 0.25 ns.
-Rlag yb ylag {24k*rfac}  ; 120 ps time constant with Clag
+* An RC lag on yb delays only the falling edge of out, which widens the divided clock's high time by about 0.18 ns at tt.
+Rlag yb ylag {16k*rfac}  ; 80 ps with Clag keeps the high time 30 ps inside both limits, ratio 23 at ff and 17 at ss
 Clag ylag vss {5f*cfac}  ; large against the gate it drives
 Nyd_p yd ylag vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; slow input, minimum size keeps crowbar current low
 Nyd_n yd ylag vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; slow input, minimum size keeps crowbar current low
