@@ -8,54 +8,66 @@ Vdrive vdd_drive 0 {vdd}
 
 * logic-level driver
 .subckt drive in out vdd vss
-Np out in vdd vdd pmos_rvt l=20n nfin=2  ; stands in for an ASAP7 inverter
-Nn out in vss vss nmos_rvt l=20n nfin=2  ; stands in for an ASAP7 inverter
+Np out in vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; stands in for an ASAP7 inverter
+Nn out in vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; stands in for an ASAP7 inverter
 .ends drive
 
 * static controls
 * Each driver inverts, so every source below holds the complement of its control bit. The levels
-* are parameters because each run starts from a reset circuit.
+* are parameters because each run starts from a reset circuit. The code lines step from their
+* level to their after level at step_at, which lies past the end of every run but the pole run.
+.param step_at = 1
 Venb enb 0 0
 Xdrive_en enb en vdd_drive 0 drive
 Cw_en en 0 {cwire*cfac}
 .param codeb_level0 = {vdd}
-Vcodeb0 codeb0 0 {codeb_level0}
+.param codeb_after0 = {vdd}
+Vcodeb0 codeb0 0 pwl(0 {codeb_level0} {step_at} {codeb_level0} {step_at + 2e-11} {codeb_after0})
 Xdrive_code0 codeb0 code0 vdd_drive 0 drive
 Cw_code0 code0 0 {cwire*cfac}
 .param codeb_level1 = {vdd}
-Vcodeb1 codeb1 0 {codeb_level1}
+.param codeb_after1 = {vdd}
+Vcodeb1 codeb1 0 pwl(0 {codeb_level1} {step_at} {codeb_level1} {step_at + 2e-11} {codeb_after1})
 Xdrive_code1 codeb1 code1 vdd_drive 0 drive
 Cw_code1 code1 0 {cwire*cfac}
 .param codeb_level2 = {vdd}
-Vcodeb2 codeb2 0 {codeb_level2}
+.param codeb_after2 = {vdd}
+Vcodeb2 codeb2 0 pwl(0 {codeb_level2} {step_at} {codeb_level2} {step_at + 2e-11} {codeb_after2})
 Xdrive_code2 codeb2 code2 vdd_drive 0 drive
 Cw_code2 code2 0 {cwire*cfac}
 .param codeb_level3 = {vdd}
-Vcodeb3 codeb3 0 {codeb_level3}
+.param codeb_after3 = {vdd}
+Vcodeb3 codeb3 0 pwl(0 {codeb_level3} {step_at} {codeb_level3} {step_at + 2e-11} {codeb_after3})
 Xdrive_code3 codeb3 code3 vdd_drive 0 drive
 Cw_code3 code3 0 {cwire*cfac}
 .param codeb_level4 = {vdd}
-Vcodeb4 codeb4 0 {codeb_level4}
+.param codeb_after4 = {vdd}
+Vcodeb4 codeb4 0 pwl(0 {codeb_level4} {step_at} {codeb_level4} {step_at + 2e-11} {codeb_after4})
 Xdrive_code4 codeb4 code4 vdd_drive 0 drive
 Cw_code4 code4 0 {cwire*cfac}
 .param codeb_level5 = {vdd}
-Vcodeb5 codeb5 0 {codeb_level5}
+.param codeb_after5 = {vdd}
+Vcodeb5 codeb5 0 pwl(0 {codeb_level5} {step_at} {codeb_level5} {step_at + 2e-11} {codeb_after5})
 Xdrive_code5 codeb5 code5 vdd_drive 0 drive
 Cw_code5 code5 0 {cwire*cfac}
 .param codeb_level6 = {vdd}
-Vcodeb6 codeb6 0 {codeb_level6}
+.param codeb_after6 = {vdd}
+Vcodeb6 codeb6 0 pwl(0 {codeb_level6} {step_at} {codeb_level6} {step_at + 2e-11} {codeb_after6})
 Xdrive_code6 codeb6 code6 vdd_drive 0 drive
 Cw_code6 code6 0 {cwire*cfac}
 .param codeb_level7 = {vdd}
-Vcodeb7 codeb7 0 {codeb_level7}
+.param codeb_after7 = {vdd}
+Vcodeb7 codeb7 0 pwl(0 {codeb_level7} {step_at} {codeb_level7} {step_at + 2e-11} {codeb_after7})
 Xdrive_code7 codeb7 code7 vdd_drive 0 drive
 Cw_code7 code7 0 {cwire*cfac}
 .param codeb_level8 = {vdd}
-Vcodeb8 codeb8 0 {codeb_level8}
+.param codeb_after8 = {vdd}
+Vcodeb8 codeb8 0 pwl(0 {codeb_level8} {step_at} {codeb_level8} {step_at + 2e-11} {codeb_after8})
 Xdrive_code8 codeb8 code8 vdd_drive 0 drive
 Cw_code8 code8 0 {cwire*cfac}
 .param codeb_level9 = {vdd}
-Vcodeb9 codeb9 0 {codeb_level9}
+.param codeb_after9 = {vdd}
+Vcodeb9 codeb9 0 pwl(0 {codeb_level9} {step_at} {codeb_level9} {step_at + 2e-11} {codeb_after9})
 Xdrive_code9 codeb9 code9 vdd_drive 0 drive
 Cw_code9 code9 0 {cwire*cfac}
 .param segb_level0 = {vdd}
@@ -151,14 +163,18 @@ Ikick 0 n1 pulse(0 500u 0 5p 5p 20p 1)
 * solver settings
 * Holding n1 with .ic fails the operating point at some band and code at every corner, low at ff
 * code 0 and high at ss code 396. Guesses on the enable and bias nets at the typical point, with a
-* 1 GOhm shunt on every node, solve all 80 band and code cases at tt, ss and ff. The shunt moves
-* vctl by under 0.1 LSB. The settings are netlist lines so that they survive each reset.
+* 100 MOhm shunt on every node, solve every band and code case at tt, ss and ff. A 1 GOhm shunt
+* left no operating point at code 460 at ff and code 396 at tt once the starving devices grew.
+* The shunt draws under 5 nA from vctl, a quarter of an LSB. The direct solution gets 100
+* iterations before gmin stepping. In the runs examined it never converged within the 1000 it had
+* before, and those cost about a third of each run. The settings are netlist lines so that they
+* survive each reset.
 .nodeset v(en)={vdd} v(vbp)=0.48 v(vbn)=0.34 v(vctl)=0.4 v(n1)={vdd/2} v(n2)={vdd/2} v(n3)={vdd/2}
 * The divider cell's keepers latch its precharged nodes, and with its clock at the ring's balance
 * point that latch left no operating point at ff. Holding both precharged nodes high, their state
 * at a clock edge, solves it.
 .ic v(xdivider.ta)={vdd} v(xdivider.tm)={vdd}
-.options method=trap klu itl1=1000 itl6=1000 rshunt=1e9
+.options method=trap klu itl1=100 itl6=1000 rshunt=1e8
 
 .control
 
@@ -196,6 +212,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let k = 0
     while k < 10
       alterparam codeb_level$&k = $&level
+      alterparam codeb_after$&k = $&level
       let k = k + 1
     end
     reset
@@ -251,15 +268,20 @@ end
 
 * run the band holding 5 GHz about the log-centre code
 * These codes lie within a few percent of the band's geometric centre, so a 10% bracket holds them.
+* The first run holds code 524. The second holds 396 for as long as the first, then sets bit 6
+* for code 460 and runs 8 ns more, about four time constants of the vctl pole at ss. The
+* cycle-averaged vctl and DAC current across the step give the control node's capacitance and
+* conductance in the running ring, and the last periods give code 460. A step of one bit keeps
+* the steering glitch small, and a step of four bits (460 to 524) spoilt the fit.
 echo "band holding 5 GHz: $best_band"
-let stop_time = 1e-9 + 6.5/(0.9*$f_centre)
+let hold_time = 1e-9 + 8.5/(0.9*$f_centre)
 let step_limit = 1/(55*1.1*$f_centre)
 if step_limit > 3e-12
   let step_limit = 3e-12
 end
-set tstop = "$&stop_time"
 set tmax = "$&step_limit"
-foreach code 396 460 524
+set step_time = "$&hold_time"
+foreach code 524 396
   let band_now = $best_band
   let k = 0
   while k < 15
@@ -270,19 +292,36 @@ foreach code 396 460 524
     end
     let k = k + 1
   end
+  if $code = 396
+    let after = 460
+    let stop_time = $step_time + 8e-9
+    alterparam step_at = $step_time
+    set name = "c396_460"
+  else
+    let after = $code
+    let stop_time = $step_time
+    alterparam step_at = 1
+    set name = "c$code"
+  end
+  set tstop = "$&stop_time"
   let value = $code
+  let value_after = after
   let k = 0
   while k < 10
     let bit = value - 2*floor(value/2)
     let value = floor(value/2)
     let level = $vhigh*(1 - bit)
     alterparam codeb_level$&k = $&level
+    let bit = value_after - 2*floor(value_after/2)
+    let value_after = floor(value_after/2)
+    let level = $vhigh*(1 - bit)
+    alterparam codeb_after$&k = $&level
     let k = k + 1
   end
   reset
   tran 1p $tstop 0 $tmax
-  wrdata vco_b{$best_band}_c{$code}.txt v(n3) v(vctl) i(vsense) i(vring) i(vaux)
-  echo "band $best_band code $code written"
+  wrdata vco_b{$best_band}_{$name}.txt v(n3) v(vctl) i(vsense) i(vring) i(vaux)
+  echo "band $best_band run $name written"
 end
 echo "sweep done"
 .endc

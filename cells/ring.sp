@@ -4,7 +4,7 @@
 * control diode and ripple capacitor
 Ndiode_a vctl vctl diode_mid vss nmos_rvt l=20n nfin=10 asej=4.59e-15 adej=9.18e-15 psej=3.4e-08 pdej=3.38e-07  ; fixed control diode, two-gate stack
 Ndiode_b diode_mid vctl vss vss nmos_rvt l=20n nfin=10 asej=9.18e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.4e-08  ; fixed control diode, two-gate stack
-Crip vctl vss {120f*cfac}  ; the starving gates add about 350 fF, and the sum puts the running ring's vctl pole near 100 MHz
+Crip vctl vss {410f*cfac}  ; the running ring's starving gates add about 140 fF, and 347 uS of diode conductance then puts the vctl pole near 100 MHz at tt
 
 * PMOS starving bias
 Nmirror_a vbpr vctl mirror_mid vss nmos_rvt l=20n nfin=10 asej=4.59e-15 adej=9.18e-15 psej=3.4e-08 pdej=3.38e-07  ; copies I_ctl one to one

@@ -105,13 +105,13 @@ def test_least_overlap_both_orders():
 
 def test_centre_band():
     f_low, f_high = [6e9, 4.5e9, 3.5e9], [8e9, 5.6e9, 4.4e9]
-    assert vco.centre_band(["vco_b1_c460.txt"], f_low, f_high) == 1
+    assert vco.centre_band(["vco_b1_c396_460.txt"], f_low, f_high) == 1
     with pytest.raises(WaveError, match="missing"):
-        vco.centre_band(["vco_b0_c460.txt"], f_low, f_high)
+        vco.centre_band(["vco_b0_c396_460.txt"], f_low, f_high)
     with pytest.raises(WaveError):
-        vco.centre_band(["vco_b0_c460.txt", "vco_b1_c460.txt"], f_low, f_high)
+        vco.centre_band(["vco_b0_c396_460.txt", "vco_b1_c396_460.txt"], f_low, f_high)
     with pytest.raises(WaveError):
-        vco.centre_band(["vco_bx_c460.txt"], f_low, f_high)
+        vco.centre_band(["vco_bx_c396_460.txt"], f_low, f_high)
     with pytest.raises(WaveError):
         vco.centre_band([], f_low, f_high)
 
@@ -130,24 +130,125 @@ def test_lsb_known():
         vco.lsb_ppm(5e9, f_b, 460, 460)
 
 
-def test_gm_and_pole_known():
+def test_diode_gm_known():
     gm = vco.diode_gm(18e-6, 24e-6, 0.40, 0.42)
     assert gm == pytest.approx(300e-6)
-    assert vco.pole_hz(2 * math.pi * 1e8 * 1e-12, 1e-12) == pytest.approx(1e8)
     with pytest.raises(WaveError):
         vco.diode_gm(18e-6, 24e-6, 0.4, 0.4)
 
 
-def test_ripple_capacitance():
-    text = "Nx a b c d nmos_rvt\nCrip vctl vss {450f*cfac}\n"
-    assert vco.ripple_capacitance(text, 1.2) == pytest.approx(540e-15)
+def node_record(capacitance, conductance, step_s=2e-9, stop_s=10e-9, delta=1e-6, tail=-0.4e-6,
+                period_s=0.2e-9, dt=0.5e-12):
+    """Cycle-averaged vctl and DAC current of a node driven by a step with a slow tail."""
+    t = np.arange(0.0, stop_s, dt)
+    after = t >= step_s
+    current = 20e-6 + after * (delta + tail * np.exp(-(t - step_s) / 2e-9))
+    vctl = np.empty_like(t)
+    vctl[0] = 0.4
+    for n in range(1, t.size):
+        drive = current[n - 1] - 20e-6 - conductance * (vctl[n - 1] - 0.4)
+        vctl[n] = vctl[n - 1] + dt * drive / capacitance
+    edges = np.arange(0.0, stop_s, period_s)
+    index = np.searchsorted(t, edges)
+    times = 0.5 * (edges[:-1] + edges[1:])
+    means = [np.array([v[a:b].mean() for a, b in zip(index[:-1], index[1:])])
+             for v in (vctl, current)]
+    return times, means[0], means[1], int(np.searchsorted(edges, step_s))
+
+
+def test_node_fit_known_with_a_slow_dac():
+    times, vctl, current, step = node_record(560e-15, 350e-6)
+    capacitance, conductance = vco.node_fit(times, vctl, current, step)
+    print(f"C {capacitance * 1e15:.1f} fF, g {conductance * 1e6:.1f} uS")
+    assert capacitance == pytest.approx(560e-15, rel=0.02)
+    assert conductance == pytest.approx(350e-6, rel=0.01)
+
+
+def test_node_fit_known_for_a_step_down():
+    times, vctl, current, step = node_record(300e-15, 400e-6, delta=-1e-6, tail=0.3e-6)
+    capacitance, conductance = vco.node_fit(times, vctl, current, step)
+    assert capacitance == pytest.approx(300e-15, rel=0.02)
+    assert conductance == pytest.approx(400e-6, rel=0.01)
+
+
+def test_node_fit_rejects_flat_short_and_garbled_records():
+    times = np.arange(40) * 0.2e-9
+    flat = np.full(40, 0.4)
     with pytest.raises(WaveError):
-        vco.ripple_capacitance("Cother vctl vss {450f*cfac}\n", 1.0)
+        vco.node_fit(times, flat, np.full(40, 20e-6), 20)
+    times, vctl, current, step = node_record(560e-15, 350e-6)
+    with pytest.raises(WaveError):
+        vco.node_fit(times[:12], vctl[:12], current[:12], step)
+    with pytest.raises(WaveError):
+        vco.node_fit(times, np.where(times > 5e-9, np.nan, vctl), current, step)
+    with pytest.raises(WaveError):
+        vco.node_fit(times, vctl, current[:-1], step)
 
 
-def test_ripple_capacitance_of_cell():
-    with open("cells/ring.sp") as cell:
-        assert vco.ripple_capacitance(cell.read(), 1.0) > 0
+def test_step_period_known_and_absent():
+    current = np.array([20.0, 20.01, 20.0, 20.02, 21.0, 21.01, 21.0, 21.0]) * 1e-6
+    assert vco.step_period(current) == 4
+    assert vco.step_period(current[::-1]) == 4
+    with pytest.raises(WaveError, match="no DAC step"):
+        vco.step_period(np.array([20.0, 20.01, 20.0, 20.02, 20.01, 20.0]) * 1e-6)
+    with pytest.raises(WaveError):
+        vco.step_period([20e-6, 21e-6])
+
+
+def step_wave(f_before, f_after, step_s, capacitance, conductance, stop_s=9e-9, step=STEP_S):
+    """Ring at f_before, then f_after from step_s, on a control node that a 1 uA step drives."""
+    t = np.arange(0.0, stop_s, step)
+    phase = np.where(t < step_s, f_before * t, f_before * step_s + f_after * (t - step_s))
+    n3 = 0.35 + 0.35 * np.sin(2 * math.pi * phase)
+    rise = 1e-6 / conductance * (1 - np.exp(-(t - step_s) * conductance / capacitance))
+    vctl = 0.400 + np.where(t < step_s, 0.0, rise)
+    ripple = 1e-3 * np.sin(2 * math.pi * phase)
+    current = np.where(t < step_s, 20e-6, 21e-6)
+    return t, n3, vctl + ripple, current
+
+
+def write_step_run(path, f_before=5.0e9, f_after=5.1e9, step_s=2.5e-9, capacitance=560e-15,
+                   conductance=350e-6):
+    t, n3, vctl, current = step_wave(f_before, f_after, step_s, capacitance, conductance)
+    columns = [t, n3, t, vctl, t, current, t, np.full_like(t, -5e-4), t, np.full_like(t, -3e-5)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_read_step_run_known(tmp_path):
+    write_step_run(tmp_path / "step.txt")
+    before, after, capacitance, conductance = vco.read_step_run(tmp_path / "step.txt")
+    print(f"before {before}, after {after}, C {capacitance * 1e15:.1f} fF, "
+          f"g {conductance * 1e6:.1f} uS")
+    assert before["f_hz"] == pytest.approx(5.0e9, rel=1e-4)
+    assert after["f_hz"] == pytest.approx(5.1e9, rel=1e-4)
+    assert before["i_ctl_a"] == pytest.approx(20e-6, rel=1e-6)
+    assert after["i_ctl_a"] == pytest.approx(21e-6, rel=1e-6)
+    assert before["vctl_v"] == pytest.approx(0.400, abs=2e-5)
+    assert capacitance == pytest.approx(560e-15, rel=0.03)
+    assert conductance == pytest.approx(350e-6, rel=0.02)
+
+
+def test_read_step_run_without_a_step_fails(tmp_path):
+    path = tmp_path / "step.txt"
+    t, n3 = ring_wave(5e9, stop_s=9e-9)
+    columns = [t, n3, t, np.full_like(t, 0.4), t, np.full_like(t, 20e-6),
+               t, np.full_like(t, -5e-4), t, np.full_like(t, -3e-5)]
+    np.savetxt(path, np.column_stack(columns))
+    with pytest.raises(WaveError):
+        vco.read_step_run(path)
+
+
+def test_read_step_run_step_too_late_fails(tmp_path):
+    write_step_run(tmp_path / "step.txt", step_s=8.5e-9)
+    with pytest.raises(WaveError, match="too few periods"):
+        vco.read_step_run(tmp_path / "step.txt")
+
+
+def test_read_step_run_garbled_fails(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("0 0.1 0 0.4\nnot numbers\n")
+    with pytest.raises(WaveError):
+        vco.read_step_run(path)
 
 
 def write_sweep(folder, centre_band=6):
@@ -157,22 +258,15 @@ def write_sweep(folder, centre_band=6):
         write_run(folder / f"vco_b{band}_c0.txt", centre / 1.14, stop_s=7e-9)
         write_run(folder / f"vco_b{band}_c1023.txt", centre * 1.14, i_ring_a=-8e-4, stop_s=7e-9)
     centre = 9e9 / 1.095 ** centre_band
-    for code, scale, current in ((396, 0.98, 19e-6), (460, 1.0, 20e-6), (524, 1.02, 21e-6)):
-        write_run(folder / f"vco_b{centre_band}_c{code}.txt", centre * scale, i_ctl_a=current,
-                  vctl_v=0.4 + (current - 20e-6) * 1e4)
-
-
-def write_cells(folder):
-    (folder / "cells.spice").write_text(".subckt ring vctl n1 n2 n3 vdd vss\n"
-                                        "Crip vctl vss {500f*cfac}\n.ends ring\n")
+    write_step_run(folder / f"vco_b{centre_band}_c396_460.txt", f_before=centre * 0.98,
+                   f_after=centre)
+    write_run(folder / f"vco_b{centre_band}_c524.txt", centre * 1.02, i_ctl_a=22e-6, vctl_v=0.41)
 
 
 def test_main_known(tmp_path, monkeypatch, capsys):
     write_sweep(tmp_path)
-    write_cells(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
     vco.main()
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["fmax_ghz"]) == pytest.approx(9 * 1.14, rel=1e-3)
@@ -181,39 +275,25 @@ def test_main_known(tmp_path, monkeypatch, capsys):
     shared = 1.14 / 1.095 - 1 / 1.14
     assert float(figures["overlap_pct"]) == pytest.approx(100 * shared / (span / 1.095), rel=1e-3)
     assert figures["mid_band"] == "6"
-    assert float(figures["alpha"]) == pytest.approx(math.log(1.02 / 0.98) / math.log(21 / 19),
+    assert float(figures["alpha"]) == pytest.approx(math.log(1.02 / 0.98) / math.log(22 / 20),
                                                     rel=1e-3)
     assert float(figures["ring_bias_ua"]) == pytest.approx(830.0, rel=1e-3)
-    assert float(figures["diode_gm_us"]) == pytest.approx(100.0, rel=1e-3)
-    assert float(figures["vctl_pole_mhz"]) == pytest.approx(100e-6 / (2 * math.pi * 500e-15) / 1e6,
-                                                             rel=1e-3)
+    assert float(figures["vctl_pole_mhz"]) == pytest.approx(350e-6 / (2 * math.pi * 560e-15) / 1e6,
+                                                             rel=0.03)
 
 
 def test_main_missing_run(tmp_path, monkeypatch):
     write_sweep(tmp_path)
-    write_cells(tmp_path)
     (tmp_path / "vco_b7_c1023.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
     with pytest.raises(WaveError):
         vco.main()
 
 
 def test_main_wrong_centre_band(tmp_path, monkeypatch):
     write_sweep(tmp_path, centre_band=2)
-    write_cells(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
     with pytest.raises(WaveError, match="missing"):
-        vco.main()
-
-
-def test_main_missing_cells(tmp_path, monkeypatch):
-    write_sweep(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
-    with pytest.raises(OSError):
         vco.main()

@@ -14,17 +14,27 @@ BANDS = 16
 CODE_LOW = 0
 CODE_HIGH = 1023
 CENTRE_CODES = (396, 460, 524)
+STEP_RUN = f"c{CENTRE_CODES[0]}_{CENTRE_CODES[1]}"
 TARGET_HZ = 5e9
 SETTLE_S = 1e-9
 PERIODS = 5
 MIN_STEPS_PER_CYCLE = 50
 COLUMNS = ["n3", "vctl", "i_ctl", "i_ring", "i_aux"]
-CENTRE_RUN = re.compile(rf"vco_b(\d+)_c{CENTRE_CODES[1]}\.txt")
-RIPPLE_CAPACITOR = re.compile(r"^Crip\s+vctl\s+vss\s+\{([0-9.eE+-]+)f\*cfac\}", re.MULTILINE)
+CENTRE_RUN = re.compile(rf"vco_b(\d+)_{STEP_RUN}\.txt")
+
+# Step detection and node fit
+# The DAC step must move the cycle-averaged control current by more than STEP_CONTRAST times
+# any other change between adjacent periods, and it must leave FIT_PERIODS periods after it.
+STEP_CONTRAST = 10
+FIT_PERIODS = 10
 
 
 def run_file(folder, band, code):
     return Path(folder) / f"vco_b{band}_c{code}.txt"
+
+
+def step_file(folder, band):
+    return Path(folder) / f"vco_b{band}_{STEP_RUN}.txt"
 
 
 def measure_run(t, n3, after=SETTLE_S, periods=PERIODS):
@@ -135,19 +145,95 @@ def diode_gm(i_a, i_b, v_a, v_b):
     return (i_b - i_a) / (v_b - v_a)
 
 
-def pole_hz(gm, capacitance):
-    """Control-node pole g_m / (2 pi C_rip)."""
-    if capacitance <= 0:
-        raise WaveError("ripple capacitor must be positive")
-    return gm / (2 * math.pi * capacitance)
+def period_means(t, n3, signals, after=SETTLE_S):
+    """Rising edges of n3 after settling, and each signal's mean over every period between them."""
+    t = np.asarray(t, dtype=float)
+    n3 = np.asarray(n3, dtype=float)
+    settled = t >= after
+    if np.count_nonzero(settled) < 2 or n3[settled].max() - n3[settled].min() < 0.1:
+        raise WaveError("n3 does not swing after settling, the ring is not running")
+    level = 0.5 * (n3[settled].max() + n3[settled].min())
+    edges = crossings(t, n3, level, "rise")
+    edges = edges[edges >= after]
+    if edges.size < 2:
+        raise WaveError("fewer than two ring edges after settling")
+    means = [np.array([window_mean(t, v, a, b) for a, b in zip(edges[:-1], edges[1:])])
+             for v in signals]
+    return edges, means
 
 
-def ripple_capacitance(netlist_text, cfac):
-    """C_rip of the ring cell, read from the cells that the run used, at the corner's spread."""
-    match = RIPPLE_CAPACITOR.search(netlist_text)
-    if not match:
-        raise WaveError("no ripple capacitor line in the ring cell")
-    return float(match.group(1)) * 1e-15 * cfac
+def step_period(current):
+    """Index of the first period after the DAC step in a list of per-period mean currents.
+
+    The step lies where adjacent periods differ most, and it must stand clear of every other
+    difference, so that a run without a step raises.
+    """
+    jumps = np.abs(np.diff(np.asarray(current, dtype=float)))
+    if jumps.size < 3:
+        raise WaveError("too few periods to find the DAC step")
+    index = int(np.argmax(jumps))
+    others = np.delete(jumps, [max(index - 1, 0), index, min(index + 1, jumps.size - 1)])
+    if not jumps[index] > STEP_CONTRAST * (others.max() if others.size else 0.0):
+        raise WaveError("no DAC step stands out in the control current")
+    return index + 1
+
+
+def node_fit(times, vctl, current, step):
+    """Capacitance and conductance of the control node from its cycle-averaged waves.
+
+    Each period k gives current_k = C dvctl/dt + g vctl_k + constant, with the slope taken
+    across the two neighbouring periods. The DAC current is the measured one, so its own
+    settling after the step does not enter C or g. The five periods about the step are left
+    out, since the steering glitch spoils their slopes. Raises when the fit is not determined or
+    gives a value that is not positive.
+    """
+    times = np.asarray(times, dtype=float)
+    vctl = np.asarray(vctl, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not times.shape == vctl.shape == current.shape or times.size < 2 * FIT_PERIODS:
+        raise WaveError(f"the node fit needs {2 * FIT_PERIODS} periods of equal records")
+    if not np.all(np.isfinite(vctl)) or not np.all(np.isfinite(current)):
+        raise WaveError("the node fit needs finite records")
+    k = np.arange(1, times.size - 1)
+    keep = np.abs(k - step) > 2
+    slope = (vctl[k + 1] - vctl[k - 1]) / (times[k + 1] - times[k - 1])
+    terms = np.column_stack([slope[keep], vctl[k][keep], np.ones(np.count_nonzero(keep))])
+    (capacitance, conductance, _), _, rank, _ = np.linalg.lstsq(terms, current[k][keep],
+                                                                rcond=None)
+    if rank < 3 or not capacitance > 0 or not conductance > 0:
+        raise WaveError(f"the node fit gives C {capacitance:g} F and g {conductance:g} S")
+    return float(capacitance), float(conductance)
+
+
+def read_step_run(path, periods=PERIODS):
+    """Both codes of the pole run, and the control node's capacitance and conductance.
+
+    The periods on either side of the step are left out. Before the step the last periods give
+    the first code, and at the end of the run the last periods give the second.
+    """
+    waves = read_wrdata(path, COLUMNS)
+    t, n3 = waves["n3"]
+    edges, (vctl, current) = period_means(t, n3, [waves["vctl"][1], waves["i_ctl"][1]])
+    first = step_period(current)
+    if first - 1 < periods or edges.size - 1 - (first + 1) < FIT_PERIODS:
+        raise WaveError(f"the step at period {first} leaves too few periods on one side")
+
+    # measure the code before the step and at the end
+    runs = []
+    for start, stop in ((first - 1 - periods, first - 1), (edges.size - 1 - periods,
+                                                           edges.size - 1)):
+        window = (t >= edges[start]) & (t <= edges[stop])
+        steps = np.count_nonzero(window) / periods
+        if steps < MIN_STEPS_PER_CYCLE:
+            raise WaveError(f"{steps:.0f} time steps a cycle, need {MIN_STEPS_PER_CYCLE}")
+        runs.append({"f_hz": periods / (edges[stop] - edges[start]),
+                     "vctl_v": float(vctl[start:stop].mean()),
+                     "i_ctl_a": float(current[start:stop].mean())})
+
+    # fit the node across the step
+    middles = 0.5 * (edges[:-1] + edges[1:])
+    capacitance, conductance = node_fit(middles, vctl, current, first)
+    return runs[0], runs[1], capacitance, conductance
 
 
 def environment_number(name):
@@ -162,7 +248,6 @@ def main():
     if not folder:
         raise WaveError("SIGNOFF_DIR is not set")
     vdd = environment_number("SIGNOFF_VDD")
-    cfac = environment_number("SIGNOFF_CFAC")
 
     # measure every band at both ends of the DAC
     low, high = [], []
@@ -194,13 +279,13 @@ def main():
     print(f"ring_bias_ua = {fastest['supply_a'] * 1e6:.2f}")
     print(f"ring_bias_mw = {fastest['supply_a'] * vdd * 1e3:.4f}")
 
-    # gain about the log-centre code of the band holding 5 GHz
-    names = [path.name for path in Path(folder).glob(f"vco_b*_c{CENTRE_CODES[1]}.txt")]
+    # gain and pole about the log-centre code of the band holding 5 GHz
+    names = [path.name for path in Path(folder).glob(f"vco_b*_{STEP_RUN}.txt")]
     band = centre_band(names, f_low, f_high)
-    below, centre, above = (read_run(run_file(folder, band, code)) for code in CENTRE_CODES)
+    below, centre, capacitance, conductance = read_step_run(step_file(folder, band))
+    above = read_run(run_file(folder, band, CENTRE_CODES[2]))
     alpha = ring_gain(below["f_hz"], above["f_hz"], below["i_ctl_a"], above["i_ctl_a"])
     gm = diode_gm(below["i_ctl_a"], above["i_ctl_a"], below["vctl_v"], above["vctl_v"])
-    capacitance = ripple_capacitance((Path(folder) / "cells.spice").read_text(), cfac)
     print(f"mid_band = {band}")
     print(f"mid_f_ghz = {centre['f_hz'] / 1e9:.4f}")
     print(f"alpha = {alpha:.4f}")
@@ -208,8 +293,9 @@ def main():
     print(f"mid_vctl_v = {centre['vctl_v']:.4f}")
     print(f"lsb_ppm = {lsb_ppm(below['f_hz'], above['f_hz'], *CENTRE_CODES[::2]):.1f}")
     print(f"diode_gm_us = {gm * 1e6:.2f}")
-    print(f"crip_ff = {capacitance * 1e15:.1f}")
-    print(f"vctl_pole_mhz = {pole_hz(gm, capacitance) / 1e6:.1f}")
+    print(f"vctl_c_ff = {capacitance * 1e15:.1f}")
+    print(f"vctl_g_us = {conductance * 1e6:.1f}")
+    print(f"vctl_pole_mhz = {conductance / (2 * math.pi * capacitance) / 1e6:.1f}")
 
 
 if __name__ == "__main__":
