@@ -2,7 +2,7 @@
 .subckt capbank node seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 vss
 
 * segments, fastest band first
-* Each segment is graded from the measured ring so that every band step is 8.4% in ln f at tt.
+* Each segment is graded from the measured ring so that every band step is 0.083 in ln f at tt.
 * An off segment still loads the node with its switch's drain and the plate wire, about a fifth
 * of band 0's load at ss, so the switches carry one fin per fF and no more.
 Cseg0 node plate0 {3.61f*cfac}  ; step 0 of the graded ladder

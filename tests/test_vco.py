@@ -186,13 +186,21 @@ def test_node_fit_rejects_flat_short_and_garbled_records():
 
 
 def test_step_period_known_and_absent():
-    current = np.array([20.0, 20.01, 20.0, 20.02, 21.0, 21.01, 21.0, 21.0]) * 1e-6
-    assert vco.step_period(current) == 4
-    assert vco.step_period(current[::-1]) == 4
+    current = np.array([20.0, 20.01, 20.0, 20.02, 20.0, 21.0, 21.01, 21.0, 21.0, 21.01]) * 1e-6
+    assert vco.step_period(current) == 5
+    assert vco.step_period(current[::-1]) == 5
     with pytest.raises(WaveError, match="no DAC step"):
-        vco.step_period(np.array([20.0, 20.01, 20.0, 20.02, 20.01, 20.0]) * 1e-6)
+        vco.step_period(np.array([20.0, 20.01, 20.0, 20.02, 20.01, 20.0, 20.01, 20.0, 20.02,
+                                  20.0]) * 1e-6)
     with pytest.raises(WaveError):
-        vco.step_period([20e-6, 21e-6])
+        vco.step_period([20e-6, 21e-6, 21e-6])
+
+
+def test_step_period_over_three_periods():
+    current = np.array([16.27, 16.27, 16.27, 16.27, 16.16, 16.39, 16.78, 16.82, 16.84, 16.86,
+                        16.87, 16.88]) * 1e-6
+    print(f"step found at period {vco.step_period(current)}")
+    assert vco.step_period(current) == 6
 
 
 def step_wave(f_before, f_after, step_s, capacitance, conductance, stop_s=9e-9, step=STEP_S):

@@ -165,15 +165,16 @@ def period_means(t, n3, signals, after=SETTLE_S):
 def step_period(current):
     """Index of the first period after the DAC step in a list of per-period mean currents.
 
-    The step lies where adjacent periods differ most, and it must stand clear of every other
-    difference, so that a run without a step raises.
+    The step lies where adjacent periods differ most. At ss the DAC takes up to three periods to
+    switch, so the two differences on either side of the largest are left out, and the largest
+    must stand clear of every other one, so that a run without a step raises.
     """
     jumps = np.abs(np.diff(np.asarray(current, dtype=float)))
-    if jumps.size < 3:
+    if jumps.size < 8:
         raise WaveError("too few periods to find the DAC step")
     index = int(np.argmax(jumps))
-    others = np.delete(jumps, [max(index - 1, 0), index, min(index + 1, jumps.size - 1)])
-    if not jumps[index] > STEP_CONTRAST * (others.max() if others.size else 0.0):
+    others = np.delete(jumps, range(max(index - 2, 0), min(index + 3, jumps.size)))
+    if not jumps[index] > STEP_CONTRAST * others.max():
         raise WaveError("no DAC step stands out in the control current")
     return index + 1
 
@@ -208,19 +209,19 @@ def node_fit(times, vctl, current, step):
 def read_step_run(path, periods=PERIODS):
     """Both codes of the pole run, and the control node's capacitance and conductance.
 
-    The periods on either side of the step are left out. Before the step the last periods give
+    The two periods on either side of the step are left out. Before the step the last periods give
     the first code, and at the end of the run the last periods give the second.
     """
     waves = read_wrdata(path, COLUMNS)
     t, n3 = waves["n3"]
     edges, (vctl, current) = period_means(t, n3, [waves["vctl"][1], waves["i_ctl"][1]])
     first = step_period(current)
-    if first - 1 < periods or edges.size - 1 - (first + 1) < FIT_PERIODS:
+    if first - 2 < periods or edges.size - 1 - (first + 2) < FIT_PERIODS:
         raise WaveError(f"the step at period {first} leaves too few periods on one side")
 
     # measure the code before the step and at the end
     runs = []
-    for start, stop in ((first - 1 - periods, first - 1), (edges.size - 1 - periods,
+    for start, stop in ((first - 2 - periods, first - 2), (edges.size - 1 - periods,
                                                            edges.size - 1)):
         window = (t >= edges[start]) & (t <= edges[stop])
         steps = np.count_nonzero(window) / periods
