@@ -163,9 +163,10 @@ Ikick 0 n1 pulse(0 500u 0 5p 5p 20p 1)
 * solver settings
 * Holding n1 with .ic fails the operating point at some band and code at every corner, low at ff
 * code 0 and high at ss code 396. Guesses on the enable and bias nets at the typical point, with a
-* 100 MOhm shunt on every node, solve every band and code case at tt, ss and ff. A 1 GOhm shunt
-* left no operating point at code 460 at ff and code 396 at tt once the starving devices grew.
-* The shunt draws under 5 nA from vctl, a quarter of an LSB. The direct solution gets 100
+* 100 MOhm shunt on every node and the default sparse solver, solve the band and code cases.
+* Once the starving devices grew, KLU left no operating point at code 524 at ff with this shunt,
+* and a 1 GOhm shunt none at code 460 at ff and code 396 at tt. The shunt draws under 5 nA from
+* vctl, a quarter of an LSB. The direct solution gets 100
 * iterations before gmin stepping. In the runs examined it never converged within the 1000 it had
 * before, and those cost about a third of each run. The settings are netlist lines so that they
 * survive each reset.
@@ -174,7 +175,7 @@ Ikick 0 n1 pulse(0 500u 0 5p 5p 20p 1)
 * point that latch left no operating point at ff. Holding both precharged nodes high, their state
 * at a clock edge, solves it.
 .ic v(xdivider.ta)={vdd} v(xdivider.tm)={vdd}
-.options method=trap klu itl1=100 itl6=1000 rshunt=1e8
+.options method=trap itl1=100 itl6=1000 rshunt=1e8
 
 .control
 
