@@ -69,3 +69,33 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 ## Sign-off run
 
 - **Oscillator bench past its time-out in CI.** The oscillator bench at ss took 14.9 of its 15 minutes on this machine, and on the CI machine, where every bench ran about a fifth slower, the sign-off failed. Each bench's time-out is now about twice its longest run seen. The whole run also took 57 of its 60 minutes there. In both CI runs on record the runs started in the order in which the limits list their rows, oscillator, divider, pump and then loop, so the loop's runs, each a chain of runs that follow one another, began only as the first oscillator and pump runs ended, 12 to 14 minutes in, with 13 ngspice processes on the 8 cores until then, and for the last 23 minutes only the loop's runs were busy. Each oscillator run now measures 5 periods after its first nanosecond instead of 10, which cuts the oscillator bench's simulated time by about a third. Running the pump sweep on four workers and the divider bench on one was tried in a CI run and did not help: the loop's runs still started 13 to 17 minutes in, and the divider bench had done 3 of its 24 runs after 13 minutes, on course for its time-out, so both are back on two workers. The preset and pump runs no longer begin with a solver setting that fails: the admittance run and the pump use the sparse solver, and the oscillator runs hold the divider cell's precharged nodes.
+
+## Junction areas and the pump's range
+
+- **Range lost to junctions.** With junction areas on every device, the ring's fast end fell at ss. The starving devices are now 47 times the diodes, the band switches are half as wide, and the bank is graded again.
+- **Divided clock high too long at ss.** With junction areas, ratio 17 at ss stayed high for 2.016 ns against at most 2.0 ns. The hold-off lag in the static 2/3 cells is 16 kOhm in place of 24 kOhm.
+- **Trim could not reach both ends.** Added trim legs alone cannot reach both 0.5 and 2 times the middle code. Trim bit 3 now switches in a second sense stack that multiplies every leg, with 9 fins against the first stack's 7, so that code 8 steps above code 7.
+- **Up source out of compliance at ss.** The two-fin up steering switch dropped 90 mV at 18 µA, and the up current fell 15% at 0.51 V. The steering switches have six fins.
+- **A compliance sweep that moved the current.** A DC sweep of `vctl` also moved the pump's sense, so the current grew with `vctl`. The bench steps `vctl` in a transient, while the 20 ns sense filter holds the current.
+- **Lopsided pulses from a direct clear.** A clear acting on UP's output stage gave a 12.7 ps overlap, but the pump takes DN from `dnb`, so the net charge at zero error was -0.44 fC. The detector keeps a 4-fin pass pair and a 3-fin hold.
+
+## Bias line filter
+
+- **Slow start of the threshold-referenced core.** From its one-fin injected copy the core took 70 to 80 ns to start at ss. A sense inverter on `ctat_a` switches a one-core copy into `ctat_b` while the core is off. A hard pull on `ctat_p` for the same purpose set the core oscillating at tt.
+- **Filter too slow to charge.** The bias output's 3 µA could not charge the filter within the bias wait. The output branch runs at eight times its current into a diode of eight times the fins. At 16 and 32 times the bias oscillated at ff.
+- **Bypass switch open at ss.** A regular-threshold switch barely conducted with the line near mid-rail at -40 °C. The switch is a pair of super-low-threshold devices.
+- **Filter resistor's own noise.** At 1 MHz the filtered line still carries 1.64e-11 A/√Hz into `vctl`, because the 200 kOhm resistor's thermal noise replaces the bias's own. At 10 MHz the filter cuts the line noise by 9.7 in amplitude. A smaller resistor with a larger capacitor needs a more stable bias output first.
+- **Shunts on the filtered line.** A 1e8 shunt would load the filtered line by about 1 mV, about 1.3% of the ring's frequency, so the start-up bench never retries with one.
+
+## DAC under mismatch
+
+- **Weak-inversion units.** A one-fin DAC stack runs at about 18 nA, and 15 mV on each of its devices gives it 38% of current sigma. The old cell's bit 9 was one 512-fin stack, so by the element-current estimate its step at code 512 reached 684 LSB at tt. The segmented cell of separate stacks gives 28.7 LSB, and reaching 1.7 LSB by averaging alone needs thousands of stacks.
+- **A sweep that cannot finish.** A DC sweep of every code needs gmin stepping at nearly every code with the OSDI devices, about 30 hours a corner for 31 copies. The bench reads each source's current at code 1023 once a seed and composes every code from the cell's decode, with spot codes simulated directly as a check.
+- **Shunts that stole a unit.** The usual 1e9 node shunts took about 0.5 nA from every inner node, 8% of a one-fin source. The DAC runs use 1e10.
+
+## Closed loop after the repairs
+
+- **Tiny time step at the logic's edges.** With trap integration the settling run died at the reference or divided-clock edges at 2 and 10 ps caps. The loop runs use gear integration with abstol 1e-10 and chgtol 1e-15.
+- **Wrong-way first cycles at ss.** The ring ran 1.4% fast for about 3 ns after the transistor run's start. The run waits three `vctl` time constants before it counts.
+- **Fitted ring fast.** The fit runs lacked the analog core's wire loads, and the fitted ring ran 0.33% fast at tt. The fit runs carry them.
+- **Model g high.** The model took g from the pump's DC current, about 10% above the transistor loop. It takes the pump's charge per unit phase error through the detector, and the ring's share of the charge on `vctl`.
