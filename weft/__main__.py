@@ -7,15 +7,18 @@ from weft import spice
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("loop",):
-        print("usage: python -m weft loop", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("loop", "model"):
+        print("usage: python -m weft loop|model", file=sys.stderr)
         return 2
     corner = spice.Corner.from_env()
-    from weft import loop
+    if argv[0] == "loop":
+        from weft import loop as bench
+    else:
+        from weft import modelbench as bench
     try:
-        results = loop.figures(corner, corner.folder)
+        results = bench.figures(corner, corner.folder)
     except (spice.SpiceError, OSError, ValueError) as error:
-        print(f"loop failed: {error}", file=sys.stderr)
+        print(f"{argv[0]} failed: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         if math.isfinite(value):

@@ -1,0 +1,404 @@
+"""Model bench measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from weft import model, modelbench as mb, presets
+from weft.wave import WaveError
+
+
+def sine(f_hz, stop_s, step_s=1e-12, amplitude=0.35, offset=0.35, phase=0.0):
+    t = np.arange(0.0, stop_s, step_s)
+    return t, offset + amplitude * np.sin(2 * math.pi * f_hz * t + phase)
+
+
+# Trim reset values
+
+def test_verilog_numbers():
+    assert [mb.verilog_number(text) for text in ("4'd8", "4'hA", "4'b0110", "12", "'d3")] == \
+        [8, 10, 6, 12, 3]
+    with pytest.raises(ValueError):
+        mb.verilog_number("4'q8")
+
+
+def test_trim_replication_gives_every_band():
+    assert mb.trim_values("{16{4'd8}}") == (8,) * 16
+
+
+def test_trim_list_runs_from_band_15_down():
+    values = ", ".join(f"4'd{band % 16}" for band in range(15, -1, -1))
+    assert mb.trim_values("{" + values + "}") == tuple(range(16))
+    assert mb.trim_values("'{" + values + "}") == tuple(range(16))
+
+
+@pytest.mark.parametrize("text", ["{15{4'd8}}", "{4'd8, 4'd9}", "{16{4'd16}}", "8", "{16{x}}"])
+def test_garbled_trim_values_fail(text):
+    with pytest.raises(ValueError):
+        mb.trim_values(text)
+
+
+def write_rtl(root, package="", registers=""):
+    (root / "rtl").mkdir()
+    (root / "rtl/weft_pkg.sv").write_text(package)
+    (root / "rtl/weft_regs.sv").write_text(registers)
+
+
+def test_reset_trims_from_the_registers(tmp_path):
+    write_rtl(tmp_path, registers="always_ff @(posedge clk) if (rst) trim_table <= {16{4'd9}};")
+    print(mb.reset_trims(tmp_path))
+    assert mb.reset_trims(tmp_path) == (9,) * 16
+
+
+def test_reset_trims_prefer_the_package(tmp_path):
+    values = ", ".join(["4'd5"] * 15 + ["4'd7"])
+    write_rtl(tmp_path, f"localparam logic [15:0][3:0] TRIM_RESET = {{{values}}};",
+              "trim_table <= TRIM_RESET;")
+    assert mb.reset_trims(tmp_path) == (7,) + (5,) * 15
+
+
+def test_reset_trims_missing_fails(tmp_path):
+    write_rtl(tmp_path, registers="trim_table <= something_else;")
+    with pytest.raises(ValueError):
+        mb.reset_trims(tmp_path)
+    with pytest.raises(ValueError):
+        mb.reset_trims(tmp_path / "nowhere")
+
+
+def test_reset_trims_of_this_project():
+    trims = mb.reset_trims()
+    assert len(trims) == 16 and all(0 <= trim < 16 for trim in trims)
+
+
+# Frequency and settling
+
+def test_window_frequency_known_answer():
+    t, v = sine(5e9, 3e-9)
+    f_hz, first, last = mb.window_frequency(t, v, 1e-9, 3e-9)
+    print(f"f {f_hz / 1e9:.6f} GHz")
+    assert f_hz == pytest.approx(5e9, rel=1e-4)
+    assert 1e-9 <= first < last <= 3e-9
+
+
+def test_window_frequency_needs_periods_and_steps():
+    t, v = sine(2e9, 3e-9)
+    with pytest.raises(WaveError):
+        mb.window_frequency(t, v, 1e-9, 3e-9)
+    t, v = sine(5e9, 3e-9, step_s=5e-12)
+    with pytest.raises(WaveError):
+        mb.window_frequency(t, v, 1e-9, 3e-9)
+    t = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(WaveError):
+        mb.window_frequency(t, np.full(t.size, 0.35), 1e-9, 3e-9)
+
+
+def test_cycle_means_of_a_sine_with_offset():
+    t, v = sine(5e9, 2e-9, offset=0.4, amplitude=0.02)
+    edges = np.arange(1, 9) / 5e9
+    middles, means = mb.cycle_means(t, v, edges)
+    assert np.allclose(means, 0.4, atol=1e-5)
+    assert np.allclose(middles, edges[:-1] + 1e-10)
+
+
+def settling(tau_s, start_s=1.3e-9, stop_s=10e-9, ripple=2e-5):
+    t = np.arange(start_s, stop_s, 0.2e-9)
+    return t, 0.41 - 3e-3 * np.exp(-(t - 1e-9) / tau_s) + ripple * np.sin(t * 7.3e9)
+
+
+@pytest.mark.parametrize("tau_s", [0.8e-9, 1.6e-9])
+def test_settling_time_constant_known_answer(tau_s):
+    tau = mb.settling_time_constant(*settling(tau_s))
+    print(f"tau {tau * 1e9:.4f} ns")
+    assert tau == pytest.approx(tau_s, rel=0.03)
+
+
+def test_settling_of_a_falling_step_has_the_same_time_constant():
+    t, v = settling(1.6e-9)
+    assert mb.settling_time_constant(t, 0.82 - v) == pytest.approx(1.6e-9, rel=0.03)
+
+
+def test_settling_without_a_step_or_too_short_fails():
+    t = np.arange(1.3e-9, 10e-9, 0.2e-9)
+    with pytest.raises(WaveError):
+        mb.settling_time_constant(t, 0.41 + 2e-5 * np.sin(t * 7.3e9))
+    with pytest.raises(WaveError):
+        mb.settling_time_constant(*settling(4e-9, stop_s=6e-9, ripple=0.0))
+    with pytest.raises(WaveError):
+        mb.settling_time_constant(t[:4], t[:4])
+
+
+# Impulse sensitivity
+
+def kicked_edges(isf, period_s=0.2e-9, charge_c=1e-15, kicks=30, spacing=3):
+    """Edges of a ring whose kicks at spread phases move them by -isf(phase) q T / 2 pi."""
+    starts = mb.kick_times(2e-9, period_s, kicks, spacing)
+    edges = np.arange(0, 2e-9 + (kicks * spacing + 6) * period_s, period_s)
+    phases = ((starts - np.floor(starts / period_s + 1e-9) * period_s) / period_s) % 1
+    for start, phase in zip(starts, phases):
+        edges[edges > start] += -isf(phase) * charge_c * period_s / (2 * math.pi)
+    return edges, starts, phases
+
+
+def test_isf_from_synthetic_kicks():
+    shape = lambda x: 2e13 * np.sin(2 * math.pi * x) + 4e12
+    edges, starts, phases = kicked_edges(shape)
+    steps, period = mb.phase_steps(edges, starts)
+    isf = mb.isf_rad_per_c(steps, period, 1e-15)
+    print(f"isf rms {np.sqrt(np.mean(isf ** 2)):.4g} rad/C, mean {np.mean(isf):.4g} rad/C")
+    assert period == pytest.approx(0.2e-9, rel=1e-9)
+    assert np.allclose(isf, shape(phases), rtol=1e-6, atol=1e8)
+    assert np.mean(isf) == pytest.approx(4e12, rel=0.02)
+
+
+def test_later_edges_give_a_negative_isf():
+    edges, starts, _ = kicked_edges(lambda x: -1e13)
+    steps, period = mb.phase_steps(edges, starts)
+    assert np.all(steps > 0)
+    assert np.all(mb.isf_rad_per_c(steps, period, 1e-15) < 0)
+
+
+def test_phase_steps_refuse_crowded_kicks():
+    edges, starts, _ = kicked_edges(lambda x: 1e13)
+    with pytest.raises(WaveError):
+        mb.phase_steps(edges, np.sort(np.concatenate([starts, starts[:1] + 1e-12])))
+    with pytest.raises(WaveError):
+        mb.phase_steps(edges, starts[::-1])
+    with pytest.raises(WaveError):
+        mb.phase_steps(edges[:10], starts)
+
+
+def test_kick_phases_from_the_last_rising_edge():
+    node = np.array([0.0, 0.2e-9, 0.4e-9])
+    phases = mb.kick_phases([0.05e-9, 0.35e-9], node, 0.2e-9)
+    assert np.allclose(phases, [0.25, 0.75])
+    with pytest.raises(WaveError):
+        mb.kick_phases([-0.1e-9], node, 0.2e-9)
+
+
+def test_isf_interpolates_around_the_cycle():
+    phases = np.array([0.9, 0.1, 0.5])
+    isf = np.array([1.0, 3.0, 5.0])
+    assert mb.isf_at(phases, isf, [0.0, 0.3, 1.3]) == pytest.approx([2.0, 4.0, 4.0])
+
+
+def test_ring_phase_noise_known_answer():
+    f_hz = np.array([1e5, 1e6, 1e10])
+    isf = np.full(4, 1e13)
+    white = 1e-24
+    flicker = 1e-18  # A^2 at 1 Hz, so 1e-24 A^2/Hz at 1 MHz
+    density = np.tile(white + flicker / f_hz, (4, 1))
+    density[:, -1] = white
+    s_phi = mb.ring_phase_noise(f_hz, [(isf, density)] * 3)
+    expected = 3 * (isf[0] ** 2 * (white + flicker / f_hz[:2])) / (2 * math.pi * f_hz[:2]) ** 2
+    assert s_phi[:2] == pytest.approx(expected, rel=1e-9)
+
+
+def test_ring_phase_noise_weights_flicker_by_the_isf_mean():
+    f_hz = np.array([1e6, 1e10])
+    density = np.array([[2e-24, 1e-24], [2e-24, 1e-24]])
+    balanced = mb.ring_phase_noise(f_hz, [(np.array([1e13, -1e13]), density)])
+    one_sided = mb.ring_phase_noise(f_hz, [(np.array([1e13, 1e13]), density)])
+    white_only = 1e26 * 1e-24 / (2 * math.pi * 1e6) ** 2
+    assert balanced[0] == pytest.approx(white_only, rel=1e-9)
+    assert one_sided[0] == pytest.approx(2 * white_only, rel=1e-9)
+
+
+def test_ring_phase_noise_refuses_a_bad_density():
+    with pytest.raises(WaveError):
+        mb.ring_phase_noise([1e6, 1e10], [(np.ones(2), np.ones((3, 2)))])
+    with pytest.raises(WaveError):
+        mb.ring_phase_noise([1e6, 1e10], [(np.ones(2), -np.ones((2, 2)))])
+
+
+# Detector, pump and DAC
+
+def detector_points(gain=11e-6, small=0.9, offset=0.02e-15):
+    errors = np.array([200e-12, -200e-12, 10e-12, -10e-12, 5e-12, -5e-12])
+    charges = np.where(np.abs(errors) < 100e-12, small * gain * errors, gain * errors) + offset
+    return errors, charges
+
+
+def test_charge_slopes_known_answer():
+    gain, slope = mb.charge_slopes(*detector_points())
+    assert gain == pytest.approx(11e-6, rel=1e-9)
+    assert slope / gain == pytest.approx(0.9, rel=1e-9)
+
+
+def test_charge_slopes_catch_a_swapped_pump():
+    errors, charges = detector_points()
+    with pytest.raises(WaveError):
+        mb.charge_slopes(errors, -charges)
+
+
+def test_charge_slopes_need_their_points():
+    errors, charges = detector_points()
+    with pytest.raises(WaveError):
+        mb.charge_slopes(errors[1:], charges[1:])
+    with pytest.raises(WaveError):
+        mb.charge_slopes(errors[[0, 1, 2, 4]], charges[[0, 1, 2, 4]])
+    with pytest.raises(WaveError):
+        mb.charge_slopes(errors, charges[:-1])
+
+
+def test_pulse_width():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = np.where((t > 0.3e-9) & (t < 0.337e-9), 0.7, 0.0)
+    assert mb.pulse_width(t, v, 0.35, 0.0, 1e-9) == pytest.approx(37e-12, abs=1.5e-12)
+    assert mb.pulse_width(t, np.zeros_like(t), 0.35, 0.0, 1e-9) == 0.0
+    with pytest.raises(WaveError):
+        mb.pulse_width(t, np.where(t > 0.3e-9, 0.7, 0.0), 0.35, 0.0, 1e-9)
+
+
+def test_largest_step_in_both_orders():
+    currents = [10.0, 11.0, 12.6, 13.6]
+    assert mb.largest_step_lsb(currents, 1.0) == pytest.approx(1.6)
+    assert mb.largest_step_lsb(currents[::-1], 1.0) == pytest.approx(1.6)
+    assert mb.largest_step_lsb(currents, 2.0) == pytest.approx(0.8)
+    with pytest.raises(WaveError):
+        mb.largest_step_lsb(currents, 0.0)
+    with pytest.raises(WaveError):
+        mb.largest_step_lsb([1.0], 1.0)
+
+
+def test_pump_ratio_per_trim(monkeypatch, tmp_path):
+    monkeypatch.setattr(presets, "pump_current",
+                        lambda corner, folder, vctl_v, trim: (5 + trim) * 1e-6)
+    ratios = mb.run_pump(None, tmp_path, 0.4, 20e-6)
+    assert len(ratios) == 16
+    assert ratios[0] == pytest.approx(0.25) and ratios[15] == pytest.approx(1.0)
+
+
+def test_flop_sigma_from_white_input_noise():
+    f_hz = np.geomspace(1e5, 1e12, 71)
+    density = np.full(f_hz.size, 1e-16)
+    rise = 35e-12
+    sigma = mb.flop_sigma_s(f_hz, density, 28e-3 / 1e-12, rise)
+    expected = math.sqrt(2 * 1e-16 * (0.35 / rise - 1e5)) / (28e-3 / 1e-12)
+    assert sigma == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(WaveError):
+        mb.flop_sigma_s(f_hz[:30], density[:30], 28e9, rise)
+    with pytest.raises(WaveError):
+        mb.flop_sigma_s(f_hz, density, -28e9, rise)
+
+
+# Sweeps, decks and worst cases
+
+def test_band_schedule_windows():
+    windows = mb.band_schedule([0, 1, 2], first_s=10e-9, wait_s=0.4e-9, window_s=1.7e-9,
+                               growth=0.1)
+    assert windows[0] == mb.Window(0, 0.0, 10e-9, 11.7e-9)
+    assert windows[1].switch_s == pytest.approx(11.7e-9)
+    assert windows[1].stop_s - windows[1].start_s == pytest.approx(1.7e-9 * math.exp(0.1))
+    assert windows[2].start_s == pytest.approx(11.7e-9 + 2 * 0.4e-9 + 1.7e-9 * math.exp(0.1))
+
+
+def test_level_source_steps_once():
+    assert mb.level_source("seg0", [(0.0, 1), (5e-9, 1)]) == "Vseg0 seg0 0 {vdd*1}"
+    line = mb.level_source("seg0", [(0.0, 0), (5e-9, 1), (7e-9, 1)])
+    assert line == "Vseg0 seg0 0 pwl(0 {vdd*0} 5.000000e-09 {vdd*0} 5.020000e-09 {vdd*1})"
+
+
+def sweep(code, scale):
+    return mb.Sweep(code, {band: scale * 9e9 * math.exp(-0.095 * band) for band in range(16)},
+                    {band: 0.35 + code * 1e-4 for band in range(16)},
+                    {band: (20 + code * 0.01) * 1e-6 for band in range(16)}, 0.48)
+
+
+def test_band_curves_feed_the_band_search():
+    sweeps = [sweep(959, 1.13), sweep(64, 0.87), sweep(460, 1.0)]
+    plan = mb.BandPlan("tt", mb.band_curves(sweeps))
+    band = model.search_band(plan, 16)
+    assert band == round(math.log(9e9 / 5e9) / 0.095)
+    code = model.lock_code(plan, band, 16)
+    assert 64 < code < 959
+    assert plan.bands[3].codes == (64, 460, 959)
+    assert mb.vctl_at(sweeps, 3, 262) == pytest.approx(0.35 + 262e-4)
+
+
+def test_ratio_extremes_in_both_orders():
+    cases = [dict(bw_mhz=14.0, peaking_db=0.2), dict(bw_mhz=21.0, peaking_db=0.9),
+             dict(bw_mhz=17.0, peaking_db=0.4)]
+    for order in (cases, cases[::-1]):
+        assert mb.ratio_extremes(order) == {"bw_min_mhz": 14.0, "bw_max_mhz": 21.0,
+                                            "peaking_db": 0.9}
+    with pytest.raises(ValueError):
+        mb.ratio_extremes([])
+
+
+def test_worst_cycle_in_both_orders():
+    cycles = [(2.1, 2), (3.4, 1), (1.0, 3)]
+    for order in (cycles, cycles[::-1]):
+        assert mb.worst_cycle(order) == {"limit_cycle_ps": 3.4, "dac_swing_lsb": 3}
+
+
+def test_larger_densities_in_both_orders():
+    a = {"pump": np.array([1.0, 4.0]), "dac": np.array([2.0, 2.0])}
+    b = {"pump": np.array([3.0, 1.0]), "dac": np.array([1.0, 5.0])}
+    for order in ([a, b], [b, a]):
+        found = mb.larger_densities(order)
+        assert list(found["pump"]) == [3.0, 4.0] and list(found["dac"]) == [2.0, 5.0]
+    with pytest.raises(ValueError):
+        mb.larger_densities([a, {"pump": a["pump"]}])
+
+
+def write_waves(path, t, columns):
+    data = np.column_stack([array for column in columns for array in (t, column)])
+    np.savetxt(path, data)
+
+
+def test_read_detector_charges(tmp_path):
+    t = np.arange(0, 24.4e-9, 1e-12)
+    current = np.zeros_like(t)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    for n, error in enumerate(mb.detector_cycles()):
+        edge = mb.DETECTOR_FIRST_EDGE_S + n * mb.T_REF_S
+        up[(t >= edge) & (t < edge + 40e-12 + max(error, 0))] = 0.7
+        dn[(t >= edge) & (t < edge + 40e-12 + max(-error, 0))] = 0.7
+        current[(t >= edge) & (t < edge + 1e-9)] = 1e-5 * error / 1e-9
+    path = tmp_path / "detector.txt"
+    write_waves(path, t, [current, up, dn])
+    errors, charges, overlap = mb.read_detector(path, 0.7)
+    assert charges == pytest.approx(1e-5 * errors, rel=1e-2, abs=1e-19)
+    assert overlap == pytest.approx(40e-12, abs=1.5e-12)
+
+
+def test_read_detector_garbled_file_fails(tmp_path):
+    path = tmp_path / "detector.txt"
+    path.write_text("0 1 2\n1 x 3\n")
+    with pytest.raises(WaveError):
+        mb.read_detector(path, 0.7)
+    with pytest.raises(WaveError):
+        mb.read_detector(tmp_path / "missing.txt", 0.7)
+
+
+def test_read_sweep_frequencies_and_pole(tmp_path):
+    windows = mb.band_schedule([0, 1])
+    t = np.arange(0, windows[-1].stop_s + 0.05e-9, 2e-12)
+    f = np.where(t < windows[1].switch_s, 8e9, 7e9)
+    phase = 2 * math.pi * np.cumsum(f) * 2e-12
+    n3 = 0.35 + 0.35 * np.sin(phase)
+    tau = 2.4e-9
+    vctl = 0.41 - 2e-3 * np.exp(-np.clip(t - mb.STEP_S, 0, None) / tau) + 3e-3 * np.sin(phase)
+    ictl = np.full(t.size, 23e-6)
+    vbp = np.full(t.size, 0.48)
+    path = tmp_path / "sweep.txt"
+    write_waves(path, t, [n3, vctl, ictl, vbp])
+    found = mb.read_sweep(path, 460, windows, step=True)
+    assert found.f_hz[0] == pytest.approx(8e9, rel=2e-3)
+    assert found.f_hz[1] == pytest.approx(7e9, rel=2e-3)
+    assert found.ictl_a[1] == pytest.approx(23e-6)
+    assert found.tau_s == pytest.approx(tau, rel=0.05)
+
+
+def test_read_sweep_slow_pole_fails(tmp_path):
+    windows = mb.band_schedule([0])
+    t = np.arange(0, windows[-1].stop_s + 0.05e-9, 2e-12)
+    phase = 2 * math.pi * 6e9 * t
+    vctl = 0.41 - 2e-3 * np.exp(-np.clip(t - mb.STEP_S, 0, None) / 4e-9)
+    path = tmp_path / "sweep.txt"
+    write_waves(path, t, [0.35 + 0.35 * np.sin(phase), vctl, np.full(t.size, 23e-6),
+                          np.full(t.size, 0.48)])
+    with pytest.raises(WaveError):
+        mb.read_sweep(path, 460, windows, step=True)

@@ -1,0 +1,1129 @@
+"""Block measurements and loop figures of one corner."""
+
+import math
+import re
+import resource
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from weft import decks, model, presets, spice
+from weft.vco import window_mean
+from weft.wave import WaveError, crossings, read_wrdata
+
+F_REF_HZ = presets.F_REF_HZ
+T_REF_S = 1 / F_REF_HZ
+BANDS = 16
+TRIMS = 16
+CENTRE_CODE = 460
+END_CODES = (64, 959)
+SWEEP_CODES = (END_CODES[0], CENTRE_CODE, END_CODES[1])
+RATIOS = tuple(range(13, 25))
+CARRIERS = {13: "4g0625", 24: "7g5"}
+G_TARGET = 0.29
+LATENCY_CYCLES = 2
+WORKERS = 2
+MAX_STEP = "2p"
+BOLTZMANN = 1.380649e-23
+
+# Band sweep timing
+# The DAC steps by POLE_STEP_LSB at STEP_S in the centre-code sweep, and the first band is
+# measured SETTLE_S later, which must hold four time constants of the vctl pole (2.4 ns at
+# tt in a first run). A band switch leaves vctl where it was, since the DAC current does not
+# change, so each later band waits only for the ring's own amplitude. Each band's window is
+# longer than the last by the band step, so that the slow bands still hold five periods.
+STEP_S = 1.0e-9
+POLE_STEP_LSB = 16
+SETTLE_S = 13.0e-9
+FIRST_WINDOW_S = STEP_S + SETTLE_S
+SWITCH_WAIT_S = 0.4e-9
+WINDOW_S = 1.0e-9
+WINDOW_GROWTH = 0.075
+LEAST_PERIODS = 5
+LEAST_STEPS_PER_CYCLE = 50
+POLE_FIT_DELAY_S = 0.3e-9
+SETTLED_TIME_CONSTANTS = 4
+
+# Impulse sensitivity
+KICKS = 30
+KICK_SPACING_PERIODS = 3
+KICK_CHARGE_C = 1e-15
+KICK_WIDTH_S = 4e-12
+QUIET_S = 1.5e-9
+BIAS_POINTS = 12
+
+# Noise grid, and the frequency taken as white for the ring's node currents
+NOISE_GRID = "dec 10 1e4 1e10"
+WHITE_HZ = 1e10
+REPORT_HZ = 1e6
+
+# Detector and pump run: warm-up cycles, then the phase errors measured
+DETECTOR_FIRST_EDGE_S = 1.0e-9
+DETECTOR_WARM_CYCLES = 2
+LARGE_ERROR_S = 200e-12
+SMALL_ERRORS_S = (10e-12, -10e-12, 5e-12, -5e-12)
+DETECTOR_TRIM = 8
+CLOCK_EDGE_S = 20e-12
+CHARGE_BEFORE_S = 0.5e-9
+CHARGE_AFTER_S = 1.0e-9
+
+# The divided clock falls this long after the reference whatever the phase error, because
+# ngspice stalls on a too-small step where the two falling edges lie a few ps apart.
+FALL_OFFSET_S = 0.3e-9
+
+# ngspice stalls on a too-small step where a 2 ps step lands on a source's corner (at tt, on
+# the reference's falling edge after the +5 ps cycle). A 1.9 ps cap moves the time points.
+DETECTOR_MAX_STEP = "1.9p"
+DETECTOR_RETRIES = (("a 1.7 ps step cap", {" 0 1.9p\n": " 0 1.7p\n"}),) + spice.RETRIES
+
+# DAC codes either side of each lock code
+DAC_STEP_SPAN = 4
+
+# Flop noise band starts at the jitter band's lower end
+FLOP_NOISE_LOW_HZ = 1e5
+FLOP_NOISE_GRID = "dec 10 1e5 1e12"
+
+
+# RTL reset values of the trim table
+
+NUMBER = re.compile(r"^(?:\d+)?'([dhb])([0-9a-fA-F_]+)$|^(\d+)$")
+
+
+def verilog_number(text):
+    """Value of a sized or plain Verilog integer such as 4'd8, 4'h8, 4'b1000 or 8."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"unreadable number {text!r}")
+    if match.group(3) is not None:
+        return int(match.group(3))
+    base = {"d": 10, "h": 16, "b": 2}[match.group(1).lower()]
+    return int(match.group(2).replace("_", ""), base)
+
+
+def trim_values(expression):
+    """Trim codes for bands 0 to 15 from a reset expression of the packed [15:0][3:0] table.
+
+    A replication {16{N}} gives every band N. A list {a, b, ...} or '{a, b, ...} of 16
+    values is written from band 15 down to band 0.
+    """
+    text = expression.strip()
+    replication = re.fullmatch(r"'?\{\s*16\s*\{\s*([^{}]+?)\s*\}\s*\}", text)
+    if replication:
+        values = [verilog_number(replication.group(1))] * BANDS
+    else:
+        listed = re.fullmatch(r"'?\{([^{}]*)\}", text)
+        if not listed:
+            raise ValueError(f"unreadable trim reset value {expression!r}")
+        values = [verilog_number(item) for item in listed.group(1).split(",")][::-1]
+    if len(values) != BANDS or not all(0 <= value < TRIMS for value in values):
+        raise ValueError(f"trim reset value {expression!r} does not give {BANDS} codes "
+                         f"from 0 to {TRIMS - 1}")
+    return tuple(values)
+
+
+def reset_trims(root=decks.ROOT):
+    """The trim table's reset values, from the package's TRIM_RESET or the register block."""
+    package = Path(root) / "rtl/weft_pkg.sv"
+    registers = Path(root) / "rtl/weft_regs.sv"
+    text = package.read_text() if package.is_file() else ""
+    found = re.findall(r"localparam\s+logic\s*\[15:0\]\s*\[3:0\]\s*TRIM_RESET\s*=\s*([^;]+);",
+                       text)
+    if len(found) > 1:
+        raise ValueError(f"{package} defines TRIM_RESET {len(found)} times")
+    if found:
+        return trim_values(found[0])
+    try:
+        text = registers.read_text()
+    except OSError as error:
+        raise ValueError(f"no trim reset value: {error}") from None
+    found = set(re.findall(r"trim_table\s*<=\s*('?\{[^;]*\})\s*;", text))
+    if len(found) != 1:
+        raise ValueError(f"{registers} has {len(found)} trim_table reset values, expected one")
+    return trim_values(found.pop())
+
+
+# Waveform measurements
+
+def window_frequency(t, v, start_s, stop_s, least_periods=LEAST_PERIODS):
+    """Frequency over the whole periods inside a window, and the first and last edge used.
+
+    The threshold is the middle of the swing inside the window. Too few periods or too
+    few time steps a cycle fail the window.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= start_s) & (t <= stop_s)
+    if np.count_nonzero(inside) < 2:
+        raise WaveError(f"no samples from {start_s:g} to {stop_s:g} s")
+    swing = v[inside].max() - v[inside].min()
+    if swing < 0.1:
+        raise WaveError(f"the ring swings {swing:.3f} V from {start_s:g} to {stop_s:g} s, "
+                        "it is not running")
+    level = 0.5 * (v[inside].max() + v[inside].min())
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= start_s) & (edges <= stop_s)]
+    if edges.size < least_periods + 1:
+        raise WaveError(f"{max(edges.size - 1, 0)} periods from {start_s:g} to {stop_s:g} s, "
+                        f"need {least_periods}")
+    periods = edges.size - 1
+    steps = np.count_nonzero((t >= edges[0]) & (t <= edges[-1])) / periods
+    if steps < LEAST_STEPS_PER_CYCLE:
+        raise WaveError(f"{steps:.0f} time steps a cycle, need {LEAST_STEPS_PER_CYCLE}")
+    return periods / (edges[-1] - edges[0]), edges[0], edges[-1]
+
+
+def cycle_means(t, v, edges):
+    """Mean of v over each period between consecutive edges, at each period's middle."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise WaveError("cycle means need at least two edges")
+    middles = 0.5 * (edges[1:] + edges[:-1])
+    means = np.array([window_mean(t, v, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    return middles, means
+
+
+def settling_time_constant(t, v):
+    """Time constant of a single-pole settling v = a + b exp(-(t - t0) / tau).
+
+    Raises when the settling is too small against the fit's residual, when tau is
+    not positive, or when the record is shorter than two time constants, so that
+    a ramp or a noisy record gives no time constant.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 6 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise WaveError("the pole fit needs at least six finite points")
+    t0 = t[0]
+    span = t[-1] - t0
+
+    def shape(x, a, b, tau):
+        return a + b * np.exp(-(x - t0) / tau)
+
+    try:
+        (a, b, tau), _ = curve_fit(shape, t, v, p0=(v[-1], v[0] - v[-1], span / 5),
+                                   maxfev=5000)
+    except (RuntimeError, ValueError) as error:
+        raise WaveError(f"the pole fit failed: {error}") from None
+    residual = float(np.sqrt(np.mean((shape(t, a, b, tau) - v) ** 2)))
+    if not (math.isfinite(tau) and tau > 0):
+        raise WaveError(f"the pole fit gives a time constant of {tau:g} s")
+    if abs(b) < 10 * residual:
+        raise WaveError(f"the settling of {abs(b):.3g} is within ten times the fit's "
+                        f"residual of {residual:.3g}")
+    if span < 2 * tau:
+        raise WaveError(f"the record of {span:g} s holds less than two time constants "
+                        f"of {tau:g} s")
+    return float(tau)
+
+
+def phase_steps(edges, kick_times):
+    """Edge-time step that each kick leaves, from one least-squares fit over all edges.
+
+    The edges follow a + T j + c j^2 plus, after kick k, its step s_k. The first edge
+    after each kick is left out, because the kicked cycle has not yet settled its
+    amplitude. Returns the steps (s, positive when the edges come later) and T.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kick_times = np.asarray(kick_times, dtype=float)
+    if edges.size < 4 or np.any(np.diff(edges) <= 0):
+        raise WaveError("phase steps need rising edge times")
+    if kick_times.size == 0 or np.any(np.diff(kick_times) <= 0):
+        raise WaveError("phase steps need rising kick times")
+    if kick_times[0] <= edges[0] or kick_times[-1] >= edges[-1]:
+        raise WaveError("every kick must lie between the first and the last edge")
+    index = np.arange(edges.size, dtype=float)
+    after = np.searchsorted(edges, kick_times, side="right")
+    if np.any(np.diff(after) < 2) or edges.size - after[-1] < 2:
+        raise WaveError("each kick needs a settled edge before the next kick")
+    keep = np.ones(edges.size, dtype=bool)
+    keep[after] = False
+    centre = index.mean()
+    columns = [np.ones(edges.size), index - centre, (index - centre) ** 2]
+    columns += [(index >= first).astype(float) for first in after]
+    matrix = np.column_stack(columns)[keep]
+    solution, _, rank, _ = np.linalg.lstsq(matrix, edges[keep], rcond=None)
+    if rank < matrix.shape[1]:
+        raise WaveError("the kicks leave too few edges to fit their steps")
+    return solution[3:], float(solution[1])
+
+
+def kick_phases(kick_times, node_edges, period_s):
+    """Phase (0 to 1) of each kick in the kicked node's cycle, from its last rising edge."""
+    node_edges = np.asarray(node_edges, dtype=float)
+    phases = []
+    for kick in np.asarray(kick_times, dtype=float):
+        before = node_edges[node_edges <= kick]
+        if before.size == 0:
+            raise WaveError(f"no rising edge of the kicked node before the kick at {kick:g} s")
+        phases.append(((kick - before[-1]) / period_s) % 1.0)
+    return np.array(phases)
+
+
+def isf_rad_per_c(steps_s, period_s, charge_c):
+    """Impulse sensitivity in rad/C: a later edge is a phase lag."""
+    if not charge_c > 0 or not period_s > 0:
+        raise WaveError("the kick charge and the period must be positive")
+    return -2 * math.pi * np.asarray(steps_s, dtype=float) / period_s / charge_c
+
+
+def isf_at(phases, isf, at):
+    """The ISF interpolated over one periodic cycle of phase."""
+    phases = np.asarray(phases, dtype=float)
+    order = np.argsort(phases)
+    return np.interp(np.asarray(at, dtype=float) % 1.0, phases[order],
+                     np.asarray(isf, dtype=float)[order], period=1.0)
+
+
+def ring_phase_noise(f_hz, nodes):
+    """Free-running S_phi (rad^2/Hz, one-sided) from each node's ISF and current noise.
+
+    nodes holds, per ring node, (isf, density): isf[p] in rad/C at bias point p, spread
+    evenly over one cycle, and density[p] the node's current noise (A^2/Hz) at f_hz. The
+    white part, taken at the grid's top, reaches the phase through the ISF's rms, and
+    what lies above it at each offset (flicker) through the ISF's mean, weighted by
+    each point's noise amplitude.
+    """
+    f_hz = np.asarray(f_hz, dtype=float)
+    total = np.zeros_like(f_hz)
+    for isf, density in nodes:
+        isf = np.asarray(isf, dtype=float)
+        density = np.asarray(density, dtype=float)
+        if density.shape != (isf.size, f_hz.size) or np.any(density < 0):
+            raise WaveError("each node needs a non-negative density per bias point and frequency")
+        white = density[:, -1]
+        excess = np.clip(density - white[:, None], 0.0, None)
+        total += np.mean(isf ** 2 * white) + np.mean(isf[:, None] * np.sqrt(excess), axis=0) ** 2
+    return total / (2 * math.pi * f_hz) ** 2
+
+
+def charge_slopes(errors_s, charges_c, large_s=LARGE_ERROR_S):
+    """Large-signal gain K from +-large_s, and the slope through the small errors.
+
+    Returns (K, small slope), both in C/s. A K that is not positive means the pump
+    runs the wrong way.
+    """
+    errors_s = np.asarray(errors_s, dtype=float)
+    charges_c = np.asarray(charges_c, dtype=float)
+    if errors_s.shape != charges_c.shape or not np.all(np.isfinite(charges_c)):
+        raise WaveError("each phase error needs one finite charge")
+    plus = np.isclose(errors_s, large_s, rtol=0, atol=1e-15)
+    minus = np.isclose(errors_s, -large_s, rtol=0, atol=1e-15)
+    if np.count_nonzero(plus) != 1 or np.count_nonzero(minus) != 1:
+        raise WaveError(f"the gain needs one point at each of +-{large_s * 1e12:g} ps")
+    gain = float((charges_c[plus][0] - charges_c[minus][0]) / (2 * large_s))
+    if not gain > 0:
+        raise WaveError(f"the pump's charge falls with phase error (K = {gain:.3g} C/s)")
+    small = np.abs(errors_s) < large_s / 2
+    if np.count_nonzero(errors_s[small] > 0) < 1 or np.count_nonzero(errors_s[small] < 0) < 1:
+        raise WaveError("the small slope needs points of both signs")
+    slope = float(np.polyfit(errors_s[small], charges_c[small], 1)[0])
+    return gain, slope
+
+
+def pulse_width(t, v, level, start_s, stop_s):
+    """Length of the first high pulse of v inside a window, zero when it never rises."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[(rises >= start_s) & (rises <= stop_s)]
+    if rises.size == 0:
+        return 0.0
+    falls = falls[falls > rises[0]]
+    if falls.size == 0 or falls[0] > stop_s:
+        raise WaveError(f"a pulse from {rises[0]:g} s does not end inside its window")
+    return float(falls[0] - rises[0])
+
+
+def largest_step_lsb(currents_a, lsb_a):
+    """Largest step between adjacent codes in a run of codes, in nominal LSB."""
+    currents_a = np.asarray(currents_a, dtype=float)
+    if currents_a.size < 2 or not lsb_a > 0 or not np.all(np.isfinite(currents_a)):
+        raise WaveError("the DAC step needs two finite currents and a positive LSB")
+    return float(np.max(np.abs(np.diff(currents_a))) / lsb_a)
+
+
+def flop_sigma_s(f_hz, input_density, slope_v_per_s, rise_s, low_hz=FLOP_NOISE_LOW_HZ):
+    """Timing noise of the flop from its input-referred noise and its input slope.
+
+    The input-referred noise (V^2/Hz) is integrated from low_hz to the edge's own
+    bandwidth, 0.35 over its 10-90% rise time, and divided by the slope. The divided
+    clock and the reference each bring one such share, so the two add in power.
+    """
+    f_hz = np.asarray(f_hz, dtype=float)
+    input_density = np.asarray(input_density, dtype=float)
+    if not slope_v_per_s > 0 or not rise_s > 0:
+        raise WaveError("the flop needs a positive slope and rise time")
+    top = 0.35 / rise_s
+    if f_hz[0] > low_hz * (1 + 1e-9) or f_hz[-1] < top:
+        raise WaveError(f"the flop noise grid {f_hz[0]:g} to {f_hz[-1]:g} Hz does not cover "
+                        f"{low_hz:g} to {top:g} Hz")
+    grid = np.geomspace(low_hz, top, 400)
+    density = np.exp(np.interp(np.log(grid), np.log(f_hz), np.log(input_density)))
+    variance = np.trapezoid(density * grid, np.log(grid))
+    return math.sqrt(2 * variance) / slope_v_per_s
+
+
+# Decks
+
+@dataclass(frozen=True)
+class Window:
+    """One band of a sweep: switched in at switch_s, measured from start_s to stop_s."""
+
+    band: int
+    switch_s: float
+    start_s: float
+    stop_s: float
+
+
+def band_schedule(bands, first_s=FIRST_WINDOW_S, wait_s=SWITCH_WAIT_S, window_s=WINDOW_S,
+                  growth=WINDOW_GROWTH):
+    """Windows of a sweep over bands in the order given, the first from the run's start.
+
+    Band b is measured for window_s exp(growth b).
+    """
+    windows = []
+    stop = None
+    for band in bands:
+        length = window_s * math.exp(growth * band)
+        if stop is None:
+            window = Window(band, 0.0, first_s, first_s + length)
+        else:
+            window = Window(band, stop, stop + wait_s, stop + wait_s + length)
+        windows.append(window)
+        stop = window.stop_s
+    return windows
+
+
+def level_source(line, times_levels):
+    """A logic line driven from an ideal source: a list of (time, 0 or 1), 20 ps edges."""
+    first = times_levels[0][1]
+    points = [f"0 {{vdd*{first}}}"]
+    level = first
+    for when, new in times_levels[1:]:
+        if new != level:
+            points.append(f"{when:.6e} {{vdd*{level}}} {when + 20e-12:.6e} {{vdd*{new}}}")
+            level = new
+    if len(points) == 1:
+        return f"V{line} {line} 0 {{vdd*{first}}}"
+    return f"V{line} {line} 0 pwl(" + " ".join(points) + ")"
+
+
+def ring_loads():
+    """The oscillator with its real loads: bias, DAC through a sense source, divider, buffer.
+
+    The pump's idle load on vctl, the drains of two 2-fin switches, is left out.
+    """
+    return [
+        "Vbias_en bias_en 0 {vdd}",
+        "Xbias bias_en vbp vbn vdd 0 bias",
+        "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
+        "Vsense vctl_dac vctl 0",
+        "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
+        "Xdiv n3 0 0 vdd div_out div_modout vdd 0 div23_tspc",
+        "Xbuf n3 clkout vdd 0 buf",
+        f"Cload clkout 0 {{{presets.SERIALIZER_LOAD}*cfac}}",
+        "* Hold n1 low while the operating point is solved, and the divider cell's",
+        "* precharged nodes high, because its keepers latch them.",
+        ".ic v(n1)=0 v(xdiv.ta)={vdd} v(xdiv.tm)={vdd}",
+    ]
+
+
+def sweep_deck(corner, code, windows, path, step_from=None):
+    """The oscillator swept over bands at one DAC code, with a code step at STEP_S."""
+    vdd = corner.vdd
+    lines = decks.header(corner, f"weft ring sweep at code {code}", ["vco"],
+                         nodeset={"n2": vdd / 2, "n3": vdd / 2})
+    start_bits = decks.code_bits(code if step_from is None else step_from)
+    end_bits = decks.code_bits(code)
+    lines += [level_source(line, [(0.0, start_bits[line]), (STEP_S, end_bits[line])])
+              for line in decks.CODE]
+    for line, bits in zip(decks.SEG, zip(*[decks.band_bits(w.band).values() for w in windows])):
+        lines.append(level_source(line, [(w.switch_s, bit) for w, bit in zip(windows, bits)]))
+    lines += ring_loads()
+    lines += [
+        ".control",
+        "set noaskquit",
+        f"tran 1p {windows[-1].stop_s + 0.05e-9:.6e} 0 {MAX_STEP}",
+        "wrdata sweep.txt v(n3) v(vctl) i(vsense) v(vbp)",
+        f'echo "{spice.DONE}"',
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def kick_times(first_s, period_s, kicks=KICKS, spacing=KICK_SPACING_PERIODS):
+    """Kick starts spread over the cycle: kick k lands (k + 0.5)/kicks of a period late."""
+    return np.array([first_s + (k * spacing + (k + 0.5) / kicks) * period_s
+                     for k in range(kicks)])
+
+
+def kick_deck(corner, band, code, starts, path):
+    """The oscillator at one band and code, with small charge kicks into n1."""
+    vdd = corner.vdd
+    lines = decks.header(corner, f"weft ring kicks at band {band} code {code}", ["vco"],
+                         nodeset={"n2": vdd / 2, "n3": vdd / 2})
+    lines += decks.level({**decks.code_bits(code), **decks.band_bits(band)})
+    peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
+    points = ["0 0"]
+    for start in starts:
+        points.append(f"{start:.6e} 0 {start + KICK_WIDTH_S / 2:.6e} {peak:.6e} "
+                      f"{start + KICK_WIDTH_S:.6e} 0")
+    lines.append("Ikick 0 n1 pwl(" + points[0])
+    lines += [f"+ {point}" for point in points[1:]]
+    lines[-1] += ")"
+    lines += ring_loads()
+    stop = starts[-1] + (KICK_SPACING_PERIODS + 1) * (starts[1] - starts[0]) / KICK_SPACING_PERIODS
+    lines += [
+        ".control",
+        "set noaskquit",
+        f"tran 1p {stop:.6e} 0 {MAX_STEP}",
+        "wrdata kicks.txt v(n1) v(n2) v(n3) v(vctl)",
+        f'echo "{spice.DONE}"',
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def noise_lines(output, source, name):
+    """One .noise run into a file of output noise density (A/sqrt(Hz) through 1 Ohm)."""
+    return [f"noise v({output}) {source} {NOISE_GRID}", "setplot previous",
+            f"wrdata {name}.txt onoise_spectrum"]
+
+
+def ring_noise_deck(corner, band, vctl_v, points, path):
+    """The oscillator's nodes held at each bias point, each node's current noise read."""
+    lines = decks.header(corner, f"weft ring noise at band {band}", ["vco"], solver="sparse",
+                         nodeset={"vctl": vctl_v})
+    lines += decks.level(decks.band_bits(band))
+    first = points[0]
+    lines += [
+        f"Vhold_ctl vctl 0 dc {vctl_v:.6f} ac 1",
+        "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
+        "Hout_ctl out_ctl 0 Vhold_ctl 1",
+    ]
+    for node in range(3):
+        lines += [f"Vhold_n{node + 1} n{node + 1} 0 dc {first[node]:.6f}",
+                  f"Hout_n{node + 1} out_n{node + 1} 0 Vhold_n{node + 1} 1"]
+    lines += [".control", "set noaskquit"]
+    for index, levels in enumerate(points):
+        lines += [f"alter Vhold_n{node + 1} dc = {levels[node]:.6f}" for node in range(3)]
+        for node in range(3):
+            lines += noise_lines(f"out_n{node + 1}", "Vhold_ctl", f"ring_p{index}_n{node + 1}")
+        lines += noise_lines("out_ctl", "Vhold_ctl", f"ring_p{index}_ctl")
+    lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def vctl_noise_deck(corner, code, trim, vctl_v, vbp_v, path):
+    """Pump, DAC with an ideal vbp, and bias with DAC, each on its own held vctl.
+
+    The bias reaches vctl as its noise on vbp, loaded by its DAC, times the DAC's
+    transconductance from vbp, which an ac run of the DAC with the ideal vbp gives.
+    """
+    vdd = corner.vdd
+    lines = decks.header(corner, f"weft vctl noise at code {code} trim {trim}",
+                         solver="sparse", nodeset={"vbp": vbp_v, "vctl": vctl_v})
+    lines += decks.level({**decks.code_bits(code), **decks.trim_bits(trim)})
+    lines += [
+        "* pump",
+        f"Vhold_pump vctl_pump 0 dc {vctl_v:.6f} ac 1",
+        "Hout_pump out_pump 0 Vhold_pump 1",
+        "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
+        f"Vcp_en cp_en 0 {vdd}",
+        "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl_pump vdd 0 cp",
+        "* DAC alone",
+        f"Vhold_dac vctl_dac 0 dc {vctl_v:.6f}",
+        "Hout_dac out_dac 0 Vhold_dac 1",
+        f"Vbp_ideal vbp_ideal 0 dc {vbp_v:.6f} ac 1",
+        "Xdac_alone " + " ".join(decks.CODE) + " vbp_ideal vctl_dac vdd 0 dac",
+        "* bias and DAC",
+        f"Vhold_bias vctl 0 dc {vctl_v:.6f}",
+        "Ebias_vbp bias_vbp 0 vbp 0 1",
+        "Vbias_en bias_en 0 {vdd}",
+        "Xbias bias_en vbp vbn vdd 0 bias",
+        "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
+        ".control",
+        "set noaskquit",
+        "op",
+        "let vbp_op = v(vbp)",
+        'echo "vbp = $&vbp_op"',
+        "alter Vbp_ideal dc = $&vbp_op",
+    ]
+    lines += noise_lines("out_pump", "Vhold_pump", "pump_idle")
+    lines += [f"alter Vup dc = {vdd}", "alter Vupb dc = 0", f"alter Vdn dc = {vdd}",
+              "alter Vdnb dc = 0"]
+    lines += noise_lines("out_pump", "Vhold_pump", "pump_on")
+    lines += noise_lines("out_dac", "Vhold_pump", "dac")
+    lines += noise_lines("bias_vbp", "Vhold_pump", "bias_vbp")
+    lines += [f"ac {NOISE_GRID}", "let gain = mag(v(out_dac))", "wrdata dac_gain.txt gain"]
+    lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def dac_step_deck(corner, cases, path):
+    """The DAC on its bias at held vctl levels, one operating point a code.
+
+    cases holds (vctl, codes); each case also reads codes 0 and 1023 for the LSB.
+    """
+    lines = decks.header(corner, "weft DAC steps", solver="sparse")
+    lines += decks.level(decks.code_bits(0))
+    lines += [
+        f"Vhold vctl 0 dc {cases[0][0]:.6f}",
+        "Vbias_en bias_en 0 {vdd}",
+        "Xbias bias_en vbp vbn vdd 0 bias",
+        "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
+        ".control",
+        "set noaskquit",
+    ]
+    for index, (vctl_v, codes) in enumerate(cases):
+        lines.append(f"alter Vhold dc = {vctl_v:.6f}")
+        for code in (0, 1023, *codes):
+            bits = decks.code_bits(code)
+            lines += [f"alter V{line} dc = {corner.vdd * bits[line]:.6f}" for line in decks.CODE]
+            lines += ["op", "let i_dac = i(vhold)", f'echo "i_{index}_{code} = $&i_dac"']
+    lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def clock_source(name, node, edges, vdd):
+    """A clock from an ideal source through a line driver: edges is a list of (rise, fall).
+
+    The source gives the complement, because the driver inverts. Each edge takes 20 ps.
+    """
+    points = [f"0 {vdd:.4f}"]
+    for rise, fall in edges:
+        points.append(f"{rise:.6e} {vdd:.4f} {rise + CLOCK_EDGE_S:.6e} 0 "
+                      f"{fall:.6e} 0 {fall + CLOCK_EDGE_S:.6e} {vdd:.4f}")
+    return [f"V{name} {name}_src 0 pwl(" + points[0],
+            *[f"+ {point}" for point in points[1:]],
+            "+ )",
+            f"X{name}_inv 0 vdd {name}_src {node} {decks.INVERTER}",
+            f"Cw_{name} {node} 0 {{cwire*cfac}}"]
+
+
+def detector_cycles():
+    """Phase error of every reference cycle of the detector run."""
+    return ([0.0] * DETECTOR_WARM_CYCLES + [LARGE_ERROR_S, -LARGE_ERROR_S]
+            + list(SMALL_ERRORS_S))
+
+
+def detector_deck(corner, path):
+    """Detector and pump on the real vctl load, one phase error a reference cycle.
+
+    Both clocks give one early pulse first, which sets the detector's state, as in
+    the loop's runs.
+    """
+    vdd = corner.vdd
+    early = [decks.EARLY_PULSE]
+    ref_edges, fb_edges = list(early), list(early)
+    for n, error in enumerate(detector_cycles()):
+        edge = DETECTOR_FIRST_EDGE_S + n * T_REF_S
+        ref_edges.append((edge, edge + T_REF_S / 2))
+        fb_edges.append((edge + error, edge + T_REF_S / 2 + FALL_OFFSET_S))
+    stop = DETECTOR_FIRST_EDGE_S + (len(detector_cycles()) - 1) * T_REF_S + CHARGE_AFTER_S
+    lines = decks.header(corner, "weft detector and pump charge")
+    lines += decks.level({**decks.code_bits(CENTRE_CODE), **decks.trim_bits(DETECTOR_TRIM)})
+    lines += clock_source("ref", "ref_a", ref_edges, vdd)
+    lines += clock_source("fb", "fb_a", fb_edges, vdd)
+    lines += [
+        "Xpfd ref_a fb_a up upb dn dnb vdd 0 pfd",
+        "Vcp_en cp_en 0 {vdd}",
+        "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl_cp vdd 0 cp",
+        "Vcharge vctl_cp vctl 0",
+        "Vbias_en bias_en 0 {vdd}",
+        "Xbias bias_en vbp vbn vdd 0 bias",
+        "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
+        "Xring vctl n1 n2 n3 vdd 0 ring",
+        "* Gear at a 2 ps step, as in the detector's own bench",
+        ".options method=gear",
+        ".control",
+        "set noaskquit",
+        f"tran 1p {stop:.6e} 0 {DETECTOR_MAX_STEP}",
+        "wrdata detector.txt i(vcharge) v(up) v(dn)",
+        f'echo "{spice.DONE}"',
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def flop_deck(corner, path):
+    """The flop's divided-clock input: its edge from a line driver, and its input noise.
+
+    Copy a takes a 20 ps source edge through a line driver, for the slope at its pin.
+    Copy b has its divided-clock input held where the buffered input sits at mid-rail.
+    The reference input of both stays low, which precharges the sense amplifier, since
+    the latch has no operating point with its inputs at mid-rail.
+    """
+    vdd = corner.vdd
+    rise = 0.2e-9
+    lines = decks.header(corner, "weft flop input noise", solver="sparse")
+    lines += [
+        f"Vd_src d_src 0 pwl(0 {vdd:.4f} {rise:.4e} {vdd:.4f} {rise + CLOCK_EDGE_S:.4e} 0)",
+        f"Xd_inv 0 vdd d_src d_a {decks.INVERTER}",
+        "Cw_d d_a 0 {cwire*cfac}",
+        "Vclk_a clk_a 0 0",
+        "Xflop_a clk_a d_a q_a vdd 0 bbpd",
+        f"Vd_b d_b 0 dc {vdd / 2:.4f} ac 1",
+        "Vclk_b clk_b 0 0",
+        "Xflop_b clk_b d_b q_b vdd 0 bbpd",
+        ".control",
+        "set noaskquit",
+        f"tran 0.5p {rise + 0.2e-9:.4e} 0 1p",
+        "wrdata flop_edge.txt v(d_a)",
+        f"dc Vd_b 0 {vdd:.4f} 0.5m",
+        f"meas dc trip when v(xflop_b.d_t)={vdd / 2:.4f}",
+        'echo "trip = $&trip"',
+        "alter Vd_b dc = $&trip",
+        f"noise v(xflop_b.d_t) Vd_b {FLOP_NOISE_GRID}",
+        "setplot previous",
+        "wrdata flop_noise.txt inoise_spectrum",
+        f'echo "{spice.DONE}"',
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Runs
+
+# Retries of an oscillator run, as the presets' runs use them
+OSCILLATOR_RETRIES = presets.RETRIES
+
+
+def oscillator_retries(corner):
+    return (("n1 held high", {".ic v(n1)=0 ": f".ic v(n1)={corner.vdd} "}),) + OSCILLATOR_RETRIES
+
+
+@dataclass
+class Sweep:
+    """One code's sweep over the bands: per band f, vctl, I_ctl and vbp."""
+
+    code: int
+    f_hz: dict
+    vctl_v: dict
+    ictl_a: dict
+    vbp_v: float
+    tau_s: float = math.nan
+
+
+def read_sweep(path, code, windows, step=False):
+    """Frequency and levels of every window, and with step the vctl pole's time constant."""
+    waves = read_wrdata(path, ["n3", "vctl", "ictl", "vbp"])
+    t, n3 = waves["n3"]
+    sweep = Sweep(code, {}, {}, {}, math.nan)
+    for window in windows:
+        f_hz, first, last = window_frequency(t, n3, window.start_s, window.stop_s)
+        sweep.f_hz[window.band] = f_hz
+        sweep.vctl_v[window.band] = window_mean(*waves["vctl"], first, last)
+        sweep.ictl_a[window.band] = window_mean(*waves["ictl"], first, last)
+    sweep.vbp_v = window_mean(*waves["vbp"], windows[0].start_s, windows[-1].stop_s)
+    if step:
+        level = 0.5 * (n3.max() + n3.min())
+        edges = crossings(t, n3, level, "rise")
+        edges = edges[(edges >= STEP_S + POLE_FIT_DELAY_S) & (edges <= windows[0].start_s)]
+        middles, means = cycle_means(t, waves["vctl"][1], edges)
+        sweep.tau_s = settling_time_constant(middles, means)
+        if sweep.tau_s * SETTLED_TIME_CONSTANTS > windows[0].start_s - STEP_S:
+            raise WaveError(f"the vctl pole's time constant of {sweep.tau_s * 1e9:.2f} ns needs "
+                            f"{SETTLED_TIME_CONSTANTS} of them before the first band, "
+                            f"and the sweep waits {(windows[0].start_s - STEP_S) * 1e9:.1f} ns")
+    return sweep
+
+
+def run_sweep(corner, folder, code, step=False):
+    windows = band_schedule(range(BANDS))
+    folder = spice.prepare(folder)
+    deck = sweep_deck(corner, code, windows, folder / "sweep.sp",
+                      step_from=code - POLE_STEP_LSB if step else None)
+    print(f"  sweep at code {code}: {BANDS} bands, {windows[-1].stop_s * 1e9:.1f} ns", flush=True)
+    return spice.run_with_retries(deck, folder, oscillator_retries(corner),
+                                  read=lambda log: read_sweep(folder / "sweep.txt", code,
+                                                              windows, step))
+
+
+@dataclass
+class Kicks:
+    """The ring's impulse sensitivity at one carrier and its cycle's bias points."""
+
+    band: int
+    code: int
+    f_hz: float
+    phases: np.ndarray
+    isf: np.ndarray
+    vctl_v: float
+    points: list
+    point_phases: np.ndarray
+
+
+def read_kicks(path, band, code, starts):
+    """ISF from the kick run, and the node levels and phases at the bias points."""
+    waves = read_wrdata(path, ["n1", "n2", "n3", "vctl"])
+    t = waves["n1"][0]
+    quiet_start = FIRST_WINDOW_S
+    f_hz, first, last = window_frequency(t, waves["n3"][1], quiet_start, starts[0])
+    period = 1 / f_hz
+    levels = {name: 0.5 * (waves[name][1][t >= quiet_start].max()
+                           + waves[name][1][t >= quiet_start].min()) for name in ("n1", "n2", "n3")}
+    node_edges = {name: crossings(t, waves[name][1], levels[name], "rise")
+                  for name in ("n1", "n2", "n3")}
+    centres = np.asarray(starts) + KICK_WIDTH_S / 2
+    edges = node_edges["n3"]
+    edges = edges[edges >= quiet_start]
+    steps, fitted_period = phase_steps(edges, np.asarray(starts))
+    if abs(fitted_period * f_hz - 1) > 1e-3:
+        raise WaveError(f"the kick fit's period {fitted_period:g} s differs from the quiet "
+                        f"window's {period:g} s")
+    phases = kick_phases(centres, node_edges["n1"], period)
+    isf = isf_rad_per_c(steps, period, KICK_CHARGE_C)
+
+    # Sample the quiet cycle before the first kick at evenly spread points
+    ones = node_edges["n1"][(node_edges["n1"] >= quiet_start) & (node_edges["n1"] < starts[0])]
+    if ones.size < 2:
+        raise WaveError("no whole quiet cycle of n1 before the first kick")
+    cycle_start = ones[-2]
+    times = cycle_start + (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS * period
+    points = [tuple(float(np.interp(when, t, waves[name][1])) for name in ("n1", "n2", "n3"))
+              for when in times]
+    point_phases = np.array([[(when - node_edges[name][node_edges[name] <= when][-1]) / period % 1
+                              for name in ("n1", "n2", "n3")] for when in times])
+    vctl_v = window_mean(*waves["vctl"], first, last)
+    return Kicks(band, code, f_hz, phases, isf, vctl_v, points, point_phases)
+
+
+def run_kicks(corner, folder, band, code, period_s):
+    folder = spice.prepare(folder)
+    starts = kick_times(FIRST_WINDOW_S + QUIET_S, period_s)
+    deck = kick_deck(corner, band, code, starts, folder / "kicks.sp")
+    print(f"  kicks at band {band} code {code}: {KICKS} kicks to {starts[-1] * 1e9:.1f} ns",
+          flush=True)
+    return spice.run_with_retries(deck, folder, oscillator_retries(corner),
+                                  read=lambda log: read_kicks(folder / "kicks.txt", band, code,
+                                                              starts))
+
+
+def read_density(path):
+    """Frequency and density (A^2/Hz) from a file of output noise in A/sqrt(Hz)."""
+    waves = read_wrdata(path, ["noise"])
+    f_hz, amplitude = waves["noise"]
+    return f_hz, amplitude ** 2
+
+
+def run_ring_noise(corner, folder, kicks):
+    """S_phi of the free-running ring at the kick run's carrier, and the diode's noise."""
+    folder = spice.prepare(folder)
+    deck = ring_noise_deck(corner, kicks.band, kicks.vctl_v, kicks.points, folder / "ring.sp")
+    spice.run(deck, folder)
+    nodes = []
+    f_hz = None
+    for node in range(3):
+        densities = []
+        for index in range(len(kicks.points)):
+            f_hz, density = read_density(folder / f"ring_p{index}_n{node + 1}.txt")
+            densities.append(density)
+        isf = isf_at(kicks.phases, kicks.isf, kicks.point_phases[:, node])
+        nodes.append((isf, np.array(densities)))
+    diode = np.mean([read_density(folder / f"ring_p{index}_ctl.txt")[1]
+                     for index in range(len(kicks.points))], axis=0)
+    return f_hz, ring_phase_noise(f_hz, nodes), diode
+
+
+def run_vctl_noise(corner, folder, code, trim, vctl_v, vbp_v, duty):
+    """Current noise into vctl of the pump (at its duty), the DAC and the bias, in A^2/Hz."""
+    folder = spice.prepare(folder)
+    deck = vctl_noise_deck(corner, code, trim, vctl_v, vbp_v, folder / "vctl.sp")
+    log = spice.run(deck, folder)
+    vbp = spice.values(log, ["vbp"])["vbp"]
+    if abs(vbp - vbp_v) > 0.01:
+        raise spice.SpiceError(f"the noise run's bias gives vbp {vbp:.4f} V against "
+                               f"{vbp_v:.4f} V in the ring runs")
+    f_hz, idle = read_density(folder / "pump_idle.txt")
+    _, on = read_density(folder / "pump_on.txt")
+    _, dac = read_density(folder / "dac.txt")
+    _, vbp_density = read_density(folder / "bias_vbp.txt")
+    gain_f, gain = read_wrdata(folder / "dac_gain.txt", ["gain"])["gain"]
+    if gain_f.shape != f_hz.shape or not np.allclose(gain_f, f_hz, rtol=1e-6):
+        raise WaveError("the DAC gain and the noise runs have different frequency grids")
+    return f_hz, {"pump": duty * on + (1 - duty) * idle, "dac": dac,
+                  "bias": vbp_density * gain ** 2}
+
+
+def read_detector(path, vdd):
+    """Charge of each measured cycle, and the up and down overlap at the small errors."""
+    waves = read_wrdata(path, ["charge", "up", "dn"])
+    t, current = waves["charge"]
+    errors, charges, overlaps = [], [], []
+    for n, error in enumerate(detector_cycles()):
+        if n < DETECTOR_WARM_CYCLES:
+            continue
+        edge = DETECTOR_FIRST_EDGE_S + n * T_REF_S
+        start, stop = edge - CHARGE_BEFORE_S, edge + CHARGE_AFTER_S
+        charges.append(window_mean(t, current, start, stop) * (stop - start))
+        errors.append(error)
+        if abs(error) < LARGE_ERROR_S / 2:
+            widths = [pulse_width(*waves[name], vdd / 2, start, stop) for name in ("up", "dn")]
+            overlaps.append(min(widths))
+    return np.array(errors), np.array(charges), float(np.mean(overlaps))
+
+
+def run_detector(corner, folder):
+    folder = spice.prepare(folder)
+    deck = detector_deck(corner, folder / "detector.sp")
+    print("  detector and pump: phase errors of +-200, +-10 and +-5 ps", flush=True)
+    errors, charges, overlap = spice.run_with_retries(
+        deck, folder, DETECTOR_RETRIES,
+        read=lambda log: read_detector(folder / "detector.txt", corner.vdd))
+    gain, slope = charge_slopes(errors, charges)
+    return slope / gain, gain, overlap
+
+
+def run_flop(corner, folder):
+    """The flop's timing noise sigma, in seconds."""
+    folder = spice.prepare(folder)
+    deck = flop_deck(corner, folder / "flop.sp")
+    spice.run(deck, folder)
+    t, v = read_wrdata(folder / "flop_edge.txt", ["d"])["d"]
+    vdd = corner.vdd
+    rises = [crossings(t, v, share * vdd, "rise") for share in (0.1, 0.5, 0.9)]
+    if any(edge.size != 1 for edge in rises):
+        raise WaveError("the flop's input edge does not cross 10, 50 and 90% once each")
+    low, middle, high = (edge[0] for edge in rises)
+    index = np.searchsorted(t, middle)
+    slope = (v[index] - v[index - 1]) / (t[index] - t[index - 1])
+    f_hz, density = read_wrdata(folder / "flop_noise.txt", ["noise"])["noise"]
+    return flop_sigma_s(f_hz, density ** 2, slope, high - low)
+
+
+def run_pump(corner, folder, vctl_v, ictl_a):
+    """I_cp / I_ctl at every trim code, the pump on vctl held at vctl_v."""
+    ratios = []
+    for trim in range(TRIMS):
+        ratios.append(presets.pump_current(corner, folder, vctl_v, trim) / ictl_a)
+    return tuple(ratios)
+
+
+def run_dac_steps(corner, folder, lock_points):
+    """Largest adjacent step over a few codes around each lock code, in nominal LSB."""
+    folder = spice.prepare(folder)
+    cases = []
+    for vctl_v, code in lock_points:
+        low = max(0, int(math.floor(code)) - DAC_STEP_SPAN)
+        high = min(1023, int(math.ceil(code)) + DAC_STEP_SPAN)
+        cases.append((vctl_v, list(range(low, high + 1))))
+    deck = dac_step_deck(corner, cases, folder / "dac.sp")
+    names = [f"i_{index}_{code}" for index, (_, codes) in enumerate(cases)
+             for code in (0, 1023, *codes)]
+    found = spice.values(spice.run(deck, folder), names)
+    largest = 0.0
+    for index, (_, codes) in enumerate(cases):
+        lsb = (found[f"i_{index}_1023"] - found[f"i_{index}_0"]) / 1023
+        largest = max(largest, largest_step_lsb([found[f"i_{index}_{code}"] for code in codes],
+                                                lsb))
+    return largest
+
+
+# Figures
+
+@dataclass(frozen=True)
+class BandPlan:
+    """The band curves alone, enough for the model's band search and lock code."""
+
+    corner: str
+    bands: tuple
+    f_ref_hz: float = F_REF_HZ
+    centre_code: int = CENTRE_CODE
+
+    def curve(self, band):
+        return model.CornerBlocks.curve(self, band)
+
+
+def band_curves(sweeps):
+    """A BandCurve per band from the sweeps, codes ascending, currents in uA."""
+    sweeps = sorted(sweeps, key=lambda sweep: sweep.code)
+    return tuple(model.BandCurve(band=band, codes=tuple(s.code for s in sweeps),
+                                 f_hz=tuple(s.f_hz[band] for s in sweeps),
+                                 ictl_ua=tuple(s.ictl_a[band] * 1e6 for s in sweeps))
+                 for band in range(BANDS))
+
+
+def vctl_at(sweeps, band, code):
+    """vctl at a code of a band, interpolated over the sweeps' codes."""
+    sweeps = sorted(sweeps, key=lambda sweep: sweep.code)
+    return float(np.interp(code, [s.code for s in sweeps], [s.vctl_v[band] for s in sweeps]))
+
+
+def ratio_extremes(cases):
+    """Least and greatest bandwidth and greatest peaking over the model's cases."""
+    if not cases:
+        raise ValueError("the model gave no cases")
+    return {"bw_min_mhz": min(case["bw_mhz"] for case in cases),
+            "bw_max_mhz": max(case["bw_mhz"] for case in cases),
+            "peaking_db": max(case["peaking_db"] for case in cases)}
+
+
+def worst_cycle(cycles):
+    """Largest limit cycle (ps) and DAC swing (LSB) over (peak to peak, swing) pairs."""
+    if not cycles:
+        raise ValueError("no limit cycles")
+    return {"limit_cycle_ps": max(peak for peak, _ in cycles),
+            "dac_swing_lsb": max(swing for _, swing in cycles)}
+
+
+def larger_densities(sets):
+    """Per source, the larger density at each frequency over several lock points."""
+    if not sets or any(set(item) != set(sets[0]) for item in sets):
+        raise ValueError("every lock point needs the same noise sources")
+    return {name: np.maximum.reduce([np.asarray(item[name], dtype=float) for item in sets])
+            for name in sets[0]}
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def figures(corner, folder):
+    """Measure the blocks at this corner, run the model and return its figures."""
+    folder = Path(folder)
+    started = time.monotonic()
+    trims = reset_trims()
+    print(f"model bench at {corner.name}: trim reset values {trims}", flush=True)
+
+    # Sweep the bands at three codes, and run the detector and the flop beside them
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        centre_job = pool.submit(run_sweep, corner, folder / "sweep_460", CENTRE_CODE, True)
+        end_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code)
+                    for code in END_CODES]
+        detector_job = pool.submit(run_detector, corner, folder / "detector")
+        flop_job = pool.submit(run_flop, corner, folder / "flop")
+        centre = centre_job.result()
+
+        # Read the pump at the centre code of the middle band
+        middle = BANDS // 2
+        pump_job = pool.submit(run_pump, corner, folder / "pump", centre.vctl_v[middle],
+                               centre.ictl_a[middle])
+        sweeps = [centre] + [job.result() for job in end_jobs]
+        detector_slope, gain, overlap_s = detector_job.result()
+        flop_sigma_ps = flop_job.result() * 1e12
+        pump_ratio = pump_job.result()
+    pole_hz = 1 / (2 * math.pi * centre.tau_s)
+    for sweep in sorted(sweeps, key=lambda item: item.code):
+        print(f"  code {sweep.code}: " + ", ".join(f"b{band} {sweep.f_hz[band] / 1e9:.4f}"
+                                                 for band in range(BANDS)) + " GHz", flush=True)
+
+    # Find each ratio's band and lock code
+    plan = BandPlan(corner.name, band_curves(sweeps))
+    locks = {}
+    for ratio in RATIOS:
+        band = model.search_band(plan, ratio)
+        code = model.lock_code(plan, band, ratio)
+        locks[ratio] = (band, code, vctl_at(sweeps, band, code))
+
+    # Kick the ring at the two carriers, and read the DAC steps and vctl noise
+    duty = overlap_s / T_REF_S
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        kick_jobs = {ratio: pool.submit(run_kicks, corner, folder / f"kicks_{name}",
+                                        locks[ratio][0], int(round(locks[ratio][1])),
+                                        1 / (ratio * F_REF_HZ))
+                     for ratio, name in CARRIERS.items()}
+        dac_job = pool.submit(run_dac_steps, corner, folder / "dac",
+                              [(locks[ratio][2], locks[ratio][1]) for ratio in RATIOS])
+        noise_jobs = {ratio: pool.submit(run_vctl_noise, corner, folder / f"vctl_{name}",
+                                         int(round(locks[ratio][1])), trims[locks[ratio][0]],
+                                         locks[ratio][2], centre.vbp_v, duty)
+                      for ratio, name in CARRIERS.items()}
+        kicks = {ratio: job.result() for ratio, job in kick_jobs.items()}
+        ring_jobs = {ratio: pool.submit(run_ring_noise, corner, folder / f"ring_{name}",
+                                        kicks[ratio])
+                     for ratio, name in CARRIERS.items()}
+        dac_step_lsb = dac_job.result()
+        vctl_noise = {ratio: job.result() for ratio, job in noise_jobs.items()}
+        ring = {ratio: job.result() for ratio, job in ring_jobs.items()}
+
+    # Keep the larger density of each source over the two lock points
+    f_hz = vctl_noise[13][0]
+    sources = larger_densities([{**vctl_noise[ratio][1], "diode": ring[ratio][2]}
+                                for ratio in CARRIERS])
+    blocks = model.CornerBlocks(
+        corner=corner.name,
+        bands=plan.bands,
+        pump_ratio=pump_ratio,
+        detector_slope=detector_slope,
+        pole_hz=pole_hz,
+        vctl_noise=tuple(model.Spectrum(name, tuple(f_hz), tuple(density))
+                         for name, density in sources.items()),
+        ring_noise=tuple(model.Spectrum("ring", tuple(ring[ratio][0]), tuple(ring[ratio][1]),
+                                        carrier_hz=kicks[ratio].f_hz)
+                         for ratio in CARRIERS),
+        flop_sigma_ps=flop_sigma_ps,
+        dac_step_lsb=dac_step_lsb,
+        latency_cycles=LATENCY_CYCLES,
+        f_ref_hz=F_REF_HZ,
+        centre_code=CENTRE_CODE,
+    )
+
+    # Run the model over the ratios with the reset trims
+    cases = model.sweep_ratios(blocks, trims, RATIOS, END_CODES)
+    for case in cases:
+        print(f"  ratio {case['ratio']} band {case['band']} code {case['code']:.1f}: "
+              f"g {case['g']:.3f}, bandwidth {case['bw_mhz']:.2f} MHz, "
+              f"peaking {case['peaking_db']:.2f} dB", flush=True)
+    results = ratio_extremes(cases)
+    for ratio, name in CARRIERS.items():
+        total, by_source = model.rj_ps(blocks, ratio, trims)
+        results[f"rj_{name}_ps"] = total
+        for source, value in by_source.items():
+            results[f"rj_{name}_{source}_ps"] = value
+    results.update(worst_cycle([model.limit_cycle(blocks, ratio, trims) for ratio in RATIOS]))
+
+    # Report the measured blocks
+    results["latency_cycles"] = LATENCY_CYCLES
+    results["pole_mhz"] = pole_hz / 1e6
+    results["detector_slope"] = detector_slope
+    results["detector_gain_ua"] = gain * 1e6
+    results["overlap_ps"] = overlap_s * 1e12
+    for trim, ratio in enumerate(pump_ratio):
+        results[f"pump_ratio_t{trim}"] = ratio
+    results["dac_step_lsb"] = dac_step_lsb
+    results["flop_sigma_ps"] = flop_sigma_ps
+    index = int(np.argmin(np.abs(np.log(f_hz / REPORT_HZ))))
+    for name, density in sources.items():
+        results[f"in_{name}_pa_rthz"] = math.sqrt(density[index]) * 1e12
+    for ratio, name in CARRIERS.items():
+        ring_f, s_phi, _ = ring[ratio]
+        at = int(np.argmin(np.abs(np.log(ring_f / REPORT_HZ))))
+        results[f"ring_{name}_dbc_hz"] = 10 * math.log10(s_phi[at] / 2)
+        results[f"isf_{name}_rms_rad_per_fc"] = float(np.sqrt(np.mean(kicks[ratio].isf ** 2))) * 1e-15
+        results[f"isf_{name}_dc_rad_per_fc"] = float(np.mean(kicks[ratio].isf)) * 1e-15
+    for ratio in RATIOS:
+        results[f"band_r{ratio}"] = locks[ratio][0]
+        results[f"lock_code_r{ratio}"] = locks[ratio][1]
+    for band, trim in enumerate(trims):
+        results[f"trim_reset_b{band}"] = trim
+    if corner.name == "tt":
+        for band, trim in enumerate(model.trim_table(blocks, G_TARGET)):
+            results[f"trim_best_b{band}"] = trim
+    results["cpu_minutes"] = cpu_seconds() / 60
+    results["wall_minutes"] = (time.monotonic() - started) / 60
+
+    print(f"note: ring noise at 1 MHz offset is L = S_phi / 2 in dBc/Hz; in_SOURCE_pa_rthz is "
+          f"the current noise into vctl at {REPORT_HZ / 1e6:g} MHz as an amplitude density "
+          "(pA/sqrt(Hz))", flush=True)
+    print("note: pump_ratio_tN and detector_slope are ratios of currents and of charges "
+          "(amplitude), not of power", flush=True)
+    print("note: every jitter figure is an estimate from simulated sensitivities and device "
+          "noise, with BSIM-CMG default flicker parameters because the kit's cards have no "
+          "noise section", flush=True)
+    return results
