@@ -211,6 +211,22 @@ def test_ring_phase_noise_refuses_a_bad_density():
         mb.ring_phase_noise([1e6, 1e10], [(np.ones(2), -np.ones((2, 2)))])
 
 
+def test_cycle_jitter_of_white_frequency_noise():
+    # S_phi = h / f^2 gathers a phase variance of 2 pi^2 h tau over tau
+    f_hz = np.geomspace(1e2, 1e13, 4000)
+    h = 1.6e4
+    sigma = mb.cycle_jitter_s(f_hz, h / f_hz ** 2, 7.5e9, 3.2e-9)
+    expected = math.sqrt(2 * math.pi ** 2 * h * 3.2e-9) / (2 * math.pi * 7.5e9)
+    print(f"cycle jitter {sigma * 1e12:.4f} ps against {expected * 1e12:.4f} ps")
+    assert sigma == pytest.approx(expected, rel=0.01)
+    assert mb.cycle_jitter_s(f_hz, h / f_hz ** 2, 7.5e9, 12.8e-9) == pytest.approx(2 * sigma,
+                                                                                   rel=0.01)
+    with pytest.raises(WaveError):
+        mb.cycle_jitter_s(f_hz, -h / f_hz ** 2, 7.5e9)
+    with pytest.raises(WaveError):
+        mb.cycle_jitter_s(f_hz, h / f_hz[1:] ** 2, 7.5e9)
+
+
 # Detector, pump and DAC
 
 def detector_points(gain=11e-6, small=0.9, offset=0.02e-15):
@@ -314,6 +330,24 @@ def test_band_curves_feed_the_band_search():
     assert 64 < code < 959
     assert plan.bands[3].codes == (64, 460, 959)
     assert mb.vctl_at(sweeps, 3, 262) == pytest.approx(0.35 + 262e-4)
+
+
+def test_inner_codes_only_on_the_bands_used():
+    sweeps = [sweep(959, 1.13), sweep(64, 0.87), sweep(460, 1.0)]
+    inner = sweep(200, 0.92)
+    inner.f_hz = {band: inner.f_hz[band] for band in (5, 6)}
+    inner.vctl_v = {band: inner.vctl_v[band] for band in (5, 6)}
+    inner.ictl_a = {band: inner.ictl_a[band] for band in (5, 6)}
+    curves = mb.band_curves(sweeps + [inner])
+    assert curves[5].codes == (64, 200, 460, 959)
+    assert curves[4].codes == (64, 460, 959)
+    plan, locks = mb.lock_points("tt", sweeps + [inner])
+    assert set(locks) == set(mb.RATIOS)
+    band, code, vctl = locks[16]
+    assert band == model.search_band(plan, 16)
+    assert model.BandCurve.f_at_hz(plan.curve(band), code) == pytest.approx(16 * mb.F_REF_HZ,
+                                                                            rel=1e-6)
+    assert vctl == pytest.approx(0.35 + code * 1e-4)
 
 
 def test_ratio_extremes_in_both_orders():

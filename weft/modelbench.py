@@ -21,14 +21,16 @@ BANDS = 16
 TRIMS = 16
 CENTRE_CODE = 460
 END_CODES = (64, 959)
-SWEEP_CODES = (END_CODES[0], CENTRE_CODE, END_CODES[1])
+# Further codes on the bands that the ratios use, so that the model's curve through the codes
+# gives local slopes near the ends: with 64, 460 and 959 alone, alpha at 959 came out at half
+# the chord from 460 at tt.
+INNER_CODES = (200, 720)
 RATIOS = tuple(range(13, 25))
 CARRIERS = {13: "4g0625", 24: "7g5"}
 G_TARGET = 0.29
 LATENCY_CYCLES = 2
 WORKERS = 2
 MAX_STEP = "2p"
-BOLTZMANN = 1.380649e-23
 
 # Band sweep timing
 # The DAC steps by POLE_STEP_LSB at STEP_S in the centre-code sweep, and the first band is
@@ -41,7 +43,7 @@ POLE_STEP_LSB = 16
 SETTLE_S = 13.0e-9
 FIRST_WINDOW_S = STEP_S + SETTLE_S
 SWITCH_WAIT_S = 0.4e-9
-WINDOW_S = 1.0e-9
+WINDOW_S = 1.15e-9
 WINDOW_GROWTH = 0.075
 LEAST_PERIODS = 5
 LEAST_STEPS_PER_CYCLE = 50
@@ -49,16 +51,16 @@ POLE_FIT_DELAY_S = 0.3e-9
 SETTLED_TIME_CONSTANTS = 4
 
 # Impulse sensitivity
-KICKS = 30
+KICKS = 24
 KICK_SPACING_PERIODS = 3
 KICK_CHARGE_C = 1e-15
 KICK_WIDTH_S = 4e-12
 QUIET_S = 1.5e-9
 BIAS_POINTS = 12
 
-# Noise grid, and the frequency taken as white for the ring's node currents
+# Noise grid
+# Its top lies near the carriers' harmonics, where the ring's node currents are taken as white.
 NOISE_GRID = "dec 10 1e4 1e10"
-WHITE_HZ = 1e10
 REPORT_HZ = 1e6
 
 # Detector and pump run: warm-up cycles, then the phase errors measured
@@ -283,9 +285,10 @@ def ring_phase_noise(f_hz, nodes):
 
     nodes holds, per ring node, (isf, density): isf[p] in rad/C at bias point p, spread
     evenly over one cycle, and density[p] the node's current noise (A^2/Hz) at f_hz. The
-    white part, taken at the grid's top, reaches the phase through the ISF's rms, and
-    what lies above it at each offset (flicker) through the ISF's mean, weighted by
-    each point's noise amplitude.
+    density at the grid's top, near the carrier's harmonics, is taken as white and reaches
+    the phase through the ISF's rms. What lies above it at each offset (flicker, and the
+    starving devices' noise below their inner nodes' poles) reaches it through the ISF's
+    mean, weighted by each point's noise amplitude.
     """
     f_hz = np.asarray(f_hz, dtype=float)
     total = np.zeros_like(f_hz)
@@ -364,6 +367,21 @@ def flop_sigma_s(f_hz, input_density, slope_v_per_s, rise_s, low_hz=FLOP_NOISE_L
     density = np.exp(np.interp(np.log(grid), np.log(f_hz), np.log(input_density)))
     variance = np.trapezoid(density * grid, np.log(grid))
     return math.sqrt(2 * variance) / slope_v_per_s
+
+
+def cycle_jitter_s(f_hz, s_phi, carrier_hz, interval_s=T_REF_S):
+    """rms timing error that a free-running ring gathers over one interval, in seconds.
+
+    The phase gathered over tau has the variance of the integral of
+    2 S_phi(f) (1 - cos 2 pi f tau) over f, here over the grid given.
+    """
+    f_hz = np.asarray(f_hz, dtype=float)
+    s_phi = np.asarray(s_phi, dtype=float)
+    if f_hz.size < 2 or s_phi.shape != f_hz.shape or np.any(s_phi < 0) or not carrier_hz > 0:
+        raise WaveError("the cycle jitter needs a non-negative S_phi on a grid and a carrier")
+    weight = 2 * (1 - np.cos(2 * math.pi * f_hz * interval_s))
+    variance = np.trapezoid(s_phi * weight * f_hz, np.log(f_hz))
+    return math.sqrt(variance) / (2 * math.pi * carrier_hz)
 
 
 # Decks
@@ -569,27 +587,29 @@ def vctl_noise_deck(corner, code, trim, vctl_v, vbp_v, path):
     return path
 
 
-def dac_step_deck(corner, cases, path):
-    """The DAC on its bias at held vctl levels, one operating point a code.
+def dac_step_deck(corner, cases, vbp_v, path):
+    """The DAC at held vctl levels, one operating point a code.
 
-    cases holds (vctl, codes); each case also reads codes 0 and 1023 for the LSB.
+    cases holds (vctl, codes); each case also reads codes 0 and 1023 for the LSB. vbp is
+    held at the bias's level from the ring runs, because the DAC's gates draw no current
+    from it, and with the bias in the deck one code's operating point failed at tt.
     """
     lines = decks.header(corner, "weft DAC steps", solver="sparse")
     lines += decks.level(decks.code_bits(0))
     lines += [
         f"Vhold vctl 0 dc {cases[0][0]:.6f}",
-        "Vbias_en bias_en 0 {vdd}",
-        "Xbias bias_en vbp vbn vdd 0 bias",
+        f"Vbp vbp 0 dc {vbp_v:.6f}",
         "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
         ".control",
         "set noaskquit",
+        "set numdgt=10",
     ]
     for index, (vctl_v, codes) in enumerate(cases):
         lines.append(f"alter Vhold dc = {vctl_v:.6f}")
         for code in (0, 1023, *codes):
             bits = decks.code_bits(code)
             lines += [f"alter V{line} dc = {corner.vdd * bits[line]:.6f}" for line in decks.CODE]
-            lines += ["op", "let i_dac = i(vhold)", f'echo "i_{index}_{code} = $&i_dac"']
+            lines += ["op", f"let i_{index}_{code} = i(vhold)", f"print i_{index}_{code}"]
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -699,12 +719,9 @@ def flop_deck(corner, path):
 
 # Runs
 
-# Retries of an oscillator run, as the presets' runs use them
-OSCILLATOR_RETRIES = presets.RETRIES
-
-
 def oscillator_retries(corner):
-    return (("n1 held high", {".ic v(n1)=0 ": f".ic v(n1)={corner.vdd} "}),) + OSCILLATOR_RETRIES
+    """The presets' retries of an oscillator run, n1 held high first."""
+    return (("n1 held high", {".ic v(n1)=0 ": f".ic v(n1)={corner.vdd} "}),) + presets.RETRIES
 
 
 @dataclass
@@ -743,12 +760,13 @@ def read_sweep(path, code, windows, step=False):
     return sweep
 
 
-def run_sweep(corner, folder, code, step=False):
-    windows = band_schedule(range(BANDS))
+def run_sweep(corner, folder, code, step=False, bands=range(BANDS)):
+    windows = band_schedule(bands)
     folder = spice.prepare(folder)
     deck = sweep_deck(corner, code, windows, folder / "sweep.sp",
                       step_from=code - POLE_STEP_LSB if step else None)
-    print(f"  sweep at code {code}: {BANDS} bands, {windows[-1].stop_s * 1e9:.1f} ns", flush=True)
+    print(f"  sweep at code {code}: bands {list(bands)}, {windows[-1].stop_s * 1e9:.1f} ns",
+          flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
                                   read=lambda log: read_sweep(folder / "sweep.txt", code,
                                                               windows, step))
@@ -914,15 +932,15 @@ def run_pump(corner, folder, vctl_v, ictl_a):
     return tuple(ratios)
 
 
-def run_dac_steps(corner, folder, lock_points):
+def run_dac_steps(corner, folder, points, vbp_v):
     """Largest adjacent step over a few codes around each lock code, in nominal LSB."""
     folder = spice.prepare(folder)
     cases = []
-    for vctl_v, code in lock_points:
+    for vctl_v, code in points:
         low = max(0, int(math.floor(code)) - DAC_STEP_SPAN)
         high = min(1023, int(math.ceil(code)) + DAC_STEP_SPAN)
         cases.append((vctl_v, list(range(low, high + 1))))
-    deck = dac_step_deck(corner, cases, folder / "dac.sp")
+    deck = dac_step_deck(corner, cases, vbp_v, folder / "dac.sp")
     names = [f"i_{index}_{code}" for index, (_, codes) in enumerate(cases)
              for code in (0, 1023, *codes)]
     found = spice.values(spice.run(deck, folder), names)
@@ -950,18 +968,33 @@ class BandPlan:
 
 
 def band_curves(sweeps):
-    """A BandCurve per band from the sweeps, codes ascending, currents in uA."""
+    """A BandCurve per band from the sweeps that hold it, codes ascending, currents in uA."""
     sweeps = sorted(sweeps, key=lambda sweep: sweep.code)
-    return tuple(model.BandCurve(band=band, codes=tuple(s.code for s in sweeps),
-                                 f_hz=tuple(s.f_hz[band] for s in sweeps),
-                                 ictl_ua=tuple(s.ictl_a[band] * 1e6 for s in sweeps))
-                 for band in range(BANDS))
+    curves = []
+    for band in range(BANDS):
+        held = [s for s in sweeps if band in s.f_hz]
+        curves.append(model.BandCurve(band=band, codes=tuple(s.code for s in held),
+                                      f_hz=tuple(s.f_hz[band] for s in held),
+                                      ictl_ua=tuple(s.ictl_a[band] * 1e6 for s in held)))
+    return tuple(curves)
 
 
 def vctl_at(sweeps, band, code):
-    """vctl at a code of a band, interpolated over the sweeps' codes."""
-    sweeps = sorted(sweeps, key=lambda sweep: sweep.code)
-    return float(np.interp(code, [s.code for s in sweeps], [s.vctl_v[band] for s in sweeps]))
+    """vctl at a code of a band, interpolated over the sweeps that hold it."""
+    held = sorted((s for s in sweeps if band in s.vctl_v), key=lambda sweep: sweep.code)
+    return float(np.interp(code, [s.code for s in held], [s.vctl_v[band] for s in held]))
+
+
+def lock_points(corner_name, sweeps):
+    """The band curves, and the band that the model's search picks, the lock code and vctl of
+    every ratio."""
+    plan = BandPlan(corner_name, band_curves(sweeps))
+    locks = {}
+    for ratio in RATIOS:
+        band = model.search_band(plan, ratio)
+        code = model.lock_code(plan, band, ratio)
+        locks[ratio] = (band, code, vctl_at(sweeps, band, code))
+    return plan, locks
 
 
 def ratio_extremes(cases):
@@ -989,17 +1022,22 @@ def larger_densities(sets):
             for name in sets[0]}
 
 
+def print_sweep(sweep):
+    spread = max(sweep.vctl_v.values()) - min(sweep.vctl_v.values())
+    print(f"  code {sweep.code}: " + ", ".join(f"b{band} {f_hz / 1e9:.4f}"
+                                             for band, f_hz in sweep.f_hz.items())
+          + f" GHz, vctl {np.mean(list(sweep.vctl_v.values())):.4f} V moving "
+          f"{spread * 1e3:.2f} mV over the bands", flush=True)
+
+
 def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return children.ru_utime + children.ru_stime
 
 
-def figures(corner, folder):
-    """Measure the blocks at this corner, run the model and return its figures."""
+def measure(corner, folder, trims):
+    """Measure the blocks at this corner: the model's CornerBlocks and the figures behind it."""
     folder = Path(folder)
-    started = time.monotonic()
-    trims = reset_trims()
-    print(f"model bench at {corner.name}: trim reset values {trims}", flush=True)
 
     # Sweep the bands at three codes, and run the detector and the flop beside them
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -1016,41 +1054,63 @@ def figures(corner, folder):
                                centre.ictl_a[middle])
         sweeps = [centre] + [job.result() for job in end_jobs]
         detector_slope, gain, overlap_s = detector_job.result()
-        flop_sigma_ps = flop_job.result() * 1e12
+        flop_own_ps = flop_job.result() * 1e12
         pump_ratio = pump_job.result()
     pole_hz = 1 / (2 * math.pi * centre.tau_s)
     for sweep in sorted(sweeps, key=lambda item: item.code):
-        print(f"  code {sweep.code}: " + ", ".join(f"b{band} {sweep.f_hz[band] / 1e9:.4f}"
-                                                 for band in range(BANDS)) + " GHz", flush=True)
+        print_sweep(sweep)
+    print(f"  vctl pole {pole_hz / 1e6:.1f} MHz (time constant {centre.tau_s * 1e9:.2f} ns) from "
+          f"a {POLE_STEP_LSB} LSB step, first band {SETTLE_S * 1e9:.0f} ns after it", flush=True)
+    print(f"  pump ratio per trim: " + ", ".join(f"{ratio:.3f}" for ratio in pump_ratio),
+          flush=True)
+    print(f"  detector slope {detector_slope:.3f} of K = {gain * 1e6:.2f} uA, up and down "
+          f"overlap {overlap_s * 1e12:.1f} ps; flop input noise {flop_own_ps:.4f} ps", flush=True)
 
-    # Find each ratio's band and lock code
-    plan = BandPlan(corner.name, band_curves(sweeps))
-    locks = {}
-    for ratio in RATIOS:
-        band = model.search_band(plan, ratio)
-        code = model.lock_code(plan, band, ratio)
-        locks[ratio] = (band, code, vctl_at(sweeps, band, code))
+    # Find each ratio's band and a first lock code from the three codes
+    _, first_locks = lock_points(corner.name, sweeps)
+    used = sorted({band for band, _, _ in first_locks.values()})
 
-    # Kick the ring at the two carriers, and read the DAC steps and vctl noise
-    duty = overlap_s / T_REF_S
+    # Kick the ring at the two carriers, and sweep the bands used at the inner codes
+    # The kicks use the first lock codes, a few LSB from the final ones, which moves the
+    # carrier by far less than the bands' spacing.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         kick_jobs = {ratio: pool.submit(run_kicks, corner, folder / f"kicks_{name}",
-                                        locks[ratio][0], int(round(locks[ratio][1])),
+                                        first_locks[ratio][0], int(round(first_locks[ratio][1])),
                                         1 / (ratio * F_REF_HZ))
                      for ratio, name in CARRIERS.items()}
-        dac_job = pool.submit(run_dac_steps, corner, folder / "dac",
-                              [(locks[ratio][2], locks[ratio][1]) for ratio in RATIOS])
+        inner_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code, False, used)
+                      for code in INNER_CODES]
+        for job in inner_jobs:
+            sweeps.append(job.result())
+            print_sweep(sweeps[-1])
+        kicks = {ratio: job.result() for ratio, job in kick_jobs.items()}
+    plan, locks = lock_points(corner.name, sweeps)
+
+    # Read the ring's node noise, the DAC steps and the vctl noise at the lock points
+    duty = overlap_s / T_REF_S
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        ring_jobs = {ratio: pool.submit(run_ring_noise, corner, folder / f"ring_{name}",
+                                        kicks[ratio])
+                     for ratio, name in CARRIERS.items()}
         noise_jobs = {ratio: pool.submit(run_vctl_noise, corner, folder / f"vctl_{name}",
                                          int(round(locks[ratio][1])), trims[locks[ratio][0]],
                                          locks[ratio][2], centre.vbp_v, duty)
                       for ratio, name in CARRIERS.items()}
-        kicks = {ratio: job.result() for ratio, job in kick_jobs.items()}
-        ring_jobs = {ratio: pool.submit(run_ring_noise, corner, folder / f"ring_{name}",
-                                        kicks[ratio])
-                     for ratio, name in CARRIERS.items()}
-        dac_step_lsb = dac_job.result()
-        vctl_noise = {ratio: job.result() for ratio, job in noise_jobs.items()}
+        dac_job = pool.submit(run_dac_steps, corner, folder / "dac",
+                              [(locks[ratio][2], locks[ratio][1]) for ratio in RATIOS],
+                              centre.vbp_v)
         ring = {ratio: job.result() for ratio, job in ring_jobs.items()}
+        vctl_noise = {ratio: job.result() for ratio, job in noise_jobs.items()}
+        dac_step_lsb = dac_job.result()
+
+    # Add the divided clock's own wander over one reference cycle to the flop's noise
+    # The flop's input noise alone (a few tens of fs) makes the linearised sign's gain
+    # so large that the model's loop is unstable, while the divided clock reaches the flop
+    # carrying the ring's jitter gathered since the last correction. The smaller of the two
+    # carriers' figures is taken, which gives the larger sign gain.
+    wander_ps = {ratio: cycle_jitter_s(ring[ratio][0], ring[ratio][1], kicks[ratio].f_hz) * 1e12
+                 for ratio in CARRIERS}
+    flop_sigma_ps = math.hypot(flop_own_ps, min(wander_ps.values()))
 
     # Keep the larger density of each source over the two lock points
     f_hz = vctl_noise[13][0]
@@ -1074,7 +1134,38 @@ def figures(corner, folder):
         centre_code=CENTRE_CODE,
     )
 
-    # Run the model over the ratios with the reset trims
+    # Report the measured blocks
+    measured = {"latency_cycles": LATENCY_CYCLES, "pole_mhz": pole_hz / 1e6,
+                "detector_slope": detector_slope, "detector_gain_ua": gain * 1e6,
+                "overlap_ps": overlap_s * 1e12}
+    for trim, ratio in enumerate(pump_ratio):
+        measured[f"pump_ratio_t{trim}"] = ratio
+    measured["dac_step_lsb"] = dac_step_lsb
+    measured["flop_sigma_ps"] = flop_sigma_ps
+    measured["flop_own_sigma_ps"] = flop_own_ps
+    for ratio, name in CARRIERS.items():
+        measured[f"ring_cycle_jitter_{name}_ps"] = wander_ps[ratio]
+    index = int(np.argmin(np.abs(np.log(f_hz / REPORT_HZ))))
+    for name, density in sources.items():
+        measured[f"in_{name}_pa_rthz"] = math.sqrt(density[index]) * 1e12
+    for ratio, name in CARRIERS.items():
+        ring_f, s_phi, _ = ring[ratio]
+        at = int(np.argmin(np.abs(np.log(ring_f / REPORT_HZ))))
+        isf = kicks[ratio].isf * 1e-15
+        measured[f"ring_{name}_dbc_hz"] = 10 * math.log10(s_phi[at] / 2)
+        measured[f"isf_{name}_rms_rad_per_fc"] = float(np.sqrt(np.mean(isf ** 2)))
+        measured[f"isf_{name}_dc_rad_per_fc"] = float(np.mean(isf))
+    for ratio in RATIOS:
+        measured[f"band_r{ratio}"] = locks[ratio][0]
+        measured[f"lock_code_r{ratio}"] = locks[ratio][1]
+    return blocks, measured
+
+
+def loop_figures(blocks, trims, best=False):
+    """The model's figures over ratios 13 to 24 with the given trims.
+
+    With best, the trim table that the model would choose for G_TARGET is added.
+    """
     cases = model.sweep_ratios(blocks, trims, RATIOS, END_CODES)
     for case in cases:
         print(f"  ratio {case['ratio']} band {case['band']} code {case['code']:.1f}: "
@@ -1087,34 +1178,25 @@ def figures(corner, folder):
         for source, value in by_source.items():
             results[f"rj_{name}_{source}_ps"] = value
     results.update(worst_cycle([model.limit_cycle(blocks, ratio, trims) for ratio in RATIOS]))
-
-    # Report the measured blocks
-    results["latency_cycles"] = LATENCY_CYCLES
-    results["pole_mhz"] = pole_hz / 1e6
-    results["detector_slope"] = detector_slope
-    results["detector_gain_ua"] = gain * 1e6
-    results["overlap_ps"] = overlap_s * 1e12
-    for trim, ratio in enumerate(pump_ratio):
-        results[f"pump_ratio_t{trim}"] = ratio
-    results["dac_step_lsb"] = dac_step_lsb
-    results["flop_sigma_ps"] = flop_sigma_ps
-    index = int(np.argmin(np.abs(np.log(f_hz / REPORT_HZ))))
-    for name, density in sources.items():
-        results[f"in_{name}_pa_rthz"] = math.sqrt(density[index]) * 1e12
-    for ratio, name in CARRIERS.items():
-        ring_f, s_phi, _ = ring[ratio]
-        at = int(np.argmin(np.abs(np.log(ring_f / REPORT_HZ))))
-        results[f"ring_{name}_dbc_hz"] = 10 * math.log10(s_phi[at] / 2)
-        results[f"isf_{name}_rms_rad_per_fc"] = float(np.sqrt(np.mean(kicks[ratio].isf ** 2))) * 1e-15
-        results[f"isf_{name}_dc_rad_per_fc"] = float(np.mean(kicks[ratio].isf)) * 1e-15
-    for ratio in RATIOS:
-        results[f"band_r{ratio}"] = locks[ratio][0]
-        results[f"lock_code_r{ratio}"] = locks[ratio][1]
     for band, trim in enumerate(trims):
         results[f"trim_reset_b{band}"] = trim
-    if corner.name == "tt":
+    if best:
         for band, trim in enumerate(model.trim_table(blocks, G_TARGET)):
             results[f"trim_best_b{band}"] = trim
+    return results
+
+
+def figures(corner, folder):
+    """Measure the blocks at this corner, run the model and return its figures."""
+    started = time.monotonic()
+    trims = reset_trims()
+    print(f"model bench at {corner.name}: trim reset values {trims}", flush=True)
+    blocks, measured = measure(corner, folder, trims)
+
+    # Print the blocks' figures before the model runs, so that a model failure keeps them
+    for name, value in measured.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    results = loop_figures(blocks, trims, best=corner.name == "tt")
     results["cpu_minutes"] = cpu_seconds() / 60
     results["wall_minutes"] = (time.monotonic() - started) / 60
 
