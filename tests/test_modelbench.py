@@ -17,8 +17,8 @@ def sine(f_hz, stop_s, step_s=1e-12, amplitude=0.35, offset=0.35, phase=0.0):
 # Trim reset values
 
 def test_verilog_numbers():
-    assert [mb.verilog_number(text) for text in ("4'd8", "4'hA", "4'b0110", "12", "'d3")] == \
-        [8, 10, 6, 12, 3]
+    texts = ("4'd8", "4'hA", "4'b0110", "12", "'d3", "4'D9")
+    assert [mb.verilog_number(text) for text in texts] == [8, 10, 6, 12, 3, 9]
     with pytest.raises(ValueError):
         mb.verilog_number("4'q8")
 

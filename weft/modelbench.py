@@ -92,7 +92,7 @@ FLOP_NOISE_GRID = "dec 10 1e5 1e12"
 
 # RTL reset values of the trim table
 
-NUMBER = re.compile(r"^(?:\d+)?'([dhb])([0-9a-fA-F_]+)$|^(\d+)$")
+NUMBER = re.compile(r"^(?:\d+)?'([dhb])([0-9a-f_]+)$|^(\d+)$", re.IGNORECASE)
 
 
 def verilog_number(text):
