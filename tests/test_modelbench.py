@@ -309,6 +309,15 @@ def test_band_schedule_windows():
     assert windows[2].start_s == pytest.approx(11.7e-9 + 2 * 0.4e-9 + 1.7e-9 * math.exp(0.1))
 
 
+def test_band_schedule_from_the_centre_frequencies():
+    windows = mb.band_schedule([3, 7], first_s=10e-9, wait_s=0.4e-9,
+                               centre_hz={3: 7e9, 7: 3.5e9})
+    lengths = [w.stop_s - w.start_s for w in windows]
+    assert lengths == pytest.approx([mb.WINDOW_PERIODS / (mb.SLOWEST_SHARE * f)
+                                     for f in (7e9, 3.5e9)])
+    assert lengths[1] == pytest.approx(2 * lengths[0])
+
+
 def test_level_source_steps_once():
     assert mb.level_source("seg0", [(0.0, 1), (5e-9, 1)]) == "Vseg0 seg0 0 {vdd*1}"
     line = mb.level_source("seg0", [(0.0, 0), (5e-9, 1), (7e-9, 1)])

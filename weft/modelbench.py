@@ -36,15 +36,20 @@ MAX_STEP = "2p"
 # The DAC steps by POLE_STEP_LSB at STEP_S in the centre-code sweep, and the first band is
 # measured SETTLE_S later, which must hold four time constants of the vctl pole (2.4 ns at
 # tt in a first run). A band switch leaves vctl where it was, since the DAC current does not
-# change, so each later band waits only for the ring's own amplitude. Each band's window is
-# longer than the last by the band step, so that the slow bands still hold five periods.
+# change, so each later band waits only for the ring's own amplitude. The centre-code sweep's
+# windows grow band by band, so that band 15 holds five periods down to 1.1 GHz (at ss a
+# slow band ran below 1.9 GHz in a first run).
 STEP_S = 1.0e-9
 POLE_STEP_LSB = 16
 SETTLE_S = 13.0e-9
 FIRST_WINDOW_S = STEP_S + SETTLE_S
 SWITCH_WAIT_S = 0.4e-9
 WINDOW_S = 1.15e-9
-WINDOW_GROWTH = 0.075
+WINDOW_GROWTH = 0.092
+# The other codes' sweeps size each window from the centre code's frequency. Code 64 runs at
+# about 0.85 of it.
+WINDOW_PERIODS = 7
+SLOWEST_SHARE = 0.8
 LEAST_PERIODS = 5
 LEAST_STEPS_PER_CYCLE = 50
 POLE_FIT_DELAY_S = 0.3e-9
@@ -397,15 +402,19 @@ class Window:
 
 
 def band_schedule(bands, first_s=FIRST_WINDOW_S, wait_s=SWITCH_WAIT_S, window_s=WINDOW_S,
-                  growth=WINDOW_GROWTH):
+                  growth=WINDOW_GROWTH, centre_hz=None):
     """Windows of a sweep over bands in the order given, the first from the run's start.
 
-    Band b is measured for window_s exp(growth b).
+    Band b is measured for window_s exp(growth b), or, when centre_hz gives each band's
+    frequency at the centre code, for WINDOW_PERIODS periods of SLOWEST_SHARE of it.
     """
     windows = []
     stop = None
     for band in bands:
-        length = window_s * math.exp(growth * band)
+        if centre_hz is None:
+            length = window_s * math.exp(growth * band)
+        else:
+            length = WINDOW_PERIODS / (SLOWEST_SHARE * centre_hz[band])
         if stop is None:
             window = Window(band, 0.0, first_s, first_s + length)
         else:
@@ -760,8 +769,8 @@ def read_sweep(path, code, windows, step=False):
     return sweep
 
 
-def run_sweep(corner, folder, code, step=False, bands=range(BANDS)):
-    windows = band_schedule(bands)
+def run_sweep(corner, folder, code, step=False, bands=range(BANDS), centre_hz=None):
+    windows = band_schedule(bands, centre_hz=centre_hz)
     folder = spice.prepare(folder)
     deck = sweep_deck(corner, code, windows, folder / "sweep.sp",
                       step_from=code - POLE_STEP_LSB if step else None)
@@ -1039,16 +1048,17 @@ def measure(corner, folder, trims):
     """Measure the blocks at this corner: the model's CornerBlocks and the figures behind it."""
     folder = Path(folder)
 
-    # Sweep the bands at three codes, and run the detector and the flop beside them
+    # Sweep the bands at the centre code, and run the detector and the flop beside it
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         centre_job = pool.submit(run_sweep, corner, folder / "sweep_460", CENTRE_CODE, True)
-        end_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code)
-                    for code in END_CODES]
         detector_job = pool.submit(run_detector, corner, folder / "detector")
         flop_job = pool.submit(run_flop, corner, folder / "flop")
         centre = centre_job.result()
 
-        # Read the pump at the centre code of the middle band
+        # Sweep the end codes, and read the pump at the centre code of the middle band
+        end_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code,
+                                centre_hz=centre.f_hz)
+                    for code in END_CODES]
         middle = BANDS // 2
         pump_job = pool.submit(run_pump, corner, folder / "pump", centre.vctl_v[middle],
                                centre.ictl_a[middle])
@@ -1078,7 +1088,8 @@ def measure(corner, folder, trims):
                                         first_locks[ratio][0], int(round(first_locks[ratio][1])),
                                         1 / (ratio * F_REF_HZ))
                      for ratio, name in CARRIERS.items()}
-        inner_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code, False, used)
+        inner_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code, False, used,
+                                  centre.f_hz)
                       for code in INNER_CODES]
         for job in inner_jobs:
             sweeps.append(job.result())
