@@ -1081,8 +1081,8 @@ def measure(corner, folder, trims):
     used = sorted({band for band, _, _ in first_locks.values()})
 
     # Kick the ring at the two carriers, and sweep the bands used at the inner codes
-    # The kicks use the first lock codes, a few LSB from the final ones, which moves the
-    # carrier by far less than the bands' spacing.
+    # The kicks use the first lock codes, which the inner codes move by a few tens of LSB
+    # (26 at ss), under 1% of the carrier. The kick run measures its own carrier.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         kick_jobs = {ratio: pool.submit(run_kicks, corner, folder / f"kicks_{name}",
                                         first_locks[ratio][0], int(round(first_locks[ratio][1])),
