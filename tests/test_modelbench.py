@@ -318,6 +318,18 @@ def test_band_schedule_from_the_centre_frequencies():
     assert lengths[1] == pytest.approx(2 * lengths[0])
 
 
+def test_step_cap_and_settled_start():
+    assert mb.step_cap_s(5e9) == pytest.approx(2e-12)
+    assert mb.step_cap_s(10.2e9) == pytest.approx(1 / (mb.STEPS_PER_CYCLE * 10.2e9))
+    assert 1 / (10.2e9 * mb.step_cap_s(10.2e9)) >= mb.LEAST_STEPS_PER_CYCLE
+    start = mb.settled_start_s(2.4e-9)
+    assert start >= 4 * 2.4e-9 and start == pytest.approx(0.5e-9 + 1.1 * 4 * 2.4e-9)
+    with pytest.raises(WaveError):
+        mb.settled_start_s(math.nan)
+    with pytest.raises(WaveError):
+        mb.step_cap_s(0.0)
+
+
 def test_level_source_steps_once():
     assert mb.level_source("seg0", [(0.0, 1), (5e-9, 1)]) == "Vseg0 seg0 0 {vdd*1}"
     line = mb.level_source("seg0", [(0.0, 0), (5e-9, 1), (7e-9, 1)])

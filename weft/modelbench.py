@@ -30,12 +30,21 @@ CARRIERS = {13: "4g0625", 24: "7g5"}
 G_TARGET = 0.29
 LATENCY_CYCLES = 2
 WORKERS = 2
-MAX_STEP = "2p"
+
+# Time step caps
+# Each period needs LEAST_STEPS_PER_CYCLE steps. The centre-code sweep's cap is fixed, since
+# its frequencies are not yet known (band 0 ran at 10.2 GHz at ff, 49 steps of 2 ps). The
+# other runs take theirs from the centre code's frequencies, with code 959 at about 1.1 times.
+CENTRE_MAX_STEP_S = 1.8e-12
+MAX_STEP_S = 2e-12
+FASTEST_SHARE = 1.15
+STEPS_PER_CYCLE = 55
 
 # Band sweep timing
 # The DAC steps by POLE_STEP_LSB at STEP_S in the centre-code sweep, and the first band is
 # measured SETTLE_S later, which must hold four time constants of the vctl pole (2.4 ns at
-# tt in a first run). A band switch leaves vctl where it was, since the DAC current does not
+# tt and 3.1 ns at ss). The later runs start measuring SETTLE_MARGIN times four measured
+# time constants after the ring's start. A band switch leaves vctl where it was, since the DAC current does not
 # change, so each later band waits only for the ring's own amplitude. The centre-code sweep's
 # windows grow band by band, so that band 15 holds five periods down to 1.1 GHz (at ss a
 # slow band ran below 1.9 GHz in a first run).
@@ -54,6 +63,8 @@ LEAST_PERIODS = 5
 LEAST_STEPS_PER_CYCLE = 50
 POLE_FIT_DELAY_S = 0.3e-9
 SETTLED_TIME_CONSTANTS = 4
+SETTLE_MARGIN = 1.1
+START_S = 0.5e-9
 
 # Impulse sensitivity
 KICKS = 24
@@ -458,7 +469,21 @@ def ring_loads():
     ]
 
 
-def sweep_deck(corner, code, windows, path, step_from=None):
+def step_cap_s(f_max_hz, cap_s=MAX_STEP_S):
+    """Time step cap that gives STEPS_PER_CYCLE steps a period at f_max_hz, at most cap_s."""
+    if not f_max_hz > 0:
+        raise WaveError(f"no step cap for a frequency of {f_max_hz} Hz")
+    return min(cap_s, 1 / (STEPS_PER_CYCLE * f_max_hz))
+
+
+def settled_start_s(tau_s):
+    """First measured time of a run that starts the ring at zero, from the pole's tau."""
+    if not tau_s > 0:
+        raise WaveError(f"no settling from a time constant of {tau_s} s")
+    return START_S + SETTLE_MARGIN * SETTLED_TIME_CONSTANTS * tau_s
+
+
+def sweep_deck(corner, code, windows, path, step_from=None, max_step_s=MAX_STEP_S):
     """The oscillator swept over bands at one DAC code, with a code step at STEP_S."""
     vdd = corner.vdd
     lines = decks.header(corner, f"weft ring sweep at code {code}", ["vco"],
@@ -473,7 +498,7 @@ def sweep_deck(corner, code, windows, path, step_from=None):
     lines += [
         ".control",
         "set noaskquit",
-        f"tran 1p {windows[-1].stop_s + 0.05e-9:.6e} 0 {MAX_STEP}",
+        f"tran 1p {windows[-1].stop_s + 0.05e-9:.6e} 0 {max_step_s:.4e}",
         "wrdata sweep.txt v(n3) v(vctl) i(vsense) v(vbp)",
         f'echo "{spice.DONE}"',
         ".endc",
@@ -489,7 +514,7 @@ def kick_times(first_s, period_s, kicks=KICKS, spacing=KICK_SPACING_PERIODS):
                      for k in range(kicks)])
 
 
-def kick_deck(corner, band, code, starts, path):
+def kick_deck(corner, band, code, starts, path, max_step_s=MAX_STEP_S):
     """The oscillator at one band and code, with small charge kicks into n1."""
     vdd = corner.vdd
     lines = decks.header(corner, f"weft ring kicks at band {band} code {code}", ["vco"],
@@ -508,7 +533,7 @@ def kick_deck(corner, band, code, starts, path):
     lines += [
         ".control",
         "set noaskquit",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP}",
+        f"tran 1p {stop:.6e} 0 {max_step_s:.4e}",
         "wrdata kicks.txt v(n1) v(n2) v(n3) v(vctl)",
         f'echo "{spice.DONE}"',
         ".endc",
@@ -769,11 +794,23 @@ def read_sweep(path, code, windows, step=False):
     return sweep
 
 
-def run_sweep(corner, folder, code, step=False, bands=range(BANDS), centre_hz=None):
-    windows = band_schedule(bands, centre_hz=centre_hz)
+def run_sweep(corner, folder, code, bands=range(BANDS), centre=None):
+    """Sweep the bands at one code.
+
+    Without centre, this is the centre-code sweep, with its code step for the pole. With
+    the centre-code sweep given, the windows, the settling and the step cap come from it.
+    """
     folder = spice.prepare(folder)
-    deck = sweep_deck(corner, code, windows, folder / "sweep.sp",
-                      step_from=code - POLE_STEP_LSB if step else None)
+    step = centre is None
+    if step:
+        windows = band_schedule(bands)
+        deck = sweep_deck(corner, code, windows, folder / "sweep.sp", code - POLE_STEP_LSB,
+                          CENTRE_MAX_STEP_S)
+    else:
+        windows = band_schedule(bands, settled_start_s(centre.tau_s), centre_hz=centre.f_hz)
+        fastest = FASTEST_SHARE * max(centre.f_hz[band] for band in bands)
+        deck = sweep_deck(corner, code, windows, folder / "sweep.sp",
+                          max_step_s=step_cap_s(fastest))
     print(f"  sweep at code {code}: bands {list(bands)}, {windows[-1].stop_s * 1e9:.1f} ns",
           flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
@@ -795,11 +832,10 @@ class Kicks:
     point_phases: np.ndarray
 
 
-def read_kicks(path, band, code, starts):
+def read_kicks(path, band, code, starts, quiet_start):
     """ISF from the kick run, and the node levels and phases at the bias points."""
     waves = read_wrdata(path, ["n1", "n2", "n3", "vctl"])
     t = waves["n1"][0]
-    quiet_start = FIRST_WINDOW_S
     f_hz, first, last = window_frequency(t, waves["n3"][1], quiet_start, starts[0])
     period = 1 / f_hz
     levels = {name: 0.5 * (waves[name][1][t >= quiet_start].max()
@@ -830,15 +866,17 @@ def read_kicks(path, band, code, starts):
     return Kicks(band, code, f_hz, phases, isf, vctl_v, points, point_phases)
 
 
-def run_kicks(corner, folder, band, code, period_s):
+def run_kicks(corner, folder, band, code, period_s, tau_s):
     folder = spice.prepare(folder)
-    starts = kick_times(FIRST_WINDOW_S + QUIET_S, period_s)
-    deck = kick_deck(corner, band, code, starts, folder / "kicks.sp")
+    quiet_start = settled_start_s(tau_s)
+    starts = kick_times(quiet_start + QUIET_S, period_s)
+    deck = kick_deck(corner, band, code, starts, folder / "kicks.sp",
+                     step_cap_s(FASTEST_SHARE / period_s))
     print(f"  kicks at band {band} code {code}: {KICKS} kicks to {starts[-1] * 1e9:.1f} ns",
           flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
                                   read=lambda log: read_kicks(folder / "kicks.txt", band, code,
-                                                              starts))
+                                                              starts, quiet_start))
 
 
 def read_density(path):
@@ -1050,14 +1088,14 @@ def measure(corner, folder, trims):
 
     # Sweep the bands at the centre code, and run the detector and the flop beside it
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        centre_job = pool.submit(run_sweep, corner, folder / "sweep_460", CENTRE_CODE, True)
+        centre_job = pool.submit(run_sweep, corner, folder / "sweep_460", CENTRE_CODE)
         detector_job = pool.submit(run_detector, corner, folder / "detector")
         flop_job = pool.submit(run_flop, corner, folder / "flop")
         centre = centre_job.result()
 
         # Sweep the end codes, and read the pump at the centre code of the middle band
         end_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code,
-                                centre_hz=centre.f_hz)
+                                centre=centre)
                     for code in END_CODES]
         middle = BANDS // 2
         pump_job = pool.submit(run_pump, corner, folder / "pump", centre.vctl_v[middle],
@@ -1086,10 +1124,10 @@ def measure(corner, folder, trims):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         kick_jobs = {ratio: pool.submit(run_kicks, corner, folder / f"kicks_{name}",
                                         first_locks[ratio][0], int(round(first_locks[ratio][1])),
-                                        1 / (ratio * F_REF_HZ))
+                                        1 / (ratio * F_REF_HZ), centre.tau_s)
                      for ratio, name in CARRIERS.items()}
-        inner_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code, False, used,
-                                  centre.f_hz)
+        inner_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code, used,
+                                  centre)
                       for code in INNER_CODES]
         for job in inner_jobs:
             sweeps.append(job.result())
