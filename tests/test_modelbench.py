@@ -457,3 +457,18 @@ def test_read_sweep_slow_pole_fails(tmp_path):
                           np.full(t.size, 0.48)])
     with pytest.raises(WaveError):
         mb.read_sweep(path, 460, windows, step=True)
+
+
+class FakeCorner:
+    name = "tt"
+
+
+def test_figures_refuse_a_figure_that_could_not_be_computed(monkeypatch, tmp_path):
+    monkeypatch.setattr(mb, "reset_trims", lambda: (8,) * 16)
+    monkeypatch.setattr(mb, "measure", lambda corner, folder, trims: (None, {"pole_mhz": math.nan}))
+    monkeypatch.setattr(mb, "loop_figures", lambda blocks, trims, best: {"bw_min_mhz": 15.0})
+    with pytest.raises(ValueError):
+        mb.figures(FakeCorner(), tmp_path)
+    monkeypatch.setattr(mb, "measure", lambda corner, folder, trims: (None, {"pole_mhz": 66.0}))
+    results = mb.figures(FakeCorner(), tmp_path)
+    assert results["bw_min_mhz"] == 15.0

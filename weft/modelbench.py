@@ -1248,6 +1248,10 @@ def figures(corner, folder):
     results = loop_figures(blocks, trims, best=corner.name == "tt")
     results["cpu_minutes"] = cpu_seconds() / 60
     results["wall_minutes"] = (time.monotonic() - started) / 60
+    missing = [name for name, value in {**measured, **results}.items()
+               if not math.isfinite(value)]
+    if missing:
+        raise ValueError("figures that could not be computed: " + ", ".join(missing))
 
     print(f"note: ring noise at 1 MHz offset is L = S_phi / 2 in dBc/Hz; in_SOURCE_pa_rthz is "
           f"the current noise into vctl at {REPORT_HZ / 1e6:g} MHz as an amplitude density "
