@@ -712,43 +712,53 @@ def detector_deck(corner, path):
     return path
 
 
-def flop_deck(corner, path):
+def flop_decks(corner, edge_path, noise_path):
     """The flop's divided-clock input: its edge from a line driver, and its input noise.
 
-    Copy a takes a 20 ps source edge through a line driver, for the slope at its pin.
-    Copy b has its divided-clock input held where the buffered input sits at mid-rail.
-    The reference input of both stays low, which precharges the sense amplifier, since
-    the latch has no operating point with its inputs at mid-rail.
+    The edge deck takes a 20 ps source edge through a line driver, for the slope at the
+    pin. The noise deck holds the input where the buffered input sits at mid-rail. The
+    reference input stays low in both, which precharges the sense amplifier, since the
+    latch has no operating point with its inputs at mid-rail. Each is its own run, because
+    at ff the two in one deck found no operating point.
     """
     vdd = corner.vdd
     rise = 0.2e-9
-    lines = decks.header(corner, "weft flop input noise", solver="sparse")
-    lines += [
+    edge = decks.header(corner, "weft flop input edge", solver="sparse")
+    edge += [
         f"Vd_src d_src 0 pwl(0 {vdd:.4f} {rise:.4e} {vdd:.4f} {rise + CLOCK_EDGE_S:.4e} 0)",
-        f"Xd_inv 0 vdd d_src d_a {decks.INVERTER}",
-        "Cw_d d_a 0 {cwire*cfac}",
-        "Vclk_a clk_a 0 0",
-        "Xflop_a clk_a d_a q_a vdd 0 bbpd",
-        f"Vd_b d_b 0 dc {vdd / 2:.4f} ac 1",
-        "Vclk_b clk_b 0 0",
-        "Xflop_b clk_b d_b q_b vdd 0 bbpd",
+        f"Xd_inv 0 vdd d_src d {decks.INVERTER}",
+        "Cw_d d 0 {cwire*cfac}",
+        "Vclk clk 0 0",
+        "Xflop clk d q vdd 0 bbpd",
         ".control",
         "set noaskquit",
         f"tran 0.5p {rise + 0.2e-9:.4e} 0 1p",
-        "wrdata flop_edge.txt v(d_a)",
-        f"dc Vd_b 0 {vdd:.4f} 0.5m",
-        f"meas dc trip when v(xflop_b.d_t)={vdd / 2:.4f}",
+        "wrdata flop_edge.txt v(d)",
+        f'echo "{spice.DONE}"',
+        ".endc",
+        ".end",
+    ]
+    noise = decks.header(corner, "weft flop input noise", solver="sparse")
+    noise += [
+        f"Vd d 0 dc {vdd / 2:.4f} ac 1",
+        "Vclk clk 0 0",
+        "Xflop clk d q vdd 0 bbpd",
+        ".control",
+        "set noaskquit",
+        f"dc Vd 0 {vdd:.4f} 0.5m",
+        f"meas dc trip when v(xflop.d_t)={vdd / 2:.4f}",
         'echo "trip = $&trip"',
-        "alter Vd_b dc = $&trip",
-        f"noise v(xflop_b.d_t) Vd_b {FLOP_NOISE_GRID}",
+        "alter Vd dc = $&trip",
+        f"noise v(xflop.d_t) Vd {FLOP_NOISE_GRID}",
         "setplot previous",
         "wrdata flop_noise.txt inoise_spectrum",
         f'echo "{spice.DONE}"',
         ".endc",
         ".end",
     ]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    edge_path.write_text("\n".join(edge) + "\n")
+    noise_path.write_text("\n".join(noise) + "\n")
+    return edge_path, noise_path
 
 
 # Runs
@@ -957,8 +967,9 @@ def run_detector(corner, folder):
 def run_flop(corner, folder):
     """The flop's timing noise sigma, in seconds."""
     folder = spice.prepare(folder)
-    deck = flop_deck(corner, folder / "flop.sp")
-    spice.run(deck, folder)
+    edge, noise = flop_decks(corner, folder / "flop_edge.sp", folder / "flop_noise.sp")
+    spice.run_with_retries(edge, folder)
+    spice.run_with_retries(noise, folder)
     t, v = read_wrdata(folder / "flop_edge.txt", ["d"])["d"]
     vdd = corner.vdd
     rises = [crossings(t, v, share * vdd, "rise") for share in (0.1, 0.5, 0.9)]
