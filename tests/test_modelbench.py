@@ -45,25 +45,23 @@ def write_rtl(root, package="", registers=""):
     (root / "rtl/weft_regs.sv").write_text(registers)
 
 
-def test_reset_trims_from_the_registers(tmp_path):
-    write_rtl(tmp_path, registers="always_ff @(posedge clk) if (rst) trim_table <= {16{4'd9}};")
-    print(mb.reset_trims(tmp_path))
-    assert mb.reset_trims(tmp_path) == (9,) * 16
-
-
-def test_reset_trims_prefer_the_package(tmp_path):
+def test_reset_trims_from_the_package(tmp_path):
     values = ", ".join(["4'd5"] * 15 + ["4'd7"])
-    write_rtl(tmp_path, f"localparam logic [15:0][3:0] TRIM_RESET = {{{values}}};",
+    write_rtl(tmp_path, f"localparam logic [63:0] TRIM_RESET = {{{values}}};",
               "trim_table <= TRIM_RESET;")
     assert mb.reset_trims(tmp_path) == (7,) + (5,) * 15
 
 
-def test_reset_trims_missing_fails(tmp_path):
-    write_rtl(tmp_path, registers="trim_table <= something_else;")
+def test_reset_trims_missing_or_twice_fails(tmp_path):
+    write_rtl(tmp_path, registers="trim_table <= {16{4'd9}};")
     with pytest.raises(ValueError):
         mb.reset_trims(tmp_path)
     with pytest.raises(ValueError):
         mb.reset_trims(tmp_path / "nowhere")
+    twice = "localparam logic [63:0] TRIM_RESET = {16{4'd8}};\n"
+    (tmp_path / "rtl/weft_pkg.sv").write_text(twice * 2)
+    with pytest.raises(ValueError):
+        mb.reset_trims(tmp_path)
 
 
 def test_reset_trims_of_this_project():

@@ -5,7 +5,7 @@ import re
 import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -123,7 +123,7 @@ def verilog_number(text):
 
 
 def trim_values(expression):
-    """Trim codes for bands 0 to 15 from a reset expression of the packed [15:0][3:0] table.
+    """Trim codes for bands 0 to 15 from the reset expression of the 64-bit trim table.
 
     A replication {16{N}} gives every band N. A list {a, b, ...} or '{a, b, ...} of 16
     values is written from band 15 down to band 0.
@@ -144,24 +144,16 @@ def trim_values(expression):
 
 
 def reset_trims(root=decks.ROOT):
-    """The trim table's reset values, from the package's TRIM_RESET or the register block."""
+    """The trim table's reset values, from the package's TRIM_RESET."""
     package = Path(root) / "rtl/weft_pkg.sv"
-    registers = Path(root) / "rtl/weft_regs.sv"
-    text = package.read_text() if package.is_file() else ""
-    found = re.findall(r"localparam\s+logic\s*\[15:0\]\s*\[3:0\]\s*TRIM_RESET\s*=\s*([^;]+);",
-                       text)
-    if len(found) > 1:
-        raise ValueError(f"{package} defines TRIM_RESET {len(found)} times")
-    if found:
-        return trim_values(found[0])
     try:
-        text = registers.read_text()
+        text = package.read_text()
     except OSError as error:
         raise ValueError(f"no trim reset value: {error}") from None
-    found = set(re.findall(r"trim_table\s*<=\s*('?\{[^;]*\})\s*;", text))
+    found = re.findall(r"localparam\s+logic\s*\[63:0\]\s*TRIM_RESET\s*=\s*([^;]+);", text)
     if len(found) != 1:
-        raise ValueError(f"{registers} has {len(found)} trim_table reset values, expected one")
-    return trim_values(found.pop())
+        raise ValueError(f"{package} defines TRIM_RESET {len(found)} times, expected once")
+    return trim_values(found[0])
 
 
 # Waveform measurements
@@ -600,7 +592,9 @@ def vctl_noise_deck(corner, code, trim, vctl_v, vbp_v, path):
         f"Vhold_bias vctl 0 dc {vctl_v:.6f}",
         "Ebias_vbp bias_vbp 0 vbp 0 1",
         "Vbias_en bias_en 0 {vdd}",
-        "Xbias bias_en vbp vbn vdd 0 bias",
+        "Vbias_fast bias_fast 0 0",
+        "Xbias bias_en vbp_raw vbn vdd 0 bias",
+        "Xfilt bias_fast vbp_raw vbp vdd 0 biasfilt",
         "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
         ".control",
         "set noaskquit",
@@ -1064,6 +1058,13 @@ def ratio_extremes(cases):
             "peaking_db": max(case["peaking_db"] for case in cases)}
 
 
+def dither_rms_ps(peak_to_peak_ps):
+    """Rms of a triangular limit cycle of the given peak-to-peak swing."""
+    if not peak_to_peak_ps >= 0 or not math.isfinite(peak_to_peak_ps):
+        raise ValueError(f"limit cycle {peak_to_peak_ps} ps is not a swing")
+    return peak_to_peak_ps / (2 * math.sqrt(3))
+
+
 def worst_cycle(cycles):
     """Largest limit cycle (ps) and DAC swing (LSB) over (peak to peak, swing) pairs."""
     if not cycles:
@@ -1170,7 +1171,7 @@ def measure(corner, folder, trims):
     # carriers' figures is taken, which gives the larger sign gain.
     wander_ps = {ratio: cycle_jitter_s(ring[ratio][0], ring[ratio][1], kicks[ratio].f_hz) * 1e12
                  for ratio in CARRIERS}
-    flop_sigma_ps = math.hypot(flop_own_ps, min(wander_ps.values()))
+    noise_sigma_ps = math.hypot(flop_own_ps, min(wander_ps.values()))
 
     # Keep the larger density of each source over the two lock points
     f_hz = vctl_noise[13][0]
@@ -1187,12 +1188,20 @@ def measure(corner, folder, trims):
         ring_noise=tuple(model.Spectrum("ring", tuple(ring[ratio][0]), tuple(ring[ratio][1]),
                                         carrier_hz=kicks[ratio].f_hz)
                          for ratio in CARRIERS),
-        flop_sigma_ps=flop_sigma_ps,
+        flop_sigma_ps=noise_sigma_ps,
         dac_step_lsb=dac_step_lsb,
         latency_cycles=LATENCY_CYCLES,
         f_ref_hz=F_REF_HZ,
         centre_code=CENTRE_CODE,
     )
+
+    # Add the limit cycle's dither to the timing spread that the sign sees
+    # In lock the integral path's limit cycle sweeps the phase at the flop over its
+    # peak-to-peak swing, which sets the linearised sign's gain far more than the noise does.
+    # The smallest swing over the ratios is taken, which gives the largest sign gain.
+    dither_ps = min(model.limit_cycle(blocks, ratio, trims)[0] for ratio in RATIOS)
+    flop_sigma_ps = math.hypot(noise_sigma_ps, dither_rms_ps(dither_ps))
+    blocks = replace(blocks, flop_sigma_ps=flop_sigma_ps)
 
     # Report the measured blocks
     measured = {"latency_cycles": LATENCY_CYCLES, "pole_mhz": pole_hz / 1e6,
@@ -1202,6 +1211,8 @@ def measure(corner, folder, trims):
         measured[f"pump_ratio_t{trim}"] = ratio
     measured["dac_step_lsb"] = dac_step_lsb
     measured["flop_sigma_ps"] = flop_sigma_ps
+    measured["flop_noise_sigma_ps"] = noise_sigma_ps
+    measured["dither_pp_ps"] = dither_ps
     measured["flop_own_sigma_ps"] = flop_own_ps
     for ratio, name in CARRIERS.items():
         measured[f"ring_cycle_jitter_{name}_ps"] = wander_ps[ratio]
