@@ -1,41 +1,17 @@
 """DAC step measurement."""
 
-import os
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from weft import dac, spice
 from weft.wave import WaveError
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice/7nm_TT.pm"
 LSB_A = 20e-9
 BASE_A = 15e-6
-
-# A DAC of one behavioural current source, weighted by its code lines
-BEHAVIOURAL = """.subckt dac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vbp vctl vdd vss
-Bout vdd vctl I = 1e-6 + 20e-9*(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9))/0.7
-.ends dac
-"""
 
 
 def staircase():
     return BASE_A + LSB_A * np.arange(dac.CODES, dtype=float)
-
-
-def write_sweep(path, codes, currents, lines=None):
-    """A wrdata file as the sweep deck writes it: vdd, the code lines, then one current a copy."""
-    codes = np.asarray(codes)
-    currents = np.atleast_2d(currents)
-    if lines is None:
-        lines = 0.7 * ((codes[:, None] >> np.arange(dac.BITS)) & 1)
-    vectors = [np.full(codes.size, 0.7)] + list(np.asarray(lines, dtype=float).T) + list(currents)
-    columns = []
-    for vector in vectors:
-        columns += [codes.astype(float), vector]
-    np.savetxt(path, np.column_stack(columns))
-    return path
 
 
 def test_step_and_reversal_on_a_known_staircase():
@@ -100,56 +76,6 @@ def test_short_sweep_fails():
         dac.figures(nominal[None, :-1], nominal)
 
 
-def test_sweep_file_is_read_per_copy(tmp_path):
-    print("two copies come back as two rows over every code")
-    codes = np.arange(dac.CODES)
-    currents = np.vstack([staircase(), 2 * staircase()])
-    path = write_sweep(tmp_path / "sweep.txt", codes, currents)
-    assert np.allclose(dac.read_sweep(path, 2), currents)
-
-
-def test_stale_code_line_fails(tmp_path):
-    print("a sweep whose code0 line stayed low at code 7 is refused")
-    codes = np.arange(dac.CODES)
-    lines = 0.7 * ((codes[:, None] >> np.arange(dac.BITS)) & 1)
-    lines[7, 0] = 0.0
-    path = write_sweep(tmp_path / "sweep.txt", codes, staircase(), lines)
-    with pytest.raises(WaveError, match="code 7"):
-        dac.read_sweep(path, 1)
-
-
-def test_missing_code_fails(tmp_path):
-    print("a sweep that lacks code 700 is refused")
-    codes = np.array([code for code in range(dac.CODES) if code != 700])
-    path = write_sweep(tmp_path / "sweep.txt", codes, staircase()[codes])
-    with pytest.raises(WaveError, match="missing \\[700\\]"):
-        dac.read_sweep(path, 1)
-
-
-def test_repeated_code_fails(tmp_path):
-    print("a sweep with code 5 twice and no code 6 is refused")
-    codes = np.arange(dac.CODES)
-    codes[6] = 5
-    path = write_sweep(tmp_path / "sweep.txt", codes, staircase())
-    with pytest.raises(WaveError):
-        dac.read_sweep(path, 1)
-
-
-def test_garbled_sweep_fails(tmp_path):
-    print("a sweep file with a word in it, a wrong column count or no file is refused")
-    path = write_sweep(tmp_path / "sweep.txt", np.arange(dac.CODES), staircase())
-    lines = path.read_text().splitlines()
-    lines[10] = lines[10].replace(lines[10].split()[-1], "nan?")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("\n".join(lines) + "\n")
-    with pytest.raises(WaveError):
-        dac.read_sweep(garbled, 1)
-    with pytest.raises(WaveError):
-        dac.read_sweep(path, 2)
-    with pytest.raises(WaveError):
-        dac.read_sweep(tmp_path / "absent.txt", 1)
-
-
 def test_lock_voltages_are_read():
     print("read vctl and vbp from an ngspice op print")
     log = "v(vctl) = 4.052269e-01\nv(vbp) = 4.821997e-01\n"
@@ -164,18 +90,182 @@ def test_missing_or_garbled_lock_print_fails(log):
         dac.read_lock(log)
 
 
-@pytest.mark.skipif(not MODELS.is_file(), reason="the kit's model cards are not installed")
-def test_code_lines_drive_each_code(tmp_path):
-    print("sweep a behavioural DAC over every code in ngspice and read each one back")
-    header = tmp_path / "header.sp"
-    header.write_text(f"* tt\n.include {MODELS}\n.temp 25\n.param vdd=0.7\n"
-                      ".param rfac=1.0\n.param cfac=1.0\n.param cwire=1.5e-16\n")
-    netlist = tmp_path / "netlist.sp"
-    netlist.write_text(BEHAVIOURAL)
-    cells = [dac.with_mismatch(dac.subcircuit(BEHAVIOURAL, "dac"), "dac_nominal", [])]
-    folder = spice.prepare(tmp_path / "run")
-    deck = dac.sweep_deck(header, netlist, cells, 0.4, 0.48, folder / "sweep.sp")
-    spice.run(deck, folder)
-    found = dac.read_sweep(folder / dac.SWEEP_FILE, 1)[0]
-    assert np.allclose(np.diff(found), 20e-9, rtol=1e-6, atol=0)
-    assert np.allclose(found, 1e-6 + 20e-9 * np.arange(dac.CODES), rtol=0, atol=1e-9)
+# Cell of the bench's decode, one line a steer device and the base leg
+CELL = (["* test cell", ".subckt dac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 "
+         "vbp vctl vdd vss"]
+        + [f"Nsteer{bit} vctl codeb{bit} src{bit} vdd pmos_rvt l=20n nfin=1" for bit in range(5)]
+        + [f"Nsteer_cell{i} vctl on{i}b cell{i} vdd pmos_rvt l=20n nfin=1" for i in range(1, 32)]
+        + [f"Ndump{bit} vss vctl src{bit} vdd pmos_rvt l=20n nfin=1" for bit in range(5)]
+        + [f"Ndump_cell{i} vss vctl cell{i} vdd pmos_rvt l=20n nfin=1" for i in range(1, 32)]
+        + ["Nbase_b0 vctl vbp base_mid0 vdd pmos_rvt l=20n nfin=8", ".ends dac"])
+
+
+def ideal_sources():
+    """Base leg and sources of a DAC with exact binary and 32 LSB unary weights."""
+    return BASE_A, LSB_A * np.array([2.0 ** bit for bit in range(5)] + [32.0] * 31)
+
+
+def log_of(base, sources, gates=None):
+    gates = np.zeros_like(sources) if gates is None else gates
+    names = [f"i(vbase{i}) = {value:.9e}" for i, value in enumerate(base)]
+    names += [f"i(vs{i}_{source}) = {value:.9e}" for i, row in enumerate(sources)
+              for source, value in zip(dac.SOURCES, row)]
+    names += [f"i(vd{i}_{source}) = {value:.9e}" for i, row in enumerate(gates)
+              for source, value in zip(dac.SOURCES, row)]
+    return "\n".join(names) + "\n"
+
+
+def test_decode_follows_the_segments():
+    print("code 460 steers binary bits 2 and 3 and unary cells 1 to 14")
+    table = dac.decode([0, 31, 32, 460, 1023])
+    assert table.sum(axis=1).tolist() == [0, 5, 1, 16, 36]
+    assert table[3, :5].tolist() == [0, 0, 1, 1, 0]
+    assert table[3, 5:].tolist() == [1] * 14 + [0] * 17
+
+
+def test_exact_sources_compose_a_staircase():
+    print("exact weights give one LSB at every code and the full 1023 LSB span")
+    base, sources = ideal_sources()
+    currents = dac.compose([base], sources[None, :], np.zeros((1, 36)))
+    assert currents.shape == (1, dac.CODES)
+    assert np.allclose(currents[0], staircase(), rtol=0, atol=1e-15)
+    found = dac.figures(currents, currents[0])
+    assert found["max_step_lsb"] == pytest.approx(1.0, abs=1e-9)
+    assert found["max_reversal_lsb"] == 0.0
+
+
+def test_known_source_errors_give_known_step_and_reversal():
+    print("unary cell 12 at 33.5 LSB and cell 5 at 30.7 LSB step by 2.5 at 384 and -0.3 at 160")
+    base, sources = ideal_sources()
+    seed = sources.copy()
+    seed[dac.SOURCES.index("cell12")] += 1.5 * LSB_A
+    seed[dac.SOURCES.index("cell5")] -= 1.3 * LSB_A
+    currents = dac.compose([base, base], np.vstack([sources, seed]), np.zeros((2, 36)))
+    found = dac.figures(currents[1:], currents[0])
+    assert found["max_step_lsb"] == pytest.approx(2.5, abs=1e-9)
+    assert found["worst_code"] == 384
+    assert found["max_reversal_lsb"] == pytest.approx(0.3, abs=1e-9)
+    assert found["reversal_code"] == 160
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_composed_worst_seed_in_both_orders(order):
+    print(f"bit 4 at 17 LSB against cell 20 at 34 LSB, in order {order}")
+    base, sources = ideal_sources()
+    seeds = [sources.copy(), sources.copy()]
+    seeds[0][dac.SOURCES.index("bit4")] += 1.0 * LSB_A
+    seeds[1][dac.SOURCES.index("cell20")] += 2.0 * LSB_A
+    rows = np.vstack([sources] + [seeds[i] for i in order])
+    currents = dac.compose([base] * 3, rows, np.zeros((3, 36)))
+    found = dac.figures(currents[1:], currents[0])
+    assert found["max_step_lsb"] == pytest.approx(3.0, abs=1e-9)
+    assert found["worst_seed"] == order.index(1) + 1
+    assert found["worst_code"] == 640
+    assert found["max_reversal_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dumped_currents_count_while_dumped():
+    print("every source takes 40 pA from vctl while dumped: 1.44 nA at code 0, none at 1023")
+    base, sources = ideal_sources()
+    dumped = np.full((1, 36), -40e-12)
+    currents = dac.compose([base], sources[None, :], dumped)[0]
+    assert currents[0] == pytest.approx(base - 36 * 40e-12, abs=1e-15)
+    assert currents[-1] == pytest.approx(base + sources.sum(), abs=1e-15)
+    assert currents[32] - currents[31] == pytest.approx(LSB_A - 4 * 40e-12, abs=1e-15)
+
+
+def test_missing_source_current_fails():
+    print("a table with 35 sources or a non-finite one is refused")
+    base, sources = ideal_sources()
+    dumped = np.zeros((1, 36))
+    with pytest.raises(WaveError):
+        dac.compose([base], sources[None, :-1], dumped)
+    with pytest.raises(WaveError):
+        dac.compose([base], sources[None, :], dumped[:, :-1])
+    sources[3] = np.nan
+    with pytest.raises(WaveError):
+        dac.compose([base], sources[None, :], dumped)
+
+
+def test_source_currents_are_read_with_the_shunt_added_back():
+    print("read two copies, add each dump gate to its steer and vctl/rshunt for each port")
+    base, sources = ideal_sources()
+    rows = np.vstack([sources, 2 * sources])
+    gates = np.full_like(rows, -25e-12)
+    found_base, found = dac.read_sources(log_of([base, 2 * base], rows, gates), 2, 0.4)
+    assert np.allclose(found_base, [base, 2 * base], rtol=1e-8)
+    assert np.allclose(found, rows - 25e-12 + 0.8 / dac.RSHUNT, rtol=1e-8, atol=0)
+    assert found[0, 0] - sources[0] == pytest.approx(55e-12, rel=1e-6)
+
+
+def test_missing_or_garbled_source_print_fails():
+    print("a log without one source, with a word for a current or with nan is refused")
+    base, sources = ideal_sources()
+    log = log_of([base], sources[None, :])
+    lines = log.splitlines()
+    for name in ("i(vs0_cell17)", "i(vd0_bit2)"):
+        missing = "\n".join(line for line in lines if not line.startswith(name))
+        with pytest.raises(spice.SpiceError, match=name.replace("(", "\\(").replace(")", "\\)")):
+            dac.read_sources(missing, 1, 0.4)
+    garbled = log.replace(lines[4].split("=")[1], " abc")
+    with pytest.raises(spice.SpiceError):
+        dac.read_sources(garbled, 1, 0.4)
+    with pytest.raises(spice.SpiceError):
+        dac.read_sources(log.replace(lines[2].split("=")[1], " nan"), 1, 0.4)
+    with pytest.raises(spice.SpiceError):
+        dac.read_sources(log, 2, 0.4)
+
+
+def test_steer_drains_become_ports():
+    print("each of the 36 steer drains and dump gates becomes its own port, in decode order")
+    found = dac.sensed(dac.subcircuit("\n".join(CELL), "dac"), "dac_sensed")
+    ports = found[0].split()
+    assert ports[1] == "dac_sensed"
+    assert ports[-72:] == ([f"sense_{source}" for source in dac.SOURCES]
+                           + [f"gate_{source}" for source in dac.SOURCES])
+    assert found[6].split()[:2] == ["Nsteer_cell1", "sense_cell1"]
+    assert found[42].split()[:4] == ["Ndump_cell1", "vss", "gate_cell1", "cell1"]
+    assert found[-2].split()[1] == "vctl"
+
+
+@pytest.mark.parametrize("edit", [("Nsteer_cell31 ", "Nkeep_cell31 "),
+                                  ("Nsteer3 vctl", "Nsteer3 out"),
+                                  ("Ndump4 vss vctl", "Ndump4 vss out"),
+                                  ("Ndump_cell9 ", "Nspare_cell9 "),
+                                  ("Nsteer_cell2 ", "Nsteer_cell32 ")])
+def test_cell_off_the_decode_fails(edit):
+    print(f"refuse a cell edited {edit}")
+    text = "\n".join(CELL).replace(*edit)
+    with pytest.raises(spice.SpiceError):
+        dac.sensed(dac.subcircuit(text, "dac"), "dac_sensed")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_spot_error_finds_the_worst_copy(order):
+    print(f"spot errors of 0.05 and 0.2 LSB in order {order}")
+    composed = np.full((2, 3), 10e-6)
+    errors = [np.array([0.0, 0.05, 0.0]), np.array([0.0, 0.0, -0.2])]
+    measured = composed + LSB_A * np.vstack([errors[i] for i in order])
+    error, copy, column = dac.spot_error(measured, composed, LSB_A)
+    assert error == pytest.approx(0.2, rel=1e-6)
+    assert copy == order.index(1)
+    assert column == 2
+
+
+def test_spot_error_refuses_missing_spots():
+    print("a spot table of the wrong shape or with nan is refused")
+    composed = np.full((2, 3), 10e-6)
+    with pytest.raises(WaveError):
+        dac.spot_error(composed[:, :2], composed, LSB_A)
+    measured = composed.copy()
+    measured[1, 1] = np.nan
+    with pytest.raises(WaveError):
+        dac.spot_error(measured, composed, LSB_A)
+
+
+def test_spot_currents_are_read():
+    print("read two spot currents and refuse a missing one")
+    log = "i(vsense0) = 1.5e-05\ni(vsense1) = 1.6e-05\n"
+    assert np.allclose(dac.read_spot(log, 2), [15e-6, 16e-6])
+    with pytest.raises(spice.SpiceError):
+        dac.read_spot(log, 3)

@@ -1,9 +1,9 @@
 """DAC steps under mismatch."""
 
+import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,52 +19,211 @@ CODES = 2 ** BITS
 LOCK_CODE = 460
 SEEDS = 30
 SIGMA_MV = 15.0
-WORKERS = 2
 REPORT_CODES = (0, LOCK_CODE, CODES - 1)
-SWEEP_FILE = "dac_sweep.txt"
+SPOT_CODES = (0, 31, 32, LOCK_CODE, 511, 512, CODES - 1)
+SPOT_LIMIT_LSB = 0.1
+RSHUNT = 1e10
 
-# The code sits a quarter code above each integer inside the bit functions, so that rounding
-# in the table never moves a code line.
-CODE_OFFSET = 0.25
+# Solver order for the operating points
+# The spot decks start with the sparse solver, because at ss the drawn DAC and seed 9 at
+# code 511 found no operating point with KLU and its transient fallback ran for minutes,
+# while the sparse solver needed gmin stepping alone.
+SENSE_RETRIES = (("the sparse solver", {" klu ": " "}),)
+SPOT_RETRIES = (("KLU", {".options rshunt": ".options klu rshunt"}),)
+
+# Cell decode: binary bit b steers with code bit b, unary cell i with code[9:5] >= i
+BINARY = 5
+UNARY = 2 ** (BITS - BINARY) - 1
+SOURCES = [f"bit{bit}" for bit in range(BINARY)] + [f"cell{i}" for i in range(1, UNARY + 1)]
+STEER = re.compile(r"nsteer(?:(\d+)|_cell(\d+))$")
+DUMP = re.compile(r"ndump(?:(\d+)|_cell(\d+))$")
 
 
-def code_lines():
-    """Bench lines that drive code0 to code9 from the swept value on node code."""
-    lines = ["Vcode code 0 0"]
-    for bit in range(BITS):
-        low, high = 2 ** bit, 2 ** (bit + 1)
-        lines += [f"Bcode{bit} code{bit} 0 V = {{vdd}} * (floor((v(code) + {CODE_OFFSET})/{low})"
-                  f" - 2*floor((v(code) + {CODE_OFFSET})/{high}))",
-                  f"Cw_code{bit} code{bit} 0 {{cwire*cfac}}"]
-    return lines
-
-
-def check_code_lines(codes, levels, vdd):
-    """Raise unless every code line sat at its bit of the code, within 1% of vdd.
-
-    levels holds one row a point and one column a bit.
-    """
+def decode(codes):
+    """Which sources each code steers into vctl, one row a code in the order of SOURCES."""
     codes = np.asarray(codes, dtype=int)
-    levels = np.asarray(levels, dtype=float)
-    if levels.shape != (codes.size, BITS):
-        raise WaveError(f"code lines have shape {levels.shape}, expected ({codes.size}, {BITS})")
-    want = vdd * ((codes[:, None] >> np.arange(BITS)) & 1)
-    wrong = np.nonzero(np.any(np.abs(levels - want) > 0.01 * vdd, axis=1))[0]
-    if wrong.size:
-        raise WaveError(f"code lines do not match the code at {wrong.size} points, first at "
-                        f"code {codes[wrong[0]]}")
+    if np.any((codes < 0) | (codes >= CODES)):
+        raise WaveError(f"codes outside 0 to {CODES - 1}")
+    bits = (codes[:, None] >> np.arange(BINARY)) & 1
+    cells = (codes[:, None] >> BINARY) >= np.arange(1, UNARY + 1)
+    return np.hstack([bits, cells]).astype(float)
+
+
+def sensed(lines, name):
+    """The subcircuit renamed to name, with each source's two terminals on vctl brought out.
+
+    Port sense_S is source S's steer drain and port gate_S its dump device's gate, the two
+    terminals through which the source reaches vctl.
+    """
+    found = {"steer": {}, "dump": {}}
+    out = []
+    for line in lines[1:-1]:
+        words = line.split()
+        for kind, pattern, pin, port in (("steer", STEER, 1, "sense"), ("dump", DUMP, 2, "gate")):
+            match = pattern.match(words[0].lower()) if words else None
+            if not match:
+                continue
+            source = f"bit{match[1]}" if match[1] is not None else f"cell{match[2]}"
+            if source not in SOURCES or source in found[kind]:
+                raise spice.SpiceError(f"{kind} device {words[0]} is not in the cell's decode")
+            if words[pin].lower() != "vctl":
+                raise spice.SpiceError(f"{kind} device {words[0]} has {words[pin]} where vctl "
+                                       "is expected")
+            found[kind][source] = words[0]
+            words[pin] = f"{port}_{source}"
+            line = " ".join(words)
+        out.append(line)
+    for kind in found:
+        missing = [source for source in SOURCES if source not in found[kind]]
+        if missing:
+            raise spice.SpiceError(f"the cell has no {kind} device for " + ", ".join(missing))
+    header = lines[0].split()
+    ports = [f"{port}_{source}" for port in ("sense", "gate") for source in SOURCES]
+    return [" ".join([header[0], name] + header[2:] + ports)] + out + [lines[-1]]
+
+
+def held_lines(vctl, vbp):
+    """Supply, bias line and control voltage held by sources."""
+    # Hold the bias line at the bias cell's operating point, because it drives gates alone
+    # and the cell's start-up leg would otherwise be solved again for every copy.
+    return ["Vdd vdd 0 {vdd}",
+            f"Vbp vbp 0 {vbp:.6f}",
+            f"Vctl vctl 0 {vctl:.6f}"]
+
+
+def control(prints, klu):
+    # Shunt every node with 10 GOhm, which the operating point needs. The 1 GOhm of the other
+    # benches took 0.5 nA from every stack's middle node, 8% of a one-fin LSB source.
+    solver = " klu" if klu else ""
+    return ([f".options{solver} rshunt={RSHUNT:g}", ".control", "op"] + prints
+            + [f'echo "{spice.DONE}"', ".endc", ".end"])
+
+
+def code_sources(code):
+    return [f"Vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(BITS)]
+
+
+def sense_deck(header, netlist, cells, vctl, vbp, code, path):
+    """Every copy at code, with each source's current through its own 0 V sources.
+
+    cells holds subcircuits made by sensed. Copy i's base leg reaches vctl through Vbase{i},
+    source S's steer drain through Vs{i}_S and its dump gate through Vd{i}_S.
+    """
+    lines = [f"* DAC source currents at code {code}, one copy a seed",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}"]
+    for cell_lines in cells:
+        lines += cell_lines
+    lines += held_lines(vctl, vbp) + code_sources(code)
+    codes = " ".join(f"code{bit}" for bit in range(BITS))
+    prints = []
+    for i, cell_lines in enumerate(cells):
+        senses = " ".join(f"{node}{i}_{source}" for node in ("s", "d") for source in SOURCES)
+        lines += [f"Xdac{i} {codes} vbp out{i} vdd 0 {senses} {cell_lines[0].split()[1]}",
+                  f"Vbase{i} out{i} vctl 0",
+                  f"Cw_out{i} out{i} 0 {{cwire*cfac}}"]
+        lines += [f"V{node}{i}_{source} {node}{i}_{source} vctl 0"
+                  for node in ("s", "d") for source in SOURCES]
+        prints.append(f"print i(vbase{i}) " + " ".join(f"i(vs{i}_{source})"
+                                                      for source in SOURCES))
+        prints.append("print " + " ".join(f"i(vd{i}_{source})" for source in SOURCES))
+    lines += control(prints, klu=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_sources(log, copies, vctl):
+    """Base and source currents from a sense deck's log, as arrays (copies,), (copies, sources).
+
+    A source's current is what its steer drain and its dump gate give to vctl together.
+    rshunt puts a shunt on every sense port, which takes vctl/RSHUNT before the 0 V source,
+    so that current is added back. The cell's own vctl sits on the output, whose one shunt
+    the base current already carries.
+    """
+    names = [f"i(vbase{i})" for i in range(copies)]
+    names += [f"i(v{node}{i}_{source})" for i in range(copies) for node in ("s", "d")
+              for source in SOURCES]
+    found = spice.values(log, names)
+    if not all(np.isfinite(value) for value in found.values()):
+        raise spice.SpiceError("the sense deck printed a current that is not finite")
+    base = np.array([found[f"i(vbase{i})"] for i in range(copies)])
+    sources = np.array([[found[f"i(vs{i}_{source})"] + found[f"i(vd{i}_{source})"]
+                         for source in SOURCES] for i in range(copies)]) + 2 * vctl / RSHUNT
+    return base, sources
+
+
+def compose(base, steered, dumped, codes=None):
+    """Output current of each copy at each code, the base leg and every source in its state.
+
+    steered and dumped hold each source's current into vctl in either state, one row a copy.
+    With vdd, vbp and vctl held, a source's current depends on its own state alone, so the
+    sum holds at every code.
+    """
+    base = np.asarray(base, dtype=float)
+    steered = np.asarray(steered, dtype=float)
+    dumped = np.asarray(dumped, dtype=float)
+    for table in (steered, dumped):
+        if base.ndim != 1 or table.shape != (base.size, len(SOURCES)):
+            raise WaveError(f"source currents have shape {table.shape} for {base.size} copies, "
+                            f"expected ({base.size}, {len(SOURCES)})")
+        if not (np.all(np.isfinite(base)) and np.all(np.isfinite(table))):
+            raise WaveError("a source current is not finite")
+    table = decode(np.arange(CODES) if codes is None else codes)
+    return (base + dumped.sum(axis=1))[:, None] + (steered - dumped) @ table.T
+
+
+def spot_deck(header, netlist, cells, vctl, vbp, code, path):
+    """The unmodified copies at one code, each into vctl through Vsense{i}."""
+    lines = [f"* DAC output at code {code}",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}"]
+    for cell_lines in cells:
+        lines += cell_lines
+    lines += held_lines(vctl, vbp) + code_sources(code)
+    codes = " ".join(f"code{bit}" for bit in range(BITS))
+    for i, cell_lines in enumerate(cells):
+        lines += [f"Xdac{i} {codes} vbp out{i} vdd 0 {cell_lines[0].split()[1]}",
+                  f"Vsense{i} out{i} vctl 0",
+                  f"Cw_out{i} out{i} 0 {{cwire*cfac}}"]
+    prints = ["print " + " ".join(f"i(vsense{i})" for i in range(len(cells)))]
+    lines += control(prints, klu=False)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_spot(log, copies):
+    found = spice.values(log, [f"i(vsense{i})" for i in range(copies)])
+    currents = np.array([found[f"i(vsense{i})"] for i in range(copies)])
+    if not np.all(np.isfinite(currents)):
+        raise spice.SpiceError("the spot deck printed a current that is not finite")
+    return currents
+
+
+def spot_error(measured, composed, step):
+    """Largest disagreement in LSB between simulated and composed currents, and where it is.
+
+    Both arrays hold one row a copy and one column a spot code.
+    """
+    measured = np.asarray(measured, dtype=float)
+    composed = np.asarray(composed, dtype=float)
+    if measured.shape != composed.shape or measured.size == 0:
+        raise WaveError(f"spot currents have shape {measured.shape}, composed {composed.shape}")
+    error = np.abs(measured - composed) / step
+    if not np.all(np.isfinite(error)):
+        raise WaveError("a spot current is not finite")
+    copy, column = np.unravel_index(np.argmax(error), error.shape)
+    return float(error[copy, column]), int(copy), int(column)
 
 
 def lock_deck(header, netlist, path):
     """The drawn DAC at the lock code into the ring's control diode."""
-    code = [(LOCK_CODE >> bit) & 1 for bit in range(BITS)]
     lines = ["* control voltage at the lock code",
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}",
              "Vdd vdd 0 {vdd}",
              "Ven en 0 {vdd}",
              "Xbias en vbp vbn vdd 0 bias"]
-    lines += [f"Vcode{bit} code{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(code)]
+    lines += code_sources(LOCK_CODE)
     lines += ["Xdac " + " ".join(f"code{bit}" for bit in range(BITS)) + f" vbp vctl vdd 0 {CELL}",
               f"Xring vctl n1 n2 n3 vdd 0 {RING}",
               "Cw_vctl vctl 0 {cwire*cfac}",
@@ -101,70 +260,6 @@ def read_lock(log):
     return found["v(vctl)"], found["v(vbp)"]
 
 
-def sweep_deck(header, netlist, cells, vctl, vbp, path, first=0, last=CODES - 1):
-    """Each DAC copy over codes first to last, each into vctl through its own 0 V source.
-
-    The copies share the bias line and the code lines, whose loads are gates alone.
-    """
-    lines = ["* DAC code sweep, one copy a seed",
-             f".include {Path(header).resolve()}",
-             f".include {Path(netlist).resolve()}"]
-    for cell_lines in cells:
-        lines += cell_lines
-
-    # Hold the bias line at the bias cell's operating point, because it drives gates alone
-    # and the cell's start-up leg would otherwise be solved again at every code.
-    lines += ["Vdd vdd 0 {vdd}",
-              f"Vbp vbp 0 {vbp:.6f}",
-              f"Vctl vctl 0 {vctl:.6f}"]
-    lines += code_lines()
-    ports = " ".join(f"code{bit}" for bit in range(BITS))
-    for i, cell_lines in enumerate(cells):
-        lines += [f"Xdac{i} {ports} vbp out{i} vdd 0 {cell_lines[0].split()[1]}",
-                  f"Vsense{i} out{i} vctl 0",
-                  f"Cw_out{i} out{i} 0 {{cwire*cfac}}"]
-    # Shunt every node with 10 GOhm, which the operating point needs. The 1 GOhm of the other
-    # benches took 0.5 nA from every stack's middle node, 8% of a one-fin LSB source.
-    lines += [".options klu rshunt=1e10",
-              ".control",
-              f"dc vcode {first} {last} 1",
-              f"wrdata {SWEEP_FILE} vdd " + " ".join(f"code{bit}" for bit in range(BITS)) + " "
-              + " ".join(f"i(vsense{i})" for i in range(len(cells))),
-              f'echo "{spice.DONE}"',
-              ".endc",
-              ".end"]
-    Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path)
-
-
-def read_sweep(path, copies, first=0, last=CODES - 1):
-    """Output current of each copy at codes first to last, as an array of shape (copies, codes).
-
-    wrdata writes the swept code before every vector. The file holds vdd, the ten code lines
-    and one current a copy, and the code lines must match the swept code at every point.
-    """
-    codes = np.arange(first, last + 1)
-    vectors = 1 + BITS + copies
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise WaveError(f"{path}: {error}") from None
-    if data.shape[1] != 2 * vectors:
-        raise WaveError(f"{path}: {data.shape[1]} columns, expected {2 * vectors}")
-    if not np.all(np.isfinite(data)):
-        raise WaveError(f"{path}: non-finite values")
-    swept = data[:, 0::2]
-    if np.any(swept != swept[:, :1]):
-        raise WaveError(f"{path}: the vectors carry different sweeps")
-    found = np.rint(swept[:, 0]).astype(int)
-    if np.any(np.abs(swept[:, 0] - found) > 1e-3) or not np.array_equal(found, codes):
-        missing = sorted(set(codes.tolist()) - set(found.tolist()))
-        raise WaveError(f"{path}: {found.size} points, missing {missing[:8]}, expected codes "
-                        f"{first} to {last} once each in order")
-    check_code_lines(found, data[:, 3:2 + 2 * BITS:2], data[0, 1])
-    return data[:, 3 + 2 * BITS::2].T
-
-
 def lsb(nominal):
     """The nominal LSB, the drawn DAC's full-scale span over 1023 codes."""
     nominal = np.asarray(nominal, dtype=float)
@@ -193,6 +288,8 @@ def figures(currents, nominal):
     """
     step = lsb(nominal)
     table = steps(currents, step)
+    if not np.all(np.isfinite(table)):
+        raise WaveError("a seed's current is not finite")
     seed, code = np.unravel_index(np.argmax(table), table.shape)
     low_seed, low_code = np.unravel_index(np.argmin(table), table.shape)
     return {
@@ -207,24 +304,13 @@ def figures(currents, nominal):
     }
 
 
-def sweep_part(corner, cells, vctl, vbp, part):
-    """Sweep one group of copies in its own folder and return their currents."""
-    folder = spice.prepare(corner.folder / f"sweep{part}")
-    deck = sweep_deck(corner.header, corner.netlist, cells, vctl, vbp, folder / "sweep.sp")
-    start = time.monotonic()
-    spice.run(deck, folder)
-    print(f"part {part}: {len(cells)} copies swept in {(time.monotonic() - start) / 60:.2f} min",
-          flush=True)
-    return read_sweep(folder / SWEEP_FILE, len(cells))
-
-
 def main():
     corner = spice.Corner.from_env()
     start = time.monotonic()
     cell = subcircuit(Path(corner.netlist).read_text(), CELL)
     count = transistor_count(cell)
     print(f"dac at {corner.name}: {count} transistors a copy, {SEEDS} seeds of "
-          f"{SIGMA_MV:g} mV on {WORKERS} workers", flush=True)
+          f"{SIGMA_MV:g} mV", flush=True)
 
     # Find the control voltage at the lock code
     folder = spice.prepare(corner.folder / "lock")
@@ -232,26 +318,60 @@ def main():
                                               folder / "lock.sp"), folder))
     print(f"vctl at code {LOCK_CODE} is {vctl:.4f} V with vbp at {vbp:.4f} V", flush=True)
 
-    # Sweep the drawn DAC and every seed
-    # Copy 0 is the cell as drawn and copy n its seed-n instance.
+    # Read every source of the drawn DAC and each seed, steered and dumped
+    # Copy 0 is the cell as drawn and copy n its seed-n instance. Both states are read,
+    # because the shunt on an off steer device's internal drain node still takes about 40 pA
+    # from vctl, which over 36 sources put code 0 0.12 LSB off at ss when only the steered
+    # state was read.
     cells = [with_mismatch(cell, f"{CELL}_nominal", [])]
     cells += [with_mismatch(cell, f"{CELL}_seed{seed}",
                             draw_offsets(seed, count, SIGMA_MV * 1e-3))
               for seed in range(1, SEEDS + 1)]
-    groups = np.array_split(np.arange(len(cells)), WORKERS)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        parts = list(pool.map(lambda part: sweep_part(corner, [cells[i] for i in groups[part]],
-                                                      vctl, vbp, part), range(WORKERS)))
-    currents = np.vstack(parts)
+    sensed_cells = [sensed(lines, lines[0].split()[1] + "_sensed") for lines in cells]
+    states = {}
+    for code in (CODES - 1, 0):
+        folder = spice.prepare(corner.folder / f"sense{code}")
+        deck = sense_deck(corner.header, corner.netlist, sensed_cells, vctl, vbp, code,
+                          folder / "sense.sp")
+        log = spice.run_with_retries(deck, folder, SENSE_RETRIES)
+        states[code] = read_sources(log, len(cells), vctl)
+        print(f"{len(cells)} copies sensed at code {code} after "
+              f"{(time.monotonic() - start) / 60:.2f} min", flush=True)
+    (base, steered), (base_dumped, dumped) = states[CODES - 1], states[0]
+    print(f"base leg moves by at most {np.max(np.abs(base - base_dumped)) * 1e12:.1f} pA "
+          f"between codes {CODES - 1} and 0", flush=True)
+
+    # Compose every code and find the steps
+    currents = compose(base, steered, dumped)
+    found = figures(currents[1:], currents[0])
+    step = lsb(currents[0])
+
+    # Check the composition on the drawn DAC and the worst seed
+    worst = found["worst_seed"]
+    codes = sorted(set(SPOT_CODES) | {found["worst_code"] - 1, found["worst_code"]})
+    measured = []
+    for code in codes:
+        folder = spice.prepare(corner.folder / f"spot{code}")
+        deck = spot_deck(corner.header, corner.netlist, [cells[0], cells[worst]], vctl, vbp,
+                         code, folder / "spot.sp")
+        measured.append(read_spot(spice.run_with_retries(deck, folder, SPOT_RETRIES), 2))
+        print(f"code {code}: drawn {measured[-1][0] * 1e6:.5f} uA, composed "
+              f"{currents[0, code] * 1e6:.5f} uA; seed {worst} {measured[-1][1] * 1e6:.5f} uA, "
+              f"composed {currents[worst, code] * 1e6:.5f} uA", flush=True)
+    error, copy, column = spot_error(np.array(measured).T, currents[[0, worst]][:, codes], step)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"sweep took {(time.monotonic() - start) / 60:.2f} min and "
+    print(f"bench took {(time.monotonic() - start) / 60:.2f} min and "
           f"{(used.ru_utime + used.ru_stime) / 60:.2f} CPU min", flush=True)
 
     # Report the drawn DAC's range, then the steps
     for code in REPORT_CODES:
         print(f"i_code{code}_ua = {currents[0, code] * 1e6:.5f}")
-    for name, value in figures(currents[1:], currents[0]).items():
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    print(f"spot_error_lsb = {error:.4g}")
+    if error > SPOT_LIMIT_LSB:
+        raise WaveError(f"the composed current is {error:.3g} LSB off the simulated one at code "
+                        f"{codes[column]} of {'seed ' + str(worst) if copy else 'the drawn DAC'}")
 
 
 if __name__ == "__main__":
