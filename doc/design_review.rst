@@ -114,62 +114,62 @@ The landed netlists and loop bench were read again after the first loop locked, 
      - The kit's cards hold no junction parameters, so every device had zero junction capacitance. At ss, band 0 at code 1023 with the real divider, buffer and load ran at 9.14 GHz without areas and 6.97 GHz with them (with a heavier area rule than the one adopted).
      - high
      - Every transistor gives ``asej adej psej pdej`` from its fin count by the rule in the cells' guide, with a shared diffusion inside a series stack. The ring and bank were resized with them.
-     - REVIEW_JUNCTION
+     - The ``vco`` bench at tt, ss and ff with junctions (rows ``vco_fmin``, ``vco_fmax``, ``vco_overlap``), and the ``div`` bench's fastest-ring run (row ``divider_fastest``).
    * - Bias noise
      - A ``.noise`` run at tt, code 301, found 1.9e-11 A/√Hz of bias and DAC current noise into ``vctl`` against 2.0e-12 A/√Hz from the ring's diode alone, an amplitude ratio of 9.5 (a power ratio of 90), which gives about 12 to 16 ps rms.
      - high
      - An RC on the bias line (cell ``biasfilt``) with its corner far below the loop bandwidth, its capacitor to the rail of the mirrored sources, and a switch that shorts the resistor in ``RESET`` and ``BIAS``.
-     - REVIEW_BIAS
+     - The ``startup`` bench's noise run at tt, which prints the line's current noise into ``vctl`` with and without the filter, and the ``model`` bench's ``in_bias_pa_rthz`` and jitter by source. At 1 MHz the filtered line still carries about 8 times the diode's amplitude, set by the filter resistor's own noise, so the jitter rows stay pending.
    * - DAC mismatch
      - The binary DAC's one-fin units run in weak inversion. Over 40 seeds the step at 511 to 512 had a sigma of 11 LSB, and 16 seeds stepped down, which gives a limit cycle of 10 to 20 ps at the lock code.
      - high
      - Unary upper bits and binary lower bits, each unit the average of several separate devices, each unary cell a little below its binary span.
-     - REVIEW_DAC
+     - The ``dac`` bench over 30 fixed seeds at every corner (row ``dac_step``). The row is missed, at 28.7 LSB at tt, and stays pending with its attempts.
    * - Pump range
      - At ss the up source left its knee near ``vctl`` = 0.46 V while the loop used up to 0.438 V, and the trim sat at 14 of 15 at tt, with g at 0.23 at trim 15 at ff.
      - medium
      - The pump is re-centred so that trim 8 gives g = 0.29 at tt, with compliance above the highest ``vctl`` of any corner.
-     - REVIEW_PUMP
+     - The ``pfdcp`` bench's ``updn_match_pct`` at 0.46 V and ``updn_match_margin_pct`` 50 mV above it, and the ``model`` bench's pump ratio over every trim code.
    * - Pole
      - The ``vctl`` pole measured 72 MHz against the planned 100 MHz, because ``C_rip`` was sized without the starving devices' gate capacitance.
      - medium
      - ``C_rip`` is sized with that capacitance counted.
-     - REVIEW_POLE
+     - The ``vco`` bench's pole from a one-bit DAC step in the running ring (100.6 MHz at tt), and the ``model`` bench's ``pole_mhz``.
    * - Overlap
      - At zero phase error UP and DN were both high for about 30 ps, and the pump's mismatch acts during that time.
      - medium
      - The clear path acts on UP and DN through the pass devices directly.
-     - REVIEW_OVERLAP
+     - The ``pfdcp`` bench's ``overlap_ps`` and ``zero_charge_fc`` at every corner (28 ps at tt, from 37 ps).
    * - Start transient
      - At t = 0 the logic lines were not at their preset (code bit 0 low, 14.8 µA from the DAC against 20.9 µA), and enabling the parked pump pulled 0.75 to 1.1 fC, so ``vctl`` sagged 3 to 6 mV before the first regular edge. This caused the first-cycle miss at every corner and the wrong-way first step at ss.
      - high
      - Every logic line sits at its preset at the operating point, the pump is enabled before the first regular edge, and that edge comes at least three ``vctl`` time constants after the early pulse.
-     - REVIEW_START
+     - The loop bench's settling run, whose logic lines are held at their boot levels at the operating point, and its ``first_state``.
    * - Chord gain
      - g came from a chord over codes 250 to 570, which is 28% high at ff.
      - medium
      - g comes from the local slope at the preset ``vctl``.
-     - REVIEW_CHORD
+     - The loop bench's ``model_g`` from the local slope, and ``tests/test_presets.py``.
    * - Fitted ring
      - The fitted ring was measured before the ``vctl`` pole had settled and ran 0.5 to 0.66% fast, and the DAC's capacitance was counted twice in its load.
      - medium
      - The ring is measured after four time constants, and the DAC's capacitance is counted once.
-     - REVIEW_FIT
+     - The loop bench's fit runs, and ``tests/test_loop.py``.
    * - Divider fit
      - The behavioural divider had no chain delay and a fixed high time.
      - low
      - The loop bench measures the chain delay and high time at its corner and gives them to the behavioural divider.
-     - REVIEW_DIVFIT
+     - The loop bench's own short transistor run of the divider at its corner.
    * - Model comparison
      - The figure compared the 64-cycle bang-bang acquisition, and moving its window by two cycles moved it from 37% to 82%, while the transistor run's own decay gave g = 0.284 against the model's 0.281.
      - high
      - One transistor run a corner takes a reference phase step of about 100 ps after the ``vctl`` pole has settled, and is compared cycle by cycle over 16 cycles with the model started from the same state.
-     - REVIEW_MODEL
+     - Row ``model_agreement`` on the transistor phase step at every corner, with ``settling_model_err_pct`` printed beside it, and the fit's test on a synthetic response with known g, pole, drift and residual in ``tests/test_phase.py``.
    * - Spur
      - The spur moved from -58 to -76 dBc with the record length, and the integral path's limit cycle put tones near f_ref/8 at -48 to -53 dBc.
      - medium
      - The f_ref tone is taken over at least 128 locked cycles with a Hann window, and the largest limit-cycle tone is printed beside it.
-     - REVIEW_SPUR
+     - Row ``ref_spur`` over at least 128 locked cycles, with ``limit_tone_dbc`` and ``spur_cycles`` printed, and the tone test in ``tests/test_phase.py``.
 
 Review of the changed plan
 --------------------------
@@ -187,7 +187,7 @@ Review of the changed plan
      - The bias line filter's time constant of 0.46 to 0.76 µs at ss leaves the line 12 to 20% of its travel when the search starts, so the search keeps a band several steps too fast and ``cal_fail`` follows.
      - high
      - A switch shorts the filter's resistor in ``RESET`` and ``BIAS`` and opens when the search starts. The logic drives it from ``bias_fast``.
-     - REVIEW_P1
+     - The ``startup`` bench at tt, ss and ff (row ``bias_settle``, at most 102 ns).
    * - P2
      - A preset start stepped 8 LSB a sign, so a 200 ps start walked the code 48 LSB off the preset and the fine step began about 91 cycles in.
      - high
@@ -202,9 +202,9 @@ Review of the changed plan
      - With 15 mV on every device, a 5 + 5 segmented DAC still has a boundary step sigma of 2.7 LSB, and a +3σ step of 9 LSB gives a 21 ps limit cycle.
      - medium
      - Units average separate devices, unary cells overlap their binary span, and the bound is on the largest step, 1.7 LSB.
-     - REVIEW_P4
+     - The ``dac`` bench (row ``dac_step``), still missed and pending, and the ``model`` bench's limit cycle at the largest step found.
    * - P5
      - The benches packed onto 8 cores in 60 to 64 minutes before the model bench and the faults.
      - medium
      - One transistor run a corner serves both the count and the phase step, the divider steps through its ratios in one deck, the detector fault aims at the points near zero, and the model bench is budgeted at 15 minutes.
-     - REVIEW_P5
+     - ``.ci/run`` prints each bench's minutes. The divider bench still runs one deck a ratio, because one deck a corner would save about 15%.

@@ -14,8 +14,11 @@ SOURCES = {
     "vco": "transistors",
     "div": "transistors",
     "pfdcp": "transistors",
+    "dac": "transistors, 30 fixed mismatch seeds",
+    "startup": "transistors",
     "loop": "settling run (transistor detector, pump, DAC, bias and flop, fitted ring) "
             "and transistor run",
+    "model": "model from this corner's transistor block runs",
     "reset": "RTL in Icarus",
 }
 
@@ -83,11 +86,16 @@ def status(spec, value, pending, others):
     return text
 
 
-# Loop figures that no row judges, printed beside the table
-LOOP_EXTRAS = ("settling_locked", "dac_spread_lsb", "first_state", "form_two_run",
-               "settling_s_per_cycle", "check_s_per_cycle", "check_count_ok", "check_sign_ok",
-               "check_ratio_per_cycle", "check_end_ps", "preset_band", "preset_code",
-               "preset_trim", "model_g", "model_pole_mhz")
+# Figures that no row judges, printed beside the table
+EXTRAS = {
+    "loop": ("settling_locked", "dac_spread_lsb", "first_state", "fine_step_cycle", "spur_cycles",
+             "limit_tone_dbc", "settling_model_err_pct", "step_rate_err_pct", "step_gap_pct",
+             "check_count_ok", "check_sign_ok", "preset_band", "preset_code", "preset_trim",
+             "model_g", "model_pole_mhz", "settling_minutes", "check_minutes"),
+    "model": ("pole_mhz", "detector_slope", "dac_step_lsb", "flop_sigma_ps", "limit_cycle_ps",
+              "dac_swing_lsb", "rj_4g0625_bias_ps", "rj_4g0625_dac_ps", "rj_4g0625_diode_ps",
+              "rj_4g0625_ring_ps", "rj_4g0625_pump_ps", "rj_4g0625_flop_ps"),
+}
 
 
 def read_printed(log):
@@ -103,12 +111,13 @@ def read_printed(log):
     return found
 
 
-def extras_table(printed):
-    missing = [name for name in LOOP_EXTRAS if name not in printed]
+def extras_table(bench, printed):
+    names = EXTRAS[bench]
+    missing = [name for name in names if name not in printed]
     if missing:
-        raise ValueError(f"the loop log at tt lacks {', '.join(missing)}")
-    lines = ["| Loop figure at tt | Value |", "|---|---|"]
-    lines += [f"| `{name}` | {printed[name]:.4g} |" for name in LOOP_EXTRAS]
+        raise ValueError(f"the {bench} log at tt lacks {', '.join(missing)}")
+    lines = [f"| {bench.capitalize()} figure at tt | Value |", "|---|---|"]
+    lines += [f"| `{name}` | {printed[name]:.4g} |" for name in names]
     return "\n".join(lines)
 
 
@@ -135,8 +144,9 @@ def main(argv):
         return 2
     values = read_values(Path(argv[0]), "tt")
     others = {corner: read_values(Path(argv[0]), corner) for corner in ("ss", "ff")}
-    loop_log = Path(argv[0]).parent / "loop" / "tt" / "command.log"
-    extras = extras_table(read_printed(loop_log))
+    extras = "\n\n".join(
+        extras_table(bench, read_printed(Path(argv[0]).parent / bench / "tt" / "command.log"))
+        for bench in EXTRAS)
     if not values:
         print(f"{argv[0]} holds no figure at tt", file=sys.stderr)
         return 1

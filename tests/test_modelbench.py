@@ -227,42 +227,6 @@ def test_cycle_jitter_of_white_frequency_noise():
 
 # Detector, pump and DAC
 
-def detector_points(gain=11e-6, small=0.9, offset=0.02e-15):
-    errors = np.array([200e-12, -200e-12, 10e-12, -10e-12, 5e-12, -5e-12])
-    charges = np.where(np.abs(errors) < 100e-12, small * gain * errors, gain * errors) + offset
-    return errors, charges
-
-
-def test_charge_slopes_known_answer():
-    gain, slope = mb.charge_slopes(*detector_points())
-    assert gain == pytest.approx(11e-6, rel=1e-9)
-    assert slope / gain == pytest.approx(0.9, rel=1e-9)
-
-
-def test_charge_slopes_catch_a_swapped_pump():
-    errors, charges = detector_points()
-    with pytest.raises(WaveError):
-        mb.charge_slopes(errors, -charges)
-
-
-def test_charge_slopes_need_their_points():
-    errors, charges = detector_points()
-    with pytest.raises(WaveError):
-        mb.charge_slopes(errors[1:], charges[1:])
-    with pytest.raises(WaveError):
-        mb.charge_slopes(errors[[0, 1, 2, 4]], charges[[0, 1, 2, 4]])
-    with pytest.raises(WaveError):
-        mb.charge_slopes(errors, charges[:-1])
-
-
-def test_pulse_width():
-    t = np.arange(0, 1e-9, 1e-12)
-    v = np.where((t > 0.3e-9) & (t < 0.337e-9), 0.7, 0.0)
-    assert mb.pulse_width(t, v, 0.35, 0.0, 1e-9) == pytest.approx(37e-12, abs=1.5e-12)
-    assert mb.pulse_width(t, np.zeros_like(t), 0.35, 0.0, 1e-9) == 0.0
-    with pytest.raises(WaveError):
-        mb.pulse_width(t, np.where(t > 0.3e-9, 0.7, 0.0), 0.35, 0.0, 1e-9)
-
 
 def test_largest_step_in_both_orders():
     currents = [10.0, 11.0, 12.6, 13.6]
@@ -400,30 +364,6 @@ def write_waves(path, t, columns):
     np.savetxt(path, data)
 
 
-def test_read_detector_charges(tmp_path):
-    t = np.arange(0, 24.4e-9, 1e-12)
-    current = np.zeros_like(t)
-    up = np.zeros_like(t)
-    dn = np.zeros_like(t)
-    for n, error in enumerate(mb.detector_cycles()):
-        edge = mb.DETECTOR_FIRST_EDGE_S + n * mb.T_REF_S
-        up[(t >= edge) & (t < edge + 40e-12 + max(error, 0))] = 0.7
-        dn[(t >= edge) & (t < edge + 40e-12 + max(-error, 0))] = 0.7
-        current[(t >= edge) & (t < edge + 1e-9)] = 1e-5 * error / 1e-9
-    path = tmp_path / "detector.txt"
-    write_waves(path, t, [current, up, dn])
-    errors, charges, overlap = mb.read_detector(path, 0.7)
-    assert charges == pytest.approx(1e-5 * errors, rel=1e-2, abs=1e-19)
-    assert overlap == pytest.approx(40e-12, abs=1.5e-12)
-
-
-def test_read_detector_garbled_file_fails(tmp_path):
-    path = tmp_path / "detector.txt"
-    path.write_text("0 1 2\n1 x 3\n")
-    with pytest.raises(WaveError):
-        mb.read_detector(path, 0.7)
-    with pytest.raises(WaveError):
-        mb.read_detector(tmp_path / "missing.txt", 0.7)
 
 
 def test_read_sweep_frequencies_and_pole(tmp_path):
@@ -470,3 +410,20 @@ def test_figures_refuse_a_figure_that_could_not_be_computed(monkeypatch, tmp_pat
     monkeypatch.setattr(mb, "measure", lambda corner, folder, trims: (None, {"pole_mhz": 66.0}))
     results = mb.figures(FakeCorner(), tmp_path)
     assert results["bw_min_mhz"] == 15.0
+
+
+def test_run_detector_takes_the_sweeps_slope_and_overlap(monkeypatch):
+    edges = {"up_rise": 1.0e-9, "up_fall": 1.05e-9, "dn_rise": 1.01e-9, "dn_fall": 1.04e-9}
+    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner: ([[0.0, 1.6e-9, 1, 0.0]], edges))
+    monkeypatch.setattr(mb.pfdcp, "figures",
+                        lambda rows: {"slope_small_ratio": 0.9, "k_fc_per_ps": 0.0221})
+    slope, gain, overlap = mb.run_detector(None)
+    assert slope == 0.9
+    assert gain == pytest.approx(22.1e-6)
+    assert overlap == pytest.approx(mb.pfdcp.overlap(**edges))
+
+
+def test_run_detector_without_edges_fails(monkeypatch):
+    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner: ([[0.0, 1.6e-9, 1, 0.0]], None))
+    with pytest.raises(mb.WaveError):
+        mb.run_detector(None)

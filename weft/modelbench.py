@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from weft import decks, model, presets, spice
+from weft import decks, model, pfdcp, presets, spice
 from weft.vco import window_mean
 from weft.wave import WaveError, crossings, read_wrdata
 
@@ -79,24 +79,9 @@ BIAS_POINTS = 12
 NOISE_GRID = "dec 10 1e4 1e10"
 REPORT_HZ = 1e6
 
-# Detector and pump run: warm-up cycles, then the phase errors measured
-DETECTOR_FIRST_EDGE_S = 1.0e-9
-DETECTOR_WARM_CYCLES = 2
-LARGE_ERROR_S = 200e-12
-SMALL_ERRORS_S = (10e-12, -10e-12, 5e-12, -5e-12)
-DETECTOR_TRIM = 8
+
+# Edge time of the bench's clock sources
 CLOCK_EDGE_S = 20e-12
-CHARGE_BEFORE_S = 0.5e-9
-CHARGE_AFTER_S = 1.0e-9
-
-# The divided clock falls this long after the reference whatever the phase error, because
-# ngspice stalls on a too-small step where the two falling edges lie a few ps apart.
-FALL_OFFSET_S = 0.3e-9
-
-# ngspice stalls on a too-small step where a 2 ps step lands on a source's corner (at tt, on
-# the reference's falling edge after the +5 ps cycle). A 1.9 ps cap moves the time points.
-DETECTOR_MAX_STEP = "1.9p"
-DETECTOR_RETRIES = (("a 1.7 ps step cap", {" 0 1.9p\n": " 0 1.7p\n"}),) + spice.RETRIES
 
 # DAC codes either side of each lock code
 DAC_STEP_SPAN = 4
@@ -311,41 +296,6 @@ def ring_phase_noise(f_hz, nodes):
     return total / (2 * math.pi * f_hz) ** 2
 
 
-def charge_slopes(errors_s, charges_c, large_s=LARGE_ERROR_S):
-    """Large-signal gain K from +-large_s, and the slope through the small errors.
-
-    Returns (K, small slope), both in C/s. A K that is not positive means the pump
-    runs the wrong way.
-    """
-    errors_s = np.asarray(errors_s, dtype=float)
-    charges_c = np.asarray(charges_c, dtype=float)
-    if errors_s.shape != charges_c.shape or not np.all(np.isfinite(charges_c)):
-        raise WaveError("each phase error needs one finite charge")
-    plus = np.isclose(errors_s, large_s, rtol=0, atol=1e-15)
-    minus = np.isclose(errors_s, -large_s, rtol=0, atol=1e-15)
-    if np.count_nonzero(plus) != 1 or np.count_nonzero(minus) != 1:
-        raise WaveError(f"the gain needs one point at each of +-{large_s * 1e12:g} ps")
-    gain = float((charges_c[plus][0] - charges_c[minus][0]) / (2 * large_s))
-    if not gain > 0:
-        raise WaveError(f"the pump's charge falls with phase error (K = {gain:.3g} C/s)")
-    small = np.abs(errors_s) < large_s / 2
-    if np.count_nonzero(errors_s[small] > 0) < 1 or np.count_nonzero(errors_s[small] < 0) < 1:
-        raise WaveError("the small slope needs points of both signs")
-    slope = float(np.polyfit(errors_s[small], charges_c[small], 1)[0])
-    return gain, slope
-
-
-def pulse_width(t, v, level, start_s, stop_s):
-    """Length of the first high pulse of v inside a window, zero when it never rises."""
-    rises = crossings(t, v, level, "rise")
-    falls = crossings(t, v, level, "fall")
-    rises = rises[(rises >= start_s) & (rises <= stop_s)]
-    if rises.size == 0:
-        return 0.0
-    falls = falls[falls > rises[0]]
-    if falls.size == 0 or falls[0] > stop_s:
-        raise WaveError(f"a pulse from {rises[0]:g} s does not end inside its window")
-    return float(falls[0] - rises[0])
 
 
 def largest_step_lsb(currents_a, lsb_a):
@@ -643,68 +593,6 @@ def dac_step_deck(corner, cases, vbp_v, path):
     return path
 
 
-def clock_source(name, node, edges, vdd):
-    """A clock from an ideal source through a line driver: edges is a list of (rise, fall).
-
-    The source gives the complement, because the driver inverts. Each edge takes 20 ps.
-    """
-    points = [f"0 {vdd:.4f}"]
-    for rise, fall in edges:
-        points.append(f"{rise:.6e} {vdd:.4f} {rise + CLOCK_EDGE_S:.6e} 0 "
-                      f"{fall:.6e} 0 {fall + CLOCK_EDGE_S:.6e} {vdd:.4f}")
-    return [f"V{name} {name}_src 0 pwl(" + points[0],
-            *[f"+ {point}" for point in points[1:]],
-            "+ )",
-            f"X{name}_inv 0 vdd {name}_src {node} {decks.INVERTER}",
-            f"Cw_{name} {node} 0 {{cwire*cfac}}"]
-
-
-def detector_cycles():
-    """Phase error of every reference cycle of the detector run."""
-    return ([0.0] * DETECTOR_WARM_CYCLES + [LARGE_ERROR_S, -LARGE_ERROR_S]
-            + list(SMALL_ERRORS_S))
-
-
-def detector_deck(corner, path):
-    """Detector and pump on the real vctl load, one phase error a reference cycle.
-
-    Both clocks give one early pulse first, which sets the detector's state, as in
-    the loop's runs.
-    """
-    vdd = corner.vdd
-    early = [decks.EARLY_PULSE]
-    ref_edges, fb_edges = list(early), list(early)
-    for n, error in enumerate(detector_cycles()):
-        edge = DETECTOR_FIRST_EDGE_S + n * T_REF_S
-        ref_edges.append((edge, edge + T_REF_S / 2))
-        fb_edges.append((edge + error, edge + T_REF_S / 2 + FALL_OFFSET_S))
-    stop = DETECTOR_FIRST_EDGE_S + (len(detector_cycles()) - 1) * T_REF_S + CHARGE_AFTER_S
-    lines = decks.header(corner, "weft detector and pump charge")
-    lines += decks.level({**decks.code_bits(CENTRE_CODE), **decks.trim_bits(DETECTOR_TRIM)})
-    lines += clock_source("ref", "ref_a", ref_edges, vdd)
-    lines += clock_source("fb", "fb_a", fb_edges, vdd)
-    lines += [
-        "Xpfd ref_a fb_a up upb dn dnb vdd 0 pfd",
-        "Vcp_en cp_en 0 {vdd}",
-        "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl_cp vdd 0 cp",
-        "Vcharge vctl_cp vctl 0",
-        "Vbias_en bias_en 0 {vdd}",
-        "Xbias bias_en vbp vbn vdd 0 bias",
-        "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
-        "Xring vctl n1 n2 n3 vdd 0 ring",
-        "* Gear at a 2 ps step, as in the detector's own bench",
-        ".options method=gear",
-        ".control",
-        "set noaskquit",
-        f"tran 1p {stop:.6e} 0 {DETECTOR_MAX_STEP}",
-        "wrdata detector.txt i(vcharge) v(up) v(dn)",
-        f'echo "{spice.DONE}"',
-        ".endc",
-        ".end",
-    ]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
 
 def flop_decks(corner, edge_path, noise_path):
     """The flop's divided-clock input: its edge from a line driver, and its input noise.
@@ -929,33 +817,18 @@ def run_vctl_noise(corner, folder, code, trim, vctl_v, vbp_v, duty):
                   "bias": vbp_density * gain ** 2}
 
 
-def read_detector(path, vdd):
-    """Charge of each measured cycle, and the up and down overlap at the small errors."""
-    waves = read_wrdata(path, ["charge", "up", "dn"])
-    t, current = waves["charge"]
-    errors, charges, overlaps = [], [], []
-    for n, error in enumerate(detector_cycles()):
-        if n < DETECTOR_WARM_CYCLES:
-            continue
-        edge = DETECTOR_FIRST_EDGE_S + n * T_REF_S
-        start, stop = edge - CHARGE_BEFORE_S, edge + CHARGE_AFTER_S
-        charges.append(window_mean(t, current, start, stop) * (stop - start))
-        errors.append(error)
-        if abs(error) < LARGE_ERROR_S / 2:
-            widths = [pulse_width(*waves[name], vdd / 2, start, stop) for name in ("up", "dn")]
-            overlaps.append(min(widths))
-    return np.array(errors), np.array(charges), float(np.mean(overlaps))
 
+def run_detector(corner):
+    """Detector and pump slope near zero as a share of K, K in amperes, and the overlap in s.
 
-def run_detector(corner, folder):
-    folder = spice.prepare(folder)
-    deck = detector_deck(corner, folder / "detector.sp")
-    print("  detector and pump: phase errors of +-200, +-10 and +-5 ps", flush=True)
-    errors, charges, overlap = spice.run_with_retries(
-        deck, folder, DETECTOR_RETRIES,
-        read=lambda log: read_detector(folder / "detector.txt", corner.vdd))
-    gain, slope = charge_slopes(errors, charges)
-    return slope / gain, gain, overlap
+    The sweep is the detector and pump bench's own, run afresh at this corner.
+    """
+    print("  detector and pump: the detector and pump sweep", flush=True)
+    rows, edges = pfdcp.sweep(corner)
+    if edges is None:
+        raise WaveError("the detector and pump sweep printed no edges at zero phase error")
+    found = pfdcp.figures(rows)
+    return found["slope_small_ratio"], found["k_fc_per_ps"] * 1e-3, pfdcp.overlap(**edges)
 
 
 def run_flop(corner, folder):
@@ -1101,7 +974,7 @@ def measure(corner, folder, trims):
     # Sweep the bands at the centre code, and run the detector and the flop beside it
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         centre_job = pool.submit(run_sweep, corner, folder / "sweep_460", CENTRE_CODE)
-        detector_job = pool.submit(run_detector, corner, folder / "detector")
+        detector_job = pool.submit(run_detector, corner)
         flop_job = pool.submit(run_flop, corner, folder / "flop")
         centre = centre_job.result()
 
