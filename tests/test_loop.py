@@ -83,23 +83,33 @@ def test_settling_trace_from_files(tmp_path):
     assert trace.seconds == 12.0
 
 
-def test_regular_start_meets_the_second_edge_after_the_early_pulse():
-    # Edges at 0.2 ns (inside the early pulse), 0.73 ns (closes it), 3.81 ns and 7.0 ns
-    edges = np.array([0.2, 0.73, 3.81, 7.0]) * 1e-9
-    start = loop.regular_start(edges)
-    assert start == pytest.approx(3.81e-9)
-    # The first edge after the pulse never starts the regular cycles
-    assert start > 3e-9
+def test_regular_start_meets_the_first_edge_after_the_early_pulse():
+    # Edges at 0.2 ns (inside the early pulse), then 0.73 ns, 3.81 ns and 7.0 ns
+    print("regular start at tt-like edges")
+    assert loop.regular_start(np.array([0.2, 0.73, 3.81, 7.0]) * 1e-9) == pytest.approx(0.73e-9)
+    # At ff the first edge after the pulse came at 2.87 ns and must be met
+    assert loop.regular_start(np.array([0.25, 2.866, 6.07]) * 1e-9) == pytest.approx(2.866e-9)
 
 
 @pytest.mark.parametrize("edges", [
-    [0.73e-9],                  # only the edge that closes the early pulse
-    [0.73e-9, 2.5e-9],          # second edge too soon after the start
+    [0.2e-9],                   # only an edge inside the early pulse
+    [0.55e-9, 3.6e-9],          # first edge too close to the early pulse for a reference edge
     [],                         # no edge at all
 ])
-def test_regular_start_fails_without_a_settled_second_edge(edges):
+def test_regular_start_fails_without_an_edge_clear_of_the_early_pulse(edges):
     with pytest.raises(spice.SpiceError):
         loop.regular_start(np.array(edges))
+
+
+def test_locating_run_holds_the_pump_off(tmp_path):
+    print("locating deck without the pump's enable from the logic")
+    found = replace(presets_at(), nodeset={"vbp": 0.45, "vbn": 0.3})
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    off = loop.check_deck(corner, found, tmp_path / "off.sp", 8, 325, 1.0, 7e-9,
+                          pump=False).read_text()
+    on = loop.check_deck(corner, found, tmp_path / "on.sp", 8, 325, 1.0, 7e-9).read_text()
+    assert "Xoff_cp_en 0 vdd vdd cp_en" in off and "Xdrv_cp_en" not in off
+    assert "Xdrv_cp_en" in on and "Xoff_cp_en" not in on
 
 
 def test_ring_counts_known_and_a_slip_caught():

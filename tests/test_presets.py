@@ -56,18 +56,26 @@ def test_nearest_band_in_ln_f():
 
 
 def test_trim_law():
-    assert [presets.trim_scale(t) for t in (0, 7, 8, 15)] == [0.5, 1.0, 1.0, 2.0]
-    assert presets.trim_scale(3) == pytest.approx(10 / 14)
-    assert presets.trim_scale(11) == pytest.approx(20 / 14)
+    assert presets.trim_scale(8) == 1.0
+    assert presets.trim_scale(0) == pytest.approx(7 * 19 / 304)
+    assert presets.trim_scale(7) == pytest.approx(7 * 40 / 304)
+    assert presets.trim_scale(15) == pytest.approx(16 * 40 / 304)
+    assert presets.trim_scale(3) == pytest.approx(7 * 28 / 304)
+    assert presets.trim_scale(11) == pytest.approx(16 * 28 / 304)
+    # Code 8 stays above code 7, and code 15 passes twice code 8
+    assert presets.trim_scale(7) < presets.trim_scale(8) < presets.trim_scale(15) / 2
+    scales = [presets.trim_scale(t) for t in range(16)]
+    assert scales == sorted(scales)
 
 
 def test_trim_for_known_scale():
     # alpha 0.4 and I_cp/I_ctl 0.6 at trim 8 give g 0.24, so g 0.29 needs 1.21 times: trim 9
     print([round(0.24 * presets.trim_scale(t), 3) for t in range(16)])
     assert presets.trim_for(0.29, 0.4, 0.6) == 9
-    assert presets.trim_for(0.29, 0.4, 0.725) == 7
-    assert presets.trim_for(0.29, 0.8, 0.6) == 1
+    assert presets.trim_for(0.29, 0.4, 0.725) == 8
+    assert presets.trim_for(0.29, 0.8, 0.6) == 2
     assert presets.trim_for(0.29, 0.4, 0.25) == 15
+    assert presets.trim_for(0.29, 0.4, 1.6) == 0
     with pytest.raises(spice.SpiceError):
         presets.trim_for(0.29, 0.0, 0.6)
 

@@ -27,8 +27,8 @@ CHECK_STEP_S = 30e-12
 REF_STEP_INDEX = 10
 REF_STEP_S = 100e-12
 COMPARE_CYCLES = 16
-# Least time from the transistor run's start to its first regular reference edge
-CHECK_LEAST_START_S = 3e-9
+# Least time from the early pulse's end to the divided-clock edge that starts the regular cycles
+CHECK_LEAST_GAP_S = 0.15e-9
 
 # Largest time step of each run
 # ngspice takes truncation error from the OSDI devices' reactive nodes, so the edges set their
@@ -266,9 +266,14 @@ def oscillator_edges(t, advance_ps, start_s, stop_s):
     return np.interp(whole, cycles, t[keep])
 
 
-def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=None):
-    """The whole transistor PLL started at a held code, with an optional reference step."""
-    used = decks.CODE + decks.SEG + decks.TRIM + ["cp_en", "bias_en", "bias_fast"] + decks.RATIO
+def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=None, pump=True):
+    """The whole transistor PLL started at a held code, with an optional reference step.
+
+    Without pump, a kit inverter holds the pump's enable low in place of the logic.
+    """
+    used = decks.CODE + decks.SEG + decks.TRIM + ["bias_en", "bias_fast"] + decks.RATIO
+    if pump:
+        used.append("cp_en")
     lines = decks.header(corner, "weft loop transistor run", ["vco", "divider", "pll_core"],
                          nodeset={**presets.nodeset, **{f"xcore.n{i}": corner.vdd / 2
                                                          for i in (1, 2, 3)}},
@@ -283,6 +288,8 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
         "Cw_clkout clkout 0 {cwire*cfac}",
     ]
     lines += decks.logic(used, fb="fb")
+    if not pump:
+        lines += [f"Xoff_cp_en 0 vdd vdd cp_en {decks.INVERTER}"]
     lines += [
         "* Hold one ring node while the operating point is solved, because the divider's",
         "* latches have no clean state with the ring at its balance point.",
@@ -304,18 +311,18 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
 def regular_start(fb_edges):
     """The divided-clock edge that the transistor run's first regular reference edge meets.
 
-    The first divided-clock edge after the early pulse closes that pulse's up state, and the
-    reference meets the next one, a little ahead of it. A later edge would leave that one
-    unmatched, and the detector would hold the pump down until the reference came (at ff this
-    slowed the ring by a quarter before the run's first regular cycle).
+    The reference meets the first divided-clock edge after the early pulse, a little ahead of
+    it, and every later one. If that edge closes the early pulse's up state, the reference
+    edge ahead of it changes nothing. If the early pulse was already closed, a missing
+    reference edge would leave the detector's down side on for a whole period, and at ff the
+    pump then stopped the ring.
     """
     fb_edges = np.asarray(fb_edges, dtype=float)
     fb_edges = fb_edges[fb_edges > decks.EARLY_PULSE[1]]
-    if fb_edges.size < 2 or fb_edges[1] < CHECK_LEAST_START_S:
-        raise spice.SpiceError("no second divided-clock edge after "
-                               f"{CHECK_LEAST_START_S * 1e9:g} ns in the transistor run: "
-                               f"{np.round(fb_edges * 1e9, 3)} ns")
-    return float(fb_edges[1])
+    if fb_edges.size == 0 or fb_edges[0] < decks.EARLY_PULSE[1] + CHECK_LEAST_GAP_S:
+        raise spice.SpiceError("no divided-clock edge clear of the early pulse in the "
+                               f"transistor run: {np.round(fb_edges * 1e9, 3)} ns")
+    return float(fb_edges[0])
 
 
 def divider_timing(ring_edges, fb_rises, fb_falls):
@@ -344,15 +351,16 @@ def divider_timing(ring_edges, fb_rises, fb_falls):
 def run_locate(corner, presets, folder, trim):
     """Locate the divided clock's edges and time the divider, with the reference held low.
 
-    The run holds the preset code. It returns the second divided-clock edge
-    after the early pulse, the divider's timing and the run's seconds.
+    The run holds the preset code and keeps the pump off, since the detector waits for
+    reference edges that never come. It returns the first divided-clock edge after the early
+    pulse, the divider's timing and the run's seconds.
     """
     level = corner.vdd / 2
     write_preset(folder, presets, trim, presets.code, hold=True)
     print(f"transistor run: locating the divided clock at code {presets.code}", flush=True)
     # Two divided-clock periods and a little after the early pulse hold the two edges needed
     deck = check_deck(corner, presets, folder / "locate.sp", trim, presets.code, 1.0,
-                      decks.EARLY_PULSE[1] + 2.2 * T_REF_S)
+                      decks.EARLY_PULSE[1] + 2.2 * T_REF_S, pump=False)
     start = time.monotonic()
     spice.run_with_retries(deck, folder, LOOP_RETRIES)
     seconds = time.monotonic() - start

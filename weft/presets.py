@@ -409,8 +409,12 @@ TRIM_REFERENCE = 8
 
 
 def trim_scale(trim):
-    """I_cp at a trim code against trim 8: seven base units plus bits 0 to 2, doubled by bit 3."""
-    return (7 + (trim & 7)) * (2 if trim & 8 else 1) / 14
+    """I_cp at a trim code against trim 8.
+
+    The pump's current is its sense stacks (7, plus 9 with bit 3) times its up legs (the 19-fin
+    base and 3 fins for each unit of bits 0 to 2).
+    """
+    return (7 + 9 * (trim >> 3 & 1)) * (19 + 3 * (trim & 7)) / (16 * 19)
 
 
 def trim_for(g_target, alpha, ratio_at_reference):
