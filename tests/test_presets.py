@@ -148,3 +148,16 @@ def test_charge_deck_measures_the_third_cycle(tmp_path):
     assert "pulse({vdd} 0 5.500000e-10 " in late and "pulse({vdd} 0 4.500000e-10 " in early
     assert "integ i(vcp) from=5.300000e-09 to=8.500000e-09" in late
     assert "Vvctl vctl 0 0.39800" in late
+
+
+def test_charge_retries_edit_the_charge_deck(tmp_path):
+    print("each charge retry changes the deck's solver settings")
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text = presets.charge_deck(corner, 0.398, 13, 50e-12, tmp_path / "late.sp").read_text()
+    for label, edits in presets.CHARGE_RETRIES:
+        assert all(old in text for old in edits), label
+    klu = dict(presets.CHARGE_RETRIES)["the KLU solver"]
+    edited = text
+    for old, new in klu.items():
+        edited = edited.replace(old, new)
+    assert ".options method=gear klu rshunt=1e10" in edited

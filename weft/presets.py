@@ -296,13 +296,24 @@ def pump_gain(q_late_c, q_early_c, skew_s=CHARGE_SKEW_S):
     return gain
 
 
+# Settings tried in turn when a charge run finds no operating point
+# At ss the sparse solver found no operating point for the late run, and KLU solved it. A 1e8
+# shunt also solved it but lost a third of the charge, so no shunt below 1e9 is tried.
+CHARGE_RETRIES = (
+    ("the KLU solver", {"method=gear rshunt": "method=gear klu rshunt"}),
+    ("a shunt of 1e9 and iteration limits of 1000",
+     {"rshunt=1e10": "itl1=1000 itl6=1000 rshunt=1e9"}),
+)
+
+
 def pump_charge_gain(corner, folder, vctl_v, trim):
     """The pump's charge per unit phase error at vctl_v, through the detector."""
     spice.prepare(folder)
     charges = []
     for name, skew in (("late", CHARGE_SKEW_S), ("early", -CHARGE_SKEW_S)):
         path = charge_deck(corner, vctl_v, trim, skew, folder / f"charge_{name}.sp")
-        found = spice.run_with_retries(path, folder, read=lambda log: spice.values(log, ["q"]))
+        found = spice.run_with_retries(path, folder, CHARGE_RETRIES,
+                                       read=lambda log: spice.values(log, ["q"]))
         charges.append(found["q"])
     return pump_gain(*charges)
 
