@@ -109,6 +109,7 @@ def test_locating_run_holds_the_pump_off(tmp_path):
                           pump=False).read_text()
     on = loop.check_deck(corner, found, tmp_path / "on.sp", 8, 325, 1.0, 7e-9).read_text()
     assert "Xoff_cp_en 0 vdd vdd cp_en" in off and "Xdrv_cp_en" not in off
+    assert "v(cp_en)=0.0000" in off
     assert "Xdrv_cp_en" in on and "Xoff_cp_en" not in on
 
 

@@ -269,7 +269,8 @@ def oscillator_edges(t, advance_ps, start_s, stop_s):
 def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=None, pump=True):
     """The whole transistor PLL started at a held code, with an optional reference step.
 
-    Without pump, a kit inverter holds the pump's enable low in place of the logic.
+    Without pump, a kit inverter holds the pump's enable low in place of the logic. The enable
+    keeps its start level then, since at ff the operating point failed on every retry without it.
     """
     used = decks.CODE + decks.SEG + decks.TRIM + ["bias_en", "bias_fast"] + decks.RATIO
     if pump:
@@ -295,7 +296,8 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
         "* latches have no clean state with the ring at its balance point.",
         ".ic v(xcore.n1)=0 " + " ".join(f"v({node})={value:.5f}"
                                        for node, value in start_levels(presets, "xcore").items()),
-        decks.initial_levels(line_levels(presets, trim, code, used), corner.vdd),
+        decks.initial_levels(line_levels(presets, trim, code, used + ["cp_en"] * (not pump)),
+                             corner.vdd),
         ".control",
         "set noaskquit",
         f"tran 1p {stop_s:.6e} 0 {CHECK_MAX_STEP}",
