@@ -4,4 +4,4 @@
 
 **Figure.** Not measured on the bench at any corner. The locating deck of the failed ff run, run alone with the pump enable started low, gave divided-clock edges at 2.841 ns and 6.037 ns, a ring period of 199.6 ps to 199.8 ps over the whole 7.5 ns, a divider delay of 162.2 ps and a high time of 1.715 ns. The ring no longer stops.
 
-**Run.** `signoff sim signoff/pll.toml loop --corner ff --out build/loop_ff_n` and `--corner ss --out build/loop_ss_n` on commit 4ee3aef. The ff run failed in its locating run (operating point, every retry) and the ss run in the pump's late charge run (operating point). The ss charge deck solved with KLU (0.617 fC) and with a 1e9 shunt and iteration limits (0.598 fC), and a 1e8 shunt gave 0.419 fC. The ff locating deck with the start level was run by hand in `build/diag_ff`. The bench was started again at ss and ff on commit 9f8e03e (`build/loop_ss_p`, `build/loop_ff_p`).
+**Run.** `signoff sim signoff/pll.toml loop --corner ff --out build/loop_ff_n` and `--corner ss --out build/loop_ss_n` on commit 4ee3aef. The ff run failed in its locating run (operating point, every retry) and the ss run in the pump's late charge run (operating point). The ss charge deck solved with KLU (0.617 fC) and with a 1e9 shunt and iteration limits (0.598 fC), and a 1e8 shunt gave 0.419 fC. The ff locating deck with the start level was run by hand in `build/diag_ff`. The bench was started again at ss and ff on commit 9f8e03e (`build/loop_ss_p`, `build/loop_ff_p`) and stopped unfinished at the deadline. At ss both charge runs solved on the KLU retry, and the presets gave band 4, code 397, trim 6, 5.0022 GHz, alpha 0.370, 12.15 µA per unit error, g 0.267 and a 75 MHz pole. The ff run was still in its presets, and neither run reached its settling run.
