@@ -296,13 +296,24 @@ def pump_gain(q_late_c, q_early_c, skew_s=CHARGE_SKEW_S):
     return gain
 
 
+# Settings tried in turn when a charge run finds no operating point
+# At ss the sparse solver found no operating point for the late run, and KLU solved it. A 1e8
+# shunt also solved it but lost a third of the charge, so no shunt below 1e9 is tried.
+CHARGE_RETRIES = (
+    ("the KLU solver", {"method=gear rshunt": "method=gear klu rshunt"}),
+    ("a shunt of 1e9 and iteration limits of 1000",
+     {"rshunt=1e10": "itl1=1000 itl6=1000 rshunt=1e9"}),
+)
+
+
 def pump_charge_gain(corner, folder, vctl_v, trim):
     """The pump's charge per unit phase error at vctl_v, through the detector."""
     spice.prepare(folder)
     charges = []
     for name, skew in (("late", CHARGE_SKEW_S), ("early", -CHARGE_SKEW_S)):
         path = charge_deck(corner, vctl_v, trim, skew, folder / f"charge_{name}.sp")
-        found = spice.run_with_retries(path, folder, read=lambda log: spice.values(log, ["q"]))
+        found = spice.run_with_retries(path, folder, CHARGE_RETRIES,
+                                       read=lambda log: spice.values(log, ["q"]))
         charges.append(found["q"])
     return pump_gain(*charges)
 
@@ -409,8 +420,12 @@ TRIM_REFERENCE = 8
 
 
 def trim_scale(trim):
-    """I_cp at a trim code against trim 8: seven base units plus bits 0 to 2, doubled by bit 3."""
-    return (7 + (trim & 7)) * (2 if trim & 8 else 1) / 14
+    """I_cp at a trim code against trim 8.
+
+    The pump's current is its sense stacks (7, plus 9 with bit 3) times its up legs (the 19-fin
+    base and 3 fins for each unit of bits 0 to 2).
+    """
+    return (7 + 9 * (trim >> 3 & 1)) * (19 + 3 * (trim & 7)) / (16 * 19)
 
 
 def trim_for(g_target, alpha, ratio_at_reference):
