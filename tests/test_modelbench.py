@@ -414,7 +414,7 @@ def test_figures_refuse_a_figure_that_could_not_be_computed(monkeypatch, tmp_pat
 
 def test_run_detector_takes_the_sweeps_slope_and_overlap(monkeypatch):
     edges = {"up_rise": 1.0e-9, "up_fall": 1.05e-9, "dn_rise": 1.01e-9, "dn_fall": 1.04e-9}
-    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner: ([[0.0, 1.6e-9, 1, 0.0]], edges))
+    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner, workers: ([[0.0, 1.6e-9, 1, 0.0]], edges))
     monkeypatch.setattr(mb.pfdcp, "figures",
                         lambda rows: {"slope_small_ratio": 0.9, "k_fc_per_ps": 0.0221})
     slope, gain, overlap = mb.run_detector(None)
@@ -424,6 +424,6 @@ def test_run_detector_takes_the_sweeps_slope_and_overlap(monkeypatch):
 
 
 def test_run_detector_without_edges_fails(monkeypatch):
-    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner: ([[0.0, 1.6e-9, 1, 0.0]], None))
+    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner, workers: ([[0.0, 1.6e-9, 1, 0.0]], None))
     with pytest.raises(mb.WaveError):
         mb.run_detector(None)

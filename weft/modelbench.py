@@ -824,7 +824,7 @@ def run_detector(corner):
     The sweep is the detector and pump bench's own, run afresh at this corner.
     """
     print("  detector and pump: the detector and pump sweep", flush=True)
-    rows, edges = pfdcp.sweep(corner)
+    rows, edges = pfdcp.sweep(corner, workers=1)
     if edges is None:
         raise WaveError("the detector and pump sweep printed no edges at zero phase error")
     found = pfdcp.figures(rows)

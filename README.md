@@ -94,7 +94,9 @@ Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 59da
 
 ## Status
 
-This is the first landing. Every analog block is transistors, the control logic acts in the loop through `d_cosim`, and the loop locks from its presets at every corner, in the settling run and in the ten-cycle transistor run. The rows that are not met yet, and every part of the specification that is not built yet (the model, power and logic benches, the band search, the flow, the planted faults, the wire-load study and the documents), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
+Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts. The rows that are not met yet, and every part of the specification that is not built yet (the power and logic benches, the band search, the flow, two of the four planted faults, the wire-load study and the documents), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
+
+The random jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards have no noise section, so BSIM-CMG's default flicker parameters apply to every noise figure.
 
 ## Using the design
 
@@ -117,10 +119,11 @@ Two commands do all the set-up on a fresh machine:
 | `levels/` | `vco`, `divider` and `pll_core`, which hold only instances and wires |
 | `benches/` | Plain ngspice decks of the block benches |
 | `rtl/` | The control logic in SystemVerilog, and its co-simulation wrapper in `rtl/sim/` |
-| `weft/` | The bench scripts: presets, loop, detector and pump, divider, flop offsets and the discrete-time model |
+| `weft/` | The bench scripts: presets, loop, model bench, detector and pump, DAC, start-up, divider and flop offsets |
+| `weft/model/` | The phase-domain model: loop, transfer functions, noise and jitter, built on numpy, scipy and python-control |
 | `signoff/` | The locked limits, the sign-off configuration and the pending list |
 | `doc/` | Design review, design failures, attempts at missed rows and the register map |
-| `tests/` | Unit tests of every measurement, and the logic's reset test |
+| `tests/` | Unit tests of every measurement, the logic's reset test, and the planted faults in `tests/faults/` |
 
 ## Benches
 
@@ -128,10 +131,15 @@ Two commands do all the set-up on a fresh machine:
 |---|---|---|
 | `vco` | transistors | Every band at DAC codes 0 and 1023: lowest and highest frequency and the overlap of adjacent bands |
 | `div` | transistors | Output count of ratios 13 to 24 at 8.25 GHz and from the fastest ring, and the divided clock's high time |
-| `pfdcp` | transistors | Pump charge per cycle against phase error from -1.5 to 1.5 ns: gain error, reversals, the slope near zero and the charge with the pump off |
-| `loop` | transistors, fitted ring | Ratio 16 from preset codes with 200 ps of phase error: lock, static phase error, reference spur and agreement with the model |
+| `pfdcp` | transistors | Pump charge per cycle against phase error from -1.5 to 1.5 ns: gain error, reversals, the slope near zero, the charge with the pump off, the UP and DN overlap and net charge at zero error, and the up and down currents' match at the top of the `vctl` range |
+| `startup` | transistors | Bias, bias line filter and ring from `enable`: the time until the ring stays within 1% of its final frequency, and the filter's noise at tt |
+| `dac` | transistors, 30 fixed mismatch seeds | Largest step and reversal between adjacent codes, each code composed from every source's current at codes 0 and 1023, with spot codes simulated directly |
+| `loop` | transistors, fitted ring | Ratio 16 from preset codes with 200 ps of phase error: lock, static phase error, reference spur over at least 128 locked cycles, and agreement with the model on a 100 ps reference step on transistors |
+| `model` | model from this corner's transistor runs | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, detector slope, DAC step, ring noise from charge kicks and `.noise`, and current noise into `vctl` by source, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle |
 | `reset` | RTL in Icarus | Every output bit known on every cycle after reset |
 
-The loop bench runs in two parts, because the whole transistor loop costs far more than 30 minutes a corner. The settling run keeps the detector, pump, DAC, bias and flop as transistors, with the ring and divider replaced by a fit to the oscillator measured at that corner. A second run of ten reference cycles on transistors alone starts from the settled code and checks the count and the sign of the correction. `doc/design_review.rst` gives the reasons.
+The loop bench runs in two parts, because the whole transistor loop costs far more than 30 minutes a corner. The settling run keeps the detector, pump, DAC, bias and flop as transistors, with the ring and divider replaced by a fit to the oscillator and divider measured at that corner. The transistor run starts from the settled code with the code held, checks the count and the sign of the correction over ten reference cycles, and then takes a reference step of about 100 ps, which is compared cycle by cycle over 16 cycles with the model started from the same state. `doc/design_review.rst` gives the reasons.
+
+The bias line filter's resistor is shorted by a switch while the logic is in `RESET` and `BIAS` (line `bias_fast`), so that the line settles within the 32-cycle wait, and it opens when the search starts.
 
 In the CI run named under Results, the whole of `.ci/run` took 48 minutes on 8 cores. Each bench's minutes at each corner were 12 to 15 for `vco`, 22 to 23 for `div`, 11 to 14 for `pfdcp` and 33 to 34 for `loop`, and `.ci/run` prints them at its end.
