@@ -99,3 +99,8 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Wrong-way first cycles at ss.** The ring ran 1.4% fast for about 3 ns after the transistor run's start. The run waits three `vctl` time constants before it counts.
 - **Fitted ring fast.** The fit runs lacked the analog core's wire loads, and the fitted ring ran 0.33% fast at tt. The fit runs carry them.
 - **Model g high.** The model took g from the pump's DC current, about 10% above the transistor loop. It takes the pump's charge per unit phase error through the detector, and the ring's share of the charge on `vctl`.
+
+## Sign-off run of the model bench
+
+- **Sixteen simulations on eight cores.** In the first whole sign-off run of this landing, the three loop runs, three model runs (each a ring sweep beside the detector and pump sweep on two workers) and two pump sweeps started together, so 16 ngspice runs shared the 8 cores. The loop's preset runs took 27 minutes against about 5, and the loop was on course for its 60-minute time-out, so the run was stopped. The model bench's detector and pump sweep now runs on one worker, and the loop's time-out is 100 minutes.
+- **Model bench far over its budget.** With the 606-transistor DAC in its ring runs, one ring sweep over the 16 bands at one code took about 15 minutes at tt, and the whole bench about an hour of CPU a corner against 15 minutes. Its detector run stalled at every step cap with KLU. The detector slope now comes from the detector and pump bench's own sweep, run afresh in the model bench. The pump mirror fault, which would rerun this bench at every corner, has no entry until the bench is shorter.
