@@ -25,7 +25,27 @@ The loop is a hybrid. A reset-free detector drives a proportional charge pump in
 
 ## Results
 
-The table holds the figures of the typical corner from the last whole sign-off run, `signoff run signoff/pll.toml`, as CI makes it. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
+The first table below holds the figures of the typical corner from the last whole sign-off run that finished, `signoff run signoff/pll.toml` on commit 59dae5e, as CI made it. That run predates the junction areas, the resized ring, the re-centred pump, the segmented DAC, the bias line filter and the model bench, so its figures describe the earlier blocks. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
+
+The blocks of this landing were measured bench by bench, one corner a run, with `signoff sim signoff/pll.toml BENCH --corner CORNER` on the finished cells. The whole sign-off run of this landing was started on a clean clone and did not finish within the working session, so no whole-run table is given for it yet.
+
+| Bench | Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| `vco` | `fmin_ghz` | 2.324 | 1.488 | 3.709 | at most 4.0 GHz |
+| `vco` | `fmax_ghz` | 10.154 | 8.408 | 11.857 | at least 7.5 GHz |
+| `vco` | `overlap_pct` | 67.2 | 62.4 | 67.3 | at least 10 % |
+| `vco` | `pole_mhz` (running ring) | 100.6 | 76.9 | 132.8 | |
+| `div` | `wrong_ratios`, `wrong_at_fastest` | 0, 0 | 0, 0 | 0, 0 | at most 0 |
+| `div` | divided clock high time (ns) | 1.289 to 1.793 | 1.296 to 1.969 | 1.230 to 1.733 | 1.2 to 2.0 ns |
+| `pfdcp` | `gain_err_pct` | 7.10 | 8.03 | 9.79 | at most 20 % |
+| `pfdcp` | `reversals` | 0 | 0 | 0 | at most 0 |
+| `pfdcp` | `slope_small_ratio` | 0.935 | 0.855 | 1.009 | at least 0.8 |
+| `pfdcp` | `off_charge_ratio` | 0.00059 | 0.00057 | 0.00094 | at most 0.01 |
+| `pfdcp` | `overlap_ps` | 27.7 | 34.4 | 23.5 | |
+| `startup` | `settle_ns` | 38.3 | 70.0 | 17.2 | at most 102 ns |
+| `dac` | `max_step_lsb` | 28.7 | 39.9 | 20.3 | at most 1.7 LSB |
+
+The divider runs used the ring with an earlier ripple capacitor of 120 fF, and the `vco` and `div` figures come from the oscillator's own bench runs. The `loop` and `model` benches were not run to the end on the finished blocks within the session.
 
 <!-- results table: written by sim/results_table.py from build/signoff/pll/spec/values.csv -->
 | Row | Figure at tt | Limit | Status | Bench and source |
@@ -142,4 +162,4 @@ The loop bench runs in two parts, because the whole transistor loop costs far mo
 
 The bias line filter's resistor is shorted by a switch while the logic is in `RESET` and `BIAS` (line `bias_fast`), so that the line settles within the 32-cycle wait, and it opens when the search starts.
 
-In the CI run named under Results, the whole of `.ci/run` took 48 minutes on 8 cores. Each bench's minutes at each corner were 12 to 15 for `vco`, 22 to 23 for `div`, 11 to 14 for `pfdcp` and 33 to 34 for `loop`, and `.ci/run` prints them at its end.
+In the bench runs named under Results, each bench took these minutes a corner on an otherwise busy machine: about 4 for `vco`, 10 to 19 for `div` on two workers, 2.7 to 4.1 for `pfdcp` on two workers, 3 to 5 for `dac`, 3 to 4 for `startup`, 25 to 27 for `loop` before the last DAC, and about an hour of CPU for `model`. `.ci/run` prints each bench's minutes at its end.
