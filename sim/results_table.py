@@ -92,9 +92,6 @@ EXTRAS = {
              "limit_tone_dbc", "settling_model_err_pct", "step_rate_err_pct", "step_gap_pct",
              "check_count_ok", "check_sign_ok", "preset_band", "preset_code", "preset_trim",
              "model_g", "model_pole_mhz", "settling_minutes", "check_minutes"),
-    "model": ("pole_mhz", "detector_slope", "dac_step_lsb", "flop_sigma_ps", "limit_cycle_ps",
-              "dac_swing_lsb", "rj_4g0625_bias_ps", "rj_4g0625_dac_ps", "rj_4g0625_diode_ps",
-              "rj_4g0625_ring_ps", "rj_4g0625_pump_ps", "rj_4g0625_flop_ps"),
 }
 
 

@@ -114,7 +114,7 @@ Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 59da
 
 ## Status
 
-Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts. The rows that are not met yet, and every part of the specification that is not built yet (the power and logic benches, the band search, the flow, two of the four planted faults, the wire-load study and the documents), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
+Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts. It runs with `signoff sim signoff/pll.toml model` once its entry is in the configuration, and it is left out of the sign-off run for now because it takes about an hour of CPU a corner. The rows that are not met yet, and every part of the specification that is not built yet (the power and logic benches, the band search, the flow, two of the four planted faults, the wire-load study and the documents), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
 
 The random jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards have no noise section, so BSIM-CMG's default flicker parameters apply to every noise figure.
 
@@ -155,7 +155,7 @@ Two commands do all the set-up on a fresh machine:
 | `startup` | transistors | Bias, bias line filter and ring from `enable`: the time until the ring stays within 1% of its final frequency, and the filter's noise at tt |
 | `dac` | transistors, 30 fixed mismatch seeds | Largest step and reversal between adjacent codes, each code composed from every source's current at codes 0 and 1023, with spot codes simulated directly |
 | `loop` | transistors, fitted ring | Ratio 16 from preset codes with 200 ps of phase error: lock, static phase error, reference spur over at least 128 locked cycles, and agreement with the model on a 100 ps reference step on transistors |
-| `model` | model from this corner's transistor runs | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, detector slope, DAC step, ring noise from charge kicks and `.noise`, and current noise into `vctl` by source, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle |
+| `model` | model from this corner's transistor runs, not yet in the sign-off configuration | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, detector slope, DAC step, ring noise from charge kicks and `.noise`, and current noise into `vctl` by source, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle |
 | `reset` | RTL in Icarus | Every output bit known on every cycle after reset |
 
 The loop bench runs in two parts, because the whole transistor loop costs far more than 30 minutes a corner. The settling run keeps the detector, pump, DAC, bias and flop as transistors, with the ring and divider replaced by a fit to the oscillator and divider measured at that corner. The transistor run starts from the settled code with the code held, checks the count and the sign of the correction over ten reference cycles, and then takes a reference step of about 100 ps, which is compared cycle by cycle over 16 cycles with the model started from the same state. `doc/design_review.rst` gives the reasons.
