@@ -104,3 +104,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 
 - **Sixteen simulations on eight cores.** In the first whole sign-off run of this landing, the three loop runs, three model runs (each a ring sweep beside the detector and pump sweep on two workers) and two pump sweeps started together, so 16 ngspice runs shared the 8 cores. The loop's preset runs took 27 minutes against about 5, and the loop was on course for its 60-minute time-out, so the run was stopped. The model bench's detector and pump sweep now runs on one worker, and the loop's time-out is 100 minutes.
 - **Model bench far over its budget.** With the 606-transistor DAC in its ring runs, one ring sweep over the 16 bands at one code took about 15 minutes at tt, and the whole bench about an hour of CPU a corner against 15 minutes. Its detector run stalled at every step cap with KLU. The detector slope now comes from the detector and pump bench's own sweep, run afresh in the model bench. The pump mirror fault, which would rerun this bench at every corner, has no entry until the bench is shorter.
+- **Benches past their time-outs under load.** In the same run the pump bench took 14 to 15 minutes for its long run alone at every corner, against 3.4 to 4.1 minutes on a quiet machine, and hit its 16-minute time-out. The time-outs of the pump, start-up, DAC and divider benches are now 45, 30, 30 and 90 minutes, about twice their runs seen with the whole sign-off load.
