@@ -19,7 +19,8 @@ PILOT_RATIO = 13
 REF_HZ = 312.5e6
 SOURCE_HZ = 8.25e9
 PERIODS = 4
-WORKERS = 2
+# One worker, because sign-off already runs one bench a core
+WORKERS = 1
 STEP = "2.4p"
 
 # Step limit of the source runs

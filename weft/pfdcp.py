@@ -18,7 +18,8 @@ from weft.wave import WaveError
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches/pfdcp.sp"
 CHARGE_FILE = "pfdcp_charge.txt"
-WORKERS = 2
+# One worker, because sign-off already runs one bench a core
+WORKERS = 1
 PRINT_STEP = "2p"
 MAX_STEP = "2p"
 RETRY_STEP = "1.9p"
