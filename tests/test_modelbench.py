@@ -427,3 +427,14 @@ def test_run_detector_without_edges_fails(monkeypatch):
     monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner, workers: ([[0.0, 1.6e-9, 1, 0.0]], None))
     with pytest.raises(mb.WaveError):
         mb.run_detector(None)
+
+
+def test_dither_rms_of_a_triangle():
+    assert mb.dither_rms_ps(12.0) == pytest.approx(12.0 / (2 * math.sqrt(3)), rel=1e-12)
+    assert mb.dither_rms_ps(0.0) == 0.0
+
+
+@pytest.mark.parametrize("swing", [-1.0, math.nan, math.inf])
+def test_dither_rms_refuses_a_garbled_swing(swing):
+    with pytest.raises(ValueError):
+        mb.dither_rms_ps(swing)

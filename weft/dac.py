@@ -103,18 +103,22 @@ def code_sources(code):
     return [f"Vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(BITS)]
 
 
+def copies_prelude(title, header, netlist, cells, vctl, vbp, code):
+    """Title, kit and copies, held vctl and vbp, and the code lines of a DAC deck."""
+    lines = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    for cell_lines in cells:
+        lines += cell_lines
+    return lines + held_lines(vctl, vbp) + code_sources(code)
+
+
 def sense_deck(header, netlist, cells, vctl, vbp, code, path):
     """Every copy at code, with each source's current through its own 0 V sources.
 
     cells holds subcircuits made by sensed. Copy i's base leg reaches vctl through Vbase{i},
     source S's steer drain through Vs{i}_S and its dump gate through Vd{i}_S.
     """
-    lines = [f"* DAC source currents at code {code}, one copy a seed",
-             f".include {Path(header).resolve()}",
-             f".include {Path(netlist).resolve()}"]
-    for cell_lines in cells:
-        lines += cell_lines
-    lines += held_lines(vctl, vbp) + code_sources(code)
+    lines = copies_prelude(f"* DAC source currents at code {code}, one copy a seed",
+                           header, netlist, cells, vctl, vbp, code)
     codes = " ".join(f"code{bit}" for bit in range(BITS))
     prints = []
     for i, cell_lines in enumerate(cells):
@@ -174,12 +178,8 @@ def compose(base, steered, dumped, codes=None):
 
 def spot_deck(header, netlist, cells, vctl, vbp, code, path):
     """The unmodified copies at one code, each into vctl through Vsense{i}."""
-    lines = [f"* DAC output at code {code}",
-             f".include {Path(header).resolve()}",
-             f".include {Path(netlist).resolve()}"]
-    for cell_lines in cells:
-        lines += cell_lines
-    lines += held_lines(vctl, vbp) + code_sources(code)
+    lines = copies_prelude(f"* DAC output at code {code}", header, netlist, cells, vctl, vbp,
+                           code)
     codes = " ".join(f"code{bit}" for bit in range(BITS))
     for i, cell_lines in enumerate(cells):
         lines += [f"Xdac{i} {codes} vbp out{i} vdd 0 {cell_lines[0].split()[1]}",
