@@ -83,6 +83,13 @@ Cw_n1 n1 0 {cwire*cfac}
 Cw_n2 n2 0 {cwire*cfac}
 Cw_n3 n3 0 {cwire*cfac}
 
+* detector at rest
+* Both clocks start low, so both halves rest armed with their state nodes clear. Each half's
+* state node and keeper form a latch with two solutions, and from no guess at all the operating
+* point at ss with the detector's gating slip (a planted fault) failed through gmin and source
+* stepping. The guesses name the rest state, which the operating point then finds.
+.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.up_s)={vdd} v(xpfd.dn_s)={vdd} v(xpfd.up_x)={vdd} v(xpfd.dn_x)={vdd}
+
 .control
 * integration and operating point
 * Gear at a 2 ps step lands within 0.002 fC of trap at 1 ps. Trap at 5 ps misses by about

@@ -1,4 +1,6 @@
 * oscillator band and code sweep
+* The netlist of every oscillator run. weft.vco writes one deck a run around it, with the band,
+* code and step parameters set, and runs them in turn with its solver retries.
 
 * supplies
 Vring vdd_ring 0 {vdd}
@@ -14,8 +16,8 @@ Nn out in vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-0
 
 * static controls
 * Each driver inverts, so every source below holds the complement of its control bit. The levels
-* are parameters because each run starts from a reset circuit. The code lines step from their
-* level to their after level at step_at, which lies past the end of every run but the pole run.
+* are parameters that each run's deck sets. The code lines step from their level to their after
+* level at step_at, which lies past the end of every run but the pole run.
 .param step_at = 1
 Venb enb 0 0
 Xdrive_en enb en vdd_drive 0 drive
@@ -168,162 +170,12 @@ Ikick 0 n1 pulse(0 500u 0 5p 5p 20p 1)
 * and a 1 GOhm shunt none at code 460 at ff and code 396 at tt. The shunt draws under 5 nA from
 * vctl, a quarter of an LSB. The direct solution gets 100
 * iterations before gmin stepping. In the runs examined it never converged within the 1000 it had
-* before, and those cost about a third of each run. The settings are netlist lines so that they
-* survive each reset.
+* before, and those cost about a third of each run. With the segmented DAC these settings found
+* no operating point at band 9, code 0, at tt, where a 1 GOhm shunt, KLU or the default
+* iteration limits each did, so weft.vco tries those in turn when a run fails.
 .nodeset v(en)={vdd} v(vbp)=0.48 v(vbn)=0.34 v(vctl)=0.4 v(n1)={vdd/2} v(n2)={vdd/2} v(n3)={vdd/2}
 * The divider cell's keepers latch its precharged nodes, and with its clock at the ring's balance
 * point that latch left no operating point at ff. Holding both precharged nodes high, their state
 * at a clock edge, solves it.
 .ic v(xdivider.ta)={vdd} v(xdivider.tm)={vdd}
 .options method=trap itl1=100 itl6=1000 rshunt=1e8
-
-.control
-
-* read the supply level
-let supply = @vring[dc]
-set vhigh = "$&supply"
-let half = supply/2
-set vhalf = "$&half"
-set best_distance = 100
-set best_band = -1
-
-* sweep bands at both ends of the DAC
-* Vectors live in the plot of the run that made them, so values kept across runs are variables.
-* Every run resets the circuit, because an operating point solved from the last state of a
-* running ring can diverge.
-* Each run brackets its frequency between f_slow and f_fast, taken from the same code one band
-* faster. It lasts 1 ns plus 6.5 periods at f_slow, enough for 6 rising edges after 1 ns, and
-* its step limit gives 55 steps a period at f_fast. The limit is never above 3 ps, because
-* longer steps have stalled the solver, and a 7.5 ps limit stopped a run without any message.
-set f_slow_low = 6e9
-set f_fast_low = 11.5e9
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach code 0 1023
-    let band_now = $band
-    let k = 0
-    while k < 15
-      if k < band_now
-        alterparam segb_level$&k = 0
-      else
-        alterparam segb_level$&k = $vhigh
-      end
-      let k = k + 1
-    end
-    let level = $vhigh*(1 - $code/1023)
-    let k = 0
-    while k < 10
-      alterparam codeb_level$&k = $&level
-      alterparam codeb_after$&k = $&level
-      let k = k + 1
-    end
-    reset
-
-    * size the run from the bracket
-    if $code = 0
-      let f_slow = $f_slow_low
-      let f_fast = $f_fast_low
-    else
-      let f_slow = $f_slow_high
-      let f_fast = $f_fast_high
-    end
-    let stop_time = 1e-9 + 6.5/f_slow
-    let step_limit = 1/(55*f_fast)
-    if step_limit > 3e-12
-      let step_limit = 3e-12
-    end
-    set tstop = "$&stop_time"
-    set tmax = "$&step_limit"
-    tran 1p $tstop 0 $tmax
-    wrdata vco_b{$band}_c{$code}.txt v(n3) v(vctl) i(vsense) i(vring) i(vaux)
-
-    * estimate the frequency for the next bracket and the band holding 5 GHz
-    meas tran first_edge when v(n3)=$vhalf rise=2 from=1n
-    meas tran last_edge when v(n3)=$vhalf rise=6 from=1n
-    let estimate = 4/(last_edge - first_edge)
-    let slow_next = 0.85*estimate
-    echo "band $band code $code about $&estimate Hz"
-    if $code = 0
-      set f_low = "$&estimate"
-      set f_fast_low = "$&estimate"
-      set f_slow_low = "$&slow_next"
-      let fast_top = 1.45*estimate
-      let slow_top = 1.15*estimate
-      if $band = 0
-        set f_fast_high = "$&fast_top"
-        set f_slow_high = "$&slow_top"
-      end
-    else
-      set f_high = "$&estimate"
-      set f_fast_high = "$&estimate"
-      set f_slow_high = "$&slow_next"
-    end
-  end
-  let distance = abs(ln(sqrt($f_low*$f_high)/5e9))
-  if distance < $best_distance
-    set best_distance = "$&distance"
-    set best_band = $band
-    let centre_f = sqrt($f_low*$f_high)
-    set f_centre = "$&centre_f"
-  end
-end
-
-* run the band holding 5 GHz about the log-centre code
-* These codes lie within a few percent of the band's geometric centre, so a 10% bracket holds them.
-* The first run holds code 524. The second holds 396 for as long as the first, then sets bit 6
-* for code 460 and runs 8 ns more, about four time constants of the vctl pole at ss. The
-* cycle-averaged vctl and DAC current across the step give the control node's capacitance and
-* conductance in the running ring, and the last periods give code 460. A step of one bit keeps
-* the steering glitch small, and a step of four bits (460 to 524) spoilt the fit.
-echo "band holding 5 GHz: $best_band"
-let hold_time = 1e-9 + 8.5/(0.9*$f_centre)
-let step_limit = 1/(55*1.1*$f_centre)
-if step_limit > 3e-12
-  let step_limit = 3e-12
-end
-set tmax = "$&step_limit"
-set step_time = "$&hold_time"
-foreach code 524 396
-  let band_now = $best_band
-  let k = 0
-  while k < 15
-    if k < band_now
-      alterparam segb_level$&k = 0
-    else
-      alterparam segb_level$&k = $vhigh
-    end
-    let k = k + 1
-  end
-  if $code = 396
-    let after = 460
-    let stop_time = $step_time + 8e-9
-    alterparam step_at = $step_time
-    set name = "c396_460"
-  else
-    let after = $code
-    let stop_time = $step_time
-    alterparam step_at = 1
-    set name = "c$code"
-  end
-  set tstop = "$&stop_time"
-  let value = $code
-  let value_after = after
-  let k = 0
-  while k < 10
-    let bit = value - 2*floor(value/2)
-    let value = floor(value/2)
-    let level = $vhigh*(1 - bit)
-    alterparam codeb_level$&k = $&level
-    let bit = value_after - 2*floor(value_after/2)
-    let value_after = floor(value_after/2)
-    let level = $vhigh*(1 - bit)
-    alterparam codeb_after$&k = $&level
-    let k = k + 1
-  end
-  reset
-  tran 1p $tstop 0 $tmax
-  wrdata vco_b{$best_band}_{$name}.txt v(n3) v(vctl) i(vsense) i(vring) i(vaux)
-  echo "band $best_band run $name written"
-end
-echo "sweep done"
-.endc
-.end

@@ -3,11 +3,18 @@
 import numpy as np
 import pytest
 
+from pathlib import Path
+
 from weft import dac, spice
+from weft.flop import subcircuit, transistor_count
+from weft.spice import SpiceError
 from weft.wave import WaveError
 
 LSB_A = 20e-9
 BASE_A = 15e-6
+
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def staircase():
@@ -269,3 +276,52 @@ def test_spot_currents_are_read():
     assert np.allclose(dac.read_spot(log, 2), [15e-6, 16e-6])
     with pytest.raises(spice.SpiceError):
         dac.read_spot(log, 3)
+
+
+def test_unfold_gives_each_stack_its_own_middle_node():
+    lines = [".subckt src vbp out vdd",
+             "Na mid vbp vdd vdd pmos_rvt l=20n nfin=1 m=3  ; three stacks",
+             "Nb out vbp mid vdd pmos_rvt l=20n nfin=1 m=3",
+             "Nc out vbp vdd vdd pmos_rvt l=20n nfin=2",
+             "Cw_mid mid 0 {3*cwire*cfac}",
+             "Cw_out out 0 {cwire*cfac}",
+             ".ends src"]
+    out = dac.unfold(lines)
+    devices = [line.split() for line in out if line.startswith("N")]
+    assert [words[0] for words in devices] == ["Na_u0", "Na_u1", "Na_u2", "Nb_u0", "Nb_u1",
+                                               "Nb_u2", "Nc"]
+    assert [words[1] for words in devices[:3]] == ["mid_u0", "mid_u1", "mid_u2"]
+    assert [words[3] for words in devices[3:6]] == ["mid_u0", "mid_u1", "mid_u2"]
+    assert all(words[1] == "out" for words in devices[3:])
+    assert not any("m=" in line for line in out)
+    caps = [line.split() for line in out if line.startswith("Cw_mid")]
+    assert [words[1] for words in caps] == ["mid_u0", "mid_u1", "mid_u2"]
+    assert all(words[3] == "{(3*cwire*cfac)/3}" for words in caps)
+    assert "Cw_out out 0 {cwire*cfac}" in out
+
+
+def test_unfold_keeps_shared_and_port_nodes():
+    # vctl is a port and src is shared with a single device, so neither is copied
+    lines = [".subckt s vbp vctl vdd",
+             "Na src vbp vdd vdd pmos_rvt l=20n nfin=1 m=2",
+             "Nsteer vctl 0 src vdd pmos_rvt l=20n nfin=1",
+             "Nb vctl vbp vdd vdd pmos_rvt l=20n nfin=1 m=2",
+             ".ends s"]
+    out = dac.unfold(lines)
+    assert "Na_u0 src vbp vdd vdd pmos_rvt l=20n nfin=1" in out
+    assert "Nb_u1 vctl vbp vdd vdd pmos_rvt l=20n nfin=1" in out
+
+
+def test_unfold_refuses_bad_multipliers():
+    with pytest.raises(SpiceError):
+        dac.unfold([".subckt s a", "Na a b c d pmos_rvt nfin=1 m=0", ".ends s"])
+    with pytest.raises(SpiceError):
+        dac.unfold([".subckt s a", "Na a b c d pmos_rvt nfin=1 m=2 m=3", ".ends s"])
+
+
+def test_cell_unfolds_to_its_drawn_devices():
+    text = (ROOT / "cells" / "dac.sp").read_text()
+    cell = dac.unfold(subcircuit(text, "dac"))
+    assert transistor_count(cell) == 606
+    mids = [line.split()[1] for line in cell if line.startswith("Ncell9_a0_u")]
+    assert mids == ["cell9_mid0_u0", "cell9_mid0_u1", "cell9_mid0_u2"]

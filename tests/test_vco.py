@@ -273,9 +273,7 @@ def write_sweep(folder, centre_band=6):
 
 def test_main_known(tmp_path, monkeypatch, capsys):
     write_sweep(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    vco.main()
+    vco.report(tmp_path, 0.7)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["fmax_ghz"]) == pytest.approx(9 * 1.14, rel=1e-3)
     assert float(figures["fmin_ghz"]) == pytest.approx(9 / 1.095 ** 15 / 1.14, rel=1e-3)
@@ -293,15 +291,72 @@ def test_main_known(tmp_path, monkeypatch, capsys):
 def test_main_missing_run(tmp_path, monkeypatch):
     write_sweep(tmp_path)
     (tmp_path / "vco_b7_c1023.txt").unlink()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     with pytest.raises(WaveError):
-        vco.main()
+        vco.report(tmp_path, 0.7)
 
 
 def test_main_wrong_centre_band(tmp_path, monkeypatch):
     write_sweep(tmp_path, centre_band=2)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     with pytest.raises(WaveError, match="missing"):
-        vco.main()
+        vco.report(tmp_path, 0.7)
+
+
+def test_code_levels_complement_each_bit():
+    levels = vco.code_levels(396, 460)
+    # 396 = 0b0110001100, 460 = 0b0111001100: bit 6 turns on at the step
+    assert levels["codeb_level2"] == "0" and levels["codeb_level0"] == "{vdd}"
+    assert levels["codeb_level6"] == "{vdd}" and levels["codeb_after6"] == "0"
+    assert levels["codeb_level9"] == "{vdd}" and levels["codeb_after8"] == "0"
+    assert all(levels[f"codeb_level{bit}"] == "0" for bit in range(10)
+               if (396 >> bit) & 1)
+    assert vco.code_levels(1023)["codeb_after9"] == "0"
+    with pytest.raises(WaveError):
+        vco.code_levels(1024)
+    with pytest.raises(WaveError):
+        vco.code_levels(0, -1)
+
+
+def test_band_levels_turn_on_segments_below_band():
+    assert [vco.band_levels(3)[f"segb_level{k}"] for k in range(5)] == ["0", "0", "0", "{vdd}",
+                                                                         "{vdd}"]
+    assert all(value == "{vdd}" for value in vco.band_levels(0).values())
+    assert all(value == "0" for value in vco.band_levels(15).values())
+    with pytest.raises(WaveError):
+        vco.band_levels(16)
+
+
+def test_run_sizes_known():
+    stop_s, cap_s = vco.run_sizes(5e9, 6e9)
+    assert stop_s == pytest.approx(1e-9 + 6.5 / 5e9)
+    assert cap_s == pytest.approx(1 / (55 * 6e9))
+    assert vco.run_sizes(2e9, 3e9)[1] == pytest.approx(3e-12)
+    with pytest.raises(WaveError):
+        vco.run_sizes(6e9, 5e9)
+
+
+def test_set_params_needs_every_line():
+    netlist = ".param step_at = 1\n.param segb_level0 = {vdd}\n"
+    assert ".param step_at = 2e-09" in vco.set_params(netlist, {"step_at": "2e-09"})
+    with pytest.raises(WaveError):
+        vco.set_params(netlist, {"codeb_level0": "0"})
+
+
+def test_bench_netlist_has_every_parameter():
+    netlist = vco.NETLIST.read_text()
+    values = {**vco.band_levels(5), **vco.code_levels(396, 460), "step_at": "1"}
+    vco.set_params(netlist, values)
+    assert ".control" not in netlist
+
+
+def test_estimate_from_edges(tmp_path):
+    t = np.linspace(0, 3e-9, 30001)
+    n3 = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * t)
+    path = tmp_path / "run.txt"
+    rows = np.column_stack([t, n3, t, np.full_like(t, 0.4), t, np.zeros_like(t), t,
+                            np.zeros_like(t), t, np.zeros_like(t)])
+    np.savetxt(path, rows)
+    assert vco.estimate(path, 0.35) == pytest.approx(4e9, rel=1e-3)
+    short = tmp_path / "short.txt"
+    np.savetxt(short, rows[:13000])
+    with pytest.raises(WaveError):
+        vco.estimate(short, 0.35)

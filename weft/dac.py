@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from weft import spice
-from weft.flop import draw_offsets, subcircuit, transistor_count, with_mismatch
+from weft.flop import draw_offsets, element, subcircuit, transistor_count, with_mismatch
 from weft.wave import WaveError
 
 CELL = "dac"
@@ -37,6 +37,66 @@ UNARY = 2 ** (BITS - BINARY) - 1
 SOURCES = [f"bit{bit}" for bit in range(BINARY)] + [f"cell{i}" for i in range(1, UNARY + 1)]
 STEER = re.compile(r"nsteer(?:(\d+)|_cell(\d+))$")
 DUMP = re.compile(r"ndump(?:(\d+)|_cell(\d+))$")
+
+
+MULTIPLIER = re.compile(r"\s+m=(\d+)\b", re.I)
+
+
+def multiplier(body):
+    """The m of a device line's body (1 when none is given)."""
+    found = MULTIPLIER.findall(body)
+    if len(found) > 1:
+        raise spice.SpiceError(f"{body.split()[0]} gives m more than once")
+    count = int(found[0]) if found else 1
+    if count < 1:
+        raise spice.SpiceError(f"{body.split()[0]} has m={count}")
+    return count
+
+
+def unfold(lines):
+    """The subcircuit with every transistor of m=k written as k separate transistors.
+
+    A node that only transistors of the same m=k touch, and that is not a port, is a middle node
+    of those stacks, so copy j of each transistor gets its own copy j of the node. Other nodes
+    stay shared. A capacitor on such a node is split evenly over its copies. Each copy can then
+    take its own threshold offset, as k separate stacks in layout would.
+    """
+    ports = set(word.lower() for word in lines[0].split()[2:])
+    bodies = [re.split(r"[;$]", line, maxsplit=1)[0].rstrip() for line in lines[1:-1]]
+    counts = {}
+    for body in bodies:
+        kind = element(body)
+        if kind in ("N", "M"):
+            count = multiplier(body)
+            for node in body.split()[1:5]:
+                counts.setdefault(node.lower(), set()).add(count)
+        elif kind in ("R", "C", "X", "V", "I"):
+            for node in body.split()[1:3]:
+                counts.setdefault(node.lower(), set())
+    private = {node: min(found) for node, found in counts.items()
+               if node not in ports and len(found) == 1 and min(found) > 1}
+    out = [lines[0]]
+    for line, body in zip(lines[1:-1], bodies):
+        kind = element(body)
+        words = body.split()
+        if kind in ("N", "M") and multiplier(body) > 1:
+            count = multiplier(body)
+            plain = MULTIPLIER.sub("", body).split()
+            for copy in range(count):
+                nodes = [f"{node}_u{copy}" if node.lower() in private else node
+                         for node in plain[1:5]]
+                out.append(" ".join([f"{plain[0]}_u{copy}"] + nodes + plain[5:]))
+        elif kind == "C" and words[1].lower() in private and words[2].lower() not in private:
+            count = private[words[1].lower()]
+            value = words[3][1:-1] if words[3].startswith("{") else words[3]
+            for copy in range(count):
+                out.append(" ".join([f"{words[0]}_u{copy}", f"{words[1]}_u{copy}", words[2],
+                                     f"{{({value})/{count}}}"] + words[4:]))
+        elif kind and any(word.lower() in private for word in words[1:3]):
+            raise spice.SpiceError(f"{words[0]} touches middle node of an m stack")
+        else:
+            out.append(line)
+    return out + [lines[-1]]
 
 
 def decode(codes):
@@ -307,7 +367,7 @@ def figures(currents, nominal):
 def main():
     corner = spice.Corner.from_env()
     start = time.monotonic()
-    cell = subcircuit(Path(corner.netlist).read_text(), CELL)
+    cell = unfold(subcircuit(Path(corner.netlist).read_text(), CELL))
     count = transistor_count(cell)
     print(f"dac at {corner.name}: {count} transistors a copy, {SEEDS} seeds of "
           f"{SIGMA_MV:g} mV", flush=True)

@@ -12,7 +12,12 @@ from weft.wave import WaveError
 from weft.presets import F_REF_HZ, RATIO, SERIALIZER_LOAD
 
 T_REF_S = 1 / F_REF_HZ
-SETTLING_CYCLES = 150
+# Settling run length
+# The spur needs 128 locked cycles at the record's end. At tt the loop settled on a -21 ps error for
+# its cycles 11 to 30, about 2 LSB of code from the preset, before the integral path brought it
+# within 20 ps, which left 119 locked cycles of 150. 176 cycles leave 128 when the error comes
+# within 20 ps by cycle 48.
+SETTLING_CYCLES = 176
 PHASE_STEP_S = 200e-12
 EDGE_SHARPNESS = 55.0
 

@@ -1,14 +1,17 @@
 """Oscillator band figures."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from weft import spice
 from weft.wave import WaveError, crossings, frequency, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "benches" / "vco.sp"
 
 BANDS = 16
 CODE_LOW = 0
@@ -237,18 +240,148 @@ def read_step_run(path, periods=PERIODS):
     return runs[0], runs[1], capacitance, conductance
 
 
-def environment_number(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise WaveError(f"{name} is not set")
-    return float(value)
+# Run sizes
+# Each run brackets its frequency between f_slow and f_fast, taken from the same code one band
+# faster. It lasts 1 ns plus 6.5 periods at f_slow, enough for 6 rising edges after 1 ns, and
+# its step limit gives 55 steps a period at f_fast. The limit is never above 3 ps, because
+# longer steps have stalled the solver, and a 7.5 ps limit stopped a run without any message.
+STEPS_PER_PERIOD = 55
+STEP_CAP_S = 3e-12
+FIRST_SLOW_HZ = 6e9
+FIRST_FAST_HZ = 11.5e9
+
+# The centre runs hold codes within a few percent of the band's geometric centre, so a 10%
+# bracket holds them. The first holds code 524. The second holds 396 for as long as the first,
+# then sets bit 6 for code 460 and runs 8 ns more, about four time constants of the vctl pole at
+# ss. The cycle-averaged vctl and DAC current across the step give the control node's capacitance
+# and conductance in the running ring, and the last periods give code 460. A step of one bit
+# keeps the steering glitch small, and a step of four bits (460 to 524) spoilt the fit.
+STEP_RUN_S = 8e-9
+
+# Solver settings tried in turn when a run finds no operating point or first step
+RETRIES = (
+    ("a shunt of 1e9", {"rshunt=1e8": "rshunt=1e9"}),
+    ("KLU", {".options method=trap": ".options klu method=trap"}),
+    ("the default iteration limits", {" itl1=100 itl6=1000": ""}),
+)
+PROBES = "v(n3) v(vctl) i(vsense) i(vring) i(vaux)"
+
+
+def set_params(netlist, values):
+    """The netlist with each named .param line set to its value, every name required."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param {re.escape(name)} = .*$", re.M)
+        netlist, count = pattern.subn(f".param {name} = {value}", netlist)
+        if count != 1:
+            raise WaveError(f"the oscillator netlist has {count} lines for .param {name}")
+    return netlist
+
+
+def code_levels(code, after=None, high="{vdd}"):
+    """Parameters of the ten code lines, each the complement of its bit, before and after."""
+    if not 0 <= code <= CODE_HIGH or not 0 <= (code if after is None else after) <= CODE_HIGH:
+        raise WaveError(f"code {code} or {after} is outside 0 to {CODE_HIGH}")
+    after = code if after is None else after
+    values = {}
+    for bit in range(10):
+        values[f"codeb_level{bit}"] = "0" if (code >> bit) & 1 else high
+        values[f"codeb_after{bit}"] = "0" if (after >> bit) & 1 else high
+    return values
+
+
+def band_levels(band, high="{vdd}"):
+    """Parameters of the 15 segment lines: segments below band are on."""
+    if not 0 <= band < BANDS:
+        raise WaveError(f"band {band} is outside 0 to {BANDS - 1}")
+    return {f"segb_level{k}": "0" if k < band else high for k in range(BANDS - 1)}
+
+
+def run_sizes(f_slow, f_fast, hold_s=SETTLE_S, periods=6.5):
+    """Stop time and step cap of a run whose ring lies between f_slow and f_fast."""
+    if not 0 < f_slow <= f_fast:
+        raise WaveError(f"bracket {f_slow:g} to {f_fast:g} Hz is not ordered")
+    return hold_s + periods / f_slow, min(STEP_CAP_S, 1 / (STEPS_PER_PERIOD * f_fast))
+
+
+def write_deck(corner, path, name, values, stop_s, cap_s):
+    """One oscillator run's deck around the bench netlist."""
+    netlist = set_params(NETLIST.read_text().replace("$ROOT", str(ROOT)), values)
+    Path(path).write_text("\n".join([
+        f"* oscillator run {name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        netlist,
+        ".control",
+        f"tran 1p {stop_s:.6e} 0 {cap_s:.6e}",
+        f"wrdata {name}.txt {PROBES}",
+        f'echo "{spice.DONE}"',
+        ".endc",
+        ".end",
+    ]) + "\n")
+    return Path(path)
+
+
+def estimate(path, level):
+    """Frequency of a run from its rising edges 2 to 6 after SETTLE_S, to size the next run."""
+    waves = read_wrdata(path, COLUMNS)
+    t, n3 = waves["n3"]
+    edges = crossings(t, n3, level, "rise")
+    edges = edges[edges >= SETTLE_S]
+    if edges.size < 6:
+        raise WaveError(f"{path.name}: {edges.size} rising edges after {SETTLE_S:g} s, need 6")
+    return 4 / (edges[5] - edges[1])
+
+
+def run_case(corner, name, values, stop_s, cap_s):
+    deck = write_deck(corner, corner.folder / f"{name}.sp", name, values, stop_s, cap_s)
+    spice.run_with_retries(deck, corner.folder, RETRIES)
+    return corner.folder / f"{name}.txt"
+
+
+def simulate(corner):
+    """Every band at both DAC ends, then the centre runs of the band holding 5 GHz."""
+    spice.prepare(corner.folder)
+    level = corner.vdd / 2
+    slow_low, fast_low = FIRST_SLOW_HZ, FIRST_FAST_HZ
+    slow_high = fast_high = None
+    best = None
+    for band in range(BANDS):
+        found = {}
+        for code in (CODE_LOW, CODE_HIGH):
+            f_slow, f_fast = (slow_low, fast_low) if code == CODE_LOW else (slow_high, fast_high)
+            stop_s, cap_s = run_sizes(f_slow, f_fast)
+            path = run_case(corner, run_file(corner.folder, band, code).stem,
+                            {**band_levels(band), **code_levels(code)}, stop_s, cap_s)
+            found[code] = estimate(path, level)
+            print(f"band {band} code {code} about {found[code] / 1e9:.4f} GHz", flush=True)
+            if code == CODE_LOW:
+                slow_low, fast_low = 0.85 * found[code], found[code]
+                if band == 0:
+                    slow_high, fast_high = 1.15 * found[code], 1.45 * found[code]
+            else:
+                slow_high, fast_high = 0.85 * found[code], found[code]
+        centre = math.sqrt(found[CODE_LOW] * found[CODE_HIGH])
+        distance = abs(math.log(centre / TARGET_HZ))
+        if best is None or distance < best[0]:
+            best = (distance, band, centre)
+    _, band, centre = best
+    print(f"band holding 5 GHz: {band}", flush=True)
+    hold_s, cap_s = run_sizes(0.9 * centre, 1.1 * centre, periods=8.5)
+    low, middle, high = CENTRE_CODES
+    run_case(corner, run_file(corner.folder, band, high).stem,
+             {**band_levels(band), **code_levels(high), "step_at": "1"}, hold_s, cap_s)
+    run_case(corner, step_file(corner.folder, band).stem,
+             {**band_levels(band), **code_levels(low, middle), "step_at": f"{hold_s:.6e}"},
+             hold_s + STEP_RUN_S, cap_s)
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise WaveError("SIGNOFF_DIR is not set")
-    vdd = environment_number("SIGNOFF_VDD")
+    corner = spice.Corner.from_env()
+    simulate(corner)
+    report(corner.folder, corner.vdd)
+
+
+def report(folder, vdd):
 
     # measure every band at both ends of the DAC
     low, high = [], []
@@ -302,6 +435,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (WaveError, OSError) as error:
-        print(f"vco post step failed: {error}", file=sys.stderr)
+    except (WaveError, spice.SpiceError, OSError) as error:
+        print(f"vco failed: {error}", file=sys.stderr)
         sys.exit(1)
