@@ -105,3 +105,10 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Sixteen simulations on eight cores.** In the first whole sign-off run of this landing, the three loop runs, three model runs (each a ring sweep beside the detector and pump sweep on two workers) and two pump sweeps started together, so 16 ngspice runs shared the 8 cores. The loop's preset runs took 27 minutes against about 5, and the loop was on course for its 60-minute time-out, so the run was stopped. The model bench's detector and pump sweep now runs on one worker, and the loop's time-out is 100 minutes.
 - **Model bench far over its budget.** With the 606-transistor DAC in its ring runs, one ring sweep over the 16 bands at one code took about 15 minutes at tt, and the whole bench about an hour of CPU a corner against 15 minutes. Its detector run stalled at every step cap with KLU. The detector slope now comes from the detector and pump bench's own sweep, run afresh in the model bench. The pump mirror fault, which would rerun this bench at every corner, has no entry until the bench is shorter.
 - **Benches past their time-outs under load.** In the same run the pump bench took 14 to 15 minutes for its long run alone at every corner, against 3.4 to 4.1 minutes on a quiet machine, and hit its 16-minute time-out. The time-outs of the pump, start-up, DAC and divider benches are now 45, 30, 30 and 90 minutes, about twice their runs seen with the whole sign-off load.
+
+## Whole sign-off run of the repaired blocks
+
+- **Oscillator deck without a retry.** With the segmented DAC the oscillator deck found no operating point at band 9, code 0, at tt, and at other cases at ss and ff, and one failed run inside a single deck left every figure without a value. A 1 GOhm shunt, KLU or the default iteration limits each solved that case, while an option changed inside the deck's control block and a reset did not. The bench now writes one deck a band and code and tries those settings in turn.
+- **DAC devices that dominate every ring run.** A ring run at band 0, code 1023, at tt spent 24 s of its 27 s loading the matrix with the 606-device DAC and 6 s without it. The DAC's equal stacks are written once with m, 416 devices, and the DAC bench unfolds them into separate stacks before it gives each its offset.
+- **Detector fault without an operating point.** With the planted gating slip, the detector and pump bench found no operating point at ss through gmin and source stepping, so its row gave no value and the fault was not counted as caught. The state latches had two solutions each and no guess; the deck now guesses the rest state, which solves the faulted case.
+- **Spur record short of 128 cycles.** At tt the settling run sat at -21 ps for its cycles 11 to 30, with the code about 2 LSB from the preset, and its last 119 cycles were within 20 ps, so no spur was measured. The settling run is 176 cycles.
