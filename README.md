@@ -27,25 +27,31 @@ The loop is a hybrid. A reset-free detector drives a proportional charge pump in
 
 The first table below holds the figures of the typical corner from the last whole sign-off run that finished, `signoff run signoff/pll.toml` on commit 59dae5e, as CI made it. That run predates the junction areas, the resized ring, the re-centred pump, the segmented DAC, the bias line filter and the model bench, so its figures describe the earlier blocks. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
 
-The blocks of this landing were measured bench by bench, one corner a run, with `signoff sim signoff/pll.toml BENCH --corner CORNER` on the finished cells. The whole sign-off run of this landing was started on a clean clone and did not finish within the working session, so no whole-run table is given for it yet.
+The blocks of this landing were measured bench by bench, one corner a run, with `signoff sim signoff/pll.toml BENCH --corner CORNER` on the finished cells. The last whole sign-off run, the CI run of the previous submission on commit 7d51c32, took 106 minutes and failed: the oscillator deck found no operating point at one band and code at every corner, the settling run at tt left 119 locked cycles for the spur against 128, and the planted detector fault found no operating point at ss. The runs below were made after those repairs, on commits 7d51c32 (loop), bf5b228 with the DAC still written out as 606 devices (`vco`) and bf5b228 (`dac`, `pfdcp`); the two forms of the DAC are the same circuit, and an operating point of both at codes 0, 460 and 1023 agreed within 0.8 LSB, the difference being the node shunts on the unfolded stacks' middle nodes.
 
 | Bench | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| `vco` | `fmin_ghz` | 2.324 | 1.488 | 3.709 | at most 4.0 GHz |
-| `vco` | `fmax_ghz` | 10.154 | 8.408 | 11.857 | at least 7.5 GHz |
-| `vco` | `overlap_pct` | 67.2 | 62.4 | 67.3 | at least 10 % |
-| `vco` | `pole_mhz` (running ring) | 100.6 | 76.9 | 132.8 | |
+| `vco` | `fmin_ghz` | 2.292 | 1.457 | 3.682 | at most 4.0 GHz |
+| `vco` | `fmax_ghz` | 9.942 | 8.146 | 11.708 | at least 7.5 GHz |
+| `vco` | `overlap_pct` | 65.35 | 59.54 | 66.03 | at least 10 % |
+| `vco` | `vctl_pole_mhz` (running ring) | 98.3 | 75.2 | 130.4 | |
 | `div` | `wrong_ratios`, `wrong_at_fastest` | 0, 0 | 0, 0 | 0, 0 | at most 0 |
 | `div` | divided clock high time (ns) | 1.289 to 1.793 | 1.296 to 1.969 | 1.230 to 1.733 | 1.2 to 2.0 ns |
-| `pfdcp` | `gain_err_pct` | 7.10 | 8.03 | 9.79 | at most 20 % |
+| `pfdcp` | `gain_err_pct` | 7.11 | 8.30 | 9.68 | at most 20 % |
 | `pfdcp` | `reversals` | 0 | 0 | 0 | at most 0 |
-| `pfdcp` | `slope_small_ratio` | 0.935 | 0.855 | 1.009 | at least 0.8 |
-| `pfdcp` | `off_charge_ratio` | 0.00059 | 0.00057 | 0.00094 | at most 0.01 |
+| `pfdcp` | `slope_small_ratio` | 0.936 | 0.858 | 1.011 | at least 0.8 |
+| `pfdcp` | `off_charge_ratio` | 0.00051 | 0.00051 | 0.00091 | at most 0.01 |
 | `pfdcp` | `overlap_ps` | 27.7 | 34.4 | 23.5 | |
 | `startup` | `settle_ns` | 38.3 | 70.0 | 17.2 | at most 102 ns |
-| `dac` | `max_step_lsb` | 28.7 | 39.9 | 20.3 | at most 1.7 LSB |
+| `dac` | `max_step_lsb` | 31.06 | 42.69 | 21.84 | at most 1.7 LSB |
+| `dac` | `max_reversal_lsb` | 19.75 | 24.05 | 15.31 | |
+| `loop` | `locked` | 1 | 1 | 1 | at least 1 |
+| `loop` | `spe_ps` | 3.94 | 6.79 | 3.32 | at most 15 ps (stretch 8) |
+| `loop` | `spur_dbc` | none: 119 locked cycles of 150 | -70.4 | -52.4 | at most -35 dBc |
+| `loop` | `model_err_pct` (100 ps step on transistors) | 4.41 | 5.55 | 6.05 | at most 20 % |
+| `loop` | `limit_tone_dbc` | none | -31.4 at 13.1 MHz | -41.9 at 10.9 MHz | |
 
-The divider runs used the ring with an earlier ripple capacitor of 120 fF, and the `vco` and `div` figures come from the oscillator's own bench runs. The `loop` and `model` benches were not run to the end on the finished blocks within the session.
+The divider runs used the ring with an earlier ripple capacitor of 120 fF, and the `startup` figures come from its runs before the DAC was written with m. The loop runs had a settling run of 150 cycles; it is now 176, so that the spur finds 128 locked cycles at tt. The model bench was not run on the finished blocks.
 
 <!-- results table: written by sim/results_table.py from build/signoff/pll/spec/values.csv -->
 | Row | Figure at tt | Limit | Status | Bench and source |
@@ -149,7 +155,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Bench | Source | What it measures |
 |---|---|---|
-| `vco` | transistors | Every band at DAC codes 0 and 1023: lowest and highest frequency and the overlap of adjacent bands |
+| `vco` | transistors | Every band at DAC codes 0 and 1023, one ngspice run a band and code with solver retries: lowest and highest frequency, the overlap of adjacent bands, and the `vctl` pole in the running ring |
 | `div` | transistors | Output count of ratios 13 to 24 at 8.25 GHz and from the fastest ring, and the divided clock's high time |
 | `pfdcp` | transistors | Pump charge per cycle against phase error from -1.5 to 1.5 ns: gain error, reversals, the slope near zero, the charge with the pump off, the UP and DN overlap and net charge at zero error, and the up and down currents' match at the top of the `vctl` range |
 | `startup` | transistors | Bias, bias line filter and ring from `enable`: the time until the ring stays within 1% of its final frequency, and the filter's noise at tt |
@@ -162,4 +168,4 @@ The loop bench runs in two parts, because the whole transistor loop costs far mo
 
 The bias line filter's resistor is shorted by a switch while the logic is in `RESET` and `BIAS` (line `bias_fast`), so that the line settles within the 32-cycle wait, and it opens when the search starts.
 
-In the bench runs named under Results, each bench took these minutes a corner on an otherwise busy machine: about 4 for `vco`, 10 to 19 for `div` on two workers, 2.7 to 4.1 for `pfdcp` on two workers, 3 to 5 for `dac`, 3 to 4 for `startup`, 25 to 27 for `loop` before the last DAC, and about an hour of CPU for `model`. `.ci/run` prints each bench's minutes at its end.
+In the last whole sign-off run (106 minutes on 8 cores), each bench took these minutes a corner: 81 to 85 for `loop`, 53 to 59 for `div`, 20 to 25 for `vco`, 19 to 20 for `pfdcp`, 17 to 18 for `startup` and 4 to 8 for `dac`, and the planted detector fault reran `pfdcp` for 19 minutes after them. In this landing's bench runs under a similar load the loop took 91 to 97 minutes, of which its 28-cycle transistor run took 42 to 47. These are far over the budgets of the benches' plan and over the 60-minute whole run, which `signoff/pending` records. `.ci/run` prints each bench's minutes at its end.
