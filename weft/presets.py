@@ -490,9 +490,10 @@ def measure(corner, folder, ratio=RATIO, trim=None):
     print(f"presets at {corner.name}: target {target / 1e9:.4f} GHz", flush=True)
 
     # Scan the bands at the centre code
-    coarse, _ = run_cases(corner, folder, [(band, CENTRE_CODE) for band in (0, 5, 10, 15)],
+    # The two end bands give the mean step in ln f a band, which places the guess, and the
+    # three bands about it decide. Runs at bands 5 and 10 took part in neither.
+    coarse, _ = run_cases(corner, folder, [(band, CENTRE_CODE) for band in (0, 15)],
                           "bands_coarse")
-    band = nearest_band(coarse, target)
     step = (math.log(coarse[0].f_hz) - math.log(coarse[-1].f_hz)) / 15
     guess = int(round(math.log(coarse[0].f_hz / target) / step))
     candidates = sorted({max(0, min(15, b)) for b in (guess - 1, guess, guess + 1)})
