@@ -322,3 +322,12 @@ def test_settle_cycles_cover_three_time_constants():
     assert loop.settle_cycles(presets, 9e-9) == 0
     quick = Presets(band=7, code=334, vctl_v=0.4, c_vctl_f=400e-15, gm_s=300e-6)
     assert loop.settle_cycles(quick, 4.3e-9) == 0
+
+
+def test_loop_retries_reach_the_transistor_deck(tmp_path):
+    """Every retry's edits find their text in the transistor run's deck."""
+    text = loop.N1_LOW + "v(vctl)=0.4\n.options method=gear klu rshunt=1e10 abstol=1e-10\n"
+    for label, edits in loop.LOOP_RETRIES:
+        assert all(old in text for old in edits), label
+    held = [edits for label, edits in loop.LOOP_RETRIES if loop.N1_LOW in edits]
+    assert held and all(edits[loop.N1_LOW] == loop.N1_HIGH for edits in held)

@@ -62,11 +62,19 @@ LOOP_SHUNT = "1e10"
 
 # Settings tried in turn when a loop run finds no operating point or first step
 # At ff the transistor run's operating point failed with 1e10 and 1e9 shunts, with and without
-# iteration limits of 1000, and solved with 1e11.
+# iteration limits of 1000, and solved with 1e11. With the DAC written with m, the locating run at
+# ff, code 619, failed with n1 held low at shunts of 1e10, 1e11 and 1e9 and with the sparse
+# solver, and solved with n1 held high at 1e11 or 1e9, or n1 low at 1e8. The n1 settings touch
+# only the transistor runs, whose ring has that node.
+N1_LOW = ".ic v(xcore.n1)=0 "
+N1_HIGH = ".ic v(xcore.n1)={vdd} "
 LOOP_RETRIES = (
     ("a shunt of 1e11", {"rshunt=1e10": "rshunt=1e11"}),
+    ("n1 held high and a shunt of 1e11", {N1_LOW: N1_HIGH, "rshunt=1e10": "rshunt=1e11"}),
     ("a shunt of 1e9", {"rshunt=1e10": "rshunt=1e9"}),
+    ("n1 held high and a shunt of 1e9", {N1_LOW: N1_HIGH, "rshunt=1e10": "rshunt=1e9"}),
     ("the sparse solver", {" klu ": " "}),
+    ("a shunt of 1e8", {"rshunt=1e10": "rshunt=1e8"}),
 )
 
 STATES = {0: "RESET", 1: "BIAS", 2: "SEARCH", 3: "TRIM", 4: "ACQUIRE", 5: "LOCKED"}
@@ -299,7 +307,7 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
     lines += [
         "* Hold one ring node while the operating point is solved, because the divider's",
         "* latches have no clean state with the ring at its balance point.",
-        ".ic v(xcore.n1)=0 " + " ".join(f"v({node})={value:.5f}"
+        N1_LOW + " ".join(f"v({node})={value:.5f}"
                                        for node, value in start_levels(presets, "xcore").items()),
         decks.initial_levels(line_levels(presets, trim, code, used + ["cp_en"] * (not pump)),
                              corner.vdd),
