@@ -112,3 +112,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **DAC devices that dominate every ring run.** A ring run at band 0, code 1023, at tt spent 24 s of its 27 s loading the matrix with the 606-device DAC and 6 s without it. The DAC's equal stacks are written once with m, 416 devices, and the DAC bench unfolds them into separate stacks before it gives each its offset.
 - **Detector fault without an operating point.** With the planted gating slip, the detector and pump bench found no operating point at ss through gmin and source stepping, so its row gave no value and the fault was not counted as caught. The state latches had two solutions each and no guess; the deck now guesses the rest state, which solves the faulted case.
 - **Spur record short of 128 cycles.** At tt the settling run sat at -21 ps for its cycles 11 to 30, with the code about 2 LSB from the preset, and its last 119 cycles were within 20 ps, so no spur was measured. The settling run is 176 cycles.
+- **Locating run at ff without an operating point.** Once the DAC was written with m, the loop's locating run at ff, code 619, failed its operating point with n1 held low at shunts of 1e10, 1e11 and 1e9 and with the sparse solver, in a whole sign-off run. With n1 held high and a shunt of 1e11 or 1e9, or n1 low with a shunt of 1e8, it solved and ran to its end. The loop runs try those settings after the others.
