@@ -25,16 +25,14 @@ The loop is a hybrid. A reset-free detector drives a proportional charge pump in
 
 ## Results
 
-The first table below holds the figures of the typical corner from the last whole sign-off run that finished, `signoff run signoff/pll.toml` on commit 59dae5e, as CI made it. That run predates the junction areas, the resized ring, the re-centred pump, the segmented DAC, the bias line filter and the model bench, so its figures describe the earlier blocks. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
-
-The blocks of this landing were measured bench by bench, one corner a run, with `signoff sim signoff/pll.toml BENCH --corner CORNER` on the finished cells. The last whole sign-off run, the CI run of the previous submission on commit 7d51c32, took 106 minutes and failed: the oscillator deck found no operating point at one band and code at every corner, the settling run at tt left 119 locked cycles for the spur against 128, and the planted detector fault found no operating point at ss. The runs below were made after those repairs, on commits 7d51c32 (loop), bf5b228 with the DAC still written out as 606 devices (`vco`) and bf5b228 (`dac`, `pfdcp`); the two forms of the DAC are the same circuit, and an operating point of both at codes 0, 460 and 1023 agreed within 0.8 LSB, the difference being the node shunts on the unfolded stacks' middle nodes.
+The figures below come from the CI run of 2026-12-21 on a clean clone of commit 02dd382 (`.ci/run` with an empty HOME on this 8-core machine), whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failing row is on the pending list, and the planted detector fault was caught. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
 
 | Bench | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| `vco` | `fmin_ghz` | 2.292 | 1.457 | 3.682 | at most 4.0 GHz |
-| `vco` | `fmax_ghz` | 9.942 | 8.146 | 11.708 | at least 7.5 GHz |
-| `vco` | `overlap_pct` | 65.35 | 59.54 | 66.03 | at least 10 % |
-| `vco` | `vctl_pole_mhz` (running ring) | 98.3 | 75.2 | 130.4 | |
+| `vco` | `fmin_ghz` | 2.300 | 1.466 | 3.689 | at most 4.0 GHz |
+| `vco` | `fmax_ghz` | 10.029 | 8.262 | 11.766 | at least 7.5 GHz |
+| `vco` | `overlap_pct` | 66.42 | 61.35 | 66.69 | at least 10 % |
+| `vco` | `vctl_pole_mhz` (running ring) | 99.7 | 76.1 | 131.6 | |
 | `div` | `wrong_ratios`, `wrong_at_fastest` | 0, 0 | 0, 0 | 0, 0 | at most 0 |
 | `div` | divided clock high time (ns) | 1.289 to 1.793 | 1.296 to 1.969 | 1.230 to 1.733 | 1.2 to 2.0 ns |
 | `pfdcp` | `gain_err_pct` | 7.11 | 8.30 | 9.68 | at most 20 % |
@@ -42,46 +40,36 @@ The blocks of this landing were measured bench by bench, one corner a run, with 
 | `pfdcp` | `slope_small_ratio` | 0.936 | 0.858 | 1.011 | at least 0.8 |
 | `pfdcp` | `off_charge_ratio` | 0.00051 | 0.00051 | 0.00091 | at most 0.01 |
 | `pfdcp` | `overlap_ps` | 27.7 | 34.4 | 23.5 | |
-| `startup` | `settle_ns` | 38.3 | 70.0 | 17.2 | at most 102 ns |
+| `startup` | `settle_ns` | 37.7 | 68.6 | 16.7 | at most 102 ns |
 | `dac` | `max_step_lsb` | 31.06 | 42.69 | 21.84 | at most 1.7 LSB |
 | `dac` | `max_reversal_lsb` | 19.75 | 24.05 | 15.31 | |
 | `loop` | `locked` | 1 | 1 | 1 | at least 1 |
-| `loop` | `spe_ps` | 3.94 | 6.79 | 3.32 | at most 15 ps (stretch 8) |
-| `loop` | `spur_dbc` | none: 119 locked cycles of 150 | -70.4 | -52.4 | at most -35 dBc |
-| `loop` | `model_err_pct` (100 ps step on transistors) | 4.41 | 5.55 | 6.05 | at most 20 % |
-| `loop` | `limit_tone_dbc` | none | -31.4 at 13.1 MHz | -41.9 at 10.9 MHz | |
+| `loop` | `spe_ps` | 7.80 | 10.88 | 5.30 | at most 15 ps (stretch 8) |
+| `loop` | `spur_dbc` (locked cycles) | -58.6 (170) | -59.1 (170) | -64.1 (169) | at most -35 dBc |
+| `loop` | `model_err_pct` (100 ps step on transistors) | 4.21 | 8.07 | 5.89 | at most 20 % |
+| `loop` | `limit_tone_dbc` | -39.5 at 9.2 MHz | -37.6 at 5.5 MHz | -41.6 at 9.2 MHz | |
 
-The divider runs used the ring with an earlier ripple capacitor of 120 fF, and the `startup` figures come from its runs before the DAC was written with m. The loop runs had a settling run of 150 cycles; it is now 176, so that the spur finds 128 locked cycles at tt. The model bench was not run on the finished blocks.
+The model bench is not in the sign-off configuration and was not run on the finished blocks. The table that follows gives every row at tt from the same run.
 
 <!-- results table: written by sim/results_table.py from build/signoff/pll/spec/values.csv -->
 | Row | Figure at tt | Limit | Status | Bench and source |
 |---|---|---|---|---|
-| `vco_fmin` | 2.399 | at most 4.0 GHz | met | `vco`, transistors |
-| `vco_fmax` | 10.9 | at least 7.5 GHz | met | `vco`, transistors |
-| `vco_overlap` | 73.54 | at least 10 % | met | `vco`, transistors |
-| `divider_ratios` | 0 | at most 0 | met | `div`, transistors |
-| `divider_fastest` | 0 | at most 0 | met | `div`, transistors |
-| `divider_ratios_run` | 12 | at least 12 | met | `div`, transistors |
-| `pfdcp_linearity` | 5.594 | at most 20 % | met | `pfdcp`, transistors |
-| `pfdcp_monotonic` | 0 | at most 0 | met | `pfdcp`, transistors |
-| `pfdcp_points` | 23 | at least 21 | met | `pfdcp`, transistors |
 | `lock_tt` | 1 | at least 1 | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
 | `lock` | 1 | at least 1 | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `static_phase_error` | 3.035 | at most 15 ps | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `static_phase_error_stretch` | 3.035 | at most 8 ps | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `ref_spur` | -64.84 | at most -35 dBc | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `model_agreement` | 36.92 | at most 20 % | not met at tt, missed at ss and ff, pending | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `power` | none | at most 12 mW | not measured | `power`, model or bench not built yet |
-| `bandwidth_min` | none | at least 12 MHz | not measured | `model`, model or bench not built yet |
-| `bandwidth_max` | none | at most 25 MHz | not measured | `model`, model or bench not built yet |
-| `peaking` | none | at most 1.5 dB | not measured | `model`, model or bench not built yet |
-| `jitter_4g0625` | none | at most 5 ps | not measured | `model`, model or bench not built yet |
-| `jitter_7g5` | none | at most 5 ps | not measured | `model`, model or bench not built yet |
-| `jitter_4g0625_stretch` | none | at most 4 ps | not measured | `model`, model or bench not built yet |
-| `jitter_7g5_stretch` | none | at most 4 ps | not measured | `model`, model or bench not built yet |
-| `cold_start` | none | at most 3 us | not measured | `model`, model or bench not built yet |
-| `rate_up` | none | at most 3 us | not measured | `model`, model or bench not built yet |
-| `rate_down` | none | at most 3 us | not measured | `model`, model or bench not built yet |
+| `static_phase_error` | 7.802 | at most 15 ps | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `static_phase_error_stretch` | 7.802 | at most 8 ps | met at tt, missed at ss | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `ref_spur` | -58.59 | at most -35 dBc | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `model_agreement` | 4.206 | at most 20 % | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `bandwidth_min` | none | at least 12 MHz | not measured | `model`, model from this corner's transistor block runs |
+| `bandwidth_max` | none | at most 25 MHz | not measured | `model`, model from this corner's transistor block runs |
+| `peaking` | none | at most 1.5 dB | not measured | `model`, model from this corner's transistor block runs |
+| `jitter_4g0625` | none | at most 5 ps | not measured | `model`, model from this corner's transistor block runs |
+| `jitter_7g5` | none | at most 5 ps | not measured | `model`, model from this corner's transistor block runs |
+| `jitter_4g0625_stretch` | none | at most 4 ps | not measured | `model`, model from this corner's transistor block runs |
+| `jitter_7g5_stretch` | none | at most 4 ps | not measured | `model`, model from this corner's transistor block runs |
+| `cold_start` | none | at most 3 us | not measured | `model`, model from this corner's transistor block runs |
+| `rate_up` | none | at most 3 us | not measured | `model`, model from this corner's transistor block runs |
+| `rate_down` | none | at most 3 us | not measured | `model`, model from this corner's transistor block runs |
 | `logic_failures` | none | at most 0 | not measured | `logic`, model or bench not built yet |
 | `logic_cases` | none | at least 8 | not measured | `logic`, model or bench not built yet |
 | `reset_unknown` | 0 | at most 0 | met | `reset`, RTL in Icarus |
@@ -92,30 +80,46 @@ The divider runs used the ring with an earlier ripple capacitor of 120 fF, and t
 | `hold_slack_slow` | none | at least 0 ps | not measured | `flow`, model or bench not built yet |
 | `setup_slack_fast` | none | at least 0 ps | not measured | `flow`, model or bench not built yet |
 | `hold_slack_fast` | none | at least 0 ps | not measured | `flow`, model or bench not built yet |
-| `div_fb_high_min` | 1.285 | at least 1.2 ns | met | `div`, transistors |
-| `div_fb_high_max` | 1.792 | at most 2.0 ns | met | `div`, transistors |
-| `pfdcp_small_slope` | 0.9247 | at least 0.8 | met | `pfdcp`, transistors |
-| `pfdcp_pump_off` | 0.000165 | at most 0.01 | met | `pfdcp`, transistors |
+| `power` | none | at most 12 mW | not measured | `power`, model or bench not built yet |
+| `pfdcp_linearity` | 7.109 | at most 20 % | met | `pfdcp`, transistors |
+| `pfdcp_monotonic` | 0 | at most 0 | met | `pfdcp`, transistors |
+| `pfdcp_points` | 21 | at least 21 | met | `pfdcp`, transistors |
+| `divider_ratios` | 0 | at most 0 | met | `div`, transistors |
+| `divider_fastest` | 0 | at most 0 | met | `div`, transistors |
+| `divider_ratios_run` | 12 | at least 12 | met | `div`, transistors |
+| `vco_fmin` | 2.3 | at most 4.0 GHz | met | `vco`, transistors |
+| `vco_fmax` | 10.03 | at least 7.5 GHz | met | `vco`, transistors |
+| `vco_overlap` | 66.42 | at least 10 % | met | `vco`, transistors |
+| `div_fb_high_min` | 1.289 | at least 1.2 ns | met | `div`, transistors |
+| `div_fb_high_max` | 1.793 | at most 2.0 ns | met | `div`, transistors |
+| `pfdcp_small_slope` | 0.9365 | at least 0.8 | met | `pfdcp`, transistors |
+| `pfdcp_pump_off` | 0.0005053 | at most 0.01 | met | `pfdcp`, transistors |
+| `bias_settle` | 37.66 | at most 102 ns | met | `startup`, transistors |
+| `dac_step` | 31.06 | at most 1.7 LSB | not met at tt, missed at ss and ff, pending | `dac`, transistors, 30 fixed mismatch seeds |
+| `dac_seeds` | 30 | at least 30 | met | `dac`, transistors, 30 fixed mismatch seeds |
 
-Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 59dae5e, 74 minutes), whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN.
+Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 02dd382, 104 minutes), whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN.
 
 | Loop figure at tt | Value |
 |---|---|
 | `settling_locked` | 1 |
 | `dac_spread_lsb` | 1 |
 | `first_state` | 4 |
-| `form_two_run` | 1 |
-| `settling_s_per_cycle` | 14.15 |
-| `check_s_per_cycle` | 55.92 |
+| `fine_step_cycle` | 0 |
+| `spur_cycles` | 170 |
+| `limit_tone_dbc` | -39.53 |
+| `settling_model_err_pct` | 6.207 |
+| `step_rate_err_pct` | 4.106 |
+| `step_gap_pct` | 4.206 |
 | `check_count_ok` | 1 |
 | `check_sign_ok` | 1 |
-| `check_ratio_per_cycle` | 0.8187 |
-| `check_end_ps` | 50.41 |
 | `preset_band` | 8 |
-| `preset_code` | 301 |
-| `preset_trim` | 14 |
-| `model_g` | 0.2806 |
-| `model_pole_mhz` | 71.99 |
+| `preset_code` | 568 |
+| `preset_trim` | 9 |
+| `model_g` | 0.2724 |
+| `model_pole_mhz` | 102.1 |
+| `settling_minutes` | 22.97 |
+| `check_minutes` | 32.23 |
 <!-- end of results table -->
 
 ## Status
@@ -168,4 +172,4 @@ The loop bench runs in two parts, because the whole transistor loop costs far mo
 
 The bias line filter's resistor is shorted by a switch while the logic is in `RESET` and `BIAS` (line `bias_fast`), so that the line settles within the 32-cycle wait, and it opens when the search starts.
 
-In the last whole sign-off run (106 minutes on 8 cores), each bench took these minutes a corner: 81 to 85 for `loop`, 53 to 59 for `div`, 20 to 25 for `vco`, 19 to 20 for `pfdcp`, 17 to 18 for `startup` and 4 to 8 for `dac`, and the planted detector fault reran `pfdcp` for 19 minutes after them. In this landing's bench runs under a similar load the loop took 91 to 97 minutes, of which its 28-cycle transistor run took 42 to 47. These are far over the budgets of the benches' plan and over the 60-minute whole run, which `signoff/pending` records. `.ci/run` prints each bench's minutes at its end.
+In the CI run named under Results (104 minutes on 8 cores), each bench took these minutes a corner: 77 to 84 for `loop`, 49 to 61 for `div`, 16 to 18 for `vco`, 20 to 21 for `pfdcp`, 12 to 16 for `startup` and 5 to 8 for `dac`, and the planted detector fault reran `pfdcp` for 18 minutes after them. These are far over the budgets of the benches' plan and over the 60-minute whole run, which `signoff/pending` records. `.ci/run` prints each bench's minutes at its end.
