@@ -79,8 +79,8 @@ def unfold(lines):
     for line, body in zip(lines[1:-1], bodies):
         kind = element(body)
         words = body.split()
-        if kind in ("N", "M") and multiplier(body) > 1:
-            count = multiplier(body)
+        count = multiplier(body) if kind in ("N", "M") else 1
+        if count > 1:
             plain = MULTIPLIER.sub("", body).split()
             for copy in range(count):
                 nodes = [f"{node}_u{copy}" if node.lower() in private else node

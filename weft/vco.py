@@ -382,6 +382,7 @@ def main():
 
 
 def report(folder, vdd):
+    """Print the bench figures from the run files in folder."""
 
     # measure every band at both ends of the DAC
     low, high = [], []
