@@ -169,7 +169,7 @@ The landed netlists and loop bench were read again after the first loop locked, 
      - The spur moved from -58 to -76 dBc with the record length, and the integral path's limit cycle put tones near f_ref/8 at -48 to -53 dBc.
      - medium
      - The f_ref tone is taken over at least 128 locked cycles with a Hann window, and the largest limit-cycle tone is printed beside it.
-     - Row ``ref_spur`` over at least 128 locked cycles, with ``limit_tone_dbc`` and ``spur_cycles`` printed, and the tone test in ``tests/test_phase.py``.
+     - Row ``ref_spur`` over at least 128 locked cycles, with ``limit_tone_dbc`` and ``spur_cycles`` printed, and the tone test in ``tests/test_phase.py``. In the previous submission's CI run the 150-cycle settling run left 119 locked cycles at tt and no spur; the settling run is now 176 cycles, and the CI run of commit 02dd382 used 170, 170 and 169 locked cycles at tt, ss and ff.
 
 Review of the changed plan
 --------------------------

@@ -124,7 +124,7 @@ Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 02dd
 
 ## Status
 
-Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts. It runs with `signoff sim signoff/pll.toml model` once its entry is in the configuration, and it is left out of the sign-off run for now because it takes about an hour of CPU a corner. The rows that are not met yet, and every part of the specification that is not built yet (the power and logic benches, the band search, the flow, two of the four planted faults, the wire-load study and the documents), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
+Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts. It runs with `signoff sim signoff/pll.toml model` once its entry is in the configuration, and it is left out of the sign-off run for now because it took about an hour of CPU a corner with the DAC written out as 606 devices, and it has not been run since the DAC was written with m. The rows that are not met yet, and every part of the specification that is not built yet (the power and logic benches, the band search, the flow, two of the four planted faults, the wire-load study and the documents), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
 
 The random jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards have no noise section, so BSIM-CMG's default flicker parameters apply to every noise figure.
 
