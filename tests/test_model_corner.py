@@ -112,9 +112,31 @@ def test_trim_table_follows_alpha_per_band():
     expected = tuple(int(np.argmin([abs(slope * ratio - 0.29) for ratio in blocks.pump_ratio]))
                      for slope in slopes)
     print(f"trim table {table}")
-    assert table == expected
-    assert table[0] > table[-1]
-    assert model.trim_table(corner()) == (5,) * 16
+    assert table == dict(enumerate(expected))
+    assert table[0] > table[15]
+    assert model.trim_table(corner()) == dict.fromkeys(range(16), 5)
+
+
+def test_a_band_at_the_centre_code_alone():
+    blocks = corner()
+    alone = model.BandCurve(band=2, codes=(460,), f_hz=(7.2e9,), ictl_ua=(20.0,))
+    partial = corner(bands=(*blocks.bands[:2], alone, *blocks.bands[3:]))
+
+    # Search over it, but give it no slope and no trim
+    assert alone.f_at_hz(460) == 7.2e9
+    assert model.search_band(partial, 23) == 2
+    with pytest.raises(ValueError):
+        model.alpha(partial, 2, 460)
+    with pytest.raises(ValueError):
+        alone.f_at_hz(470)
+    table = model.trim_table(partial)
+    assert sorted(table) == [band for band in range(16) if band != 2]
+
+    # Refuse two codes or none
+    with pytest.raises(ValueError):
+        model.BandCurve(band=2, codes=(64, 460), f_hz=(6e9, 7e9), ictl_ua=(15.0, 20.0))
+    with pytest.raises(ValueError):
+        model.BandCurve(band=2, codes=(), f_hz=(), ictl_ua=())
 
 
 # Ratio sweep and limit cycle

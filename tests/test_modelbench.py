@@ -1,6 +1,7 @@
 """Model bench measurements."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -333,6 +334,35 @@ def test_inner_codes_only_on_the_bands_used():
     assert vctl == pytest.approx(0.35 + code * 1e-4)
 
 
+def test_bands_in_use_with_their_neighbours():
+    centre = sweep(460, 1.0)
+    picked = {round(math.log(9e9 / (ratio * mb.F_REF_HZ)) / 0.095) for ratio in mb.RATIOS}
+    assert mb.bands_in_use(centre, neighbours=0) == sorted(picked)
+    assert mb.bands_in_use(centre) == list(range(min(picked) - 1, max(picked) + 2))
+
+    # Clip the neighbours at the first and last band
+    assert mb.bands_in_use(centre, ratios=(28,)) == [0, 1]
+    assert mb.bands_in_use(centre, ratios=(7,)) == [14, 15]
+
+
+def test_bands_in_use_needs_every_band():
+    centre = sweep(460, 1.0)
+    del centre.f_hz[3], centre.vctl_v[3], centre.ictl_a[3]
+    with pytest.raises(ValueError):
+        mb.bands_in_use(centre)
+
+
+def test_timed_adds_each_parts_cpu(monkeypatch):
+    clock = iter([10.0, 70.0, 100.0, 130.0])
+    monkeypatch.setattr(mb, "cpu_seconds", lambda: next(clock))
+    parts = {}
+    with mb.timed(parts, "sweep"):
+        pass
+    with mb.timed(parts, "sweep"):
+        pass
+    assert parts == {"sweep": pytest.approx(1.5)}
+
+
 def test_ratio_extremes_in_both_orders():
     cases = [dict(bw_mhz=14.0, peaking_db=0.2), dict(bw_mhz=21.0, peaking_db=0.9),
              dict(bw_mhz=17.0, peaking_db=0.4)]
@@ -397,36 +427,152 @@ def test_read_sweep_slow_pole_fails(tmp_path):
         mb.read_sweep(path, 460, windows, step=True)
 
 
+def test_read_sweep_on_a_dc_source(tmp_path):
+    windows = mb.band_schedule([3], first_s=2e-9)
+    t = np.arange(0, windows[-1].stop_s + 0.05e-9, 2e-12)
+    path = tmp_path / "sweep.txt"
+    write_waves(path, t, [0.35 + 0.35 * np.sin(2 * math.pi * 6e9 * t), np.full(t.size, 0.41)])
+    control = mb.Control(460, 21e-6, 0.41, 0.47)
+    found = mb.read_sweep(path, 460, windows, control=control)
+    assert found.f_hz[3] == pytest.approx(6e9, rel=2e-3)
+    assert found.ictl_a[3] == 21e-6 and found.vbp_v == 0.47
+
+    # Fail a file without the DAC's columns when no source is given
+    with pytest.raises(WaveError):
+        mb.read_sweep(path, 460, windows)
+
+
+def pole_and_centre(f_dac_hz, f_source_hz):
+    pole = mb.Sweep(460, {8: f_dac_hz}, {8: 0.41}, {8: 21e-6}, 0.47, 1.6e-9)
+    centre = mb.Sweep(460, {7: 5.5e9, 8: f_source_hz, 9: 4.6e9}, {7: 0.41, 8: 0.41, 9: 0.41},
+                      {7: 21e-6, 8: 21e-6, 9: 21e-6}, 0.47)
+    return pole, centre
+
+
+def test_source_error_known_answer_both_signs():
+    assert mb.source_error(*pole_and_centre(5.0e9, 5.01e9)) == pytest.approx(0.2)
+    assert mb.source_error(*pole_and_centre(5.01e9, 5.0e9)) == pytest.approx(-0.1996, rel=1e-3)
+
+
+def test_source_error_refuses_a_gap_or_a_missing_band():
+    with pytest.raises(WaveError):
+        mb.source_error(*pole_and_centre(5.0e9, 5.05e9))
+    with pytest.raises(WaveError):
+        mb.source_error(*pole_and_centre(5.05e9, 5.0e9))
+    pole, centre = pole_and_centre(5.0e9, 5.0e9)
+    del centre.f_hz[8]
+    with pytest.raises(WaveError):
+        mb.source_error(pole, centre)
+
+
+class FakeSpiceCorner:
+    name = "tt"
+    vdd = 0.7
+    header = Path("/nowhere/header.spice")
+    netlist = Path("/nowhere/cells.spice")
+
+
+def test_control_deck_sets_each_code(tmp_path):
+    text = mb.control_deck(FakeSpiceCorner(), [64, 959], tmp_path / "control.sp").read_text()
+    assert text.startswith("weft control current per code\n")
+    assert "Xdac " in text and "Vsense vctl_dac vctl 0" in text
+    assert text.count("\nop\n") == 2
+    # 959 is 0b1110111111: code9 high and code6 low
+    assert "alter Vcode9 dc = 0.700000" in text and "alter Vcode6 dc = 0.000000" in text
+    assert "print ictl_959 vctl_959 vbp_959" in text
+
+
+def test_ring_loads_on_a_dc_source():
+    lines = mb.ring_loads(21e-6)
+    assert "Ictl vdd vctl dc 2.100000e-05" in lines
+    assert not any(line.startswith(("Xdac", "Xbias", "Vsense")) for line in lines)
+    with pytest.raises(WaveError):
+        mb.ring_loads(-1e-6)
+    with pytest.raises(ValueError):
+        mb.sweep_deck(FakeSpiceCorner(), 460, mb.band_schedule([0]), Path("/nowhere/s.sp"),
+                      step_from=444, ictl_a=21e-6)
+
+
+def test_run_controls_reads_each_code(monkeypatch, tmp_path):
+    printed = {64: (8e-6, 0.33, 0.47), 460: (21e-6, 0.41, 0.47)}
+    log = "\n".join(f"{kind}_{code} = {value:.6e}" for code, values in printed.items()
+                     for kind, value in zip(("ictl", "vctl", "vbp"), values))
+    monkeypatch.setattr(mb.spice, "run", lambda deck, folder: log)
+    controls = mb.run_controls(FakeSpiceCorner(), tmp_path, [460, 64, 460])
+    assert sorted(controls) == [64, 460]
+    assert controls[64].ictl_a == pytest.approx(8e-6)
+    assert controls[460].vctl_v == pytest.approx(0.41)
+
+    # Fail a missing code and a current out of vctl
+    monkeypatch.setattr(mb.spice, "run", lambda deck, folder: log.replace("ictl_64", "ictl_65"))
+    with pytest.raises(mb.spice.SpiceError):
+        mb.run_controls(FakeSpiceCorner(), tmp_path, [64, 460])
+    monkeypatch.setattr(mb.spice, "run", lambda deck, folder: log.replace("8.000000e-06",
+                                                                         "-8.000000e-06"))
+    with pytest.raises(WaveError):
+        mb.run_controls(FakeSpiceCorner(), tmp_path, [64, 460])
+
+
 class FakeCorner:
     name = "tt"
 
 
 def test_figures_refuse_a_figure_that_could_not_be_computed(monkeypatch, tmp_path):
     monkeypatch.setattr(mb, "reset_trims", lambda: (8,) * 16)
-    monkeypatch.setattr(mb, "measure", lambda corner, folder, trims: (None, {"pole_mhz": math.nan}))
-    monkeypatch.setattr(mb, "loop_figures", lambda blocks, trims, best: {"bw_min_mhz": 15.0})
+    monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts: (None, {"pole_mhz": math.nan}))
+    monkeypatch.setattr(mb, "loop_figures", lambda blocks, trims: {"bw_min_mhz": 15.0})
     with pytest.raises(ValueError):
         mb.figures(FakeCorner(), tmp_path)
-    monkeypatch.setattr(mb, "measure", lambda corner, folder, trims: (None, {"pole_mhz": 66.0}))
+    monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts: (None, {"pole_mhz": 66.0}))
     results = mb.figures(FakeCorner(), tmp_path)
     assert results["bw_min_mhz"] == 15.0
 
 
-def test_run_detector_takes_the_sweeps_slope_and_overlap(monkeypatch):
+class DetectorCorner:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def charge_rows(k_c_per_s=22.1e-6, points=(-25e-12, -10e-12, 0.0, 10e-12, 25e-12)):
+    """Rows as the detector sweep returns them, each window run to its end."""
+    rows = []
+    for index, dt in enumerate(points):
+        start = 1e-9 + index * 3.2e-9
+        stop = start + mb.pfdcp.WINDOW_S
+        rows.append((dt, 1.6e-9, 1, k_c_per_s * dt, start, stop, 20e-9))
+    return rows
+
+
+def test_run_detector_takes_the_sweeps_slope_and_overlap(monkeypatch, tmp_path):
     edges = {"up_rise": 1.0e-9, "up_fall": 1.05e-9, "dn_rise": 1.01e-9, "dn_fall": 1.04e-9}
-    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner, workers: ([[0.0, 1.6e-9, 1, 0.0]], edges))
-    monkeypatch.setattr(mb.pfdcp, "figures",
-                        lambda rows: {"slope_small_ratio": 0.9, "k_fc_per_ps": 0.0221})
-    slope, gain, overlap = mb.run_detector(None)
+    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner, workers: (charge_rows(), edges))
+    seen = []
+
+    def figures(rows):
+        seen.append(np.asarray(rows).shape)
+        return {"slope_small_ratio": 0.9, "k_fc_per_ps": 0.0221}
+
+    monkeypatch.setattr(mb.pfdcp, "figures", figures)
+    slope, gain, overlap = mb.run_detector(DetectorCorner(tmp_path))
+    assert seen == [(5, 4)]
     assert slope == 0.9
     assert gain == pytest.approx(22.1e-6)
     assert overlap == pytest.approx(mb.pfdcp.overlap(**edges))
 
 
-def test_run_detector_without_edges_fails(monkeypatch):
-    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner, workers: ([[0.0, 1.6e-9, 1, 0.0]], None))
+def test_run_detector_refuses_a_run_cut_short(monkeypatch, tmp_path):
+    edges = {"up_rise": 1.0e-9, "up_fall": 1.05e-9, "dn_rise": 1.01e-9, "dn_fall": 1.04e-9}
+    rows = charge_rows()
+    rows[-1] = rows[-1][:6] + (rows[-1][5] - 1e-9,)
+    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner, workers: (rows, edges))
+    with pytest.raises(WaveError):
+        mb.run_detector(DetectorCorner(tmp_path))
+
+
+def test_run_detector_without_edges_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(mb.pfdcp, "sweep", lambda corner, workers: (charge_rows(), None))
     with pytest.raises(mb.WaveError):
-        mb.run_detector(None)
+        mb.run_detector(DetectorCorner(tmp_path))
 
 
 def test_dither_rms_of_a_triangle():

@@ -4,7 +4,7 @@ import math
 import re
 import resource
 import time
-from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -29,7 +29,8 @@ RATIOS = tuple(range(13, 25))
 CARRIERS = {13: "4g0625", 24: "7g5"}
 G_TARGET = 0.29
 LATENCY_CYCLES = 2
-WORKERS = 2
+# Bands swept beyond the centre code on each side of those the search picks
+NEIGHBOURS = 1
 
 # Time step caps
 # Each period needs LEAST_STEPS_PER_CYCLE steps. The centre-code sweep's cap is fixed, since
@@ -41,13 +42,13 @@ FASTEST_SHARE = 1.15
 STEPS_PER_CYCLE = 55
 
 # Band sweep timing
-# The DAC steps by POLE_STEP_LSB at STEP_S in the centre-code sweep, and the first band is
-# measured SETTLE_S later, which must hold four time constants of the vctl pole (2.4 ns at
-# tt and 3.1 ns at ss). The later runs start measuring SETTLE_MARGIN times four measured
-# time constants after the ring's start. A band switch leaves vctl where it was, since the DAC current does not
-# change, so each later band waits only for the ring's own amplitude. The centre-code sweep's
-# windows grow band by band, so that band 15 holds five periods down to 1.1 GHz (at ss a
-# slow band ran below 1.9 GHz in a first run).
+# The pole run steps the DAC by POLE_STEP_LSB at STEP_S and measures its one band SETTLE_S
+# later, which must hold four time constants of the vctl pole (2.4 ns at tt and 3.1 ns at
+# ss). The band sweeps start measuring SETTLE_MARGIN times four measured time constants
+# after the ring's start. A band switch leaves vctl where it was, since the control current
+# does not change, so each later band waits only for the ring's own amplitude. The
+# centre-code sweep's windows grow band by band, so that band 15 holds five periods down to
+# 1.1 GHz (at ss a slow band ran below 1.9 GHz in a first run).
 STEP_S = 1.0e-9
 POLE_STEP_LSB = 16
 SETTLE_S = 13.0e-9
@@ -65,6 +66,12 @@ POLE_FIT_DELAY_S = 0.3e-9
 SETTLED_TIME_CONSTANTS = 4
 SETTLE_MARGIN = 1.1
 START_S = 0.5e-9
+
+# DC control source
+# The band sweeps and the kicks take each code's current from a DC source in place of the
+# bias and DAC, whose 466 devices cost about five sixths of a ring run's time. The pole run
+# keeps them, and its band must agree with the centre sweep within SOURCE_ERROR_PCT.
+SOURCE_ERROR_PCT = 0.5
 
 # Impulse sensitivity
 KICKS = 24
@@ -391,16 +398,22 @@ def level_source(line, times_levels):
     return f"V{line} {line} 0 pwl(" + " ".join(points) + ")"
 
 
-def ring_loads():
+def ring_loads(ictl_a=None):
     """The oscillator with its real loads: bias, DAC through a sense source, divider, buffer.
 
+    With ictl_a given, a DC source of that current takes the place of the bias and DAC.
     The pump's idle load on vctl, the drains of two 2-fin switches, is left out.
     """
-    return [
-        "Vbias_en bias_en 0 {vdd}",
-        "Xbias bias_en vbp vbn vdd 0 bias",
-        "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
-        "Vsense vctl_dac vctl 0",
+    if ictl_a is None:
+        control = ["Vbias_en bias_en 0 {vdd}",
+                   "Xbias bias_en vbp vbn vdd 0 bias",
+                   "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
+                   "Vsense vctl_dac vctl 0"]
+    else:
+        if not ictl_a > 0:
+            raise WaveError(f"the control current {ictl_a} A must be positive")
+        control = [f"Ictl vdd vctl dc {ictl_a:.6e}"]
+    return control + [
         "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
         "Xdiv n3 0 0 vdd div_out div_modout vdd 0 div23_tspc",
         "Xbuf n3 clkout vdd 0 buf",
@@ -425,27 +438,68 @@ def settled_start_s(tau_s):
     return START_S + SETTLE_MARGIN * SETTLED_TIME_CONSTANTS * tau_s
 
 
-def sweep_deck(corner, code, windows, path, step_from=None, max_step_s=MAX_STEP_S):
-    """The oscillator swept over bands at one DAC code, with a code step at STEP_S."""
+def sweep_deck(corner, code, windows, path, step_from=None, max_step_s=MAX_STEP_S,
+               ictl_a=None):
+    """The oscillator swept over bands at one DAC code, with a code step at STEP_S.
+
+    With ictl_a given, the code's current comes from a DC source and the code lines are left
+    out, so step_from must then be None.
+    """
     vdd = corner.vdd
     lines = decks.header(corner, f"weft ring sweep at code {code}", ["vco"],
                          nodeset={"n2": vdd / 2, "n3": vdd / 2})
-    start_bits = decks.code_bits(code if step_from is None else step_from)
-    end_bits = decks.code_bits(code)
-    lines += [level_source(line, [(0.0, start_bits[line]), (STEP_S, end_bits[line])])
-              for line in decks.CODE]
+    if ictl_a is None:
+        start_bits = decks.code_bits(code if step_from is None else step_from)
+        end_bits = decks.code_bits(code)
+        lines += [level_source(line, [(0.0, start_bits[line]), (STEP_S, end_bits[line])])
+                  for line in decks.CODE]
+        saved = "v(n3) v(vctl) i(vsense) v(vbp)"
+    elif step_from is not None:
+        raise ValueError("a code step needs the DAC in the deck")
+    else:
+        saved = "v(n3) v(vctl)"
     for line, bits in zip(decks.SEG, zip(*[decks.band_bits(w.band).values() for w in windows])):
         lines.append(level_source(line, [(w.switch_s, bit) for w, bit in zip(windows, bits)]))
-    lines += ring_loads()
+    lines += ring_loads(ictl_a)
     lines += [
         ".control",
         "set noaskquit",
         f"tran 1p {windows[-1].stop_s + 0.05e-9:.6e} 0 {max_step_s:.4e}",
-        "wrdata sweep.txt v(n3) v(vctl) i(vsense) v(vbp)",
+        f"wrdata sweep.txt {saved}",
         f'echo "{spice.DONE}"',
         ".endc",
         ".end",
     ]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def control_deck(corner, codes, path, band=BANDS // 2):
+    """The bias, DAC and oscillator at their operating point, one a code.
+
+    Each code prints its DAC current, vctl and vbp. The ring's nodes are held at mid-rail,
+    because a free ring's operating point is its unstable one, where the solver failed at
+    tt. The starving gates on vctl draw no current, so the diode carries the DAC's current,
+    and the divider and buffer, which do not reach vctl, are left out.
+    """
+    vdd = corner.vdd
+    lines = decks.header(corner, "weft control current per code", ["vco"], solver="sparse")
+    lines += decks.level({**decks.code_bits(codes[0]), **decks.band_bits(band)})
+    lines += [
+        "Vbias_en bias_en 0 {vdd}",
+        "Xbias bias_en vbp vbn vdd 0 bias",
+        "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
+        "Vsense vctl_dac vctl 0",
+        "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
+    ]
+    lines += [f"Vhold_n{node} n{node} 0 dc {vdd / 2:.6f}" for node in (1, 2, 3)]
+    lines += [".control", "set noaskquit", "set numdgt=10"]
+    for code in codes:
+        bits = decks.code_bits(code)
+        lines += [f"alter V{line} dc = {vdd * bits[line]:.6f}" for line in decks.CODE]
+        lines += ["op", f"let ictl_{code} = i(vsense)", f"let vctl_{code} = v(vctl)",
+                  f"let vbp_{code} = v(vbp)", f"print ictl_{code} vctl_{code} vbp_{code}"]
+    lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -456,12 +510,18 @@ def kick_times(first_s, period_s, kicks=KICKS, spacing=KICK_SPACING_PERIODS):
                      for k in range(kicks)])
 
 
-def kick_deck(corner, band, code, starts, path, max_step_s=MAX_STEP_S):
-    """The oscillator at one band and code, with small charge kicks into n1."""
+def kick_deck(corner, band, code, starts, path, max_step_s=MAX_STEP_S, ictl_a=None):
+    """The oscillator at one band and code, with small charge kicks into n1.
+
+    With ictl_a given, the code's current comes from a DC source.
+    """
     vdd = corner.vdd
     lines = decks.header(corner, f"weft ring kicks at band {band} code {code}", ["vco"],
                          nodeset={"n2": vdd / 2, "n3": vdd / 2})
-    lines += decks.level({**decks.code_bits(code), **decks.band_bits(band)})
+    bits = decks.band_bits(band)
+    if ictl_a is None:
+        bits = {**decks.code_bits(code), **bits}
+    lines += decks.level(bits)
     peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
     points = ["0 0"]
     for start in starts:
@@ -470,7 +530,7 @@ def kick_deck(corner, band, code, starts, path, max_step_s=MAX_STEP_S):
     lines.append("Ikick 0 n1 pwl(" + points[0])
     lines += [f"+ {point}" for point in points[1:]]
     lines[-1] += ")"
-    lines += ring_loads()
+    lines += ring_loads(ictl_a)
     stop = starts[-1] + (KICK_SPACING_PERIODS + 1) * (starts[1] - starts[0]) / KICK_SPACING_PERIODS
     lines += [
         ".control",
@@ -662,17 +722,30 @@ class Sweep:
     tau_s: float = math.nan
 
 
-def read_sweep(path, code, windows, step=False):
-    """Frequency and levels of every window, and with step the vctl pole's time constant."""
-    waves = read_wrdata(path, ["n3", "vctl", "ictl", "vbp"])
+def read_sweep(path, code, windows, step=False, control=None):
+    """Frequency and levels of every window, and with step the vctl pole's time constant.
+
+    control gives the DAC current and vbp of a sweep run on a DC source, whose file holds
+    only n3 and vctl.
+    """
+    if control is None:
+        waves = read_wrdata(path, ["n3", "vctl", "ictl", "vbp"])
+    else:
+        waves = read_wrdata(path, ["n3", "vctl"])
     t, n3 = waves["n3"]
     sweep = Sweep(code, {}, {}, {}, math.nan)
     for window in windows:
         f_hz, first, last = window_frequency(t, n3, window.start_s, window.stop_s)
         sweep.f_hz[window.band] = f_hz
         sweep.vctl_v[window.band] = window_mean(*waves["vctl"], first, last)
-        sweep.ictl_a[window.band] = window_mean(*waves["ictl"], first, last)
-    sweep.vbp_v = window_mean(*waves["vbp"], windows[0].start_s, windows[-1].stop_s)
+        if control is None:
+            sweep.ictl_a[window.band] = window_mean(*waves["ictl"], first, last)
+        else:
+            sweep.ictl_a[window.band] = control.ictl_a
+    if control is None:
+        sweep.vbp_v = window_mean(*waves["vbp"], windows[0].start_s, windows[-1].stop_s)
+    else:
+        sweep.vbp_v = control.vbp_v
     if step:
         level = 0.5 * (n3.max() + n3.min())
         edges = crossings(t, n3, level, "rise")
@@ -686,28 +759,74 @@ def read_sweep(path, code, windows, step=False):
     return sweep
 
 
-def run_sweep(corner, folder, code, bands=range(BANDS), centre=None):
-    """Sweep the bands at one code.
+@dataclass(frozen=True)
+class Control:
+    """The DAC's current, vctl and vbp at one code, from an operating point."""
 
-    Without centre, this is the centre-code sweep, with its code step for the pole. With
-    the centre-code sweep given, the windows, the settling and the step cap come from it.
+    code: int
+    ictl_a: float
+    vctl_v: float
+    vbp_v: float
+
+
+def run_controls(corner, folder, codes):
+    """Control per code, the bias, DAC and oscillator at their operating point."""
+    folder = spice.prepare(folder)
+    codes = sorted({int(code) for code in codes})
+    deck = control_deck(corner, codes, folder / "control.sp")
+    names = [f"{kind}_{code}" for code in codes for kind in ("ictl", "vctl", "vbp")]
+    found = spice.run_with_retries(deck, folder, read=lambda log: spice.values(log, names))
+    controls = {}
+    for code in codes:
+        control = Control(code, found[f"ictl_{code}"], found[f"vctl_{code}"], found[f"vbp_{code}"])
+        if not control.ictl_a > 0:
+            raise WaveError(f"the DAC gives {control.ictl_a:g} A into vctl at code {code}")
+        controls[code] = control
+    print("  control per code: " + ", ".join(
+        f"{code} {item.ictl_a * 1e6:.3f} uA at {item.vctl_v:.4f} V" for code, item in
+        controls.items()), flush=True)
+    return controls
+
+
+def run_pole(corner, folder, code=CENTRE_CODE, band=BANDS // 2):
+    """The vctl pole from a code step in the running ring, on the bias and DAC themselves.
+
+    It also gives that band's frequency at the code, to compare with the DC source's runs.
     """
     folder = spice.prepare(folder)
-    step = centre is None
-    if step:
-        windows = band_schedule(bands)
-        deck = sweep_deck(corner, code, windows, folder / "sweep.sp", code - POLE_STEP_LSB,
-                          CENTRE_MAX_STEP_S)
+    windows = band_schedule([band])
+    deck = sweep_deck(corner, code, windows, folder / "sweep.sp", code - POLE_STEP_LSB,
+                      CENTRE_MAX_STEP_S)
+    print(f"  pole run at code {code}, band {band}: {windows[-1].stop_s * 1e9:.1f} ns",
+          flush=True)
+    return spice.run_with_retries(deck, folder, oscillator_retries(corner),
+                                  read=lambda log: read_sweep(folder / "sweep.txt", code,
+                                                              windows, step=True))
+
+
+def run_sweep(corner, folder, control, tau_s, bands=range(BANDS), centre=None):
+    """Sweep the bands at one code, the DAC's current from a DC source.
+
+    Without centre, this is the centre-code sweep, whose windows grow band by band. With
+    the centre-code sweep given, the windows and the step cap come from its frequencies.
+    Each sweep measures from SETTLED_TIME_CONSTANTS of the pole after the ring's start.
+    """
+    folder = spice.prepare(folder)
+    code = control.code
+    start = settled_start_s(tau_s)
+    if centre is None:
+        windows = band_schedule(bands, start)
+        cap = CENTRE_MAX_STEP_S
     else:
-        windows = band_schedule(bands, settled_start_s(centre.tau_s), centre_hz=centre.f_hz)
-        fastest = FASTEST_SHARE * max(centre.f_hz[band] for band in bands)
-        deck = sweep_deck(corner, code, windows, folder / "sweep.sp",
-                          max_step_s=step_cap_s(fastest))
+        windows = band_schedule(bands, start, centre_hz=centre.f_hz)
+        cap = step_cap_s(FASTEST_SHARE * max(centre.f_hz[band] for band in bands))
+    deck = sweep_deck(corner, code, windows, folder / "sweep.sp", max_step_s=cap,
+                      ictl_a=control.ictl_a)
     print(f"  sweep at code {code}: bands {list(bands)}, {windows[-1].stop_s * 1e9:.1f} ns",
           flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
                                   read=lambda log: read_sweep(folder / "sweep.txt", code,
-                                                              windows, step))
+                                                              windows, control=control))
 
 
 @dataclass
@@ -758,12 +877,14 @@ def read_kicks(path, band, code, starts, quiet_start):
     return Kicks(band, code, f_hz, phases, isf, vctl_v, points, point_phases)
 
 
-def run_kicks(corner, folder, band, code, period_s, tau_s):
+def run_kicks(corner, folder, band, control, period_s, tau_s):
+    """The ring's ISF at one band, the code's current from a DC source."""
     folder = spice.prepare(folder)
+    code = control.code
     quiet_start = settled_start_s(tau_s)
     starts = kick_times(quiet_start + QUIET_S, period_s)
     deck = kick_deck(corner, band, code, starts, folder / "kicks.sp",
-                     step_cap_s(FASTEST_SHARE / period_s))
+                     step_cap_s(FASTEST_SHARE / period_s), control.ictl_a)
     print(f"  kicks at band {band} code {code}: {KICKS} kicks to {starts[-1] * 1e9:.1f} ns",
           flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
@@ -821,13 +942,16 @@ def run_vctl_noise(corner, folder, code, trim, vctl_v, vbp_v, duty):
 def run_detector(corner):
     """Detector and pump slope near zero as a share of K, K in amperes, and the overlap in s.
 
-    The sweep is the detector and pump bench's own, run afresh at this corner.
+    The sweep is the detector and pump bench's own, run afresh at this corner. Its rows go
+    through the bench's charge file, whose reader checks that each run reached its windows.
     """
     print("  detector and pump: the detector and pump sweep", flush=True)
     rows, edges = pfdcp.sweep(corner, workers=1)
     if edges is None:
         raise WaveError("the detector and pump sweep printed no edges at zero phase error")
-    found = pfdcp.figures(rows)
+    path = Path(corner.folder) / pfdcp.CHARGE_FILE
+    pfdcp.write_charge(path, rows)
+    found = pfdcp.figures(pfdcp.read_charge(path))
     return found["slope_small_ratio"], found["k_fc_per_ps"] * 1e-3, pfdcp.overlap(**edges)
 
 
@@ -893,7 +1017,10 @@ class BandPlan:
 
 
 def band_curves(sweeps):
-    """A BandCurve per band from the sweeps that hold it, codes ascending, currents in uA."""
+    """A BandCurve per band from the sweeps that hold it, codes ascending, currents in uA.
+
+    A band that only the centre-code sweep holds gets a curve of that code alone.
+    """
     sweeps = sorted(sweeps, key=lambda sweep: sweep.code)
     curves = []
     for band in range(BANDS):
@@ -908,6 +1035,14 @@ def vctl_at(sweeps, band, code):
     """vctl at a code of a band, interpolated over the sweeps that hold it."""
     held = sorted((s for s in sweeps if band in s.vctl_v), key=lambda sweep: sweep.code)
     return float(np.interp(code, [s.code for s in held], [s.vctl_v[band] for s in held]))
+
+
+def bands_in_use(centre, ratios=RATIOS, neighbours=NEIGHBOURS):
+    """Bands that the search picks from the centre-code sweep, with neighbours each side."""
+    plan = BandPlan("centre", band_curves([centre]))
+    picked = {model.search_band(plan, ratio) for ratio in ratios}
+    return sorted({band + offset for band in picked for offset in range(-neighbours, neighbours + 1)
+                   if 0 <= band + offset < BANDS})
 
 
 def lock_points(corner_name, sweeps):
@@ -954,6 +1089,27 @@ def larger_densities(sets):
             for name in sets[0]}
 
 
+def source_error(pole, centre, limit_pct=SOURCE_ERROR_PCT):
+    """Frequency gap (%) of the DC source's centre sweep from the pole run on the DAC itself.
+
+    Raises when the gap exceeds limit_pct, since the band curves would then not be the
+    ring's on its real control.
+    """
+    if len(pole.f_hz) != 1:
+        raise WaveError(f"the pole run measures one band, not {sorted(pole.f_hz)}")
+    (band, f_dac_hz), = pole.f_hz.items()
+    if pole.code != centre.code or band not in centre.f_hz:
+        raise WaveError(f"the centre sweep holds no band {band} at code {pole.code}")
+    gap_pct = 100 * (centre.f_hz[band] / f_dac_hz - 1)
+    print(f"  band {band} at code {pole.code}: {f_dac_hz / 1e9:.4f} GHz on the DAC, "
+          f"{centre.f_hz[band] / 1e9:.4f} GHz on the DC source ({gap_pct:+.3f}%), vctl "
+          f"{pole.vctl_v[band]:.4f} and {centre.vctl_v[band]:.4f} V", flush=True)
+    if not abs(gap_pct) <= limit_pct:
+        raise WaveError(f"the DC source's sweep runs {gap_pct:+.3f}% from the DAC's at band "
+                        f"{band}, more than {limit_pct}%")
+    return gap_pct
+
+
 def print_sweep(sweep):
     spread = max(sweep.vctl_v.values()) - min(sweep.vctl_v.values())
     print(f"  code {sweep.code}: " + ", ".join(f"b{band} {f_hz / 1e9:.4f}"
@@ -963,37 +1119,67 @@ def print_sweep(sweep):
 
 
 def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
+    """CPU time of this process and of the simulations it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
-def measure(corner, folder, trims):
-    """Measure the blocks at this corner: the model's CornerBlocks and the figures behind it."""
+@contextmanager
+def timed(parts, name):
+    """Add the CPU minutes spent inside the block to parts[name]."""
+    started = cpu_seconds()
+    try:
+        yield
+    finally:
+        parts[name] = parts.get(name, 0.0) + (cpu_seconds() - started) / 60
+        print(f"  {name}: {parts[name]:.2f} CPU minutes", flush=True)
+
+
+def measure(corner, folder, trims, parts):
+    """Measure the blocks at this corner: the model's CornerBlocks and the figures behind it.
+
+    The runs go one at a time, so that each part's CPU minutes land in parts.
+    """
     folder = Path(folder)
 
-    # Sweep the bands at the centre code, and run the detector and the flop beside it
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        centre_job = pool.submit(run_sweep, corner, folder / "sweep_460", CENTRE_CODE)
-        detector_job = pool.submit(run_detector, corner)
-        flop_job = pool.submit(run_flop, corner, folder / "flop")
-        centre = centre_job.result()
-
-        # Sweep the end codes, and read the pump at the centre code of the middle band
-        end_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code,
-                                centre=centre)
-                    for code in END_CODES]
-        middle = BANDS // 2
-        pump_job = pool.submit(run_pump, corner, folder / "pump", centre.vctl_v[middle],
-                               centre.ictl_a[middle])
-        sweeps = [centre] + [job.result() for job in end_jobs]
-        detector_slope, gain, overlap_s = detector_job.result()
-        flop_own_ps = flop_job.result() * 1e12
-        pump_ratio = pump_job.result()
-    pole_hz = 1 / (2 * math.pi * centre.tau_s)
-    for sweep in sorted(sweeps, key=lambda item: item.code):
-        print_sweep(sweep)
-    print(f"  vctl pole {pole_hz / 1e6:.1f} MHz (time constant {centre.tau_s * 1e9:.2f} ns) from "
+    # Measure the vctl pole on the bias and DAC, and the DAC's current at each code
+    with timed(parts, "pole"):
+        pole = run_pole(corner, folder / "pole")
+    pole_hz = 1 / (2 * math.pi * pole.tau_s)
+    print(f"  vctl pole {pole_hz / 1e6:.1f} MHz (time constant {pole.tau_s * 1e9:.2f} ns) from "
           f"a {POLE_STEP_LSB} LSB step, first band {SETTLE_S * 1e9:.0f} ns after it", flush=True)
+    with timed(parts, "controls"):
+        controls = run_controls(corner, folder / "control",
+                                (CENTRE_CODE, *END_CODES, *INNER_CODES))
+
+    # Sweep the bands at the centre code, and check one band against the pole run
+    with timed(parts, "centre_sweep"):
+        centre = run_sweep(corner, folder / "sweep_460", controls[CENTRE_CODE], pole.tau_s)
+    centre.tau_s = pole.tau_s
+    print_sweep(centre)
+    source_error_pct = source_error(pole, centre)
+
+    # Sweep the end codes over the bands that the search picks and their neighbours
+    swept = bands_in_use(centre)
+    sweeps = [centre]
+    with timed(parts, "end_sweeps"):
+        for code in END_CODES:
+            sweeps.append(run_sweep(corner, folder / f"sweep_{code}", controls[code],
+                                    pole.tau_s, swept, centre))
+            print_sweep(sweeps[-1])
+
+    # Run the detector and pump sweep, the flop and the pump at every trim
+    with timed(parts, "detector"):
+        detector_slope, gain, overlap_s = run_detector(corner)
+    with timed(parts, "flop"):
+        flop_own_ps = run_flop(corner, folder / "flop") * 1e12
+    middle = BANDS // 2
+    with timed(parts, "pump"):
+        pump_ratio = run_pump(corner, folder / "pump", centre.vctl_v[middle],
+                              centre.ictl_a[middle])
     print(f"  pump ratio per trim: " + ", ".join(f"{ratio:.3f}" for ratio in pump_ratio),
           flush=True)
     print(f"  detector slope {detector_slope:.3f} of K = {gain * 1e6:.2f} uA, up and down "
@@ -1006,36 +1192,34 @@ def measure(corner, folder, trims):
     # Kick the ring at the two carriers, and sweep the bands used at the inner codes
     # The kicks use the first lock codes, which the inner codes move by a few tens of LSB
     # (26 at ss), under 1% of the carrier. The kick run measures its own carrier.
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        kick_jobs = {ratio: pool.submit(run_kicks, corner, folder / f"kicks_{name}",
-                                        first_locks[ratio][0], int(round(first_locks[ratio][1])),
-                                        1 / (ratio * F_REF_HZ), centre.tau_s)
-                     for ratio, name in CARRIERS.items()}
-        inner_jobs = [pool.submit(run_sweep, corner, folder / f"sweep_{code}", code, used,
-                                  centre)
-                      for code in INNER_CODES]
-        for job in inner_jobs:
-            sweeps.append(job.result())
+    with timed(parts, "kicks"):
+        kick_controls = run_controls(corner, folder / "control_kicks",
+                                     [round(first_locks[ratio][1]) for ratio in CARRIERS])
+        kicks = {ratio: run_kicks(corner, folder / f"kicks_{name}", first_locks[ratio][0],
+                                  kick_controls[round(first_locks[ratio][1])],
+                                  1 / (ratio * F_REF_HZ), pole.tau_s)
+                 for ratio, name in CARRIERS.items()}
+    with timed(parts, "inner_sweeps"):
+        for code in INNER_CODES:
+            sweeps.append(run_sweep(corner, folder / f"sweep_{code}", controls[code],
+                                    pole.tau_s, used, centre))
             print_sweep(sweeps[-1])
-        kicks = {ratio: job.result() for ratio, job in kick_jobs.items()}
     plan, locks = lock_points(corner.name, sweeps)
 
-    # Read the ring's node noise, the DAC steps and the vctl noise at the lock points
+    # Read the ring's node noise, the vctl noise and the DAC steps at the lock points
     duty = overlap_s / T_REF_S
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        ring_jobs = {ratio: pool.submit(run_ring_noise, corner, folder / f"ring_{name}",
-                                        kicks[ratio])
-                     for ratio, name in CARRIERS.items()}
-        noise_jobs = {ratio: pool.submit(run_vctl_noise, corner, folder / f"vctl_{name}",
-                                         int(round(locks[ratio][1])), trims[locks[ratio][0]],
-                                         locks[ratio][2], centre.vbp_v, duty)
+    with timed(parts, "ring_noise"):
+        ring = {ratio: run_ring_noise(corner, folder / f"ring_{name}", kicks[ratio])
+                for ratio, name in CARRIERS.items()}
+    with timed(parts, "vctl_noise"):
+        vctl_noise = {ratio: run_vctl_noise(corner, folder / f"vctl_{name}",
+                                            int(round(locks[ratio][1])), trims[locks[ratio][0]],
+                                            locks[ratio][2], centre.vbp_v, duty)
                       for ratio, name in CARRIERS.items()}
-        dac_job = pool.submit(run_dac_steps, corner, folder / "dac",
-                              [(locks[ratio][2], locks[ratio][1]) for ratio in RATIOS],
-                              centre.vbp_v)
-        ring = {ratio: job.result() for ratio, job in ring_jobs.items()}
-        vctl_noise = {ratio: job.result() for ratio, job in noise_jobs.items()}
-        dac_step_lsb = dac_job.result()
+    with timed(parts, "dac_steps"):
+        dac_step_lsb = run_dac_steps(corner, folder / "dac",
+                                     [(locks[ratio][2], locks[ratio][1]) for ratio in RATIOS],
+                                     centre.vbp_v)
 
     # Add the divided clock's own wander over one reference cycle to the flop's noise
     # The flop's input noise alone (a few tens of fs) makes the linearised sign's gain
@@ -1078,6 +1262,7 @@ def measure(corner, folder, trims):
 
     # Report the measured blocks
     measured = {"latency_cycles": LATENCY_CYCLES, "pole_mhz": pole_hz / 1e6,
+                "source_error_pct": source_error_pct,
                 "detector_slope": detector_slope, "detector_gain_ua": gain * 1e6,
                 "overlap_ps": overlap_s * 1e12}
     for trim, ratio in enumerate(pump_ratio):
@@ -1105,10 +1290,11 @@ def measure(corner, folder, trims):
     return blocks, measured
 
 
-def loop_figures(blocks, trims, best=False):
+def loop_figures(blocks, trims):
     """The model's figures over ratios 13 to 24 with the given trims.
 
-    With best, the trim table that the model would choose for G_TARGET is added.
+    The trim that the model would choose for G_TARGET is added for every band measured
+    at several codes.
     """
     cases = model.sweep_ratios(blocks, trims, RATIOS, END_CODES)
     for case in cases:
@@ -1124,9 +1310,8 @@ def loop_figures(blocks, trims, best=False):
     results.update(worst_cycle([model.limit_cycle(blocks, ratio, trims) for ratio in RATIOS]))
     for band, trim in enumerate(trims):
         results[f"trim_reset_b{band}"] = trim
-    if best:
-        for band, trim in enumerate(model.trim_table(blocks, G_TARGET)):
-            results[f"trim_best_b{band}"] = trim
+    for band, trim in model.trim_table(blocks, G_TARGET).items():
+        results[f"trim_best_b{band}"] = trim
     return results
 
 
@@ -1135,12 +1320,16 @@ def figures(corner, folder):
     started = time.monotonic()
     trims = reset_trims()
     print(f"model bench at {corner.name}: trim reset values {trims}", flush=True)
-    blocks, measured = measure(corner, folder, trims)
+    parts = {}
+    blocks, measured = measure(corner, folder, trims, parts)
 
     # Print the blocks' figures before the model runs, so that a model failure keeps them
     for name, value in measured.items():
         print(f"{name} = {value:.6g}", flush=True)
-    results = loop_figures(blocks, trims, best=corner.name == "tt")
+    with timed(parts, "model"):
+        results = loop_figures(blocks, trims)
+    for name, minutes in parts.items():
+        results[f"cpu_{name}_minutes"] = minutes
     results["cpu_minutes"] = cpu_seconds() / 60
     results["wall_minutes"] = (time.monotonic() - started) / 60
     missing = [name for name, value in {**measured, **results}.items()

@@ -35,7 +35,9 @@ class BandCurve:
     """One band of the ring with the vctl pole settled and real loads.
 
     codes are the DAC codes measured, ascending, f_hz the ring frequency at
-    each and ictl_ua the summed control current (base plus DAC).
+    each and ictl_ua the summed control current (base plus DAC). A band that
+    the loop never uses may hold the centre code alone, which serves the band
+    search but gives no slope.
     """
 
     band: int
@@ -49,8 +51,8 @@ class BandCurve:
         codes = finite_tuple(self.codes, f"band {self.band} codes", positive=False)
         f_hz = finite_tuple(self.f_hz, f"band {self.band} f_hz")
         ictl_ua = finite_tuple(self.ictl_ua, f"band {self.band} ictl_ua")
-        if len(codes) < 3 or not len(codes) == len(f_hz) == len(ictl_ua):
-            raise ValueError(f"band {self.band} needs at least 3 codes, each with f_hz "
+        if len(codes) in (0, 2) or not len(codes) == len(f_hz) == len(ictl_ua):
+            raise ValueError(f"band {self.band} needs one code or at least 3, each with f_hz "
                              f"and ictl_ua ({len(codes)}, {len(f_hz)}, {len(ictl_ua)})")
         if codes[0] < 0 or codes[-1] > DAC_CODES - 1:
             raise ValueError(f"band {self.band} codes lie outside 0 to {DAC_CODES - 1}")
@@ -66,19 +68,34 @@ class BandCurve:
             raise ValueError(f"code {code} lies outside the codes measured on band "
                              f"{self.band} ({self.codes[0]:g} to {self.codes[-1]:g})")
 
+    def sloped(self):
+        """True when the band was measured at enough codes for a slope."""
+        return len(self.codes) >= 3
+
+    def check_sloped(self):
+        if not self.sloped():
+            raise ValueError(f"band {self.band} was measured at code {self.codes[0]:g} "
+                             "alone and gives no curve over code")
+
     def ln_f(self):
         """ln f over code, a monotone cubic through the measured points."""
+        self.check_sloped()
         return PchipInterpolator(self.codes, np.log(self.f_hz))
 
     def ln_ictl(self):
+        self.check_sloped()
         return PchipInterpolator(self.codes, np.log(self.ictl_ua))
 
     def f_at_hz(self, code):
         self.check_code(code)
+        if not self.sloped():
+            return self.f_hz[0]
         return float(np.exp(self.ln_f()(code)))
 
     def ictl_at_ua(self, code):
         self.check_code(code)
+        if not self.sloped():
+            return self.ictl_ua[0]
         return float(np.exp(self.ln_ictl()(code)))
 
 
@@ -271,12 +288,19 @@ def loop_gain(blocks, band, code, trim):
 
 
 def trim_table(blocks, g_target=0.29):
-    """Trim code per band whose g at centre_code lies nearest g_target."""
+    """Trim code per band whose g at centre_code lies nearest g_target.
+
+    Only the bands measured at several codes get a trim, as a dict by band.
+    """
     if not 0 < g_target < 1:
         raise ValueError(f"g_target {g_target} must lie between 0 and 1")
-    table = []
-    for band in range(BANDS):
-        slope = alpha(blocks, band, blocks.centre_code)
+    table = {}
+    for curve in sorted(blocks.bands, key=lambda item: item.band):
+        if not curve.sloped():
+            continue
+        slope = alpha(blocks, curve.band, blocks.centre_code)
         gains = [slope * ratio for ratio in blocks.pump_ratio]
-        table.append(int(np.argmin([abs(g - g_target) for g in gains])))
-    return tuple(table)
+        table[curve.band] = int(np.argmin([abs(g - g_target) for g in gains]))
+    if not table:
+        raise ValueError(f"{blocks.corner}: no band was measured at several codes")
+    return table
