@@ -576,30 +576,25 @@ def ring_noise_deck(corner, band, vctl_v, points, path):
     return path
 
 
-def vctl_noise_deck(corner, code, trim, vctl_v, vbp_v, path):
-    """Pump, DAC with an ideal vbp, and bias with DAC, each on its own held vctl.
+def vctl_noise_decks(corner, code, trim, vctl_v, vbp_v, folder, bias_vbp_v=None):
+    """Bias with DAC, pump, and DAC with an ideal vbp, each in its own deck on a held vctl.
 
-    The bias reaches vctl as its noise on vbp, loaded by its DAC, times the DAC's
-    transconductance from vbp, which an ac run of the DAC with the ideal vbp gives.
+    Each block gets its own deck because a noise analysis evaluates every device's noise,
+    whichever output it reads, and the three in one deck cost four times as long. The bias
+    reaches vctl as its noise on vbp, loaded by its DAC, times the DAC's transconductance
+    from vbp, which an ac run of the DAC with the ideal vbp gives. That deck needs the bias
+    deck's vbp (bias_vbp_v) and is written only when it is given.
     """
     vdd = corner.vdd
-    lines = decks.header(corner, f"weft vctl noise at code {code} trim {trim}",
-                         solver="sparse", nodeset={"vbp": vbp_v, "vctl": vctl_v})
-    lines += decks.level({**decks.code_bits(code), **decks.trim_bits(trim)})
-    lines += [
-        "* pump",
-        f"Vhold_pump vctl_pump 0 dc {vctl_v:.6f} ac 1",
-        "Hout_pump out_pump 0 Vhold_pump 1",
-        "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
-        f"Vcp_en cp_en 0 {vdd}",
-        "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl_pump vdd 0 cp",
-        "* DAC alone",
-        f"Vhold_dac vctl_dac 0 dc {vctl_v:.6f}",
-        "Hout_dac out_dac 0 Vhold_dac 1",
-        f"Vbp_ideal vbp_ideal 0 dc {vbp_v:.6f} ac 1",
-        "Xdac_alone " + " ".join(decks.CODE) + " vbp_ideal vctl_dac vdd 0 dac",
-        "* bias and DAC",
-        f"Vhold_bias vctl 0 dc {vctl_v:.6f}",
+    folder = Path(folder)
+    levels = decks.level({**decks.code_bits(code), **decks.trim_bits(trim)})
+    paths = {}
+
+    # Write the bias and DAC
+    lines = decks.header(corner, f"weft bias noise at code {code}", solver="sparse",
+                         nodeset={"vbp": vbp_v, "vctl": vctl_v})
+    lines += levels + [
+        f"Vhold_bias vctl 0 dc {vctl_v:.6f} ac 1",
         "Ebias_vbp bias_vbp 0 vbp 0 1",
         "Vbias_en bias_en 0 {vdd}",
         "Vbias_fast bias_fast 0 0",
@@ -611,18 +606,50 @@ def vctl_noise_deck(corner, code, trim, vctl_v, vbp_v, path):
         "op",
         "let vbp_op = v(vbp)",
         'echo "vbp = $&vbp_op"',
-        "alter Vbp_ideal dc = $&vbp_op",
+    ]
+    lines += noise_lines("bias_vbp", "Vhold_bias", "bias_vbp")
+    lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
+    paths["bias"] = folder / "bias.sp"
+    paths["bias"].write_text("\n".join(lines) + "\n")
+
+    # Write the pump, idle and then with both switches on
+    lines = decks.header(corner, f"weft pump noise at trim {trim}", solver="sparse",
+                         nodeset={"vctl_pump": vctl_v})
+    lines += levels + [
+        f"Vhold_pump vctl_pump 0 dc {vctl_v:.6f} ac 1",
+        "Hout_pump out_pump 0 Vhold_pump 1",
+        "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
+        f"Vcp_en cp_en 0 {vdd}",
+        "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl_pump vdd 0 cp",
+        ".control",
+        "set noaskquit",
     ]
     lines += noise_lines("out_pump", "Vhold_pump", "pump_idle")
     lines += [f"alter Vup dc = {vdd}", "alter Vupb dc = 0", f"alter Vdn dc = {vdd}",
               "alter Vdnb dc = 0"]
     lines += noise_lines("out_pump", "Vhold_pump", "pump_on")
-    lines += noise_lines("out_dac", "Vhold_pump", "dac")
-    lines += noise_lines("bias_vbp", "Vhold_pump", "bias_vbp")
-    lines += [f"ac {NOISE_GRID}", "let gain = mag(v(out_dac))", "wrdata dac_gain.txt gain"]
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    paths["pump"] = folder / "pump.sp"
+    paths["pump"].write_text("\n".join(lines) + "\n")
+
+    # Write the DAC alone on the bias deck's vbp
+    if bias_vbp_v is not None:
+        lines = decks.header(corner, f"weft DAC noise at code {code}", solver="sparse",
+                             nodeset={"vbp_ideal": bias_vbp_v, "vctl_dac": vctl_v})
+        lines += levels + [
+            f"Vhold_dac vctl_dac 0 dc {vctl_v:.6f}",
+            "Hout_dac out_dac 0 Vhold_dac 1",
+            f"Vbp_ideal vbp_ideal 0 dc {bias_vbp_v:.6f} ac 1",
+            "Xdac_alone " + " ".join(decks.CODE) + " vbp_ideal vctl_dac vdd 0 dac",
+            ".control",
+            "set noaskquit",
+        ]
+        lines += noise_lines("out_dac", "Vbp_ideal", "dac")
+        lines += [f"ac {NOISE_GRID}", "let gain = mag(v(out_dac))", "wrdata dac_gain.txt gain"]
+        lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
+        paths["dac"] = folder / "dac.sp"
+        paths["dac"].write_text("\n".join(lines) + "\n")
+    return paths
 
 
 def dac_step_deck(corner, cases, vbp_v, path):
@@ -921,12 +948,15 @@ def run_ring_noise(corner, folder, kicks):
 def run_vctl_noise(corner, folder, code, trim, vctl_v, vbp_v, duty):
     """Current noise into vctl of the pump (at its duty), the DAC and the bias, in A^2/Hz."""
     folder = spice.prepare(folder)
-    deck = vctl_noise_deck(corner, code, trim, vctl_v, vbp_v, folder / "vctl.sp")
-    log = spice.run(deck, folder)
+    paths = vctl_noise_decks(corner, code, trim, vctl_v, vbp_v, folder)
+    log = spice.run(paths["bias"], folder)
     vbp = spice.values(log, ["vbp"])["vbp"]
     if abs(vbp - vbp_v) > 0.01:
         raise spice.SpiceError(f"the noise run's bias gives vbp {vbp:.4f} V against "
                                f"{vbp_v:.4f} V in the ring runs")
+    paths = vctl_noise_decks(corner, code, trim, vctl_v, vbp_v, folder, bias_vbp_v=vbp)
+    spice.run(paths["pump"], folder)
+    spice.run(paths["dac"], folder)
     f_hz, idle = read_density(folder / "pump_idle.txt")
     _, on = read_density(folder / "pump_on.txt")
     _, dac = read_density(folder / "dac.txt")
@@ -936,7 +966,6 @@ def run_vctl_noise(corner, folder, code, trim, vctl_v, vbp_v, duty):
         raise WaveError("the DAC gain and the noise runs have different frequency grids")
     return f_hz, {"pump": duty * on + (1 - duty) * idle, "dac": dac,
                   "bias": vbp_density * gain ** 2}
-
 
 
 def run_detector(corner):
