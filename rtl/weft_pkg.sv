@@ -39,8 +39,11 @@ package weft_pkg;
   localparam logic [4:0] RATIO_MAX   = 5'd24;
   localparam logic [4:0] RATIO_RESET = 5'd16;
 
-  // Pump trim table at reset, band b in bits 4b+3 to 4b
-  localparam logic [63:0] TRIM_RESET = {16{4'd8}};
+  // Pump trim table at reset, band b in bits 4b+3 to 4b, listed from band 15 down
+  // Bands 7 to 10 take 7 and the rest 8, from the model bench's gain per band at tt. Bands 0,
+  // 1 and 12 to 15, which tt does not use, take their nearest measured band's 8.
+  localparam logic [63:0] TRIM_RESET = {4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd7, 4'd7, 4'd7,
+                                        4'd7, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8};
 
   // Lock window and rail margin
   localparam int WINDOW_CYCLES = 64;

@@ -1,0 +1,11 @@
+# bandwidth_max, attempt 1
+
+This row's figure: 26.30 MHz at tt against at most 25 MHz, with the trim table's new reset values (26.78 MHz with 8 in every band). No figure at ss or ff. The run was shared by the model rows.
+
+**Change.** The same bench as in bandwidth_min attempt 2: band sweeps and kicks on each code's DC control current, the pole run on the bias and DAC, the end codes only over the bands in use and their neighbours, and the trim table's reset values from the bench's best trims at tt (7 in bands 7 to 10, 8 elsewhere).
+
+**Figure.** The greatest bandwidth lies at code 64 on bands 5 and 6 (g 0.454 to 0.457). Every band's ring gain at code 64 is about 2.3 times its gain at code 959, so a trim low enough for this row puts code 959 further below 12 MHz.
+
+**Run.** `signoff sim signoff/pll.toml model --corner tt` on commit 3c01a63 measured every block but stopped in the DAC step run. The model was then run in Python on that run's measurements, with the DAC step taken as its nominal 1 LSB.
+
+**Next.** Flatten the ring gain over code, as for bandwidth_min.
