@@ -658,8 +658,14 @@ def dac_step_deck(corner, cases, vbp_v, path):
     cases holds (vctl, codes); each case also reads codes 0 and 1023 for the LSB. vbp is
     held at the bias's level from the ring runs, because the DAC's gates draw no current
     from it, and with the bias in the deck one code's operating point failed at tt.
+
+    The shunts are 1e10 with the default iteration limits. With 1e9 and 1000 iterations
+    several codes found no operating point at tt, and a failed op leaves the last code's
+    current in i(vhold). A 1e8 shunt solved every code but drew 0.15 to 1.5 uA from the
+    DAC's nodes, more than an LSB.
     """
-    lines = decks.header(corner, "weft DAC steps", solver="sparse")
+    lines = decks.header(corner, "weft DAC steps", solver="sparse", shunt="1e10",
+                         iteration_limits=False)
     lines += decks.level(decks.code_bits(0))
     lines += [
         f"Vhold vctl 0 dc {cases[0][0]:.6f}",

@@ -6,6 +6,6 @@ This row's figure: 26.30 MHz at tt against at most 25 MHz, with the trim table's
 
 **Figure.** The greatest bandwidth lies at code 64 on bands 5 and 6 (g 0.454 to 0.457). Every band's ring gain at code 64 is about 2.3 times its gain at code 959, so a trim low enough for this row puts code 959 further below 12 MHz.
 
-**Run.** `signoff sim signoff/pll.toml model --corner tt` on commit 3c01a63 measured every block but stopped in the DAC step run. The model was then run in Python on that run's measurements, with the DAC step taken as its nominal 1 LSB.
+**Run.** `signoff sim signoff/pll.toml model --corner tt` on commit 3c01a63 measured every block but stopped in the DAC step run. The model was then run in Python on that run's measurements, with the DAC step taken as its nominal 1 LSB. With the DAC step deck's later setting (1e10 shunts, default iteration limits), which solved all 144 codes at tt in a run of that deck alone and gave a largest step of 1.06 LSB, the model gives 26.35 MHz.
 
 **Next.** Flatten the ring gain over code, as for bandwidth_min.

@@ -6,6 +6,6 @@ This row's figure: 11.56 MHz at tt against at least 12 MHz, with the trim table'
 
 **Figure.** The least bandwidth lies at code 959 on every band, where g is 0.187 to 0.195, and the greatest at code 64, where g is 0.440 to 0.457. The ring gain falls about 2.3 times from code 64 to code 959 on every band, while the row's range allows 25/12, or 2.08 times. No trim table can then hold both bandwidth rows at tt, since a trim moves both ends of a band together.
 
-**Run.** `signoff sim signoff/pll.toml model --corner tt` on commit 3c01a63 measured every block but stopped in the DAC step run, whose operating points failed at some codes. The model was then run in Python on that run's measurements, with the DAC step taken as its nominal 1 LSB.
+**Run.** `signoff sim signoff/pll.toml model --corner tt` on commit 3c01a63 measured every block but stopped in the DAC step run, whose operating points failed at some codes. The model was then run in Python on that run's measurements, with the DAC step taken as its nominal 1 LSB. With the DAC step deck's later setting (1e10 shunts, default iteration limits), which solved all 144 codes at tt in a run of that deck alone and gave a largest step of 1.06 LSB, the model gives 11.51 MHz.
 
 **Next.** Flatten the ring gain over code (the DAC's law or the ring's starving law), or narrow the codes at which the row is judged, and fix the DAC step run so that the bench completes.

@@ -6,6 +6,6 @@ This row's figure: 2.24 dB at tt against at most 1.5 dB, with the trim table's n
 
 **Figure.** The peaking is 1.85 to 2.24 dB over every ratio and code, largest at code 64, where g is largest. It is still 1.85 dB at code 959 with g at 0.19, so the proportional path alone does not set it. The integral path's zero and the sign's gain were not printed apart in this run.
 
-**Run.** `signoff sim signoff/pll.toml model --corner tt` on commit 3c01a63 measured every block but stopped in the DAC step run. The model was then run in Python on that run's measurements, with the DAC step taken as its nominal 1 LSB, which sets the dither.
+**Run.** `signoff sim signoff/pll.toml model --corner tt` on commit 3c01a63 measured every block but stopped in the DAC step run. The model was then run in Python on that run's measurements, with the DAC step taken as its nominal 1 LSB, which sets the dither. With the DAC step deck's later setting (1e10 shunts, default iteration limits), which solved all 144 codes at tt in a run of that deck alone and gave a largest step of 1.06 LSB, the model gives 2.16 dB.
 
 **Next.** Print the integral zero and the sign's gain beside the peaking per case, and rerun once the DAC step run completes, since its step sets the dither.
