@@ -69,8 +69,9 @@ START_S = 0.5e-9
 
 # DC control source
 # The band sweeps and the kicks take each code's current from a DC source in place of the
-# bias and DAC, whose 466 devices cost about five sixths of a ring run's time. The pole run
-# keeps them, and its band must agree with the centre sweep within SOURCE_ERROR_PCT.
+# bias and DAC, whose 466 devices took the centre sweep from 1.5 to 10.9 CPU minutes at tt.
+# The pole run keeps them, and its band must agree with the centre sweep within
+# SOURCE_ERROR_PCT.
 SOURCE_ERROR_PCT = 0.5
 
 # Impulse sensitivity
