@@ -131,3 +131,42 @@ def test_next_band_fails_past_the_last_band():
     print("a target beyond every band fails")
     with pytest.raises(WaveError):
         startup.next_band({14: 9e9, 15: 8e9})
+
+
+def test_band_power_ratio_is_of_power():
+    print("band power ratio of flat densities")
+    frequency = np.logspace(5, 8, 31)
+    filtered = np.full(31, math.sqrt(5.0) * 1e-12)
+    dac = np.full(31, 1e-12)
+    diode = np.full(31, 2e-12)
+    assert startup.band_power_ratio(frequency, filtered, dac, diode) == pytest.approx(1.0)
+    assert startup.band_power_ratio(frequency, filtered, dac, diode / 2) == pytest.approx(4.0)
+
+
+def test_band_power_ratio_clips_and_weights_by_frequency():
+    print("band power ratio of a line above the DAC at high frequency only")
+    frequency = np.array([1e5, 1e6, 1e7])
+    dac = np.full(3, 1e-12)
+    diode = np.full(3, 1e-12)
+    high = np.array([0.5e-12, 1e-12, math.sqrt(2) * 1e-12])
+    low = high[::-1].copy()
+    expected_high = 0.5 * (1e7 - 1e6) / (1e7 - 1e5)
+    expected_low = 0.5 * (1e6 - 1e5) / (1e7 - 1e5)
+    assert startup.band_power_ratio(frequency, high, dac, diode) == pytest.approx(expected_high)
+    assert startup.band_power_ratio(frequency, low, dac, diode) == pytest.approx(expected_low)
+
+
+def test_band_power_ratio_rejects_garbled_spectra():
+    print("garbled spectra fail")
+    frequency = np.logspace(5, 8, 4)
+    good = np.full(4, 1e-12)
+    with pytest.raises(WaveError):
+        startup.band_power_ratio(frequency[:3], good, good, good)
+    with pytest.raises(WaveError):
+        startup.band_power_ratio(frequency[::-1], good, good, good)
+    broken = good.copy()
+    broken[2] = np.nan
+    with pytest.raises(WaveError):
+        startup.band_power_ratio(frequency, broken, good, good)
+    with pytest.raises(WaveError):
+        startup.band_power_ratio(frequency, good, good, np.zeros(4))

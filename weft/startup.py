@@ -24,7 +24,7 @@ TOLERANCE = 0.01
 WINDOW_S = 3e-9
 WINDOW_SETTLE_S = 1e-9
 WINDOW_PERIODS = 5
-NOISE_FREQUENCIES = (1e6, 10e6)
+NOISE_FREQUENCIES = (0.1e6, 1e6, 10e6)
 NOISE_CODE = 301
 KLU_RETRY = (("KLU", {"method=trap ": "method=trap klu "}),)
 FILTER_RESISTOR = re.compile(r"^Rfilt\s+vin\s+vout\s+\{([0-9.eE+-]+)k\*rfac\}", re.MULTILINE)
@@ -267,7 +267,8 @@ def noise_deck_text(corner):
                "reset"]
     for number, case in enumerate("fudg"):
         control += [f"noise v(sense_{case}) vhold_{case} dec 10 100k 100meg",
-                    f"setplot noise{2 * number + 1}"]
+                    f"setplot noise{2 * number + 1}",
+                    f"wrdata startup_noise_{case}.txt onoise_spectrum"]
         for frequency in NOISE_FREQUENCIES:
             index = round(10 * math.log10(frequency / 1e5))
             control += [f"let density = onoise_spectrum[{index}]",
@@ -277,9 +278,32 @@ def noise_deck_text(corner):
     return "\n".join(lines + control) + "\n"
 
 
+def band_power_ratio(frequency, filtered, dac, diode):
+    """The filtered line's noise power over the diode's, each integrated over the band.
+
+    Each density is in A/sqrt(Hz). The line's power is the filtered total's less the
+    DAC's own, clipped at zero where the two are within the solver's resolution.
+    """
+    arrays = [np.asarray(x, dtype=float) for x in (frequency, filtered, dac, diode)]
+    if any(x.shape != arrays[0].shape for x in arrays) or arrays[0].size < 2:
+        raise WaveError("band power needs four equal arrays of at least two points")
+    if not all(np.all(np.isfinite(x)) for x in arrays):
+        raise WaveError("band power needs finite densities")
+    frequency, filtered, dac, diode = arrays
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise WaveError("frequency must be positive and rise")
+    if np.any(diode <= 0) or np.any(filtered <= 0) or np.any(dac <= 0):
+        raise WaveError("a noise density is not positive")
+    line = np.clip(filtered ** 2 - dac ** 2, 0.0, None)
+    return float(np.trapezoid(line, frequency) / np.trapezoid(diode ** 2, frequency))
+
+
 def noise_figures(corner):
-    """Current noise into vctl at 1 and 10 MHz, with amplitude ratios to the diode alone."""
-    print("noise of the bias line at code 301", flush=True)
+    """Current noise into vctl at 0.1, 1 and 10 MHz, with ratios to the diode alone."""
+    print("noise of the bias line at code 301: ratios named amplitude are of A/sqrt(Hz), "
+          "the ratio named power is of A^2 over 100 kHz to 100 MHz", flush=True)
+    print("the kit's cards have no noise section, so BSIM-CMG's default flicker parameters apply",
+          flush=True)
     folder = spice.prepare(corner.folder)
     deck = folder / "startup_noise.sp"
     deck.write_text(noise_deck_text(corner))
@@ -307,6 +331,15 @@ def noise_figures(corner):
             f"amplitude_line_unfiltered_to_diode_{tag}": line_unfiltered / diode,
             f"amplitude_total_filtered_to_diode_{tag}": filtered / diode,
             f"amplitude_total_unfiltered_to_diode_{tag}": unfiltered / diode})
+
+    # band power from the written spectra
+    spectra = {case: read_wrdata(folder / f"startup_noise_{case}.txt", ["density"])["density"]
+               for case in "fdg"}
+    frequency = spectra["f"][0]
+    if any(not np.allclose(spectra[case][0], frequency) for case in "dg"):
+        raise WaveError("the noise spectra do not share one frequency grid")
+    results["power_line_filtered_to_diode_band"] = band_power_ratio(
+        frequency, *(spectra[case][1] for case in "fdg"))
     return results
 
 
