@@ -11,7 +11,8 @@ module weft_ctrl
   input  logic [7:0]  wdata,
   input  logic        we,
   output logic [7:0]  rdata,
-  output logic [9:0]  code,
+  output logic [4:0]  bitb,
+  output logic [31:1] unitb,
   output logic [14:0] seg,
   output logic [3:0]  trim,
   output logic        cp_en,
@@ -25,6 +26,9 @@ module weft_ctrl
 );
 
   state_t current;
+
+  logic [9:0]       code;
+  logic [9:0]       code_next;
 
   logic             enable;
   logic             preset;
@@ -116,7 +120,13 @@ module weft_ctrl
     .mode,
     .fine_select,
     .code,
+    .code_next,
     .railed
+  );
+
+  // DAC steer lines
+  weft_dac_decode dac_decode (
+    .clk, .rst_n, .code_next, .bitb, .unitb
   );
 
   // Lock window

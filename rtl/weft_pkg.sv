@@ -34,6 +34,14 @@ package weft_pkg;
   // DAC log-centre code
   localparam logic [9:0] CENTRE_CODE = 10'd460;
 
+  // DAC steer lines of a code, unary cells 31 to 1 above binary bits 4 to 0
+  // Each line is low while its source steers. Unary cell i steers when code[9:5] >= i.
+  function automatic logic [35:0] dac_lines(logic [9:0] value);
+    logic [31:1] unary;
+    for (int i = 1; i <= 31; i++) unary[i] = value[9:5] < 5'(i);
+    return {unary, ~value[4:0]};
+  endfunction
+
   // Divider ratio limits
   localparam logic [4:0] RATIO_MIN   = 5'd13;
   localparam logic [4:0] RATIO_MAX   = 5'd24;

@@ -12,7 +12,8 @@ SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 PRESET = "band 7\ntrim 9\ncode 500\nratio 16\nstep 3\n"
 PRODUCT_SOURCES = [
     ROOT / "rtl" / name
-    for name in ("weft_pkg.sv", "weft_accum.sv", "weft_fbcount.sv", "weft_lock.sv", "weft_regs.sv", "weft_ctrl.sv")
+    for name in ("weft_pkg.sv", "weft_accum.sv", "weft_fbcount.sv", "weft_lock.sv", "weft_regs.sv", "weft_dac_decode.sv",
+                 "weft_ctrl.sv")
 ]
 LOG_LINE = re.compile(r"^cycle (\d+) code (\d+) state (\d) early ([01])$")
 
@@ -153,7 +154,7 @@ def test_accumulator_bench(tmp_path):
 def test_sequencer_bench(tmp_path):
     values = run_icarus_bench(tmp_path, PRODUCT_SOURCES, "weft_ctrl_tb.sv")
     assert values["failures"] == 0
-    assert values["checks"] == 15
+    assert values["checks"] == 16
 
 
 
@@ -174,7 +175,7 @@ def test_reset_bench_checks_every_output_bit():
     print(f"reset figures: {values}")
     assert result.returncode == 0, result.stdout + result.stderr
     assert "unknown_outputs" in values
-    assert values["checked_outputs"] == 16050
+    assert values["checked_outputs"] == 321 * 76
 
 
 def test_reset_bench_catches_a_missing_reset():
@@ -197,3 +198,24 @@ def test_product_rtl_reads_in_verilator_and_yosys(tmp_path):
     script = f"read_slang {' '.join(map(str, PRODUCT_SOURCES))} --top weft_ctrl; synth -top weft_ctrl; check -assert; stat"
     synth = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=300, cwd=tmp_path)
     assert synth.returncode == 0, synth.stdout + synth.stderr
+
+
+DECODE_SOURCES = [ROOT / "rtl" / "weft_pkg.sv", ROOT / "rtl" / "weft_dac_decode.sv"]
+
+
+def test_dac_decode_bench_gives_the_lines_of_every_code(tmp_path):
+    values = run_icarus_bench(tmp_path, DECODE_SOURCES, "weft_dac_decode_tb.sv")
+    assert values["checked_codes"] == 2048
+    assert values["errors"] == 0
+
+
+def test_dac_decode_bench_catches_a_unary_boundary_off_by_one(tmp_path):
+    package = (ROOT / "rtl" / "weft_pkg.sv").read_text()
+    patch = (ROOT / "tests" / "faults" / "dac_unary_off_by_one.patch").read_text()
+    old, new = [line[1:] for line in patch.splitlines() if line[:1] in ("-", "+") and line[:3] not in ("---", "+++")]
+    assert package.count(old) == 1, "the planted bug no longer applies to weft_pkg.sv"
+    copy = tmp_path / "weft_pkg.sv"
+    copy.write_text(package.replace(old, new))
+    values = run_icarus_bench(tmp_path, [copy, DECODE_SOURCES[1]], "weft_dac_decode_tb.sv")
+    assert values["checked_codes"] == 2048
+    assert values["errors"] >= 64

@@ -14,6 +14,7 @@ module weft_accum_tb;
   step_mode_t mode;
   logic [1:0] fine_select;
   logic [9:0] code;
+  logic [9:0] code_next;
   logic       railed;
 
   int checks;

@@ -6,7 +6,8 @@ module weft_cosim
   import weft_pkg::*;
 (
   input  logic [2:0]  sense,
-  output logic [40:0] drive
+  output logic [30:0] drive,
+  output logic [35:0] steer
 );
 
   logic        ref_clk;
@@ -22,7 +23,8 @@ module weft_cosim
   logic        we;
   logic [7:0]  rdata;
 
-  logic [9:0]  code;
+  logic [4:0]  bitb;
+  logic [31:1] unitb;
   logic [14:0] seg;
   logic [3:0]  trim;
   logic        cp_en;
@@ -45,12 +47,15 @@ module weft_cosim
   int          cycle;
 
   assign {fbclk, early, ref_clk} = sense;
-  logic [40:0] preset_drive;
+  logic [30:0] preset_drive;
+  logic [35:0] preset_steer;
 
   // Present the preset levels during the boot writes
   // The analog operating point is solved before the writes run, so it then starts with the
   // bias on and the DAC at its preset code, as it would after BIAS, and not from reset.
-  assign drive = booting ? preset_drive : {state, lock, ratio, bias_fast, bias_en, cp_en, trim, seg, code};
+  // The DAC lines leave on a port of their own, because the shim reads at most 64 bits a port.
+  assign drive = booting ? preset_drive : {state, lock, ratio, bias_fast, bias_en, cp_en, trim, seg};
+  assign steer = booting ? preset_steer : {unitb, bitb};
   assign current = state_t'(state);
 
   // The boot clock runs the register writes before the first reference edge,
@@ -61,7 +66,7 @@ module weft_cosim
     .clk (ctrl_clk),
     .rst_n, .early, .fbclk,
     .addr, .wdata, .we, .rdata,
-    .code, .seg, .trim, .cp_en, .bias_en, .bias_fast, .ratio,
+    .bitb, .unitb, .seg, .trim, .cp_en, .bias_en, .bias_fast, .ratio,
     .lock, .lol, .cal_fail, .state
   );
 
@@ -198,7 +203,8 @@ module weft_cosim
 
     read_preset();
     preset_drive = {STATE_BIAS, 1'b0, 5'(preset_ratio), 1'b0, 1'b1, 1'b0, 4'(preset_trim),
-                    15'((1 << preset_band) - 1), 10'(preset_code)};
+                    15'((1 << preset_band) - 1)};
+    preset_steer = dac_lines(10'(preset_code));
     log_file = $fopen("ctrl.log", "w");
     if (log_file == 0) $fatal(1, "weft_cosim: cannot write ctrl.log in the run folder");
 
@@ -229,6 +235,8 @@ module weft_cosim
     addr = ADDR_CODE_HI;
     #0.001 if (int'({rdata[1:0], value_low}) != preset_code)
       $fatal(1, "weft_cosim: code reads back %0d, not %0d", {rdata[1:0], value_low}, preset_code);
+    if ({unitb, bitb} != dac_lines(10'(preset_code)))
+      $fatal(1, "weft_cosim: DAC lines %b do not decode code %0d", {unitb, bitb}, preset_code);
 
     booting = 1'b0;
     $display("weft_cosim: boot done at %0.3f ns, band %0d trim %0d code %0d ratio %0d step 1/%0d",
@@ -246,7 +254,7 @@ module weft_cosim
       if (cycle == 0) begin
         $display("weft_cosim: state at first reference edge %s (%0d)", state_name(current), state);
       end
-      $fdisplay(log_file, "cycle %0d code %0d state %0d early %0d", cycle, code, state, early);
+      $fdisplay(log_file, "cycle %0d code %0d state %0d early %0d", cycle, control.code, state, early);
       $fflush(log_file);
       cycle++;
     end

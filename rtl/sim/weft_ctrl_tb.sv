@@ -13,6 +13,8 @@ module weft_ctrl_tb;
   logic [7:0]  wdata;
   logic        we;
   logic [7:0]  rdata;
+  logic [4:0]  bitb;
+  logic [31:1] unitb;
   logic [9:0]  code;
   logic [14:0] seg;
   logic [3:0]  trim;
@@ -30,8 +32,11 @@ module weft_ctrl_tb;
   real         target_code;
   int          checks;
   int          failures;
+  int          line_errors;
 
   weft_ctrl dut (.*);
+
+  assign code = dut.code;
 
   // Reference, and a divided clock that can be stopped
   initial clk = 1'b0;
@@ -46,6 +51,14 @@ module weft_ctrl_tb;
     #0.5;
     if (cp_en) phase = phase * 0.7 + 0.04 * (real'(code) - target_code);
     early = phase > 0.0;
+  end
+
+  // Compare the DAC lines with the code in the middle of each cycle
+  always @(negedge clk) begin
+    if (rst_n && {unitb, bitb} !== dac_lines(code)) begin
+      if (line_errors == 0) $display("DAC lines %b at code %0d", {unitb, bitb}, code);
+      line_errors++;
+    end
   end
 
   // Compare and count
@@ -99,7 +112,8 @@ module weft_ctrl_tb;
     bit lock_seen;
     bit lol_seen;
 
-    checks   = 0;
+    checks      = 0;
+    line_errors = 0;
     failures = 0;
     addr     = '0;
     wdata    = '0;
@@ -160,6 +174,8 @@ module weft_ctrl_tb;
     expect_true("cal_fail raised", cal_fail && state_t'(state) == STATE_FAIL);
     expect_true("band retried one step faster", seg == 15'b000_0000_0000_0111);
     expect_true("lock never asserted", !lock_seen);
+    expect_true($sformatf("DAC lines decode the code on every cycle (%0d errors)", line_errors),
+                line_errors == 0);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

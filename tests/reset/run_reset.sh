@@ -14,7 +14,8 @@ command -v vvp >/dev/null || { echo "run_reset: vvp not found" >&2; exit 1; }
 echo "run_reset: compiling with Icarus"
 iverilog -g2012 "$@" -o "$work/reset.vvp" \
   "$root/rtl/weft_pkg.sv" "$root/rtl/weft_accum.sv" "$root/rtl/weft_fbcount.sv" \
-  "$root/rtl/weft_lock.sv" "$root/rtl/weft_regs.sv" "$root/rtl/weft_ctrl.sv" \
+  "$root/rtl/weft_lock.sv" "$root/rtl/weft_regs.sv" "$root/rtl/weft_dac_decode.sv" \
+  "$root/rtl/weft_ctrl.sv" \
   "$root/tests/reset/weft_reset_tb.sv" 2> >(grep -v -e 'sorry: Case unique' -e 'sorry: constant selects' >&2)
 
 # Run and pass the figures on

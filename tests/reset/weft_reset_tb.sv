@@ -5,7 +5,7 @@
 module weft_reset_tb;
   import weft_pkg::*;
 
-  localparam int OUTPUT_BITS = 8 + 10 + 15 + 4 + 1 + 1 + 5 + 1 + 1 + 1 + 3;
+  localparam int OUTPUT_BITS = 8 + 5 + 31 + 15 + 4 + 1 + 1 + 5 + 1 + 1 + 1 + 3;
 
   logic        clk;
   logic        rst_n;
@@ -15,7 +15,8 @@ module weft_reset_tb;
   logic [7:0]  wdata;
   logic        we;
   logic [7:0]  rdata;
-  logic [9:0]  code;
+  logic [4:0]  bitb;
+  logic [31:1] unitb;
   logic [14:0] seg;
   logic [3:0]  trim;
   logic        cp_en;
@@ -53,7 +54,7 @@ module weft_reset_tb;
   always @(negedge clk) begin
     if (checking) begin
       logic [OUTPUT_BITS-1:0] outputs;
-      outputs = {rdata, code, seg, trim, cp_en, bias_en, bias_fast, ratio, lock, lol, cal_fail, state};
+      outputs = {rdata, bitb, unitb, seg, trim, cp_en, bias_en, bias_fast, ratio, lock, lol, cal_fail, state};
       for (int i = 0; i < OUTPUT_BITS; i++) begin
         checked_outputs++;
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_outputs++;
