@@ -1,5 +1,8 @@
 * PLL analog core
-.subckt pll_core ref fb early clkout vctl code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+.subckt pll_core ref fb early clkout vctl
++ bitb0 bitb1 bitb2 bitb3 bitb4
++ unitb1 unitb2 unitb3 unitb4 unitb5 unitb6 unitb7 unitb8 unitb9 unitb10 unitb11 unitb12 unitb13 unitb14 unitb15 unitb16
++ unitb17 unitb18 unitb19 unitb20 unitb21 unitb22 unitb23 unitb24 unitb25 unitb26 unitb27 unitb28 unitb29 unitb30 unitb31
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14
 + trim0 trim1 trim2 trim3 cp_en bias_en bias_fast r0 r1 r2 r3 r4 vdd vss
 
@@ -11,7 +14,7 @@ Xbbpd ref fb early vdd vss bbpd
 * bias, bias line filter and integral DAC
 Xbias bias_en vbp_raw vbn vdd vss bias
 Xfilt bias_fast vbp_raw vbp vdd vss biasfilt
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vbp vctl vdd vss dac
+Xdac bitb0 bitb1 bitb2 bitb3 bitb4 unitb1 unitb2 unitb3 unitb4 unitb5 unitb6 unitb7 unitb8 unitb9 unitb10 unitb11 unitb12 unitb13 unitb14 unitb15 unitb16 unitb17 unitb18 unitb19 unitb20 unitb21 unitb22 unitb23 unitb24 unitb25 unitb26 unitb27 unitb28 unitb29 unitb30 unitb31 vbp vctl vdd vss dac
 
 * oscillator, divider and output buffer
 Xvco vctl seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 n1 n2 n3 vdd vss vco

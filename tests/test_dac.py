@@ -5,7 +5,7 @@ import pytest
 
 from pathlib import Path
 
-from weft import dac, spice
+from weft import dac, decks, spice
 from weft.flop import subcircuit, transistor_count
 from weft.spice import SpiceError
 from weft.wave import WaveError
@@ -98,10 +98,9 @@ def test_missing_or_garbled_lock_print_fails(log):
 
 
 # Cell of the bench's decode, one line a steer device and the base leg
-CELL = (["* test cell", ".subckt dac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 "
-         "vbp vctl vdd vss"]
-        + [f"Nsteer{bit} vctl codeb{bit} src{bit} vdd pmos_rvt l=20n nfin=1" for bit in range(5)]
-        + [f"Nsteer_cell{i} vctl on{i}b cell{i} vdd pmos_rvt l=20n nfin=1" for i in range(1, 32)]
+CELL = (["* test cell", ".subckt dac " + " ".join(decks.CODE) + " vbp vctl vdd vss"]
+        + [f"Nsteer{bit} vctl bitb{bit} src{bit} vdd pmos_rvt l=20n nfin=1" for bit in range(5)]
+        + [f"Nsteer_cell{i} vctl unitb{i} cell{i} vdd pmos_rvt l=20n nfin=1" for i in range(1, 32)]
         + [f"Ndump{bit} vss vctl src{bit} vdd pmos_rvt l=20n nfin=1" for bit in range(5)]
         + [f"Ndump_cell{i} vss vctl cell{i} vdd pmos_rvt l=20n nfin=1" for i in range(1, 32)]
         + ["Nbase_b0 vctl vbp base_mid0 vdd pmos_rvt l=20n nfin=8", ".ends dac"])
@@ -322,6 +321,31 @@ def test_unfold_refuses_bad_multipliers():
 def test_cell_unfolds_to_its_drawn_devices():
     text = (ROOT / "cells" / "dac.sp").read_text()
     cell = dac.unfold(subcircuit(text, "dac"))
-    assert transistor_count(cell) == 606
+    assert transistor_count(cell) == 398
     mids = [line.split()[1] for line in cell if line.startswith("Ncell9_a0_u")]
     assert mids == ["cell9_mid0_u0", "cell9_mid0_u1", "cell9_mid0_u2"]
+
+
+def test_deck_lines_steer_the_decoded_sources():
+    print("for every code, the DAC lines held low are the sources that the decode steers")
+    table = dac.decode(np.arange(dac.CODES))
+    for code in range(dac.CODES):
+        levels = decks.code_bits(code)
+        assert list(levels) == decks.CODE
+        assert [1 - levels[line] for line in decks.CODE] == [int(on) for on in table[code]], code
+    assert dac.code_sources(32)[5] == "Vunitb1 unitb1 0 {vdd*0}"
+    assert dac.code_sources(31)[:6] == ([f"Vbitb{bit} bitb{bit} 0 {{vdd*0}}" for bit in range(5)]
+                                        + ["Vunitb1 unitb1 0 {vdd*1}"])
+    for code in (-1, 1024):
+        with pytest.raises(ValueError):
+            decks.code_bits(code)
+
+
+def test_drawn_cell_takes_the_deck_lines():
+    print("the drawn cell's ports start with the DAC lines, each on its own steer gate")
+    cell = subcircuit((ROOT / "cells" / "dac.sp").read_text(), "dac")
+    assert cell[0].split()[2:] == decks.CODE + ["vbp", "vctl", "vdd", "vss"]
+    gates = {line.split()[0]: line.split()[2] for line in cell if line.startswith("Nsteer")}
+    assert gates == {**{f"Nsteer{bit}": f"bitb{bit}" for bit in range(5)},
+                     **{f"Nsteer_cell{i}": f"unitb{i}" for i in range(1, 32)}}
+    assert transistor_count(cell) == 208

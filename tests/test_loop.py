@@ -175,7 +175,9 @@ def test_fitted_ring_refuses_a_load_below_the_dac():
 def test_line_levels_follow_the_boot_drive():
     presets = Presets(band=7, code=316, vctl_v=0.4)
     levels = loop.line_levels(presets, 14, 316, decks.CODE + decks.TRIM + ["cp_en", "bias_en"])
-    assert [levels[f"code{i}"] for i in range(10)] == [0, 0, 1, 1, 1, 1, 0, 0, 1, 0]
+    # 316 is 9 unary cells of 32 and 28 = 0b11100, each line low where its source steers
+    assert [levels[f"bitb{i}"] for i in range(5)] == [1, 1, 0, 0, 0]
+    assert [levels[f"unitb{i}"] for i in range(1, 32)] == [0] * 9 + [1] * 22
     assert [levels[f"trim{i}"] for i in range(4)] == [0, 1, 1, 1]
     assert levels["cp_en"] == 0 and levels["bias_en"] == 1
     assert "seg0" not in levels

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weft import spice
+from weft import decks, spice
 from weft.flop import draw_offsets, element, subcircuit, transistor_count, with_mismatch
 from weft.wave import WaveError
 
@@ -160,7 +160,7 @@ def control(prints, klu):
 
 
 def code_sources(code):
-    return [f"Vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(BITS)]
+    return [f"V{line} {line} 0 {{vdd*{level}}}" for line, level in decks.code_bits(code).items()]
 
 
 def copies_prelude(title, header, netlist, cells, vctl, vbp, code):
@@ -179,7 +179,7 @@ def sense_deck(header, netlist, cells, vctl, vbp, code, path):
     """
     lines = copies_prelude(f"* DAC source currents at code {code}, one copy a seed",
                            header, netlist, cells, vctl, vbp, code)
-    codes = " ".join(f"code{bit}" for bit in range(BITS))
+    codes = " ".join(decks.CODE)
     prints = []
     for i, cell_lines in enumerate(cells):
         senses = " ".join(f"{node}{i}_{source}" for node in ("s", "d") for source in SOURCES)
@@ -240,7 +240,7 @@ def spot_deck(header, netlist, cells, vctl, vbp, code, path):
     """The unmodified copies at one code, each into vctl through Vsense{i}."""
     lines = copies_prelude(f"* DAC output at code {code}", header, netlist, cells, vctl, vbp,
                            code)
-    codes = " ".join(f"code{bit}" for bit in range(BITS))
+    codes = " ".join(decks.CODE)
     for i, cell_lines in enumerate(cells):
         lines += [f"Xdac{i} {codes} vbp out{i} vdd 0 {cell_lines[0].split()[1]}",
                   f"Vsense{i} out{i} vctl 0",
@@ -284,7 +284,7 @@ def lock_deck(header, netlist, path):
              "Ven en 0 {vdd}",
              "Xbias en vbp vbn vdd 0 bias"]
     lines += code_sources(LOCK_CODE)
-    lines += ["Xdac " + " ".join(f"code{bit}" for bit in range(BITS)) + f" vbp vctl vdd 0 {CELL}",
+    lines += ["Xdac " + " ".join(decks.CODE) + f" vbp vctl vdd 0 {CELL}",
               f"Xring vctl n1 n2 n3 vdd 0 {RING}",
               "Cw_vctl vctl 0 {cwire*cfac}",
               "Cw_vbp vbp 0 {cwire*cfac}",

@@ -16,12 +16,18 @@ DRIVER = [".subckt line_driver vss vdd a y",
           ".ends line_driver"]
 
 # Logic lines that reach the analog core, named as pll_core's ports
-CODE = [f"code{i}" for i in range(10)]
+# The DAC lines are the logic's registered decode of the code, each low while its source
+# steers: five binary lines and one line a unary cell of 32 LSB.
+BINARY_LINES = 5
+UNARY_LINES = 31
+CODE = [f"bitb{i}" for i in range(BINARY_LINES)] + [f"unitb{i}" for i in range(1, UNARY_LINES + 1)]
 SEG = [f"seg{i}" for i in range(15)]
 TRIM = [f"trim{i}" for i in range(4)]
 RATIO = [f"r{i}" for i in range(5)]
 
 # Vectors of the co-simulation wrapper, most significant bit first as d_cosim lists them
+# The DAC lines leave on a port of their own after the others, since the shim reads a
+# port of at most 64 bits.
 OUTPUT_BITS = (["state2", "state1", "state0", "lock"] + RATIO[::-1] + ["bias_fast", "bias_en", "cp_en"]
                + TRIM[::-1] + SEG[::-1] + CODE[::-1])
 INPUT_BITS = ["fbclk", "early", "ref"]
@@ -66,8 +72,15 @@ def level(bits):
 
 
 def code_bits(code):
-    """The DAC lines for a whole code."""
-    return {line: (code >> i) & 1 for i, line in enumerate(CODE)}
+    """The DAC line levels for a whole code, 0 where a source steers.
+
+    Binary line b is low when code bit b is set, and unary line i when code[9:5] >= i.
+    """
+    if not 0 <= code < 1024:
+        raise ValueError(f"code {code} lies outside 0 to 1023")
+    levels = {f"bitb{i}": 1 - ((code >> i) & 1) for i in range(BINARY_LINES)}
+    levels.update({f"unitb{i}": int(code >> BINARY_LINES < i) for i in range(1, UNARY_LINES + 1)})
+    return levels
 
 
 def band_bits(band):
