@@ -16,62 +16,192 @@ Nn out in vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-0
 
 * static controls
 * Each driver inverts, so every source below holds the complement of its control bit. The levels
-* are parameters that each run's deck sets. The code lines step from their level to their after
+* are parameters that each run's deck sets. The DAC lines step from their level to their after
 * level at step_at, which lies past the end of every run but the pole run.
 .param step_at = 1
 Venb enb 0 0
 Xdrive_en enb en vdd_drive 0 drive
 Cw_en en 0 {cwire*cfac}
-.param codeb_level0 = {vdd}
-.param codeb_after0 = {vdd}
-Vcodeb0 codeb0 0 pwl(0 {codeb_level0} {step_at} {codeb_level0} {step_at + 2e-11} {codeb_after0})
-Xdrive_code0 codeb0 code0 vdd_drive 0 drive
-Cw_code0 code0 0 {cwire*cfac}
-.param codeb_level1 = {vdd}
-.param codeb_after1 = {vdd}
-Vcodeb1 codeb1 0 pwl(0 {codeb_level1} {step_at} {codeb_level1} {step_at + 2e-11} {codeb_after1})
-Xdrive_code1 codeb1 code1 vdd_drive 0 drive
-Cw_code1 code1 0 {cwire*cfac}
-.param codeb_level2 = {vdd}
-.param codeb_after2 = {vdd}
-Vcodeb2 codeb2 0 pwl(0 {codeb_level2} {step_at} {codeb_level2} {step_at + 2e-11} {codeb_after2})
-Xdrive_code2 codeb2 code2 vdd_drive 0 drive
-Cw_code2 code2 0 {cwire*cfac}
-.param codeb_level3 = {vdd}
-.param codeb_after3 = {vdd}
-Vcodeb3 codeb3 0 pwl(0 {codeb_level3} {step_at} {codeb_level3} {step_at + 2e-11} {codeb_after3})
-Xdrive_code3 codeb3 code3 vdd_drive 0 drive
-Cw_code3 code3 0 {cwire*cfac}
-.param codeb_level4 = {vdd}
-.param codeb_after4 = {vdd}
-Vcodeb4 codeb4 0 pwl(0 {codeb_level4} {step_at} {codeb_level4} {step_at + 2e-11} {codeb_after4})
-Xdrive_code4 codeb4 code4 vdd_drive 0 drive
-Cw_code4 code4 0 {cwire*cfac}
-.param codeb_level5 = {vdd}
-.param codeb_after5 = {vdd}
-Vcodeb5 codeb5 0 pwl(0 {codeb_level5} {step_at} {codeb_level5} {step_at + 2e-11} {codeb_after5})
-Xdrive_code5 codeb5 code5 vdd_drive 0 drive
-Cw_code5 code5 0 {cwire*cfac}
-.param codeb_level6 = {vdd}
-.param codeb_after6 = {vdd}
-Vcodeb6 codeb6 0 pwl(0 {codeb_level6} {step_at} {codeb_level6} {step_at + 2e-11} {codeb_after6})
-Xdrive_code6 codeb6 code6 vdd_drive 0 drive
-Cw_code6 code6 0 {cwire*cfac}
-.param codeb_level7 = {vdd}
-.param codeb_after7 = {vdd}
-Vcodeb7 codeb7 0 pwl(0 {codeb_level7} {step_at} {codeb_level7} {step_at + 2e-11} {codeb_after7})
-Xdrive_code7 codeb7 code7 vdd_drive 0 drive
-Cw_code7 code7 0 {cwire*cfac}
-.param codeb_level8 = {vdd}
-.param codeb_after8 = {vdd}
-Vcodeb8 codeb8 0 pwl(0 {codeb_level8} {step_at} {codeb_level8} {step_at + 2e-11} {codeb_after8})
-Xdrive_code8 codeb8 code8 vdd_drive 0 drive
-Cw_code8 code8 0 {cwire*cfac}
-.param codeb_level9 = {vdd}
-.param codeb_after9 = {vdd}
-Vcodeb9 codeb9 0 pwl(0 {codeb_level9} {step_at} {codeb_level9} {step_at + 2e-11} {codeb_after9})
-Xdrive_code9 codeb9 code9 vdd_drive 0 drive
-Cw_code9 code9 0 {cwire*cfac}
+.param bit_level0 = 0
+.param bit_after0 = 0
+Vbit0 bit0 0 pwl(0 {bit_level0} {step_at} {bit_level0} {step_at + 2e-11} {bit_after0})
+Xdrive_bitb0 bit0 bitb0 vdd_drive 0 drive
+Cw_bitb0 bitb0 0 {cwire*cfac}
+.param bit_level1 = 0
+.param bit_after1 = 0
+Vbit1 bit1 0 pwl(0 {bit_level1} {step_at} {bit_level1} {step_at + 2e-11} {bit_after1})
+Xdrive_bitb1 bit1 bitb1 vdd_drive 0 drive
+Cw_bitb1 bitb1 0 {cwire*cfac}
+.param bit_level2 = 0
+.param bit_after2 = 0
+Vbit2 bit2 0 pwl(0 {bit_level2} {step_at} {bit_level2} {step_at + 2e-11} {bit_after2})
+Xdrive_bitb2 bit2 bitb2 vdd_drive 0 drive
+Cw_bitb2 bitb2 0 {cwire*cfac}
+.param bit_level3 = 0
+.param bit_after3 = 0
+Vbit3 bit3 0 pwl(0 {bit_level3} {step_at} {bit_level3} {step_at + 2e-11} {bit_after3})
+Xdrive_bitb3 bit3 bitb3 vdd_drive 0 drive
+Cw_bitb3 bitb3 0 {cwire*cfac}
+.param bit_level4 = 0
+.param bit_after4 = 0
+Vbit4 bit4 0 pwl(0 {bit_level4} {step_at} {bit_level4} {step_at + 2e-11} {bit_after4})
+Xdrive_bitb4 bit4 bitb4 vdd_drive 0 drive
+Cw_bitb4 bitb4 0 {cwire*cfac}
+.param unit_level1 = 0
+.param unit_after1 = 0
+Vunit1 unit1 0 pwl(0 {unit_level1} {step_at} {unit_level1} {step_at + 2e-11} {unit_after1})
+Xdrive_unitb1 unit1 unitb1 vdd_drive 0 drive
+Cw_unitb1 unitb1 0 {cwire*cfac}
+.param unit_level2 = 0
+.param unit_after2 = 0
+Vunit2 unit2 0 pwl(0 {unit_level2} {step_at} {unit_level2} {step_at + 2e-11} {unit_after2})
+Xdrive_unitb2 unit2 unitb2 vdd_drive 0 drive
+Cw_unitb2 unitb2 0 {cwire*cfac}
+.param unit_level3 = 0
+.param unit_after3 = 0
+Vunit3 unit3 0 pwl(0 {unit_level3} {step_at} {unit_level3} {step_at + 2e-11} {unit_after3})
+Xdrive_unitb3 unit3 unitb3 vdd_drive 0 drive
+Cw_unitb3 unitb3 0 {cwire*cfac}
+.param unit_level4 = 0
+.param unit_after4 = 0
+Vunit4 unit4 0 pwl(0 {unit_level4} {step_at} {unit_level4} {step_at + 2e-11} {unit_after4})
+Xdrive_unitb4 unit4 unitb4 vdd_drive 0 drive
+Cw_unitb4 unitb4 0 {cwire*cfac}
+.param unit_level5 = 0
+.param unit_after5 = 0
+Vunit5 unit5 0 pwl(0 {unit_level5} {step_at} {unit_level5} {step_at + 2e-11} {unit_after5})
+Xdrive_unitb5 unit5 unitb5 vdd_drive 0 drive
+Cw_unitb5 unitb5 0 {cwire*cfac}
+.param unit_level6 = 0
+.param unit_after6 = 0
+Vunit6 unit6 0 pwl(0 {unit_level6} {step_at} {unit_level6} {step_at + 2e-11} {unit_after6})
+Xdrive_unitb6 unit6 unitb6 vdd_drive 0 drive
+Cw_unitb6 unitb6 0 {cwire*cfac}
+.param unit_level7 = 0
+.param unit_after7 = 0
+Vunit7 unit7 0 pwl(0 {unit_level7} {step_at} {unit_level7} {step_at + 2e-11} {unit_after7})
+Xdrive_unitb7 unit7 unitb7 vdd_drive 0 drive
+Cw_unitb7 unitb7 0 {cwire*cfac}
+.param unit_level8 = 0
+.param unit_after8 = 0
+Vunit8 unit8 0 pwl(0 {unit_level8} {step_at} {unit_level8} {step_at + 2e-11} {unit_after8})
+Xdrive_unitb8 unit8 unitb8 vdd_drive 0 drive
+Cw_unitb8 unitb8 0 {cwire*cfac}
+.param unit_level9 = 0
+.param unit_after9 = 0
+Vunit9 unit9 0 pwl(0 {unit_level9} {step_at} {unit_level9} {step_at + 2e-11} {unit_after9})
+Xdrive_unitb9 unit9 unitb9 vdd_drive 0 drive
+Cw_unitb9 unitb9 0 {cwire*cfac}
+.param unit_level10 = 0
+.param unit_after10 = 0
+Vunit10 unit10 0 pwl(0 {unit_level10} {step_at} {unit_level10} {step_at + 2e-11} {unit_after10})
+Xdrive_unitb10 unit10 unitb10 vdd_drive 0 drive
+Cw_unitb10 unitb10 0 {cwire*cfac}
+.param unit_level11 = 0
+.param unit_after11 = 0
+Vunit11 unit11 0 pwl(0 {unit_level11} {step_at} {unit_level11} {step_at + 2e-11} {unit_after11})
+Xdrive_unitb11 unit11 unitb11 vdd_drive 0 drive
+Cw_unitb11 unitb11 0 {cwire*cfac}
+.param unit_level12 = 0
+.param unit_after12 = 0
+Vunit12 unit12 0 pwl(0 {unit_level12} {step_at} {unit_level12} {step_at + 2e-11} {unit_after12})
+Xdrive_unitb12 unit12 unitb12 vdd_drive 0 drive
+Cw_unitb12 unitb12 0 {cwire*cfac}
+.param unit_level13 = 0
+.param unit_after13 = 0
+Vunit13 unit13 0 pwl(0 {unit_level13} {step_at} {unit_level13} {step_at + 2e-11} {unit_after13})
+Xdrive_unitb13 unit13 unitb13 vdd_drive 0 drive
+Cw_unitb13 unitb13 0 {cwire*cfac}
+.param unit_level14 = 0
+.param unit_after14 = 0
+Vunit14 unit14 0 pwl(0 {unit_level14} {step_at} {unit_level14} {step_at + 2e-11} {unit_after14})
+Xdrive_unitb14 unit14 unitb14 vdd_drive 0 drive
+Cw_unitb14 unitb14 0 {cwire*cfac}
+.param unit_level15 = 0
+.param unit_after15 = 0
+Vunit15 unit15 0 pwl(0 {unit_level15} {step_at} {unit_level15} {step_at + 2e-11} {unit_after15})
+Xdrive_unitb15 unit15 unitb15 vdd_drive 0 drive
+Cw_unitb15 unitb15 0 {cwire*cfac}
+.param unit_level16 = 0
+.param unit_after16 = 0
+Vunit16 unit16 0 pwl(0 {unit_level16} {step_at} {unit_level16} {step_at + 2e-11} {unit_after16})
+Xdrive_unitb16 unit16 unitb16 vdd_drive 0 drive
+Cw_unitb16 unitb16 0 {cwire*cfac}
+.param unit_level17 = 0
+.param unit_after17 = 0
+Vunit17 unit17 0 pwl(0 {unit_level17} {step_at} {unit_level17} {step_at + 2e-11} {unit_after17})
+Xdrive_unitb17 unit17 unitb17 vdd_drive 0 drive
+Cw_unitb17 unitb17 0 {cwire*cfac}
+.param unit_level18 = 0
+.param unit_after18 = 0
+Vunit18 unit18 0 pwl(0 {unit_level18} {step_at} {unit_level18} {step_at + 2e-11} {unit_after18})
+Xdrive_unitb18 unit18 unitb18 vdd_drive 0 drive
+Cw_unitb18 unitb18 0 {cwire*cfac}
+.param unit_level19 = 0
+.param unit_after19 = 0
+Vunit19 unit19 0 pwl(0 {unit_level19} {step_at} {unit_level19} {step_at + 2e-11} {unit_after19})
+Xdrive_unitb19 unit19 unitb19 vdd_drive 0 drive
+Cw_unitb19 unitb19 0 {cwire*cfac}
+.param unit_level20 = 0
+.param unit_after20 = 0
+Vunit20 unit20 0 pwl(0 {unit_level20} {step_at} {unit_level20} {step_at + 2e-11} {unit_after20})
+Xdrive_unitb20 unit20 unitb20 vdd_drive 0 drive
+Cw_unitb20 unitb20 0 {cwire*cfac}
+.param unit_level21 = 0
+.param unit_after21 = 0
+Vunit21 unit21 0 pwl(0 {unit_level21} {step_at} {unit_level21} {step_at + 2e-11} {unit_after21})
+Xdrive_unitb21 unit21 unitb21 vdd_drive 0 drive
+Cw_unitb21 unitb21 0 {cwire*cfac}
+.param unit_level22 = 0
+.param unit_after22 = 0
+Vunit22 unit22 0 pwl(0 {unit_level22} {step_at} {unit_level22} {step_at + 2e-11} {unit_after22})
+Xdrive_unitb22 unit22 unitb22 vdd_drive 0 drive
+Cw_unitb22 unitb22 0 {cwire*cfac}
+.param unit_level23 = 0
+.param unit_after23 = 0
+Vunit23 unit23 0 pwl(0 {unit_level23} {step_at} {unit_level23} {step_at + 2e-11} {unit_after23})
+Xdrive_unitb23 unit23 unitb23 vdd_drive 0 drive
+Cw_unitb23 unitb23 0 {cwire*cfac}
+.param unit_level24 = 0
+.param unit_after24 = 0
+Vunit24 unit24 0 pwl(0 {unit_level24} {step_at} {unit_level24} {step_at + 2e-11} {unit_after24})
+Xdrive_unitb24 unit24 unitb24 vdd_drive 0 drive
+Cw_unitb24 unitb24 0 {cwire*cfac}
+.param unit_level25 = 0
+.param unit_after25 = 0
+Vunit25 unit25 0 pwl(0 {unit_level25} {step_at} {unit_level25} {step_at + 2e-11} {unit_after25})
+Xdrive_unitb25 unit25 unitb25 vdd_drive 0 drive
+Cw_unitb25 unitb25 0 {cwire*cfac}
+.param unit_level26 = 0
+.param unit_after26 = 0
+Vunit26 unit26 0 pwl(0 {unit_level26} {step_at} {unit_level26} {step_at + 2e-11} {unit_after26})
+Xdrive_unitb26 unit26 unitb26 vdd_drive 0 drive
+Cw_unitb26 unitb26 0 {cwire*cfac}
+.param unit_level27 = 0
+.param unit_after27 = 0
+Vunit27 unit27 0 pwl(0 {unit_level27} {step_at} {unit_level27} {step_at + 2e-11} {unit_after27})
+Xdrive_unitb27 unit27 unitb27 vdd_drive 0 drive
+Cw_unitb27 unitb27 0 {cwire*cfac}
+.param unit_level28 = 0
+.param unit_after28 = 0
+Vunit28 unit28 0 pwl(0 {unit_level28} {step_at} {unit_level28} {step_at + 2e-11} {unit_after28})
+Xdrive_unitb28 unit28 unitb28 vdd_drive 0 drive
+Cw_unitb28 unitb28 0 {cwire*cfac}
+.param unit_level29 = 0
+.param unit_after29 = 0
+Vunit29 unit29 0 pwl(0 {unit_level29} {step_at} {unit_level29} {step_at + 2e-11} {unit_after29})
+Xdrive_unitb29 unit29 unitb29 vdd_drive 0 drive
+Cw_unitb29 unitb29 0 {cwire*cfac}
+.param unit_level30 = 0
+.param unit_after30 = 0
+Vunit30 unit30 0 pwl(0 {unit_level30} {step_at} {unit_level30} {step_at + 2e-11} {unit_after30})
+Xdrive_unitb30 unit30 unitb30 vdd_drive 0 drive
+Cw_unitb30 unitb30 0 {cwire*cfac}
+.param unit_level31 = 0
+.param unit_after31 = 0
+Vunit31 unit31 0 pwl(0 {unit_level31} {step_at} {unit_level31} {step_at + 2e-11} {unit_after31})
+Xdrive_unitb31 unit31 unitb31 vdd_drive 0 drive
+Cw_unitb31 unitb31 0 {cwire*cfac}
 .param segb_level0 = {vdd}
 Vsegb0 segb0 0 {segb_level0}
 Xdrive_seg0 segb0 seg0 vdd_drive 0 drive
@@ -135,7 +265,7 @@ Cw_seg14 seg14 0 {cwire*cfac}
 
 * bias, DAC and oscillator
 Xbias en vbp vbn vdd_aux 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vbp dac_out vdd_aux 0 dac
+Xdac bitb0 bitb1 bitb2 bitb3 bitb4 unitb1 unitb2 unitb3 unitb4 unitb5 unitb6 unitb7 unitb8 unitb9 unitb10 unitb11 unitb12 unitb13 unitb14 unitb15 unitb16 unitb17 unitb18 unitb19 unitb20 unitb21 unitb22 unitb23 unitb24 unitb25 unitb26 unitb27 unitb28 unitb29 unitb30 unitb31 vbp dac_out vdd_aux 0 dac
 Vsense dac_out vctl 0
 .include $ROOT/levels/vco.sp
 Xvco vctl seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 n1 n2 n3 vdd_ring 0 vco

@@ -301,15 +301,19 @@ def test_main_wrong_centre_band(tmp_path, monkeypatch):
         vco.report(tmp_path, 0.7)
 
 
-def test_code_levels_complement_each_bit():
+def test_code_levels_drive_each_line():
     levels = vco.code_levels(396, 460)
-    # 396 = 0b0110001100, 460 = 0b0111001100: bit 6 turns on at the step
-    assert levels["codeb_level2"] == "0" and levels["codeb_level0"] == "{vdd}"
-    assert levels["codeb_level6"] == "{vdd}" and levels["codeb_after6"] == "0"
-    assert levels["codeb_level9"] == "{vdd}" and levels["codeb_after8"] == "0"
-    assert all(levels[f"codeb_level{bit}"] == "0" for bit in range(10)
-               if (396 >> bit) & 1)
-    assert vco.code_levels(1023)["codeb_after9"] == "0"
+    # 396 = 12 * 32 + 12 and 460 = 14 * 32 + 12: unary cells 13 and 14 turn on at the step
+    assert levels["bit_level2"] == "{vdd}" and levels["bit_level0"] == "0"
+    assert levels["bit_level3"] == "{vdd}" and levels["bit_after4"] == "0"
+    assert [levels[f"unit_level{cell}"] for cell in (1, 12, 13, 14, 15)] == ["{vdd}"] * 2 + ["0"] * 3
+    assert [levels[f"unit_after{cell}"] for cell in (12, 13, 14, 15)] == ["{vdd}"] * 3 + ["0"]
+    assert all(levels[f"bit_level{bit}"] == levels[f"bit_after{bit}"] for bit in range(5))
+    full = vco.code_levels(1023)
+    assert all(full[f"unit_after{cell}"] == "{vdd}" for cell in range(1, 32))
+    assert all(full[f"bit_level{bit}"] == "{vdd}" for bit in range(5))
+    assert set(vco.code_levels(0).values()) == {"0"}
+    assert vco.code_levels(31)["unit_level1"] == "0" and vco.code_levels(32)["unit_level1"] == "{vdd}"
     with pytest.raises(WaveError):
         vco.code_levels(1024)
     with pytest.raises(WaveError):
@@ -338,7 +342,7 @@ def test_set_params_needs_every_line():
     netlist = ".param step_at = 1\n.param segb_level0 = {vdd}\n"
     assert ".param step_at = 2e-09" in vco.set_params(netlist, {"step_at": "2e-09"})
     with pytest.raises(WaveError):
-        vco.set_params(netlist, {"codeb_level0": "0"})
+        vco.set_params(netlist, {"bit_level0": "0"})
 
 
 def test_bench_netlist_has_every_parameter():

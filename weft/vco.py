@@ -17,6 +17,8 @@ BANDS = 16
 CODE_LOW = 0
 CODE_HIGH = 1023
 CENTRE_CODES = (396, 460, 524)
+BINARY_BITS = 5
+UNARY_CELLS = 31
 STEP_RUN = f"c{CENTRE_CODES[0]}_{CENTRE_CODES[1]}"
 TARGET_HZ = 5e9
 SETTLE_S = 1e-9
@@ -278,14 +280,20 @@ def set_params(netlist, values):
 
 
 def code_levels(code, after=None, high="{vdd}"):
-    """Parameters of the ten code lines, each the complement of its bit, before and after."""
+    """Parameters of the DAC line sources before and after the step.
+
+    Each source holds the complement of its active-low line: binary source b is high when
+    code bit b is set, and unary source i when code[9:5] >= i.
+    """
     if not 0 <= code <= CODE_HIGH or not 0 <= (code if after is None else after) <= CODE_HIGH:
         raise WaveError(f"code {code} or {after} is outside 0 to {CODE_HIGH}")
     after = code if after is None else after
     values = {}
-    for bit in range(10):
-        values[f"codeb_level{bit}"] = "0" if (code >> bit) & 1 else high
-        values[f"codeb_after{bit}"] = "0" if (after >> bit) & 1 else high
+    for stage, value in (("level", code), ("after", after)):
+        for bit in range(BINARY_BITS):
+            values[f"bit_{stage}{bit}"] = high if (value >> bit) & 1 else "0"
+        for cell in range(1, UNARY_CELLS + 1):
+            values[f"unit_{stage}{cell}"] = high if value >> BINARY_BITS >= cell else "0"
     return values
 
 
