@@ -40,18 +40,10 @@ Vtrimb3 trimb3 0 0
 Xdrive_trim3 trimb3 trim3 vdd_drive 0 drive
 
 * DAC at code 512
-Vcodeb_low codeb_low 0 {vdd}
-Xdrive_code0 codeb_low code0 vdd_drive 0 drive
-Xdrive_code1 codeb_low code1 vdd_drive 0 drive
-Xdrive_code2 codeb_low code2 vdd_drive 0 drive
-Xdrive_code3 codeb_low code3 vdd_drive 0 drive
-Xdrive_code4 codeb_low code4 vdd_drive 0 drive
-Xdrive_code5 codeb_low code5 vdd_drive 0 drive
-Xdrive_code6 codeb_low code6 vdd_drive 0 drive
-Xdrive_code7 codeb_low code7 vdd_drive 0 drive
-Xdrive_code8 codeb_low code8 vdd_drive 0 drive
-Vcodeb9 codeb9 0 0
-Xdrive_code9 codeb9 code9 vdd_drive 0 drive
+* Unary cells 1 to 16 steer and the binary bits are off. The lines do not move, so sources
+* hold them.
+Vdac_on dac_on 0 0
+Vdac_off dac_off 0 {vdd}
 
 * detector and pump
 Xpfd ref fb up upb dn dnb vdd 0 pfd
@@ -60,7 +52,8 @@ Vcharge cp_out vctl 0
 
 * control node load
 Xbias bias_en vbp vbn vdd_aux 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vbp vctl vdd_aux 0 dac
+Xdac dac_off dac_off dac_off dac_off dac_off dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on
++ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vbp vctl vdd_aux 0 dac
 Xring vctl n1 n2 n3 vdd_aux 0 ring
 
 * wire loads
