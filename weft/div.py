@@ -147,14 +147,15 @@ RING = """\
 Vring vdd_ring 0 {vdd}
 Venb enb 0 0
 Xdrive_en enb en vdd_logic 0 drive
-Vcodeb codeb 0 0
-Xdrive_code codeb code vdd_logic 0 drive
+Vsteer steer 0 {vdd}
+Xdrive_steer steer steerb vdd_logic 0 drive
 Xbias en vbp vbn vdd_ring 0 bias
-Xdac code code code code code code code code code code vbp vctl vdd_ring 0 dac
+Xdac steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb
++ steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb vbp vctl vdd_ring 0 dac
 Xvco vctl seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off
 + seg_off seg_off seg_off seg_off n1 n2 n3 vdd_ring 0 vco
 Cw_en en 0 {cwire*cfac}
-Cw_code code 0 {cwire*cfac}
+Cw_steerb steerb 0 {cwire*cfac}
 Cw_vbp vbp 0 {cwire*cfac}
 Cw_vbn vbn 0 {cwire*cfac}
 Cw_vctl vctl 0 {cwire*cfac}
