@@ -16,8 +16,8 @@ DRIVER = [".subckt line_driver vss vdd a y",
           ".ends line_driver"]
 
 # Logic lines that reach the analog core, named as pll_core's ports
-# The DAC lines are the logic's registered decode of the code, each low while its source
-# steers: five binary lines and one line a unary cell of 32 LSB.
+# The DAC lines are the logic's registered decode of the code, five binary lines and one
+# line for each unary cell, each low while its source steers.
 BINARY_LINES = 5
 UNARY_LINES = 31
 CODE = [f"bitb{i}" for i in range(BINARY_LINES)] + [f"unitb{i}" for i in range(1, UNARY_LINES + 1)]
