@@ -40,10 +40,12 @@ Vtrimb3 trimb3 0 0
 Xdrive_trim3 trimb3 trim3 vdd_drive 0 drive
 
 * DAC at code 512
-* Unary cells 1 to 16 steer and the binary bits are off. The lines do not move, so sources
-* hold them.
-Vdac_on dac_on 0 0
-Vdac_off dac_off 0 {vdd}
+* Unary cells 1 to 16 steer and the binary bits are off. Two drivers hold the lines, because
+* with the lines on ideal sources the operating point failed through gmin and source stepping.
+Vdac_onb dac_onb 0 {vdd}
+Xdrive_dac_on dac_onb dac_on vdd_drive 0 drive
+Vdac_offb dac_offb 0 0
+Xdrive_dac_off dac_offb dac_off vdd_drive 0 drive
 
 * detector and pump
 Xpfd ref fb up upb dn dnb vdd 0 pfd
