@@ -40,18 +40,12 @@ Vtrimb3 trimb3 0 0
 Xdrive_trim3 trimb3 trim3 vdd_drive 0 drive
 
 * DAC at code 512
-Vcodeb_low codeb_low 0 {vdd}
-Xdrive_code0 codeb_low code0 vdd_drive 0 drive
-Xdrive_code1 codeb_low code1 vdd_drive 0 drive
-Xdrive_code2 codeb_low code2 vdd_drive 0 drive
-Xdrive_code3 codeb_low code3 vdd_drive 0 drive
-Xdrive_code4 codeb_low code4 vdd_drive 0 drive
-Xdrive_code5 codeb_low code5 vdd_drive 0 drive
-Xdrive_code6 codeb_low code6 vdd_drive 0 drive
-Xdrive_code7 codeb_low code7 vdd_drive 0 drive
-Xdrive_code8 codeb_low code8 vdd_drive 0 drive
-Vcodeb9 codeb9 0 0
-Xdrive_code9 codeb9 code9 vdd_drive 0 drive
+* Unary cells 1 to 16 steer and the binary bits are off. Two drivers hold the lines, because
+* with the lines on ideal sources the operating point failed through gmin and source stepping.
+Vdac_onb dac_onb 0 {vdd}
+Xdrive_dac_on dac_onb dac_on vdd_drive 0 drive
+Vdac_offb dac_offb 0 0
+Xdrive_dac_off dac_offb dac_off vdd_drive 0 drive
 
 * detector and pump
 Xpfd ref fb up upb dn dnb vdd 0 pfd
@@ -60,7 +54,8 @@ Vcharge cp_out vctl 0
 
 * control node load
 Xbias bias_en vbp vbn vdd_aux 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vbp vctl vdd_aux 0 dac
+Xdac dac_off dac_off dac_off dac_off dac_off dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on
++ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vbp vctl vdd_aux 0 dac
 Xring vctl n1 n2 n3 vdd_aux 0 ring
 
 * wire loads
