@@ -82,14 +82,14 @@ def test_trim_for_known_scale():
 
 def test_admittance_run_uses_the_sparse_solver_and_opens_the_divider_link(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    plain = presets.oscillator_deck(corner, (8, 410), tmp_path / "plain.sp").read_text()
-    probe = presets.oscillator_deck(corner, (8, 410), tmp_path / "probe.sp",
-                                    admittance=True).read_text()
+    (case,) = presets.segments([(8, 410)], [presets.BAND_SETTLE_S], [presets.BAND_WINDOW_S])
+    plain = presets.oscillator_deck(corner, case, tmp_path / "plain.sp").read_text()
+    probe = presets.admittance_deck(corner, 8, 410, tmp_path / "probe.sp").read_text()
     assert " klu " in plain and " klu " not in probe
     assert "alter Rdiv_link 1e12" in probe and "alter Rdiv_link" not in plain
-    # The link opens before the small-signal step, never before the transient
-    assert probe.index("alter Rdiv_link") > probe.index("tran ")
+    # The link opens before the small-signal step, and the probe runs no transient
     assert probe.index("alter Rdiv_link") < probe.index("ac lin")
+    assert "tran " not in probe and "ac lin" not in plain
 
 
 def test_header_rejects_an_unknown_solver(tmp_path):
@@ -114,50 +114,152 @@ def test_ring_gain_is_local():
         presets.ring_gain(points[:2] + points[:1], 18e-6)
 
 
-def test_fit_runs_measure_after_the_settle_and_read_the_dac(tmp_path):
+def test_segments_follow_each_other():
+    cases = presets.segments([(7, 410), (8, 410), (9, 250)], [12e-9, 1.5e-9, 1.5e-9],
+                             [2e-9, 2e-9, 3e-9])
+    print(cases)
+    assert [(c.band, c.code) for c in cases] == [(7, 410), (8, 410), (9, 250)]
+    assert [c.switch_s for c in cases] == pytest.approx([0.0, 14e-9, 17.5e-9])
+    assert [c.start_s for c in cases] == pytest.approx([12e-9, 15.5e-9, 19e-9])
+    assert [c.stop_s for c in cases] == pytest.approx([14e-9, 17.5e-9, 22e-9])
+    with pytest.raises(ValueError):
+        presets.segments([(7, 410), (8, 410)], [12e-9], [2e-9, 2e-9])
+
+
+def test_oscillator_deck_measures_in_its_window(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    fit = presets.oscillator_deck(corner, (8, 410), tmp_path / "fit.sp", admittance=True,
-                                  settle_s=presets.FIT_SETTLE_S).read_text()
-    band = presets.oscillator_deck(corner, (8, 410), tmp_path / "band.sp").read_text()
-    assert "rise=1 from=1.2000e-08" in fit and "rise=1 from=1.5000e-09" in band
-    assert "tran 1p 1.4000e-08 0 2p" in fit and "tran 1p 5.0000e-09 0 2p" in band
-    assert 'echo "b_dac = $&b_dac"' in fit and "b_dac" not in band
+    (case,) = presets.segments([(8, 250)], [presets.FIT_SETTLE_S], [presets.FIT_WINDOW_S])
+    text = presets.oscillator_deck(corner, case, tmp_path / "fit.sp").read_text()
+    assert "tran 1p 1.4000e-08 0 2p" in text
+    assert "t_b0 when v(n3)=0.35 rise=6 from=1.2000e-08 to=1.4000e-08" in text
+    assert 'echo "bias_ctat_p_0 = $&ctat_p_avg0"' in text
+    # Code 250 is 0011111010 and band 8 switches in segments 0 to 7
+    assert ".param bit_code1=1" in text and ".param bit_code0=0" in text
+    assert ".param bit_code9=0" in text and ".param bit_code7=1" in text
+    assert ".param bit_seg7=1" in text and ".param bit_seg8=0" in text
 
 
-def test_pump_gain_from_late_and_early_charges():
-    # 13 uA per unit error over 50 ps, with 0.4 fC of idle charge in both runs
-    late, early = 13e-6 * 50e-12 + 0.4e-15, -13e-6 * 50e-12 + 0.4e-15
-    assert presets.pump_gain(late, early) == pytest.approx(13e-6)
+def case_values(f_hz, vctl_v, ictl_a):
+    found = {key: 0.3 for key in presets.CASE_VALUES}
+    found.update(f=f_hz, vctl=vctl_v, ictl=ictl_a, vbp=0.48 + vctl_v / 100)
+    return found
+
+
+def test_interpolate_a_known_quadratic():
+    curve = lambda c: math.log(4.9e9) + 4e-4 * (c - 250) - 2e-7 * (c - 250) ** 2
+    vctl = lambda c: 0.39 + 5e-5 * (c - 250) + 1e-8 * (c - 250) ** 2
+    codes = (570, 250, 410)
+    points = [Point(8, c, math.exp(curve(c)), vctl(c), 20e-6 * (1 + c / 1000)) for c in codes]
+    values = [case_values(p.f_hz, p.vctl_v, p.ictl_a) for p in points]
+    point, found = presets.interpolate(points, values, 330)
+    assert point.code == 330 and point.band == 8
+    assert math.log(point.f_hz) == pytest.approx(curve(330), abs=1e-9)
+    assert point.vctl_v == pytest.approx(vctl(330), abs=1e-9)
+    assert found["vbp"] == pytest.approx(0.48 + vctl(330) / 100, abs=1e-9)
+    # Control current rises with the code, so the interpolation lies between its neighbours
+    assert 20e-6 * 1.25 < point.ictl_a < 20e-6 * 1.41
     with pytest.raises(spice.SpiceError):
-        presets.pump_gain(early, late)
+        presets.interpolate(points, values, 600)
     with pytest.raises(spice.SpiceError):
-        presets.pump_gain(late, early, skew_s=0.0)
+        presets.interpolate(points[:2] + points[:1], values[:2] + values[:1], 300)
 
 
-def test_gain_takes_the_pump_charge_and_the_ring_share():
-    found = presets.Presets(band=7, code=325, vctl_v=0.4, alpha=0.44, icp_a=14e-6,
-                            pump_k_a=13.3e-6, ictl_a=21.3e-6, gm_s=344e-6, g_dac_s=24e-6)
-    assert found.ring_share == pytest.approx(320 / 344)
-    assert found.g == pytest.approx(0.44 * 13.3 / 21.3 * 320 / 344)
-
-
-def test_charge_deck_measures_the_third_cycle(tmp_path):
+def test_run_case_fails_on_a_missing_value(tmp_path, monkeypatch):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    late = presets.charge_deck(corner, 0.398, 13, 50e-12, tmp_path / "late.sp").read_text()
-    early = presets.charge_deck(corner, 0.398, 13, -50e-12, tmp_path / "early.sp").read_text()
-    assert "pulse({vdd} 0 5.500000e-10 " in late and "pulse({vdd} 0 4.500000e-10 " in early
-    assert "integ i(vcp) from=5.300000e-09 to=8.500000e-09" in late
-    assert "Vvctl vctl 0 0.39800" in late
+    (case,) = presets.segments([(7, 250)], [12e-9], [2e-9])
+    good = "\n".join(f"{key}_0 = {value}" for key, value in case_values(5e9, 0.4, 2e-5).items())
+    monkeypatch.setattr(spice, "run", lambda deck, folder: good)
+    point, value = presets.run_case(corner, tmp_path, case, "code_250")
+    assert (point.band, point.code, point.f_hz) == (7, 250, 5e9)
+    assert value["vbp"] == pytest.approx(0.484)
+    for bad in (good.replace("f_0 = ", "f_one = "), good.replace("vctl_0 = 0.4", "vctl_0 = nan(ind)"),
+                good.replace("f_0 = 5000000000.0", "f_0 = 5e5")):
+        monkeypatch.setattr(spice, "run", lambda deck, folder, log=bad: log)
+        with pytest.raises(spice.SpiceError):
+            presets.run_case(corner, tmp_path, case, "code_250")
 
 
-def test_charge_retries_edit_the_charge_deck(tmp_path):
-    print("each charge retry changes the deck's solver settings")
+def test_scan_cases_give_the_first_candidate_the_fit_settle():
+    cases = presets.scan_cases()
+    print(cases)
+    assert [c.band for c in cases] == [0, 15, -1, -1, -1]
+    assert cases[2].start_s == pytest.approx(presets.FIT_SETTLE_S)
+    assert cases[3].start_s - cases[3].switch_s == pytest.approx(presets.BAND_SETTLE_S)
+    assert cases[1].stop_s - cases[1].start_s == pytest.approx(presets.BAND_WINDOW_S)
+    assert all(a.stop_s == pytest.approx(b.switch_s) for a, b in zip(cases, cases[1:]))
+
+
+def test_scan_deck_pauses_at_each_switch_and_sets_the_band(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    text = presets.charge_deck(corner, 0.398, 13, 50e-12, tmp_path / "late.sp").read_text()
-    for label, edits in presets.CHARGE_RETRIES:
-        assert all(old in text for old in edits), label
-    klu = dict(presets.CHARGE_RETRIES)["the KLU solver"]
-    edited = text
-    for old, new in klu.items():
-        edited = edited.replace(old, new)
-    assert ".options method=gear klu rshunt=1e10" in edited
+    text = presets.scan_deck(corner, 5e9, tmp_path / "scan.sp").read_text()
+    lines = text.splitlines()
+    stops = [line for line in lines if line.startswith("stop when")]
+    assert stops == ["stop when time = 3.0000e-09", "stop when time = 8.0000e-09",
+                     "stop when time = 1.4000e-08", "stop when time = 1.7500e-08"]
+    assert lines.count("resume") == 4
+    # The coarse cases are measured before the candidates are chosen, and the guess rounds
+    assert text.index("meas tran t_b1 ") < text.index("let guess") < text.index("let band2")
+    assert "let guess = floor(ln(f_case0/5.000000e+09)/step + 0.5)" in text
+    # Band b switches in thermometer lines 0 to b-1, every line from a DC source
+    assert "let level = 0.7*(14 lt band4)" in text and "alter Vseg14 dc = $&level" in text
+    assert "Vseg14 seg14 0 {vdd*bit_seg14}" in text and "pwl" not in text
+    assert text.index("let band4") < text.index("let level = 0.7*(0 lt band2)")
+
+
+def scan_log(f_hz, bands, guess):
+    lines = []
+    for i, f in enumerate(f_hz):
+        lines += [f"{key}_{i} = {value}" for key, value in case_values(f, 0.4, 2e-5).items()]
+    lines += [f"guess = {guess}", "t_end = 2.1e-08"]
+    lines += [f"band_{i} = {b}" for i, b in enumerate(bands, start=2)]
+    return "\n".join(lines)
+
+
+def test_run_scan_checks_the_choice(tmp_path, monkeypatch):
+    print("the scan's candidates must follow from its coarse points")
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    # 9.26 and 2.72 GHz at the ends place 5 GHz at band 7.55, so the guess is 8
+    good = scan_log([9.26e9, 2.72e9, 4.84e9, 5.25e9, 4.46e9], [8, 7, 9], 8)
+    monkeypatch.setattr(presets, "run_paused", lambda deck, folder, pauses: good)
+    coarse, candidates = presets.run_scan(corner, tmp_path, 5e9)
+    assert [p.band for p in coarse] == [0, 15]
+    assert list(candidates) == [8, 7, 9]
+    assert candidates[7][0].f_hz == 5.25e9
+    assert presets.nearest_band([p for p, _ in candidates.values()], 5e9) == 8
+    for wrong in (scan_log([9.26e9, 2.72e9, 4.84e9, 5.25e9, 4.46e9], [8, 7, 9], 7),
+                  scan_log([9.26e9, 2.72e9, 4.84e9, 5.25e9, 4.46e9], [8, 9, 7], 8),
+                  scan_log([9.26e9, 2.72e9, 4.84e9, 5.25e9, 4.46e9], [8, 7, 9], 8.5)):
+        monkeypatch.setattr(presets, "run_paused", lambda deck, folder, pauses, log=wrong: log)
+        with pytest.raises(spice.SpiceError):
+            presets.run_scan(corner, tmp_path, 5e9)
+
+
+def test_run_scan_keeps_one_run_of_a_band_at_the_edge(tmp_path, monkeypatch):
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    # A target above band 0 at the centre code gives a guess of -1
+    log = scan_log([9.26e9, 2.72e9, 9.25e9, 9.27e9, 9.24e9], [0, 0, 0], -1)
+    monkeypatch.setattr(presets, "run_paused", lambda deck, folder, pauses: log)
+    _, candidates = presets.run_scan(corner, tmp_path, 9.8e9)
+    assert list(candidates) == [0] and candidates[0][0].f_hz == 9.25e9
+
+
+def test_run_scan_fails_when_the_run_ends_early(tmp_path, monkeypatch):
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    log = scan_log([9.26e9, 2.72e9, 4.84e9, 5.25e9, 4.46e9], [8, 7, 9], 8)
+    short = log.replace("t_end = 2.1e-08", "t_end = 1.75e-08")
+    monkeypatch.setattr(presets, "run_paused", lambda deck, folder, pauses: short)
+    with pytest.raises(spice.SpiceError):
+        presets.run_scan(corner, tmp_path, 5e9)
+
+
+def test_paused_failure_counts_the_pauses():
+    pause = ("1 : condition met: stop  when time = 3e-09\ndoAnalyses: pause requested\n"
+             "tran simulation interrupted\n")
+    clean = pause * 4 + f"f_0 = 5e9\n{spice.DONE}\n"
+    assert presets.paused_failure(clean, 0, 4) is None
+    print(presets.paused_failure(clean, 0, 3))
+    assert "4 stops met" in presets.paused_failure(clean, 0, 3)
+    assert presets.paused_failure(pause * 3 + "simulation interrupted\n" + spice.DONE, 0, 4)
+    assert presets.paused_failure(clean.replace(spice.DONE, ""), 0, 4)
+    assert "timestep too small" in presets.paused_failure(clean + "Timestep too small", 0, 4)
+    assert presets.paused_failure(clean, 1, 4)

@@ -1,8 +1,9 @@
 """Preset codes and oscillator fit at one corner."""
 
 import math
-from concurrent.futures import ThreadPoolExecutor
+import subprocess
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -14,7 +15,6 @@ CENTRE_CODE = 410
 RATIO = 16
 SERIALIZER_LOAD = "10f"
 G_TARGET = 0.29
-WORKERS = 1
 
 # Start of the oscillator's measured window in the band runs and in the fit runs
 # The fit runs wait until the vctl pole has settled, since at 1.5 ns the ring still ran
@@ -24,6 +24,12 @@ FIT_SETTLE_S = 12e-9
 FIT_POLES = 4
 BAND_WINDOW_S = 3.5e-9
 FIT_WINDOW_S = 2e-9
+
+# Window of band 0 in the coarse scan, which holds ten periods at ss (7.6 GHz)
+FAST_BAND_WINDOW_S = 1.5e-9
+
+# DAC codes of the fit within the chosen band
+FIT_CODES = (CENTRE_CODE - 160, CENTRE_CODE, CENTRE_CODE + 160)
 
 # Nets of the oscillator deck that carry a wire load in the analog core
 CORE_WIRES = ("n1", "n2", "n3", "vctl", "vbp_raw", "vbp", "vbn", "clkout")
@@ -97,21 +103,32 @@ class Presets:
         return self.lsb_ppm * 1e-6 / F_REF_HZ * 1e12
 
 
-def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S):
-    """A deck that runs the oscillator with its real loads at one (band, code) case.
+@dataclass(frozen=True)
+class Segment:
+    """One (band, code) case of an oscillator run, applied at switch_s and measured after."""
 
-    It prints f, vctl, ictl, vbp and vbn over five periods after settle_s, and
-    with admittance also the admittance of vctl, of the DAC alone and of the
-    fit's diode at 10 MHz. The operating point holds ring node n1 low.
-    """
+    band: int
+    code: int
+    switch_s: float
+    start_s: float
+    stop_s: float
+
+
+def segments(cases, settles, windows):
+    """Cases run back to back, each measured after its settle for its window."""
+    found = []
+    switch = 0.0
+    for (band, code), settle, window in zip(cases, settles, windows, strict=True):
+        found.append(Segment(band, code, switch, switch + settle, switch + settle + window))
+        switch = found[-1].stop_s
+    return found
+
+
+def oscillator_lines(corner, title, band, code, solver="klu"):
+    """The oscillator with its real loads, its logic lines held at band and code."""
     vdd = corner.vdd
-    band, code = case
-    stop = settle_s + (BAND_WINDOW_S if settle_s == BAND_SETTLE_S else FIT_WINDOW_S)
     ring = {node: vdd / 2 for node in ("n2", "n3")}
-    # The small-signal point of the admittance run failed with KLU at ss at every shunt and ring
-    # hold, and solved with the sparse solver at tt, ss and ff, so that run uses it.
-    lines = decks.header(corner, f"weft oscillator at band {band} code {code}", ["vco"],
-                         nodeset=ring, solver="sparse" if admittance else "klu")
+    lines = decks.header(corner, title, ["vco"], nodeset=ring, solver=solver)
     lines += decks.level({**decks.code_bits(code), **decks.band_bits(band)})
     lines += [
         "Vbias_en bias_en 0 {vdd}",
@@ -147,46 +164,156 @@ def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S
         "* cell's precharged nodes high, because its keepers latch them.",
         ".ic v(n1)=0",
         ".ic v(xdiv.ta)={vdd} v(xdiv.tm)={vdd}",
+    ]
+    return lines
+
+
+def measure_lines(cases, vdd, first=0):
+    """Control lines that measure and print each case's values in its own window."""
+    # Each measurement ends with its window, since a later rise belongs to the next case, and
+    # a measurement that fails there leaves its name unset, which fails the run.
+    lines = []
+    for i, case in enumerate(cases, start=first):
+        window = f"from={case.start_s:.4e} to={case.stop_s:.4e}"
+        lines += [
+            f"meas tran t_a{i} when v(n3)={vdd / 2} rise=1 {window}",
+            f"meas tran t_b{i} when v(n3)={vdd / 2} rise=6 {window}",
+            f"meas tran v_avg{i} avg v(vctl) {window}",
+            f"meas tran i_avg{i} avg i(vsense) {window}",
+            f"meas tran vbp_avg{i} avg v(vbp) {window}",
+            f"meas tran vbn_avg{i} avg v(vbn) {window}",
+            f"let f_case{i} = 5/(t_b{i} - t_a{i})",
+            f'echo "f_{i} = $&f_case{i}"',
+            f'echo "vctl_{i} = $&v_avg{i}"',
+            f'echo "ictl_{i} = $&i_avg{i}"',
+            f'echo "vbp_{i} = $&vbp_avg{i}"',
+            f'echo "vbn_{i} = $&vbn_avg{i}"',
+        ]
+        for node in BIAS_NODES:
+            lines += [f"meas tran {node}_avg{i} avg v(xbias.{node}) {window}",
+                      f'echo "bias_{node}_{i} = $&{node}_avg{i}"']
+    return lines
+
+
+def oscillator_deck(corner, case, path):
+    """A deck that runs the oscillator at one case.
+
+    It prints f_0 over five periods after the case's settle, and vctl_0, ictl_0,
+    vbp_0, vbn_0 and the bias nodes over its window. The operating point holds
+    ring node n1 low.
+    """
+    lines = oscillator_lines(corner, f"weft oscillator at band {case.band} code {case.code}",
+                             case.band, case.code)
+    lines += [
         ".control",
         "set noaskquit",
-        "* Run long enough for five periods of the slowest band at ss, or of the fitted band",
-        f"tran 1p {stop:.4e} 0 2p",
-        f"meas tran t_a when v(n3)={vdd / 2} rise=1 from={settle_s:.4e}",
-        f"meas tran t_b when v(n3)={vdd / 2} rise=6 from={settle_s:.4e}",
-        f"meas tran v_avg avg v(vctl) from={settle_s:.4e} to={stop:.4e}",
-        f"meas tran i_avg avg i(vsense) from={settle_s:.4e} to={stop:.4e}",
-        f"meas tran vbp_avg avg v(vbp) from={settle_s:.4e} to={stop:.4e}",
-        f"meas tran vbn_avg avg v(vbn) from={settle_s:.4e} to={stop:.4e}",
-        "let f_case = 5/(t_b - t_a)",
-        'echo "f = $&f_case"',
-        'echo "vctl = $&v_avg"',
-        'echo "ictl = $&i_avg"',
-        'echo "vbp = $&vbp_avg"',
-        'echo "vbn = $&vbn_avg"',
+        f"tran 1p {case.stop_s:.4e} 0 2p",
     ]
-    if admittance:
-        for node in BIAS_NODES:
-            lines += [f"meas tran {node}_avg avg v(xbias.{node}) from={settle_s:.4e} "
-                      f"to={stop:.4e}",
-                      f'echo "bias_{node} = $&{node}_avg"']
-        lines += [
-            "alter Rdiv_link 1e12",
-            "alter Rdiv_ground 1",
-            "ac lin 1 10meg 10meg",
-            "let y_vctl = 1/v(vctl)",
-            "let y_diode = 1/v(dnode)",
-            "let g_vctl = real(y_vctl)",
-            "let b_vctl = imag(y_vctl)",
-            "let b_diode = imag(y_diode)",
-            "let b_dac = imag(-i(vsense)/v(vctl))",
-            "let g_dac = real(-i(vsense)/v(vctl))",
-            'echo "g_vctl = $&g_vctl"',
-            'echo "b_vctl = $&b_vctl"',
-            'echo "b_diode = $&b_diode"',
-            'echo "b_dac = $&b_dac"',
-            'echo "g_dac = $&g_dac"',
-        ]
+    lines += measure_lines([case], corner.vdd)
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def scan_cases():
+    """The band scan's cases at the centre code: bands 0 and 15, then three candidates.
+
+    The candidates' bands (-1 here) are chosen inside the run. The first candidate is
+    measured after the fit's settle from the start, and each later case after
+    BAND_SETTLE_S from its switch.
+    """
+    cases = segments([(0, CENTRE_CODE), (15, CENTRE_CODE)], [BAND_SETTLE_S] * 2,
+                     [FAST_BAND_WINDOW_S, BAND_WINDOW_S])
+    switch = cases[-1].stop_s
+    start = max(switch + BAND_SETTLE_S, FIT_SETTLE_S)
+    for _ in range(3):
+        cases.append(Segment(-1, CENTRE_CODE, switch, start, start + FIT_WINDOW_S))
+        switch = cases[-1].stop_s
+        start = switch + BAND_SETTLE_S
+    return cases
+
+
+def band_lines(vdd, band_vector):
+    """Control lines that set the thermometer lines to the band held in a vector."""
+    lines = []
+    for i, line in enumerate(decks.SEG):
+        lines += [f"let level = {vdd}*({i} lt {band_vector})", f"alter V{line} dc = $&level"]
+    return lines
+
+
+def scan_deck(corner, target_hz, path):
+    """A deck that scans the bands at the centre code and chooses the candidates as it runs.
+
+    Bands 0 and 15 give the mean step in ln f a band, which places the guess,
+    and the guess and the bands on either side follow in turn. The run pauses at
+    each switch to set the thermometer lines. It prints the cases' values as
+    oscillator_deck does, each candidate's band as band_i, and the guess.
+    """
+    vdd = corner.vdd
+    cases = scan_cases()
+    lines = oscillator_lines(corner, f"weft oscillator band scan at code {CENTRE_CODE}", 0,
+                             CENTRE_CODE)
+    lines += [".control", "set noaskquit"]
+    lines += [f"stop when time = {case.switch_s:.4e}" for case in cases[1:]]
+    lines += [f"tran 1p {cases[-1].stop_s:.4e} 0 2p"]
+    lines += ["* Switch to band 15 for the coarse scan's second case"]
+    lines += [f"alter V{line} dc = {vdd}" for line in decks.SEG]
+    lines += ["resume"]
+
+    # Choose the candidates from the coarse scan
+    lines += measure_lines(cases[:2], vdd)
+    lines += [
+        "let step = (ln(f_case0) - ln(f_case1))/15",
+        f"let guess = floor(ln(f_case0/{target_hz:.6e})/step + 0.5)",
+    ]
+    for i, offset in zip(range(2, 5), ("", " - 1", " + 1")):
+        lines += [f"let band{i} = guess{offset}",
+                  f"if band{i} lt 0", f"let band{i} = 0", "end",
+                  f"if band{i} gt 15", f"let band{i} = 15", "end"]
+    for i in range(2, 5):
+        lines += [f"* Switch to candidate {i - 1}"] + band_lines(vdd, f"band{i}") + ["resume"]
+
+    # Measure the candidates
+    lines += measure_lines(cases[2:], vdd, first=2)
+    lines += ['echo "guess = $&guess"'] + [f'echo "band_{i} = $&band{i}"' for i in range(2, 5)]
+    lines += ["let t_last = time[length(time) - 1]", 'echo "t_end = $&t_last"']
+    lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def admittance_deck(corner, band, code, path):
+    """A deck that prints the admittance of vctl, of the DAC alone and of the fit's diode.
+
+    The small-signal point is at 10 MHz, about the oscillator's operating point at
+    band and code with the divider's link opened.
+    """
+    # The small-signal point failed with KLU at ss at every shunt and ring hold, and solved
+    # with the sparse solver at tt, ss and ff, so this run uses it.
+    lines = oscillator_lines(corner, f"weft oscillator admittance at band {band} code {code}",
+                             band, code, solver="sparse")
+    lines += [
+        ".control",
+        "set noaskquit",
+        "alter Rdiv_link 1e12",
+        "alter Rdiv_ground 1",
+        "ac lin 1 10meg 10meg",
+        "let y_vctl = 1/v(vctl)",
+        "let y_diode = 1/v(dnode)",
+        "let g_vctl = real(y_vctl)",
+        "let b_vctl = imag(y_vctl)",
+        "let b_diode = imag(y_diode)",
+        "let b_dac = imag(-i(vsense)/v(vctl))",
+        "let g_dac = real(-i(vsense)/v(vctl))",
+        'echo "g_vctl = $&g_vctl"',
+        'echo "b_vctl = $&b_vctl"',
+        'echo "b_diode = $&b_diode"',
+        'echo "b_dac = $&b_dac"',
+        'echo "g_dac = $&g_dac"',
+        f'echo "{spice.DONE}"',
+        ".endc",
+        ".end",
+    ]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -328,33 +455,168 @@ RETRIES = (
 )
 
 
-def run_case(corner, folder, case, name, admittance=False, settle_s=BAND_SETTLE_S):
-    """Run the oscillator at one case and return its printed values."""
-    names = ["f", "vctl", "ictl", "vbp", "vbn"]
-    names += (["g_vctl", "b_vctl", "b_diode", "b_dac", "g_dac"]
-              + [f"bias_{node}" for node in BIAS_NODES] if admittance else [])
-    deck = oscillator_deck(corner, case, folder / f"{name}.sp", admittance, settle_s)
+# Values that a deck prints for each case
+CASE_VALUES = ("f", "vctl", "ictl", "vbp", "vbn") + tuple(f"bias_{node}" for node in BIAS_NODES)
+
+
+def oscillator_retries(corner):
     held_high = ("n1 held high", {".ic v(n1)=0\n": f".ic v(n1)={corner.vdd}\n"})
-    return spice.run_with_retries(deck, folder, (held_high,) + RETRIES,
-                                  read=lambda log: spice.values(log, names))
+    return (held_high,) + RETRIES
 
 
-def run_cases(corner, folder, cases, name, admittance=False, settle_s=BAND_SETTLE_S):
-    """Run the oscillator at each case, one process each, and return points and values."""
+def run_case(corner, folder, case, name):
+    """Run the oscillator at one case and return its point and values."""
     spice.prepare(folder)
-    print(f"  oscillator cases {name}: {cases}", flush=True)
-    with ThreadPoolExecutor(max_workers=min(WORKERS, len(cases))) as pool:
-        jobs = [pool.submit(run_case, corner, folder, case, f"{name}_{index}", admittance,
-                            settle_s)
-                for index, case in enumerate(cases)]
-        found = [job.result() for job in jobs]
-    points = [Point(band, code, values["f"], values["vctl"], values["ictl"])
-              for (band, code), values in zip(cases, found)]
+    print(f"  oscillator run {name}: band {case.band} code {case.code}, "
+          f"{case.stop_s * 1e9:.1f} ns", flush=True)
+    names = [f"{key}_0" for key in CASE_VALUES]
+    deck = oscillator_deck(corner, case, folder / f"{name}.sp")
+    found = spice.run_with_retries(deck, folder, oscillator_retries(corner),
+                                   read=lambda log: spice.values(log, names))
+    value = {key: found[f"{key}_0"] for key in CASE_VALUES}
+    point = Point(case.band, case.code, value["f"], value["vctl"], value["ictl"])
+    check_oscillation([point])
+    return point, value
+
+
+def check_oscillation(points):
     for point in points:
         if not (1e9 < point.f_hz < 20e9):
             raise spice.SpiceError(f"band {point.band} code {point.code}: "
                                    f"{point.f_hz:.4g} Hz is no oscillation")
-    return points, found
+
+
+# What ngspice prints at each breakpoint of a run that pauses
+PAUSE_MET = "condition met: stop"
+PAUSE_STOP = "simulation interrupted"
+
+
+def paused_failure(text, returncode, pauses):
+    """Why a pausing run's log shows a failure, or None when it finished cleanly.
+
+    ngspice reports every pause as an interrupted simulation, which a plain run
+    counts as a failure, so here each one must come with a met stop condition,
+    both counts must equal pauses, and nothing else fatal may appear.
+    """
+    lowered = text.lower()
+    fatal = [word for word in spice.FATAL if word != PAUSE_STOP and word in lowered]
+    met, stopped = lowered.count(PAUSE_MET), lowered.count(PAUSE_STOP)
+    if returncode == 0 and not fatal and spice.DONE in text and met == stopped == pauses:
+        return None
+    reason = f"exit {returncode}" + (", " + ", ".join(fatal) if fatal else "")
+    reason += f", {met} stops met and {stopped} interruptions against {pauses} pauses"
+    if spice.DONE not in text:
+        reason += ", no completion mark"
+    return reason
+
+
+def run_paused(deck, folder, pauses):
+    """Run a deck that pauses at breakpoints, and return its log; raise unless it finished."""
+    folder = spice.prepare(folder)
+    deck = Path(deck)
+    log_path = folder / (deck.stem + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log_path.read_text(errors="replace")
+    reason = paused_failure(text, result.returncode, pauses)
+    if reason:
+        raise spice.SpiceError(f"{deck.name} failed ({reason}); see {log_path}")
+    return text
+
+
+def run_paused_with_retries(deck, folder, pauses, retries, read):
+    """Run a pausing deck, then edited copies with other solver settings until one finishes."""
+    deck = Path(deck)
+    try:
+        return read(run_paused(deck, folder, pauses))
+    except spice.SpiceError as error:
+        failure = error
+    text = deck.read_text()
+    for index, (label, edits) in enumerate(retries, start=1):
+        if any(old not in text for old in edits):
+            continue
+        print(f"{deck.name} failed ({failure}); trying again with {label}", flush=True)
+        copy = deck.with_name(f"{deck.stem}_retry{index}.sp")
+        edited = text
+        for old, new in edits.items():
+            edited = edited.replace(old, new)
+        copy.write_text(edited)
+        try:
+            return read(run_paused(copy, folder, pauses))
+        except spice.SpiceError as error:
+            failure = error
+    raise failure
+
+
+def run_scan(corner, folder, target_hz):
+    """Scan the bands in one run and return the coarse points and the candidates' cases.
+
+    Each candidate comes with its point and values, the guess first.
+    """
+    spice.prepare(folder)
+    cases = scan_cases()
+    print(f"  oscillator run band scan: bands 0 and 15, then three candidates, "
+          f"{cases[-1].stop_s * 1e9:.1f} ns", flush=True)
+    names = ([f"{key}_{i}" for i in range(len(cases)) for key in CASE_VALUES]
+             + ["guess", "t_end"] + [f"band_{i}" for i in range(2, len(cases))])
+    deck = scan_deck(corner, target_hz, folder / "band_scan.sp")
+    found = run_paused_with_retries(deck, folder, len(cases) - 1, oscillator_retries(corner),
+                                    read=lambda log: spice.values(log, names))
+    if abs(found["t_end"] - cases[-1].stop_s) > 1e-12:
+        raise spice.SpiceError(f"the band scan ended at {found['t_end']:.4e} s, not at "
+                               f"{cases[-1].stop_s:.4e} s")
+    bands = [0, 15] + [int(found[f"band_{i}"]) for i in range(2, len(cases))]
+    values = [{key: found[f"{key}_{i}"] for key in CASE_VALUES} for i in range(len(cases))]
+    points = [Point(band, case.code, value["f"], value["vctl"], value["ictl"])
+              for band, case, value in zip(bands, cases, values)]
+    check_oscillation(points)
+
+    # Check the run's choice against the coarse points it printed
+    guess = found["guess"]
+    step = math.log(points[0].f_hz / points[1].f_hz) / 15
+    place = math.log(points[0].f_hz / target_hz) / step
+    expected = [min(15, max(0, int(guess) + offset)) for offset in (0, -1, 1)]
+    if guess != int(guess) or abs(place - guess) > 0.5 + 1e-3 or bands[2:] != expected:
+        raise spice.SpiceError(f"the band scan chose bands {bands[2:]} from a guess of {guess}, "
+                               f"and its coarse points place the target at band {place:.3f}")
+
+    # Keep the first run of each candidate
+    candidates = {}
+    for point, value in zip(points[2:], values[2:]):
+        candidates.setdefault(point.band, (point, value))
+    return points[:2], candidates
+
+
+def run_admittance(corner, folder, band, code):
+    """Admittances at 10 MHz about the oscillator's operating point at band and code."""
+    spice.prepare(folder)
+    names = ["g_vctl", "b_vctl", "b_diode", "b_dac", "g_dac"]
+    deck = admittance_deck(corner, band, code, folder / "admittance.sp")
+    return spice.run_with_retries(deck, folder, oscillator_retries(corner),
+                                  read=lambda log: spice.values(log, names))
+
+
+def interpolate(points, values, code):
+    """A point and its printed values at code, from quadratics in code through one band's cases.
+
+    Frequency and control current are fitted in their logarithms.
+    """
+    codes = np.array([p.code for p in points], dtype=float)
+    if codes.size < 3 or np.unique(codes).size < 3:
+        raise spice.SpiceError("the interpolation needs three distinct codes")
+    if not codes.min() <= code <= codes.max():
+        raise spice.SpiceError(f"code {code} lies outside the fitted codes")
+    found = {}
+    for key in CASE_VALUES:
+        series = np.array([value[key] for value in values], dtype=float)
+        logarithmic = key in ("f", "ictl")
+        if logarithmic and np.any(series <= 0):
+            raise spice.SpiceError(f"{key} must be positive to fit its logarithm")
+        curve = np.polyfit(codes, np.log(series) if logarithmic else series, 2)
+        level = float(np.polyval(curve, code))
+        found[key] = math.exp(level) if logarithmic else level
+    return Point(points[0].band, code, found["f"], found["vctl"], found["ictl"]), found
 
 
 def nearest_band(points, target_hz):
@@ -436,33 +698,43 @@ def trim_for(g_target, alpha, ratio_at_reference):
                                                  - g_target), trim))
 
 
-def fit_band(corner, folder, band, target, settle_s, trim=None):
+def fit_band(corner, folder, band, target, settle_s, centre=None, trim=None):
     """Preset code, ring fit and pump trim in one band, measured after settle_s.
 
-    Returns the presets and the preset run's point.
+    centre, when given, is the point and values of the centre code in this band,
+    measured after settle_s in the band scan. Returns the presets and the preset's
+    point, which is interpolated between the fit's codes.
     """
-    # Fit the code within the band
-    sweep = [(band, code) for code in (CENTRE_CODE - 160, CENTRE_CODE, CENTRE_CODE + 160)]
-    points, _ = run_cases(corner, folder, sweep, "codes", settle_s=settle_s)
+    # Fit the code within the band, one run a code from its own operating point
+    # A code step inside one run moved vbp by 0.17 to 0.4 mV through the DAC, and the bias
+    # filter holds such a step for 400 ns, so every code starts from its own operating point.
+    measured = {}
+    if centre is not None:
+        measured[CENTRE_CODE] = centre
+    for code in FIT_CODES:
+        if code not in measured:
+            (case,) = segments([(band, code)], [settle_s], [FIT_WINDOW_S])
+            measured[code] = run_case(corner, folder, case, f"code_{code}")
+    points = [measured[code][0] for code in FIT_CODES]
+    values = [measured[code][1] for code in FIT_CODES]
     code, slope = code_for(points, target)
     if not 64 <= code <= 959:
         raise spice.SpiceError(f"band {band} needs code {code} for {target / 1e9:.3f} GHz, "
                                "within 64 LSB of a rail")
 
-    # Check the preset and read the pump and vctl there
-    final, (probe,) = run_cases(corner, folder, [(band, code)], "preset", admittance=True,
-                                settle_s=settle_s)
-    points.append(final[0])
-    presets = Presets(band=band, code=code, vctl_v=final[0].vctl_v, points=points,
-                      nodeset={"vbp": probe["vbp"], "vbn": probe["vbn"],
-                               "vctl": final[0].vctl_v},
-                      bias_nodes={node: probe[f"bias_{node}"] for node in BIAS_NODES})
+    # Take the preset's levels from the fit, and its admittances from its operating point
+    final, levels = interpolate(points, values, code)
+    probe = run_admittance(corner, folder, band, code)
+    points = points + [final]
+    presets = Presets(band=band, code=code, vctl_v=final.vctl_v, points=points,
+                      nodeset={"vbp": levels["vbp"], "vbn": levels["vbn"], "vctl": final.vctl_v},
+                      bias_nodes={node: levels[f"bias_{node}"] for node in BIAS_NODES})
     vctl = np.array([p.vctl_v for p in points])
     lnf = np.log([p.f_hz for p in points])
     presets.lnf_per_vctl = tuple(np.polyfit(vctl, lnf, 2))
-    presets.alpha = ring_gain(points, final[0].ictl_a)
+    presets.alpha = ring_gain(points, final.ictl_a)
     presets.lsb_ppm = lnf_slope(points, code) * 1e6
-    presets.ictl_a = final[0].ictl_a
+    presets.ictl_a = final.ictl_a
     if trim is None:
         ratio = pump_current(corner, folder, presets.vctl_v, TRIM_REFERENCE) / presets.ictl_a
         trim = trim_for(G_TARGET, presets.alpha, ratio)
@@ -489,21 +761,18 @@ def measure(corner, folder, ratio=RATIO, trim=None):
     target = ratio * F_REF_HZ
     print(f"presets at {corner.name}: target {target / 1e9:.4f} GHz", flush=True)
 
-    # Scan the bands at the centre code
-    # The two end bands give the mean step in ln f a band, which places the guess, and the
-    # three bands about it decide. Runs at bands 5 and 10 took part in neither.
-    coarse, _ = run_cases(corner, folder, [(band, CENTRE_CODE) for band in (0, 15)],
-                          "bands_coarse")
-    step = (math.log(coarse[0].f_hz) - math.log(coarse[-1].f_hz)) / 15
-    guess = int(round(math.log(coarse[0].f_hz / target) / step))
-    candidates = sorted({max(0, min(15, b)) for b in (guess - 1, guess, guess + 1)})
-    fine, _ = run_cases(corner, folder, [(b, CENTRE_CODE) for b in candidates], "bands_fine")
+    # Scan the bands at the centre code in one run
+    # A band switch leaves vctl where it was, to 3 uV at tt, so the candidates after the
+    # first need only BAND_SETTLE_S, and each candidate's window serves as the fit's centre.
+    _, candidates = run_scan(corner, folder, target)
+    fine = [point for point, _ in candidates.values()]
     band = nearest_band(fine, target)
+    centre = candidates[band]
+    settle_s = FIT_SETTLE_S
 
     # Fit the ring after its vctl pole has settled, waiting longer once if the pole is slow
-    settle_s = FIT_SETTLE_S
     for attempt in range(2):
-        presets, final = fit_band(corner, folder, band, target, settle_s, trim)
+        presets, final = fit_band(corner, folder, band, target, settle_s, centre, trim)
         if FIT_POLES * presets.tau_s <= settle_s:
             break
         if attempt == 1:
@@ -511,10 +780,11 @@ def measure(corner, folder, ratio=RATIO, trim=None):
                                    f"{FIT_POLES} vctl time constants of "
                                    f"{presets.tau_s * 1e9:.2f} ns")
         settle_s = math.ceil(FIT_POLES * presets.tau_s * 1.2 / 1e-9) * 1e-9
+        centre = None
         print(f"  vctl time constant {presets.tau_s * 1e9:.2f} ns: fitting again from "
               f"{settle_s * 1e9:g} ns", flush=True)
     code, trim = presets.code, presets.trim
-    print(f"  band {band} code {code} trim {trim}: {final[0].f_hz / 1e9:.4f} GHz, "
+    print(f"  band {band} code {code} trim {trim}: {final.f_hz / 1e9:.4f} GHz, "
           f"vctl {presets.vctl_v:.4f} V, alpha {presets.alpha:.3f}, "
           f"LSB {presets.lsb_ppm:.0f} ppm, pump {presets.pump_k_a * 1e6:.2f} uA per unit "
           f"error against {presets.icp_a * 1e6:.2f} uA, ring share {presets.ring_share:.3f}, "
