@@ -82,7 +82,7 @@ def test_trim_for_known_scale():
 
 def test_admittance_run_uses_the_sparse_solver_and_opens_the_divider_link(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    (case,) = presets.segments([(8, 410)], [presets.BAND_SETTLE_S], [presets.BAND_WINDOW_S])
+    case = presets.case_at(8, 410, presets.BAND_SETTLE_S, presets.BAND_WINDOW_S)
     plain = presets.oscillator_deck(corner, case, tmp_path / "plain.sp").read_text()
     probe = presets.admittance_deck(corner, 8, 410, tmp_path / "probe.sp").read_text()
     assert " klu " in plain and " klu " not in probe
@@ -114,21 +114,9 @@ def test_ring_gain_is_local():
         presets.ring_gain(points[:2] + points[:1], 18e-6)
 
 
-def test_segments_follow_each_other():
-    cases = presets.segments([(7, 410), (8, 410), (9, 250)], [12e-9, 1.5e-9, 1.5e-9],
-                             [2e-9, 2e-9, 3e-9])
-    print(cases)
-    assert [(c.band, c.code) for c in cases] == [(7, 410), (8, 410), (9, 250)]
-    assert [c.switch_s for c in cases] == pytest.approx([0.0, 14e-9, 17.5e-9])
-    assert [c.start_s for c in cases] == pytest.approx([12e-9, 15.5e-9, 19e-9])
-    assert [c.stop_s for c in cases] == pytest.approx([14e-9, 17.5e-9, 22e-9])
-    with pytest.raises(ValueError):
-        presets.segments([(7, 410), (8, 410)], [12e-9], [2e-9, 2e-9])
-
-
 def test_oscillator_deck_measures_in_its_window(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    (case,) = presets.segments([(8, 250)], [presets.FIT_SETTLE_S], [presets.FIT_WINDOW_S])
+    case = presets.case_at(8, 250, presets.FIT_SETTLE_S, presets.FIT_WINDOW_S)
     text = presets.oscillator_deck(corner, case, tmp_path / "fit.sp").read_text()
     assert "tran 1p 1.4000e-08 0 2p" in text
     assert "t_b0 when v(n3)=0.35 rise=6 from=1.2000e-08 to=1.4000e-08" in text
@@ -166,7 +154,7 @@ def test_interpolate_a_known_quadratic():
 
 def test_run_case_fails_on_a_missing_value(tmp_path, monkeypatch):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    (case,) = presets.segments([(7, 250)], [12e-9], [2e-9])
+    case = presets.case_at(7, 250, 12e-9, 2e-9)
     good = "\n".join(f"{key}_0 = {value}" for key, value in case_values(5e9, 0.4, 2e-5).items())
     monkeypatch.setattr(spice, "run", lambda deck, folder: good)
     point, value = presets.run_case(corner, tmp_path, case, "code_250")
@@ -179,87 +167,56 @@ def test_run_case_fails_on_a_missing_value(tmp_path, monkeypatch):
             presets.run_case(corner, tmp_path, case, "code_250")
 
 
-def test_scan_cases_give_the_first_candidate_the_fit_settle():
-    cases = presets.scan_cases()
-    print(cases)
-    assert [c.band for c in cases] == [0, 15, -1, -1, -1]
-    assert cases[2].start_s == pytest.approx(presets.FIT_SETTLE_S)
-    assert cases[3].start_s - cases[3].switch_s == pytest.approx(presets.BAND_SETTLE_S)
-    assert cases[1].stop_s - cases[1].start_s == pytest.approx(presets.BAND_WINDOW_S)
-    assert all(a.stop_s == pytest.approx(b.switch_s) for a, b in zip(cases, cases[1:]))
+def test_fit_runs_the_preset_only_outside_the_fit_codes(tmp_path, monkeypatch):
+    print("a preset among the fit's codes is interpolated, one beyond them is run")
+    curve = lambda c: math.log(4.9e9) + 3e-4 * (c - 250) - 1e-7 * (c - 250) ** 2
+    ran = []
 
+    def run_case(corner, folder, case, name):
+        ran.append(case.code)
+        point = Point(case.band, case.code, math.exp(curve(case.code)), 0.39 + 5e-5 * case.code,
+                      20e-6 * (1 + case.code / 1000))
+        return point, case_values(point.f_hz, point.vctl_v, point.ictl_a)
 
-def test_scan_deck_pauses_at_each_switch_and_sets_the_band(tmp_path):
+    admittance = {"g_vctl": 3.9e-4, "b_vctl": 3.8e-5, "b_diode": 4e-8, "b_dac": 3e-6, "g_dac": 2e-5}
+    monkeypatch.setattr(presets, "run_case", run_case)
+    monkeypatch.setattr(presets, "run_admittance", lambda *args: admittance)
+    monkeypatch.setattr(presets, "pump_current", lambda *args: 27e-6)
+    monkeypatch.setattr(presets, "pump_charge_gain", lambda *args: 26e-6)
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    text = presets.scan_deck(corner, 5e9, tmp_path / "scan.sp").read_text()
-    lines = text.splitlines()
-    stops = [line for line in lines if line.startswith("stop when")]
-    assert stops == ["stop when time = 3.0000e-09", "stop when time = 8.0000e-09",
-                     "stop when time = 1.4000e-08", "stop when time = 1.7500e-08"]
-    assert lines.count("resume") == 4
-    # The coarse cases are measured before the candidates are chosen, and the guess rounds
-    assert text.index("meas tran t_b1 ") < text.index("let guess") < text.index("let band2")
-    assert "let guess = floor(ln(f_case0/5.000000e+09)/step + 0.5)" in text
-    # Band b switches in thermometer lines 0 to b-1, every line from a DC source
-    assert "let level = 0.7*(14 lt band4)" in text and "alter Vseg14 dc = $&level" in text
-    assert "Vseg14 seg14 0 {vdd*bit_seg14}" in text and "pwl" not in text
-    assert text.index("let band4") < text.index("let level = 0.7*(0 lt band2)")
+    for code, runs in ((330, [250, 410, 570]), (620, [250, 410, 570, 620])):
+        ran.clear()
+        found, final = presets.fit_band(corner, tmp_path, 8, math.exp(curve(code)), 12e-9)
+        assert found.code == final.code == code and ran == runs
+        assert math.log(final.f_hz) == pytest.approx(curve(code), abs=1e-9)
+        assert [p.code for p in found.points] == [250, 410, 570, code]
 
 
-def scan_log(f_hz, bands, guess):
-    lines = []
-    for i, f in enumerate(f_hz):
-        lines += [f"{key}_{i} = {value}" for key, value in case_values(f, 0.4, 2e-5).items()]
-    lines += [f"guess = {guess}", "t_end = 2.1e-08"]
-    lines += [f"band_{i} = {b}" for i, b in enumerate(bands, start=2)]
-    return "\n".join(lines)
+def test_band_scan_windows_and_choice(tmp_path, monkeypatch):
+    print("the band runs end soon after their sixth rise, and the nearest candidate wins")
+    ran = []
 
+    def run_case(corner, folder, case, name):
+        ran.append((name, case.band, case.code, case.start_s, case.stop_s))
+        f_hz = 9.26e9 * math.exp(-0.0817 * case.band)
+        point = Point(case.band, case.code, f_hz, 0.4, 2e-5)
+        return point, case_values(f_hz, 0.4, 2e-5)
 
-def test_run_scan_checks_the_choice(tmp_path, monkeypatch):
-    print("the scan's candidates must follow from its coarse points")
+    def fit_band(corner, folder, band, target, settle_s, trim=None):
+        ran.append(("fit", band, settle_s))
+        found = presets.Presets(band=band, code=500, vctl_v=0.4, alpha=0.3, pump_k_a=2.6e-5,
+                                icp_a=2.7e-5, ictl_a=2.5e-5, gm_s=3.9e-4, g_dac_s=2e-5,
+                                c_vctl_f=6e-13, c_dac_f=5e-14)
+        return found, Point(band, 500, target, 0.4, 2.5e-5)
+
+    monkeypatch.setattr(presets, "run_case", run_case)
+    monkeypatch.setattr(presets, "fit_band", fit_band)
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    # 9.26 and 2.72 GHz at the ends place 5 GHz at band 7.55, so the guess is 8
-    good = scan_log([9.26e9, 2.72e9, 4.84e9, 5.25e9, 4.46e9], [8, 7, 9], 8)
-    monkeypatch.setattr(presets, "run_paused", lambda deck, folder, pauses: good)
-    coarse, candidates = presets.run_scan(corner, tmp_path, 5e9)
-    assert [p.band for p in coarse] == [0, 15]
-    assert list(candidates) == [8, 7, 9]
-    assert candidates[7][0].f_hz == 5.25e9
-    assert presets.nearest_band([p for p, _ in candidates.values()], 5e9) == 8
-    for wrong in (scan_log([9.26e9, 2.72e9, 4.84e9, 5.25e9, 4.46e9], [8, 7, 9], 7),
-                  scan_log([9.26e9, 2.72e9, 4.84e9, 5.25e9, 4.46e9], [8, 9, 7], 8),
-                  scan_log([9.26e9, 2.72e9, 4.84e9, 5.25e9, 4.46e9], [8, 7, 9], 8.5)):
-        monkeypatch.setattr(presets, "run_paused", lambda deck, folder, pauses, log=wrong: log)
-        with pytest.raises(spice.SpiceError):
-            presets.run_scan(corner, tmp_path, 5e9)
-
-
-def test_run_scan_keeps_one_run_of_a_band_at_the_edge(tmp_path, monkeypatch):
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    # A target above band 0 at the centre code gives a guess of -1
-    log = scan_log([9.26e9, 2.72e9, 9.25e9, 9.27e9, 9.24e9], [0, 0, 0], -1)
-    monkeypatch.setattr(presets, "run_paused", lambda deck, folder, pauses: log)
-    _, candidates = presets.run_scan(corner, tmp_path, 9.8e9)
-    assert list(candidates) == [0] and candidates[0][0].f_hz == 9.25e9
-
-
-def test_run_scan_fails_when_the_run_ends_early(tmp_path, monkeypatch):
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    log = scan_log([9.26e9, 2.72e9, 4.84e9, 5.25e9, 4.46e9], [8, 7, 9], 8)
-    short = log.replace("t_end = 2.1e-08", "t_end = 1.75e-08")
-    monkeypatch.setattr(presets, "run_paused", lambda deck, folder, pauses: short)
-    with pytest.raises(spice.SpiceError):
-        presets.run_scan(corner, tmp_path, 5e9)
-
-
-def test_paused_failure_counts_the_pauses():
-    pause = ("1 : condition met: stop  when time = 3e-09\ndoAnalyses: pause requested\n"
-             "tran simulation interrupted\n")
-    clean = pause * 4 + f"f_0 = 5e9\n{spice.DONE}\n"
-    assert presets.paused_failure(clean, 0, 4) is None
-    print(presets.paused_failure(clean, 0, 3))
-    assert "4 stops met" in presets.paused_failure(clean, 0, 3)
-    assert presets.paused_failure(pause * 3 + "simulation interrupted\n" + spice.DONE, 0, 4)
-    assert presets.paused_failure(clean.replace(spice.DONE, ""), 0, 4)
-    assert "timestep too small" in presets.paused_failure(clean + "Timestep too small", 0, 4)
-    assert presets.paused_failure(clean, 1, 4)
+    found = presets.measure(corner, tmp_path)
+    # ln(9.26 / 5) / 0.0817 is 7.55, so bands 7 to 9 run and band 8 lies nearest 5 GHz
+    assert [r[0] for r in ran] == ["bands_coarse_0", "bands_coarse_15", "bands_fine_7",
+                                   "bands_fine_8", "bands_fine_9", "fit"]
+    assert ran[0][3:] == pytest.approx((1.5e-9, 3.0e-9))
+    assert ran[1][3:] == pytest.approx((1.5e-9, 5.0e-9))
+    assert ran[2][3:] == pytest.approx((1.5e-9, 3.5e-9))
+    assert ran[-1] == ("fit", 8, presets.FIT_SETTLE_S) and found.band == 8

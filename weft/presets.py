@@ -1,9 +1,7 @@
 """Preset codes and oscillator fit at one corner."""
 
 import math
-import subprocess
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
@@ -25,8 +23,10 @@ FIT_POLES = 4
 BAND_WINDOW_S = 3.5e-9
 FIT_WINDOW_S = 2e-9
 
-# Window of band 0 in the coarse scan, which holds ten periods at ss (7.6 GHz)
+# Windows of band 0 in the coarse scan and of the candidates in the fine scan, which hold
+# ten periods of band 0 at ss (7.6 GHz) and nine of the slowest candidate seen (4.5 GHz at ss)
 FAST_BAND_WINDOW_S = 1.5e-9
+CANDIDATE_WINDOW_S = 2e-9
 
 # DAC codes of the fit within the chosen band
 FIT_CODES = (CENTRE_CODE - 160, CENTRE_CODE, CENTRE_CODE + 160)
@@ -104,24 +104,18 @@ class Presets:
 
 
 @dataclass(frozen=True)
-class Segment:
-    """One (band, code) case of an oscillator run, applied at switch_s and measured after."""
+class Case:
+    """One (band, code) case of an oscillator run, measured from start_s to stop_s."""
 
     band: int
     code: int
-    switch_s: float
     start_s: float
     stop_s: float
 
 
-def segments(cases, settles, windows):
-    """Cases run back to back, each measured after its settle for its window."""
-    found = []
-    switch = 0.0
-    for (band, code), settle, window in zip(cases, settles, windows, strict=True):
-        found.append(Segment(band, code, switch, switch + settle, switch + settle + window))
-        switch = found[-1].stop_s
-    return found
+def case_at(band, code, settle_s, window_s):
+    """A case measured for window_s after settle_s."""
+    return Case(band, code, settle_s, settle_s + window_s)
 
 
 def oscillator_lines(corner, title, band, code, solver="klu"):
@@ -168,12 +162,12 @@ def oscillator_lines(corner, title, band, code, solver="klu"):
     return lines
 
 
-def measure_lines(cases, vdd, first=0):
+def measure_lines(cases, vdd):
     """Control lines that measure and print each case's values in its own window."""
-    # Each measurement ends with its window, since a later rise belongs to the next case, and
-    # a measurement that fails there leaves its name unset, which fails the run.
+    # End each measurement with its window, so that a sixth rise missing from the window
+    # leaves the name unset and fails the run.
     lines = []
-    for i, case in enumerate(cases, start=first):
+    for i, case in enumerate(cases):
         window = f"from={case.start_s:.4e} to={case.stop_s:.4e}"
         lines += [
             f"meas tran t_a{i} when v(n3)={vdd / 2} rise=1 {window}",
@@ -210,73 +204,6 @@ def oscillator_deck(corner, case, path):
         f"tran 1p {case.stop_s:.4e} 0 2p",
     ]
     lines += measure_lines([case], corner.vdd)
-    lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def scan_cases():
-    """The band scan's cases at the centre code: bands 0 and 15, then three candidates.
-
-    The candidates' bands (-1 here) are chosen inside the run. The first candidate is
-    measured after the fit's settle from the start, and each later case after
-    BAND_SETTLE_S from its switch.
-    """
-    cases = segments([(0, CENTRE_CODE), (15, CENTRE_CODE)], [BAND_SETTLE_S] * 2,
-                     [FAST_BAND_WINDOW_S, BAND_WINDOW_S])
-    switch = cases[-1].stop_s
-    start = max(switch + BAND_SETTLE_S, FIT_SETTLE_S)
-    for _ in range(3):
-        cases.append(Segment(-1, CENTRE_CODE, switch, start, start + FIT_WINDOW_S))
-        switch = cases[-1].stop_s
-        start = switch + BAND_SETTLE_S
-    return cases
-
-
-def band_lines(vdd, band_vector):
-    """Control lines that set the thermometer lines to the band held in a vector."""
-    lines = []
-    for i, line in enumerate(decks.SEG):
-        lines += [f"let level = {vdd}*({i} lt {band_vector})", f"alter V{line} dc = $&level"]
-    return lines
-
-
-def scan_deck(corner, target_hz, path):
-    """A deck that scans the bands at the centre code and chooses the candidates as it runs.
-
-    Bands 0 and 15 give the mean step in ln f a band, which places the guess,
-    and the guess and the bands on either side follow in turn. The run pauses at
-    each switch to set the thermometer lines. It prints the cases' values as
-    oscillator_deck does, each candidate's band as band_i, and the guess.
-    """
-    vdd = corner.vdd
-    cases = scan_cases()
-    lines = oscillator_lines(corner, f"weft oscillator band scan at code {CENTRE_CODE}", 0,
-                             CENTRE_CODE)
-    lines += [".control", "set noaskquit"]
-    lines += [f"stop when time = {case.switch_s:.4e}" for case in cases[1:]]
-    lines += [f"tran 1p {cases[-1].stop_s:.4e} 0 2p"]
-    lines += ["* Switch to band 15 for the coarse scan's second case"]
-    lines += [f"alter V{line} dc = {vdd}" for line in decks.SEG]
-    lines += ["resume"]
-
-    # Choose the candidates from the coarse scan
-    lines += measure_lines(cases[:2], vdd)
-    lines += [
-        "let step = (ln(f_case0) - ln(f_case1))/15",
-        f"let guess = floor(ln(f_case0/{target_hz:.6e})/step + 0.5)",
-    ]
-    for i, offset in zip(range(2, 5), ("", " - 1", " + 1")):
-        lines += [f"let band{i} = guess{offset}",
-                  f"if band{i} lt 0", f"let band{i} = 0", "end",
-                  f"if band{i} gt 15", f"let band{i} = 15", "end"]
-    for i in range(2, 5):
-        lines += [f"* Switch to candidate {i - 1}"] + band_lines(vdd, f"band{i}") + ["resume"]
-
-    # Measure the candidates
-    lines += measure_lines(cases[2:], vdd, first=2)
-    lines += ['echo "guess = $&guess"'] + [f'echo "band_{i} = $&band{i}"' for i in range(2, 5)]
-    lines += ["let t_last = time[length(time) - 1]", 'echo "t_end = $&t_last"']
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -486,108 +413,6 @@ def check_oscillation(points):
                                    f"{point.f_hz:.4g} Hz is no oscillation")
 
 
-# What ngspice prints at each breakpoint of a run that pauses
-PAUSE_MET = "condition met: stop"
-PAUSE_STOP = "simulation interrupted"
-
-
-def paused_failure(text, returncode, pauses):
-    """Why a pausing run's log shows a failure, or None when it finished cleanly.
-
-    ngspice reports every pause as an interrupted simulation, which a plain run
-    counts as a failure, so here each one must come with a met stop condition,
-    both counts must equal pauses, and nothing else fatal may appear.
-    """
-    lowered = text.lower()
-    fatal = [word for word in spice.FATAL if word != PAUSE_STOP and word in lowered]
-    met, stopped = lowered.count(PAUSE_MET), lowered.count(PAUSE_STOP)
-    if returncode == 0 and not fatal and spice.DONE in text and met == stopped == pauses:
-        return None
-    reason = f"exit {returncode}" + (", " + ", ".join(fatal) if fatal else "")
-    reason += f", {met} stops met and {stopped} interruptions against {pauses} pauses"
-    if spice.DONE not in text:
-        reason += ", no completion mark"
-    return reason
-
-
-def run_paused(deck, folder, pauses):
-    """Run a deck that pauses at breakpoints, and return its log; raise unless it finished."""
-    folder = spice.prepare(folder)
-    deck = Path(deck)
-    log_path = folder / (deck.stem + ".log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log_path.read_text(errors="replace")
-    reason = paused_failure(text, result.returncode, pauses)
-    if reason:
-        raise spice.SpiceError(f"{deck.name} failed ({reason}); see {log_path}")
-    return text
-
-
-def run_paused_with_retries(deck, folder, pauses, retries, read):
-    """Run a pausing deck, then edited copies with other solver settings until one finishes."""
-    deck = Path(deck)
-    try:
-        return read(run_paused(deck, folder, pauses))
-    except spice.SpiceError as error:
-        failure = error
-    text = deck.read_text()
-    for index, (label, edits) in enumerate(retries, start=1):
-        if any(old not in text for old in edits):
-            continue
-        print(f"{deck.name} failed ({failure}); trying again with {label}", flush=True)
-        copy = deck.with_name(f"{deck.stem}_retry{index}.sp")
-        edited = text
-        for old, new in edits.items():
-            edited = edited.replace(old, new)
-        copy.write_text(edited)
-        try:
-            return read(run_paused(copy, folder, pauses))
-        except spice.SpiceError as error:
-            failure = error
-    raise failure
-
-
-def run_scan(corner, folder, target_hz):
-    """Scan the bands in one run and return the coarse points and the candidates' cases.
-
-    Each candidate comes with its point and values, the guess first.
-    """
-    spice.prepare(folder)
-    cases = scan_cases()
-    print(f"  oscillator run band scan: bands 0 and 15, then three candidates, "
-          f"{cases[-1].stop_s * 1e9:.1f} ns", flush=True)
-    names = ([f"{key}_{i}" for i in range(len(cases)) for key in CASE_VALUES]
-             + ["guess", "t_end"] + [f"band_{i}" for i in range(2, len(cases))])
-    deck = scan_deck(corner, target_hz, folder / "band_scan.sp")
-    found = run_paused_with_retries(deck, folder, len(cases) - 1, oscillator_retries(corner),
-                                    read=lambda log: spice.values(log, names))
-    if abs(found["t_end"] - cases[-1].stop_s) > 1e-12:
-        raise spice.SpiceError(f"the band scan ended at {found['t_end']:.4e} s, not at "
-                               f"{cases[-1].stop_s:.4e} s")
-    bands = [0, 15] + [int(found[f"band_{i}"]) for i in range(2, len(cases))]
-    values = [{key: found[f"{key}_{i}"] for key in CASE_VALUES} for i in range(len(cases))]
-    points = [Point(band, case.code, value["f"], value["vctl"], value["ictl"])
-              for band, case, value in zip(bands, cases, values)]
-    check_oscillation(points)
-
-    # Check the run's choice against the coarse points it printed
-    guess = found["guess"]
-    step = math.log(points[0].f_hz / points[1].f_hz) / 15
-    place = math.log(points[0].f_hz / target_hz) / step
-    expected = [min(15, max(0, int(guess) + offset)) for offset in (0, -1, 1)]
-    if guess != int(guess) or abs(place - guess) > 0.5 + 1e-3 or bands[2:] != expected:
-        raise spice.SpiceError(f"the band scan chose bands {bands[2:]} from a guess of {guess}, "
-                               f"and its coarse points place the target at band {place:.3f}")
-
-    # Keep the first run of each candidate
-    candidates = {}
-    for point, value in zip(points[2:], values[2:]):
-        candidates.setdefault(point.band, (point, value))
-    return points[:2], candidates
-
-
 def run_admittance(corner, folder, band, code):
     """Admittances at 10 MHz about the oscillator's operating point at band and code."""
     spice.prepare(folder)
@@ -698,32 +523,33 @@ def trim_for(g_target, alpha, ratio_at_reference):
                                                  - g_target), trim))
 
 
-def fit_band(corner, folder, band, target, settle_s, centre=None, trim=None):
+def fit_band(corner, folder, band, target, settle_s, trim=None):
     """Preset code, ring fit and pump trim in one band, measured after settle_s.
 
-    centre, when given, is the point and values of the centre code in this band,
-    measured after settle_s in the band scan. Returns the presets and the preset's
-    point, which is interpolated between the fit's codes.
+    Returns the presets and the preset's point, which is interpolated between the
+    fit's codes when it lies among them.
     """
     # Fit the code within the band, one run a code from its own operating point
     # A code step inside one run moved vbp by 0.17 to 0.4 mV through the DAC, and the bias
-    # filter holds such a step for 400 ns, so every code starts from its own operating point.
-    measured = {}
-    if centre is not None:
-        measured[CENTRE_CODE] = centre
-    for code in FIT_CODES:
-        if code not in measured:
-            (case,) = segments([(band, code)], [settle_s], [FIT_WINDOW_S])
-            measured[code] = run_case(corner, folder, case, f"code_{code}")
-    points = [measured[code][0] for code in FIT_CODES]
-    values = [measured[code][1] for code in FIT_CODES]
+    # filter holds such a step for 400 ns. A band switch left the capbank's released plates
+    # with their charge, and the ring then ran 0.1% fast at ss.
+    measured = [run_case(corner, folder, case_at(band, code, settle_s, FIT_WINDOW_S),
+                         f"code_{code}") for code in FIT_CODES]
+    points = [point for point, _ in measured]
+    values = [value for _, value in measured]
     code, slope = code_for(points, target)
     if not 64 <= code <= 959:
         raise spice.SpiceError(f"band {band} needs code {code} for {target / 1e9:.3f} GHz, "
                                "within 64 LSB of a rail")
 
     # Take the preset's levels from the fit, and its admittances from its operating point
-    final, levels = interpolate(points, values, code)
+    # A preset outside the fit's codes runs from its own operating point instead, since the
+    # fit's curve is not trusted beyond its points.
+    if FIT_CODES[0] <= code <= FIT_CODES[-1]:
+        final, levels = interpolate(points, values, code)
+    else:
+        final, levels = run_case(corner, folder, case_at(band, code, settle_s, FIT_WINDOW_S),
+                                 "preset")
     probe = run_admittance(corner, folder, band, code)
     points = points + [final]
     presets = Presets(band=band, code=code, vctl_v=final.vctl_v, points=points,
@@ -761,18 +587,25 @@ def measure(corner, folder, ratio=RATIO, trim=None):
     target = ratio * F_REF_HZ
     print(f"presets at {corner.name}: target {target / 1e9:.4f} GHz", flush=True)
 
-    # Scan the bands at the centre code in one run
-    # A band switch leaves vctl where it was, to 3 uV at tt, so the candidates after the
-    # first need only BAND_SETTLE_S, and each candidate's window serves as the fit's centre.
-    _, candidates = run_scan(corner, folder, target)
-    fine = [point for point, _ in candidates.values()]
+    # Scan the bands at the centre code
+    # The two end bands give the mean step in ln f a band, which places the guess, and the
+    # three bands about it decide. Runs at bands 5 and 10 took part in neither. Each window
+    # ends soon after its sixth rise, since no level of the band runs is kept.
+    coarse = [run_case(corner, folder, case_at(band, CENTRE_CODE, BAND_SETTLE_S, window),
+                       f"bands_coarse_{band}")[0]
+              for band, window in ((0, FAST_BAND_WINDOW_S), (15, BAND_WINDOW_S))]
+    step = (math.log(coarse[0].f_hz) - math.log(coarse[-1].f_hz)) / 15
+    guess = int(round(math.log(coarse[0].f_hz / target) / step))
+    candidates = sorted({max(0, min(15, b)) for b in (guess - 1, guess, guess + 1)})
+    fine = [run_case(corner, folder, case_at(band, CENTRE_CODE, BAND_SETTLE_S,
+                                             CANDIDATE_WINDOW_S), f"bands_fine_{band}")[0]
+            for band in candidates]
     band = nearest_band(fine, target)
-    centre = candidates[band]
     settle_s = FIT_SETTLE_S
 
     # Fit the ring after its vctl pole has settled, waiting longer once if the pole is slow
     for attempt in range(2):
-        presets, final = fit_band(corner, folder, band, target, settle_s, centre, trim)
+        presets, final = fit_band(corner, folder, band, target, settle_s, trim)
         if FIT_POLES * presets.tau_s <= settle_s:
             break
         if attempt == 1:
@@ -780,7 +613,6 @@ def measure(corner, folder, ratio=RATIO, trim=None):
                                    f"{FIT_POLES} vctl time constants of "
                                    f"{presets.tau_s * 1e9:.2f} ns")
         settle_s = math.ceil(FIT_POLES * presets.tau_s * 1.2 / 1e-9) * 1e-9
-        centre = None
         print(f"  vctl time constant {presets.tau_s * 1e9:.2f} ns: fitting again from "
               f"{settle_s * 1e9:g} ns", flush=True)
     code, trim = presets.code, presets.trim
