@@ -220,3 +220,13 @@ def test_band_scan_windows_and_choice(tmp_path, monkeypatch):
     assert ran[1][3:] == pytest.approx((1.5e-9, 5.0e-9))
     assert ran[2][3:] == pytest.approx((1.5e-9, 3.5e-9))
     assert ran[-1] == ("fit", 8, presets.FIT_SETTLE_S) and found.band == 8
+
+
+def test_pump_retries_only_lighten_the_shunt(tmp_path):
+    corner = spice.Corner("ss", 0.665, -40.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text = presets.pump_deck(corner, 0.41332, 6, tmp_path / "pump.sp").read_text()
+    for label, edits in presets.PUMP_RETRIES:
+        assert all(old in text for old in edits), label
+        for new in edits.values():
+            shunt = float(new.split("=")[1])
+            assert shunt > 1e9, label

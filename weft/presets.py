@@ -275,11 +275,17 @@ def pump_deck(corner, vctl_v, trim, path):
     return path
 
 
+# Settings tried when a pump run finds no operating point
+# Only a lighter shunt is tried, because the shunt loads the pump. At ss, trim 6 and 0.41332 V
+# the pump gave 10.9 uA with a 1e8 shunt, 12.8 uA with 1e9 and 13.0 uA with 1e10 or 1e11.
+PUMP_RETRIES = (("a shunt of 1e10", {"rshunt=1e9": "rshunt=1e10"}),)
+
+
 def pump_current(corner, folder, vctl_v, trim):
     """Mean magnitude of the pump's up and down currents at vctl_v."""
     spice.prepare(folder)
     path = pump_deck(corner, vctl_v, trim, folder / f"pump_trim{trim}.sp")
-    found = spice.run_with_retries(path, folder,
+    found = spice.run_with_retries(path, folder, PUMP_RETRIES,
                                    read=lambda log: spice.values(log, ["icp_up", "icp_dn"]))
     if found["icp_up"] * found["icp_dn"] >= 0:
         raise spice.SpiceError(f"pump up and down currents have one sign: {found}")
