@@ -82,14 +82,14 @@ def test_trim_for_known_scale():
 
 def test_admittance_run_uses_the_sparse_solver_and_opens_the_divider_link(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    plain = presets.oscillator_deck(corner, (8, 410), tmp_path / "plain.sp").read_text()
-    probe = presets.oscillator_deck(corner, (8, 410), tmp_path / "probe.sp",
-                                    admittance=True).read_text()
+    case = presets.case_at(8, 410, presets.BAND_SETTLE_S, presets.BAND_WINDOW_S)
+    plain = presets.oscillator_deck(corner, case, tmp_path / "plain.sp").read_text()
+    probe = presets.admittance_deck(corner, 8, 410, tmp_path / "probe.sp").read_text()
     assert " klu " in plain and " klu " not in probe
     assert "alter Rdiv_link 1e12" in probe and "alter Rdiv_link" not in plain
-    # The link opens before the small-signal step, never before the transient
-    assert probe.index("alter Rdiv_link") > probe.index("tran ")
+    # The link opens before the small-signal step, and the probe runs no transient
     assert probe.index("alter Rdiv_link") < probe.index("ac lin")
+    assert "tran " not in probe and "ac lin" not in plain
 
 
 def test_header_rejects_an_unknown_solver(tmp_path):
@@ -114,50 +114,119 @@ def test_ring_gain_is_local():
         presets.ring_gain(points[:2] + points[:1], 18e-6)
 
 
-def test_fit_runs_measure_after_the_settle_and_read_the_dac(tmp_path):
+def test_oscillator_deck_measures_in_its_window(tmp_path):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    fit = presets.oscillator_deck(corner, (8, 410), tmp_path / "fit.sp", admittance=True,
-                                  settle_s=presets.FIT_SETTLE_S).read_text()
-    band = presets.oscillator_deck(corner, (8, 410), tmp_path / "band.sp").read_text()
-    assert "rise=1 from=1.2000e-08" in fit and "rise=1 from=1.5000e-09" in band
-    assert "tran 1p 1.4000e-08 0 2p" in fit and "tran 1p 5.0000e-09 0 2p" in band
-    assert 'echo "b_dac = $&b_dac"' in fit and "b_dac" not in band
+    case = presets.case_at(8, 250, presets.FIT_SETTLE_S, presets.FIT_WINDOW_S)
+    text = presets.oscillator_deck(corner, case, tmp_path / "fit.sp").read_text()
+    assert "tran 1p 1.4000e-08 0 2p" in text
+    assert "t_b0 when v(n3)=0.35 rise=6 from=1.2000e-08 to=1.4000e-08" in text
+    assert 'echo "bias_ctat_p_0 = $&ctat_p_avg0"' in text
+    # Code 250 is 0011111010 and band 8 switches in segments 0 to 7
+    assert ".param bit_code1=1" in text and ".param bit_code0=0" in text
+    assert ".param bit_code9=0" in text and ".param bit_code7=1" in text
+    assert ".param bit_seg7=1" in text and ".param bit_seg8=0" in text
 
 
-def test_pump_gain_from_late_and_early_charges():
-    # 13 uA per unit error over 50 ps, with 0.4 fC of idle charge in both runs
-    late, early = 13e-6 * 50e-12 + 0.4e-15, -13e-6 * 50e-12 + 0.4e-15
-    assert presets.pump_gain(late, early) == pytest.approx(13e-6)
+def case_values(f_hz, vctl_v, ictl_a):
+    found = {key: 0.3 for key in presets.CASE_VALUES}
+    found.update(f=f_hz, vctl=vctl_v, ictl=ictl_a, vbp=0.48 + vctl_v / 100)
+    return found
+
+
+def test_interpolate_a_known_quadratic():
+    curve = lambda c: math.log(4.9e9) + 4e-4 * (c - 250) - 2e-7 * (c - 250) ** 2
+    vctl = lambda c: 0.39 + 5e-5 * (c - 250) + 1e-8 * (c - 250) ** 2
+    codes = (570, 250, 410)
+    points = [Point(8, c, math.exp(curve(c)), vctl(c), 20e-6 * (1 + c / 1000)) for c in codes]
+    values = [case_values(p.f_hz, p.vctl_v, p.ictl_a) for p in points]
+    point, found = presets.interpolate(points, values, 330)
+    assert point.code == 330 and point.band == 8
+    assert math.log(point.f_hz) == pytest.approx(curve(330), abs=1e-9)
+    assert point.vctl_v == pytest.approx(vctl(330), abs=1e-9)
+    assert found["vbp"] == pytest.approx(0.48 + vctl(330) / 100, abs=1e-9)
+    # Control current rises with the code, so the interpolation lies between its neighbours
+    assert 20e-6 * 1.25 < point.ictl_a < 20e-6 * 1.41
     with pytest.raises(spice.SpiceError):
-        presets.pump_gain(early, late)
+        presets.interpolate(points, values, 600)
     with pytest.raises(spice.SpiceError):
-        presets.pump_gain(late, early, skew_s=0.0)
+        presets.interpolate(points[:2] + points[:1], values[:2] + values[:1], 300)
 
 
-def test_gain_takes_the_pump_charge_and_the_ring_share():
-    found = presets.Presets(band=7, code=325, vctl_v=0.4, alpha=0.44, icp_a=14e-6,
-                            pump_k_a=13.3e-6, ictl_a=21.3e-6, gm_s=344e-6, g_dac_s=24e-6)
-    assert found.ring_share == pytest.approx(320 / 344)
-    assert found.g == pytest.approx(0.44 * 13.3 / 21.3 * 320 / 344)
-
-
-def test_charge_deck_measures_the_third_cycle(tmp_path):
+def test_run_case_fails_on_a_missing_value(tmp_path, monkeypatch):
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    late = presets.charge_deck(corner, 0.398, 13, 50e-12, tmp_path / "late.sp").read_text()
-    early = presets.charge_deck(corner, 0.398, 13, -50e-12, tmp_path / "early.sp").read_text()
-    assert "pulse({vdd} 0 5.500000e-10 " in late and "pulse({vdd} 0 4.500000e-10 " in early
-    assert "integ i(vcp) from=5.300000e-09 to=8.500000e-09" in late
-    assert "Vvctl vctl 0 0.39800" in late
+    case = presets.case_at(7, 250, 12e-9, 2e-9)
+    good = "\n".join(f"{key}_0 = {value}" for key, value in case_values(5e9, 0.4, 2e-5).items())
+    monkeypatch.setattr(spice, "run", lambda deck, folder: good)
+    point, value = presets.run_case(corner, tmp_path, case, "code_250")
+    assert (point.band, point.code, point.f_hz) == (7, 250, 5e9)
+    assert value["vbp"] == pytest.approx(0.484)
+    for bad in (good.replace("f_0 = ", "f_one = "), good.replace("vctl_0 = 0.4", "vctl_0 = nan(ind)"),
+                good.replace("f_0 = 5000000000.0", "f_0 = 5e5")):
+        monkeypatch.setattr(spice, "run", lambda deck, folder, log=bad: log)
+        with pytest.raises(spice.SpiceError):
+            presets.run_case(corner, tmp_path, case, "code_250")
 
 
-def test_charge_retries_edit_the_charge_deck(tmp_path):
-    print("each charge retry changes the deck's solver settings")
+def test_fit_runs_the_preset_only_outside_the_fit_codes(tmp_path, monkeypatch):
+    print("a preset among the fit's codes is interpolated, one beyond them is run")
+    curve = lambda c: math.log(4.9e9) + 3e-4 * (c - 250) - 1e-7 * (c - 250) ** 2
+    ran = []
+
+    def run_case(corner, folder, case, name):
+        ran.append(case.code)
+        point = Point(case.band, case.code, math.exp(curve(case.code)), 0.39 + 5e-5 * case.code,
+                      20e-6 * (1 + case.code / 1000))
+        return point, case_values(point.f_hz, point.vctl_v, point.ictl_a)
+
+    admittance = {"g_vctl": 3.9e-4, "b_vctl": 3.8e-5, "b_diode": 4e-8, "b_dac": 3e-6, "g_dac": 2e-5}
+    monkeypatch.setattr(presets, "run_case", run_case)
+    monkeypatch.setattr(presets, "run_admittance", lambda *args: admittance)
+    monkeypatch.setattr(presets, "pump_current", lambda *args: 27e-6)
+    monkeypatch.setattr(presets, "pump_charge_gain", lambda *args: 26e-6)
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    text = presets.charge_deck(corner, 0.398, 13, 50e-12, tmp_path / "late.sp").read_text()
-    for label, edits in presets.CHARGE_RETRIES:
+    for code, runs in ((330, [250, 410, 570]), (620, [250, 410, 570, 620])):
+        ran.clear()
+        found, final = presets.fit_band(corner, tmp_path, 8, math.exp(curve(code)), 12e-9)
+        assert found.code == final.code == code and ran == runs
+        assert math.log(final.f_hz) == pytest.approx(curve(code), abs=1e-9)
+        assert [p.code for p in found.points] == [250, 410, 570, code]
+
+
+def test_band_scan_windows_and_choice(tmp_path, monkeypatch):
+    print("the band runs end soon after their sixth rise, and the nearest candidate wins")
+    ran = []
+
+    def run_case(corner, folder, case, name):
+        ran.append((name, case.band, case.code, case.start_s, case.stop_s))
+        f_hz = 9.26e9 * math.exp(-0.0817 * case.band)
+        point = Point(case.band, case.code, f_hz, 0.4, 2e-5)
+        return point, case_values(f_hz, 0.4, 2e-5)
+
+    def fit_band(corner, folder, band, target, settle_s, trim=None):
+        ran.append(("fit", band, settle_s))
+        found = presets.Presets(band=band, code=500, vctl_v=0.4, alpha=0.3, pump_k_a=2.6e-5,
+                                icp_a=2.7e-5, ictl_a=2.5e-5, gm_s=3.9e-4, g_dac_s=2e-5,
+                                c_vctl_f=6e-13, c_dac_f=5e-14)
+        return found, Point(band, 500, target, 0.4, 2.5e-5)
+
+    monkeypatch.setattr(presets, "run_case", run_case)
+    monkeypatch.setattr(presets, "fit_band", fit_band)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    found = presets.measure(corner, tmp_path)
+    # ln(9.26 / 5) / 0.0817 is 7.55, so bands 7 to 9 run and band 8 lies nearest 5 GHz
+    assert [r[0] for r in ran] == ["bands_coarse_0", "bands_coarse_15", "bands_fine_7",
+                                   "bands_fine_8", "bands_fine_9", "fit"]
+    assert ran[0][3:] == pytest.approx((1.5e-9, 3.0e-9))
+    assert ran[1][3:] == pytest.approx((1.5e-9, 5.0e-9))
+    assert ran[2][3:] == pytest.approx((1.5e-9, 3.5e-9))
+    assert ran[-1] == ("fit", 8, presets.FIT_SETTLE_S) and found.band == 8
+
+
+def test_pump_retries_only_lighten_the_shunt(tmp_path):
+    corner = spice.Corner("ss", 0.665, -40.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text = presets.pump_deck(corner, 0.41332, 6, tmp_path / "pump.sp").read_text()
+    for label, edits in presets.PUMP_RETRIES:
         assert all(old in text for old in edits), label
-    klu = dict(presets.CHARGE_RETRIES)["the KLU solver"]
-    edited = text
-    for old, new in klu.items():
-        edited = edited.replace(old, new)
-    assert ".options method=gear klu rshunt=1e10" in edited
+        for new in edits.values():
+            shunt = float(new.split("=")[1])
+            assert shunt > 1e9, label

@@ -1,7 +1,6 @@
 """Preset codes and oscillator fit at one corner."""
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -14,7 +13,6 @@ CENTRE_CODE = 410
 RATIO = 16
 SERIALIZER_LOAD = "10f"
 G_TARGET = 0.29
-WORKERS = 1
 
 # Start of the oscillator's measured window in the band runs and in the fit runs
 # The fit runs wait until the vctl pole has settled, since at 1.5 ns the ring still ran
@@ -24,6 +22,14 @@ FIT_SETTLE_S = 12e-9
 FIT_POLES = 4
 BAND_WINDOW_S = 3.5e-9
 FIT_WINDOW_S = 2e-9
+
+# Windows of band 0 in the coarse scan and of the candidates in the fine scan, which hold
+# ten periods of band 0 at ss (7.6 GHz) and nine of the slowest candidate seen (4.5 GHz at ss)
+FAST_BAND_WINDOW_S = 1.5e-9
+CANDIDATE_WINDOW_S = 2e-9
+
+# DAC codes of the fit within the chosen band
+FIT_CODES = (CENTRE_CODE - 160, CENTRE_CODE, CENTRE_CODE + 160)
 
 # Nets of the oscillator deck that carry a wire load in the analog core
 CORE_WIRES = ("n1", "n2", "n3", "vctl", "vbp_raw", "vbp", "vbn", "clkout")
@@ -97,21 +103,26 @@ class Presets:
         return self.lsb_ppm * 1e-6 / F_REF_HZ * 1e12
 
 
-def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S):
-    """A deck that runs the oscillator with its real loads at one (band, code) case.
+@dataclass(frozen=True)
+class Case:
+    """One (band, code) case of an oscillator run, measured from start_s to stop_s."""
 
-    It prints f, vctl, ictl, vbp and vbn over five periods after settle_s, and
-    with admittance also the admittance of vctl, of the DAC alone and of the
-    fit's diode at 10 MHz. The operating point holds ring node n1 low.
-    """
+    band: int
+    code: int
+    start_s: float
+    stop_s: float
+
+
+def case_at(band, code, settle_s, window_s):
+    """A case measured for window_s after settle_s."""
+    return Case(band, code, settle_s, settle_s + window_s)
+
+
+def oscillator_lines(corner, title, band, code, solver="klu"):
+    """The oscillator with its real loads, its logic lines held at band and code."""
     vdd = corner.vdd
-    band, code = case
-    stop = settle_s + (BAND_WINDOW_S if settle_s == BAND_SETTLE_S else FIT_WINDOW_S)
     ring = {node: vdd / 2 for node in ("n2", "n3")}
-    # The small-signal point of the admittance run failed with KLU at ss at every shunt and ring
-    # hold, and solved with the sparse solver at tt, ss and ff, so that run uses it.
-    lines = decks.header(corner, f"weft oscillator at band {band} code {code}", ["vco"],
-                         nodeset=ring, solver="sparse" if admittance else "klu")
+    lines = decks.header(corner, title, ["vco"], nodeset=ring, solver=solver)
     lines += decks.level({**decks.code_bits(code), **decks.band_bits(band)})
     lines += [
         "Vbias_en bias_en 0 {vdd}",
@@ -147,46 +158,89 @@ def oscillator_deck(corner, case, path, admittance=False, settle_s=BAND_SETTLE_S
         "* cell's precharged nodes high, because its keepers latch them.",
         ".ic v(n1)=0",
         ".ic v(xdiv.ta)={vdd} v(xdiv.tm)={vdd}",
+    ]
+    return lines
+
+
+def measure_lines(cases, vdd):
+    """Control lines that measure and print each case's values in its own window."""
+    # End each measurement with its window, so that a sixth rise missing from the window
+    # leaves the name unset and fails the run.
+    lines = []
+    for i, case in enumerate(cases):
+        window = f"from={case.start_s:.4e} to={case.stop_s:.4e}"
+        lines += [
+            f"meas tran t_a{i} when v(n3)={vdd / 2} rise=1 {window}",
+            f"meas tran t_b{i} when v(n3)={vdd / 2} rise=6 {window}",
+            f"meas tran v_avg{i} avg v(vctl) {window}",
+            f"meas tran i_avg{i} avg i(vsense) {window}",
+            f"meas tran vbp_avg{i} avg v(vbp) {window}",
+            f"meas tran vbn_avg{i} avg v(vbn) {window}",
+            f"let f_case{i} = 5/(t_b{i} - t_a{i})",
+            f'echo "f_{i} = $&f_case{i}"',
+            f'echo "vctl_{i} = $&v_avg{i}"',
+            f'echo "ictl_{i} = $&i_avg{i}"',
+            f'echo "vbp_{i} = $&vbp_avg{i}"',
+            f'echo "vbn_{i} = $&vbn_avg{i}"',
+        ]
+        for node in BIAS_NODES:
+            lines += [f"meas tran {node}_avg{i} avg v(xbias.{node}) {window}",
+                      f'echo "bias_{node}_{i} = $&{node}_avg{i}"']
+    return lines
+
+
+def oscillator_deck(corner, case, path):
+    """A deck that runs the oscillator at one case.
+
+    It prints f_0 over five periods after the case's settle, and vctl_0, ictl_0,
+    vbp_0, vbn_0 and the bias nodes over its window. The operating point holds
+    ring node n1 low.
+    """
+    lines = oscillator_lines(corner, f"weft oscillator at band {case.band} code {case.code}",
+                             case.band, case.code)
+    lines += [
         ".control",
         "set noaskquit",
-        "* Run long enough for five periods of the slowest band at ss, or of the fitted band",
-        f"tran 1p {stop:.4e} 0 2p",
-        f"meas tran t_a when v(n3)={vdd / 2} rise=1 from={settle_s:.4e}",
-        f"meas tran t_b when v(n3)={vdd / 2} rise=6 from={settle_s:.4e}",
-        f"meas tran v_avg avg v(vctl) from={settle_s:.4e} to={stop:.4e}",
-        f"meas tran i_avg avg i(vsense) from={settle_s:.4e} to={stop:.4e}",
-        f"meas tran vbp_avg avg v(vbp) from={settle_s:.4e} to={stop:.4e}",
-        f"meas tran vbn_avg avg v(vbn) from={settle_s:.4e} to={stop:.4e}",
-        "let f_case = 5/(t_b - t_a)",
-        'echo "f = $&f_case"',
-        'echo "vctl = $&v_avg"',
-        'echo "ictl = $&i_avg"',
-        'echo "vbp = $&vbp_avg"',
-        'echo "vbn = $&vbn_avg"',
+        f"tran 1p {case.stop_s:.4e} 0 2p",
     ]
-    if admittance:
-        for node in BIAS_NODES:
-            lines += [f"meas tran {node}_avg avg v(xbias.{node}) from={settle_s:.4e} "
-                      f"to={stop:.4e}",
-                      f'echo "bias_{node} = $&{node}_avg"']
-        lines += [
-            "alter Rdiv_link 1e12",
-            "alter Rdiv_ground 1",
-            "ac lin 1 10meg 10meg",
-            "let y_vctl = 1/v(vctl)",
-            "let y_diode = 1/v(dnode)",
-            "let g_vctl = real(y_vctl)",
-            "let b_vctl = imag(y_vctl)",
-            "let b_diode = imag(y_diode)",
-            "let b_dac = imag(-i(vsense)/v(vctl))",
-            "let g_dac = real(-i(vsense)/v(vctl))",
-            'echo "g_vctl = $&g_vctl"',
-            'echo "b_vctl = $&b_vctl"',
-            'echo "b_diode = $&b_diode"',
-            'echo "b_dac = $&b_dac"',
-            'echo "g_dac = $&g_dac"',
-        ]
+    lines += measure_lines([case], corner.vdd)
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def admittance_deck(corner, band, code, path):
+    """A deck that prints the admittance of vctl, of the DAC alone and of the fit's diode.
+
+    The small-signal point is at 10 MHz, about the oscillator's operating point at
+    band and code with the divider's link opened.
+    """
+    # The small-signal point failed with KLU at ss at every shunt and ring hold, and solved
+    # with the sparse solver at tt, ss and ff, so this run uses it.
+    lines = oscillator_lines(corner, f"weft oscillator admittance at band {band} code {code}",
+                             band, code, solver="sparse")
+    lines += [
+        ".control",
+        "set noaskquit",
+        "alter Rdiv_link 1e12",
+        "alter Rdiv_ground 1",
+        "ac lin 1 10meg 10meg",
+        "let y_vctl = 1/v(vctl)",
+        "let y_diode = 1/v(dnode)",
+        "let g_vctl = real(y_vctl)",
+        "let b_vctl = imag(y_vctl)",
+        "let b_diode = imag(y_diode)",
+        "let b_dac = imag(-i(vsense)/v(vctl))",
+        "let g_dac = real(-i(vsense)/v(vctl))",
+        'echo "g_vctl = $&g_vctl"',
+        'echo "b_vctl = $&b_vctl"',
+        'echo "b_diode = $&b_diode"',
+        'echo "b_dac = $&b_dac"',
+        'echo "g_dac = $&g_dac"',
+        f'echo "{spice.DONE}"',
+        ".endc",
+        ".end",
+    ]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -221,11 +275,17 @@ def pump_deck(corner, vctl_v, trim, path):
     return path
 
 
+# Settings tried when a pump run finds no operating point
+# Only a lighter shunt is tried, because the shunt loads the pump. At ss, trim 6 and 0.41332 V
+# the pump gave 10.9 uA with a 1e8 shunt, 12.8 uA with 1e9 and 13.0 uA with 1e10 or 1e11.
+PUMP_RETRIES = (("a shunt of 1e10", {"rshunt=1e9": "rshunt=1e10"}),)
+
+
 def pump_current(corner, folder, vctl_v, trim):
     """Mean magnitude of the pump's up and down currents at vctl_v."""
     spice.prepare(folder)
     path = pump_deck(corner, vctl_v, trim, folder / f"pump_trim{trim}.sp")
-    found = spice.run_with_retries(path, folder,
+    found = spice.run_with_retries(path, folder, PUMP_RETRIES,
                                    read=lambda log: spice.values(log, ["icp_up", "icp_dn"]))
     if found["icp_up"] * found["icp_dn"] >= 0:
         raise spice.SpiceError(f"pump up and down currents have one sign: {found}")
@@ -328,33 +388,66 @@ RETRIES = (
 )
 
 
-def run_case(corner, folder, case, name, admittance=False, settle_s=BAND_SETTLE_S):
-    """Run the oscillator at one case and return its printed values."""
-    names = ["f", "vctl", "ictl", "vbp", "vbn"]
-    names += (["g_vctl", "b_vctl", "b_diode", "b_dac", "g_dac"]
-              + [f"bias_{node}" for node in BIAS_NODES] if admittance else [])
-    deck = oscillator_deck(corner, case, folder / f"{name}.sp", admittance, settle_s)
+# Values that a deck prints for each case
+CASE_VALUES = ("f", "vctl", "ictl", "vbp", "vbn") + tuple(f"bias_{node}" for node in BIAS_NODES)
+
+
+def oscillator_retries(corner):
     held_high = ("n1 held high", {".ic v(n1)=0\n": f".ic v(n1)={corner.vdd}\n"})
-    return spice.run_with_retries(deck, folder, (held_high,) + RETRIES,
-                                  read=lambda log: spice.values(log, names))
+    return (held_high,) + RETRIES
 
 
-def run_cases(corner, folder, cases, name, admittance=False, settle_s=BAND_SETTLE_S):
-    """Run the oscillator at each case, one process each, and return points and values."""
+def run_case(corner, folder, case, name):
+    """Run the oscillator at one case and return its point and values."""
     spice.prepare(folder)
-    print(f"  oscillator cases {name}: {cases}", flush=True)
-    with ThreadPoolExecutor(max_workers=min(WORKERS, len(cases))) as pool:
-        jobs = [pool.submit(run_case, corner, folder, case, f"{name}_{index}", admittance,
-                            settle_s)
-                for index, case in enumerate(cases)]
-        found = [job.result() for job in jobs]
-    points = [Point(band, code, values["f"], values["vctl"], values["ictl"])
-              for (band, code), values in zip(cases, found)]
+    print(f"  oscillator run {name}: band {case.band} code {case.code}, "
+          f"{case.stop_s * 1e9:.1f} ns", flush=True)
+    names = [f"{key}_0" for key in CASE_VALUES]
+    deck = oscillator_deck(corner, case, folder / f"{name}.sp")
+    found = spice.run_with_retries(deck, folder, oscillator_retries(corner),
+                                   read=lambda log: spice.values(log, names))
+    value = {key: found[f"{key}_0"] for key in CASE_VALUES}
+    point = Point(case.band, case.code, value["f"], value["vctl"], value["ictl"])
+    check_oscillation([point])
+    return point, value
+
+
+def check_oscillation(points):
     for point in points:
         if not (1e9 < point.f_hz < 20e9):
             raise spice.SpiceError(f"band {point.band} code {point.code}: "
                                    f"{point.f_hz:.4g} Hz is no oscillation")
-    return points, found
+
+
+def run_admittance(corner, folder, band, code):
+    """Admittances at 10 MHz about the oscillator's operating point at band and code."""
+    spice.prepare(folder)
+    names = ["g_vctl", "b_vctl", "b_diode", "b_dac", "g_dac"]
+    deck = admittance_deck(corner, band, code, folder / "admittance.sp")
+    return spice.run_with_retries(deck, folder, oscillator_retries(corner),
+                                  read=lambda log: spice.values(log, names))
+
+
+def interpolate(points, values, code):
+    """A point and its printed values at code, from quadratics in code through one band's cases.
+
+    Frequency and control current are fitted in their logarithms.
+    """
+    codes = np.array([p.code for p in points], dtype=float)
+    if codes.size < 3 or np.unique(codes).size < 3:
+        raise spice.SpiceError("the interpolation needs three distinct codes")
+    if not codes.min() <= code <= codes.max():
+        raise spice.SpiceError(f"code {code} lies outside the fitted codes")
+    found = {}
+    for key in CASE_VALUES:
+        series = np.array([value[key] for value in values], dtype=float)
+        logarithmic = key in ("f", "ictl")
+        if logarithmic and np.any(series <= 0):
+            raise spice.SpiceError(f"{key} must be positive to fit its logarithm")
+        curve = np.polyfit(codes, np.log(series) if logarithmic else series, 2)
+        level = float(np.polyval(curve, code))
+        found[key] = math.exp(level) if logarithmic else level
+    return Point(points[0].band, code, found["f"], found["vctl"], found["ictl"]), found
 
 
 def nearest_band(points, target_hz):
@@ -439,30 +532,41 @@ def trim_for(g_target, alpha, ratio_at_reference):
 def fit_band(corner, folder, band, target, settle_s, trim=None):
     """Preset code, ring fit and pump trim in one band, measured after settle_s.
 
-    Returns the presets and the preset run's point.
+    Returns the presets and the preset's point, which is interpolated between the
+    fit's codes when it lies among them.
     """
-    # Fit the code within the band
-    sweep = [(band, code) for code in (CENTRE_CODE - 160, CENTRE_CODE, CENTRE_CODE + 160)]
-    points, _ = run_cases(corner, folder, sweep, "codes", settle_s=settle_s)
+    # Fit the code within the band, one run a code from its own operating point
+    # A code step inside one run moved vbp by 0.17 to 0.4 mV through the DAC, and the bias
+    # filter holds such a step for 400 ns. A band switch left the capbank's released plates
+    # with their charge, and the ring then ran 0.1% fast at ss.
+    measured = [run_case(corner, folder, case_at(band, code, settle_s, FIT_WINDOW_S),
+                         f"code_{code}") for code in FIT_CODES]
+    points = [point for point, _ in measured]
+    values = [value for _, value in measured]
     code, slope = code_for(points, target)
     if not 64 <= code <= 959:
         raise spice.SpiceError(f"band {band} needs code {code} for {target / 1e9:.3f} GHz, "
                                "within 64 LSB of a rail")
 
-    # Check the preset and read the pump and vctl there
-    final, (probe,) = run_cases(corner, folder, [(band, code)], "preset", admittance=True,
-                                settle_s=settle_s)
-    points.append(final[0])
-    presets = Presets(band=band, code=code, vctl_v=final[0].vctl_v, points=points,
-                      nodeset={"vbp": probe["vbp"], "vbn": probe["vbn"],
-                               "vctl": final[0].vctl_v},
-                      bias_nodes={node: probe[f"bias_{node}"] for node in BIAS_NODES})
+    # Take the preset's levels from the fit, and its admittances from its operating point
+    # A preset outside the fit's codes runs from its own operating point instead, since the
+    # fit's curve is not trusted beyond its points.
+    if FIT_CODES[0] <= code <= FIT_CODES[-1]:
+        final, levels = interpolate(points, values, code)
+    else:
+        final, levels = run_case(corner, folder, case_at(band, code, settle_s, FIT_WINDOW_S),
+                                 "preset")
+    probe = run_admittance(corner, folder, band, code)
+    points = points + [final]
+    presets = Presets(band=band, code=code, vctl_v=final.vctl_v, points=points,
+                      nodeset={"vbp": levels["vbp"], "vbn": levels["vbn"], "vctl": final.vctl_v},
+                      bias_nodes={node: levels[f"bias_{node}"] for node in BIAS_NODES})
     vctl = np.array([p.vctl_v for p in points])
     lnf = np.log([p.f_hz for p in points])
     presets.lnf_per_vctl = tuple(np.polyfit(vctl, lnf, 2))
-    presets.alpha = ring_gain(points, final[0].ictl_a)
+    presets.alpha = ring_gain(points, final.ictl_a)
     presets.lsb_ppm = lnf_slope(points, code) * 1e6
-    presets.ictl_a = final[0].ictl_a
+    presets.ictl_a = final.ictl_a
     if trim is None:
         ratio = pump_current(corner, folder, presets.vctl_v, TRIM_REFERENCE) / presets.ictl_a
         trim = trim_for(G_TARGET, presets.alpha, ratio)
@@ -491,17 +595,21 @@ def measure(corner, folder, ratio=RATIO, trim=None):
 
     # Scan the bands at the centre code
     # The two end bands give the mean step in ln f a band, which places the guess, and the
-    # three bands about it decide. Runs at bands 5 and 10 took part in neither.
-    coarse, _ = run_cases(corner, folder, [(band, CENTRE_CODE) for band in (0, 15)],
-                          "bands_coarse")
+    # three bands about it decide. Runs at bands 5 and 10 took part in neither. Each window
+    # ends soon after its sixth rise, since no level of the band runs is kept.
+    coarse = [run_case(corner, folder, case_at(band, CENTRE_CODE, BAND_SETTLE_S, window),
+                       f"bands_coarse_{band}")[0]
+              for band, window in ((0, FAST_BAND_WINDOW_S), (15, BAND_WINDOW_S))]
     step = (math.log(coarse[0].f_hz) - math.log(coarse[-1].f_hz)) / 15
     guess = int(round(math.log(coarse[0].f_hz / target) / step))
     candidates = sorted({max(0, min(15, b)) for b in (guess - 1, guess, guess + 1)})
-    fine, _ = run_cases(corner, folder, [(b, CENTRE_CODE) for b in candidates], "bands_fine")
+    fine = [run_case(corner, folder, case_at(band, CENTRE_CODE, BAND_SETTLE_S,
+                                             CANDIDATE_WINDOW_S), f"bands_fine_{band}")[0]
+            for band in candidates]
     band = nearest_band(fine, target)
+    settle_s = FIT_SETTLE_S
 
     # Fit the ring after its vctl pole has settled, waiting longer once if the pole is slow
-    settle_s = FIT_SETTLE_S
     for attempt in range(2):
         presets, final = fit_band(corner, folder, band, target, settle_s, trim)
         if FIT_POLES * presets.tau_s <= settle_s:
@@ -514,7 +622,7 @@ def measure(corner, folder, ratio=RATIO, trim=None):
         print(f"  vctl time constant {presets.tau_s * 1e9:.2f} ns: fitting again from "
               f"{settle_s * 1e9:g} ns", flush=True)
     code, trim = presets.code, presets.trim
-    print(f"  band {band} code {code} trim {trim}: {final[0].f_hz / 1e9:.4f} GHz, "
+    print(f"  band {band} code {code} trim {trim}: {final.f_hz / 1e9:.4f} GHz, "
           f"vctl {presets.vctl_v:.4f} V, alpha {presets.alpha:.3f}, "
           f"LSB {presets.lsb_ppm:.0f} ppm, pump {presets.pump_k_a * 1e6:.2f} uA per unit "
           f"error against {presets.icp_a * 1e6:.2f} uA, ring share {presets.ring_share:.3f}, "
