@@ -477,8 +477,9 @@ def test_control_deck_sets_each_code(tmp_path):
     assert text.startswith("weft control current per code\n")
     assert "Xdac " in text and "Vsense vctl_dac vctl 0" in text
     assert text.count("\nop\n") == 2
-    # 959 is 0b1110111111: code9 high and code6 low
-    assert "alter Vcode9 dc = 0.700000" in text and "alter Vcode6 dc = 0.000000" in text
+    # 959 switches in unary cells 1 to 29 and every binary bit, each line active low
+    assert "alter Vunitb29 dc = 0.000000" in text and "alter Vunitb30 dc = 0.700000" in text
+    assert "alter Vbitb0 dc = 0.000000" in text
     assert "print ictl_959 vctl_959 vbp_959" in text
 
 

@@ -121,9 +121,10 @@ def test_oscillator_deck_measures_in_its_window(tmp_path):
     assert "tran 1p 1.4000e-08 0 2p" in text
     assert "t_b0 when v(n3)=0.35 rise=6 from=1.2000e-08 to=1.4000e-08" in text
     assert 'echo "bias_ctat_p_0 = $&ctat_p_avg0"' in text
-    # Code 250 is 0011111010 and band 8 switches in segments 0 to 7
-    assert ".param bit_code1=1" in text and ".param bit_code0=0" in text
-    assert ".param bit_code9=0" in text and ".param bit_code7=1" in text
+    # Code 250 switches in unary cells 1 to 7 and binary bits 1, 3 and 4, each line active low,
+    # and band 8 switches in segments 0 to 7
+    assert ".param bit_unitb7=0" in text and ".param bit_unitb8=1" in text
+    assert ".param bit_bitb1=0" in text and ".param bit_bitb0=1" in text
     assert ".param bit_seg7=1" in text and ".param bit_seg8=0" in text
 
 
