@@ -51,3 +51,17 @@ def test_retries_move_on_when_the_log_cannot_be_read(tmp_path, monkeypatch):
                         else "nothing printed\n")
     found = spice.run_with_retries(deck, tmp_path, read=lambda log: spice.values(log, ["f"]))
     assert found == {"f": 1.0}
+
+
+def test_run_refuses_an_aborted_transient(tmp_path, monkeypatch):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.end\n")
+
+    def fake_short(command, cwd, stdout, stderr, stdin):
+        stdout.write("tran simulation(s) aborted\n" f"{spice.DONE}\n")
+        stdout.flush()
+        return type("Result", (), {"returncode": 0})()
+
+    monkeypatch.setattr(spice.subprocess, "run", fake_short)
+    with pytest.raises(spice.SpiceError, match=r"simulation\(s\) aborted"):
+        spice.run(deck, tmp_path)

@@ -9,6 +9,7 @@ from pathlib import Path
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 DONE = "weft_run_complete"
 FATAL = ("timestep too small", "simulation interrupted", "simulation aborted",
+         "simulation(s) aborted",
          "could not be simulated", "fatal error", "could not find", "unknown subckt",
          "error on line", "unable to find", "no such vector", "no such variable",
          "rhs")

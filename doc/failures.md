@@ -113,3 +113,14 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Detector fault without an operating point.** With the planted gating slip, the detector and pump bench found no operating point at ss through gmin and source stepping, so its row gave no value and the fault was not counted as caught. The state latches had two solutions each and no guess; the deck now guesses the rest state, which solves the faulted case.
 - **Spur record short of 128 cycles.** At tt the settling run sat at -21 ps for its cycles 11 to 30, with the code about 2 LSB from the preset, and its last 119 cycles were within 20 ps, so no spur was measured. The settling run is 176 cycles.
 - **Locating run at ff without an operating point.** Once the DAC was written with m, the loop's locating run at ff, code 619, failed its operating point with n1 held low at shunts of 1e10, 1e11 and 1e9 and with the sparse solver, in a whole sign-off run. With n1 held high and a shunt of 1e11 or 1e9, or n1 low with a shunt of 1e8, it solved and ran to its end. The loop runs try those settings after the others.
+
+## Run-time cuts and the bias line filter
+
+- **Static decode in every run.** The DAC's 208 static decode devices were evaluated at every time step of every ring and loop run: with them removed, an oscillator run at tt took 18 s against 35 s, and 12 ns of the whole transistor loop 218 s against 272 s. The logic now decodes the code into the 36 steer lines in flops, and the DAC cell takes the lines directly.
+- **Pump bench without an operating point on ideal lines.** With the DAC's steer lines held directly by ideal sources, the pump bench's operating point failed through gmin and source stepping. The lines are driven through the bench's line drivers, as before.
+- **DAC step deck that kept a failed code's current.** In the model bench, with 1e9 shunts and 1000 iterations several DAC codes found no operating point at tt, and each failed point left the previous code's current in the sense source. The deck uses 1e10 shunts and the default iteration limits, which solve all 144 codes. A 1e8 shunt was rejected, because it draws 0.15 to 1.5 µA, more than an LSB.
+- **Control operating point of the free ring.** The bias, DAC and free ring found no operating point at tt and fell back to a slow transient. The ring nodes are held at mid-rail, and the divider and buffer are left out of that deck.
+- **Code steps inside one presets run.** A DAC code step moved `vbp` by +0.17 and -0.41 mV through the DAC, and the bias filter held that for 400 ns, so the ring was still 0.07 to 0.08% off after 8 ns. Each fit code still runs from its own operating point.
+- **Band switch inside one presets run.** The capacitor bank's released plates kept their charge after a band switch, and the ring ran 0.11% fast at ss. The band scan's runs measure only the band choice, and the fit codes start from their own operating points.
+- **Pump retry with a heavy shunt.** A pump run's retry with a 1e8 shunt gave 10.9 µA at ss, trim 6, where 1e10 and 1e11 shunts gave 13.0 µA. The pump retries now only lighten the shunt.
+- **Buffered bias filter too slow to settle.** A 300 kOhm, 10 pF filter with a buffer that drives the capacitor while the resistor is shorted cut the line's noise at 1 MHz to 1.4 times the ring diode's, but at tt the line stood 0.17 mV above its input when the switch opened, the buffer's turn-off stepped it 0.38 mV further, and its leakage drop across the larger resistor settled with a 3 µs time constant, so the ring took 564 ns to come within 1%. The cell keeps the 200 kOhm, 2 pF filter, and the noise stays open.
