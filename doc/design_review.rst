@@ -208,3 +208,21 @@ Review of the changed plan
      - medium
      - One transistor run a corner serves both the count and the phase step, the divider steps through its ratios in one deck, the detector fault aims at the points near zero, and the model bench is budgeted at 15 minutes.
      - ``.ci/run`` prints each bench's minutes. The divider bench still runs one deck a ratio, because one deck a corner would save about 15%.
+
+Departures from the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The plan gives the DAC the port ``code[9:0]`` and decodes it inside the cell. Its 208 static decode devices were evaluated at every time step of every ring and loop run, so an oscillator run at tt took 35 s against 18 s without them, and 12 ns of the whole transistor loop 272 s against 218 s.
+     - medium
+     - The logic decodes the code in flops (``weft_dac_decode``) into five binary lines ``bitb[4:0]`` and 31 unary lines ``unitb[31:1]``, each active low. ``bitb[b]`` is low when code bit b is set, and ``unitb[i]`` is low when ``code[9:5]`` is at least i. The lines change on the same clock edge as the code, so no cycle is added. The DAC's ports are ``bitb0..bitb4 unitb1..unitb31 vbp vctl vdd vss``, and the code stays in the logic for read-back and the lock detector.
+     - The decode testbench walks all 1024 codes both ways against written-out lines at 0, 31, 32, 511, 512 and 1023, a planted off-by-one in the unary decode gives 1989 mismatches, the reset test checks all 76 output bits, and the benches at tt gave the earlier figures (``vco`` fmin 2.300 GHz, ``loop`` locked with 7.73 ps).
