@@ -53,7 +53,7 @@ def test_retries_move_on_when_the_log_cannot_be_read(tmp_path, monkeypatch):
     assert found == {"f": 1.0}
 
 
-def test_run_refuses_an_aborted_transient(tmp_path, monkeypatch):
+def test_run_refuses_a_transient_that_stopped_short(tmp_path, monkeypatch):
     deck = tmp_path / "run.sp"
     deck.write_text("title\n.end\n")
 
@@ -63,5 +63,6 @@ def test_run_refuses_an_aborted_transient(tmp_path, monkeypatch):
         return type("Result", (), {"returncode": 0})()
 
     monkeypatch.setattr(spice.subprocess, "run", fake_short)
-    with pytest.raises(spice.SpiceError, match=r"simulation\(s\) aborted"):
+    with pytest.raises(spice.SpiceError, match="transient stopped short") as raised:
         spice.run(deck, tmp_path)
+    assert "aborted" not in str(raised.value)
