@@ -1,5 +1,6 @@
 """Divider ratio counts, high time, edge delay, power and run set-up."""
 
+import math
 import re
 from pathlib import Path
 
@@ -36,18 +37,6 @@ def pulses(t, rises, high):
     for rise in rises:
         v[(t >= rise) & (t < rise + high)] = 0.7
     return v
-
-
-def two_rate_input(ratio, stop):
-    """Input at the locked rate up to the source run's switch, then at 8.25 GHz."""
-    period, locked, _ = div.source_plan(ratio)
-    switch = div.switch_time(ratio)
-    edges = list(np.arange(locked) * period) + list(switch + np.arange(0, stop - switch, 1 / INPUT_HZ))
-    t = np.arange(0.0, stop, STEP)
-    v = np.zeros_like(t)
-    for edge, width in zip(edges, np.diff(edges + [stop])):
-        v[(t >= edge) & (t < edge + width / 2)] = 0.7
-    return t, v, np.array(edges)
 
 
 def write_wave(path, t, *signals):
@@ -180,130 +169,6 @@ def test_flat_output_has_no_high_time():
         div.chain_delays(t, [np.zeros_like(t), np.zeros_like(t)], 0.35)
 
 
-def test_ratio_bits_hold_the_complement():
-    lines = div.ratio_bits(13).splitlines()
-    levels = [line.split()[-1] for line in lines if line.startswith("Vrb")]
-    print(f"ratio 13 sources {levels}")
-    assert levels == ["0", "{vdd}", "0", "0", "{vdd}"]
-    assert [line.split()[-1] for line in div.ratio_bits(24).splitlines() if line.startswith("Vrb")] \
-        == ["{vdd}", "{vdd}", "{vdd}", "0", "0"]
-    with pytest.raises(WaveError):
-        div.ratio_bits(32)
-
-
-def test_source_plan_switches_on_a_whole_locked_period():
-    for ratio in (13, 24):
-        period, locked, fast = div.source_plan(ratio)
-        switch = div.switch_time(ratio)
-        print(f"ratio {ratio}: {locked} locked periods, switch at {switch * 1e9:.3f} ns, {fast} fast periods")
-        assert period == pytest.approx(1 / (ratio * 312.5e6))
-        assert switch == pytest.approx(locked * period)
-        assert fast == 5 * ratio + div.SPARE_PERIODS
-    assert div.switch_time(13) == pytest.approx(18 / (13 * 312.5e6))
-    assert div.switch_time(24) == pytest.approx(8e-9)
-    assert div.source_stop(13) == pytest.approx(div.switch_time(13) + 71 / 8.25e9)
-
-
-def test_clock_source_gives_both_rates():
-    period = 1 / (16 * 312.5e6)
-    line = div.clock_source([(period, 5), (1 / INPUT_HZ, 20)])
-    assert line.startswith("Vclk clk 0 pwl(") and line.endswith(")")
-    body = line.split("pwl(", 1)[1].rstrip(")").replace("\n+", " ")
-    numbers = re.findall(r"(\S+) (0|\{vdd\})", body)
-    t = np.array([float(time) for time, _ in numbers])
-    v = np.array([0.7 if level == "{vdd}" else 0.0 for _, level in numbers])
-    assert np.all(np.diff(t) >= 0)
-    rises = crossings(t, v, 0.35, "rise")
-    print(f"{rises.size} rising edges, first gaps {np.diff(rises)[:6] * 1e12} ps")
-    assert rises.size == 25
-    assert np.diff(rises[:5]) == pytest.approx(period, rel=1e-4)
-    assert np.diff(rises[5:]) == pytest.approx(1 / INPUT_HZ, rel=1e-4)
-    assert rises[5] - rises[4] == pytest.approx(period, rel=1e-4)
-
-
-def test_clock_source_rejects_a_period_shorter_than_its_edges():
-    with pytest.raises(WaveError):
-        div.clock_source([(50e-12, 3)])
-
-
-def test_fastest_run_is_sized_from_the_ring():
-    stop = div.fastest_stop(24, 10e9)
-    assert stop == pytest.approx(0.5e-9 + 150 * 1.03 / 10e9)
-    assert div.fastest_stop(24, 5e9) > 1.9 * stop - 1e-9
-
-
-def test_decks_include_the_netlist_and_have_no_switch(tmp_path):
-    corner = spice.Corner("tt", 0.7, 25.0, Path("/h/header.spice"), Path("/n/cells.spice"), tmp_path)
-    for kind in ("source", "fastest"):
-        text = div.deck(corner, kind, 17, 9e9)
-        assert ".include /n/cells.spice" in text
-        assert ".include /h/header.spice" in text
-        assert text.rstrip().endswith(".end")
-        assert f"echo {spice.DONE}" in text
-        assert not re.search(r"^S\w+ ", text, re.MULTILINE)
-        assert f"wrdata {kind}_17.txt" in text
-    assert "uic" in div.deck(corner, "source", 17)
-    assert re.search(r"^tran 2\.4p \S+ 0 6p uic$", div.deck(corner, "source", 17), re.MULTILINE)
-    assert re.search(r"^tran 2\.4p \S+ 0 2\.4p$", div.deck(corner, "fastest", 17), re.MULTILINE)
-    assert "Xvco" in div.deck(corner, "fastest", 17) and "Xvco" not in div.deck(corner, "source", 17)
-    with pytest.raises(WaveError):
-        div.deck(corner, "locked", 17)
-
-
-def test_count_run_known(tmp_path):
-    ratio = 13
-    stop = div.source_stop(ratio)
-    t, vin, edges = two_rate_input(ratio, stop)
-    fast = edges[edges >= div.count_start(ratio)]
-    vout = pulses(t, [5e-12] + list(fast[1::ratio] + 60e-12), 0.4e-9)
-    write_wave(div.wave_path(tmp_path, "fastest", ratio), t, vin, vout)
-    waves = div.read_run(tmp_path, "fastest", ratio)
-    counts, right, hz = div.count_run(waves, ratio, after=div.count_start(ratio))
-    print(f"counts {counts}, input {hz / 1e9:.4f} GHz")
-    assert counts == [13, 13, 13, 13] and right
-    assert hz == pytest.approx(INPUT_HZ, rel=1e-3)
-    counts, right, _ = div.count_run(waves, 12, after=div.count_start(ratio))
-    assert not right
-
-
-def test_locked_run_reads_only_the_locked_part():
-    ratio = 13
-    period, _, _ = div.source_plan(ratio)
-    stop = div.source_stop(ratio)
-    t, vin, edges = two_rate_input(ratio, stop)
-    switch = div.switch_time(ratio)
-    rises = [5e-12, 7 * period + 100e-12]
-    fb = pulses(t, rises, 6 * period)
-    fb = np.maximum(fb, pulses(t, [switch + 0.3e-9], 3e-9))
-    taps = [pulses(t, [7 * period + delay], period) for delay in (30e-12, 60e-12, 80e-12)]
-    names = ["in", "out0", "out1", "out2", "fb"]
-    waves = {name: (t, v) for name, v in zip(names, [vin] + taps + [fb])}
-    waves["idiv"] = waves["ibuf"] = (t, np.zeros_like(t))
-    highs, delays = div.locked_run(waves, 0.7, ratio)
-    print(f"locked highs {highs * 1e9} ns, delays {delays * 1e12} ps")
-    assert highs == pytest.approx([6 * period], abs=2 * STEP)
-    assert delays == pytest.approx([100e-12], abs=2 * STEP)
-
-
-def test_locked_power_uses_the_last_locked_period():
-    ratio = 24
-    period, _, _ = div.source_plan(ratio)
-    stop = div.switch_time(ratio) + 1e-9
-    t = np.arange(0.0, stop, STEP)
-    rises = [5e-12, 1.4e-9, 1.4e-9 + 3.2e-9, 1.4e-9 + 6.4e-9]
-    fb = pulses(t, rises, 1.8e-9)
-    idiv = -np.where(t < rises[2], 1e-3, 2e-3)
-    ibuf = -np.where(t < rises[2], 3e-3, 1e-3)
-    waves = {"fb": (t, fb), "idiv": (t, idiv), "ibuf": (t, ibuf)}
-    divider_w, buffer_w = div.locked_power(waves, 0.7, ratio)
-    print(f"divider {divider_w * 1e3:.4f} mW, buffer {buffer_w * 1e3:.4f} mW")
-    assert divider_w == pytest.approx(1.4e-3, rel=1e-2)
-    assert buffer_w == pytest.approx(0.7e-3, rel=1e-2)
-    waves["fb"] = (t, pulses(t, rises[:2], 1.8e-9))
-    with pytest.raises(WaveError):
-        div.locked_power(waves, 0.7, ratio)
-
-
 def ring(periods):
     """Ring output with the given periods in turn, high for the first half of each.
 
@@ -381,18 +246,173 @@ def test_counting_starts_after_the_ring_settles():
     assert div.output_counts(t, vin, vout, 0.35) == [14, ratio, ratio, ratio]
 
 
+def test_missing_run_file_fails(tmp_path):
+    with pytest.raises(WaveError):
+        div.read_run(tmp_path, "source")
+
+
+def test_garbled_run_file_fails(tmp_path):
+    path = div.wave_path(tmp_path, "fastest")
+    path.parent.mkdir(parents=True)
+    path.write_text("0 0.1 0 x\n1e-12 0.2\n")
+    with pytest.raises(WaveError):
+        div.read_run(tmp_path, "fastest")
+    path.write_text("0 0.1 0 0.2 0 0.3\n1e-12 0.2 1e-12 0.3 1e-12 0.4\n")
+    with pytest.raises(WaveError):
+        div.read_run(tmp_path, "fastest")
+
+
+def test_source_segments_known():
+    segments = div.source_segments()
+    assert len(segments) == 24
+    first, locked, second = segments[:3]
+    print(f"first segments {first} {locked} {second}")
+    assert (first.ratio, first.rate, first.start) == (13, "fast", 0.0)
+    assert first.count == 2 * 13 + 2 + 4 * 13 + 4
+    assert first.after == pytest.approx(28 / INPUT_HZ)
+    assert (locked.ratio, locked.rate) == (13, "locked")
+    assert locked.period == pytest.approx(1 / (13 * 312.5e6))
+    assert locked.start == pytest.approx(84 / INPUT_HZ)
+    assert locked.count == 2 + 13 + 11 + 1
+    assert locked.after == pytest.approx(locked.start + 2 * locked.period)
+    assert (second.ratio, second.rate) == (14, "fast")
+    assert second.start == pytest.approx(locked.stop)
+    assert second.count == 2 + 15 + 4 * 14 + 4
+    assert second.after - second.start == pytest.approx(2 / INPUT_HZ)
+    last = segments[-1]
+    assert (last.ratio, last.rate) == (24, "locked")
+    assert last.count == 2 + 2 * 24 + math.ceil(2.5e-9 * 24 * 312.5e6) + 1
+    assert [segment.ratio for segment in segments[::2]] == list(range(13, 25))
+    assert all(later.start == pytest.approx(earlier.stop)
+               for earlier, later in zip(segments, segments[1:]))
+
+
+def test_switch_wait_covers_the_mixed_period():
+    assert div.switch_wait(0, 13, 0) == 28
+    assert div.switch_wait(1, 14, 13) == 2 + 15
+    assert div.switch_wait(1, 13, 14) == 2 + 15
+    assert div.switch_wait(5, 18, 17) == 2 + 19
+    assert div.switch_wait(11, 24, 23) == 2 + 31
+    assert div.switch_wait(3, 16, 15) == 2 + 31
+    assert div.switch_wait(3, 15, 16) == 2 + 31
+    assert div.switch_wait(4, 17, 16) == 2 + 17
+    assert div.switch_guard(0, 13) == 28 and div.switch_guard(4, 17) == 2
+
+
+def test_fastest_segments_are_sized_from_the_ring():
+    segments = div.fastest_segments(10e9)
+    period = 1.03 / 10e9
+    first, second = segments[:2]
+    print(f"first ring segments {first} {second}, stop {segments[-1].stop * 1e9:.2f} ns")
+    assert len(segments) == 12 and {segment.rate for segment in segments} == {"ring"}
+    assert first.period == pytest.approx(period)
+    assert first.guard == pytest.approx((5 + 20 + 28) * period)
+    assert first.count == 5 + 20 + 28 + 4 * 13 + 4
+    assert second.start == pytest.approx(first.stop)
+    assert second.count == 2 + 15 + 4 * 14 + 4
+    assert second.guard == pytest.approx(2 * period)
+    assert div.fastest_segments(5e9)[-1].stop > 1.9 * segments[-1].stop
+
+
+def test_pilot_holds_enough_ring_periods_to_judge_settling():
+    pilot = div.pilot_segments()
+    assert len(pilot) == 1
+    assert pilot[0].stop * div.PILOT_FLOOR_HZ >= 0.5e-9 * div.PILOT_FLOOR_HZ + 40
+    assert pilot[0].stop < 7e-9
+
+
+def test_segments_reject_a_guard_past_their_end():
+    with pytest.raises(WaveError):
+        div.chain([(13, "fast", 1e-10, 10, 10)])
+    with pytest.raises(WaveError):
+        div.chain([(13, "fast", 1e-10, 0, 0)])
+
+
+def pwl_levels(text, name):
+    """(time, level) pairs of one PWL source in a deck fragment."""
+    body = text.split(f"{name} ", 1)[1].split("pwl(", 1)[1].split(")", 1)[0]
+    pairs = re.findall(r"(\S+) (0|\{vdd\})", body.replace("\n+", " "))
+    return [(float(time), level) for time, level in pairs]
+
+
+def test_ratio_bits_hold_the_complement_of_each_segment():
+    segments = div.chain([(13, "fast", 1e-10, 10, 2), (13, "locked", 2e-10, 5, 2),
+                          (24, "fast", 1e-10, 10, 2)])
+    text = div.ratio_bits(segments)
+    print(text)
+    switch = segments[2].start
+    for bit in range(5):
+        points = pwl_levels(text, f"Vrb{bit}")
+        first = "0" if (13 >> bit) & 1 else "{vdd}"
+        last = "0" if (24 >> bit) & 1 else "{vdd}"
+        assert points[0] == (0.0, first)
+        assert points[-2] == (pytest.approx(switch), first)
+        assert points[-1] == (pytest.approx(switch + div.EDGE_S), last)
+        assert len(points) == 3
+    assert div.ratio_bits(segments[:2]).count("pwl(0.000000e+00") == 5
+    with pytest.raises(WaveError):
+        div.ratio_bits(div.chain([(32, "fast", 1e-10, 10, 2)]))
+
+
+def test_clock_source_gives_both_rates():
+    period = 1 / (16 * 312.5e6)
+    line = div.clock_source([(period, 5), (1 / INPUT_HZ, 20)])
+    assert line.startswith("Vclk clk 0 pwl(") and line.endswith(")")
+    body = line.split("pwl(", 1)[1].rstrip(")").replace("\n+", " ")
+    numbers = re.findall(r"(\S+) (0|\{vdd\})", body)
+    t = np.array([float(time) for time, _ in numbers])
+    v = np.array([0.7 if level == "{vdd}" else 0.0 for _, level in numbers])
+    assert np.all(np.diff(t) >= 0)
+    rises = crossings(t, v, 0.35, "rise")
+    print(f"{rises.size} rising edges, first gaps {np.diff(rises)[:6] * 1e12} ps")
+    assert rises.size == 25
+    assert np.diff(rises[:5]) == pytest.approx(period, rel=1e-4)
+    assert np.diff(rises[5:]) == pytest.approx(1 / INPUT_HZ, rel=1e-4)
+    assert rises[5] - rises[4] == pytest.approx(period, rel=1e-4)
+
+
+def test_clock_source_rejects_a_period_shorter_than_its_edges():
+    with pytest.raises(WaveError):
+        div.clock_source([(50e-12, 3)])
+
+
+def test_decks_include_the_netlist_and_have_no_switch(tmp_path):
+    corner = spice.Corner("tt", 0.7, 25.0, Path("/h/header.spice"), Path("/n/cells.spice"), tmp_path)
+    source = div.source_segments()
+    fastest = div.fastest_segments(10e9)
+    for name, segments in (("source", source), ("fastest", fastest), ("pilot", div.pilot_segments())):
+        text = div.deck(corner, name, segments)
+        assert text.startswith(f"* divider {name} run")
+        assert ".include /n/cells.spice" in text
+        assert ".include /h/header.spice" in text
+        assert text.rstrip().endswith(".end")
+        assert f"echo {spice.DONE}" in text
+        assert not re.search(r"^S\w+ ", text, re.MULTILINE)
+        assert f"wrdata {name}.txt" in text
+        assert f"tran 2.4p {segments[-1].stop:.6e} " in text
+    text = div.deck(corner, "source", source)
+    assert re.search(r"^tran 2\.4p \S+ 0 6p uic$", text, re.MULTILINE)
+    assert "Xvco" not in text and text.count("Vclk ") == 1
+    text = div.deck(corner, "fastest", fastest)
+    assert re.search(r"^tran 2\.4p \S+ 0 2\.4p$", text, re.MULTILINE)
+    assert "Xvco" in text and "Vclk " not in text
+    with pytest.raises(WaveError):
+        div.deck(corner, "locked", source)
+
+
 def test_fastest_deck_holds_only_n1(tmp_path):
     corner = spice.Corner("ss", 0.665, -40.0, Path("/h/header.spice"), Path("/n/cells.spice"),
                           tmp_path)
-    text = div.deck(corner, "fastest", 13, 9e9)
+    segments = div.fastest_segments(9e9)
+    text = div.deck(corner, "fastest", segments)
     initial = [line for line in text.splitlines() if line.startswith(".ic")]
     guesses = [line for line in text.splitlines() if line.startswith(".nodeset")]
     print(f"{initial} {guesses}")
     assert initial == [".ic v(n1)=0.6"]
     assert guesses and all(f"v({node})=" in guesses[0] for node in ("vbp", "vbn", "vctl"))
     assert "rshunt=1e9" in text
-    assert "rshunt=1e8" in div.deck(corner, "fastest", 13, 9e9, 1)
-    assert ".ic v(n1)=0\n" in div.deck(corner, "fastest", 13, 9e9, 3) + "\n"
+    assert "rshunt=1e8" in div.deck(corner, "fastest", segments, 1)
+    assert ".ic v(n1)=0\n" in div.deck(corner, "fastest", segments, 3) + "\n"
     assert "{hold}" not in text and "{shunt}" not in text
 
 
@@ -407,36 +427,213 @@ def test_failed_start_tries_the_next_setting(tmp_path, monkeypatch):
         if "rshunt=1e8" not in text:
             raise spice.SpiceError("no first step")
         t, v, _ = ring([80e-12] * 40)
-        write_wave(div.wave_path(tmp_path, "fastest", 13), t, v, v)
+        write_wave(div.wave_path(tmp_path, "pilot"), t, v, v)
 
     monkeypatch.setattr(div.spice, "run", fake_run)
-    waves, used = div.run_one(corner, "fastest", 13, 12e9, 2)
+    waves, used = div.run_one(corner, "pilot", div.pilot_segments(), 2)
     print(f"shunts tried {tried}, kept setting {used}")
     assert tried == ["1e10", "1e9", "1e8"] and used == 1
     assert set(waves) == {"in", "fb"}
-    tried.clear()
     monkeypatch.setattr(div.spice, "run", lambda path, folder: (_ for _ in ()).throw(
         spice.SpiceError("no first step")))
     with pytest.raises(spice.SpiceError):
-        div.run_one(corner, "fastest", 13, 12e9)
+        div.run_one(corner, "pilot", div.pilot_segments())
+
+
+def test_source_run_has_no_start_retries(tmp_path, monkeypatch):
+    corner = spice.Corner("tt", 0.7, 25.0, Path("/h/header.spice"), Path("/n/cells.spice"),
+                          tmp_path)
+    tried = []
+
+    def failing(path, folder):
+        tried.append(path)
+        raise spice.SpiceError("timestep too small")
+
+    monkeypatch.setattr(div.spice, "run", failing)
+    with pytest.raises(spice.SpiceError):
+        div.run_one(corner, "source", div.source_segments())
+    assert len(tried) == 1
 
 
 def test_pilot_frequency_known():
-    t, v = square(9.5e9, 40 / 9.5e9)
+    t, v, _ = ring([1 / 9.5e9 * 1.2] * 5 + [1 / 9.5e9] * 40)
     assert div.pilot_frequency({"in": (t, v)}) == pytest.approx(9.5e9, rel=1e-3)
 
 
-def test_missing_run_file_fails(tmp_path):
+def test_pilot_that_never_settles_fails():
+    periods = list(np.interp(np.arange(60), [0, 60], [157e-12, 100e-12]))
+    t, v, _ = ring(periods)
     with pytest.raises(WaveError):
-        div.read_run(tmp_path, "source", 13)
+        div.pilot_frequency({"in": (t, v)})
 
 
-def test_garbled_run_file_fails(tmp_path):
-    path = div.wave_path(tmp_path, "fastest", 13)
-    path.parent.mkdir(parents=True)
-    path.write_text("0 0.1 0 x\n1e-12 0.2\n")
+# Synthetic stepped runs
+# The divider model below counts input rising edges and raises its output on the edge that
+# completes the ratio in force at that edge, delay seconds later. The output period in progress
+# at a ratio switch holds three edges more, as a mixed period of the real chain may.
+
+def input_edges(segments):
+    """Rising edges of a clock stepped through segments, with the segment of each."""
+    edges, owners = [], []
+    for index, segment in enumerate(segments):
+        edges.extend(segment.start + segment.period * np.arange(segment.count))
+        owners.extend([index] * segment.count)
+    return np.array(edges), owners
+
+
+def stepped_record(segments, edges, owners, highs, wrong=None, delay=100e-12, first_output=3):
+    """Input, output and chain taps of a divider stepped through segments.
+
+    highs maps a segment index to the output's high time there, other segments use 0.4 of the
+    output period. wrong names a segment whose first counted period holds one input edge too
+    many.
+    """
+    stop = segments[-1].stop
+    t = np.arange(0.0, stop, STEP)
+    vin = np.zeros_like(t)
+    for edge, width in zip(edges, np.diff(np.append(edges, stop))):
+        vin[int(round(edge / STEP)):int(round((edge + width / 2) / STEP))] = 0.7
+
+    rises, since, extra, last = [], -first_output, None, None
+    for edge, owner in zip(edges, owners):
+        since += 1
+        segment = segments[owner]
+        if last is not None and segment.ratio != segments[last].ratio:
+            since -= 3
+        last = owner
+        if owner == wrong and extra is None and edge > segment.after + segment.ratio * segment.period:
+            extra = edge
+            since -= 1
+        if since >= segment.ratio:
+            rises.append((edge, owner))
+            since = 0
+    fb = np.zeros_like(t)
+    taps = [np.zeros_like(t) for _ in range(3)]
+    for edge, owner in rises:
+        segment = segments[owner]
+        high = highs.get(owner, 0.4 * segment.ratio * np.median(np.diff(edges[-50:])))
+        fb[(t >= edge + delay) & (t < edge + delay + high)] = 0.7
+        for tap, lag in zip(taps, (10e-12, 40e-12, 70e-12)):
+            tap[(t >= edge + lag) & (t < edge + lag + high)] = 0.7
+    return t, vin, fb, taps
+
+
+def source_waves(segments, highs, wrong=None):
+    edges, owners = input_edges(segments)
+    t, vin, fb, taps = stepped_record(segments, edges, owners, highs, wrong)
+    waves = {"in": (t, vin), "fb": (t, fb)}
+    for name, tap in zip(("out0", "out1", "out2"), taps):
+        waves[name] = (t, tap)
+    owner = np.searchsorted([segment.start for segment in segments], t, side="right") - 1
+    waves["idiv"] = (t, -1e-3 * (1 + owner))
+    waves["ibuf"] = (t, -0.5e-3 * np.ones_like(t))
+    return waves
+
+
+def fastest_waves(segments, wrong=None, ring_hz=1e10):
+    """A ring at ring_hz through segments sized for it, each a little longer than its count."""
+    edges = np.arange(20e-12, segments[-1].stop - 1 / ring_hz, 1 / ring_hz)
+    starts = [segment.start for segment in segments]
+    owners = list(np.searchsorted(starts, edges, side="right") - 1)
+    t, vin, fb, _ = stepped_record(segments, edges, owners, {}, wrong)
+    return {"in": (t, vin), "fb": (t, fb)}
+
+
+@pytest.fixture
+def two_ratios(monkeypatch):
+    monkeypatch.setattr(div, "RATIOS", range(13, 15))
+    monkeypatch.setattr(div, "POWER_RATIO", 14)
+    return div.source_segments(range(13, 15)), div.fastest_segments(1e10, range(13, 15))
+
+
+def test_stepped_runs_known(two_ratios):
+    source, fastest = two_ratios
+    highs = {1: 1.6e-9, 3: 1.3e-9}
+    results = {"source": (source, source_waves(source, highs)),
+               "fastest": (fastest, fastest_waves(fastest))}
+    found = div.figures(results, 0.7)
+    print(found)
+    assert found["ratios"] == 2
+    assert found["wrong_ratios"] == 0 and found["wrong_at_fastest"] == 0
+    assert found["fin_ghz"] == pytest.approx(8.25, rel=1e-3)
+    assert found["ring_ghz"] == pytest.approx(10.0, rel=1e-3)
+    assert found["fb_high_min_ns"] == pytest.approx(1.3, abs=3e-3)
+    assert found["fb_high_max_ns"] == pytest.approx(1.6, abs=3e-3)
+    assert found["fb_delay_min_ps"] == pytest.approx(100, abs=3)
+    assert found["fb_delay_max_ps"] == pytest.approx(100, abs=3)
+    assert found["divider_mw"] == pytest.approx(0.7 * 4, rel=1e-2)
+    assert found["buffer_mw"] == pytest.approx(0.35, rel=1e-2)
+
+
+def test_stepped_high_time_extremes_in_either_order(two_ratios):
+    source, fastest = two_ratios
+    ring_waves = fastest_waves(fastest)
+    for highs in ({1: 1.9e-9, 3: 1.25e-9}, {1: 1.25e-9, 3: 1.9e-9}):
+        results = {"source": (source, source_waves(source, highs)),
+                   "fastest": (fastest, ring_waves)}
+        found = div.figures(results, 0.7)
+        print(f"highs {highs}: {found['fb_high_min_ns']:.3f} to {found['fb_high_max_ns']:.3f} ns")
+        assert found["fb_high_min_ns"] == pytest.approx(1.25, abs=3e-3)
+        assert found["fb_high_max_ns"] == pytest.approx(1.9, abs=3e-3)
+
+
+def test_a_wrong_count_in_one_segment_gives_one_wrong_ratio(two_ratios):
+    source, fastest = two_ratios
+    highs = {1: 1.6e-9, 3: 1.3e-9}
+    for wrong in (0, 2):
+        results = {"source": (source, source_waves(source, highs, wrong)),
+                   "fastest": (fastest, fastest_waves(fastest))}
+        found = div.figures(results, 0.7)
+        assert found["wrong_ratios"] == 1 and found["wrong_at_fastest"] == 0
+        counts, right, _, _ = div.count_segment(results["source"][1], source[wrong])
+        print(f"wrong segment {wrong}: counts {counts}")
+        assert not right and source[wrong].ratio + 1 in counts
+        other = source[2 - wrong]
+        assert div.count_segment(results["source"][1], other)[1]
+    for wrong in (0, 1):
+        results = {"source": (source, source_waves(source, highs)),
+                   "fastest": (fastest, fastest_waves(fastest, wrong))}
+        found = div.figures(results, 0.7)
+        print(f"wrong ring segment {wrong}: {found['wrong_at_fastest']}")
+        assert found["wrong_at_fastest"] == 1 and found["wrong_ratios"] == 0
+
+
+def test_counting_skips_the_mixed_period_after_a_switch(two_ratios):
+    source, _ = two_ratios
+    waves = source_waves(source, {1: 1.6e-9, 3: 1.3e-9})
+    counts, right, hz, around = div.count_segment(waves, source[2])
+    print(f"ratio 14: counts {counts}, periods from the switch {around}")
+    assert right and counts == [14] * 4
+    assert around[0] != 14 and around[1:5] == [14] * 4
+    assert hz == pytest.approx(INPUT_HZ, rel=1e-3)
+
+
+def test_a_short_segment_counts_as_wrong(two_ratios):
+    source, _ = two_ratios
+    waves = source_waves(source, {1: 1.6e-9, 3: 1.3e-9})
+    short = div.Segment(14, "fast", source[2].start, source[2].period, 40, source[2].guard)
+    counts, right, _, _ = div.count_segment(waves, short)
+    assert counts == [] and not right
+
+
+def test_a_record_that_ends_early_fails(two_ratios):
+    source, fastest = two_ratios
+    waves = div.until(source_waves(source, {1: 1.6e-9, 3: 1.3e-9}), source[2].start + 1e-9)
     with pytest.raises(WaveError):
-        div.read_run(tmp_path, "fastest", 13)
-    path.write_text("0 0.1 0 0.2 0 0.3\n1e-12 0.2 1e-12 0.3 1e-12 0.4\n")
+        div.count_segment(waves, source[2])
     with pytest.raises(WaveError):
-        div.read_run(tmp_path, "fastest", 13)
+        div.locked_segment(waves, 0.7, source[3])
+    results = {"source": (source, waves), "fastest": (fastest, fastest_waves(fastest))}
+    with pytest.raises(WaveError):
+        div.figures(results, 0.7)
+
+
+def test_locked_power_needs_two_edges_in_its_segment(two_ratios):
+    source, _ = two_ratios
+    waves = source_waves(source, {1: 1.6e-9, 3: 1.3e-9})
+    divider_w, buffer_w = div.locked_power(waves, 0.7, source[3])
+    assert divider_w == pytest.approx(4 * 0.7e-3, rel=1e-2)
+    assert buffer_w == pytest.approx(0.35e-3, rel=1e-2)
+    flat = dict(waves, fb=(waves["fb"][0], np.zeros_like(waves["fb"][1])))
+    with pytest.raises(WaveError):
+        div.locked_power(flat, 0.7, source[3])

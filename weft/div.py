@@ -4,7 +4,7 @@ import math
 import resource
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,35 +15,46 @@ from weft.wave import WaveError, crossings, edge_counts, frequency, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 RATIOS = range(13, 25)
 POWER_RATIO = 24
-PILOT_RATIO = 13
 REF_HZ = 312.5e6
 SOURCE_HZ = 8.25e9
 PERIODS = 4
-# One worker, because sign-off already runs one bench a core
-WORKERS = 1
 STEP = "2.4p"
 
-# Step limit of the source runs
-# The source runs let the step grow to 6 ps between edges, which cuts their cost by 25 to 45%.
+# Step limit of the source run
+# The source run lets the step grow to 6 ps between edges, which cuts its cost by 25 to 45%.
 # Against a 2.4 ps limit at ratio 13 (tt) and ratio 24 (ss), the counts were equal, the chain
 # delay moved by under 4 ps and the high time by under 1 ps. The ring runs keep 2.4 ps, because
 # at 6 ps their ring ran 1% slow and saved only a tenth of the time.
 SOURCE_STEP_LIMIT = "6p"
 EDGE_S = 30e-12
 
-# Run lengths
-# Each source run starts at the locked rate, long enough for the first real output edge after uic
-# and its high pulse, then switches to 8.25 GHz. Counted periods start GUARD_PERIODS after the
-# switch, longer than the chain's delay, so every edge that they count is at 8.25 GHz. The first
-# of them may lie up to one period beyond that, and the spare periods cover the chain's delay.
-LOCKED_S = 4.4e-9
-POWER_LOCKED_S = 8.0e-9
+# Segment guards
+# Every run steps the ratio lines through the ratios in turn. The last active cell reads its
+# ratio bit after the output edge that starts a period, and the other cells read theirs while its
+# modulus is asserted, so every output period is decided within itself. Only the period in
+# progress at a ratio switch may mix old and new bits, and it ends within the bitwise OR of the
+# two ratios, or the chain's longest period when the range extension bit moves. A segment counts
+# from the first output edge GUARD_PERIODS after its switch, which passes over a glitch on the
+# output select. The run's first segment starts from uic or a held ring and waits START_OUTPUTS
+# output periods. The spare periods cover the chain's delay.
 GUARD_PERIODS = 2
-SPARE_PERIODS = 6
+EXTENSION_BIT = 4
+LONGEST_PERIOD = 31
+START_OUTPUTS = 2
+SPARE_PERIODS = 4
+
+# Locked segments
+# After its count at 8.25 GHz each ratio runs at its locked rate with the ratio unchanged. High
+# pulses and chain delays count from LOCKED_GUARD_PERIODS after the rate switch, longer than the
+# chain's delay, and the segment holds one output period and HIGH_WINDOW_S for a whole pulse.
+# The power ratio's segment holds one more output period, for a whole period of current.
+LOCKED_GUARD_PERIODS = 2
+HIGH_WINDOW_S = 2.5e-9
 
 # Fastest-ring run lengths
-# The pilot ratio's run is sized for a ring as slow as PILOT_FLOOR_HZ and measures the ring. The
-# other ratios are sized from that frequency with RING_MARGIN, so no corner pays for a guess.
+# A short pilot run measures the settled ring, and the stepped run's segments are sized from
+# that frequency with RING_MARGIN, so no corner pays for a guess. The pilot is sized for a ring
+# as slow as PILOT_FLOOR_HZ.
 RING_START_S = 0.5e-9
 PILOT_FLOOR_HZ = 7.5e9
 RING_MARGIN = 1.03
@@ -51,14 +62,15 @@ RING_MARGIN = 1.03
 # Ring settling
 # Counting starts at the first output edge after every later ring period lies within
 # SETTLE_TOLERANCE of the run's last periods. A ring that takes longer than SETTLE_PERIODS of its
-# periods fails the run, since the run length leaves one ratio of spare periods for it.
+# periods fails the run, and the first segment waits that long before its guard.
 SETTLE_TOLERANCE = 0.01
 SETTLE_PERIODS = 20
 FINAL_PERIODS = 10
+PILOT_PERIODS = SETTLE_PERIODS + FINAL_PERIODS + 10
 
 # Ring start-up settings, tried in turn
-# The pilot keeps the first setting that starts, and the other fastest runs try it first. At ff
-# the operating point finds no first step with 1 GOhm shunts and starts with 100 MOhm.
+# The pilot keeps the first setting that starts, and the stepped run tries it first. At ff the
+# operating point finds no first step with 1 GOhm shunts and starts with 100 MOhm.
 STARTS = (
     ("n1 held high, 1 GOhm shunts", "0.6", "1e9"),
     ("n1 held high, 100 MOhm shunts", "0.6", "1e8"),
@@ -172,47 +184,121 @@ Cw_n2 n2 0 {cwire*cfac}
 """
 
 
-def ratio_bits(ratio):
-    """Source lines for the ratio bits, each the complement of its bit since the driver inverts."""
-    if not 0 < ratio < 32:
-        raise WaveError(f"ratio {ratio} does not fit five bits")
+@dataclass(frozen=True)
+class Segment:
+    """A stretch of a run at one ratio and one input period.
+
+    Measurements start guard seconds after the segment's start and end at its stop.
+    """
+
+    ratio: int
+    rate: str
+    start: float
+    period: float
+    count: int
+    guard: float
+
+    @property
+    def stop(self):
+        return self.start + self.count * self.period
+
+    @property
+    def after(self):
+        return self.start + self.guard
+
+
+def chain(parts):
+    """Segments from (ratio, rate, period, count, guard periods), each starting where the last stops."""
+    segments, start = [], 0.0
+    for ratio, rate, period, count, guard in parts:
+        if count < 1 or not 0 <= guard < count:
+            raise WaveError(f"segment of {count} periods cannot wait {guard} periods")
+        segments.append(Segment(ratio, rate, start, period, count, guard * period))
+        start = segments[-1].stop
+    return segments
+
+
+def switch_wait(index, ratio, previous):
+    """Input periods from a segment's switch within which its first counted output edge comes."""
+    if index == 0:
+        return START_OUTPUTS * ratio + GUARD_PERIODS
+    if (ratio ^ previous) >> EXTENSION_BIT & 1:
+        return GUARD_PERIODS + LONGEST_PERIOD
+    return GUARD_PERIODS + (ratio | previous)
+
+
+def switch_guard(index, ratio):
+    """Input periods after a segment's switch before which no output edge starts a count."""
+    return START_OUTPUTS * ratio + GUARD_PERIODS if index == 0 else GUARD_PERIODS
+
+
+def locked_count(ratio):
+    """Locked-rate periods for a whole high pulse, or a whole output period at the power ratio."""
+    period = 1 / (ratio * REF_HZ)
+    outputs = 2 if ratio == POWER_RATIO else 1
+    return (LOCKED_GUARD_PERIODS + outputs * ratio + math.ceil(HIGH_WINDOW_S / period - 1e-9)
+            + 1)
+
+
+def source_segments(ratios=RATIOS):
+    """Each ratio counted at 8.25 GHz after its switch, then held at its locked rate."""
+    parts, previous = [], 0
+    for index, ratio in enumerate(ratios):
+        count = switch_wait(index, ratio, previous) + PERIODS * ratio + SPARE_PERIODS
+        parts.append((ratio, "fast", 1 / SOURCE_HZ, count, switch_guard(index, ratio)))
+        parts.append((ratio, "locked", 1 / (ratio * REF_HZ), locked_count(ratio),
+                      LOCKED_GUARD_PERIODS))
+        previous = ratio
+    return chain(parts)
+
+
+def fastest_segments(ring_hz, ratios=RATIOS):
+    """Each ratio counted on the ring, the first after the ring's start and settling.
+
+    Each segment's period is the ring's measured period stretched by RING_MARGIN, so that the
+    segment holds at least its count of real ring periods.
+    """
+    period = RING_MARGIN / ring_hz
+    parts, previous = [], 0
+    for index, ratio in enumerate(ratios):
+        lead = math.ceil(RING_START_S / period) + SETTLE_PERIODS if index == 0 else 0
+        count = lead + switch_wait(index, ratio, previous) + PERIODS * ratio + SPARE_PERIODS
+        parts.append((ratio, "ring", period, count, lead + switch_guard(index, ratio)))
+        previous = ratio
+    return chain(parts)
+
+
+def pilot_segments():
+    """One ratio, long enough for the ring to start, settle and be measured."""
+    period = 1 / PILOT_FLOOR_HZ
+    return chain([(RATIOS[0], "ring", period, math.ceil(RING_START_S / period) + PILOT_PERIODS,
+                   0)])
+
+
+def ratio_bits(segments, edge=EDGE_S):
+    """PWL sources for the ratio bits, each the complement of its bit since the driver inverts.
+
+    A bit moves at the start of the first segment of a new ratio, over edge seconds.
+    """
+    changes = []
+    for segment in segments:
+        if not 0 < segment.ratio < 32:
+            raise WaveError(f"ratio {segment.ratio} does not fit five bits")
+        if not changes or changes[-1][1] != segment.ratio:
+            changes.append((segment.start, segment.ratio))
     lines = ["* ratio bits"]
     for bit in range(5):
-        level = "0" if (ratio >> bit) & 1 else "{vdd}"
-        lines.append(f"Vrb{bit} rb{bit} 0 {level}")
+        points = []
+        for start, ratio in changes:
+            level = "0" if (ratio >> bit) & 1 else "{vdd}"
+            if points:
+                points.append(f"{start:.6e} {points[-1].split()[1]}")
+                start += edge
+            points.append(f"{start:.6e} {level}")
+        rows = [" ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+        lines.append(f"Vrb{bit} rb{bit} 0 pwl(" + "\n+ ".join(rows) + ")")
         lines.append(f"Xdrive_r{bit} rb{bit} r{bit} vdd_logic 0 drive")
     return "\n".join(lines) + "\n"
-
-
-def source_plan(ratio):
-    """(locked period, locked periods, fast periods) of a source run.
-
-    The locked part ends on a whole period, and its end is the switch to 8.25 GHz.
-    """
-    period = 1 / (ratio * REF_HZ)
-    locked = POWER_LOCKED_S if ratio == POWER_RATIO else LOCKED_S
-    fast = (PERIODS + 1) * ratio + SPARE_PERIODS
-    return period, math.ceil(locked / period - 1e-9), fast
-
-
-def switch_time(ratio):
-    period, count, _ = source_plan(ratio)
-    return count * period
-
-
-def count_start(ratio):
-    """Earliest output edge that starts a counted period, once the chain runs at 8.25 GHz."""
-    return switch_time(ratio) + GUARD_PERIODS / SOURCE_HZ
-
-
-def source_stop(ratio):
-    _, _, fast = source_plan(ratio)
-    return switch_time(ratio) + fast / SOURCE_HZ
-
-
-def fastest_stop(ratio, ring_hz):
-    """Run length for the first output edge, four counted periods after it and the spares."""
-    return RING_START_S + ((PERIODS + 2) * ratio + SPARE_PERIODS) * RING_MARGIN / ring_hz
 
 
 def clock_source(segments, edge=EDGE_S):
@@ -232,35 +318,34 @@ def clock_source(segments, edge=EDGE_S):
     return "Vclk clk 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
-def deck(corner, kind, ratio, ring_hz=PILOT_FLOOR_HZ, setting=0):
-    """One run's deck, a source run or a fastest-ring run at one ratio and start setting."""
-    parts = [f"* divider {kind} run at ratio {ratio}",
+def deck(corner, name, segments, setting=0):
+    """A run's deck, the source run or a ring run (pilot or stepped) at one start setting."""
+    first, last = segments[0].ratio, segments[-1].ratio
+    parts = [f"* divider {name} run, ratios {first} to {last}",
              f".include {corner.header}",
              f".include {corner.netlist}",
              f".include {ROOT / 'levels/divider.sp'}"]
-    if kind == "source":
-        period, locked, fast = source_plan(ratio)
-        clock = clock_source([(period, locked), (1 / SOURCE_HZ, fast)])
+    if name == "source":
+        clock = clock_source([(segment.period, segment.count) for segment in segments])
         parts += ["", SOURCE_STAGE.replace("{clock}", clock)]
-        stop, start, limit = source_stop(ratio), " uic", SOURCE_STEP_LIMIT
+        start, limit = " uic", SOURCE_STEP_LIMIT
         probes = "v(n3) v(fb) i(vdiv) i(vbuf) v(xdiv.out0) v(xdiv.out1) v(xdiv.out2)"
-    elif kind == "fastest":
+    elif name in ("pilot", "fastest"):
         _, hold, shunt = STARTS[setting]
         parts += [f".include {ROOT / 'levels/vco.sp'}", "",
                   RING.replace("{hold}", hold).replace("{shunt}", shunt)]
-        stop, start, probes = fastest_stop(ratio, ring_hz), "", "v(n3) v(fb)"
-        limit = STEP
+        start, limit, probes = "", STEP, "v(n3) v(fb)"
     else:
-        raise WaveError(f"unknown run kind {kind!r}")
-    parts += [COMMON, ratio_bits(ratio), f"""\
+        raise WaveError(f"unknown run {name!r}")
+    parts += [COMMON, ratio_bits(segments), f"""\
 .control
 option method=trap
 
 * run and write the waves
-* Source runs start from uic, because the divider's latch loops have no clean operating point.
-* The ring runs start from the operating point with n1 held.
-tran {STEP} {stop:.6e} 0 {limit}{start}
-wrdata {kind}_{ratio}.txt {probes}
+* The source run starts from uic, because the divider's latch loops have no clean operating
+* point. The ring runs start from the operating point with n1 held.
+tran {STEP} {segments[-1].stop:.6e} 0 {limit}{start}
+wrdata {name}.txt {probes}
 echo {spice.DONE}
 .endc
 .end
@@ -268,8 +353,8 @@ echo {spice.DONE}
     return "\n".join(parts)
 
 
-def wave_path(folder, kind, ratio):
-    return Path(folder) / f"{kind}_{ratio}" / f"{kind}_{ratio}.txt"
+def wave_path(folder, name):
+    return Path(folder) / name / f"{name}.txt"
 
 
 def until(waves, stop):
@@ -292,6 +377,21 @@ def output_counts(t, vin, vout, level, periods=PERIODS, after=0.0):
     if outputs.size < periods + 1 or outputs[0] < inputs[0]:
         return []
     return edge_counts(inputs, outputs[:periods + 1])
+
+
+def switch_counts(t, vin, vout, level, start):
+    """Input periods in every whole output period from the one in progress at time start.
+
+    The log shows them, so that a reader sees how soon the divider takes a new ratio.
+    """
+    inputs = crossings(t, vin, level, "rise")
+    outputs = crossings(t, vout, level, "rise")
+    if inputs.size < 2:
+        return []
+    outputs = outputs[(outputs > inputs[0]) & (outputs < inputs[-1])]
+    before = np.nonzero(outputs <= start)[0]
+    outputs = outputs[before[-1]:] if before.size else outputs
+    return edge_counts(inputs, outputs) if outputs.size > 1 else []
 
 
 def settle_time(t, v, level, tolerance=SETTLE_TOLERANCE, limit=SETTLE_PERIODS,
@@ -320,32 +420,40 @@ def ratio_is_right(counts, ratio, periods=PERIODS):
     return len(counts) == periods and all(count == ratio for count in counts)
 
 
-def high_times(t, v, level):
-    """Length of each complete high pulse after the first rising edge."""
+def high_times(t, v, level, after=None, before=None):
+    """Length of each complete high pulse that rises after time after and falls before before.
+
+    Without after, the record's first rising edge is passed over.
+    """
     rises = crossings(t, v, level, "rise")
     falls = crossings(t, v, level, "fall")
-    if rises.size < 2:
-        raise WaveError(f"only {rises.size} rising edges, need two")
+    if after is None:
+        if rises.size < 2:
+            raise WaveError(f"only {rises.size} rising edges, need two")
+        rises = rises[1:]
+    else:
+        rises = rises[rises > after]
     highs = []
-    for start in rises[1:]:
+    for start in rises:
         later = falls[falls > start]
-        if later.size:
+        if later.size and (before is None or later[0] < before):
             highs.append(later[0] - start)
     if not highs:
         raise WaveError("no complete high pulse")
     return np.array(highs)
 
 
-def chain_delays(t, stages, level):
+def chain_delays(t, stages, level, after=None):
     """Delay from an input edge to each output rising edge, through a ripple chain.
 
     stages holds the signals from the chain input to its output. Each output edge is traced back
     through the latest rising edge of every earlier stage, since the chain's latency can exceed
-    one input period.
+    one input period. Without after, the record's first output edge is passed over.
     """
     edges = [crossings(t, v, level, "rise") for v in stages]
+    outputs = edges[-1][1:] if after is None else edges[-1][edges[-1] > after]
     delays = []
-    for edge in edges[-1][1:]:
+    for edge in outputs:
         time = edge
         for earlier in reversed(edges[:-1]):
             before = earlier[earlier < time]
@@ -380,145 +488,150 @@ def span(values):
     return float(values.min()), float(values.max())
 
 
-def count_run(waves, ratio, after=0.0):
-    """(counts, right, input frequency) of one run from its input and divided clock."""
-    t, vin = waves["in"]
-    _, vout = waves["fb"]
+def count_segment(waves, segment):
+    """(counts, right, input frequency, counts from the switch) of one segment."""
+    cut = until(waves, segment.stop)
+    t, vin = cut["in"]
+    _, vout = cut["fb"]
+    if t.size < 2 or t[-1] < segment.stop - segment.period:
+        raise WaveError(f"record ends at {t[-1] if t.size else 0:g} s, before the segment at "
+                        f"ratio {segment.ratio} stops at {segment.stop:g} s")
     level = 0.5 * float(np.max(vin))
-    counts = output_counts(t, vin, vout, level, after=after)
-    hz = frequency(t, vin, level, periods=10, after=after)
-    return counts, ratio_is_right(counts, ratio), hz
+    counts = output_counts(t, vin, vout, level, after=segment.after)
+    hz = frequency(t, vin, level, periods=10, after=segment.after)
+    return (counts, ratio_is_right(counts, segment.ratio), hz,
+            switch_counts(t, vin, vout, level, segment.start))
 
 
-def locked_run(waves, supply, ratio):
-    """(high times, chain delays) over the locked part of a source run."""
-    locked = until(waves, switch_time(ratio))
-    t, vfb = locked["fb"]
+def locked_segment(waves, supply, segment):
+    """(high times, chain delays) of one locked segment."""
+    cut = until(waves, segment.stop)
+    t, vfb = cut["fb"]
+    if t.size < 2 or t[-1] < segment.stop - segment.period:
+        raise WaveError(f"record ends before the locked segment at ratio {segment.ratio}")
     level = 0.5 * supply
-    highs = high_times(t, vfb, level)
-    stages = [locked[name][1] for name in ("in", "out0", "out1", "out2", "fb")]
-    return highs, chain_delays(t, stages, level)
+    highs = high_times(t, vfb, level, after=segment.after, before=segment.stop)
+    stages = [cut[name][1] for name in ("in", "out0", "out1", "out2", "fb")]
+    return highs, chain_delays(t, stages, level, after=segment.after)
 
 
-def locked_power(waves, supply, ratio):
-    """Divider and buffer power over the last whole output period of the locked part."""
-    locked = until(waves, switch_time(ratio))
-    t, vfb = locked["fb"]
+def locked_power(waves, supply, segment):
+    """Divider and buffer power over the last whole output period of a locked segment."""
+    cut = until(waves, segment.stop)
+    t, vfb = cut["fb"]
     rises = crossings(t, vfb, 0.5 * supply, "rise")
-    if rises.size < 3:
-        raise WaveError(f"{rises.size} divided clock edges at the locked rate, the power needs three")
+    rises = rises[rises > segment.after]
+    if rises.size < 2:
+        raise WaveError(f"{rises.size} divided clock edges in the locked segment, the power "
+                        f"needs two")
     start, stop = rises[-2], rises[-1]
-    return (average_power(t, locked["idiv"][1], supply, start, stop),
-            average_power(t, locked["ibuf"][1], supply, start, stop))
+    return (average_power(t, cut["idiv"][1], supply, start, stop),
+            average_power(t, cut["ibuf"][1], supply, start, stop))
 
 
-def run_one(corner, kind, ratio, ring_hz=PILOT_FLOOR_HZ, setting=0):
+def run_one(corner, name, segments, setting=0):
     """Simulate one run in its own folder and return its waves and the start setting used.
 
-    A fastest run that fails tries the other start settings in turn, first given first.
+    A ring run that fails tries the other start settings in turn, first given first.
     """
-    folder = spice.prepare(corner.folder / f"{kind}_{ratio}")
-    path = folder / f"{kind}_{ratio}.sp"
+    folder = spice.prepare(corner.folder / name)
+    path = folder / f"{name}.sp"
     order = [setting] + [other for other in range(len(STARTS)) if other != setting]
-    if kind == "source":
+    if name == "source":
         order = [0]
     for attempt, index in enumerate(order):
-        path.write_text(deck(corner, kind, ratio, ring_hz, index))
+        path.write_text(deck(corner, name, segments, index))
         try:
             spice.run(path, folder)
-            return read_run(corner.folder, kind, ratio), index
+            return read_run(corner.folder, name), index
         except spice.SpiceError as error:
             if attempt == len(order) - 1:
                 raise
-            print(f"{kind} run at ratio {ratio} failed with {STARTS[index][0]} ({error}); "
+            print(f"{name} run failed with {STARTS[index][0]} ({error}); "
                   f"trying {STARTS[order[attempt + 1]][0]}", flush=True)
 
 
-def read_run(folder, kind, ratio):
+def read_run(folder, name):
     """Waves of one run from its folder, named as the deck wrote them."""
-    names = SOURCE_NAMES if kind == "source" else FASTEST_NAMES
-    return read_wrdata(wave_path(folder, kind, ratio), names)
-
-
-def cost(kind, ratio, ring_hz):
-    """Rough CPU seconds of a run, to start the longest first."""
-    if kind == "source":
-        return 2.9e9 * source_stop(ratio)
-    return 13 + 7.3e9 * fastest_stop(ratio, ring_hz)
-
-
-def simulate(corner, workers=WORKERS):
-    """Run every source and fastest run, at most workers at a time.
-
-    The pilot's ring frequency sizes the other fastest runs, so the pilot starts first. Returns
-    {(kind, ratio): waves} and the frequency used. The first failure cancels what is left.
-    """
-    ring_hz, start_setting = PILOT_FLOOR_HZ, 0
-    sources = sorted((("source", ratio) for ratio in RATIOS), key=lambda run: -cost(*run, ring_hz))
-    pending = [("fastest", PILOT_RATIO)] + sources
-    results = {}
-    total = 2 * len(RATIOS)
-    start = time.monotonic()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        running = {}
-        try:
-            while pending or running:
-                while pending and len(running) < workers:
-                    kind, ratio = pending.pop(0)
-                    job = pool.submit(run_one, corner, kind, ratio, ring_hz, start_setting)
-                    running[job] = (kind, ratio)
-                done, _ = wait(running, return_when=FIRST_COMPLETED)
-                for job in done:
-                    kind, ratio = running.pop(job)
-                    results[(kind, ratio)], used = job.result()
-                    print(f"{kind} run at ratio {ratio} done, {len(results)} of {total} after "
-                          f"{time.monotonic() - start:.0f} s", flush=True)
-                    if (kind, ratio) == ("fastest", PILOT_RATIO):
-                        ring_hz, start_setting = pilot_frequency(results[(kind, ratio)]), used
-                        print(f"pilot ring runs at {ring_hz / 1e9:.3f} GHz, started with "
-                              f"{STARTS[used][0]}", flush=True)
-                        pending += [("fastest", other) for other in RATIOS if other != PILOT_RATIO]
-                        pending.sort(key=lambda run: -cost(*run, ring_hz))
-        except BaseException:
-            for job in running:
-                job.cancel()
-            raise
-    return results, ring_hz
+    names = SOURCE_NAMES if name == "source" else FASTEST_NAMES
+    return read_wrdata(wave_path(folder, name), names)
 
 
 def pilot_frequency(waves):
+    """Frequency of the pilot's ring over its last periods, once it has settled."""
     t, vin = waves["in"]
     level = 0.5 * float(np.max(vin))
-    return frequency(t, vin, level, periods=10, after=t[-1] / 2)
+    settled = settle_time(t, vin, level)
+    return frequency(t, vin, level, periods=FINAL_PERIODS, after=settled)
+
+
+def simulate(corner):
+    """Run the pilot, the stepped ring run and the source run, one at a time.
+
+    Returns {name: (segments, waves)}.
+    """
+    start = time.monotonic()
+
+    def done(name, segments):
+        print(f"{name} run done, {segments[-1].stop * 1e9:.1f} ns simulated, after "
+              f"{time.monotonic() - start:.0f} s", flush=True)
+
+    pilot = pilot_segments()
+    waves, setting = run_one(corner, "pilot", pilot)
+    done("pilot", pilot)
+    ring_hz = pilot_frequency(waves)
+    print(f"pilot ring runs at {ring_hz / 1e9:.3f} GHz, started with {STARTS[setting][0]}",
+          flush=True)
+
+    results = {}
+    fastest = fastest_segments(ring_hz)
+    results["fastest"] = (fastest, run_one(corner, "fastest", fastest, setting)[0])
+    done("fastest", fastest)
+    source = source_segments()
+    results["source"] = (source, run_one(corner, "source", source)[0])
+    done("source", source)
+    return results
 
 
 def figures(results, supply):
     """Bench figures from the waves of every run, printing each ratio's result."""
-    wrong, source_hz = 0, []
-    highs, delays = [], []
-    for ratio in RATIOS:
-        waves = results[("source", ratio)]
-        counts, right, hz = count_run(waves, ratio, after=count_start(ratio))
-        high, delay = locked_run(waves, supply, ratio)
-        wrong += 0 if right else 1
-        source_hz.append(hz)
-        highs.extend(high)
-        delays.extend(delay)
-        print(f"source ratio {ratio}: counts {counts} {'right' if right else 'WRONG'}, "
-              f"high {1e9 * high.min():.3f} to {1e9 * high.max():.3f} ns at the locked rate, "
-              f"delay {1e12 * delay.mean():.1f} ps", flush=True)
-    divider_w, buffer_w = locked_power(results[("source", POWER_RATIO)], supply, POWER_RATIO)
+    segments, waves = results["source"]
+    wrong, source_hz, highs, delays, power = 0, [], [], [], None
+    for segment in segments:
+        if segment.rate == "fast":
+            counts, right, hz, around = count_segment(waves, segment)
+            wrong += 0 if right else 1
+            source_hz.append(hz)
+            print(f"source ratio {segment.ratio}: counts {counts} {'right' if right else 'WRONG'}, "
+                  f"periods from the switch {around}", flush=True)
+        else:
+            high, delay = locked_segment(waves, supply, segment)
+            highs.extend(high)
+            delays.extend(delay)
+            print(f"source ratio {segment.ratio}: high {1e9 * high.min():.3f} to "
+                  f"{1e9 * high.max():.3f} ns at the locked rate, delay "
+                  f"{1e12 * delay.mean():.1f} ps", flush=True)
+            if segment.ratio == POWER_RATIO:
+                power = locked_power(waves, supply, segment)
+    if power is None or len(source_hz) != len(RATIOS):
+        raise WaveError("the source run lacks a ratio or the power ratio")
+    divider_w, buffer_w = power
 
+    segments, waves = results["fastest"]
+    t, vin = waves["in"]
+    settled = settle_time(t, vin, 0.5 * float(np.max(vin)))
+    print(f"fastest ring settled at {1e9 * settled:.3f} ns", flush=True)
     wrong_fastest, ring_hz = 0, []
-    for ratio in RATIOS:
-        waves = results[("fastest", ratio)]
-        t, vin = waves["in"]
-        settled = settle_time(t, vin, 0.5 * float(np.max(vin)))
-        counts, right, hz = count_run(waves, ratio, after=settled)
+    for segment in segments:
+        segment = Segment(segment.ratio, segment.rate, segment.start, segment.period,
+                          segment.count, max(segment.guard, settled - segment.start))
+        counts, right, hz, around = count_segment(waves, segment)
         wrong_fastest += 0 if right else 1
         ring_hz.append(hz)
-        print(f"fastest ratio {ratio}: ring settled at {1e9 * settled:.3f} ns, "
-              f"{hz / 1e9:.3f} GHz, counts {counts} {'right' if right else 'WRONG'}", flush=True)
+        print(f"fastest ratio {segment.ratio}: {hz / 1e9:.3f} GHz, counts {counts} "
+              f"{'right' if right else 'WRONG'}, periods from the switch {around}", flush=True)
+    if len(ring_hz) != len(RATIOS):
+        raise WaveError("the fastest run lacks a ratio")
 
     high_low, high_high = span(highs)
     delay_low, delay_high = span(delays)
@@ -539,9 +652,10 @@ def figures(results, supply):
 
 def main():
     corner = spice.Corner.from_env()
-    print(f"div at {corner.name}: {2 * len(RATIOS)} runs on {WORKERS} workers", flush=True)
+    print(f"div at {corner.name}: a pilot, a stepped ring run and a stepped source run",
+          flush=True)
     start = time.monotonic()
-    results, _ = simulate(corner)
+    results = simulate(corner)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"runs took {(time.monotonic() - start) / 60:.2f} min and "
           f"{(used.ru_utime + used.ru_stime) / 60:.2f} CPU min", flush=True)
