@@ -268,11 +268,11 @@ def test_source_segments_known():
     first, locked, second = segments[:3]
     print(f"first segments {first} {locked} {second}")
     assert (first.ratio, first.rate, first.start) == (13, "fast", 0.0)
-    assert first.count == 2 * 13 + 2 + 4 * 13 + 4
+    assert first.count == 2 * 13 + 2 + 13 + 4 * 13 + 4
     assert first.after == pytest.approx(28 / INPUT_HZ)
     assert (locked.ratio, locked.rate) == (13, "locked")
     assert locked.period == pytest.approx(1 / (13 * 312.5e6))
-    assert locked.start == pytest.approx(84 / INPUT_HZ)
+    assert locked.start == pytest.approx(97 / INPUT_HZ)
     assert locked.count == 2 + 13 + 11 + 1
     assert locked.after == pytest.approx(locked.start + 2 * locked.period)
     assert (second.ratio, second.rate) == (14, "fast")
@@ -288,7 +288,7 @@ def test_source_segments_known():
 
 
 def test_switch_wait_covers_the_mixed_period():
-    assert div.switch_wait(0, 13, 0) == 28
+    assert div.switch_wait(0, 13, 0) == 28 + 13
     assert div.switch_wait(1, 14, 13) == 2 + 15
     assert div.switch_wait(1, 13, 14) == 2 + 15
     assert div.switch_wait(5, 18, 17) == 2 + 19
@@ -307,7 +307,7 @@ def test_fastest_segments_are_sized_from_the_ring():
     assert len(segments) == 12 and {segment.rate for segment in segments} == {"ring"}
     assert first.period == pytest.approx(period)
     assert first.guard == pytest.approx((5 + 20 + 28) * period)
-    assert first.count == 5 + 20 + 28 + 4 * 13 + 4
+    assert first.count == 5 + 20 + 28 + 13 + 4 * 13 + 4
     assert second.start == pytest.approx(first.stop)
     assert second.count == 2 + 15 + 4 * 14 + 4
     assert second.guard == pytest.approx(2 * period)
@@ -518,9 +518,10 @@ def stepped_record(segments, edges, owners, highs, wrong=None, delay=100e-12, fi
     return t, vin, fb, taps
 
 
-def source_waves(segments, highs, wrong=None):
+def source_waves(segments, highs, wrong=None, first_output=3):
     edges, owners = input_edges(segments)
-    t, vin, fb, taps = stepped_record(segments, edges, owners, highs, wrong)
+    t, vin, fb, taps = stepped_record(segments, edges, owners, highs, wrong,
+                                      first_output=first_output)
     waves = {"in": (t, vin), "fb": (t, fb)}
     for name, tap in zip(("out0", "out1", "out2"), taps):
         waves[name] = (t, tap)
@@ -530,12 +531,12 @@ def source_waves(segments, highs, wrong=None):
     return waves
 
 
-def fastest_waves(segments, wrong=None, ring_hz=1e10):
+def fastest_waves(segments, wrong=None, ring_hz=1e10, first_output=3):
     """A ring at ring_hz through segments sized for it, each a little longer than its count."""
     edges = np.arange(20e-12, segments[-1].stop - 1 / ring_hz, 1 / ring_hz)
     starts = [segment.start for segment in segments]
     owners = list(np.searchsorted(starts, edges, side="right") - 1)
-    t, vin, fb, _ = stepped_record(segments, edges, owners, {}, wrong)
+    t, vin, fb, _ = stepped_record(segments, edges, owners, {}, wrong, first_output=first_output)
     return {"in": (t, vin), "fb": (t, fb)}
 
 
@@ -637,3 +638,18 @@ def test_locked_power_needs_two_edges_in_its_segment(two_ratios):
     flat = dict(waves, fb=(waves["fb"][0], np.zeros_like(waves["fb"][1])))
     with pytest.raises(WaveError):
         div.locked_power(flat, 0.7, source[3])
+
+
+def test_first_segment_holds_four_periods_at_its_latest_phase(two_ratios):
+    source, fastest = two_ratios
+    guard = round(source[0].guard / source[0].period)
+    waves = source_waves(source, {1: 1.6e-9, 3: 1.3e-9}, first_output=guard - 13)
+    counts, right, _, around = div.count_segment(waves, source[0])
+    print(f"source ratio 13 with its first edge just inside the guard: {counts}, {around}")
+    assert right and counts == [13] * 4
+    ring_hz = 1e10
+    guard = math.floor(fastest[0].guard * ring_hz)
+    waves = fastest_waves(fastest, ring_hz=ring_hz, first_output=guard - 13)
+    counts, right, _, _ = div.count_segment(waves, fastest[0])
+    print(f"ring ratio 13 with its first edge just inside the guard: {counts}")
+    assert right and counts == [13] * 4

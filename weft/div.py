@@ -221,7 +221,7 @@ def chain(parts):
 def switch_wait(index, ratio, previous):
     """Input periods from a segment's switch within which its first counted output edge comes."""
     if index == 0:
-        return START_OUTPUTS * ratio + GUARD_PERIODS
+        return switch_guard(index, ratio) + ratio
     if (ratio ^ previous) >> EXTENSION_BIT & 1:
         return GUARD_PERIODS + LONGEST_PERIOD
     return GUARD_PERIODS + (ratio | previous)
