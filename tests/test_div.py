@@ -268,35 +268,35 @@ def test_source_segments_known():
     first, locked, second = segments[:3]
     print(f"first segments {first} {locked} {second}")
     assert (first.ratio, first.rate, first.start) == (13, "fast", 0.0)
-    assert first.count == 2 * 13 + 2 + 13 + 4 * 13 + 4
-    assert first.after == pytest.approx(28 / INPUT_HZ)
+    assert first.count == 2 * 13 + 3 + 13 + 4 * 13 + 4
+    assert first.after == pytest.approx(29 / INPUT_HZ)
     assert (locked.ratio, locked.rate) == (13, "locked")
     assert locked.period == pytest.approx(1 / (13 * 312.5e6))
-    assert locked.start == pytest.approx(97 / INPUT_HZ)
-    assert locked.count == 2 + 13 + 11 + 1
-    assert locked.after == pytest.approx(locked.start + 2 * locked.period)
+    assert locked.start == pytest.approx(98 / INPUT_HZ)
+    assert locked.count == 3 + 13 + 11 + 1
+    assert locked.after == pytest.approx(locked.start + 3 * locked.period)
     assert (second.ratio, second.rate) == (14, "fast")
     assert second.start == pytest.approx(locked.stop)
-    assert second.count == 2 + 15 + 4 * 14 + 4
-    assert second.after - second.start == pytest.approx(2 / INPUT_HZ)
+    assert second.count == 3 + 15 + 4 * 14 + 4
+    assert second.after - second.start == pytest.approx(3 / INPUT_HZ)
     last = segments[-1]
     assert (last.ratio, last.rate) == (24, "locked")
-    assert last.count == 2 + 2 * 24 + math.ceil(2.5e-9 * 24 * 312.5e6) + 1
+    assert last.count == 3 + 2 * 24 + math.ceil(2.5e-9 * 24 * 312.5e6) + 1
     assert [segment.ratio for segment in segments[::2]] == list(range(13, 25))
     assert all(later.start == pytest.approx(earlier.stop)
                for earlier, later in zip(segments, segments[1:]))
 
 
 def test_switch_wait_covers_the_mixed_period():
-    assert div.switch_wait(0, 13, 0) == 28 + 13
-    assert div.switch_wait(1, 14, 13) == 2 + 15
-    assert div.switch_wait(1, 13, 14) == 2 + 15
-    assert div.switch_wait(5, 18, 17) == 2 + 19
-    assert div.switch_wait(11, 24, 23) == 2 + 31
-    assert div.switch_wait(3, 16, 15) == 2 + 31
-    assert div.switch_wait(3, 15, 16) == 2 + 31
-    assert div.switch_wait(4, 17, 16) == 2 + 17
-    assert div.switch_guard(0, 13) == 28 and div.switch_guard(4, 17) == 2
+    assert div.switch_wait(0, 13, 0) == 29 + 13
+    assert div.switch_wait(1, 14, 13) == 3 + 15
+    assert div.switch_wait(1, 13, 14) == 3 + 15
+    assert div.switch_wait(5, 18, 17) == 3 + 19
+    assert div.switch_wait(11, 24, 23) == 3 + 31
+    assert div.switch_wait(3, 16, 15) == 3 + 31
+    assert div.switch_wait(3, 15, 16) == 3 + 31
+    assert div.switch_wait(4, 17, 16) == 3 + 17
+    assert div.switch_guard(0, 13) == 29 and div.switch_guard(4, 17) == 3
 
 
 def test_fastest_segments_are_sized_from_the_ring():
@@ -306,11 +306,11 @@ def test_fastest_segments_are_sized_from_the_ring():
     print(f"first ring segments {first} {second}, stop {segments[-1].stop * 1e9:.2f} ns")
     assert len(segments) == 12 and {segment.rate for segment in segments} == {"ring"}
     assert first.period == pytest.approx(period)
-    assert first.guard == pytest.approx((5 + 20 + 28) * period)
-    assert first.count == 5 + 20 + 28 + 13 + 4 * 13 + 4
+    assert first.guard == pytest.approx((5 + 20 + 29) * period)
+    assert first.count == 5 + 20 + 29 + 13 + 4 * 13 + 4
     assert second.start == pytest.approx(first.stop)
-    assert second.count == 2 + 15 + 4 * 14 + 4
-    assert second.guard == pytest.approx(2 * period)
+    assert second.count == 3 + 15 + 4 * 14 + 4
+    assert second.guard == pytest.approx(3 * period)
     assert div.fastest_segments(5e9)[-1].stop > 1.9 * segments[-1].stop
 
 

@@ -35,9 +35,11 @@ EDGE_S = 30e-12
 # progress at a ratio switch may mix old and new bits, and it ends within the bitwise OR of the
 # two ratios, or the chain's longest period when the range extension bit moves. A segment counts
 # from the first output edge GUARD_PERIODS after its switch, which passes over a glitch on the
-# output select. The run's first segment starts from uic or a held ring and waits START_OUTPUTS
-# output periods. The spare periods cover the chain's delay.
-GUARD_PERIODS = 2
+# output select and an edge that left the chain at the old rate. The chain's delay at tt is up to
+# 192 ps, one and a half periods at 8.25 GHz, and is longer at ss. The run's first segment starts
+# from uic or a held ring and waits START_OUTPUTS output periods. The spare periods cover the
+# chain's delay.
+GUARD_PERIODS = 3
 EXTENSION_BIT = 4
 LONGEST_PERIOD = 31
 START_OUTPUTS = 2
@@ -48,7 +50,7 @@ SPARE_PERIODS = 4
 # pulses and chain delays count from LOCKED_GUARD_PERIODS after the rate switch, longer than the
 # chain's delay, and the segment holds one output period and HIGH_WINDOW_S for a whole pulse.
 # The power ratio's segment holds one more output period, for a whole period of current.
-LOCKED_GUARD_PERIODS = 2
+LOCKED_GUARD_PERIODS = 3
 HIGH_WINDOW_S = 2.5e-9
 
 # Fastest-ring run lengths
