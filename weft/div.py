@@ -35,8 +35,8 @@ EDGE_S = 30e-12
 # progress at a ratio switch may mix old and new bits, and it ends within the bitwise OR of the
 # two ratios, or the chain's longest period when the range extension bit moves. A segment counts
 # from the first output edge GUARD_PERIODS after its switch, which passes over a glitch on the
-# output select and an edge that left the chain at the old rate. The chain's delay at tt is up to
-# 192 ps, one and a half periods at 8.25 GHz, and is longer at ss. The run's first segment starts
+# output select and an edge that left the chain at the old rate. The chain's delay is up to
+# 192 ps at tt and 241 ps at ss, two periods at 8.25 GHz. The run's first segment starts
 # from uic or a held ring and waits START_OUTPUTS output periods. The spare periods cover the
 # chain's delay.
 GUARD_PERIODS = 3
