@@ -207,7 +207,7 @@ Review of the changed plan
      - The benches packed onto 8 cores in 60 to 64 minutes before the model bench and the faults.
      - medium
      - One transistor run a corner serves both the count and the phase step, the divider steps through its ratios in one deck, the detector fault aims at the points near zero, and the model bench is budgeted at 15 minutes.
-     - ``.ci/run`` prints each bench's minutes. The divider bench still runs one deck a ratio, because one deck a corner would save about 15%.
+     - ``.ci/run`` prints each bench's minutes. The divider bench steps through the twelve ratios in one fastest-ring run and one source run a corner, after a short pilot that measures the ring, which saved 10 to 15% of its time, since the counted periods themselves cost most of it. The model bench takes about 15 minutes of CPU a corner.
 
 Departures from the plan
 ------------------------

@@ -124,7 +124,7 @@ Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 02dd
 
 ## Status
 
-Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts. It runs with `signoff sim signoff/pll.toml model` once its entry is in the configuration, and it is left out of the sign-off run for now because it took about an hour of CPU a corner with the DAC written out as 606 devices, and it has not been run since the DAC was written with m. The rows that are not met yet, and every part of the specification that is not built yet (the power and logic benches, the band search, the flow, two of the four planted faults, the wire-load study and the documents), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
+Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The logic decodes the DAC code into its 36 steer lines in flops, so the DAC cell holds only its sources, steers and dumps. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts. The rows that are not met yet, and every part of the specification that is not built yet (the power and logic benches, the band search, the flow, three of the four planted faults, the wire-load study and the documents), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
 
 The random jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards have no noise section, so BSIM-CMG's default flicker parameters apply to every noise figure.
 
@@ -160,12 +160,12 @@ Two commands do all the set-up on a fresh machine:
 | Bench | Source | What it measures |
 |---|---|---|
 | `vco` | transistors | Every band at DAC codes 0 and 1023, one ngspice run a band and code with solver retries: lowest and highest frequency, the overlap of adjacent bands, and the `vctl` pole in the running ring |
-| `div` | transistors | Output count of ratios 13 to 24 at 8.25 GHz and from the fastest ring, and the divided clock's high time |
+| `div` | transistors | Output count of ratios 13 to 24 at 8.25 GHz and from the fastest ring, stepped through the ratios in one run of each, and the divided clock's high time at each ratio's locked rate |
 | `pfdcp` | transistors | Pump charge per cycle against phase error from -1.5 to 1.5 ns: gain error, reversals, the slope near zero, the charge with the pump off, the UP and DN overlap and net charge at zero error, and the up and down currents' match at the top of the `vctl` range |
 | `startup` | transistors | Bias, bias line filter and ring from `enable`: the time until the ring stays within 1% of its final frequency, and the filter's noise at tt |
 | `dac` | transistors, 30 fixed mismatch seeds | Largest step and reversal between adjacent codes, each code composed from every source's current at codes 0 and 1023, with spot codes simulated directly |
 | `loop` | transistors, fitted ring | Ratio 16 from preset codes with 200 ps of phase error: lock, static phase error, reference spur over at least 128 locked cycles, and agreement with the model on a 100 ps reference step on transistors |
-| `model` | model from this corner's transistor runs, not yet in the sign-off configuration | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, detector slope, DAC step, ring noise from charge kicks and `.noise`, and current noise into `vctl` by source, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle |
+| `model` | model from this corner's transistor runs | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, detector slope, DAC step, ring noise from charge kicks and `.noise`, and current noise into `vctl` by source, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle |
 | `reset` | RTL in Icarus | Every output bit known on every cycle after reset |
 
 The loop bench runs in two parts, because the whole transistor loop costs far more than 30 minutes a corner. The settling run keeps the detector, pump, DAC, bias and flop as transistors, with the ring and divider replaced by a fit to the oscillator and divider measured at that corner. The transistor run starts from the settled code with the code held, checks the count and the sign of the correction over ten reference cycles, and then takes a reference step of about 100 ps, which is compared cycle by cycle over 16 cycles with the model started from the same state. `doc/design_review.rst` gives the reasons.
