@@ -124,3 +124,7 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Band switch inside one presets run.** The capacitor bank's released plates kept their charge after a band switch, and the ring ran 0.11% fast at ss. The band scan's runs measure only the band choice, and the fit codes start from their own operating points.
 - **Pump retry with a heavy shunt.** A pump run's retry with a 1e8 shunt gave 10.9 µA at ss, trim 6, where 1e10 and 1e11 shunts gave 13.0 µA. The pump retries now only lighten the shunt.
 - **Buffered bias filter too slow to settle.** A 300 kOhm, 10 pF filter with a buffer that drives the capacitor while the resistor is shorted cut the line's noise at 1 MHz to 1.4 times the ring diode's, but at tt the line stood 0.17 mV above its input when the switch opened, the buffer's turn-off stepped it 0.38 mV further, and its leakage drop across the larger resistor settled with a 3 µs time constant, so the ring took 564 ns to come within 1%. The cell keeps the 200 kOhm, 2 pF filter, and the noise stays open.
+- **Divider segment short of its periods.** Stepped through the ratios in one run, the first segment at ratio 13 held fewer than four counted periods at tt. The first segment also holds one output period after its guard, where the first counted edge may fall.
+- **Guard too short after a ratio switch.** An output edge that the chain launched at the old rate landed up to 192 ps at tt and 241 ps at ss after the switch, about two 8.25 GHz periods. Each segment counts from three input periods after its switch, and each locked segment from three locked periods.
+- **High time read from a start-up pulse.** The one-deck-a-ratio bench's greatest high time at ss, 1.969 ns, came from the first pulse after the `uic` start, in a period of 18 input edges at ratio 17. Ratio 17 held at ss gives 1.773 ns. The stepped bench reads only pulses well into locked operation and gave 1.871 ns at ss.
+- **A bench refused for a word in its retry line.** Once the spice runner named a stopped transient by ngspice's own words, the divider's retry line at ff carried them, and sign-off refused the whole bench although every figure was printed. The runner names the reason in plain words.
