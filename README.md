@@ -25,55 +25,61 @@ The loop is a hybrid. A reset-free detector drives a proportional charge pump in
 
 ## Results
 
-The figures below come from the CI run of 2026-12-21 on a clean clone of commit 02dd382 (`.ci/run` with an empty HOME on this 8-core machine), whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failing row is on the pending list, and the planted detector fault was caught. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
+The figures below come from the CI run of 2026-12-21 on a clean clone of commit 84b8e0a (`.ci/run` with an empty HOME on this 8-core machine), which took 33 minutes and whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failing row is on the pending list, and the planted detector fault was caught. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
 
 | Bench | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | `vco` | `fmin_ghz` | 2.300 | 1.466 | 3.689 | at most 4.0 GHz |
 | `vco` | `fmax_ghz` | 10.029 | 8.262 | 11.766 | at least 7.5 GHz |
-| `vco` | `overlap_pct` | 66.42 | 61.35 | 66.69 | at least 10 % |
-| `vco` | `vctl_pole_mhz` (running ring) | 99.7 | 76.1 | 131.6 | |
+| `vco` | `overlap_pct` | 66.43 | 61.33 | 66.69 | at least 10 % |
+| `vco` | `vctl_pole_mhz` (running ring) | 99.7 | 76.5 | 131.4 | |
 | `div` | `wrong_ratios`, `wrong_at_fastest` | 0, 0 | 0, 0 | 0, 0 | at most 0 |
-| `div` | divided clock high time (ns) | 1.289 to 1.793 | 1.296 to 1.969 | 1.230 to 1.733 | 1.2 to 2.0 ns |
-| `pfdcp` | `gain_err_pct` | 7.11 | 8.30 | 9.68 | at most 20 % |
+| `div` | divided clock high time (ns) | 1.289 to 1.793 | 1.301 to 1.871 | 1.230 to 1.733 | 1.2 to 2.0 ns |
+| `pfdcp` | `gain_err_pct` | 7.06 | 8.29 | 9.70 | at most 20 % |
 | `pfdcp` | `reversals` | 0 | 0 | 0 | at most 0 |
-| `pfdcp` | `slope_small_ratio` | 0.936 | 0.858 | 1.011 | at least 0.8 |
-| `pfdcp` | `off_charge_ratio` | 0.00051 | 0.00051 | 0.00091 | at most 0.01 |
+| `pfdcp` | `slope_small_ratio` | 0.934 | 0.858 | 1.012 | at least 0.8 |
+| `pfdcp` | `off_charge_ratio` | 0.00050 | 0.00048 | 0.00091 | at most 0.01 |
 | `pfdcp` | `overlap_ps` | 27.7 | 34.4 | 23.5 | |
-| `startup` | `settle_ns` | 37.7 | 68.6 | 16.7 | at most 102 ns |
-| `dac` | `max_step_lsb` | 31.06 | 42.69 | 21.84 | at most 1.7 LSB |
-| `dac` | `max_reversal_lsb` | 19.75 | 24.05 | 15.31 | |
+| `startup` | `settle_ns` | 37.6 | 68.3 | 16.7 | at most 102 ns |
+| `dac` | `max_step_lsb` | 29.00 | 38.40 | 21.31 | at most 1.7 LSB |
+| `dac` | `max_reversal_lsb` | 18.90 | 24.58 | 13.94 | |
 | `loop` | `locked` | 1 | 1 | 1 | at least 1 |
-| `loop` | `spe_ps` | 7.80 | 10.88 | 5.30 | at most 15 ps (stretch 8) |
-| `loop` | `spur_dbc` (locked cycles) | -58.6 (170) | -59.1 (170) | -64.1 (169) | at most -35 dBc |
-| `loop` | `model_err_pct` (100 ps step on transistors) | 4.21 | 8.07 | 5.89 | at most 20 % |
-| `loop` | `limit_tone_dbc` | -39.5 at 9.2 MHz | -37.6 at 5.5 MHz | -41.6 at 9.2 MHz | |
+| `loop` | `spe_ps` | 7.85 | 10.88 | 5.28 | at most 15 ps (stretch 8) |
+| `loop` | `spur_dbc` (locked cycles) | -58.5 (170) | -58.9 (170) | -64.0 (169) | at most -35 dBc |
+| `loop` | `model_err_pct` (100 ps step on transistors) | 4.18 | 5.79 | 5.96 | at most 20 % |
+| `loop` | `limit_tone_dbc` | -39.9 at 9.2 MHz | -37.6 at 9.2 MHz | -41.6 at 9.2 MHz | |
+| `model` | `bw_min_mhz` | 11.47 | 10.53 | 10.94 | at least 12 MHz |
+| `model` | `bw_max_mhz` | 26.25 | 26.93 | 23.28 | at most 25 MHz |
+| `model` | `peaking_db` | 2.16 | 2.17 | 2.28 | at most 1.5 dB |
+| `model` | `rj_4g0625_ps` (estimate) | 3.91 | 4.25 | 3.65 | at most 5 ps (stretch 4) |
+| `model` | `rj_7g5_ps` (estimate) | 3.26 | 4.25 | 2.95 | at most 5 ps (stretch 4) |
+| `model` | `limit_cycle_ps`, `dac_swing_lsb` | 2.98, 1 | 3.49, 1 | 2.98, 1 | |
 
-The model bench is not in the sign-off configuration and was not run on the finished blocks. The table that follows gives every row at tt from the same run.
+The table that follows gives every row at tt from the same run.
 
 <!-- results table: written by sim/results_table.py from build/signoff/pll/spec/values.csv -->
 | Row | Figure at tt | Limit | Status | Bench and source |
 |---|---|---|---|---|
 | `lock_tt` | 1 | at least 1 | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
 | `lock` | 1 | at least 1 | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `static_phase_error` | 7.802 | at most 15 ps | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `static_phase_error_stretch` | 7.802 | at most 8 ps | met at tt, missed at ss | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `ref_spur` | -58.59 | at most -35 dBc | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `model_agreement` | 4.206 | at most 20 % | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `bandwidth_min` | none | at least 12 MHz | not measured | `model`, model from this corner's transistor block runs |
-| `bandwidth_max` | none | at most 25 MHz | not measured | `model`, model from this corner's transistor block runs |
-| `peaking` | none | at most 1.5 dB | not measured | `model`, model from this corner's transistor block runs |
-| `jitter_4g0625` | none | at most 5 ps | not measured | `model`, model from this corner's transistor block runs |
-| `jitter_7g5` | none | at most 5 ps | not measured | `model`, model from this corner's transistor block runs |
-| `jitter_4g0625_stretch` | none | at most 4 ps | not measured | `model`, model from this corner's transistor block runs |
-| `jitter_7g5_stretch` | none | at most 4 ps | not measured | `model`, model from this corner's transistor block runs |
+| `static_phase_error` | 7.851 | at most 15 ps | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `static_phase_error_stretch` | 7.851 | at most 8 ps | met at tt, missed at ss | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `ref_spur` | -58.49 | at most -35 dBc | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `model_agreement` | 4.181 | at most 20 % | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `bandwidth_min` | 11.47 | at least 12 MHz | not met at tt, missed at ss and ff, pending | `model`, model from this corner's transistor block runs |
+| `bandwidth_max` | 26.25 | at most 25 MHz | not met at tt, missed at ss, pending | `model`, model from this corner's transistor block runs |
+| `peaking` | 2.155 | at most 1.5 dB | not met at tt, missed at ss and ff, pending | `model`, model from this corner's transistor block runs |
+| `jitter_4g0625` | 3.908 | at most 5 ps | met | `model`, model from this corner's transistor block runs |
+| `jitter_7g5` | 3.257 | at most 5 ps | met | `model`, model from this corner's transistor block runs |
+| `jitter_4g0625_stretch` | 3.908 | at most 4 ps | met at tt, missed at ss | `model`, model from this corner's transistor block runs |
+| `jitter_7g5_stretch` | 3.257 | at most 4 ps | met at tt, missed at ss | `model`, model from this corner's transistor block runs |
 | `cold_start` | none | at most 3 us | not measured | `model`, model from this corner's transistor block runs |
 | `rate_up` | none | at most 3 us | not measured | `model`, model from this corner's transistor block runs |
 | `rate_down` | none | at most 3 us | not measured | `model`, model from this corner's transistor block runs |
 | `logic_failures` | none | at most 0 | not measured | `logic`, model or bench not built yet |
 | `logic_cases` | none | at least 8 | not measured | `logic`, model or bench not built yet |
 | `reset_unknown` | 0 | at most 0 | met | `reset`, RTL in Icarus |
-| `reset_checked` | 1.605e+04 | at least 1 | met | `reset`, RTL in Icarus |
+| `reset_checked` | 2.44e+04 | at least 1 | met | `reset`, RTL in Icarus |
 | `flow_violations` | none | at most 0 | not measured | `flow`, model or bench not built yet |
 | `flow_derate` | none | at least 5 | not measured | `flow`, model or bench not built yet |
 | `setup_slack_slow` | none | at least 0 ps | not measured | `flow`, model or bench not built yet |
@@ -81,7 +87,7 @@ The model bench is not in the sign-off configuration and was not run on the fini
 | `setup_slack_fast` | none | at least 0 ps | not measured | `flow`, model or bench not built yet |
 | `hold_slack_fast` | none | at least 0 ps | not measured | `flow`, model or bench not built yet |
 | `power` | none | at most 12 mW | not measured | `power`, model or bench not built yet |
-| `pfdcp_linearity` | 7.109 | at most 20 % | met | `pfdcp`, transistors |
+| `pfdcp_linearity` | 7.065 | at most 20 % | met | `pfdcp`, transistors |
 | `pfdcp_monotonic` | 0 | at most 0 | met | `pfdcp`, transistors |
 | `pfdcp_points` | 21 | at least 21 | met | `pfdcp`, transistors |
 | `divider_ratios` | 0 | at most 0 | met | `div`, transistors |
@@ -89,16 +95,16 @@ The model bench is not in the sign-off configuration and was not run on the fini
 | `divider_ratios_run` | 12 | at least 12 | met | `div`, transistors |
 | `vco_fmin` | 2.3 | at most 4.0 GHz | met | `vco`, transistors |
 | `vco_fmax` | 10.03 | at least 7.5 GHz | met | `vco`, transistors |
-| `vco_overlap` | 66.42 | at least 10 % | met | `vco`, transistors |
+| `vco_overlap` | 66.43 | at least 10 % | met | `vco`, transistors |
 | `div_fb_high_min` | 1.289 | at least 1.2 ns | met | `div`, transistors |
 | `div_fb_high_max` | 1.793 | at most 2.0 ns | met | `div`, transistors |
-| `pfdcp_small_slope` | 0.9365 | at least 0.8 | met | `pfdcp`, transistors |
-| `pfdcp_pump_off` | 0.0005053 | at most 0.01 | met | `pfdcp`, transistors |
-| `bias_settle` | 37.66 | at most 102 ns | met | `startup`, transistors |
-| `dac_step` | 31.06 | at most 1.7 LSB | not met at tt, missed at ss and ff, pending | `dac`, transistors, 30 fixed mismatch seeds |
+| `pfdcp_small_slope` | 0.9336 | at least 0.8 | met | `pfdcp`, transistors |
+| `pfdcp_pump_off` | 0.0005023 | at most 0.01 | met | `pfdcp`, transistors |
+| `bias_settle` | 37.62 | at most 102 ns | met | `startup`, transistors |
+| `dac_step` | 29 | at most 1.7 LSB | not met at tt, missed at ss and ff, pending | `dac`, transistors, 30 fixed mismatch seeds |
 | `dac_seeds` | 30 | at least 30 | met | `dac`, transistors, 30 fixed mismatch seeds |
 
-Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 02dd382, 104 minutes), whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN.
+Figures from the CI run of commit 84b8e0a.
 
 | Loop figure at tt | Value |
 |---|---|
@@ -107,19 +113,19 @@ Figures from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 02dd
 | `first_state` | 4 |
 | `fine_step_cycle` | 0 |
 | `spur_cycles` | 170 |
-| `limit_tone_dbc` | -39.53 |
-| `settling_model_err_pct` | 6.207 |
-| `step_rate_err_pct` | 4.106 |
-| `step_gap_pct` | 4.206 |
+| `limit_tone_dbc` | -39.92 |
+| `settling_model_err_pct` | 6.643 |
+| `step_rate_err_pct` | 4.177 |
+| `step_gap_pct` | 4.181 |
 | `check_count_ok` | 1 |
 | `check_sign_ok` | 1 |
 | `preset_band` | 8 |
 | `preset_code` | 568 |
 | `preset_trim` | 9 |
-| `model_g` | 0.2724 |
+| `model_g` | 0.2725 |
 | `model_pole_mhz` | 102.1 |
-| `settling_minutes` | 22.97 |
-| `check_minutes` | 32.23 |
+| `settling_minutes` | 6.836 |
+| `check_minutes` | 11.31 |
 <!-- end of results table -->
 
 ## Status
@@ -172,4 +178,4 @@ The loop bench runs in two parts, because the whole transistor loop costs far mo
 
 The bias line filter's resistor is shorted by a switch while the logic is in `RESET` and `BIAS` (line `bias_fast`), so that the line settles within the 32-cycle wait, and it opens when the search starts.
 
-In the CI run named under Results (104 minutes on 8 cores), each bench took these minutes a corner: 77 to 84 for `loop`, 49 to 61 for `div`, 16 to 18 for `vco`, 20 to 21 for `pfdcp`, 12 to 16 for `startup` and 5 to 8 for `dac`, and the planted detector fault reran `pfdcp` for 18 minutes after them. These are far over the budgets of the benches' plan and over the 60-minute whole run, which `signoff/pending` records. `.ci/run` prints each bench's minutes at its end.
+In the CI run named under Results (33 minutes on 8 cores), each bench took these minutes a corner: 24 to 27 for `loop`, 10 for `model`, 14 to 16 for `div`, 5 to 6 for `vco`, 5 for `pfdcp`, 3 to 4 for `startup` and 1 for `dac`, and the planted detector fault reran `pfdcp` for 5 minutes after them. `div` and `pfdcp` are still over their budgets of 3 minutes, the loop at ff over its 25 minutes and `vco` at ss and ff over its 5, which `signoff/pending` records. `.ci/run` prints each bench's minutes at its end.
