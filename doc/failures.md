@@ -128,3 +128,8 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Guard too short after a ratio switch.** An output edge that the chain launched at the old rate landed up to 192 ps at tt and 241 ps at ss after the switch, about two 8.25 GHz periods. Each segment counts from three input periods after its switch, and each locked segment from three locked periods.
 - **High time read from a start-up pulse.** The one-deck-a-ratio bench's greatest high time at ss, 1.969 ns, came from the first pulse after the `uic` start, in a period of 18 input edges at ratio 17. Ratio 17 held at ss gives 1.773 ns. The stepped bench reads only pulses well into locked operation and gave 1.871 ns at ss.
 - **A bench refused for a word in its retry line.** Once the spice runner named a stopped transient by ngspice's own words, the divider's retry line at ff carried them, and sign-off refused the whole bench although every figure was printed. The runner names the reason in plain words.
+
+## Model rows at three corners
+
+- **Bandwidth that one trim a band cannot hold.** The ring's gain falls about 2.3 times from code 64 to code 959 in every band, so g runs from about 0.45 to 0.19 across a band, against the 2.08 times that the bandwidth rows allow. A model trial of a trim that also follows the code's upper bits holds the bandwidth at 13 to 19 MHz but raises peaking to about 5 dB, since the integral path's gain follows the ring's gain through the LSB's drift. Not fixed; the ring's gain over the DAC's range is the next change.
+- **Peaking from the integral path.** The integral path's zero lies at about a quarter of the bandwidth, which gives 2.2 dB of peaking at every corner. A model trial of a 1/64 LSB lock step gives 1.3 to 1.4 dB, and needs a sixth fractional bit in the accumulator. Not built yet.
