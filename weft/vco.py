@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weft import spice
+from weft import decks, spice
 from weft.wave import WaveError, crossings, frequency, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,8 +17,6 @@ BANDS = 16
 CODE_LOW = 0
 CODE_HIGH = 1023
 CENTRE_CODES = (396, 460, 524)
-BINARY_BITS = 5
-UNARY_CELLS = 31
 STEP_RUN = f"c{CENTRE_CODES[0]}_{CENTRE_CODES[1]}"
 TARGET_HZ = 5e9
 SETTLE_S = 1e-9
@@ -279,6 +277,10 @@ def set_params(netlist, values):
     return netlist
 
 
+# DAC line names, binary lines bitbN and unary lines unitbN
+LINE = re.compile(r"(bit|unit)b(\d+)")
+
+
 def code_levels(code, after=None, high="{vdd}"):
     """Parameters of the DAC line sources before and after the step.
 
@@ -290,10 +292,9 @@ def code_levels(code, after=None, high="{vdd}"):
     after = code if after is None else after
     values = {}
     for stage, value in (("level", code), ("after", after)):
-        for bit in range(BINARY_BITS):
-            values[f"bit_{stage}{bit}"] = high if (value >> bit) & 1 else "0"
-        for cell in range(1, UNARY_CELLS + 1):
-            values[f"unit_{stage}{cell}"] = high if value >> BINARY_BITS >= cell else "0"
+        for line, level in decks.code_bits(value).items():
+            kind, index = LINE.fullmatch(line).groups()
+            values[f"{kind}_{stage}{index}"] = "0" if level else high
     return values
 
 
