@@ -35,7 +35,9 @@ module weft_ctrl
   logic             relock;
   logic             band_override;
   logic             dac_override;
+  logic [4:0]       ratio_register;
   logic             ratio_written;
+  logic             ratio_settled;
   logic             lol_clear;
   logic [3:0]       band_value;
   logic [9:0]       code_value;
@@ -45,7 +47,7 @@ module weft_ctrl
   logic [15:0][3:0] trim_table;
 
   logic [3:0]  band;
-  logic [4:0]  bias_count;
+  logic [4:0]  wait_count;
   logic        sign;
   logic        previous_sign;
   logic        sign_seen;
@@ -54,7 +56,25 @@ module weft_ctrl
   logic [9:0]  turn_code;
   logic [9:0]  turn_mean;
   logic        band_retried;
+  logic        preset_entry;
   step_mode_t  mode;
+
+  logic        searching;
+  logic        counting;
+  logic [2:0]  search_step;
+  logic [3:0]  search_result;
+  logic [3:0]  trial_band;
+  logic [7:0]  trial_count;
+  logic [3:0]  trial_kept;
+  logic [3:0]  other_band;
+  logic        other_exists;
+  logic [7:0]  distance;
+  logic [7:0]  trial_distance;
+  logic        other_nearer;
+  logic [7:0]  chosen_distance;
+  logic [7:0]  final_distance;
+  logic        search_entry;
+  logic        gap_done;
 
   logic        accum_load;
   logic [9:0]  accum_load_code;
@@ -64,13 +84,19 @@ module weft_ctrl
   logic        window_active;
   logic        window_done;
   logic        window_pass;
-  logic [6:0]  fb_count;
-  logic [6:0]  fb_snapshot;
-  logic [6:0]  fb_window;
+  logic        window_railed;
+  logic        window_low;
+  logic [7:0]  fb_count;
+  logic [7:0]  fb_snapshot;
+  logic [7:0]  fb_window;
   logic        count_error;
   logic        code_at_rail;
+  logic        rail_event;
+  logic        rail_low;
   logic        band_can_move;
   logic        leave_lock;
+  logic        rate_change;
+  logic        in_reset;
 
   // Register block
   weft_regs registers (
@@ -79,10 +105,23 @@ module weft_ctrl
     .state         (current),
     .band_active   (band),
     .code_active   (code),
+    .preset_clear  (preset_entry),
     .enable, .preset, .relock, .band_override, .dac_override,
-    .ratio, .ratio_written, .lol_clear,
+    .ratio         (ratio_register),
+    .ratio_written, .lol_clear,
     .band_value, .code_value, .fine_select,
     .balance_limit, .span_limit, .trim_table
+  );
+
+  // Divider ratio, taken at a divided-clock edge
+  assign in_reset = current == STATE_RESET;
+
+  weft_ratio ratio_handover (
+    .clk, .rst_n, .fbclk,
+    .follow         (in_reset),
+    .ratio_register,
+    .ratio,
+    .settled        (ratio_settled)
   );
 
   // Resolve the early/late sign
@@ -129,9 +168,11 @@ module weft_ctrl
     .clk, .rst_n, .code_next, .bitb, .unitb
   );
 
-  // Lock window
+  // Window timer, shared by the search counts and the lock detector
+  assign searching     = current == STATE_SEARCH && !band_override;
   assign window_active = (current == STATE_ACQUIRE && mode == STEP_FINE && !dac_override)
-                      || current == STATE_LOCKED;
+                      || current == STATE_LOCKED
+                      || (searching && counting);
 
   weft_lock lock_window (
     .clk, .rst_n,
@@ -141,28 +182,58 @@ module weft_ctrl
     .balance_limit,
     .span_limit,
     .window_done,
-    .window_pass
+    .window_pass,
+    .window_railed,
+    .window_low
   );
 
   // Divided clock count over each window
+  // The snapshot follows the count until a window opens, so a window that opens after a band
+  // move or a gap leaves out the edges still in the synchroniser from before it.
   weft_fbcount divided_count (
     .clk, .rst_n, .fbclk,
     .count (fb_count)
   );
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)           fb_snapshot <= '0;
-    else if (window_done) fb_snapshot <= fb_count;
+    if (!rst_n)                            fb_snapshot <= '0;
+    else if (!window_active || window_done) fb_snapshot <= fb_count;
   end
 
   // Allow one count of slack, since the divided edge sits on the reference edge in lock
   assign fb_window    = fb_count - fb_snapshot;
-  assign count_error  = fb_window < 7'(WINDOW_CYCLES - 1) || fb_window > 7'(WINDOW_CYCLES + 1);
+  assign count_error  = fb_window < 8'(WINDOW_CYCLES - 1) || fb_window > 8'(WINDOW_CYCLES + 1);
   assign code_at_rail = code == 10'd0 || code == 10'd1023;
 
+  // Judge the search count
+  // A count above 64 means the ring is fast, so the bit stays set and the band is slower.
+  assign distance   = fb_window > SEARCH_TARGET ? fb_window - SEARCH_TARGET : SEARCH_TARGET - fb_window;
+  assign gap_done   = wait_count >= SEARCH_GAP - 5'd1 && (ratio_settled || wait_count == SEARCH_TIMEOUT);
+  assign trial_kept = fb_window > SEARCH_TARGET ? band : search_result;
+
+  // Pick the other band of the bracketing pair after the fourth count
+  // The fourth trial is always one band of the pair, the kept band or the one above it.
+  assign other_exists = fb_window > SEARCH_TARGET ? band != 4'd15 : 1'b1;
+  assign other_band   = fb_window > SEARCH_TARGET ? band + 4'd1 : band - 4'd1;
+
+  // Keep the nearer of the pair, and the slower band on a tie
+  assign trial_distance  = trial_count > SEARCH_TARGET ? trial_count - SEARCH_TARGET
+                                                       : SEARCH_TARGET - trial_count;
+  assign other_nearer    = band > trial_band ? distance <= trial_distance : distance < trial_distance;
+  assign chosen_distance = other_nearer ? distance : trial_distance;
+  assign final_distance  = search_step == 3'd3 ? distance : chosen_distance;
+
   // Judge rail and lock events
-  assign band_can_move = code == 10'd0 ? band != 4'd15 : band != 4'd0;
-  assign leave_lock    = ratio_written || code_at_rail || (window_done && count_error);
+  // A settled window inside the rail margin in ACQUIRE counts as railed.
+  assign rail_event    = railed || window_railed;
+  assign rail_low      = railed ? code == 10'd0 : window_low;
+  assign band_can_move = !band_override && (rail_low ? band != 4'd15 : band != 4'd0);
+  assign leave_lock    = code_at_rail || (window_done && count_error);
+  assign rate_change   = ratio_written && current != STATE_RESET && current != STATE_BIAS
+                      && current != STATE_FAIL;
+  assign preset_entry  = enable && current == STATE_BIAS && preset && (relock || wait_count == 5'd31);
+  assign search_entry  = rate_change || (current == STATE_LOCKED && leave_lock)
+                      || (current == STATE_BIAS && !preset && wait_count == 5'd31);
 
   // Reload the accumulator on entry and under override
   always_comb begin
@@ -174,22 +245,14 @@ module weft_ctrl
       unique case (current)
         STATE_RESET:  accum_load = 1'b1;
         STATE_BIAS:   accum_load = 1'b1;
-        STATE_SEARCH: begin
+        STATE_SEARCH, STATE_TRIM: begin
           accum_load      = 1'b1;
           accum_load_code = CENTRE_CODE;
         end
         STATE_ACQUIRE: begin
-          if (railed && !band_retried && band_can_move) begin
-            accum_load      = 1'b1;
-            accum_load_code = CENTRE_CODE;
-          end else if (reversal && (reversals == 4'd3 || reversals == 4'd7)) begin
+          if (reversal && (reversals == 4'd3 || reversals == 4'd7)) begin
             accum_load      = 1'b1;
             accum_load_code = turn_mean;
-          end
-        end
-        STATE_LOCKED: begin
-          if (leave_lock && preset) begin
-            accum_load = 1'b1;
           end
         end
         default: ;
@@ -201,59 +264,82 @@ module weft_ctrl
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       current       <= STATE_RESET;
-      bias_count    <= '0;
+      wait_count    <= '0;
       band          <= '0;
-      trim          <= '0;
       reversals     <= '0;
       turn_code     <= CENTRE_CODE;
       previous_sign <= 1'b0;
       sign_seen     <= 1'b0;
       band_retried  <= 1'b0;
+      counting      <= 1'b0;
+      search_step   <= '0;
+      search_result <= '0;
+      trial_band    <= '0;
+      trial_count   <= '0;
       lol           <= 1'b0;
       cal_fail      <= 1'b0;
     end else if (!enable) begin
       current       <= STATE_RESET;
-      bias_count    <= '0;
+      wait_count    <= '0;
       reversals     <= '0;
       sign_seen     <= 1'b0;
       band_retried  <= 1'b0;
+      counting      <= 1'b0;
       lol           <= 1'b0;
       cal_fail      <= 1'b0;
     end else begin
       if (lol_clear) lol <= 1'b0;
-      if (band_override) band <= band_value;
 
       unique case (current)
         STATE_RESET: begin
           current    <= STATE_BIAS;
-          bias_count <= '0;
+          wait_count <= '0;
         end
 
+        // Start a preset entry at the fine step, because its code is already near lock
         STATE_BIAS: begin
-          bias_count <= bias_count + 5'd1;
-          if ((preset && relock) || bias_count == 5'd31) begin
-            // Start a preset entry at the fine step, because its code is already near lock
-            if (preset) begin
-              band      <= band_value;
-              trim      <= trim_table[band_value];
-              reversals <= 4'd8;
-              current   <= STATE_ACQUIRE;
-            end else begin
-              reversals <= '0;
-              current   <= STATE_SEARCH;
-            end
-            sign_seen <= 1'b0;
+          wait_count <= wait_count + 5'd1;
+          if (preset_entry) begin
+            band         <= band_value;
+            reversals    <= 4'd8;
+            sign_seen    <= 1'b0;
+            band_retried <= 1'b0;
+            current      <= STATE_ACQUIRE;
           end
         end
 
-        // Keep the written band until the band search is in place
         STATE_SEARCH: begin
-          band    <= band_value;
-          current <= STATE_TRIM;
+          if (!searching) begin
+            band     <= band_value;
+            counting <= 1'b0;
+            current  <= STATE_TRIM;
+          end else if (!counting) begin
+            wait_count <= wait_count + 5'd1;
+            if (gap_done) counting <= 1'b1;
+          end else if (window_done) begin
+            counting    <= 1'b0;
+            wait_count  <= '0;
+            search_step <= search_step + 3'd1;
+            if (search_step < 3'd3) begin
+              search_result <= trial_kept;
+              band          <= trial_kept | (4'd4 >> search_step);
+            end else if (search_step == 3'd3 && other_exists) begin
+              trial_band  <= band;
+              trial_count <= fb_window;
+              band        <= other_band;
+            end else begin
+              if (search_step != 3'd3 && !other_nearer) band <= trial_band;
+              if (final_distance > SEARCH_RANGE) begin
+                cal_fail <= 1'b1;
+                current  <= STATE_FAIL;
+              end else begin
+                current <= STATE_TRIM;
+              end
+            end
+          end
         end
 
         STATE_TRIM: begin
-          trim      <= trim_table[band];
           reversals <= '0;
           sign_seen <= 1'b0;
           current   <= STATE_ACQUIRE;
@@ -269,9 +355,9 @@ module weft_ctrl
             end
           end
 
-          if (railed) begin
+          if (rail_event) begin
             if (!band_retried && band_can_move) begin
-              band         <= code == 10'd0 ? band + 4'd1 : band - 4'd1;
+              band         <= rail_low ? band + 4'd1 : band - 4'd1;
               band_retried <= 1'b1;
               current      <= STATE_TRIM;
             end else begin
@@ -284,22 +370,26 @@ module weft_ctrl
         end
 
         STATE_LOCKED: begin
-          if (leave_lock) begin
-            lol       <= !ratio_written;
-            reversals <= '0;
-            sign_seen <= 1'b0;
-            if (preset) begin
-              band    <= band_value;
-              trim    <= trim_table[band_value];
-              current <= STATE_ACQUIRE;
-            end else begin
-              current <= STATE_SEARCH;
-            end
-          end
+          if (leave_lock) lol <= 1'b1;
         end
 
         default: ;
       endcase
+
+      // Start the search after BIAS, and restart it on a rate change or a loss of lock
+      if (search_entry) begin
+        current       <= STATE_SEARCH;
+        band          <= SEARCH_FIRST_BAND;
+        search_result <= '0;
+        search_step   <= '0;
+        counting      <= 1'b0;
+        wait_count    <= '0;
+        band_retried  <= 1'b0;
+        reversals     <= '0;
+        sign_seen     <= 1'b0;
+      end
+
+      if (band_override) band <= band_value;
     end
   end
 
@@ -308,10 +398,11 @@ module weft_ctrl
     for (int i = 0; i < 15; i++) seg[i] = band > 4'(i);
   end
 
-  assign cp_en    = current == STATE_ACQUIRE || current == STATE_LOCKED;
-  assign bias_en  = current != STATE_RESET;
+  assign trim      = trim_table[band];
+  assign cp_en     = current == STATE_ACQUIRE || current == STATE_LOCKED;
+  assign bias_en   = current != STATE_RESET;
   assign bias_fast = current == STATE_RESET || current == STATE_BIAS;
-  assign lock     = current == STATE_LOCKED;
-  assign state    = current;
+  assign lock      = current == STATE_LOCKED;
+  assign state     = current;
 
 endmodule

@@ -4,13 +4,13 @@ module weft_fbcount (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       fbclk,
-  output logic [6:0] count
+  output logic [7:0] count
 );
 
-  logic [6:0] fb_binary;
-  logic [6:0] fb_gray;
-  logic [6:0] sync_first;
-  logic [6:0] sync_second;
+  logic [7:0] fb_binary;
+  logic [7:0] fb_gray;
+  logic [7:0] sync_first;
+  logic [7:0] sync_second;
 
   // Count divided edges in Gray code
   always_ff @(posedge fbclk or negedge rst_n) begin
@@ -18,8 +18,8 @@ module weft_fbcount (
       fb_binary <= '0;
       fb_gray   <= '0;
     end else begin
-      fb_binary <= fb_binary + 7'd1;
-      fb_gray   <= (fb_binary + 7'd1) ^ ((fb_binary + 7'd1) >> 1);
+      fb_binary <= fb_binary + 8'd1;
+      fb_gray   <= (fb_binary + 8'd1) ^ ((fb_binary + 8'd1) >> 1);
     end
   end
 
@@ -36,7 +36,7 @@ module weft_fbcount (
 
   // Convert back to binary
   always_comb begin
-    for (int i = 0; i < 7; i++) count[i] = ^(sync_second >> i);
+    for (int i = 0; i < 8; i++) count[i] = ^(sync_second >> i);
   end
 
 endmodule

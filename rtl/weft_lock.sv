@@ -11,7 +11,9 @@ module weft_lock
   input  logic [7:0] balance_limit,
   input  logic [7:0] span_limit,
   output logic       window_done,
-  output logic       window_pass
+  output logic       window_pass,
+  output logic       window_railed,
+  output logic       window_low
 );
 
   logic [5:0] cycle_count;
@@ -25,6 +27,8 @@ module weft_lock
   logic [9:0] max_total;
   logic [7:0] imbalance;
   logic [9:0] spread;
+  logic       settled;
+  logic       in_margin;
 
   // Fold in the present cycle
   assign early_total = early_count + {6'd0, early};
@@ -37,11 +41,13 @@ module weft_lock
   assign spread    = max_total - min_total;
 
   assign window_done = active && (cycle_count == 6'(WINDOW_CYCLES - 1));
-  assign window_pass = window_done
-                    && (imbalance <= balance_limit)
-                    && (spread <= {2'b0, span_limit})
-                    && (min_total >= RAIL_MARGIN)
-                    && (max_total <= 10'd1023 - RAIL_MARGIN);
+  assign settled     = (imbalance <= balance_limit) && (spread <= {2'b0, span_limit});
+  assign in_margin      = (min_total >= RAIL_MARGIN) && (max_total <= 10'd1023 - RAIL_MARGIN);
+
+  // A settled window in_margin the rail margin counts as railed
+  assign window_pass   = window_done && settled && in_margin;
+  assign window_railed = window_done && settled && !in_margin;
+  assign window_low    = min_total < RAIL_MARGIN;
 
   // Restart the window whenever the fine step is not in use
   always_ff @(posedge clk or negedge rst_n) begin

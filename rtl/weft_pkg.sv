@@ -31,6 +31,10 @@ package weft_pkg;
   localparam logic [4:0] ADDR_BALANCE = 5'h07;
   localparam logic [4:0] ADDR_SPAN    = 5'h08;
 
+  // STATUS bits
+  localparam int STATUS_LOL         = 1;
+  localparam int STATUS_WRITE_ERROR = 3;
+
   // DAC log-centre code
   localparam logic [9:0] CENTRE_CODE = 10'd460;
 
@@ -56,5 +60,15 @@ package weft_pkg;
   // Lock window and rail margin
   localparam int WINDOW_CYCLES = 64;
   localparam logic [9:0] RAIL_MARGIN = 10'd64;
+
+  // Band search
+  // A band step of about 10% is 6 counts of 64, so the nearer band of a bracketing pair counts
+  // within about 3 of 64. A count more than 6 away means that no band reaches, since the DAC
+  // moves the ring by about 10% inside the rail margin.
+  localparam logic [3:0] SEARCH_FIRST_BAND = 4'd8;
+  localparam logic [7:0] SEARCH_TARGET     = 8'd64;
+  localparam logic [7:0] SEARCH_RANGE      = 8'd6;
+  localparam logic [4:0] SEARCH_GAP        = 5'd8;
+  localparam logic [4:0] SEARCH_TIMEOUT    = 5'd31;
 
 endpackage

@@ -17,6 +17,7 @@ module weft_regs
   input  state_t           state,
   input  logic [3:0]       band_active,
   input  logic [9:0]       code_active,
+  input  logic             preset_clear,
 
   // Settings
   output logic             enable,
@@ -35,11 +36,30 @@ module weft_regs
   output logic [15:0][3:0] trim_table
 );
 
-  logic ratio_valid;
+  logic       write_valid;
+  logic       write_error;
+  logic [7:0] code_low;
 
-  assign ratio_valid = wdata[4:0] >= RATIO_MIN && wdata[4:0] <= RATIO_MAX && wdata[7:5] == 3'd0;
+  // Judge a write against its field's range
+  always_comb begin
+    unique casez (addr)
+      ADDR_CONTROL: write_valid = wdata[7:5] == 3'd0;
+      ADDR_RATIO:   write_valid = wdata >= 8'(RATIO_MIN) && wdata <= 8'(RATIO_MAX);
+      ADDR_STATUS:  write_valid = 1'b1;
+      ADDR_BAND:    write_valid = wdata <= 8'd15;
+      ADDR_CODE_LO: write_valid = 1'b1;
+      ADDR_CODE_HI: write_valid = wdata <= 8'd3;
+      ADDR_STEP:    write_valid = wdata <= 8'd3;
+      ADDR_BALANCE: write_valid = 1'b1;
+      ADDR_SPAN:    write_valid = 1'b1;
+      5'b1????:     write_valid = wdata <= 8'd15;
+      default:      write_valid = 1'b0;
+    endcase
+  end
 
   // Write port
+  // The low code byte waits in code_low, and the code is committed whole on the write of its
+  // upper byte, so an override never passes through a half-written code.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable        <= 1'b0;
@@ -50,7 +70,9 @@ module weft_regs
       ratio         <= RATIO_RESET;
       ratio_written <= 1'b0;
       lol_clear     <= 1'b0;
+      write_error   <= 1'b0;
       band_value    <= 4'd0;
+      code_low      <= CENTRE_CODE[7:0];
       code_value    <= CENTRE_CODE;
       fine_select   <= 2'd2;
       balance_limit <= 8'd16;
@@ -59,7 +81,11 @@ module weft_regs
     end else begin
       ratio_written <= 1'b0;
       lol_clear     <= 1'b0;
-      if (we) begin
+      if (preset_clear) preset <= 1'b0;
+
+      if (we && !write_valid) begin
+        write_error <= 1'b1;
+      end else if (we) begin
         unique casez (addr)
           ADDR_CONTROL: begin
             enable        <= wdata[0];
@@ -67,17 +93,19 @@ module weft_regs
             relock        <= wdata[2];
             band_override <= wdata[3];
             dac_override  <= wdata[4];
+            if (enable && !wdata[0]) write_error <= 1'b0;
           end
           ADDR_RATIO: begin
-            if (ratio_valid) begin
-              ratio         <= wdata[4:0];
-              ratio_written <= 1'b1;
-            end
+            ratio         <= wdata[4:0];
+            ratio_written <= 1'b1;
           end
-          ADDR_STATUS:  lol_clear <= wdata[1];
+          ADDR_STATUS: begin
+            lol_clear <= wdata[STATUS_LOL];
+            if (wdata[STATUS_WRITE_ERROR]) write_error <= 1'b0;
+          end
           ADDR_BAND:    band_value <= wdata[3:0];
-          ADDR_CODE_LO: code_value[7:0] <= wdata;
-          ADDR_CODE_HI: code_value[9:8] <= wdata[1:0];
+          ADDR_CODE_LO: code_low <= wdata;
+          ADDR_CODE_HI: code_value <= {wdata[1:0], code_low};
           ADDR_STEP:    fine_select <= wdata[1:0];
           ADDR_BALANCE: balance_limit <= wdata;
           ADDR_SPAN:    span_limit <= wdata;
@@ -93,7 +121,7 @@ module weft_regs
     unique casez (addr)
       ADDR_CONTROL: rdata = {3'b0, dac_override, band_override, relock, preset, enable};
       ADDR_RATIO:   rdata = {3'b0, ratio};
-      ADDR_STATUS:  rdata = {1'b0, state, 1'b0, cal_fail, lol, lock};
+      ADDR_STATUS:  rdata = {1'b0, state, write_error, cal_fail, lol, lock};
       ADDR_BAND:    rdata = {4'b0, band_active};
       ADDR_CODE_LO: rdata = code_active[7:0];
       ADDR_CODE_HI: rdata = {6'b0, code_active[9:8]};

@@ -59,7 +59,7 @@ start=$(date +%s)
   cd "$outdir"
   ngspice vlnggen -- --timing --timescale 1ns/1ps --top-module weft_cosim \
     "$root/rtl/weft_pkg.sv" "$root/rtl/weft_accum.sv" "$root/rtl/weft_fbcount.sv" \
-    "$root/rtl/weft_lock.sv" "$root/rtl/weft_regs.sv" "$root/rtl/weft_dac_decode.sv" \
+    "$root/rtl/weft_lock.sv" "$root/rtl/weft_regs.sv" "$root/rtl/weft_ratio.sv" "$root/rtl/weft_dac_decode.sv" \
     "$root/rtl/weft_ctrl.sv" \
     "$outdir/weft_cosim.v"
 ) > "$outdir/build.log" 2>&1 || true

@@ -12,7 +12,7 @@ SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 PRESET = "band 7\ntrim 9\ncode 500\nratio 16\nstep 3\n"
 PRODUCT_SOURCES = [
     ROOT / "rtl" / name
-    for name in ("weft_pkg.sv", "weft_accum.sv", "weft_fbcount.sv", "weft_lock.sv", "weft_regs.sv", "weft_dac_decode.sv",
+    for name in ("weft_pkg.sv", "weft_accum.sv", "weft_fbcount.sv", "weft_lock.sv", "weft_regs.sv", "weft_ratio.sv", "weft_dac_decode.sv",
                  "weft_ctrl.sv")
 ]
 LOG_LINE = re.compile(r"^cycle (\d+) code (\d+) state (\d) early ([01])$")
@@ -154,35 +154,105 @@ def test_accumulator_bench(tmp_path):
 def test_sequencer_bench(tmp_path):
     values = run_icarus_bench(tmp_path, PRODUCT_SOURCES, "weft_ctrl_tb.sv")
     assert values["failures"] == 0
-    assert values["checks"] == 16
+    assert values["checks"] == 17
 
 
 
 
-def run_reset_bench(*defines):
+RESET_DIR = ROOT / "tests" / "reset"
+
+
+def patched_rtl(tmp_path, patch_name):
+    """Copy the product RTL and apply one deliberate test bug to the copy."""
+    require_tool("patch")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    patch = RESET_DIR / patch_name
+    print(f"applying {patch_name} to a copy in {tmp_path}")
+    result = subprocess.run(
+        ["patch", "-p1", "--batch", "--forward", "-d", str(tmp_path), "-i", str(patch)],
+        capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 0, f"the planted bug no longer applies: {result.stdout}{result.stderr}"
+    return tmp_path / "rtl"
+
+
+def run_reset_bench(rtl=None):
     require_tool("iverilog")
     require_tool("vvp")
-    print(f"running the reset bench {' '.join(defines)}")
+    require_tool("yosys")
+    arguments = [] if rtl is None else [str(rtl)]
+    print(f"running the reset bench on {rtl or 'the product RTL'}")
     result = subprocess.run(
-        ["bash", str(ROOT / "tests" / "reset" / "run_reset.sh"), *defines],
+        ["bash", str(RESET_DIR / "run_reset.sh"), *arguments],
         capture_output=True, text=True, timeout=300,
     )
     return result, figures(result.stdout)
+
+
+def run_flop_check(rtl):
+    require_tool("yosys")
+    print(f"running the flop check on {rtl}")
+    return subprocess.run(
+        ["bash", str(RESET_DIR / "check_flops.sh"), str(rtl)],
+        capture_output=True, text=True, timeout=300,
+    )
 
 
 def test_reset_bench_checks_every_output_bit():
     result, values = run_reset_bench()
     print(f"reset figures: {values}")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "unknown_outputs" in values
-    assert values["checked_outputs"] == 321 * 76
+    assert values["unknown_outputs"] == 0
+    assert values["checked_outputs"] == 683 * 76
+    assert "all with an asynchronous reset" in result.stdout
 
 
-def test_reset_bench_catches_a_missing_reset():
-    result, values = run_reset_bench("-DWITHOUT_RESET")
-    print(f"reset figures without reset: {values}")
+def test_reset_bench_fails_on_a_removed_reset(tmp_path):
+    result, values = run_reset_bench(patched_rtl(tmp_path, "reset_removed.patch"))
+    print(f"reset figures with the reset removed: {values}")
+    assert result.returncode != 0, result.stdout + result.stderr
+    assert values["checked_outputs"] == 683 * 76
+    assert values["unknown_outputs"] >= 36
+    assert "unknown after reset" in result.stderr
+
+
+def test_reset_bench_fails_when_it_cannot_compile(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    (rtl / "weft_lock.sv").write_text("module weft_lock (\n")
+    result, values = run_reset_bench(rtl)
+    assert result.returncode != 0, result.stdout + result.stderr
+    assert "unknown_outputs" not in values
+
+
+def test_flop_check_passes_the_product_rtl():
+    result = run_flop_check(ROOT / "rtl")
+    print(result.stdout)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert values["unknown_outputs"] > 1000
+    match = re.search(r"check_flops: (\d+) register cells", result.stdout)
+    assert match and int(match.group(1)) > 50, result.stdout
+
+
+@pytest.mark.parametrize(
+    "patch_name, cell",
+    [("flop_without_reset.patch", "sync_first"), ("latch.patch", "weft_ctrl/$"), ("reset_removed.patch", "dac_decode")],
+    ids=["flop_without_reset", "latch", "decode_reset_removed"],
+)
+def test_flop_check_fails_on_a_planted_bug(tmp_path, patch_name, cell):
+    result = run_flop_check(patched_rtl(tmp_path, patch_name))
+    print(result.stdout + result.stderr)
+    assert result.returncode != 0
+    assert "selection is not empty" in result.stderr
+    assert cell in result.stderr
+
+
+def test_flop_check_fails_on_a_missing_file(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    (rtl / "weft_ratio.sv").unlink()
+    result = run_flop_check(rtl)
+    assert result.returncode != 0
+    assert "weft_ratio.sv is missing" in result.stderr
 
 
 def test_product_rtl_reads_in_verilator_and_yosys(tmp_path):

@@ -139,8 +139,8 @@ module weft_ctrl_tb;
 
     // Loss of lock when the divided clock stops
     divided_on = 1'b0;
-    cycles_to_state(STATE_ACQUIRE, 140, count);
-    expect_true("divided clock loss drops lock and sets lol", lol && !lock && count < 140);
+    cycles_to_state(STATE_SEARCH, 140, count);
+    expect_true("divided clock loss drops lock, sets lol and searches", lol && !lock && count < 140);
     write_register(ADDR_STATUS, 8'h02);
     @(negedge clk);
     expect_true("lol cleared by writing one", !lol);
@@ -152,10 +152,14 @@ module weft_ctrl_tb;
     expect_true($sformatf("BIAS wait of 32 cycles (%0d)", count), count >= 32 && count <= 34);
 
     // Normal start through SEARCH and TRIM
+    // The divided clock here gives 64 edges in every window, so the search ends on a tie between
+    // bands 1 and 0 and keeps the slower band 1.
     start_case("normal start", 470.0, 9, 300, 3);
+    write_register(5'h11, 8'd3);
     write_register(ADDR_CONTROL, 8'b0000_0001);
-    cycles_to_state(STATE_TRIM, 60, count);
+    cycles_to_state(STATE_TRIM, 500, count);
     expect_true("SEARCH then TRIM", state_t'(state) == STATE_TRIM);
+    expect_true("search keeps band 1 on a tie", seg == 15'b000_0000_0000_0001);
     @(posedge clk);
     #0.1 expect_true("TRIM loads trim[band]", trim == 4'd3 && state_t'(state) == STATE_ACQUIRE);
     cycles_to_state(STATE_LOCKED, 600, count);
@@ -172,7 +176,7 @@ module weft_ctrl_tb;
       count++;
     end
     expect_true("cal_fail raised", cal_fail && state_t'(state) == STATE_FAIL);
-    expect_true("band retried one step faster", seg == 15'b000_0000_0000_0111);
+    expect_true("band retried one step faster", seg == 15'b000_0000_0000_0000);
     expect_true("lock never asserted", !lock_seen);
     expect_true($sformatf("DAC lines decode the code on every cycle (%0d errors)", line_errors),
                 line_errors == 0);

@@ -91,9 +91,7 @@ module weft_reset_tb;
 
     // Assert reset from an unknown start
     #5;
-`ifndef WITHOUT_RESET
     rst_n = 1'b0;
-`endif
     #0.1 checking = 1'b1;
     wait_cycles(3);
     #0.5 rst_n = 1'b1;
@@ -108,19 +106,20 @@ module weft_reset_tb;
     wait_cycles(120);
     $display("preset run ends in state %0d", state);
 
-    // Normal start through BIAS, SEARCH and TRIM
+    // Normal start through BIAS, the band search and TRIM
     write_register(ADDR_CONTROL, 8'b0000_0000);
     write_register(ADDR_STEP, 8'd3);
     write_register(ADDR_CONTROL, 8'b0000_0001);
-    wait_cycles(160);
+    wait_cycles(500);
     $display("normal run ends in state %0d", state);
 
-    // Overrides and a ratio write
+    // Overrides, a refused write and a ratio write
     write_register(ADDR_CONTROL, 8'b0001_1001);
     wait_cycles(10);
+    write_register(ADDR_BAND, 8'h10);
     write_register(ADDR_RATIO, 8'd24);
-    write_register(ADDR_STATUS, 8'h02);
-    wait_cycles(10);
+    write_register(ADDR_STATUS, 8'h0A);
+    wait_cycles(30);
 
     checking = 1'b0;
     $display("checked_outputs = %0d", checked_outputs);
