@@ -159,6 +159,53 @@ def test_sequencer_bench(tmp_path):
 
 
 
+REPAIR_CASES = {
+    "rail_margin": 16,
+    "rail_margin_fail": 6,
+    "search": 20,
+    "search_fail": 6,
+    "ratio_handover": 9,
+    "lol_sticky": 6,
+    "retry_each_acquisition": 2,
+    "code_commit": 3,
+    "trim_follows": 3,
+    "write_refused": 24,
+    "preset_cleared": 2,
+    "lock_loss": 6,
+}
+
+
+@pytest.fixture(scope="module")
+def repairs_image(tmp_path_factory):
+    require_tool("iverilog")
+    image = tmp_path_factory.mktemp("repairs") / "repairs.vvp"
+    print("compiling weft_repairs_tb.sv with Icarus")
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), *map(str, PRODUCT_SOURCES), str(ROOT / "rtl" / "sim" / "weft_repairs_tb.sv")],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert build.returncode == 0, build.stdout + build.stderr
+    return image
+
+
+@pytest.mark.parametrize("case, checks", list(REPAIR_CASES.items()), ids=list(REPAIR_CASES))
+def test_repairs_bench(repairs_image, case, checks):
+    require_tool("vvp")
+    print(f"running weft_repairs_tb.sv case {case}")
+    run = subprocess.run(["vvp", "-n", str(repairs_image), f"+case={case}"], capture_output=True, text=True, timeout=300)
+    print(run.stdout)
+    assert run.returncode == 0, run.stdout + run.stderr
+    values = figures(run.stdout)
+    assert values["failures"] == 0, run.stdout
+    assert values["checks"] == checks
+
+
+def test_repairs_bench_refuses_an_unknown_case(repairs_image):
+    run = subprocess.run(["vvp", "-n", str(repairs_image), "+case=nocase"], capture_output=True, text=True, timeout=60)
+    assert "unknown case nocase" in run.stdout + run.stderr
+    assert "checks = " not in run.stdout
+
+
 RESET_DIR = ROOT / "tests" / "reset"
 
 
