@@ -24,7 +24,7 @@ First reading
      - At ss, band 1 counts 63 at ratio 20 and is judged slow, so the binary search keeps band 0, the DAC rails at 6.45 GHz and ``cal_fail`` is raised although band 1 would lock.
      - high
      - A fifth count on the other band of the bracketing pair keeps the band whose count is nearer 64. The DAC starts at its log-centre code, one band retry toward the rail precedes ``cal_fail``, and lock needs the code 64 LSB from either rail.
-     - Logic-bench cases at 0.875 and 1.13 of a band's mid-code frequency and the model's cold-start sweep. Both come with the band search and the logic bench, which are not built yet.
+     - The repairs testbench's ``search`` case (bands 5, 11, 0 and 15 picked at code 460) and the sequencer testbench's tie between bands 1 and 0. The logic-bench cases at 0.875 and 1.13 of a band's mid-code frequency and the model's cold-start sweep come with the logic bench.
    * - R3
      - The sampled loop's bandwidth is -ln(1 - g) f_ref/2 pi, so g = 0.36 gives 22.5 MHz, not 18. With a fixed pump current g also moves 1.5 times across one band's DAC range.
      - high
@@ -83,13 +83,13 @@ Each case below was read from the plan and then run on the shortest bench that s
    * - C3
      - Declaring loss of lock after 32 equal signs trips on a 0.1% supply step, which the proportional path holds with an 11 ps error while the 1/32 LSB step needs 128 cycles to correct it.
      - Loss of lock comes from a divided-clock count error over the lock window or from a railed DAC. Lock needs a full window at the fine step.
-     - The logic's sequencer testbench (lock held for 300 cycles, loss on a stopped divided clock). The logic bench's loss-of-lock case comes with the logic bench.
+     - The logic's sequencer testbench (lock held for 300 cycles, loss on a stopped divided clock) and the repairs testbench's ``lock_loss`` case (a 4% step tracked through 399 equal signs, loss at a rail and on a 40% step). The logic bench's loss-of-lock case comes with the logic bench.
      - Fixed in the logic.
    * - C4
      - With no pump enable, the live pump pulls a band that runs 12% fast to the target with a 1.3 ns error, so the search keeps the wrong band and acquisition never ends.
      - The pump has an enable, which the logic holds low outside ``ACQUIRE`` and ``LOCKED``. The rule that a code within 64 LSB of a rail counts as railed in ``ACQUIRE`` comes with the band search.
-     - The ``pfdcp`` bench's runs with the pump off at plus and minus 1 ns (``off_charge_fc``).
-     - Enable fixed. The railed rule is not built yet and is on the pending list under ``band-search``.
+     - The ``pfdcp`` bench's runs with the pump off at plus and minus 1 ns (``off_charge_fc``), and the repairs testbench's ``rail_margin`` and ``rail_margin_fail`` cases.
+     - Fixed in the pump and the logic (L1 below).
    * - C5
      - A constant-gm bias with a fixed resistor raises its current 1.7 times from -40 to 125 °C, which would rail the DAC of a running link after the band is fixed.
      - A threshold-referenced core, whose current falls with temperature, is summed with the constant-gm core.
@@ -197,7 +197,7 @@ Review of the changed plan
      - Locked at ratio 13 after a preset start with ``preset`` still set, a write of ratio 24 re-enters ``ACQUIRE`` from the old band and ``cal_fail`` follows.
      - high
      - ``preset`` is cleared at its ``ACQUIRE`` entry.
-     - Not built yet. It comes with the logic bench and stays on the pending list.
+     - The repairs testbench's ``preset_cleared`` case (L9 below). The logic-bench case that writes 24 after a preset start at 13 comes with the logic bench.
    * - P4
      - With 15 mV on every device, a 5 + 5 segmented DAC still has a boundary step sigma of 2.7 LSB, and a +3σ step of 9 LSB gives a 21 ps limit cycle.
      - medium
@@ -226,3 +226,63 @@ Departures from the plan
      - medium
      - The logic decodes the code in flops (``weft_dac_decode``) into five binary lines ``bitb[4:0]`` and 31 unary lines ``unitb[31:1]``, each active low. ``bitb[b]`` is low when code bit b is set, and ``unitb[i]`` is low when ``code[9:5]`` is at least i. The lines change on the same clock edge as the code, so no cycle is added. The DAC's ports are ``bitb0..bitb4 unitb1..unitb31 vbp vctl vdd vss``, and the code stays in the logic for read-back and the lock detector.
      - The decode testbench walks all 1024 codes both ways against written-out lines at 0, 31, 32, 511, 512 and 1023, a planted off-by-one in the unary decode gives 1989 mismatches, the reset test checks all 76 output bits, and the benches at tt gave the earlier figures (``vco`` fmin 2.300 GHz, ``loop`` locked with 7.73 ps).
+
+Review of the landed control logic
+----------------------------------
+
+The RTL was read against the plan's control logic once the sequencer, accumulator and registers had landed. Each case below was run on the previous RTL in Icarus and seen to fail, and the case named under "Covered by" passes on the repaired RTL. The cases are in ``rtl/sim/weft_repairs_tb.sv`` unless another file is named, and ``tests/test_rtl.py`` runs them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A lock point at code 975, 990, 45 or 30 settles inside the 64-LSB rail margin, so every window fails the margin test and the sequencer was still in ``ACQUIRE`` after 20,000 cycles.
+     - high
+     - A settled window (balance and span within their limits) with the code inside the margin counts as railed, which leads to the band retry and then to ``cal_fail``.
+     - ``rail_margin`` (all four codes lock after one retry) and ``rail_margin_fail`` (bands of equal frequency end in ``FAIL`` without lock).
+   * - L2
+     - A ratio write outside ``LOCKED`` was lost, because its one-cycle pulse was read only in ``LOCKED``, and the divider took the register at once at a reference edge.
+     - high
+     - RATIO holds the written value, and a toggle handshake, synchronised both ways, hands it to the divider at a divided-clock edge. A write in ``SEARCH``, ``TRIM``, ``ACQUIRE`` or ``LOCKED`` restarts the search, and the search counts only once the divider has the new ratio. In ``RESET`` the output follows the register.
+     - ``ratio_handover`` (writes in ``RESET``, ``ACQUIRE``, ``SEARCH`` and ``TRIM``, lock at the last ratio, and every change of ``ratio`` at a divided-clock edge).
+   * - L3
+     - The reset test could not fail. ``run_reset.sh`` exited 0 whatever the count, and with the reset of the DAC line flops removed it printed 36 unknown outputs and exited 0.
+     - high
+     - The script exits non-zero on any unknown output bit and runs a Yosys check (``check_flops.sh``) that every register has an asynchronous reset and that no latch or memory is inferred. The bench fails when either check fails or cannot run.
+     - ``tests/test_rtl.py``: the reset bench with ``reset_removed.patch`` applied to a copy must fail, and the flop check must fail on ``flop_without_reset.patch`` and ``latch.patch``.
+   * - L4
+     - A ratio write in ``LOCKED`` cleared a sticky ``lol`` (``lol <= !ratio_written``).
+     - medium
+     - ``lol`` is set only on a loss of lock and cleared only through STATUS or by clearing ``enable``.
+     - ``lol_sticky``.
+   * - L5
+     - The band retry was used once per enable, so a second acquisition after a rate change railed into ``cal_fail`` although one band step would lock.
+     - medium
+     - The retry is allowed once in each acquisition. Each entry to ``SEARCH`` and each preset entry starts a new one.
+     - ``retry_each_acquisition``.
+   * - L6
+     - A 10-bit code written as two bytes under override passed through the half-written value, so 0x0FF to 0x100 passed through 0.
+     - medium
+     - The low byte waits in its own register, and the whole code is committed on the write of the upper byte.
+     - ``code_commit``.
+   * - L7
+     - The pump trim followed the band only at ``TRIM`` and the preset entry, so a table write or a band move in lock left the old trim in force.
+     - medium
+     - ``trim`` is always ``trim[band]`` of the band in use.
+     - ``trim_follows``.
+   * - L8
+     - Out-of-range writes were ignored silently, and a BAND write of 0x10 selected band 0.
+     - medium
+     - Every out-of-range write (RATIO outside 13 to 24, BAND above 15, CODE_HI, STEP or TRIM out of range, reserved CONTROL bits, unused addresses) changes nothing and sets the sticky ``write_error`` in STATUS bit 3.
+     - ``write_refused`` (nine refused writes, each keeping ``LOCKED``).
+   * - L9
+     - With ``preset`` still set after a preset start, a ratio write re-entered ``ACQUIRE`` from the old ratio's band.
+     - high
+     - ``preset`` is cleared at its ``ACQUIRE`` entry, so every later ratio write goes to ``SEARCH``.
+     - ``preset_cleared``.

@@ -1,6 +1,6 @@
 # weft_ctrl registers and control logic
 
-`weft_ctrl` is the control logic of the weft PLL. It runs on the reference clock (`clk`, 312.5 MHz) and is reset asynchronously by `rst_n` (active low). It turns the early/late sign from the retiming flop into the DAC code through an integral accumulator, decodes the band into capacitor segments, drives the pump enable and trim, and sequences start-up and lock. Software reaches it through a small register port. The RTL is in `rtl/` and is read by both Yosys (`read_slang`) and Verilator.
+`weft_ctrl` is the control logic of the weft PLL. It runs on the reference clock (`clk`, 312.5 MHz) and is reset asynchronously by `rst_n` (active low). It turns the early/late sign from the retiming flop into the DAC code through an integral accumulator, searches the band, drives the pump enable and trim, hands the ratio to the divider and watches the lock. Software reaches it through a small register port. The RTL is in `rtl/` and is read by Yosys (`read_slang`), Verilator and Icarus.
 
 ## Ports
 
@@ -8,38 +8,59 @@
 |---|---|---|---|
 | `clk` | in | 1 | Reference clock |
 | `rst_n` | in | 1 | Asynchronous reset, active low |
-| `early` | in | 1 | Retiming flop output. High means the divided clock is early (oscillator fast), so the code must go down. |
-| `fbclk` | in | 1 | Divided clock, counted for loss of lock |
+| `early` | in | 1 | Retiming flop output. High means the divided clock is early (oscillator fast), so the code goes down. |
+| `fbclk` | in | 1 | Divided clock, counted by the search and the lock detector, and the clock of the ratio handover |
 | `addr` | in | 5 | Register address |
 | `wdata` | in | 8 | Register write data |
 | `we` | in | 1 | Write enable, sampled at the rising edge of `clk` |
 | `rdata` | out | 8 | Read data for `addr` (combinational) |
-| `code` | out | 10 | DAC code, the integer part of the accumulator |
+| `bitb` | out | 5 | DAC binary lines, active low. `bitb[b]` is low when code bit b is set. |
+| `unitb` | out | 31 | DAC unary lines `unitb[31:1]`, active low. `unitb[i]` is low when `code[9:5]` is at least i. |
 | `seg` | out | 15 | Capacitor segments. Band b switches in `seg[b-1:0]`, so band 0 has none and is the fastest. |
-| `trim` | out | 4 | Pump trim for the active band |
-| `cp_en` | out | 1 | Pump enable |
-| `bias_en` | out | 1 | Bias enable |
-| `ratio` | out | 5 | Divider ratio, binary 13 to 24 |
+| `trim` | out | 4 | Pump trim, always `trim[band]` of the band in use |
+| `cp_en` | out | 1 | Pump enable, high in ACQUIRE and LOCKED |
+| `bias_en` | out | 1 | Bias enable, high outside RESET |
+| `bias_fast` | out | 1 | Shorts the bias line filter in RESET and BIAS |
+| `ratio` | out | 5 | Divider ratio, binary 13 to 24. It changes only at a rising edge of `fbclk`, except in RESET. |
 | `lock` | out | 1 | Asserted in LOCKED |
 | `lol` | out | 1 | Loss of lock, sticky |
 | `cal_fail` | out | 1 | Calibration failure, sticky |
 | `state` | out | 3 | Sequencer state (encoding below) |
 
+A bench gets the code back from the DAC lines as 32 times the number of low unary lines plus the binary value of `~bitb` (see `weft_pkg::dac_lines`).
+
 ## Sequencer
 
-When `enable` is cleared the sequencer is held in RESET, and you can write every register. Setting `enable` starts the sequence below. Clearing it again returns to RESET at the next edge and clears `lol` and `cal_fail`.
+When `enable` is cleared the sequencer is held in RESET, and you can write every register. Setting `enable` starts the sequence below. Clearing it again returns to RESET at the next edge and clears `lol`, `cal_fail` and `write_error`.
 
 | Code | State | Action | Leaves when |
 |---|---|---|---|
-| 0 | RESET | Accumulator holds the CODE register, pump and bias off | `enable` set |
-| 1 | BIAS | Bias on, waits 32 reference cycles | count done. With `preset` set it goes to ACQUIRE and loads band, trim and code from the registers. Otherwise it goes to SEARCH. |
-| 2 | SEARCH | Loads the BAND register and the log-centre code 460 | next cycle |
-| 3 | TRIM | Loads `trim[band]` into the pump | next cycle |
-| 4 | ACQUIRE | Pump on, accumulator live | lock window passes |
-| 5 | LOCKED | Tracks with the fine step, `lock` asserted | loss of lock or a ratio write |
+| 0 | RESET | Accumulator holds the CODE register, pump and bias off, `ratio` follows RATIO | `enable` set |
+| 1 | BIAS | Bias on with its line filter shorted, waits 32 reference cycles | count done. With `preset` set it goes to ACQUIRE at the fine step and loads the band from BAND and the code from CODE. Otherwise it goes to SEARCH. |
+| 2 | SEARCH | Pump off, code 460, five counts of the divided clock (see Band search) | band chosen, to TRIM, or no band in range, to FAIL |
+| 3 | TRIM | Code 460, pump off for one cycle while the trim of the new band settles | next cycle |
+| 4 | ACQUIRE | Pump on, accumulator live | lock window passes, or a rail (see Rails and the band retry) |
+| 5 | LOCKED | Tracks with the fine step, `lock` asserted | loss of lock |
 | 6 | FAIL | Pump off, `cal_fail` asserted, codes held | `enable` cleared |
 
-With both `preset` and `relock` set, BIAS lasts one cycle instead of 32. This is the fast relock from stored codes, and the co-simulation wrapper uses it so that the transistor loop starts in ACQUIRE.
+With both `preset` and `relock` set, BIAS lasts one cycle instead of 32. This is the fast relock from stored codes, and the co-simulation wrapper uses it so that the transistor loop starts in ACQUIRE. `preset` is cleared at its ACQUIRE entry, so it acts once per write.
+
+A valid RATIO write in SEARCH, TRIM, ACQUIRE or LOCKED restarts the band search. In RESET and BIAS the new ratio is only handed to the divider. In FAIL the divider also takes it, and FAIL holds.
+
+## Band search
+
+The search runs with the pump off and the DAC at its log-centre code 460. Each count compares the divided edges over one 64-cycle window of the lock detector's timer with 64. A count above 64 means the ring is fast for this band, so a slower band (a higher number) is needed.
+
+1. Four binary steps set the band bits from bit 3 down. Band 8 is counted first. A count above 64 keeps the bit under test, and any other count clears it.
+2. The fourth trial is always one band of the bracketing pair (the highest band counting above 64 and the band above it). A fifth count is taken on the other band of the pair.
+3. The band whose count is nearer 64 is kept. On a tie the slower band is kept. If band 15 still counts above 64, there is no other band and band 15 is judged on its own count.
+4. The kept band's count must lie within 64 ± 6 (58 to 70). Otherwise `cal_fail` is raised and the sequencer enters FAIL.
+
+The ± 6 range follows from the band step of about 10%, which is about 6 counts. The nearer band of a pair therefore counts within about 3 of 64, and the DAC moves the ring by only about 10% inside the rail margin.
+
+Before each count the logic leaves a gap of 8 reference cycles after the band move. The ring settles in well under 10 ns after a band switch, and the Gray synchroniser still holds two cycles of the old band's edges. The count's start value is taken at the end of the gap, so those edges are left out. After a ratio write the gap also waits until the divider has taken the new ratio, up to 31 cycles. A whole search takes about 32 + 5 × 72 cycles from `enable`, or 1.26 µs.
+
+If `band_override` is set, SEARCH takes the band from BAND and goes straight to TRIM.
 
 ## Accumulator
 
@@ -55,7 +76,14 @@ In ACQUIRE the step depends on how often the resolved sign has reversed since en
 | 4 to 7 | 1 LSB |
 | 8 or more | fine step (STEP register) |
 
-If the accumulator saturates in ACQUIRE, the band moves once by one step toward the rail (code 1023 moves to the next faster band, code 0 to the next slower one), the accumulator restarts at code 460 and the sequencer passes through TRIM again. A second saturation, or a rail with no band left, enters FAIL.
+## Rails and the band retry
+
+ACQUIRE treats two events as a rail:
+
+- the accumulator saturates at 0 or 1023,
+- a lock window at the fine step settles (its balance and span pass) with the code inside the 64-LSB rail margin, below 64 or above 959.
+
+On the first rail in an acquisition the band moves one step toward the rail (a low code moves to the next slower band, a high code to the next faster one), the accumulator restarts at code 460 and the sequencer passes through TRIM again. A second rail in the same acquisition, a rail with no band left, or a rail under `band_override` enters FAIL. Each entry to SEARCH and each preset entry starts a new acquisition with its own retry.
 
 ## Lock and loss of lock
 
@@ -67,33 +95,46 @@ The lock window counts 64 reference cycles at the fine step. It restarts wheneve
 
 In LOCKED the window keeps running, and the divided clock is counted over each window through a Gray-coded counter and a two-flop synchroniser. Lock is lost when a window counts fewer than 63 or more than 65 divided edges, or when the code reaches 0 or 1023. The one-edge slack is needed because in lock the divided edge sits on the reference edge, so either count is a correct sample. A run of equal signs is deliberately not a loss-of-lock condition. A 0.1% supply step needs about 128 fine steps to correct, and 32 equal signs would trip on it although the loop is healthy.
 
-On loss of lock `lol` is set and the sequencer re-enters SEARCH. With `preset` set it re-enters ACQUIRE from the stored band, trim and code instead. A ratio write in LOCKED does the same without setting `lol`.
+On loss of lock `lol` is set and the sequencer re-enters SEARCH. `lol` stays set until you write 1 to its STATUS bit or clear `enable`. A ratio write neither sets nor clears it.
+
+## Ratio handover
+
+RATIO holds the ratio that was last written. The divider takes it at a rising edge of `fbclk` through a toggle handshake:
+
+1. When no transfer is open and RATIO differs from the held value, the reference side copies RATIO into a held register and toggles its request.
+2. The request passes two `fbclk` flops. At the next `fbclk` edge the divider side takes the held value, which has been stable since the toggle, and sets its acknowledge to match.
+3. The acknowledge passes two `clk` flops back, which closes the transfer. A later write waits in RATIO until then.
+
+In RESET the held value follows RATIO and `ratio` shows it, because the divided clock may not run without bias. On leaving RESET the held value is handed over once, and `ratio` shows the held value until the divider has taken it, so the output does not change when the divider's own register takes over. Every flop of the handover is reset by `rst_n`.
 
 ## Register map
 
-Writes take effect at the rising edge of `clk` when `we` is high. Reads return the live value for `addr`. Unused bits read as 0, and unused addresses read as 0 and ignore writes.
+Writes take effect at the rising edge of `clk` when `we` is high. Reads return the live value for `addr`. Unused bits read as 0, and unused addresses read as 0.
+
+A write out of range changes nothing and sets the sticky `write_error` in STATUS. Out of range means a RATIO outside 13 to 24, a BAND above 15, a CODE_HI above 3, a STEP above 3, a TRIM above 15, a CONTROL write with any of bits 7:5 set, or any write to an unused address. Writes to the read-only bits of STATUS are ignored and are not errors, so you can write a read STATUS value back to clear its sticky bits.
 
 | Address | Name | Bits | Access | Reset | Function |
 |---|---|---|---|---|---|
 | 0x00 | CONTROL | 0 `enable` | RW | 0 | Releases the sequencer from RESET |
-| | | 1 `preset` | RW | 0 | Start in ACQUIRE from the BAND, CODE and TRIM registers |
+| | | 1 `preset` | RW | 0 | Start in ACQUIRE from the BAND, CODE and TRIM registers. Cleared at that entry. |
 | | | 2 `relock` | RW | 0 | With `preset`, skip the 32-cycle BIAS wait |
-| | | 3 `band_override` | RW | 0 | Band follows the BAND register |
+| | | 3 `band_override` | RW | 0 | Band follows the BAND register, and the search and band retry are skipped |
 | | | 4 `dac_override` | RW | 0 | Accumulator held at the CODE register (integral path open) |
-| 0x01 | RATIO | 4:0 | RW | 16 | Divider ratio. Values outside 13 to 24 are ignored. |
+| 0x01 | RATIO | 4:0 | RW | 16 | Divider ratio, 13 to 24. Reads the last value written, which the divider takes at a later `fbclk` edge. |
 | 0x02 | STATUS | 0 `lock` | R | 0 | Lock |
-| | | 1 `lol` | R, W1C | 0 | Loss of lock, cleared by writing 1 |
-| | | 2 `cal_fail` | R | 0 | Calibration failure |
+| | | 1 `lol` | R, W1C | 0 | Loss of lock, cleared by writing 1 or by clearing `enable` |
+| | | 2 `cal_fail` | R | 0 | Calibration failure, cleared by clearing `enable` |
+| | | 3 `write_error` | R, W1C | 0 | A write was refused, cleared by writing 1 or by clearing `enable` |
 | | | 6:4 `state` | R | 0 | Sequencer state |
-| 0x03 | BAND | 3:0 | W, R live | 0 | Writes the preset or override band. Reads the active band. |
-| 0x04 | CODE_LO | 7:0 | W, R live | 0xCC | Writes bits 7:0 of the preset or override code. Reads the active code. |
-| 0x05 | CODE_HI | 1:0 | W, R live | 0x1 | Bits 9:8 of the same. The reset code is 460. |
+| 0x03 | BAND | 3:0 | W, R live | 0 | Writes the preset or override band. Reads the band in use. |
+| 0x04 | CODE_LO | 7:0 | W, R live | 0xCC | Writes bits 7:0 of the preset or override code, which wait for CODE_HI. Reads the code in use. |
+| 0x05 | CODE_HI | 1:0 | W, R live | 0x1 | Writes bits 9:8 and commits the whole code with the waiting low byte. The reset code is 460. |
 | 0x06 | STEP | 1:0 | RW | 2 | Fine step: 0 is 1/8, 1 is 1/16, 2 is 1/32, 3 is 1/64 LSB |
 | 0x07 | BALANCE | 7:0 | RW | 16 | Largest early/late difference over a lock window |
 | 0x08 | SPAN | 7:0 | RW | 16 | Largest code span over a lock window, in LSB |
-| 0x10 to 0x1F | TRIM0 to TRIM15 | 3:0 | RW | 8 | Pump trim for bands 0 to 15 |
+| 0x10 to 0x1F | TRIM0 to TRIM15 | 3:0 | RW | 7 or 8 | Pump trim for bands 0 to 15 (7 in bands 7 to 10, 8 elsewhere) |
 
-Because CODE_LO and CODE_HI are read separately, read them while the code is held (RESET, FAIL or `dac_override`) if you need a consistent pair.
+Write CODE_LO before CODE_HI. The code in force, under `dac_override` or at a preset entry, changes only on the CODE_HI write, so it never passes through a half-written value. Because CODE_LO and CODE_HI are read separately, read them while the code is held (RESET, FAIL or `dac_override`) if you need a consistent pair.
 
 ## Co-simulation in ngspice
 
@@ -101,38 +142,45 @@ The simulation wrapper `rtl/sim/weft_cosim.sv` makes `weft_ctrl` a `d_cosim` mod
 
 ### Vectors
 
-The `d_cosim` instance lists each vector from its most significant bit, so the first node of the input list is `fbclk` and the first node of the output list is `state[2]`.
+The `d_cosim` instance lists each vector from its most significant bit. The input vector is `sense`, and the outputs leave on two vectors, `drive` and `steer`, because the shim reads at most 64 bits a port. The instance lists the input first, then `drive`, then `steer`.
 
-| Input bit | Signal |
+| `sense` bit | Signal |
 |---|---|
 | 2 | `fbclk` |
 | 1 | `early` |
 | 0 | `ref` |
 
-| Output bits | Signal |
+| `drive` bits | Signal |
 |---|---|
-| 39:37 | `state[2:0]` |
-| 36 | `lock` |
-| 35:31 | `ratio[4:0]` |
-| 30 | `bias_en` |
-| 29 | `cp_en` |
-| 28:25 | `trim[3:0]` |
-| 24:10 | `seg[14:0]` |
-| 9:0 | `code[9:0]` |
+| 30:28 | `state[2:0]` |
+| 27 | `lock` |
+| 26:22 | `ratio[4:0]` |
+| 21 | `bias_fast` |
+| 20 | `bias_en` |
+| 19 | `cp_en` |
+| 18:15 | `trim[3:0]` |
+| 14:0 | `seg[14:0]` |
+
+| `steer` bits | Signal |
+|---|---|
+| 35:5 | `unitb[31:1]` |
+| 4:0 | `bitb[4:0]` |
 
 An instance therefore reads as follows (set the output `delay` explicitly, because its default is 1 ns):
 
 ```
 Actrl [fbclk early ref]
-+ [st2 st1 st0 lock r4 r3 r2 r1 r0 bias_en cp_en t3 t2 t1 t0
++ [st2 st1 st0 lock r4 r3 r2 r1 r0 bias_fast bias_en cp_en t3 t2 t1 t0
 +  s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
-+  c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] ctrl
++  u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16
++  u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1
++  b4 b3 b2 b1 b0] ctrl
 .model ctrl d_cosim simulation="./weft_cosim.so" delay=10p
 ```
 
 ### Preset file and boot
 
-At time zero the wrapper reads `preset.txt` from the run folder. Each line holds a key and a decimal value, and every key must appear exactly once:
+At time zero the wrapper reads `preset.txt` from the run folder. Each line holds a key and a decimal value, and every key but `hold` must appear exactly once:
 
 | Key | Range | Meaning |
 |---|---|---|
@@ -141,10 +189,11 @@ At time zero the wrapper reads `preset.txt` from the run folder. Each line holds
 | `code` | 0 to 1023 | DAC code |
 | `ratio` | 13 to 24 | Divider ratio |
 | `step` | 3 to 6 | Fine step of 1/2^S LSB (5 means 1/32 LSB) |
+| `hold` | 0 or 1 | Optional. 1 also sets `dac_override`, which holds the code and opens the integral path. |
 
 A missing file, an unknown or repeated key, a value out of range or a line that is not a key and a number stops the simulation with a message that starts with `weft_cosim:`.
 
-The wrapper then resets the logic and writes the registers on a boot clock of its own (20 ps period), ending with `enable`, `preset` and `relock`. It clocks on until the sequencer is in ACQUIRE, reads the band and code back, and hands the logic to the reference. This takes about 0.2 ns, so the first reference rising edge must come later (it is at 1.0 ns in the loop deck). A reference edge during the boot, or a reference that is high when it ends, stops the run.
+The wrapper then resets the logic and writes the registers on a boot clock of its own (20 ps period), ending with `enable`, `preset` and `relock`. It clocks on until the sequencer is in ACQUIRE, reads the band and code back, and hands the logic to the reference. The divided clock is still low during the boot, so the ratio handover is still open when the reference takes over, and `ratio` shows the held value until the divider takes it (see Ratio handover). This takes about 0.2 ns, so the first reference rising edge must come later (it is at 1.0 ns in the loop deck). A reference edge during the boot, or a reference that is high when it ends, stops the run.
 
 ### Log
 
@@ -169,15 +218,38 @@ This writes `OUTDIR/weft_cosim.so` with `ngspice vlnggen` and Verilator `--timin
 | Bench | Simulator | What it shows |
 |---|---|---|
 | `rtl/sim/weft_accum_tb.sv` | Icarus | Step sizes in both directions, every fine step setting, saturation at both rails |
-| `rtl/sim/weft_ctrl_tb.sv` | Icarus | Preset entry with and without relock, the normal start, lock, loss of lock when the divided clock stops, and `cal_fail` with no lock for a target beyond the rail |
-| `tests/reset/run_reset.sh` | Icarus | Every flop starts unknown. After reset it checks every output bit in every cycle and prints `checked_outputs` and `unknown_outputs`. |
+| `rtl/sim/weft_ctrl_tb.sv` | Icarus | Preset entry with and without relock, the normal start with a tie in the search, lock, loss of lock when the divided clock stops, and `cal_fail` with no lock for a target beyond the rail |
+| `rtl/sim/weft_repairs_tb.sv` | Icarus | The search, the ratio handover, the rail margin and the register rules, each as a case (table below) |
+| `rtl/sim/weft_dac_decode_tb.sv` | Icarus | The DAC lines of every code |
+| `tests/reset/run_reset.sh` | Icarus and Yosys | Every flop starts unknown. After reset it checks every output bit in every cycle, prints `checked_outputs` and `unknown_outputs`, and exits non-zero on any unknown bit. It then runs `tests/reset/check_flops.sh`. |
+| `tests/reset/check_flops.sh` | Yosys | Every register has an asynchronous reset, and no latch or memory is inferred |
 | `tests/cases/cosim_smoke.sp` | ngspice with Verilator | ACQUIRE with the pump on at the first reference edge, and the code stepping down while `early` is high and up while it is low |
 
-The sequencer bench closes the loop around a plain phase model of its own (the pump removes 30% of the phase error per cycle), not around the project's model.
+The sequencer bench closes the loop around a plain phase model of its own (the pump removes 30% of the phase error per cycle). The repairs bench closes it around a ring whose divided frequency follows the band (9% a band), the DAC lines (0.0254% an LSB) and the ratio that the logic drives, with a pump that removes 30% of the phase error per cycle and saturates at one cycle. Neither is the project's model. `tests/test_rtl.py` runs each case and names it.
+
+| Case | What it shows |
+|---|---|
+| `rail_margin` | Lock points at codes 975, 990, 45 and 30 leave ACQUIRE through the band retry and lock inside the margin |
+| `rail_margin_fail` | The same with bands of equal frequency ends in FAIL without lock |
+| `search` | The search picks bands 5, 11, 0 and 15 with the pump off at code 460, within 32 + 5 × 72 cycles, and locks |
+| `search_fail` | A ring beyond the bands at either end raises `cal_fail` from the search, and lock is never asserted |
+| `ratio_handover` | RESET follows RATIO without a divided clock, a write in ACQUIRE, SEARCH or TRIM restarts the search and locks at the new ratio, and `ratio` changes only at divided-clock edges |
+| `lol_sticky` | `lol` survives a ratio write in LOCKED and clears when you write 1 |
+| `retry_each_acquisition` | A second acquisition after a rate change uses its own band retry |
+| `code_commit` | A code written as two bytes passes only from 0x0FF to 0x100 |
+| `trim_follows` | `trim` follows a table write and a band move |
+| `write_refused` | Nine out-of-range writes set `write_error`, keep LOCKED and change nothing |
+| `preset_cleared` | `preset` reads 0 after its entry, and a later ratio write goes to SEARCH |
+| `lock_loss` | A 4% step is tracked through 399 equal signs, and the code at a rail and a 40% step each leave lock |
+
+The reset test's own tests apply deliberate test bugs to a copy of the RTL: `reset_removed.patch` (the DAC line flops lose their reset, so the bench must fail), `flop_without_reset.patch` and `latch.patch` (the flop check must fail).
+
+## Synthesis and lint
+
+`verilator --lint-only -Wall --top-module weft_ctrl` runs without a warning or a waiver, and `yosys -p 'read_slang ... --top weft_ctrl; synth -top weft_ctrl; check -assert'` runs clean. `tests/test_rtl.py` runs both on the product sources, which are `weft_pkg.sv`, `weft_accum.sv`, `weft_fbcount.sv`, `weft_lock.sv`, `weft_regs.sv`, `weft_ratio.sv`, `weft_dac_decode.sv` and `weft_ctrl.sv`, in that order.
+
+The divided-clock flops of the counter and of the ratio handover take `rst_n` directly, without a reset synchroniser in their domain. RESET turns the bias off, so hold `rst_n` low until the ring has stopped, and its release then meets no divided-clock edge.
 
 ## Not yet built
 
-- The band search. SEARCH keeps the written band and moves on. The four binary 64-cycle counts of the divided clock against 64 and the fifth count on the other band of the bracketing pair come next, and the divided-clock counter that they need is already in place.
-- `cal_fail` from the search. At present it is raised only after the band retry in ACQUIRE.
-- The ratio write retimed to a divided-clock edge. At present `ratio` follows the register at once.
 - The logic bench closed around the project's model (cocotb), and the OpenROAD flow.
