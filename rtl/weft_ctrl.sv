@@ -196,7 +196,7 @@ module weft_ctrl
   );
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                            fb_snapshot <= '0;
+    if (!rst_n)                             fb_snapshot <= '0;
     else if (!window_active || window_done) fb_snapshot <= fb_count;
   end
 
