@@ -280,7 +280,7 @@ The RTL was read against the plan's control logic once the sequencer, accumulato
      - Out-of-range writes were ignored silently, and a BAND write of 0x10 selected band 0.
      - medium
      - Every out-of-range write (RATIO outside 13 to 24, BAND above 15, CODE_HI, STEP or TRIM out of range, reserved CONTROL bits, unused addresses) changes nothing and sets the sticky ``write_error`` in STATUS bit 3.
-     - ``write_refused`` (nine refused writes, each keeping ``LOCKED``).
+     - ``write_refused`` (nine refused writes, each keeping ``LOCKED``), and ``search_writes`` (band and code writes in ``SEARCH`` are refused the same way, because the search owns the band and the code).
    * - L9
      - With ``preset`` still set after a preset start, a ratio write re-entered ``ACQUIRE`` from the old ratio's band.
      - high

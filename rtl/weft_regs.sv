@@ -38,17 +38,21 @@ module weft_regs
 
   logic       write_valid;
   logic       write_error;
+  logic       searching;
   logic [7:0] code_low;
 
   // Judge a write against its field's range
+  // The band search owns the band and the DAC code, so writes to them are refused while it runs.
+  assign searching = state == STATE_SEARCH;
+
   always_comb begin
     unique casez (addr)
       ADDR_CONTROL: write_valid = wdata[7:5] == 3'd0;
       ADDR_RATIO:   write_valid = wdata >= 8'(RATIO_MIN) && wdata <= 8'(RATIO_MAX);
       ADDR_STATUS:  write_valid = 1'b1;
-      ADDR_BAND:    write_valid = wdata <= 8'd15;
-      ADDR_CODE_LO: write_valid = 1'b1;
-      ADDR_CODE_HI: write_valid = wdata <= 8'd3;
+      ADDR_BAND:    write_valid = wdata <= 8'd15 && !searching;
+      ADDR_CODE_LO: write_valid = !searching;
+      ADDR_CODE_HI: write_valid = wdata <= 8'd3 && !searching;
       ADDR_STEP:    write_valid = wdata <= 8'd3;
       ADDR_BALANCE: write_valid = 1'b1;
       ADDR_SPAN:    write_valid = 1'b1;

@@ -171,6 +171,7 @@ REPAIR_CASES = {
     "trim_follows": 3,
     "write_refused": 24,
     "preset_cleared": 2,
+    "search_writes": 6,
     "lock_loss": 6,
 }
 

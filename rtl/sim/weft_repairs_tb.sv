@@ -457,6 +457,34 @@ module weft_repairs_tb;
     expect_true("clearing enable clears write_error", !value[WRITE_ERROR_BIT]);
   endtask
 
+  // Band and code writes during the search are refused
+  task automatic case_search_writes();
+    logic [4:0] where[3] = '{ADDR_BAND, ADDR_CODE_LO, ADDR_CODE_HI};
+    logic [7:0] data[3]  = '{8'd5, 8'h20, 8'h01};
+    int count;
+    logic [7:0] value;
+    start_case("band and code writes during the search");
+    set_target(11, 330, 16);
+    write_register(ADDR_CONTROL, 8'b0000_0001);
+    cycles_to_state(STATE_SEARCH, 100, count);
+    foreach (where[i]) begin
+      write_register(where[i], data[i]);
+      read_register(ADDR_STATUS, value);
+      expect_true($sformatf("write of 0x%02h to 0x%02h in SEARCH sets write_error", data[i], where[i]),
+                  value[WRITE_ERROR_BIT] && state_t'(state) == STATE_SEARCH);
+      write_register(ADDR_STATUS, 8'h08);
+    end
+    cycles_to_state(STATE_TRIM, 2000, count);
+    expect_true($sformatf("search still picks band 11 (%0d)", line_band()), line_band() == 11);
+    cycles_to_state(STATE_LOCKED, CYCLE_LIMIT, count);
+    expect_true("search then locks", lock);
+    write_register(ADDR_CONTROL, 8'b0000_0000);
+    wait_cycles(2);
+    write_register(ADDR_BAND, 8'd5);
+    read_register(ADDR_STATUS, value);
+    expect_true("a band write in RESET is taken", !value[WRITE_ERROR_BIT]);
+  endtask
+
   // preset is cleared at its ACQUIRE entry
   task automatic case_preset_cleared();
     int count;
@@ -544,6 +572,7 @@ module weft_repairs_tb;
     else if (case_name == "trim_follows") case_trim_follows();
     else if (case_name == "write_refused") case_write_refused();
     else if (case_name == "preset_cleared") case_preset_cleared();
+    else if (case_name == "search_writes") case_search_writes();
     else if (case_name == "lock_loss") case_lock_loss();
     else $fatal(1, "weft_repairs_tb: unknown case %s", case_name);
 

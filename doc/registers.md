@@ -111,7 +111,7 @@ In RESET the held value follows RATIO and `ratio` shows it, because the divided 
 
 Writes take effect at the rising edge of `clk` when `we` is high. Reads return the live value for `addr`. Unused bits read as 0, and unused addresses read as 0.
 
-A write out of range changes nothing and sets the sticky `write_error` in STATUS. Out of range means a RATIO outside 13 to 24, a BAND above 15, a CODE_HI above 3, a STEP above 3, a TRIM above 15, a CONTROL write with any of bits 7:5 set, or any write to an unused address. Writes to the read-only bits of STATUS are ignored and are not errors, so you can write a read STATUS value back to clear its sticky bits.
+A write out of range changes nothing and sets the sticky `write_error` in STATUS. Out of range means a RATIO outside 13 to 24, a BAND above 15, a CODE_HI above 3, a STEP above 3, a TRIM above 15, a CONTROL write with any of bits 7:5 set, or any write to an unused address. While the sequencer is in SEARCH, a write to BAND, CODE_LO or CODE_HI is refused in the same way, because the search owns the band and the DAC code. Writes to the read-only bits of STATUS are ignored and are not errors, so you can write a read STATUS value back to clear its sticky bits.
 
 | Address | Name | Bits | Access | Reset | Function |
 |---|---|---|---|---|---|
@@ -239,6 +239,7 @@ The sequencer bench closes the loop around a plain phase model of its own (the p
 | `code_commit` | A code written as two bytes passes only from 0x0FF to 0x100 |
 | `trim_follows` | `trim` follows a table write and a band move |
 | `write_refused` | Nine out-of-range writes set `write_error`, keep LOCKED and change nothing |
+| `search_writes` | Band and code writes in SEARCH set `write_error`, and the search still keeps its band and locks |
 | `preset_cleared` | `preset` reads 0 after its entry, and a later ratio write goes to SEARCH |
 | `lock_loss` | A 4% step is tracked through 399 equal signs, and the code at a rail and a 40% step each leave lock |
 
