@@ -1,10 +1,11 @@
 """Model of one corner from its measured blocks."""
 
 import ast
+import json
 import math
 import subprocess
 import sys
-from dataclasses import replace
+from dataclasses import fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -286,6 +287,68 @@ def test_garbled_blocks_fail():
         model.sweep_ratios(good, (5,) * 15)
     with pytest.raises(ValueError):
         model.rj_ps(good, 16, (5,) * 15 + (16,))
+
+
+# Plain data
+
+def mixed_corner():
+    """A corner with a band at the centre code alone, two ring carriers and unequal fields."""
+    bands = (model.BandCurve(0, (460,), (9.3e9,), (23.4,)),
+             *(band_curve(band, 5e9 * math.exp(-0.045 * (band - 10))) for band in range(1, 16)))
+    return corner(bands=bands, vctl_noise=(white("pump", 1e-24), white("dac", 3e-24)),
+                  ring_noise=(ring_1_over_f2(-110, 4.0625e9), ring_1_over_f2(-104, 7.5e9)),
+                  dac_step_lsb=1.0625, latency_cycles=3, centre_code=461)
+
+
+def test_blocks_round_trip_through_json():
+    blocks = mixed_corner()
+    data = model.blocks_to_dict(blocks)
+    text = json.dumps(data, allow_nan=False)
+    back = model.blocks_from_dict(json.loads(text))
+    print(f"{len(text)} characters of JSON, keys {sorted(data)}")
+    assert back == blocks
+    assert sorted(data) == sorted(field.name for field in fields(model.CornerBlocks))
+    assert data["bands"][0] == {"band": 0, "codes": [460.0], "f_hz": [9.3e9], "ictl_ua": [23.4]}
+    assert data["ring_noise"][1]["carrier_hz"] == 7.5e9
+    assert data["latency_cycles"] == 3 and data["centre_code"] == 461
+
+    # Keep numpy scalars out of the plain dict
+    numpy_blocks = replace(blocks, pole_hz=np.float64(1.01e8))
+    assert type(model.blocks_to_dict(numpy_blocks)["pole_hz"]) is float
+
+
+def test_blocks_from_a_garbled_dict_fail():
+    good = model.blocks_to_dict(mixed_corner())
+
+    def changed(edit):
+        data = json.loads(json.dumps(good))
+        edit(data)
+        return data
+
+    garbled = {
+        "missing pole": lambda d: d.pop("pole_hz"),
+        "unknown key": lambda d: d.update(pole_mhz=100.0),
+        "missing curve key": lambda d: d["bands"][3].pop("ictl_ua"),
+        "unknown spectrum key": lambda d: d["vctl_noise"][0].update(unit="A2/Hz"),
+        "number as text": lambda d: d.update(pole_hz="1e8"),
+        "garbled number": lambda d: d["bands"][5]["f_hz"].__setitem__(1, "5.0e9x"),
+        "bool as number": lambda d: d.update(detector_slope=True),
+        "NaN density": lambda d: d["vctl_noise"][1]["density"].__setitem__(0, math.nan),
+        "infinite carrier": lambda d: d["ring_noise"][0].update(carrier_hz=math.inf),
+        "fractional band": lambda d: d["bands"][2].update(band=2.5),
+        "fractional latency": lambda d: d.update(latency_cycles=2.5),
+        "corner as number": lambda d: d.update(corner=1),
+        "bands as mapping": lambda d: d.update(bands={"0": d["bands"][0]}),
+        "curve as list": lambda d: d["bands"].__setitem__(0, [0, [460.0]]),
+        "pump ratio of 15": lambda d: d["pump_ratio"].pop(),
+        "falling codes": lambda d: d["bands"][4]["codes"].reverse(),
+    }
+    for label, edit in garbled.items():
+        with pytest.raises(ValueError):
+            model.blocks_from_dict(changed(edit))
+        print(f"{label}: raised")
+    with pytest.raises(ValueError):
+        model.blocks_from_dict([good])
 
 
 # Packaging

@@ -9,8 +9,8 @@ peaking, limit cycle and random jitter. The jitter is an estimate from
 simulated sensitivities and device noise, not a measurement.
 """
 
-from .blocks import (BandCurve, CornerBlocks, Spectrum, alpha, lnf_per_lsb, lock_code,
-                     loop_gain, search_band, trim_table)
+from .blocks import (BandCurve, CornerBlocks, Spectrum, alpha, blocks_from_dict, blocks_to_dict,
+                     lnf_per_lsb, lock_code, loop_gain, search_band, trim_table)
 from .corner import limit_cycle, loop_params, sweep_ratios
 from .loop import (CENTRE_CODE, LoopParams, LoopRun, bang_bang_gain, dac_swing_lsb,
                    detector_charge_ps, from_presets, limit_cycle_ps, lsb_drift_ps, pole_factors,

@@ -1,7 +1,7 @@
 """Measured blocks of one corner."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -304,3 +304,120 @@ def trim_table(blocks, g_target=0.29):
     if not table:
         raise ValueError(f"{blocks.corner}: no band was measured at several codes")
     return table
+
+
+# Plain data
+
+CURVE_KEYS = ("band", "codes", "f_hz", "ictl_ua")
+SPECTRUM_KEYS = ("name", "f_hz", "density", "carrier_hz")
+WHOLE_FIELDS = ("band", "latency_cycles", "centre_code")
+TEXT_FIELDS = ("corner", "name")
+
+
+def plain_number(value, whole=False):
+    return int(value) if whole else float(value)
+
+
+def curve_to_dict(curve):
+    return {"band": int(curve.band), "codes": [float(code) for code in curve.codes],
+            "f_hz": [float(f) for f in curve.f_hz], "ictl_ua": [float(i) for i in curve.ictl_ua]}
+
+
+def spectrum_to_dict(spectrum):
+    return {"name": spectrum.name, "f_hz": [float(f) for f in spectrum.f_hz],
+            "density": [float(d) for d in spectrum.density],
+            "carrier_hz": float(spectrum.carrier_hz)}
+
+
+def blocks_to_dict(blocks):
+    """A CornerBlocks as a dict of plain JSON types, every field by its name."""
+    data = {}
+    for field in fields(CornerBlocks):
+        value = getattr(blocks, field.name)
+        if field.name == "bands":
+            data[field.name] = [curve_to_dict(curve) for curve in value]
+        elif field.name in ("vctl_noise", "ring_noise"):
+            data[field.name] = [spectrum_to_dict(spectrum) for spectrum in value]
+        elif field.name == "pump_ratio":
+            data[field.name] = [float(ratio) for ratio in value]
+        elif field.name in TEXT_FIELDS:
+            data[field.name] = str(value)
+        else:
+            data[field.name] = plain_number(value, field.name in WHOLE_FIELDS)
+    return data
+
+
+def checked_keys(data, keys, what):
+    if not isinstance(data, dict):
+        raise ValueError(f"{what} must be a mapping, not {type(data).__name__}")
+    missing = sorted(set(keys) - set(data))
+    unknown = sorted(set(data) - set(keys))
+    if missing or unknown:
+        raise ValueError(f"{what}: missing keys {missing}, unknown keys {unknown}")
+    return data
+
+
+def checked_value(value, key, what):
+    """One scalar of a plain dict, of the type that its key needs."""
+    if key in TEXT_FIELDS:
+        if not isinstance(value, str):
+            raise ValueError(f"{what}: {key} must be text, not {value!r}")
+        return value
+    # Refuse bool and text, which Python would otherwise read as numbers
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{what}: {key} must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{what}: {key} is {value}, not a finite number")
+    if key in WHOLE_FIELDS:
+        if int(value) != value:
+            raise ValueError(f"{what}: {key} must be a whole number, not {value!r}")
+        return int(value)
+    return float(value)
+
+
+def checked_list(values, key, what):
+    if not isinstance(values, list):
+        raise ValueError(f"{what}: {key} must be a list, not {values!r}")
+    return tuple(checked_value(value, f"{key}[{i}]", what) for i, value in enumerate(values))
+
+
+def curve_from_dict(data, what):
+    checked_keys(data, CURVE_KEYS, what)
+    return BandCurve(checked_value(data["band"], "band", what),
+                     *(checked_list(data[key], key, what) for key in CURVE_KEYS[1:]))
+
+
+def spectrum_from_dict(data, what):
+    checked_keys(data, SPECTRUM_KEYS, what)
+    return Spectrum(checked_value(data["name"], "name", what),
+                    checked_list(data["f_hz"], "f_hz", what),
+                    checked_list(data["density"], "density", what),
+                    checked_value(data["carrier_hz"], "carrier_hz", what))
+
+
+def blocks_from_dict(data):
+    """The CornerBlocks that blocks_to_dict gave.
+
+    Raises ValueError on a missing or unknown key, a value of the wrong type or one that
+    CornerBlocks refuses.
+    """
+    names = [field.name for field in fields(CornerBlocks)]
+    checked_keys(data, names, "corner blocks")
+    values = {}
+    for name in names:
+        value = data[name]
+        if name == "bands":
+            if not isinstance(value, list):
+                raise ValueError(f"corner blocks: bands must be a list, not {value!r}")
+            values[name] = tuple(curve_from_dict(item, f"bands[{i}]")
+                                 for i, item in enumerate(value))
+        elif name in ("vctl_noise", "ring_noise"):
+            if not isinstance(value, list):
+                raise ValueError(f"corner blocks: {name} must be a list, not {value!r}")
+            values[name] = tuple(spectrum_from_dict(item, f"{name}[{i}]")
+                                 for i, item in enumerate(value))
+        elif name == "pump_ratio":
+            values[name] = checked_list(value, name, "corner blocks")
+        else:
+            values[name] = checked_value(value, name, "corner blocks")
+    return CornerBlocks(**values)
