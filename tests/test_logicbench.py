@@ -1,0 +1,193 @@
+"""Logic bench plant."""
+
+import json
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from weft import model
+from weft.logicbench import plant
+from weft.logicbench.plant import Plant, Ring, Settings
+
+F_REF_HZ = 312.5e6
+T_REF_PS = 3200.0
+CODES = (0, 64, 460, 959, 1023)
+LNF_PER_CODE = math.log(1.13) / 460
+ALPHA = 1.16
+BAND = 10
+TRIM = 5
+FAST_SETTLE_S = 1e-15
+
+
+def band_curve(band, f_centre_hz, codes=CODES):
+    """A band with ln f linear in code and d ln f / d ln I_ctl = ALPHA."""
+    return model.BandCurve(
+        band, codes,
+        tuple(f_centre_hz * math.exp(LNF_PER_CODE * (code - 460)) for code in codes),
+        tuple(100.0 * math.exp(LNF_PER_CODE * (code - 460) / ALPHA) for code in codes))
+
+
+def corner(**changes):
+    """Band 10 runs at 5 GHz at the centre code, and the bands step by 4.5% in ln f."""
+    values = dict(
+        corner="tt",
+        bands=tuple(band_curve(band, 5e9 * math.exp(-0.045 * (band - BAND)))
+                    for band in range(16)),
+        pump_ratio=tuple(0.25 * (0.5 + trim / 10) for trim in range(16)),
+        detector_slope=1.0,
+        pole_hz=100e6,
+        vctl_noise=(model.Spectrum("pump", (1e3, 1e9), (1e-24, 1e-24)),),
+        ring_noise=(model.Spectrum("ring", (1e3, 1e9), (1e-8, 1e-14), 5e9),),
+        flop_sigma_ps=1e-6,
+    )
+    values.update(changes)
+    return model.CornerBlocks(**values)
+
+
+def dac_lines(code):
+    """weft_pkg::dac_lines: unary cell i steers (line low) when code[9:5] >= i."""
+    unitb = sum(1 << (i - 1) for i in range(1, 32) if (code >> 5) < i)
+    return ~code & 0x1F, unitb
+
+
+def run_errors(bench_plant, cycles, ratio=16, cp_en=False, code=460):
+    """Phase error at each reference edge, with the divided edges taken as they fall."""
+    errors = []
+    for n in range(cycles):
+        edge = bench_plant.cycle(n * T_REF_PS, Settings(BAND, code, TRIM, cp_en, True))
+        errors.append(edge.error_ps)
+        while bench_plant.peek_edge() is not None:
+            bench_plant.take_edge(ratio)
+    return np.array(errors)
+
+
+# Phase and drift
+
+def test_fast_ring_moves_the_phase_early():
+    blocks = corner()
+    ring = Ring(blocks)
+    scale = 1.01 * 16 * F_REF_HZ / ring.f_hz(BAND, 460)
+    errors = run_errors(Plant(blocks, FAST_SETTLE_S, scale=scale), 12)
+    steps = np.diff(errors[1:])
+    print(f"phase steps {steps.round(2)} ps")
+    assert errors[0] == pytest.approx(0.0, abs=1e-6)
+    assert np.allclose(steps, -T_REF_PS * 0.01 / 1.01, atol=0.05)
+
+
+def test_drift_moves_the_phase_like_the_scale():
+    blocks = corner()
+    ring = Ring(blocks)
+    bench_plant = Plant(blocks, FAST_SETTLE_S, scale=16 * F_REF_HZ / ring.f_hz(BAND, 460))
+    bench_plant.drift = 0.99
+    errors = run_errors(bench_plant, 12)
+    steps = np.diff(errors[1:])
+    print(f"phase steps {steps.round(2)} ps")
+    assert np.allclose(steps, T_REF_PS * 0.01 / 0.99, atol=0.05)
+
+
+def test_pump_removes_the_error_as_the_model_does():
+    blocks = corner()
+    ring = Ring(blocks)
+    scale = 1.002 * 16 * F_REF_HZ / ring.f_hz(BAND, 460)
+    errors = run_errors(Plant(blocks, FAST_SETTLE_S, scale=scale), 40, cp_en=True)
+    g = model.loop_gain(blocks, BAND, 460, TRIM)
+    params = model.LoopParams(g=g, pole_hz=blocks.pole_hz, step_lsb=0.0, acquire_steps_lsb=(),
+                              acquire_changes=(), sigma_ps=0.0)
+    drift = -T_REF_PS * 0.002 / 1.002
+    expected = model.simulate(params, 39, phase0_ps=errors[1], drift0_ps=drift).phase_ps
+    print(f"g {g:.3f}, plant {errors[1:8].round(2)}, model {expected[:7].round(2)}")
+    assert np.allclose(errors[1:], expected, atol=0.02 * abs(drift / g))
+    assert errors[-1] == pytest.approx(drift / g, rel=0.05)
+
+
+def test_bias_start_reaches_one_percent_at_the_settle_time():
+    blocks = corner()
+    settle_s = 40e-9
+    bench_plant = Plant(blocks, settle_s)
+    bench_plant.bias_on_ps = 0.0
+    level = bench_plant.bias_level(settle_s * 1e12 - 1, settle_s * 1e12 + 1)
+    assert level == pytest.approx(0.99, abs=1e-4)
+    assert bench_plant.bias_level(0.0, 1.0) < 0.01
+
+
+# Control lines
+
+def test_code_decode_at_both_ends_and_a_unary_boundary():
+    for code in (0, 1023, 31, 32, 33, 460):
+        assert plant.code_from_lines(*dac_lines(code)) == code
+    with pytest.raises(ValueError):
+        bitb, unitb = dac_lines(64)
+        plant.code_from_lines(bitb, unitb ^ 0b101)
+    with pytest.raises(ValueError):
+        plant.code_from_lines(0, 1 << 31)
+
+
+def test_band_decode():
+    assert plant.band_from_segments(0) == 0
+    assert plant.band_from_segments(0b11111) == 5
+    assert plant.band_from_segments(0x7FFF) == 15
+    for garbled in (0b101, 0b10, 1 << 15):
+        with pytest.raises(ValueError):
+            plant.band_from_segments(garbled)
+
+
+def test_error_wrap():
+    assert plant.wrap_ps(1700.0, T_REF_PS) == pytest.approx(-1500.0)
+    assert plant.wrap_ps(-1700.0, T_REF_PS) == pytest.approx(1500.0)
+    assert plant.wrap_ps(100.0, T_REF_PS) == pytest.approx(100.0)
+    assert plant.wrap_ps(-3300.0, T_REF_PS) == pytest.approx(-100.0)
+
+
+# Parameter file
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(model.blocks_to_dict(corner())))
+    assert plant.load_blocks(path) == corner()
+
+
+def test_missing_or_garbled_parameter_file_raises(tmp_path):
+    with pytest.raises(ValueError):
+        plant.load_blocks(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"corner\": \"tt\", ")
+    with pytest.raises(ValueError):
+        plant.load_blocks(garbled)
+    data = model.blocks_to_dict(corner())
+    del data["pole_hz"]
+    short = tmp_path / "short.json"
+    short.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        plant.load_blocks(short)
+
+
+# Ring and search
+
+def test_borrowed_band_keeps_its_own_centre():
+    blocks = corner()
+    bands = list(blocks.bands)
+    bands[0] = model.BandCurve(0, (460.0,), (7.3e9,), (100.0,))
+    ring = Ring(replace(blocks, bands=tuple(bands)))
+    print(ring.notes)
+    assert ring.notes == ["band 0 takes the shape of band 1"]
+    assert ring.f_hz(0, 460) == pytest.approx(7.3e9)
+    assert ring.f_hz(0, 1023) / ring.f_hz(0, 460) == pytest.approx(
+        ring.f_hz(1, 1023) / ring.f_hz(1, 460))
+
+
+def test_reference_search_keeps_the_nearer_count():
+    ring = Ring(corner())
+    # 5 GHz lands on band 10's centre, and 5.1 GHz between bands 9 and 10
+    assert plant.reference_search(ring, 16).band == BAND
+    pick = plant.reference_search(ring, 16, scale=5.0 / 5.1)
+    counts = pick.counts
+    print(f"band {pick.band}, alternate {pick.alternate}, counts {counts[9]:.2f} {counts[10]:.2f}")
+    nearer = min((9, 10), key=lambda band: abs(counts[band] - 64))
+    assert pick.band == nearer
+    # Scale the ring so that 64 lies halfway between two bands' counts
+    middle = 0.5 * (ring.f_hz(9, 460) + ring.f_hz(10, 460))
+    tied = plant.reference_search(ring, 16, scale=16 * F_REF_HZ / middle)
+    assert {tied.band, tied.alternate} == {9, 10}
+    assert tied.accepts(9) and tied.accepts(10) and not tied.accepts(8)
