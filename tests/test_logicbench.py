@@ -1,4 +1,4 @@
-"""Logic bench plant."""
+"""Logic bench plant and lock times."""
 
 import json
 import math
@@ -7,8 +7,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from weft import model
-from weft.logicbench import plant
+from weft import logicbench, model
+from weft.logicbench import plant, runner
 from weft.logicbench.plant import Plant, Ring, Settings
 
 F_REF_HZ = 312.5e6
@@ -191,3 +191,38 @@ def test_reference_search_keeps_the_nearer_count():
     tied = plant.reference_search(ring, 16, scale=16 * F_REF_HZ / middle)
     assert {tied.band, tied.alternate} == {9, 10}
     assert tied.accepts(9) and tied.accepts(10) and not tied.accepts(8)
+
+
+# Lock times through the RTL
+
+def test_lock_times_and_trace(tmp_path):
+    blocks = corner()
+    times = logicbench.lock_times(blocks, 40e-9, tmp_path, ratios=(13, 16, 24))
+    print(times)
+    assert sorted(times["cold_start_us"]) == [13, 16, 24]
+
+    # Bias wait, five 64-cycle counts, trim and a lock window come first
+    least_us = (32 + 5 * 64 + 1 + 64) * T_REF_PS / 1e6
+    for value in (*times["cold_start_us"].values(), times["rate_up_us"], times["rate_down_us"]):
+        assert least_us - (32 * T_REF_PS / 1e6) <= value <= 4.0
+    for value in times["cold_start_us"].values():
+        assert value >= least_us
+
+    trace = json.loads((tmp_path / "trace.json").read_text())
+    assert set(trace) == {"cold_start_16", "rate_up", "rate_down"}
+    cold = trace["cold_start_16"]
+    assert cold[0]["step"] == "write CONTROL 0x01" and cold[0]["cycle"] == 0
+    entered = [step["step"] for step in cold]
+    assert entered.index("enter BIAS") < entered.index("enter SEARCH") < entered.index(
+        "enter LOCKED")
+    locked = next(step for step in cold if step["step"] == "enter LOCKED")
+    assert locked["time_ns"] == pytest.approx(times["cold_start_us"][16] * 1e3, abs=0.01)
+    assert locked["status"] & 0x01
+    assert trace["rate_up"][0]["step"] == "write RATIO 0x18"
+
+
+def test_lock_times_raise_when_the_ring_cannot_reach(tmp_path):
+    slow = corner(bands=tuple(band_curve(band, 2e9 * math.exp(-0.045 * band))
+                              for band in range(16)))
+    with pytest.raises(runner.LogicBenchError):
+        logicbench.lock_times(slow, 40e-9, tmp_path, ratios=(16,))

@@ -399,6 +399,23 @@ async def run_cases(bench, report):
 
 # Lock times for the model bench
 
+def false_lock_text(bench):
+    if not bench.record.false_locks:
+        return ""
+    return f", locked outside the lock criteria in {len(bench.record.false_locks)} cycles"
+
+
+def from_last_write(steps):
+    """The steps from the last register write on, timed from it."""
+    writes = [index for index, step in enumerate(steps) if step["step"].startswith("write")]
+    if not writes:
+        raise ValueError("the trace holds no register write")
+    first = steps[writes[-1]]
+    return [{**step, "cycle": step["cycle"] - first["cycle"],
+             "time_ns": round(step["time_ns"] - first["time_ns"], 3)}
+            for step in steps[writes[-1]:]]
+
+
 async def lock_runs(bench, ratios, report):
     """Cold-start lock times per ratio, the rate change each way, and the trace steps."""
     ring = Ring(bench.blocks)
@@ -408,20 +425,21 @@ async def lock_runs(bench, ratios, report):
     for ratio in ratios:
         await bench.start_case()
         attempt = await cold_start(bench, ratio)
-        if attempt.locked and not bench.record.samples[-1].cal_fail:
+        if attempt.locked and not bench.record.false_locks:
             cold[ratio] = attempt.time_us(bench)
         else:
-            problems.append(f"cold start at {ratio}: " + attempt.describe(bench, LOCK_LIMIT_US))
+            problems.append(f"cold start at {ratio}: " + attempt.describe(bench, LOCK_LIMIT_US)
+                            + false_lock_text(bench))
         if ratio == 16:
-            trace["cold_start_16"] = bench.record.steps
+            trace["cold_start_16"] = from_last_write(bench.record.steps)
         report(f"cold start at {ratio}: " + attempt.describe(bench, LOCK_LIMIT_US))
 
     await bench.start_case()
     rates = {}
     attempt = await cold_start(bench, 13)
-    if not attempt.locked:
+    if not attempt.locked or bench.record.false_locks:
         problems.append("cold start at 13 before the rate change: "
-                        + attempt.describe(bench, LOCK_LIMIT_US))
+                        + attempt.describe(bench, LOCK_LIMIT_US) + false_lock_text(bench))
     else:
         await hold(bench, HOLD_CYCLES // 2)
         for name, ratio in (("rate_up_us", 24), ("rate_down_us", 13)):
@@ -429,10 +447,10 @@ async def lock_runs(bench, ratios, report):
             start = await write_now(bench, ADDR_RATIO, ratio)
             step = await wait_lock(bench, start, leave_first=True)
             text = step.describe(bench, LOCK_LIMIT_US)
-            trace[name.replace("_us", "")] = bench.record.steps[steps_before:]
+            trace[name.replace("_us", "")] = from_last_write(bench.record.steps[steps_before:])
             report(f"rate change to {ratio}: {text}")
-            if not step.locked or not step.left_lock:
-                problems.append(f"rate change to {ratio}: {text}")
+            if not step.locked or not step.left_lock or bench.record.false_locks:
+                problems.append(f"rate change to {ratio}: {text}" + false_lock_text(bench))
                 break
             rates[name] = step.time_us(bench)
             await hold(bench, HOLD_CYCLES // 2)

@@ -16,6 +16,10 @@ ADDR_CODE_LO = 0x04
 ADDR_CODE_HI = 0x05
 ADDR_TRIM = 0x10
 
+REGISTER_NAMES = {0x00: "CONTROL", 0x01: "RATIO", 0x02: "STATUS", 0x03: "BAND", 0x04: "CODE_LO",
+                  0x05: "CODE_HI", 0x06: "STEP", 0x07: "BALANCE", 0x08: "SPAN",
+                  **{0x10 + band: f"TRIM{band}" for band in range(16)}}
+
 ENABLE = 0x01
 PRESET = 0x02
 RELOCK = 0x04
@@ -28,11 +32,14 @@ STATUS_WRITE_ERROR = 0x08
 STATE_NAMES = ("RESET", "BIAS", "SEARCH", "TRIM", "ACQUIRE", "LOCKED", "FAIL", "STATE7")
 STATE = {name: code for code, name in enumerate(STATE_NAMES)}
 
+# Allow 100 ps of phase error in lock, several times the proportional error that a 0.1%
+# frequency step leaves and far inside the quarter period of a harmonic lock
+LOCK_PHASE_PS = 100.0
+
 # Every readable register but STATUS, for the check that a refused write changed nothing
 DUMP_ADDRESSES = (0x00, 0x01, 0x03, 0x04, 0x05, 0x06, 0x07, 0x08) + tuple(range(0x10, 0x20))
 
 LOCK_COUNT = (63, 65)
-LOCK_PHASE_PS = 100.0
 RESET_CYCLES = 4
 
 
@@ -184,7 +191,8 @@ class Bench:
                         edge.error_ps if edge is not None and edge.measured else None)
         self.record.samples.append(sample)
         if self.write_cycle is not None:
-            self.log_step(f"write {self.write_cycle[0]:#04x} {self.write_cycle[1]:#04x}", sample)
+            addr, value = self.write_cycle
+            self.log_step(f"write {REGISTER_NAMES.get(addr, hex(addr))} {value:#04x}", sample)
             self.last_write_cycle = sample.cycle
             self.write_cycle = None
         if state != self.previous_state:

@@ -82,7 +82,8 @@ def simulate(runner, folder, mode, params, settle_s, seed=1, ratios=(), echo=pri
         try:
             runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                         test_dir=folder, results_xml=str(folder / "results.xml"),
-                        extra_env={CONFIG_VARIABLE: str(config_path)},
+                        extra_env={CONFIG_VARIABLE: str(config_path),
+                                   "PYTHONDONTWRITEBYTECODE": "1"},
                         log_file=folder / "sim.log", seed=seed)
         except (SystemExit, Exception) as error:
             failure.append(error)
