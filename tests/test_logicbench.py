@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from weft import logicbench, model
-from weft.logicbench import plant, runner
+from weft.logicbench import cases, harness, plant, runner
 from weft.logicbench.plant import Plant, Ring, Settings
 
 F_REF_HZ = 312.5e6
@@ -185,7 +185,9 @@ def test_reference_search_keeps_the_nearer_count():
     counts = pick.counts
     print(f"band {pick.band}, alternate {pick.alternate}, counts {counts[9]:.2f} {counts[10]:.2f}")
     nearer = min((9, 10), key=lambda band: abs(counts[band] - 64))
-    assert pick.band == nearer
+    assert pick.band == nearer == 10
+    other = plant.reference_search(ring, 16, scale=5.0 / 5.17)
+    assert other.band == 9 and other.alternate is None
     # Scale the ring so that 64 lies halfway between two bands' counts
     middle = 0.5 * (ring.f_hz(9, 460) + ring.f_hz(10, 460))
     tied = plant.reference_search(ring, 16, scale=16 * F_REF_HZ / middle)
@@ -226,3 +228,67 @@ def test_lock_times_raise_when_the_ring_cannot_reach(tmp_path):
                               for band in range(16)))
     with pytest.raises(runner.LogicBenchError):
         logicbench.lock_times(slow, 40e-9, tmp_path, ratios=(16,))
+
+
+# Checks that the bench runs every cycle
+
+def bench_at(cycle_rises):
+    """A bench without a simulator, its plant holding divided edges at the given times."""
+    bench = harness.Bench(None, corner(), 40e-9)
+    bench.plant = Plant(bench.blocks, 40e-9)
+    bench.plant.rises.extend(cycle_rises)
+    return bench
+
+
+def sample(lock, error_ps, state=harness.STATE["LOCKED"]):
+    return harness.Sample(cycle=100, time_ns=320.0, state=state, lock=lock, lol=False,
+                          cal_fail=False, band=BAND, code=460, ratio=16, status=0,
+                          error_ps=error_ps)
+
+
+def test_false_lock_check():
+    end = 100 * T_REF_PS
+    right = [end - k * T_REF_PS for k in range(64)]
+    double = right + [time - T_REF_PS / 2 for time in right]
+    cases = [(right, True, 5.0, False), (right, True, -150.0, True), (right, True, 150.0, True),
+             (double, True, 0.0, True), (right[:60], True, 0.0, True), (double, False, 0.0, False)]
+    for rises, lock, error, flagged in cases:
+        bench = bench_at(sorted(rises))
+        bench.check_lock(sample(lock, error), end)
+        print(f"{len(rises)} edges, lock {lock}, error {error}: {bench.record.false_locks}")
+        assert bool(bench.record.false_locks) == flagged
+
+
+def test_ratio_check_allows_a_change_only_at_a_divided_edge_or_in_reset():
+    bench = bench_at([])
+    bench.previous_state = harness.STATE["LOCKED"]
+    bench.check_ratio(13, harness.STATE["LOCKED"])
+    bench.ratio_seen = 24
+    bench.check_ratio(24, harness.STATE["SEARCH"])
+    assert not bench.record.ratio_slips
+    bench.check_ratio(13, harness.STATE["SEARCH"])
+    assert len(bench.record.ratio_slips) == 1
+    bench.previous_state = harness.STATE["RESET"]
+    bench.check_ratio(20, harness.STATE["RESET"])
+    assert len(bench.record.ratio_slips) == 1
+
+
+def test_a_case_with_a_false_lock_is_a_miss():
+    bench = bench_at([])
+    assert cases.judged(bench, "case", "lock", "lock at 1 us", True).passed
+    bench.record.false_locks.append((10, 128, 0.0))
+    outcome = cases.judged(bench, "case", "lock", "lock at 1 us", True)
+    print(outcome.line())
+    assert not outcome.passed and outcome.line().endswith("miss")
+
+
+def test_trace_is_timed_from_the_last_write():
+    steps = [{"step": "enter RESET", "cycle": 0, "time_ns": 0.0},
+             {"step": "write RATIO 0x10", "cycle": 1, "time_ns": 3.2},
+             {"step": "write CONTROL 0x01", "cycle": 3, "time_ns": 9.6},
+             {"step": "enter BIAS", "cycle": 4, "time_ns": 12.8}]
+    trace = cases.from_last_write(steps)
+    assert [step["cycle"] for step in trace] == [0, 1]
+    assert trace[1]["time_ns"] == pytest.approx(3.2)
+    with pytest.raises(ValueError):
+        cases.from_last_write(steps[:1])

@@ -30,14 +30,14 @@ def sources(root=ROOT):
     return [package] + rest
 
 
-def build(folder):
-    """Verilate weft_ctrl with cocotb's VPI in folder/sim_build on one make job."""
+def build(folder, root=ROOT):
+    """Verilate weft_ctrl from root/rtl with cocotb's VPI in folder/sim_build on one make job."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
     runner = cocotb_runner.get_runner("verilator")
     try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build",
+        runner.build(sources=sources(root), hdl_toplevel=TOP, build_dir=folder / "sim_build",
                      timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
     except (SystemExit, Exception) as error:
         raise LogicBenchError(f"Verilator build failed, see {folder / 'build.log'}: "
