@@ -235,7 +235,7 @@ async def case_preset_rate(bench, ring):
         await hold(bench, HOLD_CYCLES // 2)
         more, passed = await rate_steps(bench, ring, (24, 13))
         texts += more
-    return judged(bench, "preset_rate_13_24_13", expected, ", ".join(texts), passed)
+    return judged(bench, "preset_rate", expected, ", ".join(texts), passed)
 
 
 async def case_rate_change(bench, ring):
@@ -250,7 +250,7 @@ async def case_rate_change(bench, ring):
         await hold(bench, HOLD_CYCLES // 2)
         more, passed = await rate_steps(bench, ring, (24, 13))
         texts += more
-    return judged(bench, "rate_13_24_13", expected, ", ".join(texts), passed)
+    return judged(bench, "rate_change", expected, ", ".join(texts), passed)
 
 
 async def case_reference_stop(bench, ring):
@@ -301,7 +301,7 @@ async def case_frequency_step(bench, ring):
                          lambda cycle: STEP_FACTOR if cycle >= 0 else 1.0, STEP_CYCLES, 0)
 
 
-async def case_drift(bench, ring):
+async def case_temperature_drift(bench, ring):
     # Slow the ring by 4% in a ramp while locked. The vco bench's fmax spreads from 8.26 GHz
     # at ss to 11.77 GHz at ff (35% in ln f) over process, supply and temperature together,
     # and a few percent of that stands for temperature alone over one lock. The ramp runs at
@@ -382,16 +382,22 @@ async def run_cases(bench, report):
     ring = Ring(bench.blocks)
     for note in ring.notes:
         report(note)
-    runs = [lambda ratio=ratio: case_cold_start(bench, ring, ratio) for ratio in RATIOS]
-    runs += [lambda fraction=fraction: case_target(bench, ring, fraction)
+    runs = [(f"cold_start_{ratio}", lambda ratio=ratio: case_cold_start(bench, ring, ratio))
+            for ratio in RATIOS]
+    runs += [(f"target_{fraction:g}", lambda fraction=fraction: case_target(bench, ring, fraction))
              for fraction in TARGET_FRACTIONS]
-    runs += [lambda case=case: case(bench, ring)
+    runs += [(case.__name__.removeprefix("case_"), lambda case=case: case(bench, ring))
              for case in (case_preset_entry, case_preset_rate, case_rate_change,
-                          case_reference_stop, case_frequency_step, case_drift,
+                          case_reference_stop, case_frequency_step, case_temperature_drift,
                           case_unreachable, case_bad_writes)]
     outcomes = []
-    for run in runs:
-        outcome = await run()
+    for name, run in runs:
+
+        # Keep a case that raises as a miss, so that the cases after it still run
+        try:
+            outcome = await run()
+        except ValueError as error:
+            outcome = Outcome(name, "no error", f"raised: {error}", False)
         report(outcome.line())
         outcomes.append(outcome)
     return outcomes
