@@ -519,12 +519,16 @@ class FakeCorner:
 
 
 def test_figures_refuse_a_figure_that_could_not_be_computed(monkeypatch, tmp_path):
+    written = []
     monkeypatch.setattr(mb, "reset_trims", lambda: (8,) * 16)
-    monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts: (None, {"pole_mhz": math.nan}))
+    monkeypatch.setattr(mb.blockfile, "write", lambda path, item: written.append((path, item)))
+    monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts:
+                        (None, {"pole_mhz": math.nan, "bias_settle_ns": 37.6}))
     monkeypatch.setattr(mb, "loop_figures", lambda blocks, trims: {"bw_min_mhz": 15.0})
     with pytest.raises(ValueError):
         mb.figures(FakeCorner(), tmp_path)
-    monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts: (None, {"pole_mhz": 66.0}))
+    monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts:
+                        (None, {"pole_mhz": 66.0, "bias_settle_ns": 37.6}))
     results = mb.figures(FakeCorner(), tmp_path)
     assert results["bw_min_mhz"] == 15.0
 

@@ -1,6 +1,7 @@
 """Start-up bench measurements."""
 
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -170,3 +171,18 @@ def test_band_power_ratio_rejects_garbled_spectra():
         startup.band_power_ratio(frequency, broken, good, good)
     with pytest.raises(WaveError):
         startup.band_power_ratio(frequency, good, good, np.zeros(4))
+
+
+def test_enable_run_refuses_a_run_that_stops_before_the_opening(monkeypatch):
+    runs = []
+    monkeypatch.setattr(startup, "run_band", lambda *args, **kwargs: runs.append(args))
+    with pytest.raises(WaveError):
+        startup.enable_run(None, 8, startup.OPEN_S - 1e-9)
+    assert not runs
+
+
+def test_deck_stops_the_long_run_where_asked():
+    corner = SimpleNamespace(name="tt", vdd=0.7, header="header.spice", netlist="cells.spice")
+    text = startup.deck_text(corner, 8, True, 300e-9)
+    assert "tran 0.1n 3.0000e-07 0 20p" in text
+    assert "tran 0.1n 6.0000e-07 0 20p" in startup.deck_text(corner, 8, True)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from weft import decks, model, pfdcp, presets, spice
+from weft import blockfile, decks, model, pfdcp, presets, spice, startup
 from weft.vco import window_mean
 from weft.wave import WaveError, crossings, read_wrdata
 
@@ -87,6 +87,11 @@ BIAS_POINTS = 12
 NOISE_GRID = "dec 10 1e4 1e10"
 REPORT_HZ = 1e6
 
+
+# Bias start-up run
+# It stops at half the start-up bench's length, which still holds the switch opening and
+# 180 ns after it. A line still moving by more than 1% there fails the run.
+STARTUP_STOP_S = 300e-9
 
 # Edge time of the bench's clock sources
 CLOCK_EDGE_S = 20e-12
@@ -1257,6 +1262,15 @@ def measure(corner, folder, trims, parts):
                                      [(locks[ratio][2], locks[ratio][1]) for ratio in RATIOS],
                                      centre.vbp_v)
 
+    # Time the bias and its line filter from enable, at the band nearest the start-up target
+    startup_band = min(centre.f_hz, key=lambda band: abs(math.log(centre.f_hz[band]
+                                                                  / startup.TARGET_HZ)))
+    with timed(parts, "startup"):
+        enable = startup.enable_run(replace(corner, folder=folder / "startup"), startup_band,
+                                    STARTUP_STOP_S)
+    print(f"  bias start-up at band {startup_band}: ring within 1% of "
+          f"{enable['f_final_ghz']:.4f} GHz {enable['settle_ns']:.1f} ns after enable", flush=True)
+
     # Add the divided clock's own wander over one reference cycle to the flop's noise
     # The flop's input noise alone (a few tens of fs) makes the linearised sign's gain
     # so large that the model's loop is unstable, while the divided clock reaches the flop
@@ -1323,6 +1337,8 @@ def measure(corner, folder, trims, parts):
     for ratio in RATIOS:
         measured[f"band_r{ratio}"] = locks[ratio][0]
         measured[f"lock_code_r{ratio}"] = locks[ratio][1]
+    measured["bias_settle_ns"] = enable["settle_ns"]
+    measured["bias_settle_band"] = startup_band
     return blocks, measured
 
 
@@ -1359,9 +1375,13 @@ def figures(corner, folder):
     parts = {}
     blocks, measured = measure(corner, folder, trims, parts)
 
-    # Print the blocks' figures before the model runs, so that a model failure keeps them
+    # Print the blocks' figures and write the blocks before the model runs
+    # A model failure then keeps them.
     for name, value in measured.items():
         print(f"{name} = {value:.6g}", flush=True)
+    run = {"bench": "model", "corner": corner.name, "commit": blockfile.source_commit()}
+    blockfile.write(Path(folder) / "blocks.json",
+                    blockfile.BlocksFile(blocks, measured["bias_settle_ns"], run))
     with timed(parts, "model"):
         results = loop_figures(blocks, trims)
     for name, minutes in parts.items():

@@ -88,7 +88,7 @@ def filter_values(netlist_text):
     return float(resistor.group(1)) * 1e3, float(capacitor.group(1)) * 1e-12
 
 
-def deck_text(corner, band, long_run):
+def deck_text(corner, band, long_run, stop_s=STOP_S):
     """The deck at one band: start-up run, final state and oscillating windows."""
     vdd = corner.vdd
     # KLU stalled the start-up run in the parked bias at ff, and the sparse solver did not.
@@ -142,7 +142,7 @@ def deck_text(corner, band, long_run):
     control = [".control", "set noaskquit"]
     if long_run:
         # At ff the time step stalled in the parked bias under a 50 ps cap.
-        control += [f"tran 0.1n {STOP_S:.4e} 0 20p",
+        control += [f"tran 0.1n {stop_s:.4e} 0 20p",
                     "wrdata startup_run.txt i(vsense) v(vbp) v(vbp_raw)"]
 
     # final state, enabled with the filter settled
@@ -174,10 +174,10 @@ def read_window(path, vdd):
     return f_hz, float(np.mean(current[settled]))
 
 
-def run_band(corner, band, long_run):
+def run_band(corner, band, long_run, stop_s=STOP_S):
     folder = spice.prepare(corner.folder)
     deck = folder / f"startup_b{band}{'' if long_run else '_probe'}.sp"
-    deck.write_text(deck_text(corner, band, long_run))
+    deck.write_text(deck_text(corner, band, long_run, stop_s))
     # A retry never adds a shunt, because it would load the filtered line.
     log = spice.run_with_retries(deck, folder, retries=KLU_RETRY)
     return spice.values(log, ["i_final", "line_offset"])
@@ -343,10 +343,15 @@ def noise_figures(corner):
     return results
 
 
-def figures(corner):
-    band = pick_band(corner)
-    print(f"start-up run and windows at band {band}", flush=True)
-    final = run_band(corner, band, long_run=True)
+def enable_run(corner, band, stop_s=STOP_S):
+    """Settling from enable at one band, with the ring's fit and the step at the opening.
+
+    A run stopped short of the filter's settling raises, because the ring is then still
+    more than 1% from its final frequency at the end.
+    """
+    if not stop_s > OPEN_S:
+        raise WaveError(f"the start-up run must reach past the switch opening at {OPEN_S:g} s")
+    final = run_band(corner, band, long_run=True, stop_s=stop_s)
     folder = corner.folder
 
     # fit of frequency against control current
@@ -363,17 +368,24 @@ def figures(corner):
     ratio = np.clip(current / final["i_final"], 1e-6, None) ** alpha
     settle = settle_time(t, ratio, ENABLE_S)
     step = step_percent(t, current, alpha, OPEN_S - 1e-9, OPEN_S + 5e-9)
+    return {"settle_ns": settle * 1e9, "step_at_open_pct": step, "band": band,
+            "f_final_ghz": f_mid / 1e9, "alpha": alpha, "i_final_ua": final["i_final"] * 1e6,
+            "window_gap_pct": 100 * (i_mid / final["i_final"] - 1),
+            "line_offset_mv": final["line_offset"] * 1e3}
+
+
+def figures(corner):
+    band = pick_band(corner)
+    print(f"start-up run and windows at band {band}", flush=True)
+    results = enable_run(corner, band)
 
     # filter at the corner's passive spread
     resistor, capacitor = filter_values(corner.netlist.read_text())
     rfac, cfac = corner_factors(corner)
     tau = resistor * rfac * capacitor * cfac
-    return {"settle_ns": settle * 1e9, "step_at_open_pct": step, "band": band,
-            "f_final_ghz": f_mid / 1e9, "alpha": alpha, "i_final_ua": final["i_final"] * 1e6,
-            "window_gap_pct": 100 * (i_mid / final["i_final"] - 1),
-            "line_offset_mv": final["line_offset"] * 1e3,
-            "filter_r_kohm": resistor * rfac / 1e3, "filter_c_pf": capacitor * cfac * 1e12,
-            "filter_tau_us": tau * 1e6, "filter_corner_mhz": 1 / (2 * math.pi * tau) / 1e6}
+    return {**results, "filter_r_kohm": resistor * rfac / 1e3,
+            "filter_c_pf": capacitor * cfac * 1e12, "filter_tau_us": tau * 1e6,
+            "filter_corner_mhz": 1 / (2 * math.pi * tau) / 1e6}
 
 
 def corner_factors(corner):
