@@ -7,7 +7,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from weft import logicbench, model
+from weft import blockfile, logicbench, model
 from weft.logicbench import cases, harness, plant, runner
 from weft.logicbench.plant import Plant, Ring, Settings
 
@@ -144,23 +144,27 @@ def test_error_wrap():
 
 def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "blocks.json"
-    path.write_text(json.dumps(model.blocks_to_dict(corner())))
-    assert plant.load_blocks(path) == corner()
+    run = {"bench": "model", "corner": "tt", "commit": "0" * 40}
+    blockfile.write(path, blockfile.BlocksFile(corner(), 37.6, run))
+    item = plant.load_parameters(path)
+    assert item.blocks == corner()
+    assert item.settle_s == pytest.approx(37.6e-9)
 
 
 def test_missing_or_garbled_parameter_file_raises(tmp_path):
     with pytest.raises(ValueError):
-        plant.load_blocks(tmp_path / "absent.json")
+        plant.load_parameters(tmp_path / "absent.json")
     garbled = tmp_path / "garbled.json"
-    garbled.write_text("{\"corner\": \"tt\", ")
+    garbled.write_text("{\"run\": ")
     with pytest.raises(ValueError):
-        plant.load_blocks(garbled)
-    data = model.blocks_to_dict(corner())
-    del data["pole_hz"]
+        plant.load_parameters(garbled)
+    run = {"bench": "model", "corner": "tt", "commit": "0" * 40}
+    data = {"run": run, "bias_settle_ns": 37.6, "blocks": model.blocks_to_dict(corner())}
+    del data["blocks"]["pole_hz"]
     short = tmp_path / "short.json"
     short.write_text(json.dumps(data))
     with pytest.raises(ValueError):
-        plant.load_blocks(short)
+        plant.load_parameters(short)
 
 
 # Ring and search
@@ -213,14 +217,14 @@ def test_lock_times_and_trace(tmp_path):
     trace = json.loads((tmp_path / "trace.json").read_text())
     assert set(trace) == {"cold_start_16", "rate_up", "rate_down"}
     cold = trace["cold_start_16"]
-    assert cold[0]["step"] == "write CONTROL 0x01" and cold[0]["cycle"] == 0
+    assert cold[0]["step"] == "write 0x00 0x01" and cold[0]["cycle"] == 0
     entered = [step["step"] for step in cold]
     assert entered.index("enter BIAS") < entered.index("enter SEARCH") < entered.index(
         "enter LOCKED")
     locked = next(step for step in cold if step["step"] == "enter LOCKED")
     assert locked["time_ns"] == pytest.approx(times["cold_start_us"][16] * 1e3, abs=0.01)
     assert locked["status"] & 0x01
-    assert trace["rate_up"][0]["step"] == "write RATIO 0x18"
+    assert trace["rate_up"][0]["step"] == "write 0x01 0x18"
 
 
 def test_lock_times_raise_when_the_ring_cannot_reach(tmp_path):
@@ -284,8 +288,8 @@ def test_a_case_with_a_false_lock_is_a_miss():
 
 def test_trace_is_timed_from_the_last_write():
     steps = [{"step": "enter RESET", "cycle": 0, "time_ns": 0.0},
-             {"step": "write RATIO 0x10", "cycle": 1, "time_ns": 3.2},
-             {"step": "write CONTROL 0x01", "cycle": 3, "time_ns": 9.6},
+             {"step": "write 0x01 0x10", "cycle": 1, "time_ns": 3.2},
+             {"step": "write 0x00 0x01", "cycle": 3, "time_ns": 9.6},
              {"step": "enter BIAS", "cycle": 4, "time_ns": 12.8}]
     trace = cases.from_last_write(steps)
     assert [step["cycle"] for step in trace] == [0, 1]

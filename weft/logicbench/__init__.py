@@ -9,9 +9,6 @@ from weft.model import blocks_to_dict
 ROOT = Path(__file__).resolve().parents[2]
 PARAMS = Path(os.environ.get("WEFT_LOGIC_PARAMS", ROOT / "tests" / "cases" / "blocks_tt.json"))
 
-# Bias, filter and ring settle time at tt from the startup bench (37.6 ns)
-SETTLE_S = 37.6e-9
-
 
 def lock_times(blocks, settle_s, folder, ratios=range(13, 25), seed=1):
     """Cold-start and rate-change lock times of the RTL around the plant, in one simulation.
@@ -27,7 +24,8 @@ def lock_times(blocks, settle_s, folder, ratios=range(13, 25), seed=1):
     params = folder / "blocks.json"
     params.write_text(json.dumps(blocks_to_dict(blocks)))
     runner = build(folder)
-    results = simulate(runner, folder, "lock_times", params, settle_s, seed, ratios)
+    results = simulate(runner, folder, "lock_times", params, settle_s, seed, ratios,
+                       echo=lambda line: print(f"logic: {line}", flush=True))
     (folder / "trace.json").write_text(json.dumps(results["trace"], indent=1))
     if results["problems"]:
         raise LogicBenchError("; ".join(results["problems"]))

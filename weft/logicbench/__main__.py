@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from weft.logicbench import PARAMS, SETTLE_S
+from weft.logicbench import PARAMS
 from weft.logicbench.runner import LogicBenchError, build, simulate
 
 
@@ -16,7 +16,7 @@ def main():
         print(f"logic: building weft_ctrl in {folder}", flush=True)
         runner = build(folder)
         print(f"logic: simulating every case around the plant from {PARAMS}", flush=True)
-        results = simulate(runner, folder, "cases", PARAMS, SETTLE_S,
+        results = simulate(runner, folder, "cases", PARAMS,
                            echo=lambda line: print(f"logic: {line}", flush=True))
     except (LogicBenchError, ValueError, OSError) as error:
         print(f"logic failed: {error}", file=sys.stderr)

@@ -16,10 +16,6 @@ ADDR_CODE_LO = 0x04
 ADDR_CODE_HI = 0x05
 ADDR_TRIM = 0x10
 
-REGISTER_NAMES = {0x00: "CONTROL", 0x01: "RATIO", 0x02: "STATUS", 0x03: "BAND", 0x04: "CODE_LO",
-                  0x05: "CODE_HI", 0x06: "STEP", 0x07: "BALANCE", 0x08: "SPAN",
-                  **{0x10 + band: f"TRIM{band}" for band in range(16)}}
-
 ENABLE = 0x01
 PRESET = 0x02
 RELOCK = 0x04
@@ -192,7 +188,7 @@ class Bench:
         self.record.samples.append(sample)
         if self.write_cycle is not None:
             addr, value = self.write_cycle
-            self.log_step(f"write {REGISTER_NAMES.get(addr, hex(addr))} {value:#04x}", sample)
+            self.log_step(f"write {addr:#04x} {value:#04x}", sample)
             self.last_write_cycle = sample.cycle
             self.write_cycle = None
         if state != self.previous_state:

@@ -1,14 +1,11 @@
 """Phase-domain plant for the logic bench."""
 
-import json
 import math
 from collections import deque
 from dataclasses import dataclass
-from pathlib import Path
-
 import numpy as np
 
-from weft import model
+from weft import blockfile, model
 from weft.model.blocks import BANDS, DAC_CODES
 
 WINDOW_CYCLES = 64
@@ -18,22 +15,13 @@ BINARY_BITS = 5
 
 # Parameter file
 
-def load_blocks(path):
-    """The CornerBlocks held as JSON in path.
+def load_parameters(path):
+    """One corner's blocks and bias settle time from a parameter file, as a BlocksFile.
 
-    Raises ValueError for a missing file, a file that is not JSON, or one that
-    the model's loader refuses.
+    Raises ValueError for a missing file, a file that is not JSON, or one with
+    a missing, unknown or garbled entry.
     """
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ValueError(f"parameter file {path} cannot be read: {error}") from error
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise ValueError(f"parameter file {path} is not JSON: {error}") from error
-    return model.blocks_from_dict(data)
+    return blockfile.read(path)
 
 
 # Control lines

@@ -59,10 +59,12 @@ def passed_tests(results_xml):
     return len(cases)
 
 
-def simulate(runner, folder, mode, params, settle_s, seed=1, ratios=(), echo=print):
+def simulate(runner, folder, mode, params, settle_s=None, seed=1, ratios=(), echo=print):
     """Run one simulation of every case (or the lock times) and return its results.
 
-    echo receives each progress line as the simulation writes it.
+    params is a parameter file that holds the bias settle time, or with settle_s
+    given, a file of the blocks alone. echo receives each progress line as the
+    simulation writes it.
     """
     folder = Path(folder).resolve()
     config = {"mode": mode, "params": str(Path(params).resolve()), "settle_s": settle_s,

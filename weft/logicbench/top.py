@@ -8,7 +8,8 @@ import cocotb
 
 from weft.logicbench import cases
 from weft.logicbench.harness import Bench
-from weft.logicbench.plant import load_blocks
+from weft.logicbench.plant import load_parameters
+from weft.model import blocks_from_dict
 
 CONFIG_VARIABLE = "WEFT_LOGIC_CONFIG"
 
@@ -16,8 +17,13 @@ CONFIG_VARIABLE = "WEFT_LOGIC_CONFIG"
 @cocotb.test()
 async def logic(dut):
     config = json.loads(Path(os.environ[CONFIG_VARIABLE]).read_text())
-    blocks = load_blocks(config["params"])
-    bench = Bench(dut, blocks, config["settle_s"], config["seed"])
+    if config["settle_s"] is None:
+        item = load_parameters(config["params"])
+        blocks, settle_s = item.blocks, item.settle_s
+    else:
+        blocks = blocks_from_dict(json.loads(Path(config["params"]).read_text()))
+        settle_s = config["settle_s"]
+    bench = Bench(dut, blocks, settle_s, config["seed"])
     progress = Path(config["progress"]).open("w", buffering=1)
 
     def report(line):
