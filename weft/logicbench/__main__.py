@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from weft.logicbench import PARAMS
+from weft.logicbench.plant import load_parameters
 from weft.logicbench.runner import LogicBenchError, build, simulate
 
 
@@ -13,6 +14,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
     start = time.monotonic()
     try:
+        item = load_parameters(PARAMS)
+        run = item.run
+        print(f"logic: parameters of corner {item.blocks.corner} from the {run['bench']} bench "
+              f"on commit {run['commit']}, bias settle {item.bias_settle_ns:g} ns", flush=True)
         print(f"logic: building weft_ctrl in {folder}", flush=True)
         runner = build(folder)
         print(f"logic: simulating every case around the plant from {PARAMS}", flush=True)

@@ -3,6 +3,7 @@
 import math
 from collections import deque
 from dataclasses import dataclass
+
 import numpy as np
 
 from weft import blockfile, model
