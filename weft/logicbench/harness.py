@@ -197,7 +197,7 @@ class Bench:
         if check:
             self.check_lock(sample, start)
 
-        # Divided edges and the falling reference edge
+        # Drive the divided edges and the falling reference edge
         falling = start + self.period_ps / 2
         fell = False
         while True:

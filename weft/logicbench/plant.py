@@ -278,21 +278,21 @@ class Plant:
         end_ps = t_ps + self.period_ps
         band, code = settings.band, settings.code
 
-        # Bias current from enable
+        # Ramp the bias current from enable
         if settings.bias_en and self.bias_on_ps is None:
             self.bias_on_ps = t_ps
         elif not settings.bias_en:
             self.bias_on_ps = None
         level = self.bias_level(t_ps, end_ps)
 
-        # Static frequency of the cycle
+        # Set the static frequency of the cycle
         ln_f = self.ring.ln_f[band][code] + math.log(self.scale * self.drift)
         if level > 0:
             self.f_static_hz = math.exp(ln_f + self.ring.alpha_centre[band] * math.log(level))
         else:
             self.f_static_hz = 0.0
 
-        # DAC step through the vctl pole
+        # Pass a DAC step through the vctl pole
         if self.previous is not None and self.previous != code:
             step = self.ring.ln_f[band][code] - self.ring.ln_f[band][self.previous]
             self.stored_ps -= self.period_ps * step * self.pole_ratio
