@@ -522,6 +522,7 @@ def test_figures_refuse_a_figure_that_could_not_be_computed(monkeypatch, tmp_pat
     written = []
     monkeypatch.setattr(mb, "reset_trims", lambda: (8,) * 16)
     monkeypatch.setattr(mb.blockfile, "write", lambda path, item: written.append((path, item)))
+    monkeypatch.setattr(mb.blockfile, "source_commit", lambda: "0123abc")
     monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts:
                         (None, {"pole_mhz": math.nan, "bias_settle_ns": 37.6}))
     monkeypatch.setattr(mb, "loop_figures", lambda blocks, trims: {"bw_min_mhz": 15.0})

@@ -1370,6 +1370,7 @@ def loop_figures(blocks, trims):
 def figures(corner, folder):
     """Measure the blocks at this corner, run the model and return its figures."""
     started = time.monotonic()
+    commit = blockfile.source_commit()
     trims = reset_trims()
     print(f"model bench at {corner.name}: trim reset values {trims}", flush=True)
     parts = {}
@@ -1379,7 +1380,7 @@ def figures(corner, folder):
     # A model failure then keeps them.
     for name, value in measured.items():
         print(f"{name} = {value:.6g}", flush=True)
-    run = {"bench": "model", "corner": corner.name, "commit": blockfile.source_commit()}
+    run = {"bench": "model", "corner": corner.name, "commit": commit}
     blockfile.write(Path(folder) / "blocks.json",
                     blockfile.BlocksFile(blocks, measured["bias_settle_ns"], run))
     with timed(parts, "model"):
