@@ -12,6 +12,7 @@ REFERENCE_NS = 3.2
 STEP_KEYS = ("step", "cycle", "time_ns", "state", "status")
 STATES = ("RESET", "BIAS", "SEARCH", "TRIM", "ACQUIRE", "LOCKED", "FAIL")
 SEQUENCES = ("cold_start_16", "rate_up", "rate_down")
+COLD_RATIO = 16
 REGISTERS = {0x00: "CONTROL", 0x01: "RATIO", 0x02: "STATUS", 0x03: "BAND", 0x04: "CODE_LO",
              0x05: "CODE_HI", 0x06: "STEP", 0x07: "BALANCE", 0x08: "SPAN",
              **{0x10 + band: f"TRIM{band}" for band in range(16)}}
@@ -23,7 +24,8 @@ WRITE = re.compile(r"^write 0x([0-9a-f]{2}) 0x([0-9a-f]{2})$")
 ENTER = re.compile(r"^enter ([A-Z]+)$")
 
 # STATUS fields as (name, lowest bit, width)
-STATUS_FIELDS = (("lock", 0, 1), ("lol", 1, 1), ("cal_fail", 2, 1), ("state", 4, 3))
+STATUS_FIELDS = (("lock", 0, 1), ("lol", 1, 1), ("cal_fail", 2, 1), ("write_error", 3, 1),
+                 ("state", 4, 3))
 
 
 class TraceError(ValueError):
@@ -146,7 +148,7 @@ def sequence_rows(steps, start):
         fields = status_fields(step["status"])
         rows.append((step["cycle"] - zero["cycle"], step["time_ns"] - zero["time_ns"],
                      action_text(step["action"]), step["state"], f"{step['status']:#04x}",
-                     fields["lock"], fields["lol"], fields["cal_fail"]))
+                     fields["lock"], fields["lol"], fields["cal_fail"], fields["write_error"]))
     return rows
 
 
@@ -163,25 +165,31 @@ def ratios_written(steps, start):
 
 
 def titles(sequences):
-    """Section titles, with the ratios taken from the trace's own writes."""
+    """Section titles, with the rate changes' ratios taken from the trace's own writes.
+
+    A cold start may leave RATIO at its reset value of 16, but a ratio that it writes
+    must be 16.
+    """
     cold = ratios_written(*sequences["cold_start_16"])
     up = ratios_written(*sequences["rate_up"])
     down = ratios_written(*sequences["rate_down"])
-    if not cold or not up or not down:
-        raise TraceError("a sequence holds no ratio write")
+    if cold and cold[-1] != COLD_RATIO:
+        raise TraceError(f"the cold start at {COLD_RATIO} writes ratio {cold[-1]}")
+    if not up or not down:
+        raise TraceError("a rate change holds no ratio write")
     if down[-1] >= up[-1]:
         raise TraceError(f"the rate change up writes {up[-1]} and down {down[-1]}")
-    return {"cold_start_16": f"Cold start at ratio {cold[-1]}",
+    return {"cold_start_16": f"Cold start at ratio {COLD_RATIO}",
             "rate_up": f"Rate change from {down[-1]} to {up[-1]}",
             "rate_down": f"Rate change from {up[-1]} to {down[-1]}"}
 
 
 def table_lines(rows):
-    lines = ["| Cycle | Time (ns) | Step | State | STATUS | lock | lol | cal_fail |",
-             "|---:|---:|---|---|---|---:|---:|---:|"]
-    for cycle, time_ns, text, state, status, lock, lol, cal_fail in rows:
+    lines = ["| Cycle | Time (ns) | Step | State | STATUS | lock | lol | cal_fail | write_error |",
+             "|---:|---:|---|---|---|---:|---:|---:|---:|"]
+    for cycle, time_ns, text, state, status, lock, lol, cal_fail, write_error in rows:
         lines.append(f"| {cycle} | {time_ns:.1f} | {text} | {state} | {status} | {lock} | "
-                     f"{lol} | {cal_fail} |")
+                     f"{lol} | {cal_fail} | {write_error} |")
     return lines
 
 
@@ -197,8 +205,9 @@ def document(sequences, bench, corner, commit):
         "a whole lock window has passed at the fine step. You change the rate by writing RATIO "
         "while the loop is locked, and the sequencer then searches again from SEARCH. In both "
         "cases you poll STATUS (0x02) until `lock` (bit 0) reads 1, and a `cal_fail` (bit 2) "
-        "means that no band reached the target. The state field (bits 6:4) shows how far the "
-        "sequence has come.",
+        "means that the sequencer has stopped without a lock. The state field (bits 6:4) shows "
+        "how far the sequence has come, and `write_error` (bit 3) reads 1 after a write that "
+        "was refused.",
         "",
         "Each table lists the register writes and every state that the sequencer enters, with "
         "what STATUS reads in that cycle. Cycles are reference cycles counted from the write "

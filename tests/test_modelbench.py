@@ -526,12 +526,26 @@ def test_figures_refuse_a_figure_that_could_not_be_computed(monkeypatch, tmp_pat
     monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts:
                         (None, {"pole_mhz": math.nan, "bias_settle_ns": 37.6}))
     monkeypatch.setattr(mb, "loop_figures", lambda blocks, trims: {"bw_min_mhz": 15.0})
+    monkeypatch.setattr(mb, "lock_figures", lambda blocks, settle_s, folder:
+                        {"cold_start_us": 1.9, "rate_up_us": 1.6, "rate_down_us": 1.6})
     with pytest.raises(ValueError):
         mb.figures(FakeCorner(), tmp_path)
     monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts:
                         (None, {"pole_mhz": 66.0, "bias_settle_ns": 37.6}))
     results = mb.figures(FakeCorner(), tmp_path)
     assert results["bw_min_mhz"] == 15.0
+    assert results["cold_start_us"] == 1.9
+    assert written[-1][1].bias_settle_ns == 37.6 and written[-1][1].run["commit"] == "0123abc"
+
+    # Fail the bench when the lock times fail, after the blocks are written
+    def no_lock(blocks, settle_s, folder):
+        raise ValueError("the lock times failed: cold start at 13: no lock")
+
+    monkeypatch.setattr(mb, "lock_figures", no_lock)
+    count = len(written)
+    with pytest.raises(ValueError):
+        mb.figures(FakeCorner(), tmp_path)
+    assert len(written) == count + 1
 
 
 class DetectorCorner:
@@ -590,3 +604,57 @@ def test_dither_rms_of_a_triangle():
 def test_dither_rms_refuses_a_garbled_swing(swing):
     with pytest.raises(ValueError):
         mb.dither_rms_ps(swing)
+
+
+# Lock times from the logic around the model
+
+def fake_lock_times(cold, up=1.64, down=1.63, seen=None):
+    def lock_times(blocks, settle_s, folder, ratios):
+        if seen is not None:
+            seen.append((blocks, settle_s, folder, tuple(ratios)))
+        return {"cold_start_us": dict(cold), "rate_up_us": up, "rate_down_us": down}
+    return lock_times
+
+
+@pytest.mark.parametrize("worst", [13, 24])
+def test_lock_figures_take_the_slowest_cold_start(monkeypatch, tmp_path, worst):
+    cold = {ratio: 1.7 + 0.01 * (ratio - 13) for ratio in mb.RATIOS}
+    cold[worst] = 2.4
+    seen = []
+    monkeypatch.setattr(mb.logicbench, "lock_times", fake_lock_times(cold, seen=seen))
+    results = mb.lock_figures("blocks", 37.6e-9, tmp_path)
+    assert seen == [("blocks", 37.6e-9, tmp_path, mb.RATIOS)]
+    assert results["cold_start_us"] == 2.4
+    assert results["cold_start_worst_ratio"] == worst
+    assert results["cold_start_r18_us"] == pytest.approx(1.75)
+    assert (results["rate_up_us"], results["rate_down_us"]) == (1.64, 1.63)
+
+
+@pytest.mark.parametrize("label, change", [
+    ("missing ratio", lambda cold: cold.pop(19)),
+    ("extra ratio", lambda cold: cold.update({25: 1.8})),
+    ("zero time", lambda cold: cold.update({16: 0.0})),
+    ("NaN time", lambda cold: cold.update({16: math.nan})),
+    ("text time", lambda cold: cold.update({16: "1.8"})),
+])
+def test_lock_figures_refuse_a_garbled_cold_start(monkeypatch, tmp_path, label, change):
+    cold = {ratio: 1.8 for ratio in mb.RATIOS}
+    change(cold)
+    monkeypatch.setattr(mb.logicbench, "lock_times", fake_lock_times(cold))
+    with pytest.raises(ValueError):
+        mb.lock_figures("blocks", 37.6e-9, tmp_path)
+    print(f"{label}: raised")
+
+
+def test_lock_figures_refuse_a_missing_rate_change_or_a_failed_run(monkeypatch, tmp_path):
+    cold = {ratio: 1.8 for ratio in mb.RATIOS}
+    monkeypatch.setattr(mb.logicbench, "lock_times", fake_lock_times(cold, down=None))
+    with pytest.raises(ValueError):
+        mb.lock_figures("blocks", 37.6e-9, tmp_path)
+
+    def no_lock(blocks, settle_s, folder, ratios):
+        raise RuntimeError("cold start at 13: no lock within 3.5 us")
+
+    monkeypatch.setattr(mb.logicbench, "lock_times", no_lock)
+    with pytest.raises(ValueError, match="no lock"):
+        mb.lock_figures("blocks", 37.6e-9, tmp_path)

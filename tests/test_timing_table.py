@@ -46,13 +46,13 @@ def test_known_trace_gives_known_rows(tmp_path):
     rows = timing_table.sequence_rows(*sequences["cold_start_16"])
     for row in rows:
         print(row)
-    assert rows[0] == (-1, pytest.approx(-3.2), "write RATIO = 16", "RESET", "0x00", 0, 0, 0)
-    assert rows[1] == (0, 0.0, "write CONTROL = 0x01 (enable)", "RESET", "0x00", 0, 0, 0)
+    assert rows[0] == (-1, pytest.approx(-3.2), "write RATIO = 16", "RESET", "0x00", 0, 0, 0, 0)
+    assert rows[1] == (0, 0.0, "write CONTROL = 0x01 (enable)", "RESET", "0x00", 0, 0, 0, 0)
     assert rows[3][:4] == (33, pytest.approx(105.6), "enters SEARCH", "SEARCH")
-    assert rows[-1] == (597, pytest.approx(1910.4), "enters LOCKED", "LOCKED", "0x51", 1, 0, 0)
+    assert rows[-1] == (597, pytest.approx(1910.4), "enters LOCKED", "LOCKED", "0x51", 1, 0, 0, 0)
 
     up = timing_table.sequence_rows(*sequences["rate_up"])
-    assert up[0] == (0, 0.0, "write RATIO = 24", "LOCKED", "0x51", 1, 0, 0)
+    assert up[0] == (0, 0.0, "write RATIO = 24", "LOCKED", "0x51", 1, 0, 0, 0)
     assert up[-1][:2] == (580, pytest.approx(1856.0))
     assert timing_table.titles(sequences) == {"cold_start_16": "Cold start at ratio 16",
                                               "rate_up": "Rate change from 13 to 24",
@@ -70,7 +70,7 @@ def test_document_names_the_run_and_gives_the_lock_times(tmp_path):
     assert "| Rate change from 13 to 24 | 1.856 |" in text
     assert "| Rate change from 24 to 13 | 1.984 |" in text
     assert "model bench run at tt on commit 0801b3a" in text
-    assert "| 597 | 1910.4 | enters LOCKED | LOCKED | 0x51 | 1 | 0 | 0 |" in text
+    assert "| 597 | 1910.4 | enters LOCKED | LOCKED | 0x51 | 1 | 0 | 0 | 0 |" in text
 
 
 def edited(edit):
@@ -104,6 +104,21 @@ def test_garbled_trace_raises(tmp_path, label, edit):
     print(f"{label}: raised")
 
 
+def test_cold_start_may_keep_the_reset_ratio(tmp_path):
+    trace = known_trace()
+    trace["cold_start_16"].pop(0)
+    sequences = timing_table.read_trace(write_trace(tmp_path, trace))
+    assert timing_table.titles(sequences)["cold_start_16"] == "Cold start at ratio 16"
+    assert timing_table.sequence_rows(*sequences["cold_start_16"])[0][:3] == \
+        (0, 0.0, "write CONTROL = 0x01 (enable)")
+
+    # Refuse a cold start that writes another ratio
+    trace["cold_start_16"].insert(0, step("write 0x01 0x11", 2, "RESET"))
+    sequences = timing_table.read_trace(write_trace(tmp_path, trace))
+    with pytest.raises(timing_table.TraceError):
+        timing_table.titles(sequences)
+
+
 def test_swapped_rate_changes_raise(tmp_path):
     trace = known_trace()
     trace["rate_up"], trace["rate_down"] = trace["rate_down"], trace["rate_up"]
@@ -132,3 +147,10 @@ def test_unreadable_trace_fails(tmp_path):
     assert not output.exists()
     assert timing_table.main([str(tmp_path / "absent.json"), "--bench", "model", "--corner",
                               "tt", "--commit", "not a commit", "--output", str(output)]) == 1
+
+
+def test_status_fields_by_bit():
+    assert timing_table.status_fields(0x59) == {"lock": 1, "lol": 0, "cal_fail": 0,
+                                                "write_error": 1, "state": 5}
+    assert timing_table.status_fields(0x66) == {"lock": 0, "lol": 1, "cal_fail": 1,
+                                                "write_error": 0, "state": 6}

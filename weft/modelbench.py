@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from weft import blockfile, decks, model, pfdcp, presets, spice, startup
+from weft import blockfile, decks, logicbench, model, pfdcp, presets, spice, startup
 from weft.vco import window_mean
 from weft.wave import WaveError, crossings, read_wrdata
 
@@ -1342,6 +1342,42 @@ def measure(corner, folder, trims, parts):
     return blocks, measured
 
 
+def checked_time(value, what):
+    """A lock time in microseconds, which must be a positive finite number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value) or not value > 0:
+        raise ValueError(f"{what} gave {value!r}, not a lock time")
+    return float(value)
+
+
+def lock_figures(blocks, settle_s, folder, ratios=RATIOS):
+    """Cold start over the ratios and the rate change each way, from the RTL around the model.
+
+    A run that does not lock, or that gives no time, raises, so that no lock time is
+    printed for a run that did not lock.
+    """
+    try:
+        times = logicbench.lock_times(blocks, settle_s, folder, ratios)
+    except (RuntimeError, ValueError) as error:
+        raise ValueError(f"the lock times failed: {error}") from error
+    cold = times.get("cold_start_us") if isinstance(times, dict) else None
+    if not isinstance(cold, dict) or sorted(cold) != sorted(ratios):
+        raise ValueError(f"the lock times hold no cold start for every ratio {list(ratios)}")
+    results = {}
+    for ratio in ratios:
+        results[f"cold_start_r{ratio}_us"] = checked_time(cold[ratio], f"cold start at {ratio}")
+        print(f"  cold start at ratio {ratio}: lock {cold[ratio]:.3f} us after enable",
+              flush=True)
+    worst = max(ratios, key=lambda ratio: results[f"cold_start_r{ratio}_us"])
+    results["cold_start_us"] = results[f"cold_start_r{worst}_us"]
+    results["cold_start_worst_ratio"] = worst
+    for name in ("rate_up_us", "rate_down_us"):
+        results[name] = checked_time(times.get(name), name.replace("_us", "").replace("_", " "))
+    print(f"  rate change from 13 to 24: lock {results['rate_up_us']:.3f} us after the write, "
+          f"and back {results['rate_down_us']:.3f} us", flush=True)
+    return results
+
+
 def loop_figures(blocks, trims):
     """The model's figures over ratios 13 to 24 with the given trims.
 
@@ -1385,6 +1421,9 @@ def figures(corner, folder):
                     blockfile.BlocksFile(blocks, measured["bias_settle_ns"], run))
     with timed(parts, "model"):
         results = loop_figures(blocks, trims)
+    with timed(parts, "lock_times"):
+        results.update(lock_figures(blocks, measured["bias_settle_ns"] * 1e-9,
+                                    Path(folder) / "lock_times"))
     for name, minutes in parts.items():
         results[f"cpu_{name}_minutes"] = minutes
     results["cpu_minutes"] = cpu_seconds() / 60
