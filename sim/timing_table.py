@@ -220,6 +220,9 @@ def document(sequences, bench, corner, commit):
         "|---|---:|",
     ]
     lines += [f"| {names[name]} | {times[name]:.3f} |" for name in SEQUENCES]
+    if not ratios_written(*sequences["cold_start_16"]):
+        lines += ["", f"The cold start at ratio {COLD_RATIO} writes no ratio, because "
+                  f"{COLD_RATIO} is the reset value of RATIO."]
     for name in SEQUENCES:
         lines += ["", f"## {names[name]}", ""] + table_lines(sequence_rows(*sequences[name]))
     lines += ["", "## Source", "",

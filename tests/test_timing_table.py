@@ -111,6 +111,10 @@ def test_cold_start_may_keep_the_reset_ratio(tmp_path):
     assert timing_table.titles(sequences)["cold_start_16"] == "Cold start at ratio 16"
     assert timing_table.sequence_rows(*sequences["cold_start_16"])[0][:3] == \
         (0, 0.0, "write CONTROL = 0x01 (enable)")
+    text = timing_table.document(sequences, "model", "tt", "0801b3a")
+    assert "writes no ratio, because 16 is the reset value" in text
+    assert "reset value" not in timing_table.document(
+        timing_table.read_trace(write_trace(tmp_path, known_trace())), "model", "tt", "0801b3a")
 
     # Refuse a cold start that writes another ratio
     trace["cold_start_16"].insert(0, step("write 0x01 0x11", 2, "RESET"))

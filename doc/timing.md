@@ -10,6 +10,8 @@ Each table lists the register writes and every state that the sequencer enters, 
 | Rate change from 13 to 24 | 1.642 |
 | Rate change from 24 to 13 | 1.638 |
 
+The cold start at ratio 16 writes no ratio, because 16 is the reset value of RATIO.
+
 ## Cold start at ratio 16
 
 | Cycle | Time (ns) | Step | State | STATUS | lock | lol | cal_fail | write_error |
