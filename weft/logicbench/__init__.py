@@ -15,7 +15,8 @@ def lock_times(blocks, settle_s, folder, ratios=range(13, 25), seed=1):
 
     Returns {"cold_start_us": {ratio: us}, "rate_up_us": us, "rate_down_us": us} and
     writes folder/trace.json with the steps of the cold start at 16 and of each rate
-    change. Raises when a run does not lock or raises cal_fail.
+    change. Raises LogicBenchError when a run does not lock, raises cal_fail or locks
+    outside the lock criteria.
     """
     from weft.logicbench.runner import LogicBenchError, build, simulate
 
