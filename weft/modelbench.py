@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from weft import decks, model, pfdcp, presets, spice
+from weft import blockfile, decks, logicbench, model, pfdcp, presets, spice, startup
 from weft.vco import window_mean
 from weft.wave import WaveError, crossings, read_wrdata
 
@@ -87,6 +87,11 @@ BIAS_POINTS = 12
 NOISE_GRID = "dec 10 1e4 1e10"
 REPORT_HZ = 1e6
 
+
+# Bias start-up run
+# It stops at half the start-up bench's length, which still holds the switch opening and
+# 180 ns after it. A line still moving by more than 1% there fails the run.
+STARTUP_STOP_S = 300e-9
 
 # Edge time of the bench's clock sources
 CLOCK_EDGE_S = 20e-12
@@ -1257,6 +1262,15 @@ def measure(corner, folder, trims, parts):
                                      [(locks[ratio][2], locks[ratio][1]) for ratio in RATIOS],
                                      centre.vbp_v)
 
+    # Time the bias and its line filter from enable, at the band nearest the start-up target
+    startup_band = min(centre.f_hz, key=lambda band: abs(math.log(centre.f_hz[band]
+                                                                  / startup.TARGET_HZ)))
+    with timed(parts, "startup"):
+        enable = startup.enable_run(replace(corner, folder=folder / "startup"), startup_band,
+                                    STARTUP_STOP_S)
+    print(f"  bias start-up at band {startup_band}: ring within 1% of "
+          f"{enable['f_final_ghz']:.4f} GHz {enable['settle_ns']:.1f} ns after enable", flush=True)
+
     # Add the divided clock's own wander over one reference cycle to the flop's noise
     # The flop's input noise alone (a few tens of fs) makes the linearised sign's gain
     # so large that the model's loop is unstable, while the divided clock reaches the flop
@@ -1323,7 +1337,45 @@ def measure(corner, folder, trims, parts):
     for ratio in RATIOS:
         measured[f"band_r{ratio}"] = locks[ratio][0]
         measured[f"lock_code_r{ratio}"] = locks[ratio][1]
+    measured["bias_settle_ns"] = enable["settle_ns"]
+    measured["bias_settle_band"] = startup_band
     return blocks, measured
+
+
+def checked_time(value, what):
+    """A lock time in microseconds, which must be a positive finite number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value) or not value > 0:
+        raise ValueError(f"{what} gave {value!r}, not a lock time")
+    return float(value)
+
+
+def lock_figures(blocks, settle_s, folder, ratios=RATIOS):
+    """Cold start over the ratios and the rate change each way, from the RTL around the model.
+
+    A run that does not lock, or that gives no time, raises, so that no lock time is
+    printed for a run that did not lock.
+    """
+    try:
+        times = logicbench.lock_times(blocks, settle_s, folder, ratios)
+    except (RuntimeError, ValueError) as error:
+        raise ValueError(f"the lock times failed: {error}") from error
+    cold = times.get("cold_start_us") if isinstance(times, dict) else None
+    if not isinstance(cold, dict) or sorted(cold) != sorted(ratios):
+        raise ValueError(f"the lock times hold no cold start for every ratio {list(ratios)}")
+    results = {}
+    for ratio in ratios:
+        results[f"cold_start_r{ratio}_us"] = checked_time(cold[ratio], f"cold start at {ratio}")
+        print(f"  cold start at ratio {ratio}: lock {cold[ratio]:.3f} us after enable",
+              flush=True)
+    worst = max(ratios, key=lambda ratio: results[f"cold_start_r{ratio}_us"])
+    results["cold_start_us"] = results[f"cold_start_r{worst}_us"]
+    results["cold_start_worst_ratio"] = worst
+    for name in ("rate_up_us", "rate_down_us"):
+        results[name] = checked_time(times.get(name), name.replace("_us", "").replace("_", " "))
+    print(f"  rate change from 13 to 24: lock {results['rate_up_us']:.3f} us after the write, "
+          f"and back {results['rate_down_us']:.3f} us", flush=True)
+    return results
 
 
 def loop_figures(blocks, trims):
@@ -1354,16 +1406,24 @@ def loop_figures(blocks, trims):
 def figures(corner, folder):
     """Measure the blocks at this corner, run the model and return its figures."""
     started = time.monotonic()
+    commit = blockfile.source_commit()
     trims = reset_trims()
     print(f"model bench at {corner.name}: trim reset values {trims}", flush=True)
     parts = {}
     blocks, measured = measure(corner, folder, trims, parts)
 
-    # Print the blocks' figures before the model runs, so that a model failure keeps them
+    # Print the blocks' figures and write the blocks before the model runs
+    # A model failure then keeps them.
     for name, value in measured.items():
         print(f"{name} = {value:.6g}", flush=True)
+    run = {"bench": "model", "corner": corner.name, "commit": commit}
+    blockfile.write(Path(folder) / "blocks.json",
+                    blockfile.BlocksFile(blocks, measured["bias_settle_ns"], run))
     with timed(parts, "model"):
         results = loop_figures(blocks, trims)
+    with timed(parts, "lock_times"):
+        results.update(lock_figures(blocks, measured["bias_settle_ns"] * 1e-9,
+                                    Path(folder) / "lock_times"))
     for name, minutes in parts.items():
         results[f"cpu_{name}_minutes"] = minutes
     results["cpu_minutes"] = cpu_seconds() / 60
