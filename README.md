@@ -130,13 +130,13 @@ Figures from the CI run of commit 84b8e0a.
 
 ## Status
 
-Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The logic decodes the DAC code into its 36 steer lines in flops, so the DAC cell holds only its sources, steers and dumps. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts. The rows that are not met yet, and every part of the specification that is not built yet (the power and logic benches, the band search, the flow, three of the four planted faults, the wire-load study and the documents), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
+Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The logic decodes the DAC code into its 36 steer lines in flops, so the DAC cell holds only its sources, steers and dumps. The control logic searches the band in five counts, trims the pump from its table, acquires, locks and detects loss of lock, and takes a ratio write at any time after `BIAS` through a pending register handed to the divider at a divided-clock edge. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts, and it runs the RTL around the model for the lock times. The logic bench runs the RTL around the model at the typical corner's parameters through its cases, and `doc/timing.md` gives the register-level steps of a cold start and of a rate change each way. The rows that are not met yet, and every part of the specification that is not built yet (the power bench, the flow, two of the four planted faults, the wire-load study, the crossing runs, the drift row, the datasheet and the packaged model), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
 
 The random jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards have no noise section, so BSIM-CMG's default flicker parameters apply to every noise figure.
 
 ## Using the design
 
-You need the tools that the sign-off machine has on its path: ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys and OpenROAD, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+You need the tools that the sign-off machine has on its path: ngspice 45 with OSDI, Verilator 5, Icarus Verilog, Yosys with `read_slang` and OpenROAD, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -145,7 +145,7 @@ Two commands do all the set-up on a fresh machine:
 | `make sim` | Builds the logic's co-simulation model and runs the closed loop at the typical corner, printing its figures |
 | `make test` | Runs the unit tests, then `signoff run signoff/pll.toml`, whole |
 
-`make build` makes the Python environment in `.venv` and compiles the control logic with Verilator for ngspice's `d_cosim`. `.ci/run` installs what is missing, runs `make test` and prints each bench's minutes.
+`make build` makes the Python environment in `.venv` (numpy, scipy, python-control, matplotlib, pytest and cocotb 2 from `requirements.txt`) and compiles the control logic with Verilator for ngspice's `d_cosim`. The logic and model benches build their own Verilator model for cocotb in their run folders. `.ci/run` installs what is missing, runs `make test` and prints each bench's minutes.
 
 ## Layout of the repository
 
@@ -158,8 +158,10 @@ Two commands do all the set-up on a fresh machine:
 | `weft/` | The bench scripts: presets, loop, model bench, detector and pump, DAC, start-up, divider and flop offsets |
 | `weft/model/` | The phase-domain model: loop, transfer functions, noise and jitter, built on numpy, scipy and python-control |
 | `signoff/` | The locked limits, the sign-off configuration and the pending list |
-| `doc/` | Design review, design failures, attempts at missed rows and the register map |
-| `tests/` | Unit tests of every measurement, the logic's reset test, and the planted faults in `tests/faults/` |
+| `weft/logicbench/` | The logic bench: the RTL in Verilator through cocotb around a phase-domain plant, its cases, and the lock times that the model bench prints |
+| `doc/` | Design review, design failures, attempts at missed rows, the register map and the start-up and rate-change timing table |
+| `tests/` | Unit tests of every measurement, the logic's reset test and flop check, the typical corner's block file in `tests/cases/` with its generator, and the planted faults in `tests/faults/` |
+| `sim/` | The co-simulation build, the results table, the timing table and the bench minutes scripts |
 
 ## Benches
 
@@ -171,8 +173,9 @@ Two commands do all the set-up on a fresh machine:
 | `startup` | transistors | Bias, bias line filter and ring from `enable`: the time until the ring stays within 1% of its final frequency, and the filter's noise at tt |
 | `dac` | transistors, 30 fixed mismatch seeds | Largest step and reversal between adjacent codes, each code composed from every source's current at codes 0 and 1023, with spot codes simulated directly |
 | `loop` | transistors, fitted ring | Ratio 16 from preset codes with 200 ps of phase error: lock, static phase error, reference spur over at least 128 locked cycles, and agreement with the model on a 100 ps reference step on transistors |
-| `model` | model from this corner's transistor runs | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, detector slope, DAC step, ring noise from charge kicks and `.noise`, and current noise into `vctl` by source, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle |
-| `reset` | RTL in Icarus | Every output bit known on every cycle after reset |
+| `model` | model from this corner's transistor runs | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, detector slope, DAC step, ring noise from charge kicks and `.noise`, and current noise into `vctl` by source, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle; the bias start-up on transistors, and the RTL around the model for the cold start at every ratio and the rate change each way |
+| `logic` | RTL in Verilator around the model at tt | Self-checking cases: cold start at every ratio, targets at 0.875 and 1.13 of a band's centre frequency, the preset entry, rate changes with and without preset, a stopped reference, a frequency step, a temperature drift, an unreachable target and bad writes, with lock checked against the plant's own count every cycle |
+| `reset` | RTL in Icarus and Yosys | Every output bit known on every cycle after reset, and every flop with a reset and no latch or memory inferred |
 
 The loop bench runs in two parts, because the whole transistor loop costs far more than 30 minutes a corner. The settling run keeps the detector, pump, DAC, bias and flop as transistors, with the ring and divider replaced by a fit to the oscillator and divider measured at that corner. The transistor run starts from the settled code with the code held, checks the count and the sign of the correction over ten reference cycles, and then takes a reference step of about 100 ps, which is compared cycle by cycle over 16 cycles with the model started from the same state. `doc/design_review.rst` gives the reasons.
 

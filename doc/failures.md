@@ -133,3 +133,18 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 
 - **Bandwidth that one trim a band cannot hold.** The ring's gain falls about 2.3 times from code 64 to code 959 in every band, so g runs from about 0.45 to 0.19 across a band, against the 2.08 times that the bandwidth rows allow. A model trial of a trim that also follows the code's upper bits holds the bandwidth at 13 to 19 MHz but raises peaking to about 5 dB, since the integral path's gain follows the ring's gain through the LSB's drift. Not fixed; the ring's gain over the DAC's range is the next change.
 - **Peaking from the integral path.** The integral path's zero lies at about a quarter of the bandwidth, which gives 2.2 dB of peaking at every corner. A model trial of a 1/64 LSB lock step gives 1.3 to 1.4 dB, and needs a sixth fractional bit in the accumulator. Not built yet.
+
+## Control logic whole
+
+- **Acquisition that never ended inside the rail margin.** A lock point within 64 LSB of a rail balanced the signs but never passed the lock window, so targets at codes 975, 990, 45 and 30 stayed in `ACQUIRE` for 20,000 cycles. A window that balances inside the margin now counts as railed, which leads to the band retry and then `cal_fail`.
+- **Ratio write lost outside `LOCKED`.** The write was a one-cycle pulse, and the divider took the register at once, so a write in `ACQUIRE` took 26 µs to relock. The ratio is held and handed to the divider at a divided-clock edge through a synchronised toggle, and a write in any state after `BIAS` restarts the search.
+- **Reset test that could not fail.** The script exited 0 whatever the count of unknown outputs. It now fails on any unknown output and runs a Yosys check that every flop has a reset and that no latch or memory is inferred.
+- **Sticky `lol` cleared by a ratio write.** `lol` is now set only on a loss of lock and cleared only through STATUS or `enable`.
+- **One band retry a session.** The retry was spent once per `enable`, so the acquisition after a rate change had none. It is allowed once in each acquisition.
+- **Half-written code under override.** A code written as two bytes passed through its half-written value (0x0FF to 0x100 through 0). The code is committed whole on the write of its upper byte.
+- **Trim that followed the band only at entries.** `trim` is now always `trim[band]`, also after a table write or a band move.
+- **Silent refusal of bad writes.** Out-of-range writes were ignored, and a band write of 0x10 selected band 0. They now change nothing and set the sticky `write_error`, and band and code writes during the search are refused the same way, because the search owns both (the logic bench's case of bad writes missed on this before it was mended).
+- **Rate change from the old band with `preset` set.** `preset` is now cleared at its `ACQUIRE` entry, so every later ratio write goes to the search.
+- **Divided-clock count that wrapped.** A 7-bit count of divided edges wrapped above 127 when a fast band was counted in the search. The counter is 8 bits.
+- **Search that kept the written band.** Around the model, the first logic bench on the earlier logic kept band 0 at every ratio, never locked at ratios 13, 18, 22 and 23, and raised `lock` outside the lock criteria at the others. The band search with its fifth count picks the band, and every ratio locks at tt, ss and ff.
+- **Blocks file named after a later commit.** The first typical-corner parameter file named the commit made during its run. The model bench now takes the commit when it starts.
