@@ -286,3 +286,8 @@ The RTL was read against the plan's control logic once the sequencer, accumulato
      - high
      - ``preset`` is cleared at its ``ACQUIRE`` entry, so every later ratio write goes to ``SEARCH``.
      - ``preset_cleared``.
+   * - L10
+     - Lock was declared from the sign balance and the code span alone, so a window of balanced signs at a wrong frequency (a harmonic) raised ``lock`` for a window before the count in ``LOCKED`` took it down. Found by the logic bench's check of every locked cycle against the plant's own count.
+     - medium
+     - The window that declares lock must also count 63 to 65 divided edges. Two such windows in a row with the count off restart the search, and one alone is ignored, because it can follow a preset start.
+     - ``false_lock``, and the logic bench's false-lock check in every case.

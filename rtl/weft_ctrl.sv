@@ -90,6 +90,9 @@ module weft_ctrl
   logic [7:0]  fb_snapshot;
   logic [7:0]  fb_window;
   logic        count_error;
+  logic        count_doubt;
+  logic        doubted;
+  logic        false_lock;
   logic        code_at_rail;
   logic        rail_event;
   logic        rail_low;
@@ -229,10 +232,22 @@ module weft_ctrl
   assign rail_low      = railed ? code == 10'd0 : window_low;
   assign band_can_move = !band_override && (rail_low ? band != 4'd15 : band != 4'd0);
   assign leave_lock    = code_at_rail || (window_done && count_error);
+
+  // Treat two settled windows in a row whose divided-clock count is off as a false lock
+  // Balanced signs with the count outside 63 to 65 mean a wrong frequency, such as a harmonic,
+  // so lock is not declared. One such window also follows a preset start while the bias and
+  // the phase settle, so only a second one in a row starts the search again.
+  assign count_doubt   = current == STATE_ACQUIRE && window_pass && count_error;
+  assign false_lock    = count_doubt && doubted;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)           doubted <= 1'b0;
+    else if (window_done || current != STATE_ACQUIRE) doubted <= count_doubt && !doubted;
+  end
   assign rate_change   = ratio_written && current != STATE_RESET && current != STATE_BIAS
                       && current != STATE_FAIL;
   assign preset_entry  = enable && current == STATE_BIAS && preset && (relock || wait_count == 5'd31);
-  assign search_entry  = rate_change || (current == STATE_LOCKED && leave_lock)
+  assign search_entry  = rate_change || (current == STATE_LOCKED && leave_lock) || false_lock
                       || (current == STATE_BIAS && !preset && wait_count == 5'd31);
 
   // Reload the accumulator on entry and under override
@@ -364,7 +379,7 @@ module weft_ctrl
               cal_fail <= 1'b1;
               current  <= STATE_FAIL;
             end
-          end else if (window_pass) begin
+          end else if (window_pass && !count_error) begin
             current <= STATE_LOCKED;
           end
         end

@@ -172,6 +172,7 @@ REPAIR_CASES = {
     "write_refused": 24,
     "preset_cleared": 2,
     "search_writes": 6,
+    "false_lock": 3,
     "lock_loss": 6,
 }
 

@@ -45,7 +45,10 @@ module weft_repairs_tb;
   int    ref_count;
   int    slip;
   bit    fb_stop;
+  bit    dither_sign;
+  bit    pump_open;
   bit    lock_seen;
+  bit    search_seen;
   bit    watch_search;
   int    search_faults;
   int    ratio_faults;
@@ -98,7 +101,7 @@ module weft_repairs_tb;
     forever begin
       #(MODEL_STEP);
       rate = $exp(log_ratio());
-      if (cp_en) rate -= PUMP_GAIN * (edge_error > 1.0 ? 1.0 : edge_error < -1.0 ? -1.0 : edge_error);
+      if (cp_en && !pump_open) rate -= PUMP_GAIN * (edge_error > 1.0 ? 1.0 : edge_error < -1.0 ? -1.0 : edge_error);
       fb_phase += rate * MODEL_STEP / REF_PERIOD;
       fbclk = !fb_stop && (fb_phase - $floor(fb_phase)) < 0.5;
     end
@@ -109,7 +112,7 @@ module weft_repairs_tb;
     ref_count++;
     if (!cp_en) slip = int'($floor(fb_phase - real'(ref_count) + 0.5));
     edge_error = fb_phase - real'(ref_count) - real'(slip);
-    early <= fbclk;
+    early <= dither_sign ? !early : fbclk;
   end
 
   // Watch the ratio, which may change only at a divided-clock edge outside RESET
@@ -126,6 +129,7 @@ module weft_repairs_tb;
   always @(negedge clk) begin
     if (watch_search && state_t'(state) == STATE_SEARCH && (cp_en || line_code() != 460)) search_faults++;
     if (lock) lock_seen = 1'b1;
+    if (state_t'(state) == STATE_SEARCH) search_seen = 1'b1;
   end
 
   // Compare and count
@@ -186,6 +190,9 @@ module weft_repairs_tb;
     slip       = 0;
     edge_error = 0.0;
     lock_seen  = 1'b0;
+    search_seen = 1'b0;
+    dither_sign = 1'b0;
+    pump_open   = 1'b0;
     set_target(8, 460, 16);
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
@@ -457,6 +464,28 @@ module weft_repairs_tb;
     expect_true("clearing enable clears write_error", !value[WRITE_ERROR_BIT]);
   endtask
 
+  // A balanced window at a wrong frequency
+  // The sign alternates whatever the divided clock does, as it would at a harmonic, and the
+  // pump is cut off from the ring, which runs 6% fast, so every window balances while the count
+  // reads about 68.
+  task automatic case_false_lock();
+    int count;
+    start_case("balanced signs with the divided clock 6% fast");
+    set_target(8, 460, 16);
+    ln_offset += 0.06;
+    dither_sign = 1'b1;
+    pump_open   = 1'b1;
+    preset_start(8, 460, 16);
+    for (int i = 0; i < 3000 && !search_seen; i++) wait_cycles(1);
+    expect_true("search restarted after the preset entry", search_seen);
+    expect_true("lock not raised before it", !lock_seen);
+    dither_sign = 1'b0;
+    pump_open   = 1'b0;
+    ln_offset -= 0.06;
+    cycles_to_state(STATE_LOCKED, CYCLE_LIMIT, count);
+    expect_true("locks once the sign follows the divided clock", lock);
+  endtask
+
   // Band and code writes during the search are refused
   task automatic case_search_writes();
     logic [4:0] where[3] = '{ADDR_BAND, ADDR_CODE_LO, ADDR_CODE_HI};
@@ -573,6 +602,7 @@ module weft_repairs_tb;
     else if (case_name == "write_refused") case_write_refused();
     else if (case_name == "preset_cleared") case_preset_cleared();
     else if (case_name == "search_writes") case_search_writes();
+    else if (case_name == "false_lock") case_false_lock();
     else if (case_name == "lock_loss") case_lock_loss();
     else $fatal(1, "weft_repairs_tb: unknown case %s", case_name);
 

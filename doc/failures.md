@@ -145,6 +145,7 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Trim that followed the band only at entries.** `trim` is now always `trim[band]`, also after a table write or a band move.
 - **Silent refusal of bad writes.** Out-of-range writes were ignored, and a band write of 0x10 selected band 0. They now change nothing and set the sticky `write_error`, and band and code writes during the search are refused the same way, because the search owns both (the logic bench's case of bad writes missed on this before it was mended).
 - **Rate change from the old band with `preset` set.** `preset` is now cleared at its `ACQUIRE` entry, so every later ratio write goes to the search.
+- **Lock declared without the count.** The lock window judged the sign balance and the code span alone, so balanced signs at a wrong frequency raised `lock` for a window. The window that declares lock must also count 63 to 65 divided edges. A first version restarted the search on the first such window, and the logic bench's preset start at ratio 13 then missed its lock time, because one window with the count off follows a preset start while the bias and the phase settle. Only a second such window in a row restarts the search.
 - **Divided-clock count that wrapped.** A 7-bit count of divided edges wrapped above 127 when a fast band was counted in the search. The counter is 8 bits.
 - **Search that kept the written band.** Around the model, the first logic bench on the earlier logic kept band 0 at every ratio, never locked at ratios 13, 18, 22 and 23, and raised `lock` outside the lock criteria at the others. The band search with its fifth count picks the band, and every ratio locks at tt, ss and ff.
 - **Blocks file named after a later commit.** The first typical-corner parameter file named the commit made during its run. The model bench now takes the commit when it starts.

@@ -93,6 +93,8 @@ The lock window counts 64 reference cycles at the fine step. It restarts wheneve
 - the DAC code spans at most SPAN LSB (16 at reset),
 - the code stays between 64 and 959, at least 64 LSB from either rail.
 
+Lock is declared only when the same window also counts 63 to 65 divided edges. A window that passes with the count outside that range is a false lock, as at a harmonic, where the signs balance while the frequency is wrong. The first such window is ignored, because one can follow a preset start while the bias and the phase settle, and a second in a row restarts the band search.
+
 In LOCKED the window keeps running, and the divided clock is counted over each window through a Gray-coded counter and a two-flop synchroniser. Lock is lost when a window counts fewer than 63 or more than 65 divided edges, or when the code reaches 0 or 1023. The one-edge slack is needed because in lock the divided edge sits on the reference edge, so either count is a correct sample. A run of equal signs is deliberately not a loss-of-lock condition. A 0.1% supply step needs about 128 fine steps to correct, and 32 equal signs would trip on it although the loop is healthy.
 
 On loss of lock `lol` is set and the sequencer re-enters SEARCH. `lol` stays set until you write 1 to its STATUS bit or clear `enable`. A ratio write neither sets nor clears it.
@@ -240,6 +242,7 @@ The sequencer bench closes the loop around a plain phase model of its own (the p
 | `trim_follows` | `trim` follows a table write and a band move |
 | `write_refused` | Nine out-of-range writes set `write_error`, keep LOCKED and change nothing |
 | `search_writes` | Band and code writes in SEARCH set `write_error`, and the search still keeps its band and locks |
+| `false_lock` | Balanced signs with the ring 6% fast and the pump cut off restart the search and never raise `lock`, and the loop locks once the sign follows the divided clock |
 | `preset_cleared` | `preset` reads 0 after its entry, and a later ratio write goes to SEARCH |
 | `lock_loss` | A 4% step is tracked through 399 equal signs, and the code at a rail and a 40% step each leave lock |
 
