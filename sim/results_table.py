@@ -19,7 +19,8 @@ SOURCES = {
     "loop": "settling run (transistor detector, pump, DAC, bias and flop, fitted ring) "
             "and transistor run",
     "model": "model from this corner's transistor block runs",
-    "reset": "RTL in Icarus",
+    "reset": "RTL in Icarus and Yosys",
+    "logic": "RTL in Verilator around the model at tt",
 }
 
 

@@ -25,7 +25,7 @@ The loop is a hybrid. A reset-free detector drives a proportional charge pump in
 
 ## Results
 
-The figures below come from the CI run of 2026-12-21 on a clean clone of commit 84b8e0a (`.ci/run` with an empty HOME on this 8-core machine), which took 33 minutes and whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failing row is on the pending list, and the planted detector fault was caught. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
+The figures below come from the CI run of 2026-12-22 on a clean clone of commit 36060e9 (`.ci/run` with an empty HOME on this 8-core machine), which took 37 minutes and whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failing row is on the pending list, and the planted detector and accumulator faults were both caught. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
 
 | Bench | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -54,6 +54,10 @@ The figures below come from the CI run of 2026-12-21 on a clean clone of commit 
 | `model` | `rj_4g0625_ps` (estimate) | 3.91 | 4.25 | 3.65 | at most 5 ps (stretch 4) |
 | `model` | `rj_7g5_ps` (estimate) | 3.26 | 4.25 | 2.95 | at most 5 ps (stretch 4) |
 | `model` | `limit_cycle_ps`, `dac_swing_lsb` | 2.98, 1 | 3.49, 1 | 2.98, 1 | |
+| `model` | `cold_start_us` (RTL around the model, worst ratio) | 2.01 (19) | 2.41 (19) | 2.01 (16) | at most 3 us |
+| `model` | `rate_up_us`, `rate_down_us` | 1.64, 1.64 | 1.65, 1.63 | 1.91, 1.44 | at most 3 us |
+| `logic` | `failures`, `cases` (RTL around the model at tt) | 0, 22 | | | at most 0, at least 8 |
+| `reset` | `unknown_outputs`, `checked_outputs` | 0, 51908 | | | at most 0, at least 1 |
 
 The table that follows gives every row at tt from the same run.
 
@@ -73,13 +77,13 @@ The table that follows gives every row at tt from the same run.
 | `jitter_7g5` | 3.257 | at most 5 ps | met | `model`, model from this corner's transistor block runs |
 | `jitter_4g0625_stretch` | 3.908 | at most 4 ps | met at tt, missed at ss | `model`, model from this corner's transistor block runs |
 | `jitter_7g5_stretch` | 3.257 | at most 4 ps | met at tt, missed at ss | `model`, model from this corner's transistor block runs |
-| `cold_start` | none | at most 3 us | not measured | `model`, model from this corner's transistor block runs |
-| `rate_up` | none | at most 3 us | not measured | `model`, model from this corner's transistor block runs |
-| `rate_down` | none | at most 3 us | not measured | `model`, model from this corner's transistor block runs |
-| `logic_failures` | none | at most 0 | not measured | `logic`, model or bench not built yet |
-| `logic_cases` | none | at least 8 | not measured | `logic`, model or bench not built yet |
-| `reset_unknown` | 0 | at most 0 | met | `reset`, RTL in Icarus |
-| `reset_checked` | 2.44e+04 | at least 1 | met | `reset`, RTL in Icarus |
+| `cold_start` | 2.01 | at most 3 us | met | `model`, model from this corner's transistor block runs |
+| `rate_up` | 1.642 | at most 3 us | met | `model`, model from this corner's transistor block runs |
+| `rate_down` | 1.638 | at most 3 us | met | `model`, model from this corner's transistor block runs |
+| `logic_failures` | 0 | at most 0 | met | `logic`, RTL in Verilator around the model at tt |
+| `logic_cases` | 22 | at least 8 | met | `logic`, RTL in Verilator around the model at tt |
+| `reset_unknown` | 0 | at most 0 | met | `reset`, RTL in Icarus and Yosys |
+| `reset_checked` | 5.191e+04 | at least 1 | met | `reset`, RTL in Icarus and Yosys |
 | `flow_violations` | none | at most 0 | not measured | `flow`, model or bench not built yet |
 | `flow_derate` | none | at least 5 | not measured | `flow`, model or bench not built yet |
 | `setup_slack_slow` | none | at least 0 ps | not measured | `flow`, model or bench not built yet |
@@ -104,7 +108,7 @@ The table that follows gives every row at tt from the same run.
 | `dac_step` | 29 | at most 1.7 LSB | not met at tt, missed at ss and ff, pending | `dac`, transistors, 30 fixed mismatch seeds |
 | `dac_seeds` | 30 | at least 30 | met | `dac`, transistors, 30 fixed mismatch seeds |
 
-Figures from the CI run of commit 84b8e0a.
+Figures from the CI run of 2026-12-22 on a clean clone of commit 36060e9.
 
 | Loop figure at tt | Value |
 |---|---|
@@ -124,8 +128,8 @@ Figures from the CI run of commit 84b8e0a.
 | `preset_trim` | 9 |
 | `model_g` | 0.2725 |
 | `model_pole_mhz` | 102.1 |
-| `settling_minutes` | 6.836 |
-| `check_minutes` | 11.31 |
+| `settling_minutes` | 7.705 |
+| `check_minutes` | 13.68 |
 <!-- end of results table -->
 
 ## Status
@@ -181,4 +185,4 @@ The loop bench runs in two parts, because the whole transistor loop costs far mo
 
 The bias line filter's resistor is shorted by a switch while the logic is in `RESET` and `BIAS` (line `bias_fast`), so that the line settles within the 32-cycle wait, and it opens when the search starts.
 
-In the CI run named under Results (33 minutes on 8 cores), each bench took these minutes a corner: 24 to 27 for `loop`, 10 for `model`, 14 to 16 for `div`, 5 to 6 for `vco`, 5 for `pfdcp`, 3 to 4 for `startup` and 1 for `dac`, and the planted detector fault reran `pfdcp` for 5 minutes after them. `div` and `pfdcp` are still over their budgets of 3 minutes, the loop at ff over its 25 minutes and `vco` at ss and ff over its 5, which `signoff/pending` records. `.ci/run` prints each bench's minutes at its end.
+In the CI run named under Results (37 minutes on 8 cores), each bench took these minutes a corner: 27 to 30 for `loop`, 12 to 13 for `model`, 18 to 19 for `div`, 6 to 7 for `vco`, 5 to 6 for `pfdcp`, 4 for `startup`, 1 for `dac` and under 1 for `logic` and `reset`, and the planted faults' reruns took 5 minutes after them. `div` and `pfdcp` are still over their budgets of 3 minutes, the loop at all three corners over its 25 minutes and `vco` over its 5, which `signoff/pending` records. `.ci/run` prints each bench's minutes at its end.
