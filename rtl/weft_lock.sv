@@ -42,9 +42,9 @@ module weft_lock
 
   assign window_done = active && (cycle_count == 6'(WINDOW_CYCLES - 1));
   assign settled     = (imbalance <= balance_limit) && (spread <= {2'b0, span_limit});
-  assign in_margin      = (min_total >= RAIL_MARGIN) && (max_total <= 10'd1023 - RAIL_MARGIN);
+  assign in_margin   = (min_total >= RAIL_MARGIN) && (max_total <= 10'd1023 - RAIL_MARGIN);
 
-  // A settled window in_margin the rail margin counts as railed
+  // Count a settled window inside the rail margin as railed
   assign window_pass   = window_done && settled && in_margin;
   assign window_railed = window_done && settled && !in_margin;
   assign window_low    = min_total < RAIL_MARGIN;
