@@ -134,7 +134,7 @@ Figures from the CI run of 2026-12-22 on a clean clone of commit 36060e9.
 
 ## Status
 
-Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The logic decodes the DAC code into its 36 steer lines in flops, so the DAC cell holds only its sources, steers and dumps. The control logic searches the band in five counts, trims the pump from its table, acquires, locks and detects loss of lock, and takes a ratio write at any time after `BIAS` through a pending register handed to the divider at a divided-clock edge. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts, and it runs the RTL around the model for the lock times. The logic bench runs the RTL around the model at the typical corner's parameters through its cases, and `doc/timing.md` gives the register-level steps of a cold start and of a rate change each way. The rows that are not met yet, and every part of the specification that is not built yet (the power bench, the flow, two of the four planted faults, the wire-load study, the crossing runs, the drift row, the datasheet and the packaged model), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
+Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The logic decodes the DAC code into its 36 steer lines in flops, so the DAC cell holds only its sources, steers and dumps. The control logic searches the band in five counts, trims the pump from its table, acquires, locks and detects loss of lock, and takes a ratio write at any time after `BIAS` through a pending register handed to the divider at a divided-clock edge. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts, and it runs the RTL around the model for the lock times. The logic bench runs the RTL around the model at the typical corner's parameters through its cases, and `doc/timing.md` gives the register-level steps of a cold start and of a rate change each way. The rows that are not met yet, and every part of the specification that is not built yet (the power bench, the flow, two of the four planted faults, the wire-load study, the crossing runs, the drift row, the plots, the datasheet and the packaged model), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
 
 The random jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards have no noise section, so BSIM-CMG's default flicker parameters apply to every noise figure.
 
