@@ -19,12 +19,12 @@ First reading
      - One whole LSB per sign at ratio 16 with g of 0.29 to 0.36 and two to three cycles of latency gives a limit cycle of 12 to 24 ps with the DAC swinging 8 to 12 LSB, so the loop bench reads a locked loop as unlocked and the integral zero lands at 30 to 100 MHz.
      - high
      - Five fractional accumulator bits. In lock each sign moves 1/32 LSB (1/8 to 1/64 by register), acquisition keeps 8 and 1 LSB, and one resolving flop gives a latency of two cycles.
-     - ``tests/test_model.py`` (limit cycle near 16 ps with whole steps, under 4 ps with 1/32 LSB); the loop bench prints ``dac_spread_lsb``. The model bench's limit-cycle print comes with the model bench, which is not built yet.
+     - ``tests/test_model.py`` (limit cycle near 16 ps with whole steps, under 4 ps with 1/32 LSB); the loop bench prints ``dac_spread_lsb``. The model bench prints ``limit_cycle_ps`` and ``dac_swing_lsb`` (2.98, 3.49 and 2.98 ps with a 1 LSB swing at tt, ss and ff in the CI run of commit 36060e9).
    * - R2
      - At ss, band 1 counts 63 at ratio 20 and is judged slow, so the binary search keeps band 0, the DAC rails at 6.45 GHz and ``cal_fail`` is raised although band 1 would lock.
      - high
      - A fifth count on the other band of the bracketing pair keeps the band whose count is nearer 64. The DAC starts at its log-centre code, one band retry toward the rail precedes ``cal_fail``, and lock needs the code 64 LSB from either rail.
-     - The repairs testbench's ``search`` case (bands 5, 11, 0 and 15 picked at code 460) and the sequencer testbench's tie between bands 1 and 0. The logic-bench cases at 0.875 and 1.13 of a band's mid-code frequency and the model's cold-start sweep come with the logic bench.
+     - The repairs testbench's ``search`` case (bands 5, 11, 0 and 15 picked at code 460) and the sequencer testbench's tie between bands 1 and 0. The logic bench's ``target_0.875`` and ``target_1.13`` cases, and the model bench's cold start at every ratio from 13 to 24 at tt, ss and ff, which locked at each (CI run of commit 36060e9).
    * - R3
      - The sampled loop's bandwidth is -ln(1 - g) f_ref/2 pi, so g = 0.36 gives 22.5 MHz, not 18. With a fixed pump current g also moves 1.5 times across one band's DAC range.
      - high
@@ -79,15 +79,15 @@ Each case below was read from the plan and then run on the shortest bench that s
      - Without a reset pulse the pump may lose gain at the 5 ps errors of lock, while linearity is judged only from 25 ps. A tenfold loss there cuts the bandwidth to 1.5 MHz with every row still passing.
      - The ``pfdcp`` bench sweeps 0, 1, 2, 4, 5, 6, 8 and 10 ps of each sign and prints the slope within 10 ps as a share of K.
      - Row ``pfdcp_small_slope`` (at least 0.8). The model bench is to take its gain from this slope.
-     - Measured: the slope near zero holds K within 10%. The model part is not built yet.
+     - Measured: the slope near zero holds K within 10%. The model bench measures the detector's slope near zero at its corner, and the model's loop uses it.
    * - C3
      - Declaring loss of lock after 32 equal signs trips on a 0.1% supply step, which the proportional path holds with an 11 ps error while the 1/32 LSB step needs 128 cycles to correct it.
      - Loss of lock comes from a divided-clock count error over the lock window or from a railed DAC. Lock needs a full window at the fine step.
-     - The logic's sequencer testbench (lock held for 300 cycles, loss on a stopped divided clock) and the repairs testbench's ``lock_loss`` case (a 4% step tracked through 399 equal signs, loss at a rail and on a 40% step). The logic bench's loss-of-lock case comes with the logic bench.
+     - The logic's sequencer testbench (lock held for 300 cycles, loss on a stopped divided clock) and the repairs testbench's ``lock_loss`` case (a 4% step tracked through 399 equal signs, loss at a rail and on a 40% step). The logic bench's ``reference_stop`` (loss of lock and relock) and ``frequency_step`` (a 0.1% step held in lock) cases.
      - Fixed in the logic.
    * - C4
      - With no pump enable, the live pump pulls a band that runs 12% fast to the target with a 1.3 ns error, so the search keeps the wrong band and acquisition never ends.
-     - The pump has an enable, which the logic holds low outside ``ACQUIRE`` and ``LOCKED``. The rule that a code within 64 LSB of a rail counts as railed in ``ACQUIRE`` comes with the band search.
+     - The pump has an enable, which the logic holds low outside ``ACQUIRE`` and ``LOCKED``. A settled window with the code within 64 LSB of a rail counts as railed in ``ACQUIRE`` (L1 below).
      - The ``pfdcp`` bench's runs with the pump off at plus and minus 1 ns (``off_charge_fc``), and the repairs testbench's ``rail_margin`` and ``rail_margin_fail`` cases.
      - Fixed in the pump and the logic (L1 below).
    * - C5
@@ -197,7 +197,7 @@ Review of the changed plan
      - Locked at ratio 13 after a preset start with ``preset`` still set, a write of ratio 24 re-enters ``ACQUIRE`` from the old band and ``cal_fail`` follows.
      - high
      - ``preset`` is cleared at its ``ACQUIRE`` entry.
-     - The repairs testbench's ``preset_cleared`` case (L9 below). The logic-bench case that writes 24 after a preset start at 13 comes with the logic bench.
+     - The repairs testbench's ``preset_cleared`` case (L9 below). The logic bench's ``preset_rate`` case, which writes 24 after a preset start at 13 and then 13 again.
    * - P4
      - With 15 mV on every device, a 5 + 5 segmented DAC still has a boundary step sigma of 2.7 LSB, and a +3σ step of 9 LSB gives a 21 ps limit cycle.
      - medium
