@@ -149,7 +149,7 @@ Two commands do all the set-up on a fresh machine:
 | `make sim` | Builds the logic's co-simulation model and runs the closed loop at the typical corner, printing its figures |
 | `make test` | Runs the unit tests, then `signoff run signoff/pll.toml`, whole |
 
-`make build` makes the Python environment in `.venv` (numpy, scipy, python-control, matplotlib, pytest and cocotb 2 from `requirements.txt`) and compiles the control logic with Verilator for ngspice's `d_cosim`. The logic and model benches build their own Verilator model for cocotb in their run folders. `.ci/run` installs what is missing, runs `make test`, prints each bench run's wall minutes and the CPU minutes that the bench prints, and ends with its own wall and CPU minutes (CPU from bash's `times`).
+`make build` makes the Python environment in `.venv` (numpy, scipy, python-control, matplotlib, pytest and cocotb 2 from `requirements.txt`) and compiles the control logic with Verilator for ngspice's `d_cosim`. The logic and model benches build their own Verilator model for cocotb in their run folders. `.ci/run` installs what is missing, runs `make test`, prints each bench run's wall minutes and any `cpu_minutes` figure the bench prints (none prints one yet, and each line says so), and ends with its own wall and CPU minutes (CPU from bash's `times`).
 
 ## Layout of the repository
 
