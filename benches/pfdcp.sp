@@ -7,8 +7,8 @@ Vdrive vdd_drive 0 {vdd}
 
 * logic-level driver
 .subckt drive in out vdd vss
-Np out in vdd vdd pmos_rvt l=20n nfin=2  ; stands in for an ASAP7 inverter
-Nn out in vss vss nmos_rvt l=20n nfin=2  ; stands in for an ASAP7 inverter
+Np out in vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; stands in for an ASAP7 inverter
+Nn out in vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; stands in for an ASAP7 inverter
 .ends drive
 
 * clock sources

@@ -67,22 +67,22 @@ Ndn_keepnb dn_keepn qd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16
 * up outputs
 Nup_midp up_mid qu vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; first stage of the true output
 Nup_midn up_mid qu vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; first stage of the true output
-Nup_outp up up_mid vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump switches
-Nup_outn up up_mid vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump switches
+Nup_outp up up_mid vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump's up steering gate
+Nup_outn up up_mid vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump's up steering gate
 Nup_gatep up_gate vss qu vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; always-on gate matches the true path delay
 Nup_gaten up_gate vdd qu vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; always-on gate matches the true path delay
-Nup_barp upb up_gate vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump switches
-Nup_barn upb up_gate vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump switches
+Nup_barp upb up_gate vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; as wide as the true output for equal delays, though the pump leaves upb unused
+Nup_barn upb up_gate vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; as wide as the true output for equal delays, though the pump leaves upb unused
 
 * down outputs
 Ndn_midp dn_mid qd vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up outputs
 Ndn_midn dn_mid qd vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up outputs
-Ndn_outp dn dn_mid vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; mirror of the up outputs
-Ndn_outn dn dn_mid vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; mirror of the up outputs
+Ndn_outp dn dn_mid vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; as wide as dnb's stage for equal delays, though the pump leaves dn unused
+Ndn_outn dn dn_mid vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; as wide as dnb's stage for equal delays, though the pump leaves dn unused
 Ndn_gatep dn_gate vss qd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up outputs
 Ndn_gaten dn_gate vdd qd vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; mirror of the up outputs
-Ndn_barp dnb dn_gate vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; mirror of the up outputs
-Ndn_barn dnb dn_gate vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; mirror of the up outputs
+Ndn_barp dnb dn_gate vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump's down steering gate
+Ndn_barn dnb dn_gate vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07  ; drives the pump's down steering gate
 
 * wire loads
 Cw_refb refb vss {cwire*cfac}
