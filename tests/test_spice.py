@@ -1,5 +1,8 @@
 """Run retries and value parsing."""
 
+import subprocess
+import sys
+
 import pytest
 
 from weft import spice
@@ -66,3 +69,12 @@ def test_run_refuses_a_transient_that_stopped_short(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="transient stopped short") as raised:
         spice.run(deck, tmp_path)
     assert "aborted" not in str(raised.value)
+
+
+def test_child_cpu_minutes_count_a_finished_child():
+    print("child CPU before and after a busy child")
+    before = spice.child_cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\n"
+                    "while time.process_time() < end: pass"], check=True)
+    spent = spice.child_cpu_minutes() - before
+    assert 0.5 / 60 < spent < 3 / 60

@@ -1,6 +1,7 @@
 """ngspice runs for the command benches."""
 
 import os
+import resource
 import subprocess
 import threading
 from dataclasses import dataclass
@@ -50,6 +51,12 @@ class Corner:
             if not path.is_file():
                 raise SpiceError(f"{path} is missing")
         return corner
+
+
+def child_cpu_minutes():
+    """CPU minutes of the child processes that this process has waited for."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
 
 
 def prepare(folder):
