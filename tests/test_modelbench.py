@@ -658,3 +658,51 @@ def test_lock_figures_refuse_a_missing_rate_change_or_a_failed_run(monkeypatch, 
     monkeypatch.setattr(mb.logicbench, "lock_times", no_lock)
     with pytest.raises(ValueError, match="no lock"):
         mb.lock_figures("blocks", 37.6e-9, tmp_path)
+
+
+def seed_figures(low=0.8, high=1.25, charge_fc=0.2, drawn_ratio=0.325):
+    return {"pump_ratio_drawn": drawn_ratio, "pump_ratio_low": low * drawn_ratio,
+            "pump_ratio_low_seed": 7, "pump_ratio_high": high * drawn_ratio,
+            "pump_ratio_high_seed": 11, "zero_error_charge_worst_fc": charge_fc,
+            "detector_gain_ua": 20.0}
+
+
+def test_worst_seeds_move_each_bandwidth_end_and_set_the_spur():
+    from test_model_corner import TRIMS, corner
+    print("pump ratio seeds at 0.8 and 1.25 of drawn, 0.2 fC of net charge on 20 uA")
+    blocks = corner()
+    drawn = mb.ratio_extremes(model.sweep_ratios(blocks, TRIMS, mb.RATIOS, mb.END_CODES))
+    found = mb.worst_seed_figures(blocks, TRIMS, seed_figures(), drawn)
+    print(f"bandwidth {found['bw_min_mhz']:.2f} to {found['bw_max_mhz']:.2f} MHz against "
+          f"{drawn['bw_min_mhz']:.2f} to {drawn['bw_max_mhz']:.2f} drawn, spur "
+          f"{found['ref_spur_worst_seed_dbc']:.1f} dBc")
+    assert found["bw_min_drawn_mhz"] == drawn["bw_min_mhz"]
+    assert found["bw_max_drawn_mhz"] == drawn["bw_max_mhz"]
+    assert 0.7 < found["bw_min_mhz"] / drawn["bw_min_mhz"] < 0.9
+    assert 1.1 < found["bw_max_mhz"] / drawn["bw_max_mhz"] < 1.4
+    assert found["zero_error_offset_worst_ps"] == pytest.approx(10.0)
+    pole_gain = 1 / math.hypot(1, 312.5e6 / 100e6)
+    assert found["ref_spur_worst_seed_dbc"] == pytest.approx(
+        20 * math.log10(16 * 312.5e6 * 0.29 * 10e-12 * pole_gain), abs=0.01)
+
+
+def test_seeds_on_the_wrong_side_leave_the_drawn_ends():
+    from test_model_corner import TRIMS, corner
+    print("every seed above drawn leaves the drawn least bandwidth")
+    blocks = corner()
+    drawn = mb.ratio_extremes(model.sweep_ratios(blocks, TRIMS, mb.RATIOS, mb.END_CODES))
+    found = mb.worst_seed_figures(blocks, TRIMS, seed_figures(low=1.05), drawn)
+    assert found["bw_min_mhz"] == drawn["bw_min_mhz"]
+    found = mb.worst_seed_figures(blocks, TRIMS, seed_figures(charge_fc=-0.4), drawn)
+    assert found["zero_error_offset_worst_ps"] == pytest.approx(-20.0)
+    assert found["ref_spur_worst_seed_dbc"] == pytest.approx(
+        20 * math.log10(16 * 312.5e6 * 0.29 * 20e-12 / math.hypot(1, 3.125)), abs=0.01)
+
+
+def test_a_drawn_pump_apart_from_the_pump_run_fails():
+    from test_model_corner import TRIMS, corner
+    print("matching run's drawn pump 10% off the pump run")
+    blocks = corner()
+    drawn = mb.ratio_extremes(model.sweep_ratios(blocks, TRIMS, mb.RATIOS, mb.END_CODES))
+    with pytest.raises(WaveError):
+        mb.worst_seed_figures(blocks, TRIMS, seed_figures(drawn_ratio=0.36), drawn)

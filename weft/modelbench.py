@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from weft import blockfile, decks, logicbench, model, pfdcp, presets, spice, startup
+from weft import blockfile, decks, logicbench, matching, model, pfdcp, presets, spice, startup
 from weft.vco import window_mean
 from weft.wave import WaveError, crossings, read_wrdata
 
@@ -73,6 +73,11 @@ START_S = 0.5e-9
 # The pole run keeps them, and its band must agree with the centre sweep within
 # SOURCE_ERROR_PCT.
 SOURCE_ERROR_PCT = 0.5
+
+# Largest share by which the matching run's drawn pump may differ from the pump run at trim 8
+# The runs differ in their node shunts (1e9 against 1e10), which moved the pump by 1.5% at
+# ss, and in the matching run's split into fins.
+MATCHING_GAP = 0.03
 
 # Impulse sensitivity
 KICKS = 24
@@ -1098,6 +1103,35 @@ def lock_points(corner_name, sweeps):
     return plan, locks
 
 
+def worst_seed_figures(blocks, trims, measured, drawn, ratio=presets.RATIO):
+    """Bandwidth ends that include the pump ratio's lowest and highest seeds, and the model's
+    spur at the worst seed's net charge at zero phase error.
+
+    Each end scales every trim's pump ratio by its seed's share of the drawn pump's ratio. The
+    net charge stands for a detector offset of that charge over the detector's gain.
+    """
+    ratio_drawn = measured["pump_ratio_drawn"]
+    reference = blocks.pump_ratio[matching.TRIM]
+    if not abs(ratio_drawn / reference - 1) <= MATCHING_GAP:
+        raise WaveError(f"the matching run's drawn pump gives I_cp/I_ctl {ratio_drawn:.4f} "
+                        f"against {reference:.4f} from the pump run at trim {matching.TRIM}")
+    results = {}
+    for name, pick, seed in (("bw_min_mhz", min, "pump_ratio_low"),
+                             ("bw_max_mhz", max, "pump_ratio_high")):
+        scale = measured[seed] / ratio_drawn
+        seeded = replace(blocks, pump_ratio=tuple(value * scale for value in blocks.pump_ratio))
+        end = ratio_extremes(model.sweep_ratios(seeded, trims, RATIOS, END_CODES))[name]
+        print(f"  pump ratio at {scale:.3f} of drawn (seed {measured[seed + '_seed']}): "
+              f"{name} {end:.2f} MHz against {drawn[name]:.2f} MHz drawn", flush=True)
+        results[name.replace("_mhz", "_drawn_mhz")] = drawn[name]
+        results[name] = pick(drawn[name], end)
+    offset_ps = measured["zero_error_charge_worst_fc"] / measured["detector_gain_ua"] * 1e3
+    params = replace(model.loop_params(blocks, ratio, trims), offset_ps=offset_ps)
+    results["zero_error_offset_worst_ps"] = offset_ps
+    results["ref_spur_worst_seed_dbc"] = model.spur_estimate_dbc(params)
+    return results
+
+
 def ratio_extremes(cases):
     """Least and greatest bandwidth and greatest peaking over the model's cases."""
     if not cases:
@@ -1223,6 +1257,9 @@ def measure(corner, folder, trims, parts):
                               centre.ictl_a[middle])
     print(f"  pump ratio per trim: " + ", ".join(f"{ratio:.3f}" for ratio in pump_ratio),
           flush=True)
+    with timed(parts, "matching"):
+        seeds = matching.measure(corner, folder / "matching", centre.vctl_v[middle],
+                                 centre.ictl_a[middle])
     print(f"  detector slope {detector_slope:.3f} of K = {gain * 1e6:.2f} uA, up and down "
           f"overlap {overlap_s * 1e12:.1f} ps; flop input noise {flop_own_ps:.4f} ps", flush=True)
 
@@ -1339,6 +1376,7 @@ def measure(corner, folder, trims, parts):
         measured[f"lock_code_r{ratio}"] = locks[ratio][1]
     measured["bias_settle_ns"] = enable["settle_ns"]
     measured["bias_settle_band"] = startup_band
+    measured.update(seeds)
     return blocks, measured
 
 
@@ -1421,6 +1459,7 @@ def figures(corner, folder):
                     blockfile.BlocksFile(blocks, measured["bias_settle_ns"], run))
     with timed(parts, "model"):
         results = loop_figures(blocks, trims)
+        results.update(worst_seed_figures(blocks, trims, measured, results))
     with timed(parts, "lock_times"):
         results.update(lock_figures(blocks, measured["bias_settle_ns"] * 1e-9,
                                     Path(folder) / "lock_times"))
