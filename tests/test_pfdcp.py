@@ -188,11 +188,16 @@ def test_sweep_points_cover_the_method():
     nominal = np.array([dt for dt, high, on in points if on and high == pfdcp.NOMINAL_HIGH_S])
     assert nominal.size >= 21
     assert np.unique(nominal).size == nominal.size
-    for ps in (0, 1, 2, 5, 10, 25, 1500):
+    assert nominal.size == 31
+    for ps in (0, 1, 2, 5, 10, 25, 40, 60, 100, 150, 250, 350, 500, 1500):
         assert np.any(np.isclose(nominal, ps * 1e-12, atol=1e-16))
         assert np.any(np.isclose(nominal, -ps * 1e-12, atol=1e-16))
     small = np.sort(nominal[np.abs(nominal) <= 10.001e-12])
     assert np.max(np.diff(small)) <= 3.001e-12
+
+    # Keep each linearity point within 1.8 times its inner neighbour up to 500 ps
+    large = np.sort(nominal[(nominal >= 24.999e-12) & (nominal <= 500.001e-12)])
+    assert np.max(large[1:] / large[:-1]) <= 1.8
 
 
 def test_runs_hold_every_point_once():
@@ -545,3 +550,24 @@ def test_pump_currents_take_off_the_idle_current(tmp_path, monkeypatch):
     monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: "up_0 = 2.0e-05\nweft_run_complete\n")
     with pytest.raises(spice.SpiceError):
         pfdcp.pump_currents(fake_corner(tmp_path), 0.46)
+
+
+def test_main_prints_points_and_cpu_minutes(tmp_path, monkeypatch, capsys):
+    print("whole bench with a linear stand-in for ngspice")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",
+                   "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    for key, value in environment.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.delenv("WEFT_PFDCP_POINTS", raising=False)
+    monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: linear_log(deck))
+    monkeypatch.setattr(pfdcp, "pump_currents",
+                        lambda corner, vctl_v: [(40e-6, -40e-6), (38e-6, -41e-6)])
+    monkeypatch.setattr(pfdcp.spice, "child_cpu_minutes", lambda: 2.5)
+    pfdcp.main()
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert float(figures["points"]) == 31
+    assert float(figures["cpu_minutes"]) == pytest.approx(2.5)
+    assert float(figures["gain_err_pct"]) == pytest.approx(0, abs=1e-3)

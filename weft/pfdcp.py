@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -44,7 +43,7 @@ READ_AT_S = 1.5e-9
 
 # Phase errors of the sweep at the nominal high time, one sign
 SMALL_PS = (1, 2, 4, 5, 8, 10)
-LARGE_PS = (25, 100, 500, 1500)
+LARGE_PS = (25, 40, 60, 100, 150, 250, 350, 500, 1500)
 
 # Early end repeated with a short divided-clock high time
 # The divided clock falls before the reference rises, so a detector that clears on input levels
@@ -525,9 +524,8 @@ def main():
     rows, edges = sweep(corner, near_only=near_only)
     path = corner.folder / CHARGE_FILE
     write_charge(path, rows)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"sweep took {(time.monotonic() - start) / 60:.2f} min and "
-          f"{(used.ru_utime + used.ru_stime) / 60:.2f} CPU min, charge rows in {path}", flush=True)
+          f"{spice.child_cpu_minutes():.2f} CPU min, charge rows in {path}", flush=True)
     if edges is None:
         raise WaveError("no run printed the edges at zero phase error")
     print("edges at zero: " + ", ".join(f"{key} {value * 1e9:.4f} ns" for key, value in edges.items()),
@@ -537,6 +535,7 @@ def main():
     results["updn_vctl_v"] = VCTL_HIGH_V
     results["updn_match_pct"] = 100 * match(up_high, down_high)
     results["updn_match_margin_pct"] = 100 * match(up_margin, down_margin)
+    results["cpu_minutes"] = spice.child_cpu_minutes()
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
