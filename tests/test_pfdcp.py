@@ -292,6 +292,10 @@ def test_run_deck_clock_edges_known_answer():
     print("clock edges of the near run")
     cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
     deck = pfdcp.run_deck(pfdcp.TEMPLATE.read_text(), "/h", "/n", "near", cycles, 0.7, edges_at=9)
+    lines = deck.splitlines()
+    saved = lines.index("save i(vcharge) v(up) v(dn)")
+    assert lines[saved + 1].startswith("tran ")
+    assert all(f"v({signal})=" in deck for signal in ("up", "dn"))
     ref = clock_rises(pwl_points(deck, "Vref_src"))
     fb = clock_rises(pwl_points(deck, "Vfb_src"))
     assert len(ref) == len(fb) == len(cycles) + 1

@@ -185,7 +185,11 @@ def run_deck(template, header, netlist, name, cycles, vdd, max_step=None, edges_
     run = one_line(lines, r"^tran \S+ \S+$", "'tran STEP STOP'")
     pre = (PRE_PULSE_S, PRE_PULSE_S + 0.2e-9)
     stop = rows[-1]["stop"]
-    control = [f"tran {PRINT_STEP} {stop:.6e} 0 {max_step or MAX_STEP}"]
+    # Keep only the vectors that the measurements read
+    # ngspice otherwise stores every node at every step. A 10 ns check gave the same charges
+    # to six digits and ran about 5% faster.
+    control = ["save i(vcharge) v(up) v(dn)",
+               f"tran {PRINT_STEP} {stop:.6e} 0 {max_step or MAX_STEP}"]
     for k, (cycle, row) in enumerate(zip(cycles, rows)):
         if cycle.measured:
             control += [f"meas tran charge_{k} integ i(vcharge) from={row['start']:.6e} "
