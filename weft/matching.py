@@ -22,9 +22,10 @@ FINS = re.compile(r"\bnfin=(\d+)\b", re.I)
 # Clock of the zero-error run
 # Both detector inputs of a copy come from one source through drivers of their own, so only
 # the copy's own offsets part their edges. The operating point holds every detector at rest,
-# which takes the place of an early pulse: against a run with one, the charges moved by at most
-# 0.007 fC on five seeds. Nothing but the idle current reaches vctl from 0.2 ns after the edge,
-# so the window ends there and the idle current stands for the rest of the reference period.
+# which takes the place of an early pulse. On five seeds at tt the charges moved by at most
+# 0.007 fC against a run with one, and nothing but the idle current reached vctl from 0.2 ns
+# after the edge to 1.4 ns. So the window ends there, and the idle current stands for the rest
+# of the reference period.
 EDGE_S = 20e-12
 RISE_S = 0.1e-9
 WINDOW_S = 0.32e-9
