@@ -91,7 +91,7 @@ def test_known_spread_gives_its_figures():
     print("drawn copy and four seeds with known ratios, matches and charges")
     found = matching.figures(*currents([1.0, 0.8, 1.1, 1.3, 0.9], [0.0, 0.02, -0.04, 0.01, 0.0],
                                        [0.01, 0.1, -0.3, 0.2, 0.0]), ICTL_A)
-    assert found["seeds"] == 4
+    assert found["matching_seeds"] == 4
     assert found["pump_ratio_drawn"] == pytest.approx(1.0, rel=1e-9)
     ratios = np.array([0.8, 1.1, 1.3, 0.9])
     assert found["pump_ratio_sigma_pct"] == pytest.approx(100 * ratios.std(ddof=1) / ratios.mean())

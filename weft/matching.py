@@ -211,7 +211,7 @@ def figures(idle_a, up_a, down_a, window_c, ictl_a, period_s=PERIOD_S, window_s=
     worst_match = int(np.argmax(np.abs(match[seeds]))) + 1
     worst_charge = int(np.argmax(np.abs(charge[seeds]))) + 1
     return {
-        "seeds": ratio.size - 1,
+        "matching_seeds": ratio.size - 1,
         "pump_ratio_drawn": float(ratio[0]),
         "pump_ratio_sigma_pct": float(100 * np.std(ratio[seeds], ddof=1) / np.mean(ratio[seeds])),
         "pump_ratio_low": float(ratio[low]),
