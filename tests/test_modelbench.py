@@ -526,6 +526,8 @@ def test_figures_refuse_a_figure_that_could_not_be_computed(monkeypatch, tmp_pat
     monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts:
                         (None, {"pole_mhz": math.nan, "bias_settle_ns": 37.6}))
     monkeypatch.setattr(mb, "loop_figures", lambda blocks, trims: {"bw_min_mhz": 15.0})
+    monkeypatch.setattr(mb, "worst_seed_figures", lambda blocks, trims, measured, drawn:
+                        {"bw_min_mhz": 13.5, "ref_spur_worst_seed_dbc": -48.0})
     monkeypatch.setattr(mb, "lock_figures", lambda blocks, settle_s, folder:
                         {"cold_start_us": 1.9, "rate_up_us": 1.6, "rate_down_us": 1.6})
     with pytest.raises(ValueError):
@@ -533,7 +535,8 @@ def test_figures_refuse_a_figure_that_could_not_be_computed(monkeypatch, tmp_pat
     monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts:
                         (None, {"pole_mhz": 66.0, "bias_settle_ns": 37.6}))
     results = mb.figures(FakeCorner(), tmp_path)
-    assert results["bw_min_mhz"] == 15.0
+    assert results["bw_min_mhz"] == 13.5
+    assert results["ref_spur_worst_seed_dbc"] == -48.0
     assert results["cold_start_us"] == 1.9
     assert written[-1][1].bias_settle_ns == 37.6 and written[-1][1].run["commit"] == "0123abc"
 
