@@ -30,6 +30,10 @@ EDGE_S = 20e-12
 RISE_S = 0.1e-9
 WINDOW_S = 0.32e-9
 PERIOD_S = 3.2e-9
+
+# Time step of the zero-error run
+# Against a 1 ps cap, five seeds at tt moved by 0.005 to 0.012 fC, nearly alike on every seed,
+# and a 3 ps cap moved them by a further 0.005 to 0.016 fC.
 PRINT_STEP = "2p"
 MAX_STEP = "2p"
 CURRENT_FILE = "currents.sp"
