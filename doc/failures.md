@@ -152,5 +152,5 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 
 ## Detector and pump matching and linearity points
 
-- **Linearity points that read the sweep's history.** With points added at 40, 60, 150, 250 and 350 ps of each sign, the worst point of the pfdcp sweep at tt is +40 ps at 0.886 of K (gain error 11.4%, pfdcp run of branch h14_match). The same cycle run alone behind the unmeasured lead cycle gives 0.999, and +100 ps gives 1.022 alone against 0.940 in the sweep. The far run steps from -1500 to +1500 ps in one record, so each positive point follows the down pulses of the points before it, and the pump's 20 ns sense filter still holds the lowered vctl. The 0.929 at +100 ps of the earlier sweep is most likely the same effect. Not fixed. A far run in which each point starts from a settled vctl (signs in turn, or unmeasured cycles that return the charge) is the next change.
+- **Linearity points that read the sweep's history.** With points added at 40, 60, 150, 250 and 350 ps of each sign, the worst point of the pfdcp sweep at tt is +40 ps at 0.886 of K (gain error 11.4%, pfdcp run of branch h14_match). Each point run alone behind the unmeasured lead cycle reads within 2.2% of the same K: 0.999 at +40 ps, 1.022 at +100 ps, 0.990 at -40 ps and 1.012 at -100 ps, against 0.886, 0.940, 0.921 and 0.917 in the sweep. The far run steps from -1500 to +1500 ps in one record, so each positive point follows the down pulses of the points before it, and the pump's 20 ns sense filter still holds the lowered vctl. The 0.929 at +100 ps of the earlier sweep is most likely the same effect. Not fixed. A far run in which each point starts from a settled vctl (signs in turn, or unmeasured cycles that return the charge) is the next change.
 - **Seeded detector copies without an operating point.** A deck of six seeded detector and pump copies found no operating point with the detector's rest state given only as `.nodeset` guesses, since gmin and source stepping failed with both solvers. The matching deck now holds each detector's six state nodes at rest with `.ic` while the operating point is solved.
