@@ -364,36 +364,41 @@ def figures(currents, nominal):
     }
 
 
-def main():
-    corner = spice.Corner.from_env()
-    start = time.monotonic()
+def seed_cells(corner):
+    """The drawn DAC as copy 0 and its seed-n instance as copy n, each stack unfolded."""
     cell = unfold(subcircuit(Path(corner.netlist).read_text(), CELL))
     count = transistor_count(cell)
-    print(f"dac at {corner.name}: {count} transistors a copy, {SEEDS} seeds of "
-          f"{SIGMA_MV:g} mV", flush=True)
-
-    # Find the control voltage at the lock code
-    folder = spice.prepare(corner.folder / "lock")
-    vctl, vbp = read_lock(spice.run(lock_deck(corner.header, corner.netlist,
-                                              folder / "lock.sp"), folder))
-    print(f"vctl at code {LOCK_CODE} is {vctl:.4f} V with vbp at {vbp:.4f} V", flush=True)
-
-    # Read every source of the drawn DAC and each seed, steered and dumped
-    # Copy 0 is the cell as drawn and copy n its seed-n instance. Both states are read,
-    # because the shunt on an off steer device's internal drain node still takes about 40 pA
-    # from vctl, which over 36 sources put code 0 0.12 LSB off at ss when only the steered
-    # state was read.
     cells = [with_mismatch(cell, f"{CELL}_nominal", [])]
     cells += [with_mismatch(cell, f"{CELL}_seed{seed}",
                             draw_offsets(seed, count, SIGMA_MV * 1e-3))
               for seed in range(1, SEEDS + 1)]
+    return cells, count
+
+
+def lock_point(corner, folder):
+    """vctl and vbp of the drawn DAC at the lock code into the ring's control diode."""
+    folder = spice.prepare(folder)
+    return read_lock(spice.run(lock_deck(corner.header, corner.netlist, folder / "lock.sp"),
+                               folder))
+
+
+def seed_currents(corner, folder, cells, vctl, vbp, start):
+    """Every copy's output current at every code, composed from its sources.
+
+    The sources of every copy are read in one deck a state, steered at code 1023 and dumped
+    at code 0.
+    """
+    # Read both states of every source
+    # Both are read, because the shunt on an off steer device's internal drain node still
+    # takes about 40 pA from vctl, which over 36 sources put code 0 0.12 LSB off at ss when
+    # only the steered state was read.
     sensed_cells = [sensed(lines, lines[0].split()[1] + "_sensed") for lines in cells]
     states = {}
     for code in (CODES - 1, 0):
-        folder = spice.prepare(corner.folder / f"sense{code}")
+        sense_folder = spice.prepare(Path(folder) / f"sense{code}")
         deck = sense_deck(corner.header, corner.netlist, sensed_cells, vctl, vbp, code,
-                          folder / "sense.sp")
-        log = spice.run_with_retries(deck, folder, SENSE_RETRIES)
+                          sense_folder / "sense.sp")
+        log = spice.run_with_retries(deck, sense_folder, SENSE_RETRIES)
         states[code] = read_sources(log, len(cells), vctl)
         print(f"{len(cells)} copies sensed at code {code} after "
               f"{(time.monotonic() - start) / 60:.2f} min", flush=True)
@@ -401,8 +406,39 @@ def main():
     print(f"base leg moves by at most {np.max(np.abs(base - base_dumped)) * 1e12:.1f} pA "
           f"between codes {CODES - 1} and 0", flush=True)
 
-    # Compose every code and find the steps
-    currents = compose(base, steered, dumped)
+    # Compose every code
+    return compose(base, steered, dumped)
+
+
+def largest_step(currents, nominal, low, high):
+    """Largest step of any seed between two codes that both lie within low to high.
+
+    Returns the step in LSB, the seed (row n - 1 is seed n) and the code that the step
+    rises to.
+    """
+    if not 0 <= low < high < CODES:
+        raise WaveError(f"codes {low} to {high} do not hold a step within 0 to {CODES - 1}")
+    table = steps(currents, lsb(nominal))
+    if not np.all(np.isfinite(table)):
+        raise WaveError("a seed's current is not finite")
+    window = table[:, low:high]
+    seed, index = np.unravel_index(np.argmax(window), window.shape)
+    return float(window[seed, index]), int(seed) + 1, low + int(index) + 1
+
+
+def main():
+    corner = spice.Corner.from_env()
+    start = time.monotonic()
+    cells, count = seed_cells(corner)
+    print(f"dac at {corner.name}: {count} transistors a copy, {SEEDS} seeds of "
+          f"{SIGMA_MV:g} mV", flush=True)
+
+    # Find the control voltage at the lock code
+    vctl, vbp = lock_point(corner, corner.folder / "lock")
+    print(f"vctl at code {LOCK_CODE} is {vctl:.4f} V with vbp at {vbp:.4f} V", flush=True)
+
+    # Compose every copy and find the steps
+    currents = seed_currents(corner, corner.folder, cells, vctl, vbp, start)
     found = figures(currents[1:], currents[0])
     step = lsb(currents[0])
 

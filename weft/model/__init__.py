@@ -15,6 +15,9 @@ from .corner import limit_cycle, loop_params, sweep_ratios
 from .loop import (CENTRE_CODE, LoopParams, LoopRun, bang_bang_gain, dac_swing_lsb,
                    detector_charge_ps, from_presets, limit_cycle_ps, lsb_drift_ps, pole_factors,
                    proportional_gain, ripple_pole_hz, simulate, steady_state)
+from .mismatch import (band_rms_ps, gaussian_sigma_ps, largest_tone_hz, sign_gain_per_ps,
+                       sign_random_share, step_code, step_cycles, step_jitter,
+                       step_limit_cycle, stepped_levels_lsb)
 from .noise import (integrated_jitter_ps, output_noise, rj_ps, vctl_gain_hz_per_a,
                     vctl_to_phase)
 from .transfer import (bandwidth_mhz, check_stable, closed_loop, closed_loop_poles, dac_path,

@@ -21,7 +21,9 @@ class LoopParams:
     by acquire_steps_lsb until its sign has changed acquire_changes times, then
     by step_lsb, and each change of step starts from the mean of the codes at
     the last two reversals. A step_lsb of 0 with no acquisition steps opens the
-    integral path, and a pole_hz of None removes the vctl pole.
+    integral path, and a pole_hz of None removes the vctl pole. dac_levels_lsb,
+    when given, holds every DAC code's output in nominal LSB, in place of a
+    uniform staircase.
     """
 
     f_ref_hz: float = 312.5e6
@@ -39,6 +41,7 @@ class LoopParams:
     detector_knee_ps: float = 25.0
     integer_bits: int = 10
     fraction_bits: int = 5
+    dac_levels_lsb: tuple | None = None
 
     def __post_init__(self):
         if not self.f_ref_hz > 0:
@@ -65,6 +68,11 @@ class LoopParams:
             raise ValueError(f"acquire_changes {self.acquire_changes} must rise")
         for step in (self.step_lsb, *self.acquire_steps_lsb):
             self.step_units(step)
+        if self.dac_levels_lsb is not None:
+            levels = self.dac_levels_lsb
+            if len(levels) != 2 ** self.integer_bits or not all(map(math.isfinite, levels)):
+                raise ValueError(f"dac_levels_lsb must hold {2 ** self.integer_bits} finite "
+                                 "levels")
 
     @property
     def t_ref_ps(self):
@@ -191,6 +199,10 @@ def simulate(params, cycles, phase0_ps, drift0_ps=0.0, code0=CENTRE_CODE, seed=1
     decay, ratio = pole_factors(params)
     noise_ps = np.random.default_rng(seed).normal(0.0, 1.0, cycles) * params.sigma_ps
     latency = int(params.latency_cycles)
+    if params.dac_levels_lsb is None:
+        levels = range(2 ** params.integer_bits)
+    else:
+        levels = [float(level) for level in params.dac_levels_lsb]
 
     phase_ps = np.empty(cycles)
     code_lsb = np.empty(cycles)
@@ -235,7 +247,7 @@ def simulate(params, cycles, phase0_ps, drift0_ps=0.0, code0=CENTRE_CODE, seed=1
         dac = accumulator >> params.fraction_bits
 
         # Deliver the DAC and pump through the vctl pole
-        drive = params.lsb_ps * (dac - dac0)
+        drive = params.lsb_ps * (levels[dac] - levels[dac0])
         stored -= (drive - drive_before) * ratio
         stored += detector_charge_ps(params, error)
         delivered = drive + (1 - decay) * stored

@@ -27,7 +27,7 @@ def nearest_carrier(blocks, f_out_hz):
     return min(blocks.ring_noise, key=lambda item: abs(math.log(item.carrier_hz / f_out_hz)))
 
 
-def output_noise(blocks, ratio, trims, f_hz):
+def output_noise(blocks, ratio, trims, f_hz, sign_share=1.0):
     """Output phase noise S_phi (rad^2/Hz, one-sided) per source and in total.
 
     Each current noise into vctl reaches the ring through the vctl pole and
@@ -36,7 +36,11 @@ def output_noise(blocks, ratio, trims, f_hz):
     offset. The flop's timing noise drives the integral path alone. Its
     linearised sign adds its own quantisation noise, which refers to its input
     as a white noise of pi sigma_t^2 / 2 per sample, spread over f_ref / 2.
+    sign_share scales it to the part of the decisions that is random, when a
+    limit cycle sets the rest.
     """
+    if not 0 <= sign_share <= 1:
+        raise ValueError(f"sign_share {sign_share} lies outside 0 to 1")
     f_hz = np.asarray(f_hz, dtype=float)
     params = loop_params(blocks, ratio, trims)
     band = search_band(blocks, ratio)
@@ -57,7 +61,7 @@ def output_noise(blocks, ratio, trims, f_hz):
 
     # Flop timing noise
     sigma_s = blocks.flop_sigma_ps * 1e-12
-    input_s2_per_hz = math.pi / 2 * sigma_s ** 2 * 2 / blocks.f_ref_hz
+    input_s2_per_hz = sign_share * math.pi / 2 * sigma_s ** 2 * 2 / blocks.f_ref_hz
     noise["flop"] = ((2 * math.pi * f_out_hz) ** 2 * input_s2_per_hz
                      * np.abs(flop_transfer(params, f_hz)) ** 2)
 
@@ -72,7 +76,7 @@ def integrated_jitter_ps(f_hz, s_phi, f_out_hz):
     return math.sqrt(power) / (2 * math.pi * f_out_hz) * 1e12
 
 
-def rj_ps(blocks, ratio, trims, f_lo=1e5, f_hi=1e8):
+def rj_ps(blocks, ratio, trims, f_lo=1e5, f_hi=1e8, sign_share=1.0):
     """Random jitter from f_lo to f_hi, in total and per source.
 
     S_phi is one-sided and L = S_phi / 2, so rj = sqrt(2 integral of L df) /
@@ -85,7 +89,7 @@ def rj_ps(blocks, ratio, trims, f_lo=1e5, f_hi=1e8):
         raise ValueError(f"integration band {f_lo} to {f_hi} Hz is empty")
     points = max(int(POINTS_PER_DECADE * math.log10(f_hi / f_lo)), 2) + 1
     f_hz = np.geomspace(f_lo, f_hi, points)
-    noise = output_noise(blocks, ratio, trims, f_hz)
+    noise = output_noise(blocks, ratio, trims, f_hz, sign_share)
     f_out_hz = ratio * blocks.f_ref_hz
     by_source = {name: integrated_jitter_ps(f_hz, density, f_out_hz)
                  for name, density in noise.items() if name != "total"}
