@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from weft import blockfile, decks, logicbench, model, pfdcp, presets, spice, startup
+from weft import blockfile, dac, decks, logicbench, model, pfdcp, presets, spice, startup
 from weft.vco import window_mean
 from weft.wave import WaveError, crossings, read_wrdata
 
@@ -1042,6 +1042,23 @@ def run_dac_steps(corner, folder, points, vbp_v):
     return largest
 
 
+def run_dac_seeds(corner, folder):
+    """The largest step within END_CODES over the dac bench's seeds, its seed and its code.
+
+    The seeds are composed as the dac bench composes them, from one sensing of every source.
+    """
+    started = time.monotonic()
+    cells, count = dac.seed_cells(corner)
+    print(f"  DAC seeds: {dac.SEEDS} seeds of {dac.SIGMA_MV:g} mV over {count} transistors",
+          flush=True)
+    vctl_v, vbp_v = dac.lock_point(corner, Path(folder) / "lock")
+    currents = dac.seed_currents(corner, folder, cells, vctl_v, vbp_v, started)
+    step_lsb, seed, code = dac.largest_step(currents[1:], currents[0], *END_CODES)
+    print(f"  DAC seeds: largest step {step_lsb:.2f} LSB, seed {seed} into code {code}",
+          flush=True)
+    return {"dac_seed_step_lsb": step_lsb, "dac_seed": seed, "dac_seed_code": code}
+
+
 # Figures
 
 @dataclass(frozen=True)
@@ -1120,6 +1137,60 @@ def worst_cycle(cycles):
         raise ValueError("no limit cycles")
     return {"limit_cycle_ps": max(peak for peak, _ in cycles),
             "dac_swing_lsb": max(swing for _, swing in cycles)}
+
+
+def largest_swing(swings):
+    """The ratio with the largest limit cycle, from a mapping of ratio to peak-to-peak ps."""
+    if not swings:
+        raise ValueError("no limit cycles")
+    for ratio, swing in swings.items():
+        if not (math.isfinite(swing) and swing >= 0):
+            raise ValueError(f"limit cycle of {swing} ps at ratio {ratio} is not a swing")
+    ratio = max(swings, key=swings.get)
+    return ratio, swings[ratio]
+
+
+def drawn_jitter(results):
+    """The figures with the drawn DAC's jitter renamed rj_drawn_*."""
+    return {(name.replace("rj_", "rj_drawn_", 1) if name.startswith("rj_") else name): value
+            for name, value in results.items()}
+
+
+def seed_jitter(blocks, trims, noise_sigma_ps, step_lsb, ratios=RATIOS):
+    """Jitter and limit cycle with the worst DAC seed's step at each ratio's lock code.
+
+    noise_sigma_ps is the device noise at the flop, without any limit cycle.
+    """
+    results = {}
+
+    # Find the largest limit cycle over the ratios
+    swings = {}
+    for ratio in ratios:
+        _, cycles = model.step_cycles(blocks, ratio, trims, step_lsb)
+        swings[ratio] = max(float(np.ptp(phase_ps)) for phase_ps in cycles)
+        print(f"  ratio {ratio}: {swings[ratio]:.2f} ps peak to peak across a "
+              f"{step_lsb:.2f} LSB step", flush=True)
+    ratio, swing = largest_swing(swings)
+    results["limit_cycle_pp_ps"] = swing
+    results["limit_cycle_pp_ratio"] = ratio
+
+    # Add the limit cycle's tones to the random jitter at each carrier
+    for ratio, name in CARRIERS.items():
+        found = model.step_jitter(blocks, ratio, trims, step_lsb, noise_sigma_ps)
+        results[f"rj_{name}_ps"] = found["rj_ps"]
+        results[f"rj_noise_{name}_ps"] = found["noise_ps"]
+        results[f"rj_limit_cycle_{name}_ps"] = found["limit_cycle_ps"]
+        results[f"limit_cycle_pp_{name}_ps"] = found["pp_ps"]
+        results[f"limit_cycle_tone_{name}_mhz"] = found["tone_hz"] / 1e6
+        results[f"step_position_{name}"] = found["position"]
+        results[f"sign_sigma_{name}_ps"] = found["sign_sigma_ps"]
+        results[f"sign_share_{name}"] = found["sign_share"]
+        for source, value in found["by_source"].items():
+            results[f"rj_noise_{name}_{source}_ps"] = value
+        print(f"  {name}: {found['rj_ps']:.2f} ps, of which {found['noise_ps']:.2f} ps random "
+              f"and {found['limit_cycle_ps']:.2f} ps from a {found['pp_ps']:.1f} ps limit cycle "
+              f"near {found['tone_hz'] / 1e6:.1f} MHz", flush=True)
+    return results
 
 
 def larger_densities(sets):
@@ -1411,6 +1482,8 @@ def figures(corner, folder):
     print(f"model bench at {corner.name}: trim reset values {trims}", flush=True)
     parts = {}
     blocks, measured = measure(corner, folder, trims, parts)
+    with timed(parts, "dac_seeds"):
+        measured.update(run_dac_seeds(corner, Path(folder) / "dac_seeds"))
 
     # Print the blocks' figures and write the blocks before the model runs
     # A model failure then keeps them.
@@ -1421,6 +1494,10 @@ def figures(corner, folder):
                     blockfile.BlocksFile(blocks, measured["bias_settle_ns"], run))
     with timed(parts, "model"):
         results = loop_figures(blocks, trims)
+    with timed(parts, "seed_jitter"):
+        results = drawn_jitter(results)
+        results.update(seed_jitter(blocks, trims, measured["flop_noise_sigma_ps"],
+                                   measured["dac_seed_step_lsb"]))
     with timed(parts, "lock_times"):
         results.update(lock_figures(blocks, measured["bias_settle_ns"] * 1e-9,
                                     Path(folder) / "lock_times"))
