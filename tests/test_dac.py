@@ -349,3 +349,39 @@ def test_drawn_cell_takes_the_deck_lines():
     assert gates == {**{f"Nsteer{bit}": f"bitb{bit}" for bit in range(5)},
                      **{f"Nsteer_cell{i}": f"unitb{i}" for i in range(1, 32)}}
     assert transistor_count(cell) == 208
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_step_within_the_codes_in_both_orders(order):
+    print(f"steps of 3 LSB into code 500 and 2 LSB into 959 inside, 10 LSB into 64 and 960 "
+          f"outside, seeds in order {order}")
+    nominal = staircase()
+    seeds = [nominal.copy(), nominal.copy()]
+    seeds[0][500:] += 2.0 * LSB_A
+    seeds[0][64:] += 9.0 * LSB_A
+    seeds[1][959:] += 1.0 * LSB_A
+    seeds[1][960:] += 9.0 * LSB_A
+    rows = np.array([seeds[i] for i in order])
+    step, seed, code = dac.largest_step(rows, nominal, 64, 959)
+    assert step == pytest.approx(3.0, abs=1e-9)
+    assert seed == order.index(0) + 1
+    assert code == 500
+    step, seed, code = dac.largest_step(rows, nominal, 900, 959)
+    assert (step, seed, code) == (pytest.approx(2.0, abs=1e-9), order.index(1) + 1, 959)
+
+
+@pytest.mark.parametrize("low, high", [(959, 64), (64, 64), (-1, 959), (64, 1024)])
+def test_largest_step_outside_the_codes_fails(low, high):
+    nominal = staircase()
+    with pytest.raises(WaveError):
+        dac.largest_step(nominal[None, :], nominal, low, high)
+
+
+def test_largest_step_of_a_garbled_sweep_fails():
+    nominal = staircase()
+    seed = nominal.copy()
+    seed[300] = np.nan
+    with pytest.raises(WaveError):
+        dac.largest_step(seed[None, :], nominal, 64, 959)
+    with pytest.raises(WaveError):
+        dac.largest_step(nominal[None, :512], nominal, 64, 959)

@@ -2,12 +2,13 @@
 
 import math
 from dataclasses import replace
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from weft import model
+from weft import blockfile, model
 
 F_REF_HZ = 312.5e6
 OPEN_INTEGRAL = dict(step_lsb=0.0, acquire_steps_lsb=(), acquire_changes=())
@@ -312,3 +313,186 @@ def test_bad_run_arguments_fail():
                 dict(cycles=10, phase0_ps=0.0, code0=-1.0)):
         with pytest.raises(ValueError):
             model.simulate(params, **bad)
+
+
+# DAC step and its limit cycle
+
+BLOCKS_CASE = Path(__file__).resolve().parent / "cases" / "blocks_tt.json"
+TRIMS = (8,) * 16
+
+
+def case_blocks():
+    return blockfile.read(BLOCKS_CASE).blocks
+
+
+def test_stepped_levels_known_answer():
+    levels = np.array(model.stepped_levels_lsb(29.0, 461))
+    print(f"levels 459 to 462: {levels[459:463]}")
+    assert levels[:461] == pytest.approx(np.arange(461))
+    assert levels[461] - levels[460] == pytest.approx(29.0)
+    assert levels[1023] == pytest.approx(1023 + 28.0)
+    assert np.argmax(np.diff(levels)) + 1 == 461
+
+
+@pytest.mark.parametrize("step_lsb, code", [(0.0, 461), (-2.0, 461), (math.nan, 461),
+                                            (4.0, 0), (4.0, 1024), (4.0, 460.5)])
+def test_garbled_step_fails(step_lsb, code):
+    print(f"step {step_lsb} LSB into code {code} must fail")
+    with pytest.raises(ValueError):
+        model.stepped_levels_lsb(step_lsb, code)
+
+
+def test_loop_drives_the_dac_levels():
+    print("a 5 LSB step two codes up takes 4 LSB more drift off the phase from cycle 3 on")
+    params = model.LoopParams(g=0.3, pole_hz=None, latency_cycles=1, lsb_ps=0.8,
+                              acquire_steps_lsb=(1.0,), acquire_changes=(100,), sigma_ps=0.0)
+    uniform = model.simulate(params, 6, phase0_ps=1000.0, code0=460.5)
+    stepped = model.simulate(replace(params, dac_levels_lsb=model.stepped_levels_lsb(5.0, 462)),
+                             6, phase0_ps=1000.0, code0=460.5)
+    gap = stepped.phase_ps - uniform.phase_ps
+    print(f"phase gap per cycle: {np.round(gap, 4)}")
+    assert list(stepped.dac_code[:4]) == [460, 461, 462, 463]
+    assert gap[:3] == pytest.approx(0.0, abs=1e-9)
+    assert gap[3] == pytest.approx(-4 * 0.8)
+    assert gap[4] == pytest.approx(-(2 - 0.3) * 4 * 0.8)
+
+
+def test_dac_levels_of_the_wrong_length_fail():
+    with pytest.raises(ValueError):
+        model.LoopParams(dac_levels_lsb=tuple(range(512)))
+    with pytest.raises(ValueError):
+        model.LoopParams(dac_levels_lsb=(math.nan,) * 1024)
+
+
+def tone(f_hz, amplitude_ps, cycles=32768):
+    return amplitude_ps * np.sin(2 * math.pi * f_hz / F_REF_HZ * np.arange(cycles) + 0.3)
+
+
+def test_band_rms_keeps_tones_inside_the_band():
+    print("3 ps at 10.3 MHz inside, 5 ps at 40 kHz and 2 ps at 130 MHz outside")
+    phase = tone(10.3e6, 3.0) + tone(40e3, 5.0) + tone(130e6, 2.0) + 7.0
+    found = model.band_rms_ps(phase, F_REF_HZ)
+    print(f"band rms {found:.4f} ps against {3 / math.sqrt(2):.4f}")
+    assert found == pytest.approx(3 / math.sqrt(2), rel=0.02)
+    wide = model.band_rms_ps(phase, F_REF_HZ, f_hi=F_REF_HZ / 2)
+    assert wide == pytest.approx(math.sqrt(13 / 2), rel=0.02)
+
+
+@pytest.mark.parametrize("phase", [np.array([]), np.array([1.0]), np.full(32768, math.nan),
+                                   np.zeros(1000)])
+def test_band_rms_of_a_missing_or_short_record_fails(phase):
+    with pytest.raises(ValueError):
+        model.band_rms_ps(phase, F_REF_HZ)
+
+
+def test_band_rms_band_must_fit_below_nyquist():
+    with pytest.raises(ValueError):
+        model.band_rms_ps(tone(10e6, 1.0), F_REF_HZ, f_lo=1e5, f_hi=200e6)
+    with pytest.raises(ValueError):
+        model.band_rms_ps(tone(10e6, 1.0), F_REF_HZ, f_lo=1e8, f_hi=1e5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_tone_in_both_orders(order):
+    tones = [tone(17.3e6, 4.0), tone(5.1e6, 1.5)]
+    phase = tones[order[0]] + tones[order[1]]
+    found = model.largest_tone_hz(phase, F_REF_HZ)
+    print(f"largest tone {found / 1e6:.3f} MHz")
+    assert found == pytest.approx(17.3e6, abs=2 * F_REF_HZ / 32768)
+    with pytest.raises(ValueError):
+        model.largest_tone_hz(np.zeros(100), F_REF_HZ)
+
+
+def test_sign_gain_without_dither_is_the_gaussian_one():
+    for sigma in (0.5, 2.0):
+        found = model.sign_gain_per_ps(np.zeros(100), sigma)
+        print(f"sigma {sigma} ps: gain {found:.4f} / ps")
+        assert found == pytest.approx(model.bang_bang_gain(sigma), rel=1e-9)
+        assert model.gaussian_sigma_ps(found) == pytest.approx(sigma, rel=1e-9)
+        assert model.sign_random_share(np.zeros(100), sigma) == pytest.approx(1.0)
+
+
+def test_sign_gain_of_a_square_limit_cycle_comes_from_its_crossings():
+    print("edges alternating at +-20 ps, far outside 0.5 ps of noise, give a gain of 1/20")
+    phase = np.tile([20.0, -20.0], 500)
+    assert model.sign_gain_per_ps(phase, 0.5) == pytest.approx(1 / 20, rel=0.01)
+    share = model.sign_random_share(phase, 0.5)
+    print(f"random share {share:.4f}")
+    assert 0 < share < 0.05
+
+
+def test_sign_gain_of_a_triangular_limit_cycle():
+    print("a triangle of 40 ps peak to peak, 40 edges a period, gives 2/40")
+    rising = np.linspace(-20.0, 20.0, 21)
+    phase = np.tile(np.concatenate([rising, rising[-2:0:-1]]), 200)
+    assert model.sign_gain_per_ps(phase, 0.3) == pytest.approx(2 / 40, rel=0.02)
+
+
+def test_sign_gain_follows_the_offset():
+    print("a phase held 5 ps late is at the threshold only when the offset is +5 ps")
+    phase = np.full(100, 5.0)
+    assert model.sign_gain_per_ps(phase, 1.0, offset_ps=5.0) == \
+        pytest.approx(model.bang_bang_gain(1.0))
+    assert model.sign_gain_per_ps(phase, 1.0, offset_ps=-5.0) < 1e-20
+
+
+@pytest.mark.parametrize("sigma", [0.0, -1.0, math.nan])
+def test_sign_gain_without_noise_fails(sigma):
+    with pytest.raises(ValueError):
+        model.sign_gain_per_ps(np.zeros(10), sigma)
+    with pytest.raises(ValueError):
+        model.sign_random_share(np.zeros(10), sigma)
+    with pytest.raises(ValueError):
+        model.sign_gain_per_ps(np.array([0.0, math.nan]), 1.0)
+    with pytest.raises(ValueError):
+        model.gaussian_sigma_ps(sigma)
+
+
+def test_sign_share_scales_the_flop_noise():
+    blocks = case_blocks()
+    _, full = model.rj_ps(blocks, 13, TRIMS)
+    _, quarter = model.rj_ps(blocks, 13, TRIMS, sign_share=0.25)
+    print(f"flop part {full['flop']:.4f} ps, a quarter of its variance {quarter['flop']:.4f} ps")
+    assert quarter["flop"] == pytest.approx(full["flop"] / 2, rel=1e-9)
+    assert quarter["ring"] == pytest.approx(full["ring"], rel=1e-9)
+    with pytest.raises(ValueError):
+        model.rj_ps(blocks, 13, TRIMS, sign_share=1.5)
+
+
+def test_step_jitter_grows_with_the_step():
+    blocks = case_blocks()
+    small = model.step_jitter(blocks, 13, TRIMS, 1.0, 0.86)
+    large = model.step_jitter(blocks, 13, TRIMS, 8.0, 0.86)
+    for found in (small, large):
+        print(f"{found['rj_ps']:.2f} ps = {found['noise_ps']:.2f} random and "
+              f"{found['limit_cycle_ps']:.2f} from {found['pp_ps']:.1f} ps pp near "
+              f"{found['tone_hz'] / 1e6:.1f} MHz")
+        assert found["rj_ps"] == pytest.approx(math.hypot(found["noise_ps"],
+                                                          found["limit_cycle_ps"]))
+        assert 5e6 < found["tone_hz"] < 50e6
+    assert large["limit_cycle_ps"] / small["limit_cycle_ps"] == pytest.approx(8.0, rel=0.1)
+    assert large["pp_ps"] / small["pp_ps"] == pytest.approx(8.0, rel=0.1)
+    assert large["sign_sigma_ps"] > 3 * small["sign_sigma_ps"]
+    assert large["rj_ps"] > small["rj_ps"]
+
+
+@pytest.mark.parametrize("positions", [(0.1, 0.5), (0.5, 0.1)])
+def test_step_jitter_keeps_the_worst_position_in_both_orders(positions):
+    blocks = case_blocks()
+    found = model.step_jitter(blocks, 13, TRIMS, 4.0, 0.86, positions=positions)
+    alone = [model.step_jitter(blocks, 13, TRIMS, 4.0, 0.86, positions=(position,))["rj_ps"]
+             for position in positions]
+    print(f"positions {positions}: {alone}, kept {found['position']}")
+    assert alone[positions.index(0.5)] > alone[positions.index(0.1)]
+    assert found["position"] == 0.5
+    assert found["rj_ps"] == pytest.approx(max(alone))
+
+
+@pytest.mark.parametrize("change", [dict(step_lsb=0.0), dict(noise_sigma_ps=0.0),
+                                    dict(positions=()), dict(positions=(1.0,))])
+def test_step_jitter_refuses_garbled_input(change):
+    values = dict(step_lsb=4.0, noise_sigma_ps=0.86, positions=(0.5,))
+    values.update(change)
+    with pytest.raises(ValueError):
+        model.step_jitter(case_blocks(), 13, TRIMS, values["step_lsb"], values["noise_sigma_ps"],
+                          positions=values["positions"])

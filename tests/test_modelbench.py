@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weft import model, modelbench as mb, presets
+from weft import blockfile, model, modelbench as mb, presets
 from weft.wave import WaveError
 
 
@@ -524,16 +524,25 @@ def test_figures_refuse_a_figure_that_could_not_be_computed(monkeypatch, tmp_pat
     monkeypatch.setattr(mb.blockfile, "write", lambda path, item: written.append((path, item)))
     monkeypatch.setattr(mb.blockfile, "source_commit", lambda: "0123abc")
     monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts:
-                        (None, {"pole_mhz": math.nan, "bias_settle_ns": 37.6}))
-    monkeypatch.setattr(mb, "loop_figures", lambda blocks, trims: {"bw_min_mhz": 15.0})
+                        (None, {"pole_mhz": math.nan, "bias_settle_ns": 37.6,
+                                "flop_noise_sigma_ps": 0.86}))
+    monkeypatch.setattr(mb, "run_dac_seeds", lambda corner, folder:
+                        {"dac_seed_step_lsb": 29.0, "dac_seed": 7, "dac_seed_code": 480})
+    monkeypatch.setattr(mb, "loop_figures", lambda blocks, trims: {"bw_min_mhz": 15.0,
+                                                                   "rj_4g0625_ps": 3.9})
+    monkeypatch.setattr(mb, "seed_jitter", lambda blocks, trims, sigma, step:
+                        {"rj_4g0625_ps": step, "rj_noise_4g0625_ps": sigma})
     monkeypatch.setattr(mb, "lock_figures", lambda blocks, settle_s, folder:
                         {"cold_start_us": 1.9, "rate_up_us": 1.6, "rate_down_us": 1.6})
     with pytest.raises(ValueError):
         mb.figures(FakeCorner(), tmp_path)
     monkeypatch.setattr(mb, "measure", lambda corner, folder, trims, parts:
-                        (None, {"pole_mhz": 66.0, "bias_settle_ns": 37.6}))
+                        (None, {"pole_mhz": 66.0, "bias_settle_ns": 37.6,
+                                "flop_noise_sigma_ps": 0.86}))
     results = mb.figures(FakeCorner(), tmp_path)
     assert results["bw_min_mhz"] == 15.0
+    assert results["rj_drawn_4g0625_ps"] == 3.9
+    assert results["rj_4g0625_ps"] == 29.0 and results["rj_noise_4g0625_ps"] == 0.86
     assert results["cold_start_us"] == 1.9
     assert written[-1][1].bias_settle_ns == 37.6 and written[-1][1].run["commit"] == "0123abc"
 
@@ -658,3 +667,40 @@ def test_lock_figures_refuse_a_missing_rate_change_or_a_failed_run(monkeypatch, 
     monkeypatch.setattr(mb.logicbench, "lock_times", no_lock)
     with pytest.raises(ValueError, match="no lock"):
         mb.lock_figures("blocks", 37.6e-9, tmp_path)
+
+
+# Worst DAC seed
+
+@pytest.mark.parametrize("order", [(13, 21), (21, 13)])
+def test_largest_swing_in_both_orders(order):
+    swings = {ratio: {13: 61.4, 21: 79.4}[ratio] for ratio in order}
+    print(f"swings {swings}")
+    assert mb.largest_swing(swings) == (21, 79.4)
+
+
+@pytest.mark.parametrize("swings", [{}, {13: math.nan}, {13: -1.0, 14: 2.0}])
+def test_largest_swing_of_missing_or_garbled_cycles_fails(swings):
+    with pytest.raises(ValueError):
+        mb.largest_swing(swings)
+
+
+def test_drawn_jitter_renames_only_the_jitter():
+    found = mb.drawn_jitter({"rj_4g0625_ps": 3.9, "rj_7g5_flop_ps": 0.2, "bw_min_mhz": 11.5})
+    assert found == {"rj_drawn_4g0625_ps": 3.9, "rj_drawn_7g5_flop_ps": 0.2, "bw_min_mhz": 11.5}
+
+
+def test_seed_jitter_at_both_carriers():
+    blocks = blockfile.read(Path(__file__).resolve().parent / "cases" / "blocks_tt.json").blocks
+    found = mb.seed_jitter(blocks, (8,) * 16, 0.86, 6.0, ratios=(13, 18, 24))
+    for name in mb.CARRIERS.values():
+        total = found[f"rj_{name}_ps"]
+        noise = found[f"rj_noise_{name}_ps"]
+        tone = found[f"rj_limit_cycle_{name}_ps"]
+        print(f"{name}: {total:.2f} ps from {noise:.2f} random and {tone:.2f} limit cycle")
+        assert total == pytest.approx(math.hypot(noise, tone))
+        assert tone > 1.0
+        sources = [value for key, value in found.items() if key.startswith(f"rj_noise_{name}_")
+                   and key != f"rj_noise_{name}_ps"]
+        assert math.sqrt(sum(value ** 2 for value in sources)) == pytest.approx(noise, rel=1e-6)
+        assert found["limit_cycle_pp_ps"] >= found[f"limit_cycle_pp_{name}_ps"]
+    assert found["limit_cycle_pp_ratio"] in (13, 18, 24)
