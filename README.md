@@ -177,7 +177,7 @@ Two commands do all the set-up on a fresh machine:
 | `startup` | transistors | Bias, bias line filter and ring from `enable`: the time until the ring stays within 1% of its final frequency, and the filter's noise at tt |
 | `dac` | transistors, 30 fixed mismatch seeds | Largest step and reversal between adjacent codes, each code composed from every source's current at codes 0 and 1023, with spot codes simulated directly |
 | `loop` | transistors, fitted ring | Ratio 16 from preset codes with 200 ps of phase error: lock, static phase error, reference spur over at least 128 locked cycles, and agreement with the model on a 100 ps reference step on transistors |
-| `model` | model from this corner's transistor runs | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, detector slope, DAC step, ring noise from charge kicks and `.noise`, and current noise into `vctl` by source, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle; the bias start-up on transistors, and the RTL around the model for the cold start at every ratio and the rate change each way |
+| `model` | model from this corner's transistor runs | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, detector slope, DAC step, ring noise from charge kicks and `.noise`, and current noise into `vctl` by source, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle. The jitter rows also hold the limit cycle across the largest step within codes 64 to 959 of the `dac` bench's 30 seeds, composed afresh, with its random and limit-cycle parts printed apart (`rj_noise_*_ps`, `rj_limit_cycle_*_ps`, `limit_cycle_pp_ps`) and the drawn DAC's jitter as `rj_drawn_*_ps`. It also runs the bias start-up on transistors, and the RTL around the model for the cold start at every ratio and the rate change each way |
 | `logic` | RTL in Verilator around the model at tt | Self-checking cases: cold start at every ratio, targets at 0.875 and 1.13 of a band's centre frequency, the preset entry, rate changes with and without preset, a stopped reference, a frequency step, a temperature drift, an unreachable target and bad writes, with lock checked against the plant's own count every cycle |
 | `reset` | RTL in Icarus and Yosys | Every output bit known on every cycle after reset, and every flop with a reset and no latch or memory inferred |
 
