@@ -704,3 +704,18 @@ def test_seed_jitter_at_both_carriers():
         assert math.sqrt(sum(value ** 2 for value in sources)) == pytest.approx(noise, rel=1e-6)
         assert found["limit_cycle_pp_ps"] >= found[f"limit_cycle_pp_{name}_ps"]
     assert found["limit_cycle_pp_ratio"] in (13, 18, 24)
+
+
+def test_run_dac_seeds_takes_the_drawn_dac_as_its_lsb(monkeypatch, tmp_path):
+    print("copy 0 is the drawn DAC, and seed 2 steps by 6 LSB into code 700 of 0.5 uA LSBs")
+    nominal = 15e-6 + 0.5e-6 * np.arange(1024)
+    seeds = np.array([nominal, nominal, nominal.copy()])
+    seeds[2][700:] += 5 * 0.5e-6
+    seeds[1][1000:] += 40 * 0.5e-6
+    monkeypatch.setattr(mb.dac, "seed_cells", lambda corner: ([["cell"]] * 3, 398))
+    monkeypatch.setattr(mb.dac, "lock_point", lambda corner, folder: (0.40, 0.48))
+    monkeypatch.setattr(mb.dac, "seed_currents",
+                        lambda corner, folder, cells, vctl, vbp, started: seeds)
+    found = mb.run_dac_seeds(FakeCorner(), tmp_path)
+    assert found == {"dac_seed_step_lsb": pytest.approx(6.0), "dac_seed": 2,
+                     "dac_seed_code": 700}

@@ -149,3 +149,8 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Divided-clock count that wrapped.** A 7-bit count of divided edges wrapped above 127 when a fast band was counted in the search. The counter is 8 bits.
 - **Search that kept the written band.** Around the model, the first logic bench on the earlier logic kept band 0 at every ratio, never locked at ratios 13, 18, 22 and 23, and raised `lock` outside the lock criteria at the others. The band search with its fifth count picks the band, and every ratio locks at tt, ss and ff.
 - **Blocks file named after a later commit.** The first typical-corner parameter file named the commit made during its run. The model bench now takes the commit when it starts.
+
+## Model jitter at the worst DAC seed
+
+- **Jitter rows met only without mismatch.** The model bench took its limit cycle from the drawn DAC's step near the lock code (1.06 LSB at tt). Composed over the `dac` bench's 30 seeds, the largest step within codes 64 to 959 is 29.0 LSB at tt (seed 17, into code 896). Placed at each ratio's lock code, it drives a limit cycle of 78 ps peak to peak near 17.4 MHz at 4.0625 GHz, and the model bench run at tt gave 28.9 ps at 4.0625 GHz and 21.9 ps at 7.5 GHz against 5 ps. Not fixed, because the step itself is the open fault of the `dac_step` row.
+- **Sign gain from the edges alone.** A limit cycle this large never brings an edge within the flop's noise of its threshold, so the density of the edges alone gave no sign gain and a linearised loop with its integrator pole on the unit circle. The flop's input is taken to move along a straight line between edges, which gives the gain that a slow error sees through the limit cycle's duty.
