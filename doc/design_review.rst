@@ -202,7 +202,7 @@ Review of the changed plan
      - With 15 mV on every device, a 5 + 5 segmented DAC still has a boundary step sigma of 2.7 LSB, and a +3σ step of 9 LSB gives a 21 ps limit cycle.
      - medium
      - Units average separate devices, unary cells overlap their binary span, and the bound is on the largest step, 1.7 LSB.
-     - The ``dac`` bench (row ``dac_step``), still missed and pending, and the ``model`` bench's limit cycle at the largest step found.
+     - The ``dac`` bench (row ``dac_step``), still missed and pending, and the ``model`` bench's jitter rows, which hold the limit cycle across the largest step within codes 64 to 959 of the same 30 seeds (28.9 ps at 4.0625 GHz at tt, missed).
    * - P5
      - The benches packed onto 8 cores in 60 to 64 minutes before the model bench and the faults.
      - medium

@@ -152,5 +152,13 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 
 ## Model jitter at the worst DAC seed
 
-- **Jitter rows met only without mismatch.** The model bench took its limit cycle from the drawn DAC's step near the lock code (1.06 LSB at tt). Composed over the `dac` bench's 30 seeds, the largest step within codes 64 to 959 is 29.0 LSB at tt (seed 17, into code 896). Placed at each ratio's lock code, it drives a limit cycle of 78 ps peak to peak near 17.4 MHz at 4.0625 GHz, and the model bench run at tt gave 28.9 ps at 4.0625 GHz and 21.9 ps at 7.5 GHz against 5 ps. Not fixed, because the step itself is the open fault of the `dac_step` row.
+- **Jitter rows met only without mismatch.** The model bench took its limit cycle from the drawn DAC's step near the lock code (1.06 LSB at tt). Composed over the `dac` bench's 30 seeds, the largest step within codes 64 to 959 is 29.0 LSB at tt (seed 17, into code 896). Placed at each ratio's lock code, it drives a limit cycle of 78 ps peak to peak near 17.4 MHz at 4.0625 GHz. The model bench runs at tt, ss and ff (commits 7eb8985, a17cdfb and 14a613a, the same bench code) gave the results below against 5 ps.
+
+  | Corner | Largest step | At 4.0625 GHz (random, limit cycle) | At 7.5 GHz (random, limit cycle) |
+  |---|---|---|---|
+  | tt | 29.0 LSB | 28.9 ps (6.9, 28.1) | 21.9 ps (5.8, 21.1) |
+  | ss | 38.4 LSB | 40.5 ps (6.9, 39.9) | 40.3 ps (7.0, 39.6) |
+  | ff | 21.3 LSB | 20.1 ps (6.5, 19.0) | 14.4 ps (5.2, 13.5) |
+
+  Not fixed, because the step itself is the open fault of the `dac_step` row.
 - **Sign gain from the edges alone.** A limit cycle this large never brings an edge within the flop's noise of its threshold, so the density of the edges alone gave no sign gain and a linearised loop with its integrator pole on the unit circle. The flop's input is taken to move along a straight line between edges, which gives the gain that a slow error sees through the limit cycle's duty.
