@@ -13,7 +13,10 @@ module weft_lock
   output logic       window_done,
   output logic       window_pass,
   output logic       window_railed,
-  output logic       window_low
+  output logic       window_low,
+  output logic       window_outside,
+  output logic       window_all_early,
+  output logic       window_all_late
 );
 
   logic [5:0] cycle_count;
@@ -48,6 +51,11 @@ module weft_lock
   assign window_pass   = window_done && settled && in_margin;
   assign window_railed = window_done && settled && !in_margin;
   assign window_low    = min_total < RAIL_MARGIN;
+
+  // Flag a window outside the margin, and one whose signs all point one way
+  assign window_outside   = window_done && !in_margin;
+  assign window_all_early = window_done && early_total == 7'(WINDOW_CYCLES);
+  assign window_all_late  = window_done && early_total == 7'd0;
 
   // Restart the window whenever the fine step is not in use
   always_ff @(posedge clk or negedge rst_n) begin

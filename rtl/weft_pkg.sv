@@ -61,6 +61,19 @@ package weft_pkg;
   localparam int WINDOW_CYCLES = 64;
   localparam logic [9:0] RAIL_MARGIN = 10'd64;
 
+  // Loss of lock from one-sided windows
+  // A window is one-sided when all its signs point one way. Lock is left after
+  // ONE_SIDED_WINDOWS << STEP such windows in a row, the time that the fine step takes to slew
+  // 32 LSB at any STEP setting.
+  localparam logic [6:0] ONE_SIDED_WINDOWS = 7'd4;
+
+  // Reference watchdog
+  localparam logic [3:0] QUIET_EDGES  = 4'd8;
+  localparam logic [3:0] RETURN_STEPS = 4'd4;
+
+  // Acquisition limit in reference cycles, about 3.3 us
+  localparam logic [9:0] ACQUIRE_LIMIT = 10'd1023;
+
   // Band search
   // A band step of about 10% is 6 counts of 64, so the nearer band of a bracketing pair counts
   // within about 3 of 64. A count more than 6 away means that no band reaches, since the DAC
