@@ -296,3 +296,56 @@ def test_trace_is_timed_from_the_last_write():
     assert trace[1]["time_ns"] == pytest.approx(3.2)
     with pytest.raises(ValueError):
         cases.from_last_write(steps[:1])
+
+
+# Checks of the new cases
+
+def test_acquire_stints_split_runs_and_name_the_next_state():
+    names = ["BIAS", "ACQUIRE", "ACQUIRE", "ACQUIRE", "SEARCH", "TRIM", "ACQUIRE", "FAIL",
+             "ACQUIRE", "ACQUIRE"]
+    samples = [sample(False, None, harness.STATE[name]) for name in names]
+    stints = cases.acquire_stints(samples)
+    print(stints)
+    assert stints == [(3, "SEARCH"), (1, "FAIL"), (2, "still ACQUIRE")]
+    assert cases.acquire_stints(samples[:1]) == []
+
+
+def test_plant_counts_rising_divided_edges_only():
+    blocks = corner()
+    ring = Ring(blocks)
+    bench_plant = Plant(blocks, FAST_SETTLE_S, scale=16 * F_REF_HZ / ring.f_hz(BAND, 460))
+    run_errors(bench_plant, 20)
+    print(f"rising edges in 20 cycles: {bench_plant.rise_count}")
+    assert bench_plant.rise_count in (19, 20, 21)
+
+
+class StoppedBench:
+    """Steps that hand out one divided edge a cycle and lock and lol as given."""
+
+    def __init__(self, levels):
+        self.levels = list(levels)
+        self.plant = type("EdgeCounter", (), {"rise_count": 0})()
+        self.reference = True
+
+    async def step(self):
+        assert not self.reference
+        lock, lol = self.levels.pop(0)
+        self.plant.rise_count += 1
+        return replace(sample(lock, None), lol=lol)
+
+
+def test_watchdog_check_counts_edges_and_flags_late_action():
+    import asyncio
+
+    on_time = [(True, False)] * 10 + [(False, True)] * 20
+    misses, acted = asyncio.run(cases.stopped(StoppedBench(on_time), len(on_time)))
+    assert (misses, acted) == ([], 11)
+
+    late = [(True, False)] * 13 + [(False, True)] * 17
+    misses, acted = asyncio.run(cases.stopped(StoppedBench(late), len(late)))
+    print(misses[:2], acted)
+    assert acted == 14 and [edges for edges, _, _ in misses] == [12, 13]
+
+    relapse = [(True, False)] * 10 + [(False, True)] * 10 + [(True, True)] + [(False, True)] * 9
+    misses, _ = asyncio.run(cases.stopped(StoppedBench(relapse), len(relapse)))
+    assert [edges for edges, _, _ in misses] == [21]

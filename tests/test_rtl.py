@@ -173,7 +173,10 @@ REPAIR_CASES = {
     "preset_cleared": 2,
     "search_writes": 6,
     "false_lock": 3,
-    "lock_loss": 6,
+    "lock_loss": 9,
+    "reference_watchdog": 5,
+    "preset_ratio_write": 5,
+    "acquire_limit": 3,
 }
 
 
@@ -211,11 +214,11 @@ def test_repairs_bench_refuses_an_unknown_case(repairs_image):
 RESET_DIR = ROOT / "tests" / "reset"
 
 
-def patched_rtl(tmp_path, patch_name):
+def patched_rtl(tmp_path, patch_name, folder=RESET_DIR):
     """Copy the product RTL and apply one deliberate test bug to the copy."""
     require_tool("patch")
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    patch = RESET_DIR / patch_name
+    patch = folder / patch_name
     print(f"applying {patch_name} to a copy in {tmp_path}")
     result = subprocess.run(
         ["patch", "-p1", "--batch", "--forward", "-d", str(tmp_path), "-i", str(patch)],
@@ -293,6 +296,36 @@ def test_flop_check_fails_on_a_planted_bug(tmp_path, patch_name, cell):
     assert result.returncode != 0
     assert "selection is not empty" in result.stderr
     assert cell in result.stderr
+
+
+def test_output_check_passes_every_flop_driven_port():
+    result = run_flop_check(ROOT / "rtl")
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    match = re.search(r"check_outputs: (\d+) output bits of (\d+) ports", result.stdout)
+    assert match and (int(match.group(1)), int(match.group(2))) == (64, 11), result.stdout
+
+
+def test_output_check_fails_on_a_combinational_lock(tmp_path):
+    rtl = patched_rtl(tmp_path, "lock_combinational.patch", ROOT / "tests" / "faults")
+    result = run_flop_check(rtl)
+    print(result.stdout + result.stderr)
+    assert result.returncode != 0
+    assert "check_outputs: lock[0] driven by $logic_and" in result.stderr
+    assert "an output port is driven by combinational logic" in result.stderr
+
+
+def test_output_check_fails_on_an_unreadable_netlist(tmp_path):
+    missing = subprocess.run(["python3", str(RESET_DIR / "check_outputs.py"), str(tmp_path / "none.json")],
+                             capture_output=True, text=True, timeout=60)
+    assert missing.returncode != 0
+    assert "cannot read weft_ctrl" in missing.stderr
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"modules": {"weft_ctrl": {"ports": {}, "cells": {}}}}')
+    empty = subprocess.run(["python3", str(RESET_DIR / "check_outputs.py"), str(garbled)],
+                           capture_output=True, text=True, timeout=60)
+    assert empty.returncode != 0
+    assert "has no output port" in empty.stderr
 
 
 def test_flop_check_fails_on_a_missing_file(tmp_path):

@@ -46,6 +46,8 @@ module weft_repairs_tb;
   int    slip;
   bit    fb_stop;
   bit    dither_sign;
+  bit    lean_sign;
+  bit    reference_stopped;
   bit    pump_open;
   bit    lock_seen;
   bit    search_seen;
@@ -88,9 +90,9 @@ module weft_repairs_tb;
     ln_offset = BAND_LN * band_gain * real'(band - 8) - LSB_LN * real'(code - 460) + $ln(real'(divide) / 16.0);
   endtask
 
-  // Reference clock
+  // Reference clock, held low while stopped
   initial clk = 1'b0;
-  always #(REF_PERIOD / 2.0) clk = ~clk;
+  always #(REF_PERIOD / 2.0) clk = reference_stopped ? 1'b0 : ~clk;
 
   // Ring and divider phase, stepped between the reference edges
   // The pump removes a share of the last edge's phase error over each cycle, saturating at one
@@ -112,7 +114,7 @@ module weft_repairs_tb;
     ref_count++;
     if (!cp_en) slip = int'($floor(fb_phase - real'(ref_count) + 0.5));
     edge_error = fb_phase - real'(ref_count) - real'(slip);
-    early <= dither_sign ? !early : fbclk;
+    early <= dither_sign ? !early : lean_sign ? ref_count % 4 != 0 : fbclk;
   end
 
   // Watch the ratio, which may change only at a divided-clock edge outside RESET
@@ -192,6 +194,7 @@ module weft_repairs_tb;
     lock_seen  = 1'b0;
     search_seen = 1'b0;
     dither_sign = 1'b0;
+    lean_sign   = 1'b0;
     pump_open   = 1'b0;
     set_target(8, 460, 16);
     repeat (3) @(negedge clk);
@@ -529,7 +532,9 @@ module weft_repairs_tb;
     expect_true("a later ratio write enters SEARCH", state_t'(state) == STATE_SEARCH);
   endtask
 
-  // Loss of lock comes from the count or a rail, never from a run of signs
+  // Loss of lock from one-sided windows, the rail margin and the count
+  // At the 1/8 LSB step lock is left after four one-sided windows, the time that the step
+  // takes to slew 32 LSB, about 0.8% here.
   task automatic case_lock_loss();
     int count;
     int run;
@@ -542,7 +547,7 @@ module weft_repairs_tb;
     cycles_to_state(STATE_LOCKED, CYCLE_LIMIT, count);
     expect_true("preset start locks", lock);
 
-    ln_offset += 0.04;
+    ln_offset += 0.005;
     run     = 0;
     longest = 0;
     last    = early;
@@ -552,10 +557,27 @@ module weft_repairs_tb;
       last = early;
       if (run > longest) longest = run;
     end
-    expect_true($sformatf("a 4%% step is tracked in lock through %0d equal signs", longest), lock && !lol && longest >= 100);
+    expect_true($sformatf("a 0.5%% step is tracked in lock through %0d equal signs", longest), lock && !lol && longest >= 100);
+
+    ln_offset += 0.04;
+    cycles_to_state(STATE_SEARCH, 6 * WINDOW_CYCLES, count);
+    expect_true($sformatf("a further 4%% step leaves lock by one-sided windows (%0d cycles)", count),
+                lol && !lock && count >= 4 * WINDOW_CYCLES - 64);
+
+    // Move a lock point at code 80 down by about 20 LSB, across the margin at 64
+    start_case("loss of lock at the rail margin");
+    set_target(6, 80, 16);
+    write_register(ADDR_STEP, 8'd0);
+    preset_start(6, 80, 16);
+    cycles_to_state(STATE_LOCKED, CYCLE_LIMIT, count);
+    expect_true("preset start locks", lock);
+    ln_offset += 0.005;
+    cycles_to_state(STATE_SEARCH, 4 * WINDOW_CYCLES, count);
+    expect_true($sformatf("the code below the margin leaves lock before four windows (%0d cycles)", count),
+                lol && !lock && count < 4 * WINDOW_CYCLES);
 
     // Step the ring 10% fast, which the pump holds within half a cycle, past the reach of the code
-    start_case("loss of lock at the rail");
+    start_case("loss of lock beyond the code's reach");
     set_target(6, 200, 16);
     write_register(ADDR_STEP, 8'd0);
     preset_start(6, 200, 16);
@@ -563,7 +585,7 @@ module weft_repairs_tb;
     expect_true("preset start locks", lock);
     ln_offset += 0.1;
     cycles_to_state(STATE_SEARCH, CYCLE_LIMIT, count);
-    expect_true($sformatf("the code at the bottom rail leaves lock (%0d cycles)", count), lol && !lock);
+    expect_true($sformatf("a 10%% step leaves lock (%0d cycles)", count), lol && !lock);
 
     start_case("loss of lock by the count");
     set_target(6, 500, 16);
@@ -575,6 +597,90 @@ module weft_repairs_tb;
     expect_true($sformatf("a 40%% step leaves lock by the count within two windows (%0d cycles)", count), lol && !lock);
   endtask
 
+  // A stopped reference takes lock low and sets lol from the divided clock alone
+  task automatic case_reference_watchdog();
+    int count;
+    int edges;
+    bit early_act;
+    bit relocked_clean;
+    start_case("reference watchdog");
+    set_target(6, 500, 16);
+    preset_start(6, 500, 16);
+    cycles_to_state(STATE_LOCKED, CYCLE_LIMIT, count);
+    expect_true("preset start locks", lock);
+
+    @(negedge clk);
+    reference_stopped = 1'b1;
+    edges     = 0;
+    early_act = 1'b0;
+    while (edges < 40 && !(lol && !lock)) begin
+      @(posedge fbclk);
+      edges++;
+      #0.1 if (edges < 8 && (lol || !lock)) early_act = 1'b1;
+    end
+    expect_true($sformatf("lock low and lol high at divided edge %0d of the stop, from 8 to 12", edges),
+                !lock && lol && edges >= 8 && edges <= 12 && !early_act);
+    repeat (200) @(posedge fbclk);
+    expect_true("lock stays low and lol high through 200 more divided edges", !lock && lol);
+
+    // Let the reference run again and watch lock in every cycle until the relock
+    reference_stopped = 1'b0;
+    relocked_clean = 1'b1;
+    count = 0;
+    while (state_t'(state) != STATE_SEARCH && count < 20) begin
+      @(posedge clk);
+      #0.1 count++;
+      if (lock) relocked_clean = 1'b0;
+    end
+    expect_true($sformatf("lock stays low after the return until SEARCH (%0d cycles)", count),
+                relocked_clean && state_t'(state) == STATE_SEARCH);
+    cycles_to_state(STATE_LOCKED, CYCLE_LIMIT, count);
+    expect_true("relocks after the return", lock && lol);
+  endtask
+
+  // A ratio write in a preset BIAS drops the preset
+  task automatic case_preset_ratio_write();
+    int count;
+    logic [7:0] value;
+    start_case("ratio write in a preset BIAS");
+    set_target(6, 500, 20);
+    write_register(ADDR_BAND, 8'd6);
+    write_register(ADDR_CODE_LO, 8'(500 & 255));
+    write_register(ADDR_CODE_HI, 8'(500 >> 8));
+    write_register(ADDR_CONTROL, 8'b0000_0011);
+    wait_cycles(5);
+    expect_true("BIAS five cycles after enable", state_t'(state) == STATE_BIAS);
+    write_register(ADDR_RATIO, 8'd20);
+    read_register(ADDR_STATUS, value);
+    expect_true("the ratio write sets no write_error", !value[WRITE_ERROR_BIT]);
+    read_register(ADDR_CONTROL, value);
+    expect_true("CONTROL reads preset 0 after the write", value == 8'b0000_0001);
+    while (state_t'(state) == STATE_BIAS) wait_cycles(1);
+    expect_true("BIAS goes to SEARCH", state_t'(state) == STATE_SEARCH);
+    cycles_to_state(STATE_LOCKED, CYCLE_LIMIT, count);
+    expect_true("locks at the new ratio", lock);
+  endtask
+
+  // The acquisition limit, first to SEARCH and then to FAIL
+  // Three early signs in four keep every window unbalanced, and the 1/32 LSB step drifts only
+  // about 16 LSB over the limit, so only the limit ends the acquisition.
+  task automatic case_acquire_limit();
+    int count;
+    start_case("acquisition limit");
+    lean_sign = 1'b1;
+    write_register(ADDR_BAND, 8'd8);
+    write_register(ADDR_CONTROL, 8'b0000_1001);
+    cycles_to_state(STATE_ACQUIRE, 500, count);
+    cycles_to_state(STATE_SEARCH, 2000, count);
+    expect_true($sformatf("the first acquisition ends in SEARCH after %0d cycles", count),
+                state_t'(state) == STATE_SEARCH && count == int'(ACQUIRE_LIMIT) && !cal_fail);
+    cycles_to_state(STATE_ACQUIRE, 500, count);
+    cycles_to_state(STATE_FAIL, 2000, count);
+    expect_true($sformatf("the second ends in FAIL with cal_fail after %0d cycles", count),
+                state_t'(state) == STATE_FAIL && count == int'(ACQUIRE_LIMIT) && cal_fail);
+    expect_true("lock never raised", !lock_seen);
+  endtask
+
   initial begin
     checks        = 0;
     failures      = 0;
@@ -584,6 +690,8 @@ module weft_repairs_tb;
     last_fb_rise  = -1.0;
     early         = 1'b0;
     fbclk         = 1'b0;
+    reference_stopped = 1'b0;
+    lean_sign     = 1'b0;
     band_gain     = 1.0;
     fb_phase      = 0.0;
     edge_error    = 0.0;
@@ -604,6 +712,9 @@ module weft_repairs_tb;
     else if (case_name == "search_writes") case_search_writes();
     else if (case_name == "false_lock") case_false_lock();
     else if (case_name == "lock_loss") case_lock_loss();
+    else if (case_name == "reference_watchdog") case_reference_watchdog();
+    else if (case_name == "preset_ratio_write") case_preset_ratio_write();
+    else if (case_name == "acquire_limit") case_acquire_limit();
     else $fatal(1, "weft_repairs_tb: unknown case %s", case_name);
 
     $display("checks = %0d", checks);

@@ -6,8 +6,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from weft.logicbench.harness import (ADDR_BAND, ADDR_CODE_HI, ADDR_CODE_LO, ADDR_CONTROL,
-                                     ADDR_RATIO, ADDR_STATUS, DUMP_ADDRESSES, ENABLE, PRESET,
-                                     STATE, STATE_NAMES, STATUS_WRITE_ERROR)
+                                     ADDR_RATIO, ADDR_STATUS, BAND_OVERRIDE, DUMP_ADDRESSES,
+                                     ENABLE, PRESET, RELOCK, STATE, STATE_NAMES,
+                                     STATUS_WRITE_ERROR)
 from weft.logicbench.plant import Ring, reference_search
 
 RATIOS = range(13, 25)
@@ -15,12 +16,21 @@ LOCK_LIMIT_US = 3.0
 PRESET_LIMIT_US = 1.0
 WAIT_MARGIN_US = 0.5
 HOLD_CYCLES = 128
-STEP_FACTOR = 1.001
 STEP_CYCLES = 2500
 DRIFT_FACTOR = 0.96
 DRIFT_CYCLES = 12500
 DRIFT_HOLD_CYCLES = 500
 STOP_CYCLES = 10
+LONG_STOPS = (256, 512, 768, 1000, 1024)
+WATCHDOG_EDGES = 12
+STEP_FACTORS = {"frequency_step": 1.001, "frequency_step_0.5": 1.005}
+LOSS_DRIFT_FACTOR = 0.85
+LOSS_DRIFT_CYCLES = 15625
+LOSS_LIMIT_US = 10.0
+PRESET_WRITE_RATIOS = (18, 14)
+PRESET_WRITE_DELAY = 5
+ACQUIRE_LIMIT_CYCLES = 1023
+WRONG_BAND_RATIO = 18
 UNREACHABLE_SHORTFALL = 0.9
 UNREACHABLE_LIMIT_US = 10.0
 TARGET_BAND = 7
@@ -253,24 +263,54 @@ async def case_rate_change(bench, ring):
     return judged(bench, "rate_change", expected, ", ".join(texts), passed)
 
 
-async def case_reference_stop(bench, ring):
+async def stopped(bench, cycles):
+    """Hold the reference for cycles; the watchdog's misses and the edges it took to act.
+
+    From the WATCHDOG_EDGES-th divided rising edge after the last reference edge to the end
+    of the stop, every cycle must show lock low and lol high.
+    """
+    start_edges = bench.plant.rise_count
+    misses, acted = [], None
+    bench.reference = False
+    for _ in range(cycles):
+        sample = await bench.step()
+        edges = bench.plant.rise_count - start_edges
+        if acted is None and not sample.lock and sample.lol:
+            acted = edges
+        if edges >= WATCHDOG_EDGES and (sample.lock or not sample.lol):
+            misses.append((edges, sample.lock, sample.lol))
+    bench.reference = True
+    return misses, acted
+
+
+async def case_reference_stop(bench, ring, cycles=STOP_CYCLES, name="reference_stop"):
     await bench.start_case()
-    expected = (f"reference held for {STOP_CYCLES} cycles in lock: lol raised, relock within "
+    watched = (f"lock low and lol high from the {WATCHDOG_EDGES}th divided edge of the stop to "
+               "its end, " if cycles > WATCHDOG_EDGES else "lol raised, ")
+    expected = (f"reference held for {cycles} cycles in lock: {watched}relock within "
                 f"{LOCK_LIMIT_US:g} us of its return, never a false lock")
     first, _, _ = await preset_start(bench, TARGET_RATIO, ring)
     if not first.locked or not await hold(bench, HOLD_CYCLES):
-        return judged(bench, "reference_stop", expected,
+        return judged(bench, name, expected,
                       "no steady lock before the stop: " + first.describe(bench, PRESET_LIMIT_US),
                       False)
-    await bench.stop_reference(STOP_CYCLES)
+    stop = bench.cycle
+    misses, acted = await stopped(bench, cycles)
     back = bench.cycle
     attempt = await wait_lock(bench, back, leave_first=True)
-    raised = any(sample.lol for sample in bench.since(back - STOP_CYCLES))
+    raised = any(sample.lol for sample in bench.since(stop))
     pick = reference_search(ring, TARGET_RATIO)
-    happened = ("lol raised" if raised else "no lol") + ", relock: "
+    happened = ("lock low and lol high " + f"after {acted} divided edges" if acted is not None
+                else "watchdog quiet during the stop")
+    if misses:
+        edges, lock, lol = misses[0]
+        happened += (f", {len(misses)} stopped cycles missed it (first at divided edge {edges}: "
+                     f"lock {int(lock)}, lol {int(lol)})")
+    happened += ", lol raised" if raised else ", no lol"
+    happened += ", relock: "
     happened += attempt.describe(bench, LOCK_LIMIT_US) if attempt.left_lock else "lock never dropped"
-    passed = raised and attempt.left_lock and lock_ok(attempt, bench, pick)
-    return judged(bench, "reference_stop", expected, happened, passed)
+    passed = raised and not misses and attempt.left_lock and lock_ok(attempt, bench, pick)
+    return judged(bench, name, expected, happened, passed)
 
 
 async def tracked(bench, ring, name, expected_text, factor_at, cycles, tail):
@@ -294,11 +334,12 @@ async def tracked(bench, ring, name, expected_text, factor_at, cycles, tail):
     return judged(bench, name, expected_text, happened, held and within)
 
 
-async def case_frequency_step(bench, ring):
-    expected = (f"ring {100 * (STEP_FACTOR - 1):.1f}% fast in a step while locked: lock held "
+async def case_frequency_step(bench, ring, name="frequency_step"):
+    factor = STEP_FACTORS[name]
+    expected = (f"ring {100 * (factor - 1):.1f}% fast in a step while locked: lock held "
                 f"{STEP_CYCLES} cycles, code follows within half to 1.5 times")
-    return await tracked(bench, ring, "frequency_step", expected,
-                         lambda cycle: STEP_FACTOR if cycle >= 0 else 1.0, STEP_CYCLES, 0)
+    return await tracked(bench, ring, name, expected,
+                         lambda cycle: factor if cycle >= 0 else 1.0, STEP_CYCLES, 0)
 
 
 async def case_temperature_drift(bench, ring):
@@ -314,6 +355,153 @@ async def case_temperature_drift(bench, ring):
 
     return await tracked(bench, ring, "temperature_drift", expected, factor, DRIFT_CYCLES,
                          DRIFT_HOLD_CYCLES)
+
+
+async def case_drift_loss(bench, ring):
+    # Slow the ring by 15% over 50 us while locked, faster than the 1/32 LSB step can follow.
+    # The signs then stay one-sided, and lock must drop before the phase error leaves the lock
+    # criteria, which the check in every cycle enforces for the whole ramp.
+    name = f"drift_{100 * (1 - LOSS_DRIFT_FACTOR):.0f}"
+    expected = (f"ring slowed {100 * (1 - LOSS_DRIFT_FACTOR):.0f}% in a ramp over "
+                f"{LOSS_DRIFT_CYCLES} cycles while locked: lol within {LOSS_LIMIT_US:g} us of "
+                "the ramp's start, never locked outside the lock criteria")
+    await bench.start_case()
+    first, _, _ = await preset_start(bench, TARGET_RATIO, ring)
+    if not first.locked or not await hold(bench, HOLD_CYCLES):
+        return judged(bench, name, expected,
+                      "no steady lock before the ramp: " + first.describe(bench, PRESET_LIMIT_US),
+                      False)
+    origin = bench.cycle
+
+    def factor(cycle):
+        share = min(max(cycle - origin, 0), LOSS_DRIFT_CYCLES) / LOSS_DRIFT_CYCLES
+        return 1.0 + (LOSS_DRIFT_FACTOR - 1.0) * share
+
+    bench.drift = factor
+    lost = None
+    for _ in range(LOSS_DRIFT_CYCLES):
+        sample = await bench.step()
+        if lost is None and sample.lol:
+            lost = sample
+    if lost is None:
+        return judged(bench, name, expected, "no lol during the ramp", False)
+    last_error = [s.error_ps for s in bench.since(origin) if s.cycle < lost.cycle
+                  and s.error_ps is not None]
+    error_text = f"{last_error[-1]:+.0f} ps" if last_error else "none"
+    relocks = sum(1 for before, after in zip(bench.since(lost.cycle), bench.since(lost.cycle)[1:])
+                  if after.lock and not before.lock)
+    last = bench.record.samples[-1]
+    happened = (f"lol at {bench.us(lost.cycle - origin):.2f} us with the code at {lost.code} and "
+                f"the phase error at {error_text}, {relocks} relocks during the rest of the ramp, "
+                f"ends in {STATE_NAMES[last.state]} with cal_fail {int(last.cal_fail)}")
+    passed = bench.us(lost.cycle - origin) <= LOSS_LIMIT_US
+    return judged(bench, name, expected, happened, passed)
+
+
+async def case_preset_write(bench, ring, ratio):
+    """A ratio write five cycles into a preset BIAS drops the preset and searches."""
+    await bench.start_case()
+    band = reference_search(ring, TARGET_RATIO).band
+    code = ring.lock_code(band, TARGET_RATIO)
+    pick = reference_search(ring, ratio)
+    expected = (f"ratio {ratio} written {PRESET_WRITE_DELAY} cycles into a preset BIAS: no "
+                f"write_error, preset cleared, SEARCH, lock within {LOCK_LIMIT_US:g} us of the "
+                f"write in {band_text(pick)}")
+    bench.write(ADDR_RATIO, TARGET_RATIO)
+    bench.write(ADDR_BAND, band)
+    bench.write(ADDR_CODE_LO, code & 0xFF)
+    bench.write(ADDR_CODE_HI, code >> 8)
+    enabled = await write_now(bench, ADDR_CONTROL, ENABLE | PRESET)
+    await bench.run(max(PRESET_WRITE_DELAY - (bench.cycle - enabled - 1), 0))
+    state = STATE_NAMES[bench.record.samples[-1].state]
+    start = await write_now(bench, ADDR_RATIO, ratio)
+    attempt = await wait_lock(bench, start)
+    status = await bench.read(ADDR_STATUS)
+    control = await bench.read(ADDR_CONTROL)
+    states = {sample.state for sample in bench.since(start)}
+    searched = STATE["SEARCH"] in states
+    faults = []
+    if state != "BIAS":
+        faults.append(f"the write landed in {state}")
+    if status & STATUS_WRITE_ERROR:
+        faults.append("write_error set")
+    if control & PRESET:
+        faults.append("preset still set")
+    if not searched:
+        faults.append("no SEARCH")
+    happened = ", ".join(faults + [attempt.describe(bench, LOCK_LIMIT_US)])
+    passed = not faults and lock_ok(attempt, bench, pick)
+    return judged(bench, f"preset_write_{ratio}", expected, happened, passed)
+
+
+def acquire_stints(samples):
+    """Lengths in cycles of each run of ACQUIRE in the samples, and the state after each."""
+    stints, length = [], 0
+    for sample in samples:
+        if sample.state == STATE["ACQUIRE"]:
+            length += 1
+        elif length:
+            stints.append((length, STATE_NAMES[sample.state]))
+            length = 0
+    if length:
+        stints.append((length, "still ACQUIRE"))
+    return stints
+
+
+def stint_text(stints):
+    return ", ".join(f"{length} cycles then {after}" for length, after in stints) or "none"
+
+
+async def case_wrong_band_preset(bench, ring):
+    # Preset the band and code of ratio 16 with the divider at 18, as a stale preset would.
+    # The acquisition cannot settle there, and its time limit must send it to the search.
+    ratio = WRONG_BAND_RATIO
+    await bench.start_case()
+    band = reference_search(ring, TARGET_RATIO).band
+    code = ring.lock_code(band, TARGET_RATIO)
+    pick = reference_search(ring, ratio)
+    limit_us = bench.us(ACQUIRE_LIMIT_CYCLES) + LOCK_LIMIT_US
+    expected = (f"preset of band {band}, code {code} at ratio {ratio}: ACQUIRE left within "
+                f"{ACQUIRE_LIMIT_CYCLES} cycles, then lock within {limit_us:.1f} us in "
+                f"{band_text(pick)}")
+    bench.write(ADDR_RATIO, ratio)
+    bench.write(ADDR_BAND, band)
+    bench.write(ADDR_CODE_LO, code & 0xFF)
+    bench.write(ADDR_CODE_HI, code >> 8)
+    start = await write_now(bench, ADDR_CONTROL, ENABLE | PRESET | RELOCK)
+    attempt = await wait_lock(bench, start, limit_us)
+    stints = acquire_stints(bench.since(start))
+    happened = f"ACQUIRE {stint_text(stints)}, " + attempt.describe(bench, limit_us)
+    bounded = bool(stints) and all(length <= ACQUIRE_LIMIT_CYCLES for length, _ in stints)
+    passed = bounded and attempt.locked and attempt.time_us(bench) <= limit_us \
+        and pick.accepts(attempt.end.band)
+    return judged(bench, "wrong_band_preset", expected, happened, passed)
+
+
+async def case_wrong_band_override(bench, ring):
+    # Hold the band of ratio 16 under band_override with the divider at 18. No acquisition can
+    # lock there, so cal_fail must follow within two time limits, from a rail or from the
+    # second expiry.
+    ratio = WRONG_BAND_RATIO
+    await bench.start_case()
+    band = reference_search(ring, TARGET_RATIO).band
+    limit_us = bench.us(3 * ACQUIRE_LIMIT_CYCLES)
+    expected = (f"band {band} held by band_override at ratio {ratio}: every ACQUIRE run within "
+                f"{ACQUIRE_LIMIT_CYCLES} cycles, at most two, cal_fail within {limit_us:.1f} us, "
+                "lock never")
+    bench.write(ADDR_RATIO, ratio)
+    bench.write(ADDR_BAND, band)
+    start = await write_now(bench, ADDR_CONTROL, ENABLE | BAND_OVERRIDE)
+    attempt = await wait_lock(bench, start, limit_us)
+    stints = acquire_stints(bench.since(start))
+    locked = any(sample.lock for sample in bench.since(start))
+    happened = f"ACQUIRE {stint_text(stints)}, " + attempt.describe(bench, limit_us)
+    if locked:
+        happened += ", lock asserted"
+    bounded = 0 < len(stints) <= 2 and all(length <= ACQUIRE_LIMIT_CYCLES for length, _ in stints)
+    passed = (bounded and stints[-1][1] == "FAIL" and attempt.end is not None
+              and attempt.end.cal_fail and not locked)
+    return judged(bench, "wrong_band_override", expected, happened, passed)
 
 
 async def case_unreachable(bench, ring):
@@ -390,6 +578,19 @@ async def run_cases(bench, report):
              for case in (case_preset_entry, case_preset_rate, case_rate_change,
                           case_reference_stop, case_frequency_step, case_temperature_drift,
                           case_unreachable, case_bad_writes)]
+
+    # Cases of the loss of lock, the reference watchdog and the bounded acquisition
+    runs += [("frequency_step_0.5",
+              lambda: case_frequency_step(bench, ring, "frequency_step_0.5")),
+             ("drift_15", lambda: case_drift_loss(bench, ring))]
+    runs += [(f"reference_stop_{cycles}",
+              lambda cycles=cycles: case_reference_stop(bench, ring, cycles,
+                                                        f"reference_stop_{cycles}"))
+             for cycles in LONG_STOPS]
+    runs += [(f"preset_write_{ratio}", lambda ratio=ratio: case_preset_write(bench, ring, ratio))
+             for ratio in PRESET_WRITE_RATIOS]
+    runs += [(case.__name__.removeprefix("case_"), lambda case=case: case(bench, ring))
+             for case in (case_wrong_band_preset, case_wrong_band_override)]
     outcomes = []
     for name, run in runs:
 

@@ -231,6 +231,7 @@ class Plant:
         self.high = False
         self.last_rise_ps = None
         self.rises = deque()
+        self.rise_count = 0
         self.bias_on_ps = None
         self.stored_ps = 0.0
         self.previous = None
@@ -348,6 +349,7 @@ class Plant:
             self.next_rise += ratio
             self.last_rise_ps = t_ps
             self.rises.append(t_ps)
+            self.rise_count += 1
         self.high = rising
         return edge
 
