@@ -149,3 +149,11 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Divided-clock count that wrapped.** A 7-bit count of divided edges wrapped above 127 when a fast band was counted in the search. The counter is 8 bits.
 - **Search that kept the written band.** Around the model, the first logic bench on the earlier logic kept band 0 at every ratio, never locked at ratios 13, 18, 22 and 23, and raised `lock` outside the lock criteria at the others. The band search with its fifth count picks the band, and every ratio locks at tt, ss and ff.
 - **Blocks file named after a later commit.** The first typical-corner parameter file named the commit made during its run. The model bench now takes the commit when it starts.
+
+## Loss of lock, reference watchdog and outputs
+
+- **Lock held while the integral path could not follow.** In LOCKED, lock was judged on the divided-clock count and the code rails alone. A ring drift of 15% over 50 µs kept `lock` high to 46.7 µs with every sign one way and the phase error at +1532 ps, and `lol` came only when the code reached 1023. Lock is now also left after 4 << STEP one-sided windows in a row and when a window leaves the 64 to 959 rail margin, and the logic bench's `drift_15` raises `lol` at 3.5 µs with the error at +54 ps.
+- **Lock held through a stopped reference.** All the logic ran on the reference, so `lock` stayed high through a stop, and the 8-bit count read stops of 256, 512, 768 and 1024 cycles as whole windows and raised no `lol`. A watchdog in the divided-clock domain now clears `lock` and sets `lol` within 12 divided cycles, and a window that a stop spans reads as a count error.
+- **Preset acquisition at a new ratio.** A ratio write during a preset BIAS was taken without `write_error`, and ACQUIRE then ran in the preset band with no end. The write now clears `preset`, and ACQUIRE has a limit of 1023 cycles, first to SEARCH and then to FAIL.
+- **Outputs decoded from the state.** `lock`, `cp_en`, `bias_en` and `bias_fast` were decoded from the 3-bit state, so a multi-bit change could glitch them. They are registered from the next state, and the flop check fails on an output port driven by logic.
+- **`lol` unknown after reset.** The first watchdog version loaded `lol` with the value of the `lock_lost` flop. In Icarus that flop's own reset lands after the load, so the reset bench found `lol` unknown in one checked cycle. The load value is taken from `rst_n` directly, through a named signal, which also keeps Verilator's lint free of its warning about `rst_n` used both as a reset and as data.

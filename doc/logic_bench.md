@@ -29,6 +29,8 @@ After `bias_en` rises, the ring's current rises as 1 - exp(-t/tau), with tau the
 
 Whenever `lock` is high, the divided clock must meet the lock criteria: 63 to 65 rising edges in the last 64 reference periods, and a phase error within 100 ps. A cycle that breaks them is a false lock and makes the case a miss. The bench also reads `ratio` just before and just after each rising divided edge, and a change anywhere else outside `RESET` makes the case a miss.
 
+While a case holds the reference stopped, the bench counts the divided rising edges since the last reference edge. From the 12th such edge to the end of the stop, every cycle must show `lock` low and `lol` high, which is the watchdog's stated reach.
+
 ## Cases
 
 The band that each case expects comes from a Python reference of the search on the same plant: four binary 64-cycle counts at the centre code and a fifth on the other band of the bracketing pair, keeping the band whose count is nearer 64. When the two distances differ by less than one count, the count's quantum could tip the choice, and either band is accepted.
@@ -45,6 +47,14 @@ The band that each case expects comes from a Python reference of the search on t
 | `temperature_drift` | A ring slowed by 4% in a ramp over 12,500 cycles (40 µs) keeps lock, and the code follows |
 | `unreachable` | A ring 10% short of ratio 24 even in band 0 at code 1023 raises `cal_fail` within 10 µs, and lock is never raised |
 | `bad_writes` | Ratios 0, 12, 25 and 31, band 16, and a band write in SEARCH each change no register and set `write_error`, and the search still picks its band |
+| `frequency_step_0.5` | As `frequency_step` with a step of 0.5%, which keeps lock although its signs stay one-sided for several windows |
+| `drift_15` | A ring slowed by 15% in a ramp over 15,625 cycles (50 µs), faster than the 1/32 LSB step can follow, raises `lol` within 10 µs of the ramp's start and is never locked outside the lock criteria |
+| `reference_stop_256` to `reference_stop_1024` | The reference held in lock for 256, 512, 768, 1000 and 1024 cycles takes `lock` low and `lol` high by the 12th divided edge of the stop, and the loop relocks within 3 µs of its return without a false lock |
+| `preset_write_18`, `preset_write_14` | A ratio write five cycles into a preset BIAS at ratio 16 sets no `write_error`, clears `preset`, goes through SEARCH and locks within 3 µs of the write in the reference band |
+| `wrong_band_preset` | A preset of band 8 and the lock code of ratio 16 with the divider at 18 leaves ACQUIRE within 1023 cycles and locks in the reference band within 6.3 µs |
+| `wrong_band_override` | Band 8 held by `band_override` at ratio 18 raises `cal_fail` within 9.8 µs, with at most two runs of ACQUIRE of at most 1023 cycles each, and never raises lock |
+
+The cases from `frequency_step_0.5` on cover issue 14's failures. Run against the RTL before that issue's change (commit 6b7d5f6), nine of them missed and showed each failure as found: `drift_15` kept lock to 46.7 µs with the phase error at +1532 ps, the stops of 256, 512, 768 and 1024 cycles raised no `lol`, the stops of 512 cycles and more left `lock` high after the return at up to 363 ps, and both preset writes and `wrong_band_preset` stayed in ACQUIRE in band 8. `wrong_band_override` passed there too, because the coarse step reaches the rail in 78 cycles and a rail under `band_override` fails at once. The two expiries of the acquisition limit are shown by the repairs bench's `acquire_limit` case instead.
 
 The drift of 4% stands for temperature alone over one lock. The `vco` bench's highest frequency spreads from 8.26 GHz at ss to 11.77 GHz at ff (35% in ln f) over process, supply and temperature together, and a few percent of that is taken for temperature. The ramp is compressed in time to 0.1% a microsecond, about 40% of the fastest ramp that the 1/32 LSB step can follow.
 

@@ -9,7 +9,7 @@
 | `clk` | in | 1 | Reference clock |
 | `rst_n` | in | 1 | Asynchronous reset, active low |
 | `early` | in | 1 | Retiming flop output. High means the divided clock is early (oscillator fast), so the code goes down. |
-| `fbclk` | in | 1 | Divided clock, counted by the search and the lock detector, and the clock of the ratio handover |
+| `fbclk` | in | 1 | Divided clock, counted by the search and the lock detector, and the clock of the ratio handover and the reference watchdog |
 | `addr` | in | 5 | Register address |
 | `wdata` | in | 8 | Register write data |
 | `we` | in | 1 | Write enable, sampled at the rising edge of `clk` |
@@ -22,12 +22,14 @@
 | `bias_en` | out | 1 | Bias enable, high outside RESET |
 | `bias_fast` | out | 1 | Shorts the bias line filter in RESET and BIAS |
 | `ratio` | out | 5 | Divider ratio, binary 13 to 24. It changes only at a rising edge of `fbclk`, except in RESET. |
-| `lock` | out | 1 | Asserted in LOCKED |
-| `lol` | out | 1 | Loss of lock, sticky |
+| `lock` | out | 1 | Asserted in LOCKED, and cleared at once by the reference watchdog |
+| `lol` | out | 1 | Loss of lock, sticky, also set by the reference watchdog |
 | `cal_fail` | out | 1 | Calibration failure, sticky |
 | `state` | out | 3 | Sequencer state (encoding below) |
 
 A bench gets the code back from the DAC lines as 32 times the number of low unary lines plus the binary value of `~bitb` (see `weft_pkg::dac_lines`).
+
+Every output but `rdata` and `ratio` is driven directly by a flop. The sequencer computes its next state and next band in combinational logic, and `seg`, `trim`, `cp_en`, `bias_en`, `bias_fast` and `lock` are registered from them, so they change on the same edge as `state` and cannot glitch on a multi-bit state change (TRIM 011 to ACQUIRE 100 passing through LOCKED 101, for example). `trim` follows a write to the trim table one cycle after the write. `rdata` is the combinational read port. `ratio` selects between the held value and the divider's flop, and the select changes only while both hold the same value.
 
 ## Sequencer
 
@@ -39,11 +41,11 @@ When `enable` is cleared the sequencer is held in RESET, and you can write every
 | 1 | BIAS | Bias on with its line filter shorted, waits 32 reference cycles | count done. With `preset` set it goes to ACQUIRE at the fine step and loads the band from BAND and the code from CODE. Otherwise it goes to SEARCH. |
 | 2 | SEARCH | Pump off, code 460, five counts of the divided clock (see Band search) | band chosen, to TRIM, or no band in range, to FAIL |
 | 3 | TRIM | Code 460, pump off for one cycle while the trim of the new band settles | next cycle |
-| 4 | ACQUIRE | Pump on, accumulator live | lock window passes, or a rail (see Rails and the band retry) |
+| 4 | ACQUIRE | Pump on, accumulator live | lock window passes, a rail (see Rails and the band retry), or the time limit (see Acquisition limit) |
 | 5 | LOCKED | Tracks with the fine step, `lock` asserted | loss of lock |
 | 6 | FAIL | Pump off, `cal_fail` asserted, codes held | `enable` cleared |
 
-With both `preset` and `relock` set, BIAS lasts one cycle instead of 32. This is the fast relock from stored codes, and the co-simulation wrapper uses it so that the transistor loop starts in ACQUIRE. `preset` is cleared at its ACQUIRE entry, so it acts once per write.
+With both `preset` and `relock` set, BIAS lasts one cycle instead of 32. This is the fast relock from stored codes, and the co-simulation wrapper uses it so that the transistor loop starts in ACQUIRE. `preset` is cleared at its ACQUIRE entry, so it acts once per write. A valid RATIO write during BIAS also clears `preset`, because the stored band and code belong to the old ratio, and BIAS then goes on to SEARCH.
 
 A valid RATIO write in SEARCH, TRIM, ACQUIRE or LOCKED restarts the band search. In RESET and BIAS the new ratio is only handed to the divider. In FAIL the divider also takes it, and FAIL holds.
 
@@ -85,6 +87,12 @@ ACQUIRE treats two events as a rail:
 
 On the first rail in an acquisition the band moves one step toward the rail (a low code moves to the next slower band, a high code to the next faster one), the accumulator restarts at code 460 and the sequencer passes through TRIM again. A second rail in the same acquisition, a rail with no band left, or a rail under `band_override` enters FAIL. Each entry to SEARCH and each preset entry starts a new acquisition with its own retry.
 
+## Acquisition limit
+
+ACQUIRE may last at most 1023 reference cycles (3.27 µs) at a time. When that time runs out without a lock or a rail, the first expiry restarts the band search, and a second expiry in the same acquisition enters FAIL with `cal_fail`. A lock, a ratio write and a preset entry start a new acquisition with no expiry counted. The timer restarts at each entry to ACQUIRE, so a band retry through TRIM gets its own 1023 cycles, and it stops under `dac_override`, where you hold the integral path open on purpose. No preset and no plant can therefore hold the sequencer in ACQUIRE.
+
+ACQUIREMARGIN
+
 ## Lock and loss of lock
 
 The lock window counts 64 reference cycles at the fine step. It restarts whenever the fine step is not in use, so a whole window at the fine step must pass before lock is declared. The window passes when all of these hold:
@@ -95,9 +103,29 @@ The lock window counts 64 reference cycles at the fine step. It restarts wheneve
 
 Lock is declared only when the same window also counts 63 to 65 divided edges. A window that passes with the count outside that range is a false lock, as at a harmonic, where the signs balance while the frequency is wrong. The first such window is ignored, because one can follow a preset start while the bias and the phase settle, and a second in a row restarts the band search.
 
-In LOCKED the window keeps running, and the divided clock is counted over each window through a Gray-coded counter and a two-flop synchroniser. Lock is lost when a window counts fewer than 63 or more than 65 divided edges, or when the code reaches 0 or 1023. The one-edge slack is needed because in lock the divided edge sits on the reference edge, so either count is a correct sample. A run of equal signs is deliberately not a loss-of-lock condition. A 0.1% supply step needs about 128 fine steps to correct, and 32 equal signs would trip on it although the loop is healthy.
+In LOCKED the window keeps running, and the divided clock is counted over each window through a Gray-coded counter and a two-flop synchroniser. Lock is lost when any of these occurs:
+
+- a window counts fewer than 63 or more than 65 divided edges,
+- a window's code leaves the rail margin (below 64 or above 959), the same margin that ACQUIRE uses,
+- the code reaches 0 or 1023,
+- the signs stay one-sided for 4 << STEP windows in a row (16 at the reset value),
+- the reference watchdog finds the reference stopped (see Reference watchdog).
+
+The one-edge slack in the count is needed because in lock the divided edge sits on the reference edge, so either count is a correct sample.
+
+A window is one-sided when all 64 of its signs point the same way. The integral path is then at its slew limit and cannot follow the ring, and the phase error grows until the proportional path can no longer hold it. The count of windows scales with the fine step, so that at any STEP setting lock is left once the code has slewed about 32 LSB in one direction without a single reversal. A shorter run is normal. A 0.5% step needs about 25 LSB at the typical lock code and keeps lock, and so does the 4% temperature ramp of the logic bench, whose signs still reverse at about 0.6 of the slew limit.
+
+The margin applies in LOCKED because a lock point that drifts inside it leaves too little code for the next drift, and the band search can move it to a band with room. A window at code 64 to 959 never trips it, and ACQUIRE declares lock only inside the same margin.
 
 On loss of lock `lol` is set and the sequencer re-enters SEARCH. `lol` stays set until you write 1 to its STATUS bit or clear `enable`. A ratio write neither sets nor clears it.
+
+## Reference watchdog
+
+All of the logic runs on the reference, so a watchdog in the divided-clock domain watches the reference itself. A 3-bit Gray count of reference edges passes a two-flop synchroniser into the divided-clock domain. When 8 divided edges in a row see no step of that count, the watchdog flop `reference_lost` rises. It clears `lock` at once through its asynchronous clear, and if `lock` was high it also sets `lol` through the asynchronous load of the `lol` flop, without a reference edge. This happens at the 11th or 12th rising divided edge after the last reference edge, so `lock` is low and `lol` is set within 12 divided-clock cycles of a stopped reference.
+
+`reference_lost` also passes a two-flop synchroniser back into the reference domain, where it leaves LOCKED and marks the lock window that the stop spans. Such a window reads as a count error whatever the stop's length, because the divided clock ran on through it and the 8-bit count would otherwise read a stop of 256, 512, 768 or 1024 cycles as a whole window. The watchdog clears `reference_lost` only after it has seen the reference step 4 times, which is later than the reference domain leaves LOCKED, so `lock` does not rise again after the reference returns. A stop shorter than 8 divided edges leaves the watchdog quiet, and the window that spans it counts more than 65 edges, which ends lock as a count error.
+
+The divided clock runs at about the reference rate in lock. In BIAS the ring may start so slowly that 8 reference steps fall between two divided edges and the watchdog reads a stop, but there `lock` is low and the flag clears within 4 reference steps once the ring runs.
 
 ## Ratio handover
 
@@ -221,10 +249,10 @@ This writes `OUTDIR/weft_cosim.so` with `ngspice vlnggen` and Verilator `--timin
 |---|---|---|
 | `rtl/sim/weft_accum_tb.sv` | Icarus | Step sizes in both directions, every fine step setting, saturation at both rails |
 | `rtl/sim/weft_ctrl_tb.sv` | Icarus | Preset entry with and without relock, the normal start with a tie in the search, lock, loss of lock when the divided clock stops, and `cal_fail` with no lock for a target beyond the rail |
-| `rtl/sim/weft_repairs_tb.sv` | Icarus | The search, the ratio handover, the rail margin and the register rules, each as a case (table below) |
+| `rtl/sim/weft_repairs_tb.sv` | Icarus | The search, the ratio handover, the rail margin, the register rules, the loss of lock, the reference watchdog and the acquisition limit, each as a case (table below) |
 | `rtl/sim/weft_dac_decode_tb.sv` | Icarus | The DAC lines of every code |
 | `tests/reset/run_reset.sh` | Icarus and Yosys | Every flop starts unknown. After reset it checks every output bit in every cycle, prints `checked_outputs` and `unknown_outputs`, and exits non-zero on any unknown bit. It then runs `tests/reset/check_flops.sh`. |
-| `tests/reset/check_flops.sh` | Yosys | Every register has an asynchronous reset, and no latch or memory is inferred |
+| `tests/reset/check_flops.sh` | Yosys | Every register has an asynchronous reset, no latch or memory is inferred, and a flop drives every bit of every output port but `rdata` and `ratio` (`tests/reset/check_outputs.py` reads the netlist) |
 | `tests/cases/cosim_smoke.sp` | ngspice with Verilator | ACQUIRE with the pump on at the first reference edge, and the code stepping down while `early` is high and up while it is low |
 
 The sequencer bench closes the loop around a plain phase model of its own (the pump removes 30% of the phase error per cycle). The repairs bench closes it around a ring whose divided frequency follows the band (9% a band), the DAC lines (0.0254% an LSB) and the ratio that the logic drives, with a pump that removes 30% of the phase error per cycle and saturates at one cycle. Neither is the project's model. `tests/test_rtl.py` runs each case and names it.
@@ -244,15 +272,20 @@ The sequencer bench closes the loop around a plain phase model of its own (the p
 | `search_writes` | Band and code writes in SEARCH set `write_error`, and the search still keeps its band and locks |
 | `false_lock` | Balanced signs with the ring 6% fast and the pump cut off restart the search and never raise `lock`, and the loop locks once the sign follows the divided clock |
 | `preset_cleared` | `preset` reads 0 after its entry, and a later ratio write goes to SEARCH |
-| `lock_loss` | A 4% step is tracked through 399 equal signs, and the code at a rail and a 40% step each leave lock |
+| `lock_loss` | At the 1/8 LSB step a 0.5% step is tracked through 168 equal signs, a further 4% step leaves lock by one-sided windows after 304 cycles, a lock point moved 20 LSB below code 64 leaves lock at the margin after 192 cycles, and a 10% and a 40% step each leave lock |
+| `reference_watchdog` | A reference stopped in lock takes `lock` low and sets `lol` at the 10th divided edge of the stop, they stay so for 200 more edges, `lock` stays low after the return until SEARCH, and the loop relocks |
+| `preset_ratio_write` | A ratio write five cycles into a preset BIAS sets no `write_error`, clears `preset`, and BIAS goes on to SEARCH and locks at the new ratio |
+| `acquire_limit` | With three early signs in four under `band_override`, the first acquisition ends in SEARCH after 1023 cycles and the second in FAIL with `cal_fail` after 1023 cycles, with no lock |
 
-The reset test's own tests apply deliberate test bugs to a copy of the RTL: `reset_removed.patch` (the DAC line flops lose their reset, so the bench must fail), `flop_without_reset.patch` and `latch.patch` (the flop check must fail).
+The reset test's own tests apply deliberate test bugs to a copy of the RTL: `reset_removed.patch` (the DAC line flops lose their reset, so the bench must fail), `flop_without_reset.patch` and `latch.patch` (the flop check must fail), and `tests/faults/lock_combinational.patch` (`lock` decoded from the state again, so the output check must fail and name `lock`).
 
 ## Synthesis and lint
 
 `verilator --lint-only -Wall --top-module weft_ctrl` runs without a warning or a waiver, and `yosys -p 'read_slang ... --top weft_ctrl; synth -top weft_ctrl; check -assert'` runs clean. `tests/test_rtl.py` runs both on the product sources, which are `weft_pkg.sv`, `weft_accum.sv`, `weft_fbcount.sv`, `weft_lock.sv`, `weft_regs.sv`, `weft_ratio.sv`, `weft_dac_decode.sv` and `weft_ctrl.sv`, in that order.
 
-The divided-clock flops of the counter and of the ratio handover take `rst_n` directly, without a reset synchroniser in their domain. RESET turns the bias off, so hold `rst_n` low until the ring has stopped, and its release then meets no divided-clock edge.
+The divided-clock flops of the counter, the watchdog and the ratio handover take `rst_n` directly, without a reset synchroniser in their domain. RESET turns the bias off, so hold `rst_n` low until the ring has stopped, and its release then meets no divided-clock edge.
+
+Two flops have an asynchronous control other than `rst_n` alone. `lock` is cleared by `rst_n` or `reference_lost`. `lol` is an asynchronous-load flop that loads 0 while `rst_n` is low and 1 while the watchdog holds `lock_lost`, so that a stopped reference can set it. The flop check allows this one `$aldff` and no other.
 
 ## Not yet built
 
