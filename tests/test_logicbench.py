@@ -2,7 +2,9 @@
 
 import json
 import math
+import re
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -206,6 +208,9 @@ def test_lock_times_and_trace(tmp_path):
     times = logicbench.lock_times(blocks, 40e-9, tmp_path, ratios=(13, 16, 24))
     print(times)
     assert sorted(times["cold_start_us"]) == [13, 16, 24]
+    assert sorted(times["acquire_cycles"]) == [13, 16, 24]
+    assert all(64 <= cycles < logicbench.ACQUIRE_LIMIT_CYCLES
+               for cycles in times["acquire_cycles"].values())
 
     # Bias wait, five 64-cycle counts, trim and a lock window come first
     least_us = (32 + 5 * 64 + 1 + 64) * T_REF_PS / 1e6
@@ -349,3 +354,10 @@ def test_watchdog_check_counts_edges_and_flags_late_action():
     relapse = [(True, False)] * 10 + [(False, True)] * 10 + [(True, True)] + [(False, True)] * 9
     misses, _ = asyncio.run(cases.stopped(StoppedBench(relapse), len(relapse)))
     assert [edges for edges, _, _ in misses] == [21]
+
+
+def test_acquire_limit_matches_the_rtl():
+    text = (Path(logicbench.ROOT) / "rtl" / "weft_pkg.sv").read_text()
+    match = re.search(r"ACQUIRE_LIMIT = 10'd(\d+);", text)
+    assert match, "ACQUIRE_LIMIT not found in weft_pkg.sv"
+    assert int(match.group(1)) == logicbench.ACQUIRE_LIMIT_CYCLES

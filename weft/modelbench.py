@@ -1371,6 +1371,11 @@ def lock_figures(blocks, settle_s, folder, ratios=RATIOS):
     worst = max(ratios, key=lambda ratio: results[f"cold_start_r{ratio}_us"])
     results["cold_start_us"] = results[f"cold_start_r{worst}_us"]
     results["cold_start_worst_ratio"] = worst
+    acquire = times.get("acquire_cycles") or {}
+    if acquire:
+        longest = max(acquire, key=acquire.get)
+        print(f"  longest ACQUIRE in a cold start: {acquire[longest]} cycles at ratio {longest}, "
+              f"against the limit of {logicbench.ACQUIRE_LIMIT_CYCLES}", flush=True)
     for name in ("rate_up_us", "rate_down_us"):
         results[name] = checked_time(times.get(name), name.replace("_us", "").replace("_", " "))
     print(f"  rate change from 13 to 24: lock {results['rate_up_us']:.3f} us after the write, "

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from weft.logicbench import ACQUIRE_LIMIT_CYCLES
 from weft.logicbench.harness import (ADDR_BAND, ADDR_CODE_HI, ADDR_CODE_LO, ADDR_CONTROL,
                                      ADDR_RATIO, ADDR_STATUS, BAND_OVERRIDE, DUMP_ADDRESSES,
                                      ENABLE, PRESET, RELOCK, STATE, STATE_NAMES,
@@ -29,7 +30,6 @@ LOSS_DRIFT_CYCLES = 15625
 LOSS_LIMIT_US = 10.0
 PRESET_WRITE_RATIOS = (18, 14)
 PRESET_WRITE_DELAY = 5
-ACQUIRE_LIMIT_CYCLES = 1023
 WRONG_BAND_RATIO = 18
 UNREACHABLE_SHORTFALL = 0.9
 UNREACHABLE_LIMIT_US = 10.0
@@ -628,10 +628,12 @@ async def lock_runs(bench, ratios, report):
     ring = Ring(bench.blocks)
     for note in ring.notes:
         report(note)
-    cold, trace, problems = {}, {}, []
+    cold, acquire, trace, problems = {}, {}, {}, []
     for ratio in ratios:
         await bench.start_case()
         attempt = await cold_start(bench, ratio)
+        stints = acquire_stints(bench.since(attempt.start))
+        acquire[ratio] = max((length for length, _ in stints), default=0)
         if attempt.locked and not bench.record.false_locks:
             cold[ratio] = attempt.time_us(bench)
         else:
@@ -661,4 +663,5 @@ async def lock_runs(bench, ratios, report):
                 break
             rates[name] = step.time_us(bench)
             await hold(bench, HOLD_CYCLES // 2)
-    return {"cold_start_us": cold, **rates, "trace": trace, "problems": problems}
+    return {"cold_start_us": cold, "acquire_cycles": acquire, **rates, "trace": trace,
+            "problems": problems}
