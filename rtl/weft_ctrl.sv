@@ -284,10 +284,11 @@ module weft_ctrl
   // its slew limit and the phase error is growing, so the loop no longer follows.
   assign one_sided_limit = ONE_SIDED_WINDOWS << fine_select;
 
+  // Restart the run when the signs change side
   always_comb begin
-    if (!window_all_early && !window_all_late)                   one_sided_next = '0;
+    if (!window_all_early && !window_all_late)                             one_sided_next = '0;
     else if (one_sided_count != '0 && one_sided_early != window_all_early) one_sided_next = 7'd1;
-    else                                                         one_sided_next = one_sided_count + 7'd1;
+    else                                                                   one_sided_next = one_sided_count + 7'd1;
   end
 
   assign one_sided_trip = window_done && one_sided_next == one_sided_limit;
