@@ -123,7 +123,7 @@ On loss of lock `lol` is set and the sequencer re-enters SEARCH. `lol` stays set
 
 All of the logic runs on the reference, so a watchdog in the divided-clock domain watches the reference itself. A 3-bit Gray count of reference edges passes a two-flop synchroniser into the divided-clock domain. When 8 divided edges in a row see no step of that count, the watchdog flop `reference_lost` rises. It clears `lock` at once through its asynchronous clear, and if `lock` was high it also sets `lol` through the asynchronous load of the `lol` flop, without a reference edge. This happens at the 11th or 12th rising divided edge after the last reference edge, so `lock` is low and `lol` is set within 12 divided-clock cycles of a stopped reference.
 
-`reference_lost` also passes a two-flop synchroniser back into the reference domain, where it leaves LOCKED and marks the lock window that the stop spans. Such a window reads as a count error whatever the stop's length, because the divided clock ran on through it and the 8-bit count would otherwise read a stop of 256, 512, 768 or 1024 cycles as a whole window. The watchdog clears `reference_lost` only after it has seen the reference step 4 times, which is later than the reference domain leaves LOCKED, so `lock` does not rise again after the reference returns. A stop shorter than 8 divided edges leaves the watchdog quiet, and the window that spans it counts more than 65 edges, which ends lock as a count error.
+`reference_lost` also passes a two-flop synchroniser back into the reference domain, where it leaves LOCKED and marks the lock window that the stop spans. Such a window reads as a count error whatever the stop's length, because the divided clock ran on through it and the 8-bit count would otherwise read a stop of 256, 512, 768 or 1024 cycles as a whole window. The watchdog clears `reference_lost` only after it has seen the reference step 4 times, which is later than the reference domain leaves LOCKED, so `lock` does not rise again after the reference returns. A stop of fewer than 8 divided edges leaves the watchdog quiet. The window that spans it counts the edges of the stop as well, so a stop of 2 to 7 edges ends lock as a count error, and a single missed reference edge falls within the one-edge slack.
 
 The divided clock runs at about the reference rate in lock. In BIAS the ring may start so slowly that 8 reference steps fall between two divided edges and the watchdog reads a stop, but there `lock` is low and the flag clears within 4 reference steps once the ring runs.
 
