@@ -91,7 +91,7 @@ On the first rail in an acquisition the band moves one step toward the rail (a l
 
 ACQUIRE may last at most 1023 reference cycles (3.27 µs) at a time. When that time runs out without a lock or a rail, the first expiry restarts the band search, and a second expiry in the same acquisition enters FAIL with `cal_fail`. A lock, a ratio write and a preset entry start a new acquisition with no expiry counted. The timer restarts at each entry to ACQUIRE, so a band retry through TRIM gets its own 1023 cycles, and it stops under `dac_override`, where you hold the integral path open on purpose. No preset and no plant can therefore hold the sequencer in ACQUIRE.
 
-ACQUIREMARGIN
+The limit leaves room for the slowest acquisition measured. In the model bench run at ss on commit 3d19707, which runs the RTL around the model with that run's block measurements, the cold start at ratio 19 locks in 2.413 µs, of which ACQUIRE takes 360 cycles (1.15 µs), and the limit is 2.8 times that. The model bench prints the longest ACQUIRE of its cold starts against the limit at every corner. The ff corner was not run for this change.
 
 ## Lock and loss of lock
 
