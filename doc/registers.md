@@ -168,7 +168,7 @@ Write CODE_LO before CODE_HI. The code in force, under `dac_override` or at a pr
 
 ## Co-simulation in ngspice
 
-The simulation wrapper `rtl/sim/weft_cosim.sv` makes `weft_ctrl` a `d_cosim` model for the transistor loop. It has exactly one input vector and one output vector, because vlnggen orders ports by its own rule. It is not part of the product RTL, which has no preset pins.
+The simulation wrapper `rtl/sim/weft_cosim.sv` makes `weft_ctrl` a `d_cosim` model for the transistor loop. It has exactly one input vector and one output vector, because vlnggen orders ports by its own rule. It is not part of the product RTL, which has no preset pins. With the watchdog, the acquisition limit and the flop-driven outputs in place, the loop bench at tt on commit 3d19707 started in ACQUIRE and locked through it, with a static phase error of 7.85 ps. The loop was not run at ss or ff for this change.
 
 ### Vectors
 
