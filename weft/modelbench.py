@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from weft import blockfile, decks, logicbench, model, pfdcp, presets, spice, startup
+from weft import (blockfile, codepoints, decks, edgenoise, logicbench, model, pfdcp, presets,
+                  spice, startup)
 from weft.vco import window_mean
 from weft.wave import WaveError, crossings, read_wrdata
 
@@ -408,7 +409,8 @@ def ring_loads(ictl_a=None):
     """The oscillator with its real loads: bias, DAC through a sense source, divider, buffer.
 
     With ictl_a given, a DC source of that current takes the place of the bias and DAC.
-    The pump's idle load on vctl, the drains of two 2-fin switches, is left out.
+    The pump's idle load on vctl, the drains of its two six-fin main switches and its 2 MOhm
+    sense filter, is left out.
     """
     if ictl_a is None:
         control = ["Vbias_en bias_en 0 {vdd}",
@@ -1215,6 +1217,7 @@ def measure(corner, folder, trims, parts):
     # Run the detector and pump sweep, the flop and the pump at every trim
     with timed(parts, "detector"):
         detector_slope, gain, overlap_s = run_detector(corner)
+    knee_ps = codepoints.run_knee(Path(corner.folder) / pfdcp.CHARGE_FILE, detector_slope, gain)
     with timed(parts, "flop"):
         flop_own_ps = run_flop(corner, folder / "flop") * 1e12
     middle = BANDS // 2
@@ -1246,6 +1249,14 @@ def measure(corner, folder, trims, parts):
                                     pole.tau_s, used, centre))
             print_sweep(sweeps[-1])
     plan, locks = lock_points(corner.name, sweeps)
+
+    # Read the control node at each code that the rows use, and the edges' timing noise
+    with timed(parts, "code_points"):
+        code_points = codepoints.run_code_points(
+            corner, folder / "code_points", codepoints.row_codes(locks, END_CODES, CENTRE_CODE))
+    with timed(parts, "edges"):
+        timing_noise, edge_sigmas = edgenoise.run_edges(corner, folder / "edges",
+                                                        centre.vctl_v[middle])
 
     # Read the ring's node noise, the vctl noise and the DAC steps at the lock points
     duty = overlap_s / T_REF_S
@@ -1300,6 +1311,9 @@ def measure(corner, folder, trims, parts):
         latency_cycles=LATENCY_CYCLES,
         f_ref_hz=F_REF_HZ,
         centre_code=CENTRE_CODE,
+        detector_knee_ps=knee_ps,
+        code_points=code_points,
+        timing_noise=timing_noise,
     )
 
     # Add the limit cycle's dither to the timing spread that the sign sees
@@ -1337,6 +1351,10 @@ def measure(corner, folder, trims, parts):
     for ratio in RATIOS:
         measured[f"band_r{ratio}"] = locks[ratio][0]
         measured[f"lock_code_r{ratio}"] = locks[ratio][1]
+    measured["detector_knee_ps"] = knee_ps
+    for name, sigma in edge_sigmas.items():
+        measured[f"{name}_white_sigma_fs"] = sigma * 1e15
+    measured.update(codepoints.code_figures(blocks, locks, END_CODES, trims))
     measured["bias_settle_ns"] = enable["settle_ns"]
     measured["bias_settle_band"] = startup_band
     return blocks, measured

@@ -10,7 +10,8 @@ from scipy.optimize import brentq
 BANDS = 16
 TRIMS = 16
 DAC_CODES = 1024
-RESERVED_NAMES = ("ring", "flop", "total")
+TIMING_SOURCES = ("divider", "detector", "buffer")
+RESERVED_NAMES = ("ring", "flop", "total") + TIMING_SOURCES
 
 
 def finite_tuple(values, name, positive=True):
@@ -137,6 +138,31 @@ class Spectrum:
 
 
 @dataclass(frozen=True)
+class CodePoint:
+    """The control node's operating point at one DAC code.
+
+    conductance_us is the small-signal conductance that loads vctl (the ring's
+    diode with the DAC and bias on it), and pump_ratio is I_cp / I_ctl at trim
+    codes 0 to 15 with vctl at this code's level.
+    """
+
+    code: float
+    conductance_us: float
+    pump_ratio: tuple
+
+    def __post_init__(self):
+        if not math.isfinite(self.code) or not 0 <= self.code <= DAC_CODES - 1:
+            raise ValueError(f"code point {self.code} is not a DAC code")
+        conductance, = finite_tuple([self.conductance_us], f"code {self.code} conductance_us")
+        pump_ratio = finite_tuple(self.pump_ratio, f"code {self.code} pump_ratio")
+        if len(pump_ratio) != TRIMS:
+            raise ValueError(f"code {self.code} needs {TRIMS} pump ratios, not {len(pump_ratio)}")
+        object.__setattr__(self, "code", float(self.code))
+        object.__setattr__(self, "conductance_us", conductance)
+        object.__setattr__(self, "pump_ratio", pump_ratio)
+
+
+@dataclass(frozen=True)
 class CornerBlocks:
     """Block measurements of one corner, as the model takes them.
 
@@ -152,6 +178,14 @@ class CornerBlocks:
     flop_sigma_ps is the rms timing noise at the flop's input. It sets
     K_bb = sqrt(2/pi) / sigma_t, and so the integral zero, as well as the
     flop's own share of the output noise.
+
+    pole_hz and pump_ratio are the values at centre_code. code_points carry
+    operating points over the codes that the loop uses, and the model moves the
+    pole with the conductance of vctl and the pump ratio with its own change
+    from centre_code. Without code points both stay at their centre values.
+    detector_knee_ps is the phase error at which the detector's charge leaves
+    its small-error slope. timing_noise holds the edge timing noise (s^2/Hz)
+    of the divider, the detector and the output buffer, named after them.
     """
 
     corner: str
@@ -166,6 +200,9 @@ class CornerBlocks:
     latency_cycles: int = 2
     f_ref_hz: float = 312.5e6
     centre_code: int = 460
+    detector_knee_ps: float = 25.0
+    code_points: tuple = ()
+    timing_noise: tuple = ()
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -216,6 +253,35 @@ class CornerBlocks:
                 raise ValueError(f"{self.corner}: ring noise {item.name} has no carrier")
         object.__setattr__(self, "vctl_noise", vctl_noise)
         object.__setattr__(self, "ring_noise", ring_noise)
+
+        # Check the detector's knee and the code points
+        knee = self.detector_knee_ps
+        if isinstance(knee, bool) or not isinstance(knee, (int, float)) \
+                or not math.isfinite(knee) or knee < 0:
+            raise ValueError(f"{self.corner}: detector_knee_ps {knee!r} must be a finite "
+                             "number, not negative")
+        points = tuple(self.code_points)
+        if not all(isinstance(point, CodePoint) for point in points):
+            raise ValueError(f"{self.corner}: code_points must hold CodePoint items")
+        if points:
+            codes = [point.code for point in points]
+            if len(points) < 2:
+                raise ValueError(f"{self.corner}: code points need at least two codes")
+            check_rising(codes, f"{self.corner} code point codes")
+            if not codes[0] <= self.centre_code <= codes[-1]:
+                raise ValueError(f"{self.corner}: the code points {codes[0]:g} to "
+                                 f"{codes[-1]:g} do not span centre_code {self.centre_code}")
+        object.__setattr__(self, "code_points", points)
+
+        # Check the edge timing noise
+        timing_noise = tuple(self.timing_noise)
+        if not all(isinstance(item, Spectrum) for item in timing_noise):
+            raise ValueError(f"{self.corner}: timing_noise must hold Spectrum items")
+        names = [item.name for item in timing_noise]
+        if len(set(names)) != len(names) or not set(names) <= set(TIMING_SOURCES):
+            raise ValueError(f"{self.corner}: timing sources {names} must be unique and among "
+                             f"{TIMING_SOURCES}")
+        object.__setattr__(self, "timing_noise", timing_noise)
 
     def curve(self, band):
         for item in self.bands:
@@ -284,7 +350,39 @@ def loop_gain(blocks, band, code, trim):
     """Large-signal proportional gain g = alpha I_cp / I_ctl."""
     if int(trim) != trim or not 0 <= trim < TRIMS:
         raise ValueError(f"trim {trim} is not a trim code from 0 to {TRIMS - 1}")
-    return alpha(blocks, band, code) * blocks.pump_ratio[int(trim)]
+    return alpha(blocks, band, code) * pump_ratio_at(blocks, code, trim)
+
+
+# Values over code
+
+def code_point_at(blocks, code, values):
+    """A code point quantity at a code, interpolated in ln over the codes measured."""
+    codes = [point.code for point in blocks.code_points]
+    if not codes[0] <= code <= codes[-1]:
+        raise ValueError(f"{blocks.corner}: code {code:g} lies outside the code points "
+                         f"{codes[0]:g} to {codes[-1]:g}")
+    return float(np.exp(np.interp(code, codes, np.log(values))))
+
+
+def pole_at_hz(blocks, code):
+    """vctl pole at a code, f_p = G / (2 pi C), with C from the pole at centre_code."""
+    if not blocks.code_points:
+        return blocks.pole_hz
+    conductance = [point.conductance_us for point in blocks.code_points]
+    return blocks.pole_hz * (code_point_at(blocks, code, conductance)
+                             / code_point_at(blocks, blocks.centre_code, conductance))
+
+
+def pump_ratio_at(blocks, code, trim):
+    """I_cp / I_ctl at a code and trim, the centre value moved as the code points move."""
+    if int(trim) != trim or not 0 <= trim < TRIMS:
+        raise ValueError(f"trim {trim} is not a trim code from 0 to {TRIMS - 1}")
+    centre = blocks.pump_ratio[int(trim)]
+    if not blocks.code_points:
+        return centre
+    ratios = [point.pump_ratio[int(trim)] for point in blocks.code_points]
+    return centre * (code_point_at(blocks, code, ratios)
+                     / code_point_at(blocks, blocks.centre_code, ratios))
 
 
 def trim_table(blocks, g_target=0.29):
@@ -310,8 +408,10 @@ def trim_table(blocks, g_target=0.29):
 
 CURVE_KEYS = ("band", "codes", "f_hz", "ictl_ua")
 SPECTRUM_KEYS = ("name", "f_hz", "density", "carrier_hz")
+POINT_KEYS = ("code", "conductance_us", "pump_ratio")
 WHOLE_FIELDS = ("band", "latency_cycles", "centre_code")
 TEXT_FIELDS = ("corner", "name")
+SPECTRUM_FIELDS = ("vctl_noise", "ring_noise", "timing_noise")
 
 
 def plain_number(value, whole=False):
@@ -329,6 +429,11 @@ def spectrum_to_dict(spectrum):
             "carrier_hz": float(spectrum.carrier_hz)}
 
 
+def point_to_dict(point):
+    return {"code": float(point.code), "conductance_us": float(point.conductance_us),
+            "pump_ratio": [float(ratio) for ratio in point.pump_ratio]}
+
+
 def blocks_to_dict(blocks):
     """A CornerBlocks as a dict of plain JSON types, every field by its name."""
     data = {}
@@ -336,8 +441,10 @@ def blocks_to_dict(blocks):
         value = getattr(blocks, field.name)
         if field.name == "bands":
             data[field.name] = [curve_to_dict(curve) for curve in value]
-        elif field.name in ("vctl_noise", "ring_noise"):
+        elif field.name in SPECTRUM_FIELDS:
             data[field.name] = [spectrum_to_dict(spectrum) for spectrum in value]
+        elif field.name == "code_points":
+            data[field.name] = [point_to_dict(point) for point in value]
         elif field.name == "pump_ratio":
             data[field.name] = [float(ratio) for ratio in value]
         elif field.name in TEXT_FIELDS:
@@ -395,6 +502,13 @@ def spectrum_from_dict(data, what):
                     checked_value(data["carrier_hz"], "carrier_hz", what))
 
 
+def point_from_dict(data, what):
+    checked_keys(data, POINT_KEYS, what)
+    return CodePoint(checked_value(data["code"], "code", what),
+                     checked_value(data["conductance_us"], "conductance_us", what),
+                     checked_list(data["pump_ratio"], "pump_ratio", what))
+
+
 def blocks_from_dict(data):
     """The CornerBlocks that blocks_to_dict gave.
 
@@ -411,10 +525,15 @@ def blocks_from_dict(data):
                 raise ValueError(f"corner blocks: bands must be a list, not {value!r}")
             values[name] = tuple(curve_from_dict(item, f"bands[{i}]")
                                  for i, item in enumerate(value))
-        elif name in ("vctl_noise", "ring_noise"):
+        elif name in SPECTRUM_FIELDS:
             if not isinstance(value, list):
                 raise ValueError(f"corner blocks: {name} must be a list, not {value!r}")
             values[name] = tuple(spectrum_from_dict(item, f"{name}[{i}]")
+                                 for i, item in enumerate(value))
+        elif name == "code_points":
+            if not isinstance(value, list):
+                raise ValueError(f"corner blocks: {name} must be a list, not {value!r}")
+            values[name] = tuple(point_from_dict(item, f"{name}[{i}]")
                                  for i, item in enumerate(value))
         elif name == "pump_ratio":
             values[name] = checked_list(value, name, "corner blocks")

@@ -2,7 +2,7 @@
 
 from dataclasses import replace
 
-from .blocks import check_trims, lnf_per_lsb, lock_code, loop_gain, search_band
+from .blocks import check_trims, lnf_per_lsb, lock_code, loop_gain, pole_at_hz, search_band
 from .loop import LoopParams, dac_swing_lsb, limit_cycle_ps, lsb_drift_ps
 from .transfer import bandwidth_mhz, peaking_db
 
@@ -17,12 +17,13 @@ def loop_params(blocks, ratio, trims, code=None, step_lsb=1 / 32):
         f_ref_hz=blocks.f_ref_hz,
         ratio=int(ratio),
         g=loop_gain(blocks, band, code, trims[band]),
-        pole_hz=blocks.pole_hz,
+        pole_hz=pole_at_hz(blocks, code),
         latency_cycles=int(blocks.latency_cycles),
         lsb_ps=lsb_drift_ps(blocks.f_ref_hz, lnf_per_lsb(blocks, band, code)),
         step_lsb=step_lsb,
         sigma_ps=blocks.flop_sigma_ps,
         detector_slope=blocks.detector_slope,
+        detector_knee_ps=blocks.detector_knee_ps,
     )
 
 

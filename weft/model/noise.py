@@ -7,7 +7,8 @@ import numpy as np
 
 from .blocks import alpha, lock_code, search_band
 from .corner import loop_params
-from .transfer import flop_transfer, pump_pole, response, ring_transfer
+from .transfer import (closed_loop, detector_transfer, flop_transfer, pump_pole, response,
+                       ring_transfer)
 
 POINTS_PER_DECADE = 200
 
@@ -36,6 +37,8 @@ def output_noise(blocks, ratio, trims, f_hz):
     offset. The flop's timing noise drives the integral path alone. Its
     linearised sign adds its own quantisation noise, which refers to its input
     as a white noise of pi sigma_t^2 / 2 per sample, spread over f_ref / 2.
+    The divider, detector and buffer add their edge timing noise through
+    timing_gain. The reference is the customer's input and is left out.
     """
     f_hz = np.asarray(f_hz, dtype=float)
     params = loop_params(blocks, ratio, trims)
@@ -61,8 +64,29 @@ def output_noise(blocks, ratio, trims, f_hz):
     noise["flop"] = ((2 * math.pi * f_out_hz) ** 2 * input_s2_per_hz
                      * np.abs(flop_transfer(params, f_hz)) ** 2)
 
+    # Edge timing noise of the divider, the detector and the output buffer
+    for source in blocks.timing_noise:
+        noise[source.name] = ((2 * math.pi * f_out_hz) ** 2 * source.at(f_hz)
+                              * timing_gain(params, source.name, f_hz))
+
     noise["total"] = sum(noise.values())
     return noise
+
+
+def timing_gain(params, source, f_hz):
+    """|transfer|^2 from a block's edge timing noise to the output's timing.
+
+    The divider's edges enter where the reference does, the detector's reach
+    the proportional path alone, and the buffer lies outside the loop.
+    """
+    f_hz = np.asarray(f_hz, dtype=float)
+    if source == "divider":
+        return np.abs(closed_loop(params, f_hz)) ** 2
+    if source == "detector":
+        return np.abs(detector_transfer(params, f_hz)) ** 2
+    if source == "buffer":
+        return np.ones_like(f_hz)
+    raise ValueError(f"no path for timing noise of {source!r}")
 
 
 def integrated_jitter_ps(f_hz, s_phi, f_out_hz):

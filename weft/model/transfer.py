@@ -116,6 +116,17 @@ def flop_transfer(params, f_hz):
     return integral - closed_loop(params, f_hz) * response(integral_sampled, f_hz)
 
 
+def detector_transfer(params, f_hz):
+    """Output phase over timing noise in the pump's pulses, which drives the proportional path alone.
+
+    It has the form of the flop's transfer with the proportional path in place
+    of the integral path.
+    """
+    proportional, _ = delivery_kernels(params, f_hz)
+    proportional_sampled = proportional_path(params) * control.tf([1], [1, -1], 1 / params.f_ref_hz)
+    return proportional - closed_loop(params, f_hz) * response(proportional_sampled, f_hz)
+
+
 def closed_loop_poles(params):
     """Poles of the sampled closed loop in z.
 
