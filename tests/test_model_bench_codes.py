@@ -95,22 +95,25 @@ def pump_values(ictl_a=20e-6, scale=1.0):
 
 
 def test_pump_ratios_known_answer():
-    ratios = codepoints.pump_ratios(pump_values(), 0, 20e-6)
+    ratios = codepoints.pump_ratios(pump_values(), 0, 20e-6, range(16))
     assert ratios == pytest.approx([0.5 + trim / 10 for trim in range(16)], rel=1e-12)
-    assert codepoints.pump_ratios(pump_values(scale=2.0), 0, 20e-6)[8] == pytest.approx(2.6)
+    doubled = codepoints.pump_ratios(pump_values(scale=2.0), 0, 20e-6, [8, 9])
+    assert doubled == pytest.approx([2.6, 2.8])
 
 
 def test_pump_ratios_refuse_one_sign_and_a_stale_trim():
     found = pump_values()
     found["dn_0_4"] = -found["dn_0_4"]
     with pytest.raises(WaveError, match="one sign"):
-        codepoints.pump_ratios(found, 0, 20e-6)
+        codepoints.pump_ratios(found, 0, 20e-6, range(16))
     found = pump_values()
     found["up_0_9"], found["dn_0_9"] = found["up_0_8"], found["dn_0_8"]
     with pytest.raises(WaveError, match="does not rise"):
-        codepoints.pump_ratios(found, 0, 20e-6)
+        codepoints.pump_ratios(found, 0, 20e-6, range(16))
     with pytest.raises(WaveError):
-        codepoints.pump_ratios(pump_values(), 0, 0.0)
+        codepoints.pump_ratios(pump_values(), 0, 0.0, range(16))
+    with pytest.raises(KeyError):
+        codepoints.pump_ratios(pump_values(), 1, 20e-6, range(16))
 
 
 def test_control_point_deck_reads_each_code(tmp_path):
@@ -118,10 +121,24 @@ def test_control_point_deck_reads_each_code(tmp_path):
         vdd = 0.7
         header = tmp_path / "h.spice"
         netlist = tmp_path / "n.spice"
-    deck = codepoints.control_point_deck(Corner, [64.0, 959.0], tmp_path / "c.sp").read_text()
+    deck = codepoints.control_point_deck(Corner, [10e-6, 30e-6], tmp_path / "c.sp").read_text()
     assert deck.count("\nop\n") == 2 and deck.count("ac lin 1 1000 1000") == 2
+    assert "alter Ictl dc = 3.000000e-05" in deck
     assert "let g_1 = real(1 / v(vctl))" in deck
     assert "Iprobe 0 vctl dc 0 ac 1" in deck
+
+
+def test_control_currents_between_the_known_codes():
+    class Point:
+        def __init__(self, current):
+            self.ictl_a = current
+    controls = {959: Point(50e-6), 64: Point(5e-6), 460: Point(25e-6)}
+    found = codepoints.control_currents(controls, [64, 262, 959])
+    assert found == pytest.approx([5e-6, 15e-6, 50e-6], rel=1e-12)
+    with pytest.raises(WaveError, match="outside"):
+        codepoints.control_currents(controls, [1000])
+    with pytest.raises(WaveError):
+        codepoints.control_currents({460: Point(25e-6)}, [460])
 
 
 # Edge timing noise

@@ -10,9 +10,10 @@ from test_model_corner import TRIMS, corner
 from weft import model
 
 
-def points(conductance=(200.0, 300.0, 400.0), pump=(1.2, 1.0, 0.9), codes=(64, 460, 959)):
-    """Code points whose pump ratio at every trim is pump times (1 + trim / 10)."""
-    return tuple(model.CodePoint(code, g, tuple(ratio * (1 + trim / 10) for trim in range(16)))
+def points(conductance=(200.0, 300.0, 400.0), pump=(1.2, 1.0, 0.9), codes=(64, 460, 959),
+           trims=(0, 5, 15)):
+    """Code points whose pump ratio at each trim is pump times (1 + trim / 10)."""
+    return tuple(model.CodePoint(code, g, trims, tuple(ratio * (1 + trim / 10) for trim in trims))
                  for code, g, ratio in zip(codes, conductance, pump))
 
 
@@ -35,6 +36,12 @@ def test_pump_ratio_moves_from_the_centre_value():
         assert model.pump_ratio_at(blocks, 460, trim) == pytest.approx(centre, rel=1e-12)
         assert model.pump_ratio_at(blocks, 64, trim) == pytest.approx(1.2 * centre, rel=1e-12)
         assert model.pump_ratio_at(blocks, 959, trim) == pytest.approx(0.9 * centre, rel=1e-12)
+
+
+def test_pump_ratio_at_an_unmeasured_trim_fails():
+    blocks = corner(code_points=points())
+    with pytest.raises(ValueError, match="no pump ratio at trim 7"):
+        model.pump_ratio_at(blocks, 460, 7)
 
 
 def test_without_code_points_the_centre_values_hold():
@@ -70,6 +77,8 @@ def test_code_outside_the_points_fails():
     (dict(detector_knee_ps=-1.0), "detector_knee_ps"),
     (dict(detector_knee_ps=math.nan), "detector_knee_ps"),
     (dict(timing_noise=(model.Spectrum("reference", (1e3, 1e9), (1e-33, 1e-33)),)), "timing"),
+    (dict(code_points=points()[:2] + points(codes=(64, 460, 959), trims=(0, 5, 14))[2:]),
+     "same trims"),
 ])
 def test_garbled_code_inputs_fail(changes, message):
     with pytest.raises(ValueError, match=message):
@@ -78,11 +87,13 @@ def test_garbled_code_inputs_fail(changes, message):
 
 @pytest.mark.parametrize("values, message", [
     (dict(conductance_us=0.0), "conductance"),
-    (dict(pump_ratio=(1.0,) * 15), "16 pump ratios"),
+    (dict(pump_ratio=(1.0,)), "a pump ratio at each"),
+    (dict(trims=(8, 3)), "must rise"),
+    (dict(trims=(3, 16)), "not trim codes"),
     (dict(code=1024), "not a DAC code"),
 ])
 def test_garbled_code_point_fails(values, message):
-    good = dict(code=460, conductance_us=300.0, pump_ratio=(1.0,) * 16)
+    good = dict(code=460, conductance_us=300.0, trims=(3, 8), pump_ratio=(1.0, 1.1))
     with pytest.raises(ValueError, match=message):
         model.CodePoint(**{**good, **values})
 

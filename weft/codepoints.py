@@ -7,9 +7,7 @@ import numpy as np
 from weft import decks, model, pfdcp, presets, spice
 from weft.wave import WaveError
 
-TRIMS = 16
 CONDUCTANCE_HZ = 1e3
-PROBE_CODES = (64, 460, 959)
 
 # Knee fit of the detector's charge
 # The fit takes the whole sweep, since at tt the charge kept its small-error slope out to
@@ -27,30 +25,46 @@ def row_codes(locks, end_codes, centre_code):
     return sorted(codes)
 
 
-def control_point_deck(corner, codes, path, band=8):
-    """Bias, DAC and held ring at each code: I_ctl, vctl and the conductance of vctl.
+def control_currents(controls, codes):
+    """The DAC's current at each code, linear over code between the codes of controls.
 
-    The ring's nodes are held at mid-rail, as in the control deck. A 1 A ac current into vctl
+    controls maps a code to its operating point (with ictl_a). A code outside them fails.
+    """
+    known = sorted(controls)
+    if len(known) < 2:
+        raise WaveError("the control currents need operating points at two codes at least")
+    currents = [controls[code].ictl_a for code in known]
+    found = []
+    for code in codes:
+        if not known[0] <= code <= known[-1]:
+            raise WaveError(f"code {code:g} lies outside the operating points {known[0]} to "
+                            f"{known[-1]}")
+        found.append(float(np.interp(code, known, currents)))
+    if any(not current > 0 for current in found):
+        raise WaveError(f"control currents {found} must be positive")
+    return found
+
+
+def control_point_deck(corner, currents, path, band=8):
+    """The held ring on a DC control current at each code: vctl and its conductance.
+
+    The ring's nodes are held at mid-rail, as in the control deck, and the DAC and bias are
+    left out, since their operating points took 4 s each at tt. A 1 A ac current into vctl
     reads its impedance at CONDUCTANCE_HZ, where the node's capacitance is negligible.
     """
     vdd = corner.vdd
     lines = decks.header(corner, "weft control node per code", ["vco"], solver="sparse")
-    lines += decks.level({**decks.code_bits(int(codes[0])), **decks.band_bits(band)})
+    lines += decks.level(decks.band_bits(band))
     lines += [
-        "Vbias_en bias_en 0 {vdd}",
-        "Xbias bias_en vbp vbn vdd 0 bias",
-        "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
-        "Vsense vctl_dac vctl 0",
+        f"Ictl vdd vctl dc {currents[0]:.6e}",
         "Iprobe 0 vctl dc 0 ac 1",
         "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
     ]
     lines += [f"Vhold_n{node} n{node} 0 dc {vdd / 2:.6f}" for node in (1, 2, 3)]
     lines += [".control", "set noaskquit", "set numdgt=10"]
-    for index, code in enumerate(codes):
-        bits = decks.code_bits(int(code))
-        lines += [f"alter V{line} dc = {vdd * bits[line]:.6f}" for line in decks.CODE]
-        lines += ["op", f"let ictl_{index} = i(vsense)", f"let vctl_{index} = v(vctl)",
-                  f"print ictl_{index} vctl_{index}",
+    for index, current in enumerate(currents):
+        lines += [f"alter Ictl dc = {current:.6e}",
+                  "op", f"let vctl_{index} = v(vctl)", f"print vctl_{index}",
                   f"ac lin 1 {CONDUCTANCE_HZ:g} {CONDUCTANCE_HZ:g}",
                   f"let g_{index} = real(1 / v(vctl))", f"print g_{index}"]
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
@@ -58,7 +72,7 @@ def control_point_deck(corner, codes, path, band=8):
     return path
 
 
-def pump_ratio_deck(corner, levels, path):
+def pump_ratio_deck(corner, levels, trims, path):
     """The pump alone on a held vctl, up and then down switched on, at each level and trim."""
     vdd = corner.vdd
     lines = decks.header(corner, "weft pump current per code", solver="sparse")
@@ -75,28 +89,29 @@ def pump_ratio_deck(corner, levels, path):
     ]
     for index, vctl_v in enumerate(levels):
         lines.append(f"alter Vvctl dc = {vctl_v:.6f}")
-        for trim in range(TRIMS):
+        for trim in trims:
             bits = decks.trim_bits(trim)
             name = f"{index}_{trim}"
             lines += [f"alter V{line} dc = {vdd * bits[line]:.6f}" for line in decks.TRIM]
+
+            # Keep the idle current in a variable, since each op makes a new plot
             lines += [
                 "alter Vup dc = 0", f"alter Vupb dc = {vdd}", "alter Vdn dc = 0",
                 f"alter Vdnb dc = {vdd}",
-                "op", f"let idle_{name} = i(vcp)",
+                "op", "let idle = i(vcp)", 'set idle = "$&idle"',
                 f"alter Vup dc = {vdd}", "alter Vupb dc = 0",
-                "op", f"let up_{name} = i(vcp) - idle_{name}",
+                "op", f"let up_{name} = i(vcp) - $idle", f"print up_{name}",
                 "alter Vup dc = 0", f"alter Vupb dc = {vdd}", f"alter Vdn dc = {vdd}",
                 "alter Vdnb dc = 0",
-                "op", f"let dn_{name} = i(vcp) - idle_{name}",
-                f"print up_{name} dn_{name}",
+                "op", f"let dn_{name} = i(vcp) - $idle", f"print dn_{name}",
             ]
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def pump_ratios(found, index, ictl_a):
-    """I_cp / I_ctl per trim at one level, I_cp the mean of the up and down magnitudes.
+def pump_ratios(found, index, ictl_a, trims):
+    """I_cp / I_ctl at each trim at one level, I_cp the mean of the up and down magnitudes.
 
     The up and down currents must have opposite signs and the ratio must rise with the trim,
     so that an operating point that failed and left the last one's values in place is caught.
@@ -104,7 +119,7 @@ def pump_ratios(found, index, ictl_a):
     if not ictl_a > 0:
         raise WaveError(f"the control current {ictl_a} A must be positive")
     ratios = []
-    for trim in range(TRIMS):
+    for trim in trims:
         up, down = found[f"up_{index}_{trim}"], found[f"dn_{index}_{trim}"]
         if up * down >= 0:
             raise WaveError(f"pump up {up:g} A and down {down:g} A have one sign at trim {trim}")
@@ -115,17 +130,23 @@ def pump_ratios(found, index, ictl_a):
     return tuple(ratios)
 
 
-def run_code_points(corner, folder, codes):
-    """A CodePoint at each code, from operating points of the control node and of the pump."""
+def run_code_points(corner, folder, codes, controls, trims):
+    """A CodePoint at each code, from operating points of the control node and of the pump.
+
+    controls gives the DAC's current at a few codes, and the codes between take it linearly.
+    The pump is read at the trims given, those of the bands that the rows use, because each
+    of its operating points took 0.7 s at tt.
+    """
+    trims = sorted({int(trim) for trim in trims})
     folder = spice.prepare(folder)
     codes = sorted(float(code) for code in codes)
     print(f"  code points: {len(codes)} codes from {codes[0]:g} to {codes[-1]:g}", flush=True)
 
-    # Read the control current, vctl and its conductance
-    deck = control_point_deck(corner, codes, folder / "control.sp")
-    names = [f"{kind}_{index}" for index in range(len(codes)) for kind in ("ictl", "vctl", "g")]
+    # Read vctl and its conductance on each code's current
+    ictl = control_currents(controls, codes)
+    deck = control_point_deck(corner, ictl, folder / "control.sp")
+    names = [f"{kind}_{index}" for index in range(len(codes)) for kind in ("vctl", "g")]
     found = spice.run_with_retries(deck, folder, read=lambda log: spice.values(log, names))
-    ictl = [found[f"ictl_{index}"] for index in range(len(codes))]
     vctl = [found[f"vctl_{index}"] for index in range(len(codes))]
     conductance = [found[f"g_{index}"] for index in range(len(codes))]
     if any(not value > 0 for value in ictl + conductance):
@@ -133,18 +154,19 @@ def run_code_points(corner, folder, codes):
                         f"{conductance}")
 
     # Read the pump at each code's vctl and every trim
-    deck = pump_ratio_deck(corner, vctl, folder / "pump.sp")
-    names = [f"{kind}_{index}_{trim}" for index in range(len(codes)) for trim in range(TRIMS)
+    deck = pump_ratio_deck(corner, vctl, trims, folder / "pump.sp")
+    names = [f"{kind}_{index}_{trim}" for index in range(len(codes)) for trim in trims
              for kind in ("up", "dn")]
     found = spice.run_with_retries(deck, folder, presets.PUMP_RETRIES,
                                    read=lambda log: spice.values(log, names))
     points = []
     for index, code in enumerate(codes):
-        points.append(model.CodePoint(code, conductance[index] * 1e6,
-                                      pump_ratios(found, index, ictl[index])))
+        points.append(model.CodePoint(code, conductance[index] * 1e6, tuple(trims),
+                                      pump_ratios(found, index, ictl[index], trims)))
         print(f"  code {code:g}: {ictl[index] * 1e6:.3f} uA at {vctl[index]:.4f} V, "
-              f"{conductance[index] * 1e6:.1f} uS, pump ratio at trim 8 "
-              f"{points[-1].pump_ratio[8]:.4f}", flush=True)
+              f"{conductance[index] * 1e6:.1f} uS, pump ratio "
+              + ", ".join(f"{ratio:.4f} at trim {trim}"
+                          for trim, ratio in zip(trims, points[-1].pump_ratio)), flush=True)
     return tuple(points)
 
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NOISE_GRID = "dec 3 1e4 1e10"
 
 # Runs
-# A transient of the divider costs about 2 CPU s a ns at tt, so each block runs two settling
+# A transient of the divider costs about 4 CPU s a ns at tt, so each block runs two settling
 # periods and two measured ones. The capacitance of a switching net is read at 1 GHz, where its
 # devices' conductance lies in the real part.
 MAX_STEP_S = 2.5e-12

@@ -1253,7 +1253,8 @@ def measure(corner, folder, trims, parts):
     # Read the control node at each code that the rows use, and the edges' timing noise
     with timed(parts, "code_points"):
         code_points = codepoints.run_code_points(
-            corner, folder / "code_points", codepoints.row_codes(locks, END_CODES, CENTRE_CODE))
+            corner, folder / "code_points", codepoints.row_codes(locks, END_CODES, CENTRE_CODE),
+            controls, {trims[band] for band, _, _ in locks.values()})
     with timed(parts, "edges"):
         timing_noise, edge_sigmas = edgenoise.run_edges(corner, folder / "edges",
                                                         centre.vctl_v[middle])

@@ -141,13 +141,14 @@ class Spectrum:
 class CodePoint:
     """The control node's operating point at one DAC code.
 
-    conductance_us is the small-signal conductance that loads vctl (the ring's
-    diode with the DAC and bias on it), and pump_ratio is I_cp / I_ctl at trim
-    codes 0 to 15 with vctl at this code's level.
+    conductance_us is the small-signal conductance of vctl on the ring's diode,
+    and pump_ratio is I_cp / I_ctl at each of trims with vctl at this code's
+    level.
     """
 
     code: float
     conductance_us: float
+    trims: tuple
     pump_ratio: tuple
 
     def __post_init__(self):
@@ -155,9 +156,17 @@ class CodePoint:
             raise ValueError(f"code point {self.code} is not a DAC code")
         conductance, = finite_tuple([self.conductance_us], f"code {self.code} conductance_us")
         pump_ratio = finite_tuple(self.pump_ratio, f"code {self.code} pump_ratio")
-        if len(pump_ratio) != TRIMS:
-            raise ValueError(f"code {self.code} needs {TRIMS} pump ratios, not {len(pump_ratio)}")
+        trims = tuple(self.trims)
+        if not trims or any(isinstance(trim, bool) or int(trim) != trim
+                            or not 0 <= trim < TRIMS for trim in trims):
+            raise ValueError(f"code {self.code} trims {trims} are not trim codes")
+        trims = tuple(int(trim) for trim in trims)
+        check_rising(trims, f"code {self.code} trims")
+        if len(pump_ratio) != len(trims):
+            raise ValueError(f"code {self.code} needs a pump ratio at each of its {len(trims)} "
+                             f"trims, not {len(pump_ratio)}")
         object.__setattr__(self, "code", float(self.code))
+        object.__setattr__(self, "trims", trims)
         object.__setattr__(self, "conductance_us", conductance)
         object.__setattr__(self, "pump_ratio", pump_ratio)
 
@@ -268,6 +277,8 @@ class CornerBlocks:
             if len(points) < 2:
                 raise ValueError(f"{self.corner}: code points need at least two codes")
             check_rising(codes, f"{self.corner} code point codes")
+            if len({point.trims for point in points}) != 1:
+                raise ValueError(f"{self.corner}: every code point needs the same trims")
             if not codes[0] <= self.centre_code <= codes[-1]:
                 raise ValueError(f"{self.corner}: the code points {codes[0]:g} to "
                                  f"{codes[-1]:g} do not span centre_code {self.centre_code}")
@@ -380,7 +391,10 @@ def pump_ratio_at(blocks, code, trim):
     centre = blocks.pump_ratio[int(trim)]
     if not blocks.code_points:
         return centre
-    ratios = [point.pump_ratio[int(trim)] for point in blocks.code_points]
+    if int(trim) not in blocks.code_points[0].trims:
+        raise ValueError(f"{blocks.corner}: the code points hold no pump ratio at trim {trim}")
+    column = blocks.code_points[0].trims.index(int(trim))
+    ratios = [point.pump_ratio[column] for point in blocks.code_points]
     return centre * (code_point_at(blocks, code, ratios)
                      / code_point_at(blocks, blocks.centre_code, ratios))
 
@@ -408,7 +422,7 @@ def trim_table(blocks, g_target=0.29):
 
 CURVE_KEYS = ("band", "codes", "f_hz", "ictl_ua")
 SPECTRUM_KEYS = ("name", "f_hz", "density", "carrier_hz")
-POINT_KEYS = ("code", "conductance_us", "pump_ratio")
+POINT_KEYS = ("code", "conductance_us", "trims", "pump_ratio")
 WHOLE_FIELDS = ("band", "latency_cycles", "centre_code")
 TEXT_FIELDS = ("corner", "name")
 SPECTRUM_FIELDS = ("vctl_noise", "ring_noise", "timing_noise")
@@ -431,6 +445,7 @@ def spectrum_to_dict(spectrum):
 
 def point_to_dict(point):
     return {"code": float(point.code), "conductance_us": float(point.conductance_us),
+            "trims": [int(trim) for trim in point.trims],
             "pump_ratio": [float(ratio) for ratio in point.pump_ratio]}
 
 
@@ -504,8 +519,12 @@ def spectrum_from_dict(data, what):
 
 def point_from_dict(data, what):
     checked_keys(data, POINT_KEYS, what)
+    trims = checked_list(data["trims"], "trims", what)
+    if any(int(trim) != trim for trim in trims):
+        raise ValueError(f"{what}: trims must be whole numbers, not {trims}")
     return CodePoint(checked_value(data["code"], "code", what),
                      checked_value(data["conductance_us"], "conductance_us", what),
+                     tuple(int(trim) for trim in trims),
                      checked_list(data["pump_ratio"], "pump_ratio", what))
 
 
