@@ -136,7 +136,7 @@ Figures from the CI run of 2026-12-22 on a clean clone of commit 36060e9.
 
 Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The logic decodes the DAC code into its 36 steer lines in flops, so the DAC cell holds only its sources, steers and dumps. The control logic searches the band in five counts, trims the pump from its table, acquires, locks and detects loss of lock, and takes a ratio write at any time after `BIAS` through a pending register handed to the divider at a divided-clock edge. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts, and it runs the RTL around the model for the lock times. The logic bench runs the RTL around the model at the typical corner's parameters through its cases, and `doc/timing.md` gives the register-level steps of a cold start and of a rate change each way. The rows that are not met yet, and every part of the specification that is not built yet (the power bench, the flow, two of the four planted faults, the wire-load study, the crossing runs, the drift row, the plots, the datasheet and the packaged model), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
 
-The random jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards have no noise section, so BSIM-CMG's default flicker parameters apply to every noise figure.
+The random jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards have no noise section, so BSIM-CMG's default flicker parameters apply to every noise figure. The jitter holds the current noise into `vctl`, the ring, the flop, the divider, the detector's delay to the pump switches and the output buffer, and the model bench prints each of them. The reference is the customer's input and is left out.
 
 ## Using the design
 
@@ -177,7 +177,7 @@ Two commands do all the set-up on a fresh machine:
 | `startup` | transistors | Bias, bias line filter and ring from `enable`: the time until the ring stays within 1% of its final frequency, and the filter's noise at tt |
 | `dac` | transistors, 30 fixed mismatch seeds | Largest step and reversal between adjacent codes, each code composed from every source's current at codes 0 and 1023, with spot codes simulated directly |
 | `loop` | transistors, fitted ring | Ratio 16 from preset codes with 200 ps of phase error: lock, static phase error, reference spur over at least 128 locked cycles, and agreement with the model on a 100 ps reference step on transistors |
-| `model` | model from this corner's transistor runs | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, detector slope, DAC step, ring noise from charge kicks and `.noise`, and current noise into `vctl` by source, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle; the bias start-up on transistors, and the RTL around the model for the cold start at every ratio and the rate change each way |
+| `model` | model from this corner's transistor runs | Ring frequency over code in every band, the `vctl` pole, pump ratio per trim, the pole and pump ratio moved to each code that the rows use by operating points there, detector slope and knee, DAC step, ring noise from charge kicks and `.noise`, current noise into `vctl` by source, and the edge timing noise of the divider, detector and buffer from `.noise` at their switching points, fed to the model: bandwidth and peaking over ratios 13 to 24, jitter at 4.0625 and 7.5 GHz with its sources, and the limit cycle; the bias start-up on transistors, and the RTL around the model for the cold start at every ratio and the rate change each way |
 | `logic` | RTL in Verilator around the model at tt | Self-checking cases: cold start at every ratio, targets at 0.875 and 1.13 of a band's centre frequency, the preset entry, rate changes with and without preset, a stopped reference, a frequency step, a temperature drift, an unreachable target and bad writes, with lock checked against the plant's own count every cycle |
 | `reset` | RTL in Icarus and Yosys | Every output bit known on every cycle after reset, and every flop with a reset and no latch or memory inferred |
 
