@@ -216,6 +216,12 @@ def noise_deck(corner, block, switches, path):
     """Every held net at its level at each switch, and the switching net's capacitance and
     current noise."""
     lines = decks.header(corner, f"weft {block.name} switch noise", **block.header)
+
+    # Go straight to gmin stepping at each operating point
+    # The plain Newton start failed at every switch and cost the divider's deck 89 s of its
+    # 94 s at tt, and gmin stepping alone found the same points (the same densities and
+    # capacitances to nine digits).
+    lines.append(".options noopiter")
     lines += list(block.lines)
     first = switches[0].levels
     names = {net: f"h{index}" for index, net in enumerate(block.held)}

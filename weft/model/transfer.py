@@ -117,7 +117,7 @@ def flop_transfer(params, f_hz):
 
 
 def detector_transfer(params, f_hz):
-    """Output phase over timing noise in the pump's pulses, which drives the proportional path alone.
+    """Output phase over the pump pulses' timing noise, which drives the proportional path alone.
 
     It has the form of the flop's transfer with the proportional path in place
     of the integral path.
