@@ -39,7 +39,7 @@ DETECTOR_WINDOW_S = (-5e-12, 300e-12)
 # fire and dump-gate nets also cross mid-rail within its window, but their slow transitions give
 # them 1/(C dv/dt) up to 250 ps/fC, and their share would be ten times the path's. In a kick run
 # at tt (0.02 fC into one net a period) the arm and dump-gate nets moved the pulses by under
-# 1 ps/fC and the fire nets by 9 ps/fC, against 9 to 23 ps/fC for the path's nets, so the fire
+# 1 ps/fC and the fire nets by 9 ps/fC, against 5 to 28 ps/fC for the path's nets, so the fire
 # nets' share is left out and understated.
 DETECTOR_PATH = ("xpfd.refb", "xpfd.r", "xpfd.up_s", "xpfd.qu", "xpfd.up_mid", "xpfd.up_x", "up",
                  "xcp.up_gate", "xpfd.fbb", "xpfd.f", "xpfd.dn_s", "xpfd.qd", "xpfd.dn_gate",
@@ -113,7 +113,7 @@ class Switch:
 
 
 def divider_block(corner):
-    """The divider chain at ratio 24 on a source edge, loaded as the detector and flop load it."""
+    """The divider chain at ratio 24 on a source edge, with an inverter on its output."""
     vdd = corner.vdd
     period = 1 / DIVIDER_INPUT_HZ
     lines = decks.level(decks.ratio_bits(DIVIDER_RATIO)) + [
