@@ -220,3 +220,20 @@ def test_buffer_path_traced_back_from_its_output():
     waves["clkout"] = np.zeros_like(t)
     with pytest.raises(WaveError):
         edgenoise.block_figure(block, t, waves, 1.25e-9, 2.25e-9, 0.7)
+
+
+def test_code_figures_name_the_pole_at_each_code():
+    from test_model_codes import points
+    from test_model_corner import corner
+    blocks = corner(code_points=points())
+    locks = {13: (15, 262.0, 0.4), 24: (1, 959.0, 0.42)}
+    trims = (0,) * 15 + (5,)
+    figures = codepoints.code_figures(blocks, locks, (64, 959), trims)
+    print(figures)
+    assert figures["model_pole_mhz_code64"] == pytest.approx(100 * 200 / 300, rel=1e-12)
+    assert figures["model_pole_mhz_code460"] == pytest.approx(100, rel=1e-12)
+    assert figures["model_pole_mhz_code959"] == pytest.approx(100 * 400 / 300, rel=1e-12)
+    assert figures["model_pole_mhz_r13"] == pytest.approx(100 * math.sqrt(200 / 300), rel=1e-12)
+    assert figures["model_pump_ratio_r13"] == pytest.approx(blocks.pump_ratio[5] * math.sqrt(1.2),
+                                                            rel=1e-12)
+    assert figures["model_pump_ratio_r24"] == pytest.approx(blocks.pump_ratio[0] * 0.9, rel=1e-12)
