@@ -1460,4 +1460,7 @@ def figures(corner, folder):
     print("note: every jitter figure is an estimate from simulated sensitivities and device "
           "noise, with BSIM-CMG default flicker parameters because the kit's cards have no "
           "noise section", flush=True)
+    print("note: rj_CARRIER_divider, _detector and _buffer come from .noise at each net's "
+          "switching point over that net's 1/(C dv/dt); the reference is the customer's input "
+          "and is left out", flush=True)
     return results
