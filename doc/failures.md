@@ -156,4 +156,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Detector knee fitted over too short a span.** Fitted to the points within 100 ps, the knee fell on the span's end at tt, because the charge keeps its small-error slope out to about 100 ps. The fit now takes the whole sweep and gives 92.8 ps, where the model took a constant 25 ps before.
 - **Pump batch that read a vector of an earlier plot.** The first batched pump deck kept each idle current in a vector, which the next operating point's new plot could not see, so no pump current was read. The idle current now passes through a string variable, as in the presets' pump deck.
 - **Edge sensitivity of nets off the path.** Taking every net of the detector that crosses mid-rail within its window, 1/(C dv/dt) gave the arm and fire nets up to 250 ps/fC over transitions of 36 to 74 ps, and the detector's white timing noise came to 2.55 ps an edge. A kick run at tt (0.02 fC into one net a period) moved the pump's pulses by under 1 ps/fC for the arm and dump-gate nets and by 9 ps/fC for the fire nets, and gave 0.45 ps an edge over all 42 crossings. Only the path's nets count now, which gives 0.70 ps an edge. On those nets 1/(C dv/dt) was 0.9 to 2.5 times the kicked sensitivity, about 1.5 times on most, so the figure errs high, and the fire nets' share is left out.
-- **Kicks too slow for the bench.** One kick a period cost 7 CPU minutes for the detector at a 3.2 ns period and would have cost more for the divider, whose transient takes about 4 CPU s a ns. The sensitivities now come from each net's capacitance and slope, and the three blocks took 2.8 CPU minutes of the 24.5 that the whole bench took at tt on a shared machine, against its 15-minute budget. Not fixed.
+- **Kicks too slow for the bench.** One kick a period cost 7 CPU minutes for the detector at a 3.2 ns period and would have cost more for the divider, whose transient takes about 4 CPU s a ns. The sensitivities now come from each net's capacitance and slope. With the operating points started in gmin stepping, the three blocks and the code points took 1.5 CPU minutes of the 22.8 that the whole bench took in the run of a40927b at tt on a shared machine, where the parts that were there before took 21.3 against the bench's 15-minute budget. Not fixed.
