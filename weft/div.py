@@ -1,7 +1,6 @@
 """Divider ratio counts, high time and power."""
 
 import math
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -659,11 +658,10 @@ def main():
           flush=True)
     start = time.monotonic()
     results = simulate(corner)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"runs took {(time.monotonic() - start) / 60:.2f} min and "
-          f"{(used.ru_utime + used.ru_stime) / 60:.2f} CPU min", flush=True)
+    print(f"runs took {(time.monotonic() - start) / 60:.2f} min", flush=True)
     for name, value in figures(results, corner.vdd).items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
 
 
 if __name__ == "__main__":

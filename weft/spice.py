@@ -1,6 +1,7 @@
 """ngspice runs for the command benches."""
 
 import os
+import resource
 import subprocess
 import threading
 from dataclasses import dataclass
@@ -23,6 +24,18 @@ LABELS = {"simulation aborted": "transient stopped short",
 
 class SpiceError(RuntimeError):
     """A simulation that failed or did not finish."""
+
+
+def cpu_minutes(usage=resource.getrusage):
+    """CPU minutes of this process and its finished children, user and system time."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        used = usage(who)
+        seconds = (getattr(used, "ru_utime", None), getattr(used, "ru_stime", None))
+        if not all(isinstance(value, (int, float)) and value >= 0 for value in seconds):
+            raise SpiceError(f"no CPU time in {used!r}")
+        total += sum(seconds)
+    return total / 60
 
 
 @dataclass(frozen=True)

@@ -408,6 +408,7 @@ def main():
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
     return 0
 
 

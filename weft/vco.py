@@ -388,6 +388,7 @@ def main():
     corner = spice.Corner.from_env()
     simulate(corner)
     report(corner.folder, corner.vdd)
+    print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
 
 
 def report(folder, vdd):
