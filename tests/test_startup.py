@@ -184,5 +184,33 @@ def test_enable_run_refuses_a_run_that_stops_before_the_opening(monkeypatch):
 def test_deck_stops_the_long_run_where_asked():
     corner = SimpleNamespace(name="tt", vdd=0.7, header="header.spice", netlist="cells.spice")
     text = startup.deck_text(corner, 8, True, 300e-9)
-    assert "tran 0.1n 3.0000e-07 0 20p" in text
-    assert "tran 0.1n 6.0000e-07 0 20p" in startup.deck_text(corner, 8, True)
+    assert "tran 0.1n 3.0000e-07 0 100p" in text
+    assert "tran 0.1n 6.0000e-07 0 100p" in startup.deck_text(corner, 8, True)
+
+
+def test_probe_holds_one_window_and_the_long_run_the_rest():
+    print("the probe's window at code 460 is not run again")
+    corner = SimpleNamespace(name="tt", vdd=0.7, header="header.spice", netlist="cells.spice")
+    probe = startup.deck_text(corner, 8, False)
+    assert "startup_window_b8_c460.txt" in probe
+    assert "startup_window_b8_c396.txt" not in probe and "startup_window_b8_c524.txt" not in probe
+    assert "startup_run.txt" not in probe and "\nop\n" not in probe
+    codes = tuple(code for code in startup.FIT_CODES if code != startup.CODE)
+    run = startup.deck_text(corner, 7, True, codes=codes)
+    assert "startup_window_b7_c396.txt" in run and "startup_window_b7_c524.txt" in run
+    assert "startup_window_b7_c460.txt" not in run
+    assert "i_final" in run and "startup_run.txt" in run
+
+
+def test_enable_run_reads_the_probed_window(monkeypatch, tmp_path):
+    print("the long run reads the probe's window at its own band")
+    asked = []
+
+    def fake_run(corner, band, long_run, stop_s, codes):
+        asked.append(codes)
+        raise WaveError("stop after the deck is asked for")
+
+    monkeypatch.setattr(startup, "run_band", fake_run)
+    with pytest.raises(WaveError):
+        startup.enable_run(SimpleNamespace(folder=tmp_path, vdd=0.7), 8)
+    assert asked == [(396, 524)]

@@ -26,6 +26,11 @@ WINDOW_SETTLE_S = 1e-9
 WINDOW_PERIODS = 5
 NOISE_FREQUENCIES = (0.1e6, 1e6, 10e6)
 NOISE_CODE = 301
+
+# Step limit of the start-up run
+# Against the 20 ps limit at tt, a 100 ps limit moved settle_ns by 0.005 ns and the step at the
+# opening by 0.0002 points, and cut the run from 160 to 35 s.
+RUN_STEP = "100p"
 KLU_RETRY = (("KLU", {"method=trap ": "method=trap klu "}),)
 FILTER_RESISTOR = re.compile(r"^Rfilt\s+vin\s+vout\s+\{([0-9.eE+-]+)k\*rfac\}", re.MULTILINE)
 FILTER_CAPACITOR = re.compile(r"^Cfilt\s+vout\s+vdd\s+\{([0-9.eE+-]+)p\*cfac\}", re.MULTILINE)
@@ -88,8 +93,15 @@ def filter_values(netlist_text):
     return float(resistor.group(1)) * 1e3, float(capacitor.group(1)) * 1e-12
 
 
-def deck_text(corner, band, long_run, stop_s=STOP_S):
-    """The deck at one band: start-up run, final state and oscillating windows."""
+def window_file(folder, band, code):
+    return folder / f"startup_window_b{band}_c{code}.txt"
+
+
+def deck_text(corner, band, long_run, stop_s=STOP_S, codes=FIT_CODES):
+    """The deck at one band: start-up run, final state and oscillating windows at codes.
+
+    A probe (long_run false) holds the window at CODE alone.
+    """
     vdd = corner.vdd
     # KLU stalled the start-up run in the parked bias at ff, and the sparse solver did not.
     lines = decks.header(corner, f"weft start-up at band {band}", ["vco"],
@@ -141,23 +153,27 @@ def deck_text(corner, band, long_run, stop_s=STOP_S):
 
     control = [".control", "set noaskquit"]
     if long_run:
-        # At ff the time step stalled in the parked bias under a 50 ps cap.
-        control += [f"tran 0.1n {stop_s:.4e} 0 20p",
+        # At ff the time step stalled in the parked bias under a 50 ps cap and 20 ps did not.
+        control += [f"tran 0.1n {stop_s:.4e} 0 {RUN_STEP}",
                     "wrdata startup_run.txt i(vsense) v(vbp) v(vbp_raw)"]
 
-    # final state, enabled with the filter settled
-    control += [f"alterparam supply0={vdd}", "alterparam fast0=0", "alterparam fast1=0",
-                "alterparam enb1=0", "reset", "op",
-                "let i_final = i(vsense)", "let line_offset = v(vbp) - v(vbp_raw)",
-                'echo "i_final = $&i_final"', 'echo "line_offset = $&line_offset"']
+        # final state, enabled with the filter settled
+        control += [f"alterparam supply0={vdd}", "alterparam fast0=0", "alterparam fast1=0",
+                    "alterparam enb1=0", "reset", "op",
+                    "let i_final = i(vsense)", "let line_offset = v(vbp) - v(vbp_raw)",
+                    'echo "i_final = $&i_final"', 'echo "line_offset = $&line_offset"']
+    else:
+        codes = (CODE,)
+        control += [f"alterparam supply0={vdd}", "alterparam fast0=0", "alterparam fast1=0",
+                    "alterparam enb1=0"]
 
     # oscillating windows about the code
     control += ["alterparam rhold=1e12"]
-    for code in (FIT_CODES if long_run else (CODE,)):
+    for code in codes:
         control += [f"alterparam bit_{line}={value}"
                     for line, value in decks.code_bits(code).items()]
         control += ["reset", f"tran 1p {WINDOW_S:.4e} 0 3p",
-                    f"wrdata startup_window_c{code}.txt v(n3) i(vsense)"]
+                    f"wrdata startup_window_b{band}_c{code}.txt v(n3) i(vsense)"]
     control += [f'echo "{spice.DONE}"', ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -174,13 +190,13 @@ def read_window(path, vdd):
     return f_hz, float(np.mean(current[settled]))
 
 
-def run_band(corner, band, long_run, stop_s=STOP_S):
+def run_band(corner, band, long_run, stop_s=STOP_S, codes=FIT_CODES):
     folder = spice.prepare(corner.folder)
     deck = folder / f"startup_b{band}{'' if long_run else '_probe'}.sp"
-    deck.write_text(deck_text(corner, band, long_run, stop_s))
+    deck.write_text(deck_text(corner, band, long_run, stop_s, codes))
     # A retry never adds a shunt, because it would load the filtered line.
     log = spice.run_with_retries(deck, folder, retries=KLU_RETRY)
-    return spice.values(log, ["i_final", "line_offset"])
+    return spice.values(log, ["i_final", "line_offset"]) if long_run else None
 
 
 def next_band(seen, target_hz=TARGET_HZ):
@@ -217,7 +233,7 @@ def pick_band(corner, probes=8):
         if len(seen) == probes:
             raise WaveError(f"no pair of bands around {TARGET_HZ / 1e9:g} GHz in {sorted(seen)}")
         run_band(corner, band, long_run=False)
-        seen[band] = read_window(corner.folder / f"startup_window_c{CODE}.txt", corner.vdd)[0]
+        seen[band] = read_window(window_file(corner.folder, band, CODE), corner.vdd)[0]
         print(f"band {band} runs at {seen[band] / 1e9:.3f} GHz", flush=True)
         band = next_band(seen)
     return min(seen, key=lambda b: abs(math.log(seen[b] / TARGET_HZ)))
@@ -234,6 +250,13 @@ def noise_deck_text(corner):
     guesses = {node: 0.48 for node in ("raw_op", "vbp_op", "raw_f", "vbp_f", "vbp_u")}
     lines = decks.header(corner, "weft bias line noise", nodeset={**guesses, "vctl_op": 0.4},
                          solver="sparse")
+
+    # Go straight to gmin stepping, because the direct solution spent its 1000 iterations
+    # without converging, which was more than half of the deck's time. The windows keep the
+    # direct solution, since the ring's start from a differently converged point moved their
+    # mean current by 0.3%.
+    lines = [line.replace("itl1=1000", "noopiter itl1=1000") if line.startswith(".options")
+             else line for line in lines]
     lines = [line.replace("v(vbp)=0.4800 v(vbn)=0.3400 v(vctl)=0.4000 ", "") for line in lines]
     lines += [f".param hold_vctl=0.4 hold_vbp=0.48",
               "Ven en 0 {vdd}", "Vlow low 0 0"]
@@ -343,19 +366,21 @@ def noise_figures(corner):
     return results
 
 
-def enable_run(corner, band, stop_s=STOP_S):
+def enable_run(corner, band, stop_s=STOP_S, probed=(CODE,)):
     """Settling from enable at one band, with the ring's fit and the step at the opening.
 
-    A run stopped short of the filter's settling raises, because the ring is then still
-    more than 1% from its final frequency at the end.
+    The band's probe has already run the windows at the probed codes, and the deck runs
+    the others. A run stopped short of the filter's settling raises, because the ring is
+    then still more than 1% from its final frequency at the end.
     """
     if not stop_s > OPEN_S:
         raise WaveError(f"the start-up run must reach past the switch opening at {OPEN_S:g} s")
-    final = run_band(corner, band, long_run=True, stop_s=stop_s)
+    codes = tuple(code for code in FIT_CODES if code not in probed)
+    final = run_band(corner, band, long_run=True, stop_s=stop_s, codes=codes)
     folder = corner.folder
 
     # fit of frequency against control current
-    windows = {code: read_window(folder / f"startup_window_c{code}.txt", corner.vdd)
+    windows = {code: read_window(window_file(folder, band, code), corner.vdd)
                for code in FIT_CODES}
     (f_low, i_low), (f_mid, i_mid), (f_high, i_high) = (windows[c] for c in FIT_CODES)
     alpha = ring_gain(f_low, f_high, i_low, i_high)
