@@ -53,7 +53,7 @@ Xcp up upb dn dnb cp_en trim0 trim1 trim2 trim3 cp_out vdd 0 cp
 Vcharge cp_out vctl 0
 
 * control node load
-Xbias bias_en vbp vbn vdd_aux 0 bias
+Xbias bias_en vbp vdd_aux 0 bias
 Xdac dac_off dac_off dac_off dac_off dac_off dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on
 + dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vbp vctl vdd_aux 0 dac
 Xring vctl n1 n2 n3 vdd_aux 0 ring
@@ -73,7 +73,6 @@ Cw_trim2 trim2 0 {cwire*cfac}
 Cw_trim3 trim3 0 {cwire*cfac}
 Cw_vctl vctl 0 {cwire*cfac}
 Cw_vbp vbp 0 {cwire*cfac}
-Cw_vbn vbn 0 {cwire*cfac}
 Cw_n1 n1 0 {cwire*cfac}
 Cw_n2 n2 0 {cwire*cfac}
 Cw_n3 n3 0 {cwire*cfac}

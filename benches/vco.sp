@@ -264,7 +264,7 @@ Xdrive_seg14 segb14 seg14 vdd_drive 0 drive
 Cw_seg14 seg14 0 {cwire*cfac}
 
 * bias, DAC and oscillator
-Xbias en vbp vbn vdd_aux 0 bias
+Xbias en vbp vdd_aux 0 bias
 Xdac bitb0 bitb1 bitb2 bitb3 bitb4 unitb1 unitb2 unitb3 unitb4 unitb5 unitb6 unitb7 unitb8 unitb9 unitb10 unitb11 unitb12 unitb13 unitb14 unitb15 unitb16 unitb17 unitb18 unitb19 unitb20 unitb21 unitb22 unitb23 unitb24 unitb25 unitb26 unitb27 unitb28 unitb29 unitb30 unitb31 vbp dac_out vdd_aux 0 dac
 Vsense dac_out vctl 0
 .include $ROOT/levels/vco.sp
@@ -273,7 +273,6 @@ Xvco vctl seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 se
 * wire loads
 Cw_vctl vctl 0 {cwire*cfac}
 Cw_vbp vbp 0 {cwire*cfac}
-Cw_vbn vbn 0 {cwire*cfac}
 Cw_n1 n1 0 {cwire*cfac}
 Cw_n2 n2 0 {cwire*cfac}
 Cw_n3 n3 0 {cwire*cfac}
@@ -303,7 +302,7 @@ Ikick 0 n1 pulse(0 500u 0 5p 5p 20p 1)
 * before, and those cost about a third of each run. With the segmented DAC these settings found
 * no operating point at band 9, code 0, at tt, where a 1 GOhm shunt, KLU or the default
 * iteration limits each did, so weft.vco tries those in turn when a run fails.
-.nodeset v(en)={vdd} v(vbp)=0.48 v(vbn)=0.34 v(vctl)=0.4 v(n1)={vdd/2} v(n2)={vdd/2} v(n3)={vdd/2}
+.nodeset v(en)={vdd} v(vbp)=0.48 v(vctl)=0.4 v(n1)={vdd/2} v(n2)={vdd/2} v(n3)={vdd/2}
 * The divider cell's keepers latch its precharged nodes, and with its clock at the ring's balance
 * point that latch left no operating point at ff. Holding both precharged nodes high, their state
 * at a clock edge, solves it.

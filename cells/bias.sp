@@ -1,5 +1,5 @@
 * compensated constant-gm bias
-.subckt bias en vbp vbn vdd vss
+.subckt bias en vbp vdd vss
 
 * enable inverter
 Nenb_p enb en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; static control
@@ -34,19 +34,17 @@ Ccomp ctat_b vss {20f*cfac}
 * current, so vbp is unchanged while the diode charges the bias line filter within the bias wait.
 * Keep the factor at eight. At sixteen the larger mirror gates on ctat_a set the bias ringing
 * at ff, and at thirty-two at tt as well.
+* The cell has no NMOS output. The pump makes its own NMOS bias, so an NMOS diode leg here drew
+* an eighth of the summed current and drove nothing, and it was removed.
 Nsum_ptat_a vbp ptat_n sum_ptat_mid vss nmos_rvt l=20n nfin=16 asej=7.34e-15 adej=1.47e-14 psej=3.4e-08 pdej=5e-07  ; eight copies of the constant-gm current
 Nsum_ptat_b sum_ptat_mid ptat_n vss vss nmos_rvt l=20n nfin=16 asej=1.47e-14 adej=7.34e-15 psej=5e-07 pdej=3.4e-08  ; eight copies of the constant-gm current
 Nsum_vt_a vbp ctat_a sum_vt_mid vss nmos_rvt l=20n nfin=192 asej=8.81e-14 adej=1.76e-13 psej=3.4e-08 pdej=5.252e-06  ; twelve times the threshold-referenced core's current
 Nsum_vt_b sum_vt_mid ctat_a vss vss nmos_rvt l=20n nfin=192 asej=1.76e-13 adej=8.81e-14 psej=5.252e-06 pdej=3.4e-08  ; twelve times the threshold-referenced core's current
 Nout_a out_mid vbp vdd vdd pmos_rvt l=20n nfin=1280 asej=1.18e-12 adej=5.88e-13 psej=3.463e-05 pdej=3.4e-08  ; 160 DAC LSB fins at eight times the current
 Nout_b vbp vbp out_mid vdd pmos_rvt l=20n nfin=1280 asej=5.88e-13 adej=1.18e-12 psej=3.4e-08 pdej=3.463e-05  ; 160 DAC LSB fins at eight times the current
-Nvbn_p_a vbn_p_mid vbp vdd vdd pmos_rvt l=20n nfin=160 asej=1.47e-13 adej=7.34e-14 psej=4.39e-06 pdej=3.4e-08  ; an eighth of the summed current, so vbn is unchanged
-Nvbn_p_b vbn vbp vbn_p_mid vdd pmos_rvt l=20n nfin=160 asej=7.34e-14 adej=1.47e-13 psej=3.4e-08 pdej=4.39e-06  ; an eighth of the summed current, so vbn is unchanged
-Nvbn_a vbn vbn vbn_mid vss nmos_rvt l=20n nfin=4 asej=1.84e-15 adej=3.67e-15 psej=3.4e-08 pdej=1.76e-07  ; NMOS diode of the summed current
-Nvbn_b vbn_mid vbn vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=1.84e-15 psej=1.76e-07 pdej=3.4e-08  ; NMOS diode of the summed current
 
 * start-up leg
-* The sense inverter fires while vbn of the constant-gm core sits near ground and pulls its PMOS
+* The sense inverter fires while ptat_n of the constant-gm core sits near ground and pulls its PMOS
 * gate down. A small copy of that core's current into ctat_b then starts the second core.
 Nsense_p1 sense_top ptat_n vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  ; four-gate stack, loses to the pull-down
 Nsense_p2 sense_mid1 ptat_n sense_top vdd pmos_rvt l=20n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=3.4e-08 pdej=3.4e-08  ; four-gate stack
@@ -77,7 +75,6 @@ Npoff_vt ctat_p en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 pse
 Npoff_out vbp en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the DAC sources
 Nnoff_ptat ptat_n enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the constant-gm core
 Nnoff_vt ctat_a enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the threshold-referenced core
-Nnoff_out vbn enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  ; parks the NMOS output
 
 * wire loads
 Cw_enb enb vss {cwire*cfac}
@@ -97,8 +94,6 @@ Cw_pd_mid pd_mid vss {cwire*cfac}
 Cw_sum_ptat_mid sum_ptat_mid vss {cwire*cfac}
 Cw_sum_vt_mid sum_vt_mid vss {cwire*cfac}
 Cw_out_mid out_mid vss {cwire*cfac}
-Cw_vbn_p_mid vbn_p_mid vss {cwire*cfac}
-Cw_vbn_mid vbn_mid vss {cwire*cfac}
 Cw_sense_top sense_top vss {cwire*cfac}
 Cw_sense_mid1 sense_mid1 vss {cwire*cfac}
 Cw_sense_mid2 sense_mid2 vss {cwire*cfac}

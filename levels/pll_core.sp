@@ -12,7 +12,7 @@ Xcp up upb dn dnb cp_en trim0 trim1 trim2 trim3 vctl vdd vss cp
 Xbbpd ref fb early vdd vss bbpd
 
 * bias, bias line filter and integral DAC
-Xbias bias_en vbp_raw vbn vdd vss bias
+Xbias bias_en vbp_raw vdd vss bias
 Xfilt bias_fast vbp_raw vbp vdd vss biasfilt
 Xdac bitb0 bitb1 bitb2 bitb3 bitb4 unitb1 unitb2 unitb3 unitb4 unitb5 unitb6 unitb7 unitb8 unitb9 unitb10 unitb11 unitb12 unitb13 unitb14 unitb15 unitb16 unitb17 unitb18 unitb19 unitb20 unitb21 unitb22 unitb23 unitb24 unitb25 unitb26 unitb27 unitb28 unitb29 unitb30 unitb31 vbp vctl vdd vss dac
 
@@ -29,7 +29,6 @@ Cw_dnb dnb vss {cwire*cfac}
 Cw_vctl vctl vss {cwire*cfac}
 Cw_vbp_raw vbp_raw vss {cwire*cfac}
 Cw_vbp vbp vss {cwire*cfac}
-Cw_vbn vbn vss {cwire*cfac}
 Cw_n1 n1 vss {cwire*cfac}
 Cw_n2 n2 vss {cwire*cfac}
 Cw_n3 n3 vss {cwire*cfac}

@@ -409,7 +409,7 @@ def test_fastest_deck_holds_only_n1(tmp_path):
     guesses = [line for line in text.splitlines() if line.startswith(".nodeset")]
     print(f"{initial} {guesses}")
     assert initial == [".ic v(n1)=0.6"]
-    assert guesses and all(f"v({node})=" in guesses[0] for node in ("vbp", "vbn", "vctl"))
+    assert guesses and all(f"v({node})=" in guesses[0] for node in ("vbp", "vctl"))
     assert "rshunt=1e9" in text
     assert "rshunt=1e8" in div.deck(corner, "fastest", segments, 1)
     assert ".ic v(n1)=0\n" in div.deck(corner, "fastest", segments, 3) + "\n"

@@ -103,7 +103,7 @@ def test_regular_start_fails_without_an_edge_clear_of_the_early_pulse(edges):
 
 def test_locating_run_holds_the_pump_off(tmp_path):
     print("locating deck without the pump's enable from the logic")
-    found = replace(presets_at(), nodeset={"vbp": 0.45, "vbn": 0.3})
+    found = replace(presets_at(), nodeset={"vbp": 0.45})
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
     off = loop.check_deck(corner, found, tmp_path / "off.sp", 8, 325, 1.0, 7e-9,
                           pump=False).read_text()

@@ -282,14 +282,13 @@ def lock_deck(header, netlist, path):
              f".include {Path(netlist).resolve()}",
              "Vdd vdd 0 {vdd}",
              "Ven en 0 {vdd}",
-             "Xbias en vbp vbn vdd 0 bias"]
+             "Xbias en vbp vdd 0 bias"]
     lines += code_sources(LOCK_CODE)
     lines += ["Xdac " + " ".join(decks.CODE) + f" vbp vctl vdd 0 {CELL}",
               f"Xring vctl n1 n2 n3 vdd 0 {RING}",
               "Cw_vctl vctl 0 {cwire*cfac}",
               "Cw_vbp vbp 0 {cwire*cfac}",
-              "Cw_vbn vbn 0 {cwire*cfac}",
-              ".nodeset v(vbp)=0.48 v(vbn)=0.34 v(vctl)=0.4 v(n1)={vdd/2} v(n2)={vdd/2} "
+              ".nodeset v(vbp)=0.48 v(vctl)=0.4 v(n1)={vdd/2} v(n2)={vdd/2} "
               "v(n3)={vdd/2}",
               ".options klu rshunt=1e9",
               ".control",

@@ -52,7 +52,7 @@ def header(corner, title, levels=(), nodeset=None, solver="klu", method="trap", 
              f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'levels' / (name + '.sp')}" for name in levels]
     lines += DRIVER
-    guesses = {"vbp": 0.48, "vbn": 0.34, "vctl": 0.4, **(nodeset or {})}
+    guesses = {"vbp": 0.48, "vctl": 0.4, **(nodeset or {})}
     lines += ["Vdd vdd 0 {vdd}",
               ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guesses.items()),
               f".options method={method} " + ("klu " if solver == "klu" else "")

@@ -162,7 +162,7 @@ Venb enb 0 0
 Xdrive_en enb en vdd_logic 0 drive
 Vsteer steer 0 {vdd}
 Xdrive_steer steer steerb vdd_logic 0 drive
-Xbias en vbp vbn vdd_ring 0 bias
+Xbias en vbp vdd_ring 0 bias
 Xdac steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb
 + steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb vbp vctl vdd_ring 0 dac
 Xvco vctl seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off
@@ -170,7 +170,6 @@ Xvco vctl seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_of
 Cw_en en 0 {cwire*cfac}
 Cw_steerb steerb 0 {cwire*cfac}
 Cw_vbp vbp 0 {cwire*cfac}
-Cw_vbn vbn 0 {cwire*cfac}
 Cw_vctl vctl 0 {cwire*cfac}
 Cw_n1 n1 0 {cwire*cfac}
 Cw_n2 n2 0 {cwire*cfac}
@@ -181,7 +180,7 @@ Cw_n2 n2 0 {cwire*cfac}
 * corner's own levels. Holding them at the typical levels left the ss ring settling for 12 ns.
 * The divider's latch loops need a shunt on every node, and even 100 MOhm leaks under 8 nA.
 .ic v(n1)={hold}
-.nodeset v(vbp)=0.48 v(vbn)=0.345 v(vctl)=0.43
+.nodeset v(vbp)=0.48 v(vctl)=0.43
 .options itl1=1000 itl6=1000 rshunt={shunt}
 """
 

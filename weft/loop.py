@@ -188,7 +188,7 @@ def start_levels(presets, core=""):
     """
     inner = f"{core}." if core else ""
     levels = {"vctl": presets.vctl_v, f"{inner}vbp": presets.nodeset["vbp"],
-              f"{inner}vbp_raw": presets.nodeset["vbp"], f"{inner}vbn": presets.nodeset["vbn"]}
+              f"{inner}vbp_raw": presets.nodeset["vbp"]}
     levels.update({f"{inner}xbias.{node}": value for node, value in presets.bias_nodes.items()})
     return levels
 
@@ -218,7 +218,7 @@ def settling_deck(corner, presets, path, trim, divider):
         "Xpfd ref_a fb_a up upb dn dnb vdd 0 pfd",
         "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl vdd 0 cp",
         "Xbbpd ref_a fb_a early vdd 0 bbpd",
-        "Xbias bias_en vbp_raw vbn vdd 0 bias",
+        "Xbias bias_en vbp_raw vdd 0 bias",
         "Xfilt bias_fast vbp_raw vbp vdd 0 biasfilt",
         "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
     ]

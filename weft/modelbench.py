@@ -412,7 +412,7 @@ def ring_loads(ictl_a=None):
     """
     if ictl_a is None:
         control = ["Vbias_en bias_en 0 {vdd}",
-                   "Xbias bias_en vbp vbn vdd 0 bias",
+                   "Xbias bias_en vbp vdd 0 bias",
                    "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
                    "Vsense vctl_dac vctl 0"]
     else:
@@ -493,7 +493,7 @@ def control_deck(corner, codes, path, band=BANDS // 2):
     lines += decks.level({**decks.code_bits(codes[0]), **decks.band_bits(band)})
     lines += [
         "Vbias_en bias_en 0 {vdd}",
-        "Xbias bias_en vbp vbn vdd 0 bias",
+        "Xbias bias_en vbp vdd 0 bias",
         "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
         "Vsense vctl_dac vctl 0",
         "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
@@ -604,7 +604,7 @@ def vctl_noise_decks(corner, code, trim, vctl_v, vbp_v, folder, bias_vbp_v=None)
         "Ebias_vbp bias_vbp 0 vbp 0 1",
         "Vbias_en bias_en 0 {vdd}",
         "Vbias_fast bias_fast 0 0",
-        "Xbias bias_en vbp_raw vbn vdd 0 bias",
+        "Xbias bias_en vbp_raw vdd 0 bias",
         "Xfilt bias_fast vbp_raw vbp vdd 0 biasfilt",
         "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
         ".control",

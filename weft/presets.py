@@ -32,7 +32,7 @@ CANDIDATE_WINDOW_S = 2e-9
 FIT_CODES = (CENTRE_CODE - 160, CENTRE_CODE, CENTRE_CODE + 160)
 
 # Nets of the oscillator deck that carry a wire load in the analog core
-CORE_WIRES = ("n1", "n2", "n3", "vctl", "vbp_raw", "vbp", "vbn", "clkout")
+CORE_WIRES = ("n1", "n2", "n3", "vctl", "vbp_raw", "vbp", "clkout")
 
 # Inner nodes of the bias that hold its operating state
 BIAS_NODES = ("ptat_p", "ptat_n", "ctat_a", "ctat_b", "ctat_p")
@@ -127,7 +127,7 @@ def oscillator_lines(corner, title, band, code, solver="klu"):
     lines += [
         "Vbias_en bias_en 0 {vdd}",
         "Vbias_fast bias_fast 0 0",
-        "Xbias bias_en vbp_raw vbn vdd 0 bias",
+        "Xbias bias_en vbp_raw vdd 0 bias",
         "Xfilt bias_fast vbp_raw vbp vdd 0 biasfilt",
         "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
         "Vsense vctl_dac vctl 0",
@@ -175,13 +175,11 @@ def measure_lines(cases, vdd):
             f"meas tran v_avg{i} avg v(vctl) {window}",
             f"meas tran i_avg{i} avg i(vsense) {window}",
             f"meas tran vbp_avg{i} avg v(vbp) {window}",
-            f"meas tran vbn_avg{i} avg v(vbn) {window}",
             f"let f_case{i} = 5/(t_b{i} - t_a{i})",
             f'echo "f_{i} = $&f_case{i}"',
             f'echo "vctl_{i} = $&v_avg{i}"',
             f'echo "ictl_{i} = $&i_avg{i}"',
             f'echo "vbp_{i} = $&vbp_avg{i}"',
-            f'echo "vbn_{i} = $&vbn_avg{i}"',
         ]
         for node in BIAS_NODES:
             lines += [f"meas tran {node}_avg{i} avg v(xbias.{node}) {window}",
@@ -193,7 +191,7 @@ def oscillator_deck(corner, case, path):
     """A deck that runs the oscillator at one case.
 
     It prints f_0 over five periods after the case's settle, and vctl_0, ictl_0,
-    vbp_0, vbn_0 and the bias nodes over its window. The operating point holds
+    vbp_0 and the bias nodes over its window. The operating point holds
     ring node n1 low.
     """
     lines = oscillator_lines(corner, f"weft oscillator at band {case.band} code {case.code}",
@@ -389,7 +387,7 @@ RETRIES = (
 
 
 # Values that a deck prints for each case
-CASE_VALUES = ("f", "vctl", "ictl", "vbp", "vbn") + tuple(f"bias_{node}" for node in BIAS_NODES)
+CASE_VALUES = ("f", "vctl", "ictl", "vbp") + tuple(f"bias_{node}" for node in BIAS_NODES)
 
 
 def oscillator_retries(corner):
@@ -559,7 +557,7 @@ def fit_band(corner, folder, band, target, settle_s, trim=None):
     probe = run_admittance(corner, folder, band, code)
     points = points + [final]
     presets = Presets(band=band, code=code, vctl_v=final.vctl_v, points=points,
-                      nodeset={"vbp": levels["vbp"], "vbn": levels["vbn"], "vctl": final.vctl_v},
+                      nodeset={"vbp": levels["vbp"], "vctl": final.vctl_v},
                       bias_nodes={node: levels[f"bias_{node}"] for node in BIAS_NODES})
     vctl = np.array([p.vctl_v for p in points])
     lnf = np.log([p.f_hz for p in points])

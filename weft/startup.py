@@ -124,7 +124,7 @@ def deck_text(corner, band, long_run, stop_s=STOP_S, codes=FIT_CODES):
               "Cw_fast fast 0 {cwire*cfac}"]
 
     # bias, filter, DAC and oscillator with its loads
-    lines += ["Xbias en vbp_raw vbn vdd 0 bias",
+    lines += ["Xbias en vbp_raw vdd 0 bias",
               "Xfilt fast vbp_raw vbp vdd 0 biasfilt",
               "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
               "Vsense vctl_dac vctl 0",
@@ -134,7 +134,6 @@ def deck_text(corner, band, long_run, stop_s=STOP_S, codes=FIT_CODES):
               "Cload clkout 0 {10f*cfac}",
               "Cw_vbp_raw vbp_raw 0 {cwire*cfac}",
               "Cw_vbp vbp 0 {cwire*cfac}",
-              "Cw_vbn vbn 0 {cwire*cfac}",
               "Cw_vctl vctl 0 {cwire*cfac}",
               "Cw_div_out div_out 0 {cwire*cfac}",
               "Cw_div_modout div_modout 0 {cwire*cfac}",
@@ -257,7 +256,7 @@ def noise_deck_text(corner):
     # mean current by 0.3%.
     lines = [line.replace("itl1=1000", "noopiter itl1=1000") if line.startswith(".options")
              else line for line in lines]
-    lines = [line.replace("v(vbp)=0.4800 v(vbn)=0.3400 v(vctl)=0.4000 ", "") for line in lines]
+    lines = [line.replace("v(vbp)=0.4800 v(vctl)=0.4000 ", "") for line in lines]
     lines += [f".param hold_vctl=0.4 hold_vbp=0.48",
               "Ven en 0 {vdd}", "Vlow low 0 0"]
     lines += [f"V{line} {line} 0 {{vdd*{value}}}"
@@ -269,14 +268,14 @@ def noise_deck_text(corner):
              " psej=3.38e-07 pdej=3.4e-08"]
 
     # operating point: bias, filter, DAC and the ring's control diode
-    lines += ["Xbias_op en raw_op vbn_op vdd 0 bias", "Xfilt_op low raw_op vbp_op vdd 0 biasfilt",
+    lines += ["Xbias_op en raw_op vdd 0 bias", "Xfilt_op low raw_op vbp_op vdd 0 biasfilt",
               f"Xdac_op {codes} vbp_op vctl_op vdd 0 dac"]
     lines += [line.format(s="_op", n="vctl_op") for line in diode]
 
     # filtered and unfiltered bias line, the DAC alone and the diode alone
-    lines += ["Xbias_f en raw_f vbn_f vdd 0 bias", "Xfilt_f low raw_f vbp_f vdd 0 biasfilt",
+    lines += ["Xbias_f en raw_f vdd 0 bias", "Xfilt_f low raw_f vbp_f vdd 0 biasfilt",
               f"Xdac_f {codes} vbp_f out_f vdd 0 dac",
-              "Xbias_u en vbp_u vbn_u vdd 0 bias", f"Xdac_u {codes} vbp_u out_u vdd 0 dac",
+              "Xbias_u en vbp_u vdd 0 bias", f"Xdac_u {codes} vbp_u out_u vdd 0 dac",
               "Vbp_d vbp_d 0 {hold_vbp}", f"Xdac_d {codes} vbp_d out_d vdd 0 dac"]
     lines += [line.format(s="_g", n="out_g") for line in diode]
     for case in "fudg":
