@@ -149,3 +149,7 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Divided-clock count that wrapped.** A 7-bit count of divided edges wrapped above 127 when a fast band was counted in the search. The counter is 8 bits.
 - **Search that kept the written band.** Around the model, the first logic bench on the earlier logic kept band 0 at every ratio, never locked at ratios 13, 18, 22 and 23, and raised `lock` outside the lock criteria at the others. The band search with its fifth count picks the band, and every ratio locks at tt, ss and ff.
 - **Blocks file named after a later commit.** The first typical-corner parameter file named the commit made during its run. The model bench now takes the commit when it starts.
+
+## Bench run time
+
+- **Window current moved by the operating point's path.** Sent straight to gmin stepping, the start-up windows found the same operating point as before to within a millionth, yet at tt the window at code 460 read a mean control current 0.27% higher and `alpha` moved from 0.306 to 0.312. The window's current is a mean over the solver's time points rather than over time, so a different step grid moves it. The windows keep the direct solution, and only the noise deck, which runs no transient, goes straight to gmin stepping.
