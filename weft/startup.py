@@ -19,6 +19,10 @@ EDGE_S = 50e-12
 CODE = 460
 FIT_CODES = (396, 460, 524)
 FIRST_BAND = 8
+
+# Frequency ratio of adjacent bands that the band search assumes after its first probe
+# Adjacent bands at code 460 were 6.8 to 8.5% apart in the probes at tt and ff.
+BAND_STEP = 1.075
 TARGET_HZ = 5e9
 TOLERANCE = 0.01
 WINDOW_S = 3e-9
@@ -201,9 +205,9 @@ def run_band(corner, band, long_run, stop_s=STOP_S, codes=FIT_CODES):
 def next_band(seen, target_hz=TARGET_HZ):
     """The band to probe next, or None once two probed neighbours bracket the target.
 
-    seen maps probed bands to their frequencies. A higher band is slower. With two
-    probes, the next band is extrapolated in log frequency, so a far target takes
-    few probes.
+    seen maps probed bands to their frequencies. A higher band is slower. The next
+    band is extrapolated in log frequency, from BAND_STEP after one probe and from the
+    probes' own spread after two, so a far target takes few probes.
     """
     bands = sorted(seen)
     for low, high in zip(bands, bands[1:]):
@@ -211,11 +215,12 @@ def next_band(seen, target_hz=TARGET_HZ):
             return None
     last = min(seen, key=lambda b: abs(math.log(seen[b] / target_hz)))
     step = 1 if seen[last] > target_hz else -1
+    per_band = math.log(BAND_STEP)
     if len(bands) >= 2:
         per_band = math.log(seen[bands[0]] / seen[bands[-1]]) / (bands[-1] - bands[0])
-        if per_band > 0:
-            jump = round(math.log(seen[last] / target_hz) / per_band)
-            step = jump if jump != 0 else step
+    if per_band > 0:
+        jump = round(math.log(seen[last] / target_hz) / per_band)
+        step = jump if jump != 0 else step
     band = min(max(last + step, 0), 15)
     while band in seen:
         band += 1 if seen[last] > target_hz else -1
