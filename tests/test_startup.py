@@ -131,7 +131,8 @@ def test_next_band_brackets_the_target():
 def test_next_band_jumps_after_one_probe():
     print("a first probe far from 5 GHz jumps several bands")
     assert startup.next_band({8: 6.875e9}) == 12
-    assert startup.next_band({8: 3.6e9}) == 3
+    assert startup.next_band({8: 3.6e9}) == 4
+    assert startup.next_band({8: 3.44e9}) == 4
     assert startup.next_band({8: 5.2e9}) == 9
     assert startup.next_band({8: 4.8e9}) == 7
     assert startup.next_band({8: 6.875e9, 12: 5.248e9}) == 13

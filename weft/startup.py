@@ -21,8 +21,8 @@ FIT_CODES = (396, 460, 524)
 FIRST_BAND = 8
 
 # Frequency ratio of adjacent bands that the band search assumes after its first probe
-# Adjacent bands at code 460 were 6.8 to 8.5% apart in the probes at tt and ff.
-BAND_STEP = 1.075
+# Adjacent bands at code 460 were 6.8 to 11% apart in the probes at tt, ss and ff.
+BAND_STEP = 1.09
 TARGET_HZ = 5e9
 TOLERANCE = 0.01
 WINDOW_S = 3e-9
