@@ -128,6 +128,17 @@ def test_next_band_brackets_the_target():
     assert any(slow[b] < 5e9 for b in seen)
 
 
+def test_next_band_jumps_after_one_probe():
+    print("a first probe far from 5 GHz jumps several bands")
+    assert startup.next_band({8: 6.875e9}) == 12
+    assert startup.next_band({8: 3.6e9}) == 4
+    assert startup.next_band({8: 3.44e9}) == 4
+    assert startup.next_band({8: 5.2e9}) == 9
+    assert startup.next_band({8: 4.8e9}) == 7
+    assert startup.next_band({8: 6.875e9, 12: 5.248e9}) == 13
+    assert startup.next_band({12: 5.248e9, 13: 4.887e9}) is None
+
+
 def test_next_band_fails_past_the_last_band():
     print("a target beyond every band fails")
     with pytest.raises(WaveError):
@@ -184,5 +195,33 @@ def test_enable_run_refuses_a_run_that_stops_before_the_opening(monkeypatch):
 def test_deck_stops_the_long_run_where_asked():
     corner = SimpleNamespace(name="tt", vdd=0.7, header="header.spice", netlist="cells.spice")
     text = startup.deck_text(corner, 8, True, 300e-9)
-    assert "tran 0.1n 3.0000e-07 0 20p" in text
-    assert "tran 0.1n 6.0000e-07 0 20p" in startup.deck_text(corner, 8, True)
+    assert "tran 0.1n 3.0000e-07 0 100p" in text
+    assert "tran 0.1n 6.0000e-07 0 100p" in startup.deck_text(corner, 8, True)
+
+
+def test_probe_holds_one_window_and_the_long_run_the_rest():
+    print("the probe's window at code 460 is not run again")
+    corner = SimpleNamespace(name="tt", vdd=0.7, header="header.spice", netlist="cells.spice")
+    probe = startup.deck_text(corner, 8, False)
+    assert "startup_window_b8_c460.txt" in probe
+    assert "startup_window_b8_c396.txt" not in probe and "startup_window_b8_c524.txt" not in probe
+    assert "startup_run.txt" not in probe and "\nop\n" not in probe
+    codes = tuple(code for code in startup.FIT_CODES if code != startup.CODE)
+    run = startup.deck_text(corner, 7, True, codes=codes)
+    assert "startup_window_b7_c396.txt" in run and "startup_window_b7_c524.txt" in run
+    assert "startup_window_b7_c460.txt" not in run
+    assert "i_final" in run and "startup_run.txt" in run
+
+
+def test_enable_run_reads_the_probed_window(monkeypatch, tmp_path):
+    print("the long run reads the probe's window at its own band")
+    asked = []
+
+    def fake_run(corner, band, long_run, stop_s, codes):
+        asked.append(codes)
+        raise WaveError("stop after the deck is asked for")
+
+    monkeypatch.setattr(startup, "run_band", fake_run)
+    with pytest.raises(WaveError):
+        startup.enable_run(SimpleNamespace(folder=tmp_path, vdd=0.7), 8)
+    assert asked == [(396, 524)]

@@ -1,7 +1,6 @@
 """Divider ratio counts, high time and power."""
 
 import math
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -163,7 +162,7 @@ Venb enb 0 0
 Xdrive_en enb en vdd_logic 0 drive
 Vsteer steer 0 {vdd}
 Xdrive_steer steer steerb vdd_logic 0 drive
-Xbias en vbp vbn vdd_ring 0 bias
+Xbias en vbp vdd_ring 0 bias
 Xdac steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb
 + steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb vbp vctl vdd_ring 0 dac
 Xvco vctl seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off
@@ -171,7 +170,6 @@ Xvco vctl seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_of
 Cw_en en 0 {cwire*cfac}
 Cw_steerb steerb 0 {cwire*cfac}
 Cw_vbp vbp 0 {cwire*cfac}
-Cw_vbn vbn 0 {cwire*cfac}
 Cw_vctl vctl 0 {cwire*cfac}
 Cw_n1 n1 0 {cwire*cfac}
 Cw_n2 n2 0 {cwire*cfac}
@@ -182,7 +180,7 @@ Cw_n2 n2 0 {cwire*cfac}
 * corner's own levels. Holding them at the typical levels left the ss ring settling for 12 ns.
 * The divider's latch loops need a shunt on every node, and even 100 MOhm leaks under 8 nA.
 .ic v(n1)={hold}
-.nodeset v(vbp)=0.48 v(vbn)=0.345 v(vctl)=0.43
+.nodeset v(vbp)=0.48 v(vctl)=0.43
 .options itl1=1000 itl6=1000 rshunt={shunt}
 """
 
@@ -659,11 +657,10 @@ def main():
           flush=True)
     start = time.monotonic()
     results = simulate(corner)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"runs took {(time.monotonic() - start) / 60:.2f} min and "
-          f"{(used.ru_utime + used.ru_stime) / 60:.2f} CPU min", flush=True)
+    print(f"runs took {(time.monotonic() - start) / 60:.2f} min", flush=True)
     for name, value in figures(results, corner.vdd).items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
 
 
 if __name__ == "__main__":
