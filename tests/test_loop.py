@@ -326,10 +326,69 @@ def test_settle_cycles_cover_three_time_constants():
     assert loop.settle_cycles(quick, 4.3e-9) == 0
 
 
-def test_loop_retries_reach_the_transistor_deck(tmp_path):
-    """Every retry's edits find their text in the transistor run's deck."""
+def transistor_deck(tmp_path):
+    found = replace(presets_at(), nodeset={"vbp": 0.45, "vbn": 0.3})
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    return loop.check_deck(corner, found, tmp_path / "check.sp", 8, 325, 1.0, 7e-9).read_text()
+
+
+def test_loop_retries_reach_the_settling_deck():
+    """Every retry's edits find their text in the settling run's options."""
     text = loop.N1_LOW + "v(vctl)=0.4\n.options method=gear klu rshunt=1e10 abstol=1e-10\n"
     for label, edits in loop.LOOP_RETRIES:
         assert all(old in text for old in edits), label
     held = [edits for label, edits in loop.LOOP_RETRIES if loop.N1_LOW in edits]
     assert held and all(edits[loop.N1_LOW] == loop.N1_HIGH for edits in held)
+
+
+def test_transistor_retries_reach_the_transistor_deck(tmp_path):
+    print("transistor deck against each retry's edits")
+    text = transistor_deck(tmp_path)
+    assert "method=trap" in text and "tran 1p 7.000000e-09 0 4p\n" in text
+    for label, edits in loop.TRANSISTOR_RETRIES:
+        assert all(old in text for old in edits), label
+    assert loop.TRANSISTOR_RETRIES[0][0] == "a shunt of 1e11"
+
+
+def test_gear_retry_restores_the_former_transistor_run(tmp_path):
+    text = transistor_deck(tmp_path)
+    for old, new in loop.GEAR_CHECK[1].items():
+        text = text.replace(old, new)
+    assert "method=gear" in text and "method=trap" not in text
+    assert "tran 1p 7.000000e-09 0 2p\n" in text
+
+
+def settling_text(tmp_path):
+    presets = Presets(band=8, code=301, vctl_v=0.4, lnf_per_vctl=(0.0, 0.0, math.log(5e9)),
+                      c_vctl_f=700e-15, c_diode_f=1e-15, c_dac_f=200e-15, gm_s=300e-6,
+                      nodeset={"vbp": 0.45, "vbn": 0.3})
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    return loop.settling_deck(corner, presets, tmp_path / "settling.sp", 8,
+                              loop.Divider(95e-12, 1.6e-9)).read_text()
+
+
+@pytest.mark.parametrize("deck, vectors", [
+    (transistor_deck, "v(ref_a) v(fb) v(xcore.n3)"),
+    (settling_text, "v(ref_a) v(fb_a) v(xfit.advance) v(vctl)"),
+])
+def test_runs_keep_only_the_vectors_they_write(tmp_path, deck, vectors):
+    lines = deck(tmp_path).splitlines()
+    saved = [line for line in lines if line.startswith("save ")]
+    written = [line for line in lines if line.startswith("wrdata ")]
+    assert saved == [f"save {vectors}"]
+    assert len(written) == 1 and written[0].endswith(".txt " + vectors)
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines.index(saved[0]) < tran < lines.index(written[0])
+
+
+def test_settling_run_keeps_gear_at_its_cap(tmp_path):
+    text = settling_text(tmp_path)
+    assert "method=gear" in text and f" 0 {loop.SETTLING_MAX_STEP}\n" in text
+
+
+def test_bench_prints_its_cpu_minutes(monkeypatch, tmp_path):
+    corner = synthetic_runs(monkeypatch, tmp_path)
+    monkeypatch.setattr(spice, "cpu_minutes", lambda: 7.25)
+    found = loop.figures(corner, tmp_path)
+    print(f"cpu_minutes = {found['cpu_minutes']}")
+    assert found["cpu_minutes"] == 7.25

@@ -1,5 +1,9 @@
 """Run retries and value parsing."""
 
+import subprocess
+import sys
+from types import SimpleNamespace
+
 import pytest
 
 from weft import spice
@@ -66,3 +70,20 @@ def test_run_refuses_a_transient_that_stopped_short(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="transient stopped short") as raised:
         spice.run(deck, tmp_path)
     assert "aborted" not in str(raised.value)
+
+
+def test_cpu_minutes_count_the_children_only(monkeypatch):
+    usage = {spice.resource.RUSAGE_CHILDREN: SimpleNamespace(ru_utime=90.0, ru_stime=30.0),
+             spice.resource.RUSAGE_SELF: SimpleNamespace(ru_utime=600.0, ru_stime=0.0)}
+    monkeypatch.setattr(spice.resource, "getrusage", lambda who: usage[who])
+    assert spice.cpu_minutes() == pytest.approx(2.0)
+
+
+def test_cpu_minutes_grow_by_a_child_run():
+    print("a child that spins for 0.5 s of CPU")
+    before = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.5\n"
+                    "while time.process_time() < end:\n    pass\n"], check=True)
+    grown = (spice.cpu_minutes() - before) * 60
+    print(f"child CPU {grown:.3f} s")
+    assert 0.45 <= grown < 5

@@ -39,11 +39,15 @@ CHECK_LEAST_GAP_S = 0.15e-9
 # ngspice takes truncation error from the OSDI devices' reactive nodes, so the edges set their
 # own steps and the cap holds only the quiet part of each cycle. At tt the settling run at a
 # 10 ps cap kept every phase error of its first 41 cycles within 1.1 ps of a run at 2 ps, and
-# its locked error within 0.2 ps, at a third of the time per cycle. The ring's edges set the
-# transistor run's steps: its 26 cycles took 909 s at 5 ps and 937 s at 2 ps, and at 5 ps the
-# ring ran 0.23% slow, so it keeps 2 ps.
-SETTLING_MAX_STEP = "10p"
-CHECK_MAX_STEP = "2p"
+# at 15 ps within 1.0 ps of the run at 10 ps, with the same codes and 19% fewer iterations. At
+# 20 ps it stopped at the logic's boot, because ngspice's least step grows with the cap.
+# The ring's edges set the transistor runs' steps. Over their first 2.5 ns at tt the ring's
+# period was 197.91 ps with gear at 2 ps, 198.35 ps with gear at 5 ps, and 197.72, 197.80,
+# 197.89 and 197.99 ps with trapezoidal steps at 2, 3, 4 and 5 ps. Trapezoidal at 4 ps keeps
+# the period of gear at 2 ps with a third fewer iterations.
+SETTLING_MAX_STEP = "15p"
+CHECK_MAX_STEP = "4p"
+CHECK_METHOD = "trap"
 
 # Integration and tolerances of the loop runs
 # With trap the settling run stopped with a time step near 1e-23 s at an edge of the reference
@@ -76,6 +80,19 @@ LOOP_RETRIES = (
     ("the sparse solver", {" klu ": " "}),
     ("a shunt of 1e8", {"rshunt=1e10": "rshunt=1e8"}),
 )
+
+# Settings tried in turn when a transistor run fails
+# The first retry is the shunt that solved ff. Gear at 2 ps, the transistor runs' former
+# setting, comes next, so that a trapezoidal run stopped by a short step is run again as before.
+GEAR_CHECK = ("gear at a 2 ps cap", {f"method={CHECK_METHOD}": f"method={LOOP_METHOD}",
+                                     f" 0 {CHECK_MAX_STEP}\n": " 0 2p\n"})
+TRANSISTOR_RETRIES = LOOP_RETRIES[:1] + (GEAR_CHECK,) + LOOP_RETRIES[1:]
+
+# Vectors kept by each run
+# ngspice keeps every node of a run in memory unless told otherwise, about 700 MB for the
+# settling run, so each run keeps only the vectors that it writes out.
+SETTLING_VECTORS = "v(ref_a) v(fb_a) v(xfit.advance) v(vctl)"
+CHECK_VECTORS = "v(ref_a) v(fb) v(xcore.n3)"
 
 STATES = {0: "RESET", 1: "BIAS", 2: "SEARCH", 3: "TRIM", 4: "ACQUIRE", 5: "LOCKED"}
 
@@ -230,8 +247,9 @@ def settling_deck(corner, presets, path, trim, divider):
         decks.initial_levels(line_levels(presets, trim, presets.code, used), corner.vdd),
         ".control",
         "set noaskquit",
+        f"save {SETTLING_VECTORS}",
         f"tran 1p {stop:.6e} 0 {SETTLING_MAX_STEP}",
-        "wrdata settling.txt v(ref_a) v(fb_a) v(xfit.advance) v(vctl)",
+        f"wrdata settling.txt {SETTLING_VECTORS}",
         f'echo "{spice.DONE}"',
         ".endc",
         ".end",
@@ -291,7 +309,7 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
     lines = decks.header(corner, "weft loop transistor run", ["vco", "divider", "pll_core"],
                          nodeset={**presets.nodeset, **{f"xcore.n{i}": corner.vdd / 2
                                                          for i in (1, 2, 3)}},
-                         method=LOOP_METHOD, shunt=LOOP_SHUNT, iteration_limits=False)
+                         method=CHECK_METHOD, shunt=LOOP_SHUNT, iteration_limits=False)
     lines[-1] += " " + LOOP_OPTIONS
     lines += decks.reference(first_edge_s, step=step)
     lines += [
@@ -313,8 +331,9 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
                              corner.vdd),
         ".control",
         "set noaskquit",
+        f"save {CHECK_VECTORS}",
         f"tran 1p {stop_s:.6e} 0 {CHECK_MAX_STEP}",
-        "wrdata check.txt v(ref_a) v(fb) v(xcore.n3)",
+        f"wrdata check.txt {CHECK_VECTORS}",
         f'echo "{spice.DONE}"',
         ".endc",
         ".end",
@@ -377,7 +396,7 @@ def run_locate(corner, presets, folder, trim):
     deck = check_deck(corner, presets, folder / "locate.sp", trim, presets.code, 1.0,
                       decks.EARLY_PULSE[1] + 2.2 * T_REF_S, pump=False)
     start = time.monotonic()
-    spice.run_with_retries(deck, folder, LOOP_RETRIES)
+    spice.run_with_retries(deck, folder, TRANSISTOR_RETRIES)
     seconds = time.monotonic() - start
     waves = wave.read_wrdata(folder / "check.txt", ["ref", "fb", "ring"])
     fb_rises = wave.crossings(*waves["fb"], level, "rise")
@@ -405,11 +424,11 @@ def run_check(corner, presets, folder, trim, code, located_s):
     write_preset(folder, presets, trim, code, hold=True)
     print(f"transistor run: {count} cycles at code {code} from {first * 1e9:.3f} ns, "
           f"{settle} to settle, reference step of {REF_STEP_S * 1e12:.0f} ps at cycle "
-          f"{settle + REF_STEP_INDEX}, step cap {CHECK_MAX_STEP}", flush=True)
+          f"{settle + REF_STEP_INDEX}, {CHECK_METHOD} at a {CHECK_MAX_STEP} cap", flush=True)
     deck = check_deck(corner, presets, folder / "check.sp", trim, code, first, stop,
                       step=(settle + REF_STEP_INDEX, REF_STEP_S, count))
     start = time.monotonic()
-    spice.run_with_retries(deck, folder, LOOP_RETRIES)
+    spice.run_with_retries(deck, folder, TRANSISTOR_RETRIES)
     seconds = time.monotonic() - start
     waves = wave.read_wrdata(folder / "check.txt", ["ref", "fb", "ring"])
     ref_edges = wave.crossings(*waves["ref"], level, "rise")
@@ -651,4 +670,5 @@ def figures(corner, folder):
         "settling_minutes": trace.seconds / 60,
         "check_minutes": check.seconds / 60,
         "bench_minutes": (time.monotonic() - bench_start) / 60,
+        "cpu_minutes": spice.cpu_minutes(),
     }

@@ -1,6 +1,7 @@
 """ngspice runs for the command benches."""
 
 import os
+import resource
 import subprocess
 import threading
 from dataclasses import dataclass
@@ -50,6 +51,12 @@ class Corner:
             if not path.is_file():
                 raise SpiceError(f"{path} is missing")
         return corner
+
+
+def cpu_minutes():
+    """User and system CPU minutes of the child processes waited for so far, the simulations."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def prepare(folder):
