@@ -140,6 +140,19 @@ def test_divider_timing_from_known_edges():
         loop.divider_timing(ring[::-1], rises, falls)
 
 
+def test_divider_delay_averaged_across_a_ring_period():
+    print("divided-clock edges 197 ps and 201 ps after a ring edge, 200 ps apart")
+    ring = 1e-9 + np.arange(400) * 200e-12
+    rises = np.array([ring[20] + 197e-12, ring[36] + 201e-12])
+    falls = rises + np.array([1.6e-9, 1.7e-9])
+    divider = loop.divider_timing(ring, rises, falls)
+    print(divider)
+    assert divider.delay_s == pytest.approx(199e-12, abs=0.01e-12)
+    assert divider.high_s == pytest.approx(1.65e-9)
+    early = loop.divider_timing(ring, rises - 4e-12, falls)
+    assert early.delay_s == pytest.approx(195e-12, abs=0.01e-12)
+
+
 @pytest.mark.parametrize("high_s", [1.2e-9, 1.6e-9, 1.9e-9])
 def test_fitted_divider_edge_and_high_time(high_s):
     presets = Presets(band=8, code=301, vctl_v=0.4, lnf_per_vctl=(0.0, 0.0, math.log(5e9)),

@@ -53,7 +53,8 @@ CHECK_METHOD = "trap"
 # With trap the settling run stopped with a time step near 1e-23 s at an edge of the reference
 # or the divided clock, at 2 ps and 10 ps caps, on KLU and the sparse solver and with 1e8
 # shunts, and gear alone stopped the same way at 2 ps. Gear with a 100 pA current tolerance
-# and a 1e-15 C charge tolerance ran all 150 cycles. 100 pA over a cycle is 0.3 aC.
+# and a 1e-15 C charge tolerance ran all 150 cycles. 100 pA over a cycle is 0.3 aC. The
+# transistor runs take the same tolerances with trapezoidal steps.
 LOOP_OPTIONS = "abstol=1e-10 chgtol=1e-15"
 LOOP_METHOD = "gear"
 
@@ -89,8 +90,8 @@ GEAR_CHECK = ("gear at a 2 ps cap", {f"method={CHECK_METHOD}": f"method={LOOP_ME
 TRANSISTOR_RETRIES = LOOP_RETRIES[:1] + (GEAR_CHECK,) + LOOP_RETRIES[1:]
 
 # Vectors kept by each run
-# ngspice keeps every node of a run in memory unless told otherwise, about 700 MB for the
-# settling run, so each run keeps only the vectors that it writes out.
+# ngspice keeps every node of a run in memory unless told otherwise, and the settling run held
+# 480 MB by its cycle 110 at tt, so each run keeps only the vectors that it writes out.
 SETTLING_VECTORS = "v(ref_a) v(fb_a) v(xfit.advance) v(vctl)"
 CHECK_VECTORS = "v(ref_a) v(fb) v(xcore.n3)"
 
@@ -363,7 +364,9 @@ def divider_timing(ring_edges, fb_rises, fb_falls):
     """The divider's delay from the ring's last rising edge and its output's mean high time.
 
     Only divided-clock periods after the early pulse count. The delay is taken
-    modulo a ring period, which is all that the fitted divider needs.
+    modulo a ring period, which is all that the fitted divider needs, and it is
+    averaged as a phase of the ring, because at tt it lies within a few ps of a
+    whole period and a plain mean of 197.7 and 0.3 ps would give half a period.
     """
     ring_edges = phase.edge_array(ring_edges, "ring", least=2)
     fb_rises = np.asarray(fb_rises, dtype=float)
@@ -379,7 +382,12 @@ def divider_timing(ring_edges, fb_rises, fb_falls):
         highs.append(falls[0] - rise)
     if not delays:
         raise spice.SpiceError("no whole divided-clock pulse after the early pulse")
-    return Divider(float(np.mean(delays)), float(np.mean(highs)))
+
+    # Average the delays as phases of the ring's period
+    period = float(np.median(np.diff(ring_edges)))
+    angles = 2 * math.pi * np.array(delays) / period
+    turn = math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))) / (2 * math.pi)
+    return Divider(period * (turn % 1.0), float(np.mean(highs)))
 
 
 def run_locate(corner, presets, folder, trim):
