@@ -149,3 +149,8 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Divided-clock count that wrapped.** A 7-bit count of divided edges wrapped above 127 when a fast band was counted in the search. The counter is 8 bits.
 - **Search that kept the written band.** Around the model, the first logic bench on the earlier logic kept band 0 at every ratio, never locked at ratios 13, 18, 22 and 23, and raised `lock` outside the lock criteria at the others. The band search with its fifth count picks the band, and every ratio locks at tt, ss and ff.
 - **Blocks file named after a later commit.** The first typical-corner parameter file named the commit made during its run. The model bench now takes the commit when it starts.
+
+## Loop bench run time
+
+- **Divider delay averaged across a ring period.** At tt the divided clock rises about 197.5 ps after a rising ring edge, within 3 ps of the next one, so the delay modulo a ring period came out near 197 ps for one pulse and near 0 ps for another. The plain mean of the locating run's two pulses gave 98.9 ps in the loop bench's tt run of commit f6d7fc2, where the run of the commit before it had given 197.2 ps. The delay is now averaged as a phase of the ring's period.
+- **Settling run stopped at a 20 ps cap.** ngspice's least time step is 1e-11 of the step cap, and with a 20 ps cap the settling run stopped at 0.18 ns, at the logic's boot, with a step of 2.5e-23 s. The settling run steps at up to 15 ps.
