@@ -149,7 +149,7 @@ Two commands do all the set-up on a fresh machine:
 | `make sim` | Builds the logic's co-simulation model and runs the closed loop at the typical corner, printing its figures |
 | `make test` | Runs the unit tests, then `signoff run signoff/pll.toml`, whole |
 
-`make build` makes the Python environment in `.venv` (numpy, scipy, python-control, matplotlib, pytest and cocotb 2 from `requirements.txt`) and compiles the control logic with Verilator for ngspice's `d_cosim`. The logic and model benches build their own Verilator model for cocotb in their run folders. `.ci/run` installs what is missing, runs `make test`, prints each bench run's wall minutes and any `cpu_minutes` figure the bench prints (none prints one yet, and each line says so), and ends with its own wall and CPU minutes (CPU from bash's `times`).
+`make build` makes the Python environment in `.venv` (numpy, scipy, python-control, matplotlib, pytest and cocotb 2 from `requirements.txt`) and compiles the control logic with Verilator for ngspice's `d_cosim`. The logic and model benches build their own Verilator model for cocotb in their run folders. `.ci/run` installs what is missing, runs `make test`, prints each bench run's wall minutes and any `cpu_minutes` figure the bench prints (the loop bench prints the CPU minutes of its simulations, and the line of a bench that prints none says so), and ends with its own wall and CPU minutes (CPU from bash's `times`).
 
 ## Layout of the repository
 
@@ -182,6 +182,8 @@ Two commands do all the set-up on a fresh machine:
 | `reset` | RTL in Icarus and Yosys | Every output bit known on every cycle after reset, and every flop with a reset and no latch or memory inferred |
 
 The loop bench runs in two parts, because the whole transistor loop costs far more than 30 minutes a corner. The settling run keeps the detector, pump, DAC, bias and flop as transistors, with the ring and divider replaced by a fit to the oscillator and divider measured at that corner. The transistor run starts from the settled code with the code held, checks the count and the sign of the correction over ten reference cycles, and then takes a reference step of about 100 ps, which is compared cycle by cycle over 16 cycles with the model started from the same state. `doc/design_review.rst` gives the reasons.
+
+The settling run takes gear steps of at most 15 ps, and the transistor runs take trapezoidal steps of at most 4 ps, which give the ring the same period as gear steps of 2 ps with about a third fewer iterations. Each run keeps only the vectors that it writes out.
 
 The bias line filter's resistor is shorted by a switch while the logic is in `RESET` and `BIAS` (line `bias_fast`), so that the line settles within the 32-cycle wait, and it opens when the search starts.
 
