@@ -188,3 +188,5 @@ The settling run takes gear steps of at most 15 ps, and the transistor runs take
 The bias line filter's resistor is shorted by a switch while the logic is in `RESET` and `BIAS` (line `bias_fast`), so that the line settles within the 32-cycle wait, and it opens when the search starts.
 
 In the CI run named under Results (37 minutes on 8 cores), each bench took these minutes a corner: 27 to 30 for `loop`, 12 to 13 for `model`, 18 to 19 for `div`, 6 to 7 for `vco`, 5 to 6 for `pfdcp`, 4 for `startup`, 1 for `dac` and under 1 for `logic` and `reset`, and the planted faults' reruns took 5 minutes after them. `div` and `pfdcp` are still over their budgets of 3 minutes, the loop at all three corners over its 25 minutes and `vco` over its 5, which `signoff/pending` records. `.ci/run` prints each bench's minutes at its end.
+
+The loop bench prints its simulations' CPU minutes as `cpu_minutes`. Run alone at tt with `signoff sim signoff/pll.toml loop --corner tt` on this machine while other engineers' runs loaded it, the bench of commit 1d1a86b took 32.3 CPU minutes and 32.6 wall minutes (settling run 9.8, transistor run 13.0), against 42.8 CPU minutes and 46.7 wall minutes for commit 6b7d5f6 (settling run 12.3, transistor run 26.6). At ss the bench of commit f6d7fc2 took 33.8 CPU minutes. These are over the loop's share of about 12 CPU minutes a corner.
