@@ -569,7 +569,7 @@ def test_main_prints_points_and_cpu_minutes(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: linear_log(deck))
     monkeypatch.setattr(pfdcp, "pump_currents",
                         lambda corner, vctl_v: [(40e-6, -40e-6), (38e-6, -41e-6)])
-    monkeypatch.setattr(pfdcp.spice, "child_cpu_minutes", lambda: 2.5)
+    monkeypatch.setattr(pfdcp.spice, "cpu_minutes", lambda: 2.5)
     pfdcp.main()
     figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
     assert float(figures["points"]) == 31

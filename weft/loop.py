@@ -39,17 +39,22 @@ CHECK_LEAST_GAP_S = 0.15e-9
 # ngspice takes truncation error from the OSDI devices' reactive nodes, so the edges set their
 # own steps and the cap holds only the quiet part of each cycle. At tt the settling run at a
 # 10 ps cap kept every phase error of its first 41 cycles within 1.1 ps of a run at 2 ps, and
-# its locked error within 0.2 ps, at a third of the time per cycle. The ring's edges set the
-# transistor run's steps: its 26 cycles took 909 s at 5 ps and 937 s at 2 ps, and at 5 ps the
-# ring ran 0.23% slow, so it keeps 2 ps.
-SETTLING_MAX_STEP = "10p"
-CHECK_MAX_STEP = "2p"
+# at 15 ps within 1.0 ps of the run at 10 ps, with the same codes and 19% fewer iterations. At
+# 20 ps it stopped at the logic's boot, because ngspice's least step grows with the cap.
+# The ring's edges set the transistor runs' steps. Over their first 2.5 ns at tt the ring's
+# period was 197.91 ps with gear at 2 ps, 198.35 ps with gear at 5 ps, and 197.72, 197.80,
+# 197.89 and 197.99 ps with trapezoidal steps at 2, 3, 4 and 5 ps. Trapezoidal at 4 ps keeps
+# the period of gear at 2 ps with a third fewer iterations.
+SETTLING_MAX_STEP = "15p"
+CHECK_MAX_STEP = "4p"
+CHECK_METHOD = "trap"
 
 # Integration and tolerances of the loop runs
 # With trap the settling run stopped with a time step near 1e-23 s at an edge of the reference
 # or the divided clock, at 2 ps and 10 ps caps, on KLU and the sparse solver and with 1e8
 # shunts, and gear alone stopped the same way at 2 ps. Gear with a 100 pA current tolerance
-# and a 1e-15 C charge tolerance ran all 150 cycles. 100 pA over a cycle is 0.3 aC.
+# and a 1e-15 C charge tolerance ran all 150 cycles. 100 pA over a cycle is 0.3 aC. The
+# transistor runs take the same tolerances with trapezoidal steps.
 LOOP_OPTIONS = "abstol=1e-10 chgtol=1e-15"
 LOOP_METHOD = "gear"
 
@@ -76,6 +81,19 @@ LOOP_RETRIES = (
     ("the sparse solver", {" klu ": " "}),
     ("a shunt of 1e8", {"rshunt=1e10": "rshunt=1e8"}),
 )
+
+# Settings tried in turn when a transistor run fails
+# The first retry is the shunt that solved ff. Gear at 2 ps, the transistor runs' former
+# setting, comes next, so that a trapezoidal run stopped by a short step is run again as before.
+GEAR_CHECK = ("gear at a 2 ps cap", {f"method={CHECK_METHOD}": f"method={LOOP_METHOD}",
+                                     f" 0 {CHECK_MAX_STEP}\n": " 0 2p\n"})
+TRANSISTOR_RETRIES = LOOP_RETRIES[:1] + (GEAR_CHECK,) + LOOP_RETRIES[1:]
+
+# Vectors kept by each run
+# ngspice keeps every node of a run in memory unless told otherwise, and the settling run held
+# 480 MB by its cycle 110 at tt, so each run keeps only the vectors that it writes out.
+SETTLING_VECTORS = "v(ref_a) v(fb_a) v(xfit.advance) v(vctl)"
+CHECK_VECTORS = "v(ref_a) v(fb) v(xcore.n3)"
 
 STATES = {0: "RESET", 1: "BIAS", 2: "SEARCH", 3: "TRIM", 4: "ACQUIRE", 5: "LOCKED"}
 
@@ -230,8 +248,9 @@ def settling_deck(corner, presets, path, trim, divider):
         decks.initial_levels(line_levels(presets, trim, presets.code, used), corner.vdd),
         ".control",
         "set noaskquit",
+        f"save {SETTLING_VECTORS}",
         f"tran 1p {stop:.6e} 0 {SETTLING_MAX_STEP}",
-        "wrdata settling.txt v(ref_a) v(fb_a) v(xfit.advance) v(vctl)",
+        f"wrdata settling.txt {SETTLING_VECTORS}",
         f'echo "{spice.DONE}"',
         ".endc",
         ".end",
@@ -291,7 +310,7 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
     lines = decks.header(corner, "weft loop transistor run", ["vco", "divider", "pll_core"],
                          nodeset={**presets.nodeset, **{f"xcore.n{i}": corner.vdd / 2
                                                          for i in (1, 2, 3)}},
-                         method=LOOP_METHOD, shunt=LOOP_SHUNT, iteration_limits=False)
+                         method=CHECK_METHOD, shunt=LOOP_SHUNT, iteration_limits=False)
     lines[-1] += " " + LOOP_OPTIONS
     lines += decks.reference(first_edge_s, step=step)
     lines += [
@@ -313,8 +332,9 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
                              corner.vdd),
         ".control",
         "set noaskquit",
+        f"save {CHECK_VECTORS}",
         f"tran 1p {stop_s:.6e} 0 {CHECK_MAX_STEP}",
-        "wrdata check.txt v(ref_a) v(fb) v(xcore.n3)",
+        f"wrdata check.txt {CHECK_VECTORS}",
         f'echo "{spice.DONE}"',
         ".endc",
         ".end",
@@ -344,7 +364,9 @@ def divider_timing(ring_edges, fb_rises, fb_falls):
     """The divider's delay from the ring's last rising edge and its output's mean high time.
 
     Only divided-clock periods after the early pulse count. The delay is taken
-    modulo a ring period, which is all that the fitted divider needs.
+    modulo a ring period, which is all that the fitted divider needs, and it is
+    averaged as a phase of the ring, because at tt it lies within a few ps of a
+    whole period and a plain mean of 197.7 and 0.3 ps would give half a period.
     """
     ring_edges = phase.edge_array(ring_edges, "ring", least=2)
     fb_rises = np.asarray(fb_rises, dtype=float)
@@ -360,7 +382,12 @@ def divider_timing(ring_edges, fb_rises, fb_falls):
         highs.append(falls[0] - rise)
     if not delays:
         raise spice.SpiceError("no whole divided-clock pulse after the early pulse")
-    return Divider(float(np.mean(delays)), float(np.mean(highs)))
+
+    # Average the delays as phases of the ring's period
+    period = float(np.median(np.diff(ring_edges)))
+    angles = 2 * math.pi * np.array(delays) / period
+    turn = math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))) / (2 * math.pi)
+    return Divider(period * (turn % 1.0), float(np.mean(highs)))
 
 
 def run_locate(corner, presets, folder, trim):
@@ -377,7 +404,7 @@ def run_locate(corner, presets, folder, trim):
     deck = check_deck(corner, presets, folder / "locate.sp", trim, presets.code, 1.0,
                       decks.EARLY_PULSE[1] + 2.2 * T_REF_S, pump=False)
     start = time.monotonic()
-    spice.run_with_retries(deck, folder, LOOP_RETRIES)
+    spice.run_with_retries(deck, folder, TRANSISTOR_RETRIES)
     seconds = time.monotonic() - start
     waves = wave.read_wrdata(folder / "check.txt", ["ref", "fb", "ring"])
     fb_rises = wave.crossings(*waves["fb"], level, "rise")
@@ -405,11 +432,11 @@ def run_check(corner, presets, folder, trim, code, located_s):
     write_preset(folder, presets, trim, code, hold=True)
     print(f"transistor run: {count} cycles at code {code} from {first * 1e9:.3f} ns, "
           f"{settle} to settle, reference step of {REF_STEP_S * 1e12:.0f} ps at cycle "
-          f"{settle + REF_STEP_INDEX}, step cap {CHECK_MAX_STEP}", flush=True)
+          f"{settle + REF_STEP_INDEX}, {CHECK_METHOD} at a {CHECK_MAX_STEP} cap", flush=True)
     deck = check_deck(corner, presets, folder / "check.sp", trim, code, first, stop,
                       step=(settle + REF_STEP_INDEX, REF_STEP_S, count))
     start = time.monotonic()
-    spice.run_with_retries(deck, folder, LOOP_RETRIES)
+    spice.run_with_retries(deck, folder, TRANSISTOR_RETRIES)
     seconds = time.monotonic() - start
     waves = wave.read_wrdata(folder / "check.txt", ["ref", "fb", "ring"])
     ref_edges = wave.crossings(*waves["ref"], level, "rise")
@@ -651,4 +678,5 @@ def figures(corner, folder):
         "settling_minutes": trace.seconds / 60,
         "check_minutes": check.seconds / 60,
         "bench_minutes": (time.monotonic() - bench_start) / 60,
+        "cpu_minutes": spice.cpu_minutes(),
     }

@@ -529,7 +529,7 @@ def main():
     path = corner.folder / CHARGE_FILE
     write_charge(path, rows)
     print(f"sweep took {(time.monotonic() - start) / 60:.2f} min and "
-          f"{spice.child_cpu_minutes():.2f} CPU min, charge rows in {path}", flush=True)
+          f"{spice.cpu_minutes():.2f} CPU min, charge rows in {path}", flush=True)
     if edges is None:
         raise WaveError("no run printed the edges at zero phase error")
     print("edges at zero: " + ", ".join(f"{key} {value * 1e9:.4f} ns" for key, value in edges.items()),
@@ -539,7 +539,7 @@ def main():
     results["updn_vctl_v"] = VCTL_HIGH_V
     results["updn_match_pct"] = 100 * match(up_high, down_high)
     results["updn_match_margin_pct"] = 100 * match(up_margin, down_margin)
-    results["cpu_minutes"] = spice.child_cpu_minutes()
+    results["cpu_minutes"] = spice.cpu_minutes()
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

@@ -65,10 +65,6 @@ class Corner:
         return corner
 
 
-def child_cpu_minutes():
-    """CPU minutes of the child processes that this process has waited for."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
 
 
 def prepare(folder):

@@ -187,3 +187,8 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 ## Bench run time
 
 - **Window current moved by the operating point's path.** Sent straight to gmin stepping, the start-up windows found the same operating point as before to within a millionth, yet at tt the window at code 460 read a mean control current 0.27% higher and `alpha` moved from 0.306 to 0.312. The window's current is a mean over the solver's time points rather than over time, so a different step grid moves it. The windows keep the direct solution, and only the noise deck, which runs no transient, goes straight to gmin stepping.
+
+## Loop bench run time
+
+- **Divider delay averaged across a ring period.** At tt the divided clock rises about 197.5 ps after a rising ring edge, within 3 ps of the next one, so the delay modulo a ring period came out near 197 ps for one pulse and near 0 ps for another. The plain mean of the locating run's two pulses gave 98.9 ps in the loop bench's tt run of commit f6d7fc2, where the run of the commit before it had given 197.2 ps. The delay is now averaged as a phase of the ring's period.
+- **Settling run stopped at a 20 ps cap.** ngspice's least time step is 1e-11 of the step cap, and with a 20 ps cap the settling run stopped at 0.18 ns, at the logic's boot, with a step of 2.5e-23 s. The settling run steps at up to 15 ps.
