@@ -291,3 +291,73 @@ The RTL was read against the plan's control logic once the sequencer, accumulato
      - medium
      - The window that declares lock must also count 63 to 65 divided edges. Two such windows in a row with the count off restart the search, and one alone is ignored, because it can follow a preset start.
      - ``false_lock``, and the logic bench's false-lock check in every case.
+
+Review of the third landing
+---------------------------
+
+The landed logic, model and netlists were read again once the loop locked through the logic at every corner. Each case below was shown by a short scratch run around the typical plant or by a bench at one corner, and the status column gives where the case stands after the repair. A row that the repair shows missed is on the pending list with its figure and is not attempted again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A ring drift of 15% over 50 µs in ``LOCKED`` kept ``lock`` high for 40 µs while the phase error grew to 1.53 ns, because lock was judged on the divided-clock count and the rails alone.
+     - high
+     - Lock is left after ``4 << STEP`` windows in a row whose signs all point one way (16 at the 1/32 LSB step), and ``LOCKED`` uses the 64 to 959 rail margin of ``ACQUIRE``.
+     - Logic bench ``drift_15`` (``lol`` 3.48 µs into the ramp, at +54 ps), ``frequency_step_0.5`` and ``temperature_drift`` (lock kept), and the repairs testbench's ``lock_loss``. On the earlier RTL ``drift_15`` kept lock to 46.7 µs at +1532 ps.
+   * - T2
+     - A stopped reference left ``lock`` high, and stops of 256 to 1024 cycles raised no ``lol``, because the 8-bit divided-clock count aliased them to 64.
+     - high
+     - A watchdog on the divided clock reads a 3-bit Gray count of the reference through two flops. Eight divided edges without a step clear ``lock`` and set ``lol`` by the 12th divided edge of a stop, without a reference edge, and a window that spans a stop counts as an error.
+     - Logic bench ``reference_stop_256`` to ``reference_stop_1024``, each checked from the 12th divided edge of the stop, and the repairs testbench's ``reference_watchdog``. The search count does not yet treat a window that spans a stop as an error.
+   * - T3
+     - A ratio write five cycles into a preset ``BIAS`` left ``ACQUIRE`` in the preset band for 10 µs at about ±1.4 ns, with ``lock``, ``lol`` and ``cal_fail`` all low.
+     - high
+     - A ratio write in ``BIAS`` clears ``preset``. ``ACQUIRE`` is limited to 1023 reference cycles, after which it goes to ``SEARCH`` and on the second expiry to ``FAIL`` with ``cal_fail``.
+     - Logic bench ``preset_write_18``, ``preset_write_14`` and ``wrong_band_preset``, and the repairs testbench's ``acquire_limit`` (two expiries). The longest ``ACQUIRE`` of a cold start at ss was 360 cycles (model bench at ss on the repaired RTL).
+   * - T4
+     - ``lock``, ``cp_en``, ``bias_en`` and ``bias_fast`` were decoded from the 3-bit state in combinational logic, so a state change could glitch them.
+     - medium
+     - The sequencer computes its next state, and ``seg``, ``trim``, ``cp_en``, ``bias_en``, ``bias_fast`` and ``lock`` are flops. ``lock`` has an asynchronous clear from the watchdog, and ``lol`` an asynchronous load. The read port ``rdata`` and ``ratio`` (a choice between two flops that hold the same value when it changes) are left out of the check, and the reason is given in ``doc/registers.md``.
+     - ``tests/reset/check_outputs.py`` in the reset bench, which fails on ``tests/faults/lock_combinational.patch`` applied to a copy (``tests/test_rtl.py``).
+   * - T5
+     - The model took its limit cycle from its own drawn DAC (1.06 LSB), while the ``dac`` bench finds 29.0, 38.4 and 21.3 LSB steps over its 30 seeds, so the jitter rows were met only without mismatch.
+     - high
+     - The model bench composes the DAC over the same 30 seeds with the ``dac`` bench's code, places the worst seed's largest step within codes 64 to 959 at each ratio's lock code, runs the cycle-by-cycle loop there, and adds the limit cycle's tones within 100 kHz to 100 MHz to the random jitter. The sign's gain comes from the flop's input moving between edges.
+     - ``rj_4g0625_ps`` and ``rj_7g5_ps`` with ``rj_noise_*_ps``, ``rj_limit_cycle_*_ps`` and ``limit_cycle_pp_ps``. Model bench runs of commit 7eb8985 gave 28.9, 40.5 and 20.1 ps at 4.0625 GHz at tt, ss and ff, so both jitter rows are missed and pending, with the ``dac_step`` row as their cause.
+   * - T6
+     - The ``vctl`` pole and the pump ratio were measured at band 8, code 460 and reused at codes 64 and 959, where the pole differs by 30%, and the detector's knee was a constant of 25 ps.
+     - medium
+     - The pole scales with the conductance of ``vctl`` from an operating point at each code that the rows use, and the pump ratio is read at each band's trim. The knee is fitted to the detector sweep that the model bench runs.
+     - ``model_pole_mhz_code64``, ``_code460`` and ``_code959`` (83.1, 100.4 and 117.1 MHz at tt, model bench run of commit a40927b) and ``detector_knee_ps`` (92.8 ps at tt in the same run), with tests in ``tests/test_modelbench.py``.
+   * - T7
+     - The jitter left out the divider, the detector's delay to the pump switches and the output buffer.
+     - medium
+     - Each is found from ``.noise`` at its switching points over the slope there, and the buffer is added outside the loop. The reference is the customer's input and is left out.
+     - The model bench prints each source (divider 0.32, detector 0.30 and buffer 0.02 ps at 4.0625 GHz at tt, run of commit a40927b). The estimate was 0.9 to 2.5 times a charge-kick run on the path's nets, and the detector's fire nets are left out.
+   * - T8
+     - Nothing in the pump or detector carried mismatch, although the loop gain rests on I_cp/I_ctl through mirror pairs and the zero-error balance on a 14/15 fin ratio.
+     - high
+     - ``weft/matching.py`` runs the drawn pump and 30 seeded copies, every device split into one-fin devices, in one ngspice run at every corner inside the model bench. The bandwidth rows take the lowest and highest seed's pump ratio at their ends, and the model's spur is printed at the worst seed's net charge.
+     - At tt (model bench run of commit 52ad0d6): pump ratio sigma 6.4%, lowest seed 0.87 and highest 1.09 of drawn, up/down match sigma 9.2%, zero-error charge sigma 0.071 fC with the worst -0.176 fC, ``ref_spur_worst_seed_dbc`` -51.1 dBc, and ``bw_min_mhz`` 10.24 and ``bw_max_mhz`` 27.53, both missed and pending.
+   * - T9
+     - ``pfdcp`` sampled 25, 100, 500 and 1500 ps only.
+     - low
+     - Points at 40, 60, 150, 250 and 350 ps of each sign, 31 in all.
+     - ``pfdcp_points``. The added points showed that the far run's points read its own history: each point alone reads within 2.2% of K, but +40 ps read 0.886 in the sweep. The note in ``doc/failures.md`` gives the state of that repair.
+   * - T10
+     - The detector's output comments named the wrong pump inputs, the model bench's docstring said two-fin switches, the bias's ``vbn`` leg drew current and drove nothing, the ``pfdcp`` drivers had no junction areas, and the README's pole row did not say which pole.
+     - low
+     - Comments and docstring corrected, the ``vbn`` leg and port removed from the bias and every deck (3.1 µA less at tt), junction areas on the drivers, and the README says that its pole row is the ``vco`` bench's fit, beside the poles that the model uses.
+     - ``tests/test_bias_ports.py`` (every instance of the bias has its four ports).
+   * - T11
+     - A quiet whole CI run took 81 wall and 520 CPU minutes on 8 cores.
+     - high
+     - Each bench prints its CPU minutes, and ``.ci/run`` prints its wall and CPU minutes. The loop's transistor runs use trapezoidal steps to 4 ps and its settling run a 15 ps cap, the startup bench a 100 ps cap and one probe less, and the benches keep only the vectors they read.
+     - Not met. The figures of the final CI run are in the README, and the ``bench-time`` row on the pending list gives them.
