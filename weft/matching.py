@@ -26,9 +26,12 @@ FINS = re.compile(r"\bnfin=(\d+)\b", re.I)
 # 0.007 fC against a run with one, and nothing but the idle current reached vctl from 0.2 ns
 # after the edge to 1.4 ns. So the window ends there, and the idle current stands for the rest
 # of the reference period.
+# The edge comes 20 ps after the start, since nothing moves before it. Against the edge at
+# 0.1 ns and a 0.32 ns window, all 30 seeds at tt (vctl 0.4044 V) gave every charge figure
+# within 2e-6 fC and the same worst seed, and the transient took 232 CPU seconds, not 387.
 EDGE_S = 20e-12
-RISE_S = 0.1e-9
-WINDOW_S = 0.32e-9
+RISE_S = 0.02e-9
+WINDOW_S = 0.24e-9
 PERIOD_S = 3.2e-9
 
 # Time step of the zero-error run
