@@ -28,7 +28,7 @@ FINS = re.compile(r"\bnfin=(\d+)\b", re.I)
 # of the reference period.
 # The edge comes 20 ps after the start, since nothing moves before it. Against the edge at
 # 0.1 ns and a 0.32 ns window, all 30 seeds at tt (vctl 0.4044 V) gave every charge figure
-# within 2e-6 fC and the same worst seed, and the transient took 232 CPU seconds, not 387.
+# within 2e-6 fC and the same worst seed, and ngspice timed the transient at 232 s, not 387.
 EDGE_S = 20e-12
 RISE_S = 0.02e-9
 WINDOW_S = 0.24e-9
