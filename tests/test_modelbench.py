@@ -770,3 +770,20 @@ def test_run_dac_seeds_takes_the_drawn_dac_as_its_lsb(monkeypatch, tmp_path):
     found = mb.run_dac_seeds(FakeCorner(), tmp_path)
     assert found == {"dac_seed_step_lsb": pytest.approx(6.0), "dac_seed": 2,
                      "dac_seed_code": 700}
+
+
+@pytest.mark.parametrize("f_hz, caps", [(4.9e9, [2.6e-12]), (9e9, [2.6e-12, 1.8e-12]),
+                                        (12e9, [2.6e-12, 1 / (50 * 12e9)])])
+def test_pole_run_reruns_at_its_own_step_cap(monkeypatch, tmp_path, f_hz, caps):
+    used = []
+
+    def fake_run(deck, folder, retries, read):
+        text = Path(deck).read_text()
+        used.append(float(text.split("tran 1p ")[1].split()[2]))
+        return mb.Sweep(460, {8: f_hz}, {8: 0.4}, {8: 23e-6}, 0.48, 1.6e-9)
+
+    monkeypatch.setattr(mb.spice, "run_with_retries", fake_run)
+    pole = mb.run_pole(FakeSpiceCorner(), tmp_path)
+    print(f"pole run at {f_hz / 1e9:g} GHz used caps {used}")
+    assert used == pytest.approx(caps, rel=1e-3)
+    assert pole.f_hz[8] == f_hz

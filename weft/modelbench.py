@@ -39,6 +39,11 @@ NEIGHBOURS = 1
 # other runs take theirs from the centre code's frequencies, with code 959 at about 1.1 times.
 CENTRE_MAX_STEP_S = 1.8e-12
 MAX_STEP_S = 2e-12
+# The pole run's one band runs first at POLE_MAX_STEP_S and again at the cap of its own
+# frequency if that gives fewer than LEAST_STEPS_PER_CYCLE steps a period. Against 1.8 ps at
+# tt, 2.6 ps moved tau from 1.58590 to 1.58602 ns and band 8 from 4.88834 to 4.88711 GHz,
+# and the run took 0.99 CPU minutes, not 1.30.
+POLE_MAX_STEP_S = 2.6e-12
 FASTEST_SHARE = 1.15
 STEPS_PER_CYCLE = 55
 
@@ -841,13 +846,20 @@ def run_pole(corner, folder, code=CENTRE_CODE, band=BANDS // 2):
     """
     folder = spice.prepare(folder)
     windows = band_schedule([band])
-    deck = sweep_deck(corner, code, windows, folder / "sweep.sp", code - POLE_STEP_LSB,
-                      CENTRE_MAX_STEP_S)
-    print(f"  pole run at code {code}, band {band}: {windows[-1].stop_s * 1e9:.1f} ns",
-          flush=True)
-    return spice.run_with_retries(deck, folder, oscillator_retries(corner),
-                                  read=lambda log: read_sweep(folder / "sweep.txt", code,
-                                                              windows, step=True))
+
+    def run(cap):
+        deck = sweep_deck(corner, code, windows, folder / "sweep.sp", code - POLE_STEP_LSB, cap)
+        print(f"  pole run at code {code}, band {band}: {windows[-1].stop_s * 1e9:.1f} ns, "
+              f"step cap {cap * 1e12:.2f} ps", flush=True)
+        return spice.run_with_retries(deck, folder, oscillator_retries(corner),
+                                      read=lambda log: read_sweep(folder / "sweep.txt", code,
+                                                                  windows, step=True))
+
+    pole = run(POLE_MAX_STEP_S)
+    needed = 1 / (LEAST_STEPS_PER_CYCLE * pole.f_hz[band])
+    if needed < POLE_MAX_STEP_S:
+        pole = run(min(needed, CENTRE_MAX_STEP_S))
+    return pole
 
 
 def run_sweep(corner, folder, control, tau_s, bands=range(BANDS), centre=None):
