@@ -192,3 +192,7 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 
 - **Divider delay averaged across a ring period.** At tt the divided clock rises about 197.5 ps after a rising ring edge, within 3 ps of the next one, so the delay modulo a ring period came out near 197 ps for one pulse and near 0 ps for another. The plain mean of the locating run's two pulses gave 98.9 ps in the loop bench's tt run of commit f6d7fc2, where the run of the commit before it had given 197.2 ps. The delay is now averaged as a phase of the ring's period.
 - **Settling run stopped at a 20 ps cap.** ngspice's least time step is 1e-11 of the step cap, and with a 20 ps cap the settling run stopped at 0.18 ns, at the logic's boot, with a step of 2.5e-23 s. The settling run steps at up to 15 ps.
+
+## Merging this issue's branches
+
+- **Model bench start-up run without its probe.** Once the startup bench reused its probe's window at code 460, the model bench's start-up run, which has no probe, stopped at tt on the missing window file (model bench run of commit 00c2ad9 on a merged tree). The model bench now asks the start-up run for every window itself.
