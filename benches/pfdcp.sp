@@ -58,6 +58,20 @@ Xdac dac_off dac_off dac_off dac_off dac_off dac_on dac_on dac_on dac_on dac_on 
 + dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vbp vctl vdd_aux 0 dac
 Xring vctl n1 n2 n3 vdd_aux 0 ring
 
+* ring held still
+* Each stage's output carries 1 uF, so the ring rests at its operating point and loads vctl
+* with its diode, ripple capacitor and starving gates without oscillating. At the same 2 ps cap
+* the running ring cost 1.6 times the CPU time (a five-cycle run at tt, 91 s against 56 s).
+* Against the running ring in a whole sweep at tt, in the same order, charges of 0.15 fC and more
+* moved by at most 0.36%, and the smaller ones by at most 0.0006 fC. K moved from 0.022538 to
+* 0.022533 fC/ps, the gain error from 4.205% to 4.262%, slope_small_ratio from 0.90199 to
+* 0.90143 and off_charge_ratio from 0.00049871 to 0.0005049, and overlap_ps stayed at 27.7.
+* Steps of 5 ps or more moved the charges by up to 0.04 fC or stopped on a too-small step at a
+* clock edge, so the cap stays at 2 ps.
+Chold_n1 n1 0 1u
+Chold_n2 n2 0 1u
+Chold_n3 n3 0 1u
+
 * wire loads
 Cw_ref ref 0 {cwire*cfac}
 Cw_fb fb 0 {cwire*cfac}

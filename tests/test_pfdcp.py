@@ -229,6 +229,58 @@ def test_pump_off_cycles_come_last():
     assert not far[first_off].measured
 
 
+def test_far_points_go_in_pairs_known_answer():
+    print("order of the far run")
+    far = dict(pfdcp.runs(pfdcp.sweep_points()))["far"]
+    on = [(round(c.dt * 1e12), round(c.high * 1e12), c.measured) for c in far if c.pump_on]
+    pairs = []
+    for ps in (40, 60, 100, 150, 250, 350, 500):
+        pairs += [(-ps, 1600, True), (ps, 1600, True)]
+    assert on == ([(0, 1600, False)] + pairs + [(0, 1600, False), (-1500, 1600, True),
+                  (1500, 1600, True), (0, 1600, False), (-1500, 1200, True)])
+
+
+def test_far_points_start_from_a_returned_charge():
+    print("history of each far point")
+    far = dict(pfdcp.runs(pfdcp.sweep_points()))["far"]
+    for k, cycle in enumerate(far):
+        if not (cycle.measured and cycle.pump_on):
+            continue
+        before = [c.dt for c in far[:k] if c.pump_on]
+        if cycle.dt > 0:
+            assert far[k - 1].dt == pytest.approx(-cycle.dt, abs=1e-18)
+            assert sum(before[:-1]) == pytest.approx(0, abs=1e-18)
+        else:
+            assert sum(before) == pytest.approx(0, abs=1e-18)
+            assert all(abs(dt) <= abs(cycle.dt) * (1 + 1e-9) for dt in before)
+
+
+def test_far_order_puts_in_a_rest_cycle_where_the_clocks_meet():
+    print("rest cycle between pairs too close for the divided clock")
+    points = [(-0.5e-9, pfdcp.NOMINAL_HIGH_S, 1), (0.5e-9, pfdcp.NOMINAL_HIGH_S, 1),
+              (-1.5e-9, pfdcp.NOMINAL_HIGH_S, 1), (1.5e-9, pfdcp.NOMINAL_HIGH_S, 1),
+              (0.0, pfdcp.NOMINAL_HIGH_S, 1)]
+    far = dict(pfdcp.runs(points))["far"]
+    assert [(round(c.dt * 1e12), c.measured) for c in far] == [
+        (0, False), (-500, True), (500, True), (0, False), (-1500, True), (1500, True)]
+    assert not pfdcp.fits([pfdcp.Cycle(0.0, measured=False), pfdcp.Cycle(0.5e-9),
+                           pfdcp.Cycle(-1.5e-9)])
+
+
+def test_bench_holds_the_ring_still():
+    print("ring nodes held in the bench template")
+    deck = pfdcp.TEMPLATE.read_text()
+    nodes = re.search(r"^Xring vctl (\S+) (\S+) (\S+) vdd_aux 0 ring$", deck, re.M).groups()
+    for node in nodes:
+        held = re.search(rf"^C\S+ {node} 0 (\S+)$", deck, re.M)
+        assert held and spice_value(held.group(1)) >= 1e-6
+
+
+def spice_value(text):
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
 @pytest.mark.parametrize("name", ["near", "far"])
 def test_schedule_known_answer(name):
     print(f"windows of run {name}")

@@ -72,27 +72,50 @@ def sweep_points():
             + [(dt, NOMINAL_HIGH_S, 0) for dt in OFF_S])
 
 
+def fits(cycles):
+    """Whether a run's cycles keep their clocks and windows apart."""
+    try:
+        schedule(cycles)
+    except WaveError:
+        return False
+    return True
+
+
 def runs(points, near_only=False):
     """Split the points into runs of consecutive cycles, each run one ngspice deck.
 
-    The points within NEAR_SPAN_S form one run and the rest another, each in rising order of
-    phase error behind one cycle that is not measured. A large pulse moves vctl by tens of mV,
-    and the pump's sense filter holds a share of that for tens of ns, so the small points never
-    follow one. The rising order keeps each divided-clock edge after the last one's fall. The
-    pump-off cycles come last, behind one more cycle that is not measured, in which the enable
-    falls.
+    The points within NEAR_SPAN_S form one run in rising order of phase error, behind one cycle
+    that is not measured. A large pulse moves vctl by tens of mV, and the pump's sense filter
+    holds a share of that for tens of ns, so the small points never follow one.
+
+    The far points go in pairs of equal size, the negative one first, in rising order of size,
+    so each point follows a pulse no larger than its own and the charge of the run returns to
+    near zero after every pair. A cycle that is not measured, at zero phase error, is put in
+    where a pair's divided-clock edge would come before the last one's fall. The pump-off cycles
+    come last, behind one more cycle that is not measured, in which the enable falls.
     """
     near = sorted((p for p in points if p[2] == 1 and abs(p[0]) <= NEAR_SPAN_S * (1 + 1e-9)),
                   key=lambda p: p[0])
-    far_on = sorted((p for p in points if p[2] == 1 and abs(p[0]) > NEAR_SPAN_S * (1 + 1e-9)),
-                    key=lambda p: (p[0], p[1]))
+    far_on = [p for p in points if p[2] == 1 and abs(p[0]) > NEAR_SPAN_S * (1 + 1e-9)]
     far_off = sorted((p for p in points if p[2] == 0), key=lambda p: p[0])
     if not near:
         raise WaveError("no point within the near span")
     result = [("near", [Cycle(0.0, measured=False)] + [Cycle(*p) for p in near])]
     if near_only:
         return result
-    far = [Cycle(0.0, measured=False)] + [Cycle(*p) for p in far_on]
+
+    # Pair the far points
+    nominal = [p for p in far_on if p[1] == NOMINAL_HIGH_S]
+    others = sorted((p for p in far_on if p[1] != NOMINAL_HIGH_S), key=lambda p: (abs(p[0]), p[0]))
+    order = sorted(nominal, key=lambda p: (abs(p[0]), p[0])) + others
+    far = [Cycle(0.0, measured=False)]
+    for point in order:
+        cycle = Cycle(*point)
+        if not fits(far + [cycle]):
+            far.append(Cycle(0.0, measured=False))
+        far.append(cycle)
+
+    # Turn the pump off
     if far_off:
         far += [Cycle(0.3e-9, pump_on=0, measured=False)]
         far += [Cycle(*p) for p in far_off]
