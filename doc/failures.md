@@ -152,7 +152,7 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 
 ## Detector and pump matching and linearity points
 
-- **Linearity points that read the sweep's history.** With points added at 40, 60, 150, 250 and 350 ps of each sign, the worst point of the pfdcp sweep at tt is +40 ps at 0.886 of K (gain error 11.4%, pfdcp run of branch h14_match). Each point run alone behind the unmeasured lead cycle reads within 2.2% of the same K: 0.999 at +40 ps, 1.022 at +100 ps, 0.990 at -40 ps and 1.012 at -100 ps, against 0.886, 0.940, 0.921 and 0.917 in the sweep. The far run steps from -1500 to +1500 ps in one record, so each positive point follows the down pulses of the points before it, and the pump's 20 ns sense filter still holds the lowered vctl. The 0.929 at +100 ps of the earlier sweep is most likely the same effect. Not fixed. A far run in which each point starts from a settled vctl (signs in turn, or unmeasured cycles that return the charge) is the next change.
+- **Linearity points that read the sweep's history.** With points added at 40, 60, 150, 250 and 350 ps of each sign, the worst point of the pfdcp sweep at tt is +40 ps at 0.886 of K (gain error 11.4%, pfdcp run of branch h14_match). Each point run alone behind the unmeasured lead cycle reads within 2.2% of the same K: 0.999 at +40 ps, 1.022 at +100 ps, 0.990 at -40 ps and 1.012 at -100 ps, against 0.886, 0.940, 0.921 and 0.917 in the sweep. The far run steps from -1500 to +1500 ps in one record, so each positive point follows the down pulses of the points before it, and the pump's 20 ns sense filter still holds the lowered vctl. The 0.929 at +100 ps of the earlier sweep is most likely the same effect. The far run now takes its points in pairs of equal size, the negative one first and the sizes rising, with a cycle at zero phase error put in where the divided clock would rise before its fall. Each point then follows pulses whose charge sums to zero and none larger than its own. In the pfdcp bench at tt (branch h14_pfdtime, ring held still), +40 ps reads 1.002 of K, every far point lies within 0.994 to 1.024 of K, and the gain error fell from 11.4% to 4.3%. The worst point is now +25 ps at 0.957, in the near run, which keeps its rising order.
 - **Seeded detector copies without an operating point.** A deck of six seeded detector and pump copies found no operating point with the detector's rest state given only as `.nodeset` guesses, since gmin and source stepping failed with both solvers. The matching deck now holds each detector's six state nodes at rest with `.ic` while the operating point is solved.
 
 ## Model jitter at the worst DAC seed
@@ -183,3 +183,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Pump batch that read a vector of an earlier plot.** The first batched pump deck kept each idle current in a vector, which the next operating point's new plot could not see, so no pump current was read. The idle current now passes through a string variable, as in the presets' pump deck.
 - **Edge sensitivity of nets off the path.** Taking every net of the detector that crosses mid-rail within its window, 1/(C dv/dt) gave the arm and fire nets up to 250 ps/fC over transitions of 36 to 74 ps, and the detector's white timing noise came to 2.55 ps an edge. A kick run at tt (0.02 fC into one net a period) moved the pump's pulses by under 1 ps/fC for the arm and dump-gate nets and by 9 ps/fC for the fire nets, and gave 0.45 ps an edge over all 42 crossings. Only the path's nets count now, which gives 0.70 ps an edge. On those nets 1/(C dv/dt) was 0.9 to 2.5 times the kicked sensitivity, about 1.5 times on most, so the figure errs high, and the fire nets' share is left out.
 - **Kicks too slow for the bench.** One kick a period cost 7 CPU minutes for the detector at a 3.2 ns period and would have cost more for the divider, whose transient takes about 4 CPU s a ns. The sensitivities now come from each net's capacitance and slope. With the operating points started in gmin stepping, the three blocks and the code points took 1.5 CPU minutes of the 22.8 that the whole bench took in the run of a40927b at tt on a shared machine, where the parts that were there before took 21.3 against the bench's 15-minute budget. Not fixed.
+- **Detector and pump sweep at larger steps.** With the ring held still, the sweep's step cap was raised from 2 ps to 5, 10, 20 and 100 ps in a five-cycle run at tt. At 5 ps the charges moved by up to 0.04 fC (the -5 ps point by half its charge), and at 10 ps and more the run stopped on a too-small step at a clock edge (node `ref`). The cap stays at 2 ps, and the time was cut by holding the ring still instead.
