@@ -152,7 +152,7 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 
 ## Detector and pump matching and linearity points
 
-- **Linearity points that read the sweep's history.** With points added at 40, 60, 150, 250 and 350 ps of each sign, the worst point of the pfdcp sweep at tt is +40 ps at 0.886 of K (gain error 11.4%, pfdcp run of branch h14_match). Each point run alone behind the unmeasured lead cycle reads within 2.2% of the same K: 0.999 at +40 ps, 1.022 at +100 ps, 0.990 at -40 ps and 1.012 at -100 ps, against 0.886, 0.940, 0.921 and 0.917 in the sweep. The far run steps from -1500 to +1500 ps in one record, so each positive point follows the down pulses of the points before it, and the pump's 20 ns sense filter still holds the lowered vctl. The 0.929 at +100 ps of the earlier sweep is most likely the same effect. Not fixed. A far run in which each point starts from a settled vctl (signs in turn, or unmeasured cycles that return the charge) is the next change.
+- **Linearity points that read the sweep's history.** With points added at 40, 60, 150, 250 and 350 ps of each sign, the worst point of the pfdcp sweep at tt is +40 ps at 0.886 of K (gain error 11.4%, pfdcp run of branch h14_match). Each point run alone behind the unmeasured lead cycle reads within 2.2% of the same K: 0.999 at +40 ps, 1.022 at +100 ps, 0.990 at -40 ps and 1.012 at -100 ps, against 0.886, 0.940, 0.921 and 0.917 in the sweep. The far run steps from -1500 to +1500 ps in one record, so each positive point follows the down pulses of the points before it, and the pump's 20 ns sense filter still holds the lowered vctl. The 0.929 at +100 ps of the earlier sweep is most likely the same effect. The far run now takes its points in pairs of equal size, the negative one first and the sizes rising, with a cycle at zero phase error put in where the divided clock would rise before its fall. Each point then follows pulses whose charge sums to zero and none larger than its own. In the pfdcp bench at tt (branch h14_pfdtime, ring held still), +40 ps reads 1.002 of K, every far point lies within 0.994 to 1.024 of K, and the gain error fell from 11.4% to 4.3%. The worst point is now +25 ps at 0.957, in the near run, which keeps its rising order.
 - **Seeded detector copies without an operating point.** A deck of six seeded detector and pump copies found no operating point with the detector's rest state given only as `.nodeset` guesses, since gmin and source stepping failed with both solvers. The matching deck now holds each detector's six state nodes at rest with `.ic` while the operating point is solved.
 
 ## Model jitter at the worst DAC seed
@@ -195,4 +195,6 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 
 ## Merging this issue's branches
 
-- **Model bench start-up run without its probe.** Once the startup bench reused its probe's window at code 460, the model bench's start-up run, which has no probe, stopped at tt on the missing window file (model bench run of commit 00c2ad9 on a merged tree). The model bench now asks the start-up run for every window itself.
+- **Model bench start-up run without its probe.** Once the startup bench reused its probe's window at code 460, the model bench's start-up run, which has no probe, stopped at tt on the missing window file (model bench run of commit 895eb8f). The model bench now asks the start-up run for every window itself.
+
+- **Detector and pump sweep at larger steps.** With the ring held still, the sweep's step cap was raised from 2 ps to 5, 10, 20 and 100 ps in a five-cycle run at tt. At 5 ps the charges moved by up to 0.04 fC (the -5 ps point by half its charge), and at 10 ps and more the run stopped on a too-small step at a clock edge (node `ref`). The cap stays at 2 ps, and the time was cut by holding the ring still instead.
