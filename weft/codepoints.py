@@ -84,10 +84,7 @@ def pump_ratio_deck(corner, levels, trims, path):
     lines += decks.level(decks.trim_bits(0))
     lines += [
         f"Vvctl vctl 0 {levels[0]:.6f}",
-        "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
-        "Vcp_en cp_en 0 {vdd}",
-        "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl_cp vdd 0 cp",
-        "Vcp vctl_cp vctl 0",
+        *decks.held_pump(),
         ".control",
         "set noaskquit",
         "set numdgt=10",

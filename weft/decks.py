@@ -177,3 +177,28 @@ def reference(first_edge_s, period_s=3.2e-9, node="ref_a", step=None):
             f"{stop:.4e} {{-vdd}} {stop + 20e-12:.4e} 0)",
             f"Xref_inv 0 vdd ref_src {node} {INVERTER}",
             f"Cw_ref {node} 0 {{cwire*cfac}}"]
+
+
+def held_pump():
+    """The pump with both sides off and enabled, its output into vctl through a current probe."""
+    return ["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+            "Vcp_en cp_en 0 {vdd}"] + pump_into_vctl()
+
+
+def pump_into_vctl():
+    """The pump's instance, its output into vctl through the current probe vcp."""
+    return ["Xcp up upb dn dnb cp_en " + " ".join(TRIM) + " vctl_cp vdd 0 cp",
+            "Vcp vctl_cp vctl 0"]
+
+
+def detector_and_pump():
+    """The clocks through kit inverters into the detector, the retiming flop and the pump, as
+    in the loop, with each clock line's wire load."""
+    return [f"Xref_inv 0 vdd ref_src ref {INVERTER}",
+            f"Xfb_inv 0 vdd fb_src fb {INVERTER}",
+            "Cw_ref ref 0 {cwire*cfac}",
+            "Cw_fb fb 0 {cwire*cfac}",
+            "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+            "Xbbpd ref fb early vdd 0 bbpd",
+            f"Xgate_early 0 vdd early gate_early {INVERTER}",
+            "Cw_early early 0 {cwire*cfac}"] + pump_into_vctl()

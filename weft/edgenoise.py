@@ -156,16 +156,7 @@ def detector_block(corner, vctl_v):
         f"{high:.4e} {period:.4e})",
         f"Vfb fb_src 0 pulse({vdd:.4f} 0 0.5n {CLOCK_EDGE_S:.3e} {CLOCK_EDGE_S:.3e} "
         f"{high:.4e} {period:.4e})",
-        f"Xref_inv 0 vdd ref_src ref {decks.INVERTER}",
-        f"Xfb_inv 0 vdd fb_src fb {decks.INVERTER}",
-        "Cw_ref ref 0 {cwire*cfac}",
-        "Cw_fb fb 0 {cwire*cfac}",
-        "Xpfd ref fb up upb dn dnb vdd 0 pfd",
-        "Xbbpd ref fb early vdd 0 bbpd",
-        f"Xgate_early 0 vdd early gate_early {decks.INVERTER}",
-        "Cw_early early 0 {cwire*cfac}",
-        "Xcp up upb dn dnb cp_en " + " ".join(decks.TRIM) + " vctl_cp vdd 0 cp",
-        "Vcp vctl_cp vctl 0",
+        *decks.detector_and_pump(),
     ]
     ports = {name: name for name in ("up", "upb", "dn", "dnb")}
     nets = cell_nets("pfd", {"ref": None, "fb": None, "vdd": None, "vss": None, **ports}, "xpfd")
