@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from weft import codepoints, edgenoise
+from weft import codepoints, edgenoise, pfdcp
 from weft.wave import WaveError
 
 K_A = 22e-6
@@ -13,19 +13,26 @@ K_A = 22e-6
 
 # Detector knee
 
-def charge_rows(knee_ps, slope_small=0.8, zero_c=5e-18, sizes_ps=(1, 2, 4, 5, 8, 10, 25, 100, 500,
-                                                                     1500)):
+def charge_rows(knee_ps, slope_small=0.8, zero_c=5e-18,
+                sizes_ps=pfdcp.SMALL_PS + pfdcp.LARGE_PS):
     dt_ps = np.array(sorted([0.0] + [s for s in sizes_ps] + [-s for s in sizes_ps]))
     charge = codepoints.detector_curve_ps(dt_ps, slope_small, knee_ps) * 1e-12 * K_A + zero_c
     return dt_ps * 1e-12, charge
 
 
-@pytest.mark.parametrize("knee_ps", [12.0, 40.0, 93.0])
+@pytest.mark.parametrize("knee_ps", [6.0, 12.0, 40.0])
 def test_knee_known_answer(knee_ps):
     dt, charge = charge_rows(knee_ps)
     found = codepoints.detector_knee_ps(dt, charge, K_A, 0.8)
     print(f"knee {knee_ps} ps found at {found} ps")
     assert found == pytest.approx(knee_ps, abs=0.1)
+
+
+def test_knee_beyond_the_span_fails():
+    print(f"knee 93 ps against a span of {codepoints.KNEE_SPAN_S * 1e12:g} ps")
+    dt, charge = charge_rows(93.0)
+    with pytest.raises(WaveError, match="end of its span"):
+        codepoints.detector_knee_ps(dt, charge, K_A, 0.8)
 
 
 def test_knee_of_a_slope_above_one():

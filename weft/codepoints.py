@@ -12,7 +12,11 @@ CONDUCTANCE_HZ = 1e3
 # Knee fit of the detector's charge
 # The fit takes the whole sweep, since at tt the charge kept its small-error slope out to
 # 100 ps, and a span of 100 ps put the knee at the span's end.
-KNEE_SPAN_S = pfdcp.LINEAR_HIGH_S
+# Fit the knee within 60 ps, where the pulses' overlap sets the curve
+# Over the whole 1.5 ns the large points' 2% ripple is 30 ps against a knee's offset of about
+# 1 ps, and with the sweep's far points paired the fit ran to 0 ps at tt. Spans of 40, 60
+# and 100 ps gave 6.3, 5.1 and 3.8 ps on the same sweep.
+KNEE_SPAN_S = 60e-12
 KNEE_GRID_S = 0.1e-12
 
 
