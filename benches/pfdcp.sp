@@ -96,6 +96,10 @@ Cw_n3 n3 0 {cwire*cfac}
 * state node and keeper form a latch with two solutions, and from no guess at all the operating
 * point at ss with the detector's gating slip (a planted fault) failed through gmin and source
 * stepping. The guesses name the rest state, which the operating point then finds.
+* Without the bias's vbn leg the operating point at ss went to nan through gmin and source
+* stepping. A guess of vbp at 0.6 of the supply, the 0.40 V that the bias with that leg solved at
+* ss, lets it converge.
+.nodeset v(vbp)={0.6*vdd}
 .nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.up_s)={vdd} v(xpfd.dn_s)={vdd} v(xpfd.up_x)={vdd} v(xpfd.dn_x)={vdd}
 
 .control

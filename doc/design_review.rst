@@ -334,8 +334,8 @@ The landed logic, model and netlists were read again once the loop locked throug
    * - T6
      - The ``vctl`` pole and the pump ratio were measured at band 8, code 460 and reused at codes 64 and 959, where the pole differs by 30%, and the detector's knee was a constant of 25 ps.
      - medium
-     - The pole scales with the conductance of ``vctl`` from an operating point at each code that the rows use, and the pump ratio is read at each band's trim. The knee is fitted to the detector sweep that the model bench runs.
-     - ``model_pole_mhz_code64``, ``_code460`` and ``_code959`` (83.1, 100.4 and 117.1 MHz at tt, model bench run of commit a40927b) and ``detector_knee_ps`` (92.8 ps at tt in the same run), with tests in ``tests/test_modelbench.py``.
+     - The pole scales with the conductance of ``vctl`` from an operating point at each code that the rows use, and the pump ratio is read at each band's trim. The knee is fitted within 60 ps of zero error to the detector sweep that the model bench runs.
+     - ``model_pole_mhz_code64``, ``_code460`` and ``_code959`` (83.1, 100.4 and 117.1 MHz at tt, model bench run of commit a40927b) and ``detector_knee_ps``, with tests in ``tests/test_modelbench.py`` and ``tests/test_model_bench_codes.py``. The knee read 92.8 ps at tt on the sweep before its far points were paired and about 5 ps after.
    * - T7
      - The jitter left out the divider, the detector's delay to the pump switches and the output buffer.
      - medium
@@ -350,11 +350,11 @@ The landed logic, model and netlists were read again once the loop locked throug
      - ``pfdcp`` sampled 25, 100, 500 and 1500 ps only.
      - low
      - Points at 40, 60, 150, 250 and 350 ps of each sign, 31 in all.
-     - ``pfdcp_points``. The added points showed that the far run's points read its own history: each point alone reads within 2.2% of K, but +40 ps read 0.886 in the sweep. The note in ``doc/failures.md`` gives the state of that repair.
+     - ``pfdcp_points`` (31). The added points showed that the far run's points read its own history: +40 ps read 0.886 of K in the sweep and 0.999 alone. The far points now run in pairs of equal size, the negative first, so each starts from a returned charge, and +40 ps reads 1.002 (pfdcp bench at tt on commit 816a31b). The ring is held still in the sweep, which moved no charge of 0.15 fC or more by over 0.36%.
    * - T10
      - The detector's output comments named the wrong pump inputs, the model bench's docstring said two-fin switches, the bias's ``vbn`` leg drew current and drove nothing, the ``pfdcp`` drivers had no junction areas, and the README's pole row did not say which pole.
      - low
-     - Comments and docstring corrected, the ``vbn`` leg and port removed from the bias and every deck (3.1 µA less at tt), junction areas on the drivers, and the README says that its pole row is the ``vco`` bench's fit, beside the poles that the model uses.
+     - Comments and docstring corrected, the ``vbn`` leg and port removed from the bias and every deck (3.1 µA less at tt, and the detector sweep's deck now guesses ``vbp`` so that its operating point solves at ss), junction areas on the drivers, and the README says that its pole row is the ``vco`` bench's fit, beside the poles that the model uses.
      - ``tests/test_bias_ports.py`` (every instance of the bias has its four ports).
    * - T11
      - A quiet whole CI run took 81 wall and 520 CPU minutes on 8 cores.

@@ -27,6 +27,10 @@ The loop is a hybrid. A reset-free detector drives a proportional charge pump in
 
 The figures below come from the CI run of 2026-12-22 on a clean clone of commit 36060e9 (`.ci/run` with an empty HOME on this 8-core machine), which took 37 minutes and whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failing row is on the pending list, and the planted detector and accumulator faults were both caught. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
 
+These tables predate the repairs of the third landing's review (the logic's lock, watchdog and acquisition limit, the DAC's worst seed in the jitter, the pump and detector matching, the per-code pole, the new jitter sources and the detector sweep's paired points), and no whole CI run of those repairs has finished yet. The figures that the repairs moved are given, each with the run that made it, in the review's table in `doc/design_review.rst` and in `signoff/pending`: the jitter rows are now missed at every corner with the worst DAC seed (28.9 ps at 4.0625 GHz at tt), and the bandwidth rows move out further with the pump ratio's end seeds.
+
+The `vctl_pole_mhz` row is the `vco` bench's fit in the running ring. The model uses the pole at each code from an operating point there, which it prints as `model_pole_mhz_code64`, `_code460` and `_code959` (83.1, 100.4 and 117.1 MHz at tt, model bench run of commit a40927b).
+
 | Bench | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | `vco` | `fmin_ghz` | 2.300 | 1.466 | 3.689 | at most 4.0 GHz |
@@ -149,7 +153,7 @@ Two commands do all the set-up on a fresh machine:
 | `make sim` | Builds the logic's co-simulation model and runs the closed loop at the typical corner, printing its figures |
 | `make test` | Runs the unit tests, then `signoff run signoff/pll.toml`, whole |
 
-`make build` makes the Python environment in `.venv` (numpy, scipy, python-control, matplotlib, pytest and cocotb 2 from `requirements.txt`) and compiles the control logic with Verilator for ngspice's `d_cosim`. The logic and model benches build their own Verilator model for cocotb in their run folders. `.ci/run` installs what is missing, runs `make test`, prints each bench run's wall minutes and any `cpu_minutes` figure the bench prints (the loop bench prints the CPU minutes of its simulations, and the line of a bench that prints none says so), and ends with its own wall and CPU minutes (CPU from bash's `times`).
+`make build` makes the Python environment in `.venv` (numpy, scipy, python-control, matplotlib, pytest and cocotb 2 from `requirements.txt`) and compiles the control logic with Verilator for ngspice's `d_cosim`. The logic and model benches build their own Verilator model for cocotb in their run folders. `.ci/run` installs what is missing, runs `make test`, prints each bench run's wall minutes and any `cpu_minutes` figure the bench prints (the line of a bench that prints none says so), and ends with its own wall and CPU minutes (CPU from bash's `times`).
 
 ## Layout of the repository
 
@@ -189,4 +193,4 @@ The bias line filter's resistor is shorted by a switch while the logic is in `RE
 
 In the CI run named under Results (37 minutes on 8 cores), each bench took these minutes a corner: 27 to 30 for `loop`, 12 to 13 for `model`, 18 to 19 for `div`, 6 to 7 for `vco`, 5 to 6 for `pfdcp`, 4 for `startup`, 1 for `dac` and under 1 for `logic` and `reset`, and the planted faults' reruns took 5 minutes after them. `div` and `pfdcp` are still over their budgets of 3 minutes, the loop at all three corners over its 25 minutes and `vco` over its 5, which `signoff/pending` records. `.ci/run` prints each bench's minutes at its end.
 
-The loop bench prints its simulations' CPU minutes as `cpu_minutes`. Run alone at tt with `signoff sim signoff/pll.toml loop --corner tt` on this machine while other engineers' runs loaded it, the bench of commit 1d1a86b took 32.3 CPU minutes and 32.6 wall minutes (settling run 9.8, transistor run 13.0), against 42.8 CPU minutes and 46.7 wall minutes for commit 6b7d5f6 (settling run 12.3, transistor run 26.6). At ss the bench of commit f6d7fc2 took 33.8 CPU minutes. These are over the loop's share of about 12 CPU minutes a corner.
+Every simulation bench but `dac` now prints its CPU minutes as `cpu_minutes`, and `.ci/run` lists them. Run alone at tt with `signoff sim signoff/pll.toml loop --corner tt` on this machine while other engineers' runs loaded it, the bench of commit 1d1a86b took 32.3 CPU minutes and 32.6 wall minutes (settling run 9.8, transistor run 13.0), against 42.8 CPU minutes and 46.7 wall minutes for commit 6b7d5f6 (settling run 12.3, transistor run 26.6). At ss the bench of commit f6d7fc2 took 33.8 CPU minutes. These are over the loop's share of about 12 CPU minutes a corner.
