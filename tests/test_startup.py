@@ -223,5 +223,5 @@ def test_enable_run_reads_the_probed_window(monkeypatch, tmp_path):
 
     monkeypatch.setattr(startup, "run_band", fake_run)
     with pytest.raises(WaveError):
-        startup.enable_run(SimpleNamespace(folder=tmp_path, vdd=0.7), 8)
+        startup.enable_run(SimpleNamespace(folder=tmp_path, vdd=0.7), 8, probed=(startup.CODE,))
     assert asked == [(396, 524)]

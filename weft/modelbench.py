@@ -1399,7 +1399,7 @@ def measure(corner, folder, trims, parts):
                                                                   / startup.TARGET_HZ)))
     with timed(parts, "startup"):
         enable = startup.enable_run(replace(corner, folder=folder / "startup"), startup_band,
-                                    STARTUP_STOP_S, probed=())
+                                    STARTUP_STOP_S)
     print(f"  bias start-up at band {startup_band}: ring within 1% of "
           f"{enable['f_final_ghz']:.4f} GHz {enable['settle_ns']:.1f} ns after enable", flush=True)
 

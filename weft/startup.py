@@ -370,12 +370,12 @@ def noise_figures(corner):
     return results
 
 
-def enable_run(corner, band, stop_s=STOP_S, probed=(CODE,)):
+def enable_run(corner, band, stop_s=STOP_S, probed=()):
     """Settling from enable at one band, with the ring's fit and the step at the opening.
 
-    The band's probe has already run the windows at the probed codes, and the deck runs
-    the others. A run stopped short of the filter's settling raises, because the ring is
-    then still more than 1% from its final frequency at the end.
+    A probe of the band may already have run the windows at the codes given as probed, and
+    the deck runs the others. A run stopped short of the filter's settling raises, because the
+    ring is then still more than 1% from its final frequency at the end.
     """
     if not stop_s > OPEN_S:
         raise WaveError(f"the start-up run must reach past the switch opening at {OPEN_S:g} s")
@@ -406,7 +406,7 @@ def enable_run(corner, band, stop_s=STOP_S, probed=(CODE,)):
 def figures(corner):
     band = pick_band(corner)
     print(f"start-up run and windows at band {band}", flush=True)
-    results = enable_run(corner, band)
+    results = enable_run(corner, band, probed=(CODE,))
 
     # filter at the corner's passive spread
     resistor, capacitor = filter_values(corner.netlist.read_text())
