@@ -200,3 +200,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Detector and pump sweep at larger steps.** With the ring held still, the sweep's step cap was raised from 2 ps to 5, 10, 20 and 100 ps in a five-cycle run at tt. At 5 ps the charges moved by up to 0.04 fC (the -5 ps point by half its charge), and at 10 ps and more the run stopped on a too-small step at a clock edge (node `ref`). The cap stays at 2 ps, and the time was cut by holding the ring still instead.
 - **Detector knee fitted over the whole sweep.** With the sweep's far points paired, the knee's least-squares fit over plus and minus 1.5 ns ran to 0 ps at tt and stopped the model bench (model bench run of commit 09c11d3), because the large points' 2% ripple, about 30 ps at 1.5 ns, outweighs the knee's offset of about 1 ps. The fit now spans plus and minus 60 ps, where it gave 5.1 ps on the same sweep.
 - **Detector sweep without an operating point at ss after the vbn leg went.** With the bias's `vbn` leg removed, the pfdcp deck's operating point at ss went to nan through gmin and source stepping, so the pfdcp bench and the model bench failed at ss (CI run of commit 8bf461c). The same deck with the old bias solved at once, with `vbp` at 0.40 V. A `.nodeset` of `vbp` at 0.6 of the supply now starts the solve there.
+- **Loop transistor run at ff without an operating point.** In the CI run of commit 8bf461c the loop's locating and transistor runs at ff stopped at their first timepoint three times each, with trapezoidal steps and with gear steps alike. The bench's fourth, built-in retry (n1 held high) solved both, and the loop locked (static phase error 5.14 ps, spur -63.9 dBc). The cause was not found. It came after the bias lost its `vbn` leg, as the detector sweep's failure at ss did, but that link was not tested.
