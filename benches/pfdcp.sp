@@ -21,13 +21,9 @@ Vfb_src fb_src 0 {vdd}
 Xdrive_ref ref_src ref vdd_drive 0 drive
 Xdrive_fb fb_src fb vdd_drive 0 drive
 
-* bias on
-Vbias_enb bias_enb 0 0
-Xdrive_bias_en bias_enb bias_en vdd_drive 0 drive
-
 * pump enable at trim 8
-* The pump has its own enable, as in the core, so a run with the pump off keeps the bias and the
-* DAC running and vctl where the band search leaves it. The sweep writes the enable's pattern.
+* The pump has its own enable, as in the core, so a run with the pump off keeps the DAC's current
+* flowing and vctl where the band search leaves it. The sweep writes the enable's pattern.
 Vcp_enb cp_enb 0 0
 Xdrive_cp_en cp_enb cp_en vdd_drive 0 drive
 Vtrimb0 trimb0 0 {vdd}
@@ -39,23 +35,34 @@ Xdrive_trim2 trimb2 trim2 vdd_drive 0 drive
 Vtrimb3 trimb3 0 0
 Xdrive_trim3 trimb3 trim3 vdd_drive 0 drive
 
-* DAC at code 512
-* Unary cells 1 to 16 steer and the binary bits are off. Two drivers hold the lines, because
-* with the lines on ideal sources the operating point failed through gmin and source stepping.
-Vdac_onb dac_onb 0 {vdd}
-Xdrive_dac_on dac_onb dac_on vdd_drive 0 drive
-Vdac_offb dac_offb 0 0
-Xdrive_dac_off dac_offb dac_off vdd_drive 0 drive
-
 * detector and pump
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb cp_en trim0 trim1 trim2 trim3 cp_out vdd 0 cp
 Vcharge cp_out vctl 0
 
-* control node load
+* DAC and bias at code 512
+* Unary cells 1 to 16 steer and the binary bits are off. Two drivers hold the lines, because
+* with the lines on ideal sources the operating point failed through gmin and source stepping.
+* The DAC's current reaches vctl through Vdac_out. Only the load run keeps this block, and each
+* charge run puts the block's equivalent at vctl in its place.
+* Without the bias's vbn leg the operating point at ss went to nan through gmin and source
+* stepping. A guess of vbp at 0.6 of the supply, the 0.40 V that the bias with that leg solved at
+* ss, lets it converge.
+Vbias_enb bias_enb 0 0
+Xdrive_bias_en bias_enb bias_en vdd_drive 0 drive
+Vdac_onb dac_onb 0 {vdd}
+Xdrive_dac_on dac_onb dac_on vdd_drive 0 drive
+Vdac_offb dac_offb 0 0
+Xdrive_dac_off dac_offb dac_off vdd_drive 0 drive
 Xbias bias_en vbp vdd_aux 0 bias
 Xdac dac_off dac_off dac_off dac_off dac_off dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on
-+ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vbp vctl vdd_aux 0 dac
++ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off vbp dac_out vdd_aux 0 dac
+Vdac_out dac_out vctl 0
+Cw_bias_en bias_en 0 {cwire*cfac}
+Cw_vbp vbp 0 {cwire*cfac}
+.nodeset v(vbp)={0.6*vdd}
+
+* control node load
 Xring vctl n1 n2 n3 vdd_aux 0 ring
 
 * ring held still
@@ -80,13 +87,11 @@ Cw_upb upb 0 {cwire*cfac}
 Cw_dn dn 0 {cwire*cfac}
 Cw_dnb dnb 0 {cwire*cfac}
 Cw_cp_en cp_en 0 {cwire*cfac}
-Cw_bias_en bias_en 0 {cwire*cfac}
 Cw_trim0 trim0 0 {cwire*cfac}
 Cw_trim1 trim1 0 {cwire*cfac}
 Cw_trim2 trim2 0 {cwire*cfac}
 Cw_trim3 trim3 0 {cwire*cfac}
 Cw_vctl vctl 0 {cwire*cfac}
-Cw_vbp vbp 0 {cwire*cfac}
 Cw_n1 n1 0 {cwire*cfac}
 Cw_n2 n2 0 {cwire*cfac}
 Cw_n3 n3 0 {cwire*cfac}
@@ -96,10 +101,6 @@ Cw_n3 n3 0 {cwire*cfac}
 * state node and keeper form a latch with two solutions, and from no guess at all the operating
 * point at ss with the detector's gating slip (a planted fault) failed through gmin and source
 * stepping. The guesses name the rest state, which the operating point then finds.
-* Without the bias's vbn leg the operating point at ss went to nan through gmin and source
-* stepping. A guess of vbp at 0.6 of the supply, the 0.40 V that the bias with that leg solved at
-* ss, lets it converge.
-.nodeset v(vbp)={0.6*vdd}
 .nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.up_s)={vdd} v(xpfd.dn_s)={vdd} v(xpfd.up_x)={vdd} v(xpfd.dn_x)={vdd}
 
 .control

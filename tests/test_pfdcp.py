@@ -13,6 +13,7 @@ K_C_PER_S = 11e-6
 SWEEP_S = np.array([-1.5e-9, -1e-9, -0.5e-9, -0.1e-9, -25e-12, -10e-12, -5e-12, -2e-12, -1e-12, 0.0,
                     1e-12, 2e-12, 5e-12, 10e-12, 25e-12, 0.1e-9, 0.5e-9, 1e-9, 1.5e-9])
 OFF_CHARGE_C = {1e-9: 0.2e-15, -1e-9: -0.5e-15}
+LOAD = (24.28e-6, 0.4096, 12.15e-6, 61e-15)
 
 
 def write_rows(path, rows, end_s=None):
@@ -165,6 +166,9 @@ def deck_cycles(text):
 def linear_log(deck, zero_charge_c=0.0, edges=(1.0e-9, 1.03e-9, 1.005e-9, 1.031e-9)):
     """Stand-in for ngspice: each window's charge from the phase error of its cycle."""
     text = deck.read_text()
+    if text.startswith("* DAC and bias equivalent"):
+        values = zip(("dac_a", "vctl_v", "dac_s", "dac_f"), LOAD)
+        return "\n".join([f"{key} = {value:.6e}" for key, value in values] + ["weft_run_complete"]) + "\n"
     name = re.search(r"run (\w+) of", text).group(1)
     plan = dict(pfdcp.runs(pfdcp.sweep_points()))[name]
     lines = []
@@ -310,7 +314,7 @@ def test_schedule_rejects_crowded_cycles():
 def test_run_deck_sets_the_clocks_and_windows():
     print("deck of the far run")
     cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["far"]
-    deck = pfdcp.run_deck(pfdcp.TEMPLATE.read_text(), "/h.spice", "/n.spice", "far", cycles, 0.7)
+    deck = pfdcp.run_deck(pfdcp.TEMPLATE.read_text(), "/h.spice", "/n.spice", "far", cycles, 0.7, LOAD)
     lines = deck.splitlines()
     assert lines[0].startswith("*")
     assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
@@ -343,7 +347,7 @@ def clock_rises(points):
 def test_run_deck_clock_edges_known_answer():
     print("clock edges of the near run")
     cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
-    deck = pfdcp.run_deck(pfdcp.TEMPLATE.read_text(), "/h", "/n", "near", cycles, 0.7, edges_at=9)
+    deck = pfdcp.run_deck(pfdcp.TEMPLATE.read_text(), "/h", "/n", "near", cycles, 0.7, LOAD, edges_at=9)
     lines = deck.splitlines()
     saved = lines.index("save i(vcharge) v(up) v(dn)")
     assert lines[saved + 1].startswith("tran ")
@@ -365,7 +369,83 @@ def test_run_deck_needs_its_lines():
     for line in ("Vref_src ref_src 0 {vdd}", "Vfb_src fb_src 0 {vdd}", "Vcp_enb cp_enb 0 0", "tran 2p 4n"):
         assert line in template
         with pytest.raises(WaveError):
-            pfdcp.run_deck(template.replace(line, "* gone"), "/h", "/n", "near", cycles, 0.7)
+            pfdcp.run_deck(template.replace(line, "* gone"), "/h", "/n", "near", cycles, 0.7, LOAD)
+
+
+def test_load_deck_solves_the_dac_and_drives_vctl():
+    print("deck that reads the DAC and bias at vctl")
+    deck = pfdcp.load_deck(pfdcp.TEMPLATE.read_text(), "/h", "/n")
+    assert deck.splitlines()[1:3] == [".include /h", ".include /n"]
+    assert re.search(r"^Xdac .*\n\+ .* vbp dac_out vdd_aux 0 dac$", deck, re.M)
+    assert re.search(r"^Xbias bias_en vbp vdd_aux 0 bias$", deck, re.M)
+    assert re.search(r"^Vdac_out dac_out vctl 0$", deck, re.M)
+    assert re.search(r"^Iprobe 0 vctl dc 0 ac 1$", deck, re.M)
+    assert re.search(r"^ac lin 1 1e\+06 1e\+06$", deck, re.M)
+    assert not re.search(r"^tran ", deck, re.M)
+    lines = deck.splitlines()
+    assert lines.index("op") < lines.index("let dac_a = i(vdac_out)") < lines.index("ac lin 1 1e+06 1e+06")
+    assert "let admittance = -i(vdac_out) / v(vctl)" in lines
+    assert "let dac_f = imag(admittance) / 6.283185307e+06" in lines
+
+
+def test_run_deck_puts_the_equivalent_in_place_of_the_dac():
+    print("charge run with the DAC and bias equivalent")
+    template = pfdcp.TEMPLATE.read_text()
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
+    deck = pfdcp.run_deck(template, "/h", "/n", "near", cycles, 0.7, LOAD)
+    for gone in ("Xdac ", "Xbias ", "Vdac_out ", "Xdrive_dac_on ", "Xdrive_bias_en ", "Cw_vbp "):
+        assert not re.search(rf"^{gone}", deck, re.M)
+    assert "vbp" not in re.sub(r"^\*.*$", "", deck, flags=re.M)
+    current = float(re.search(r"^Idac vdd_aux vctl (\S+)$", deck, re.M).group(1))
+    node, resistance = re.search(r"^Rdac vctl (\S+) (\S+)$", deck, re.M).groups()
+    level = float(re.search(rf"^V\S+ {node} 0 (\S+)$", deck, re.M).group(1))
+    capacitance = float(re.search(r"^Cdac vctl 0 (\S+)$", deck, re.M).group(1))
+
+    # Check the equivalent's current at and above the operating point
+    def into_vctl(volts):
+        return current - (volts - level) / float(resistance)
+
+    assert into_vctl(0.4096) == pytest.approx(24.28e-6, rel=1e-5)
+    assert into_vctl(0.4196) == pytest.approx(24.28e-6 - 0.01 * 12.15e-6, rel=1e-5)
+    assert capacitance == pytest.approx(61e-15, rel=1e-5)
+
+    # Check that nothing else moved
+    first, last = pfdcp.load_block(template.splitlines())
+    kept = template.splitlines()[last + 1:]
+    assert kept[:4] == deck.splitlines()[deck.splitlines().index(f"Cdac vctl 0 {capacitance:.6e}") + 1:][:4]
+
+
+@pytest.mark.parametrize("load", [(24e-6, 0.41, -12e-6, 61e-15), (24e-6, 0.41, 12e-6, math.nan),
+                                  (24e-6, 0.41, 12e-6), (0.0, 0.41, 12e-6, 61e-15)])
+def test_run_deck_rejects_a_bad_load(load):
+    print(f"DAC load {load}")
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
+    with pytest.raises(WaveError):
+        pfdcp.run_deck(pfdcp.TEMPLATE.read_text(), "/h", "/n", "near", cycles, 0.7, load)
+
+
+def test_run_deck_needs_the_dac_block():
+    print("template without its DAC and bias block")
+    cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
+    template = pfdcp.TEMPLATE.read_text().replace(pfdcp.LOAD_HEAD, "* gone")
+    with pytest.raises(WaveError):
+        pfdcp.run_deck(template, "/h", "/n", "near", cycles, 0.7, LOAD)
+    with pytest.raises(WaveError):
+        pfdcp.load_deck(pfdcp.TEMPLATE.read_text().replace("Vdac_out dac_out vctl 0", "* gone"), "/h", "/n")
+
+
+def test_dac_load_reads_its_run(tmp_path, monkeypatch):
+    print("DAC and bias equivalent from a stand-in log")
+    log = "dac_a = 2.428e-05\nvctl_v = 0.4096\ndac_s = 1.215e-05\ndac_f = 6.1e-14\nweft_run_complete\n"
+    monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: log)
+    found = pfdcp.dac_load(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text())
+    assert found == pytest.approx((2.428e-05, 0.4096, 1.215e-05, 6.1e-14), rel=1e-9)
+    monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: log.replace("dac_f = 6.1e-14\n", ""))
+    with pytest.raises(spice.SpiceError):
+        pfdcp.dac_load(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text())
+    monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: log.replace("1.215e-05", "-1.215e-05"))
+    with pytest.raises(WaveError):
+        pfdcp.dac_load(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text())
 
 
 def test_bench_enable_reaches_the_pump_alone():
@@ -425,7 +505,7 @@ def test_run_without_charge_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pfdcp.spice, "run", lambda deck, folder: "end_time = 5.6e-08\n")
     cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
     with pytest.raises(spice.SpiceError):
-        pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles)
+        pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles, LOAD)
 
 
 def test_run_without_edges_fails(tmp_path, monkeypatch):
@@ -434,7 +514,7 @@ def test_run_without_edges_fails(tmp_path, monkeypatch):
                         lambda deck, folder: re.sub(r"^up_fall = .*\n", "", linear_log(deck), flags=re.M))
     cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
     with pytest.raises(spice.SpiceError):
-        pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles)
+        pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles, LOAD)
 
 
 def test_too_small_step_is_run_once_more(tmp_path, monkeypatch):
@@ -449,7 +529,7 @@ def test_too_small_step_is_run_once_more(tmp_path, monkeypatch):
 
     monkeypatch.setattr(pfdcp.spice, "run", run)
     cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
-    rows, _ = pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles)
+    rows, _ = pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles, LOAD)
     assert [row[3] for row in rows] == pytest.approx([K_C_PER_S * c.dt for c in cycles if c.measured])
     assert len(decks) == 2
     assert re.search(rf"^tran \S+ \S+ 0 {pfdcp.RETRY_STEP}$", decks[1], re.M)
@@ -468,7 +548,7 @@ def test_second_failure_or_other_fault_is_raised(tmp_path, monkeypatch, reason):
     monkeypatch.setattr(pfdcp.spice, "run", run)
     cycles = dict(pfdcp.runs(pfdcp.sweep_points()))["near"]
     with pytest.raises(spice.SpiceError):
-        pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles)
+        pfdcp.run_one(fake_corner(tmp_path), pfdcp.TEMPLATE.read_text(), "near", cycles, LOAD)
     assert len(calls) == (2 if reason == "timestep too small" else 1)
 
 

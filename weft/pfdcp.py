@@ -41,6 +41,22 @@ COMPLIANCE_V = 0.05
 STEP_AT_S = 1e-9
 READ_AT_S = 1.5e-9
 
+# DAC and bias replaced by their equivalent at vctl
+# They and their three line drivers hold 259 of the deck's 422 transistors. Each charge run puts a
+# current source, a conductance and a capacitance at vctl in their place, all three read at this
+# corner's operating point, the last two at LOAD_FREQ_HZ, well below the vctl pole. At tt (24.28
+# uA, 12.15 uS and 61.0 fF) the sweep took 3.3 CPU minutes against 9.3 with the DAC and bias, both
+# on the shared machine. Against the DAC and bias (CI run of commit 8bf461c at tt) every charge of
+# 0.5 fC and more stayed within 0.07% and the smaller ones within 0.00012 fC. K went from
+# 0.0225343 to 0.0225331 fC/ps, the gain error from 4.2569% to 4.2509%, slope_small_ratio from
+# 0.90138 to 0.90159, off_charge_ratio from 0.00050475 to 0.00050572, zero_charge_fc from -0.00829
+# to -0.00837 and the knee from 5.1 to 5.2 ps. A guess of vbp alone, with the DAC and bias in
+# place, had moved zero_charge_fc to -0.00868 and the knee to 5.7 ps. A current source without the
+# conductance and capacitance shrank every charge above 25 ps by 0.15 to 0.45%, since vctl then
+# lacked the DAC's 61 fF.
+LOAD_HEAD = "* DAC and bias at code 512"
+LOAD_FREQ_HZ = 1e6
+
 # Phase errors of the sweep at the nominal high time, one sign
 SMALL_PS = (1, 2, 4, 5, 8, 10)
 LARGE_PS = (25, 40, 60, 100, 150, 250, 350, 500, 1500)
@@ -194,14 +210,78 @@ def one_line(lines, pattern, what):
     return found[0]
 
 
-def run_deck(template, header, netlist, name, cycles, vdd, max_step=None, edges_at=None):
+def load_block(lines):
+    """First and last line index of the template's DAC and bias block, which ends at a blank line."""
+    first = one_line(lines, re.escape(LOAD_HEAD) + r"\s*$", f"'{LOAD_HEAD}'")
+    for last in range(first + 1, len(lines)):
+        if not lines[last].strip():
+            return first, last - 1
+    raise WaveError("the DAC and bias block of the template has no end")
+
+
+def load_deck(template, header, netlist):
+    """The template with the DAC and bias, solved at rest and driven at vctl by a small current.
+
+    It prints dac_a, the DAC's current into vctl, vctl_v, the voltage of vctl, and dac_s and
+    dac_f, the conductance and capacitance that the DAC and bias present at vctl at LOAD_FREQ_HZ.
+    """
+    lines = template.splitlines()
+    run = one_line(lines, r"^tran \S+ \S+$", "'tran STEP STOP'")
+    sense = one_line(lines, r"^Vdac_out dac_out vctl 0$", "'Vdac_out dac_out vctl 0'")
+    lines[run:run + 1] = [
+        "op",
+        "let dac_a = i(vdac_out)",
+        "let vctl_v = v(vctl)",
+        'echo "dac_a = $&dac_a"',
+        'echo "vctl_v = $&vctl_v"',
+        f"ac lin 1 {LOAD_FREQ_HZ:g} {LOAD_FREQ_HZ:g}",
+        "let admittance = -i(vdac_out) / v(vctl)",
+        "let dac_s = real(admittance)",
+        f"let dac_f = imag(admittance) / {2 * math.pi * LOAD_FREQ_HZ:.9e}",
+        'echo "dac_s = $&dac_s"',
+        'echo "dac_f = $&dac_f"']
+    lines[sense + 1:sense + 1] = ["Iprobe 0 vctl dc 0 ac 1"]
+    title = "* DAC and bias equivalent at vctl"
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def dac_load(corner, template):
+    """(current, vctl, conductance, capacitance) of the DAC and bias at vctl's operating point."""
+    folder = spice.prepare(corner.folder / "load")
+    deck = folder / "load.sp"
+    deck.write_text(load_deck(template, corner.header, corner.netlist))
+    names = ["dac_a", "vctl_v", "dac_s", "dac_f"]
+    found = spice.values(spice.run(deck, folder), names)
+    load = tuple(found[name] for name in names)
+    check_load(load)
+    return load
+
+
+def check_load(load):
+    if len(load) != 4 or not all(isinstance(value, float) and math.isfinite(value) and value > 0
+                                 for value in load):
+        raise WaveError(f"DAC load {load!r} is not a positive current, vctl, conductance and "
+                        "capacitance")
+
+
+def run_deck(template, header, netlist, name, cycles, vdd, load, max_step=None, edges_at=None):
     """One run's deck: the corner and the cells, then the template with this run's cycles.
 
-    Every measured cycle k prints charge_k, its charge in its window. edges_at, when given, is
-    the index of a cycle whose UP and DN edges are printed at half the supply.
+    load is the (current, vctl, conductance, capacitance) that stands in for the DAC and bias. Every
+    measured cycle k prints charge_k, its charge in its window. edges_at, when given, is the index
+    of a cycle whose UP and DN edges are printed at half the supply.
     """
     rows = schedule(cycles)
     lines = template.splitlines()
+    check_load(load)
+    current, vctl_v, conductance, capacitance = load
+    first, last = load_block(lines)
+    lines[first:last + 1] = [
+        "* DAC and bias equivalent at vctl",
+        f"Idac vdd_aux vctl {current:.6e}",
+        f"Rdac vctl dac_rest {1 / conductance:.6e}",
+        f"Vdac_rest dac_rest 0 {vctl_v:.6e}",
+        f"Cdac vctl 0 {capacitance:.6e}"]
     ref = one_line(lines, r"^Vref_src ref_src 0 ", "'Vref_src ref_src 0 ...'")
     fb = one_line(lines, r"^Vfb_src fb_src 0 ", "'Vfb_src fb_src 0 ...'")
     enable = one_line(lines, r"^Vcp_enb cp_enb 0 ", "'Vcp_enb cp_enb 0 ...'")
@@ -237,7 +317,7 @@ def run_deck(template, header, netlist, name, cycles, vdd, max_step=None, edges_
     return "\n".join([title, f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def run_one(corner, template, name, cycles):
+def run_one(corner, template, name, cycles, load):
     """Simulate one run in its own folder and return its rows and, for the run holding zero,
     its UP and DN edges.
 
@@ -249,7 +329,7 @@ def run_one(corner, template, name, cycles):
     edges_at = zero[0] if zero else None
     deck = folder / "run.sp"
     deck.write_text(run_deck(template, corner.header, corner.netlist, name, cycles, corner.vdd,
-                             edges_at=edges_at))
+                             load, edges_at=edges_at))
     try:
         log = spice.run(deck, folder)
     except spice.SpiceError as error:
@@ -259,7 +339,7 @@ def run_one(corner, template, name, cycles):
               "step cap", flush=True)
         deck = folder / "run_retry.sp"
         deck.write_text(run_deck(template, corner.header, corner.netlist, name, cycles,
-                                 corner.vdd, RETRY_STEP, edges_at))
+                                 corner.vdd, load, RETRY_STEP, edges_at))
         log = spice.run(deck, folder)
     measured = [k for k, c in enumerate(cycles) if c.measured]
     names = [f"charge_{k}" for k in measured] + ["end_time"]
@@ -277,14 +357,23 @@ def run_one(corner, template, name, cycles):
 def sweep(corner, workers=WORKERS, near_only=False):
     """Run every run, at most workers at a time, and return the rows and the zero-error edges.
 
-    The first failure cancels the runs not yet started and is raised.
+    The DAC and bias are solved first, and their equivalent at vctl stands in for them in every
+    run. The first failure cancels the runs not yet started and is raised.
     """
     template = TEMPLATE.read_text()
     plan = runs(sweep_points(), near_only)
     rows, edges = [], None
     start = time.monotonic()
+
+    # Solve the DAC and bias
+    load = dac_load(corner, template)
+    print(f"DAC and bias at vctl {load[1]:.4f} V: {load[0] * 1e6:.3f} uA, {load[2] * 1e6:.3f} uS, "
+          f"{load[3] * 1e15:.2f} fF after {time.monotonic() - start:.0f} s", flush=True)
+
+    # Run the charge runs
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {pool.submit(run_one, corner, template, name, cycles): name for name, cycles in plan}
+        jobs = {pool.submit(run_one, corner, template, name, cycles, load): name
+                for name, cycles in plan}
         try:
             for job in as_completed(jobs):
                 found, zero_edges = job.result()
