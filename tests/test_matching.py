@@ -1,5 +1,6 @@
 """Pump and detector matching."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -174,6 +175,7 @@ def test_decks_hold_every_copy_and_one_run():
     currents_text = matching.current_deck("h.spice", "n.spice", copies, 0.42)
     charge_text = matching.charge_deck("h.spice", "n.spice", copies, 0.42)
     assert currents_text.count("op\n") == 3
+    assert re.search(r"^\.options klu rshunt=\S+ noopiter$", currents_text, re.M)
     assert f"source {matching.CHARGE_FILE}" in currents_text
     assert currents_text.index(f"source {matching.CHARGE_FILE}") < currents_text.index(spice.DONE)
     assert all(f"echo \"{side}_{k} = " in currents_text for side in ("idle", "up", "down")

@@ -119,7 +119,13 @@ def current_deck(header, netlist, copies, vctl_v, trim=TRIM, charge_file=CHARGE_
         lines += [f"Xcp{k} up upb dn dnb en trim0 trim1 trim2 trim3 out{k} vdd 0 "
                   f"{cells[0][0].split()[1]}",
                   f"Vout{k} out{k} vctl 0"]
-    lines += [f".options klu rshunt={RSHUNT:g}", ".control", "set noaskquit"]
+
+    # Go straight to gmin stepping for each operating point
+    # The direct solve of these pumps fails and gmin stepping then finds the point, so noopiter
+    # skips about 100 idle iterations a side. The three solves at tt took 448 iterations against
+    # 751 for three seeds, and 88 s against 111 s for 30 seeds, with every current the same to
+    # six digits.
+    lines += [f".options klu rshunt={RSHUNT:g} noopiter", ".control", "set noaskquit"]
     sides = (("idle", ()),
              ("up", ("alter Vup dc={vdd}", "alter Vupb dc=0")),
              ("down", ("alter Vup dc=0", "alter Vupb dc={vdd}", "alter Vdn dc={vdd}",
