@@ -383,7 +383,8 @@ def test_load_deck_solves_the_dac_and_drives_vctl():
     assert re.search(r"^ac lin 1 1e\+06 1e\+06$", deck, re.M)
     assert not re.search(r"^tran ", deck, re.M)
     lines = deck.splitlines()
-    assert lines.index("op") < lines.index("let dac_a = i(vdac_out)") < lines.index("ac lin 1 1e+06 1e+06")
+    assert lines.index("option keepopinfo") < lines.index("ac lin 1 1e+06 1e+06")
+    assert lines.index("ac lin 1 1e+06 1e+06") < lines.index("setplot op1") < lines.index("let dac_a = i(vdac_out)")
     assert "let admittance = -i(vdac_out) / v(vctl)" in lines
     assert "let dac_f = imag(admittance) / 6.283185307e+06" in lines
 
