@@ -44,14 +44,16 @@ READ_AT_S = 1.5e-9
 # DAC and bias replaced by their equivalent at vctl
 # They and their three line drivers hold 259 of the deck's 422 transistors. Each charge run puts a
 # current source, a conductance and a capacitance at vctl in their place, all three read at this
-# corner's operating point, the last two at LOAD_FREQ_HZ, well below the vctl pole. At tt (24.28
-# uA, 12.15 uS and 61.0 fF) the sweep took 3.3 CPU minutes against 9.3 with the DAC and bias, both
-# on the shared machine. Against the DAC and bias (CI run of commit 8bf461c at tt) every charge of
-# 0.5 fC and more stayed within 0.07% and the smaller ones within 0.00012 fC. K went from
-# 0.0225343 to 0.0225331 fC/ps, the gain error from 4.2569% to 4.2509%, slope_small_ratio from
-# 0.90138 to 0.90159, off_charge_ratio from 0.00050475 to 0.00050572, zero_charge_fc from -0.00829
-# to -0.00837 and the knee from 5.1 to 5.2 ps. A guess of vbp alone, with the DAC and bias in
-# place, had moved zero_charge_fc to -0.00868 and the knee to 5.7 ps. A current source without the
+# corner's operating point, the last two at LOAD_FREQ_HZ, well below the vctl pole. The pfdcp
+# bench at tt took 2.5 CPU minutes (commit 755ebb9) against 9.3 with the DAC and bias (commit
+# a3c82ea), both on the shared machine. Against the DAC and bias at tt (CI run of commit 8bf461c)
+# every charge of 0.5 fC and more stayed within 0.07% and the smaller ones within 0.00012 fC. K
+# went from 0.0225343 to 0.0225331 fC/ps, the gain error from 4.2569% to 4.2509%,
+# slope_small_ratio from 0.90138 to 0.90159, off_charge_ratio from 0.00050475 to 0.00050572,
+# zero_charge_fc from -0.00829 to -0.00837 and the knee from 5.1 to 5.2 ps. A guess of vbp alone,
+# with the DAC and bias in place, had moved zero_charge_fc to -0.00868 and the knee to 5.7 ps. At
+# ss (against commit a3c82ea) and ff (against the CI run) the charges stayed within 0.03% and
+# 0.00024 fC, and the gain error moved by 0.02 points at most. A current source without the
 # conductance and capacitance shrank every charge above 25 ps by 0.15 to 0.45%, since vctl then
 # lacked the DAC's 61 fF.
 LOAD_HEAD = "* DAC and bias at code 512"
