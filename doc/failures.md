@@ -202,4 +202,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Detector sweep without an operating point at ss after the vbn leg went.** With the bias's `vbn` leg removed, the pfdcp deck's operating point at ss went to nan through gmin and source stepping, so the pfdcp bench and the model bench failed at ss (CI run of commit 8bf461c). The same deck with the old bias solved at once, with `vbp` at 0.40 V. A `.nodeset` of `vbp` at 0.6 of the supply now starts the solve there.
 - **Loop transistor run at ff without an operating point.** In the CI run of commit 8bf461c the loop's locating and transistor runs at ff stopped at their first timepoint three times each, with trapezoidal steps and with gear steps alike. The bench's fourth, built-in retry (n1 held high) solved both, and the loop locked (static phase error 5.14 ps, spur -63.9 dBc). The cause was not found. It came after the bias lost its `vbn` leg, as the detector sweep's failure at ss did, but that link was not tested.
 - **Detector sweep with a bare current source for the DAC.** With the DAC and bias replaced by a DC source of their 24.28 uA at tt, every charge above 25 ps in the sweep fell by 0.15 to 0.45% against the DAC and bias, K by 0.31% and the gain error from 4.29% to 4.12% (runs of the branch h15_pfd decks at tt). The DAC's drains and dump gates put 61 fF on `vctl`, so without them each pulse moved `vctl` further and the pump's output gave up more current. A conductance and capacitance read at 1 MHz with the current now stand in beside the source, and the charges then stay within 0.07% of the DAC and bias.
-- **Matching run's operating point by source stepping.** The operating point of the 31 detector and pump copies takes about 150 s of the matching run's 260 s at tt, in gmin stepping that meets singular matrices at the one-fin devices' internal nodes. With gmin stepping turned off, source stepping ran for over 160 s without an answer and was stopped, so gmin stepping stays.
+- **Matching run's operating point by source stepping.** The operating point of the 31 detector and pump copies takes about 150 s of the matching run's 260 s at tt, in gmin stepping that meets singular matrices at the one-fin devices' internal nodes. With gmin stepping turned off, source stepping ran for over 160 s without an answer and was stopped. An operating point by transient alone (`optran 0 0 0 1n 1u 0`, and to 100 ns) stopped on a too-small step within 12 s at the same singular nodes. Holding each copy's clock and detector outputs at their rest levels as well left the solve in gmin stepping for over 200 s. Gmin stepping from the held detector states stays.
