@@ -113,6 +113,28 @@ def test_locating_run_holds_the_pump_off(tmp_path):
     assert "Xdrv_cp_en" in on and "Xoff_cp_en" not in on
 
 
+def test_transistor_decks_hold_the_tspc_cells_precharged(tmp_path):
+    print("precharged TSPC nodes held high in the locating and transistor decks")
+    found = replace(presets_at(), nodeset={"vbp": 0.45})
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    for pump in (False, True):
+        lines = loop.check_deck(corner, found, tmp_path / f"deck{pump}.sp", 8, 325, 1.0, 7e-9,
+                                pump=pump).read_text().splitlines()
+        assert loop.PRECHARGED_HIGH in lines
+        assert lines.index(loop.PRECHARGED_HIGH) < lines.index(".control")
+    held = loop.PRECHARGED_HIGH.split()[1:]
+    assert len(held) == 4 and all(value.endswith("={vdd}") for value in held)
+
+    # Name only the TSPC cells of the divider and nodes that their cell has
+    divider = (decks.ROOT / "levels/divider.sp").read_text()
+    cell = (decks.ROOT / "cells/div23_tspc.sp").read_text().split()
+    for value in held:
+        path = value[value.index("(") + 1:value.index(")")].split(".")
+        assert path[:2] == ["xcore", "xdiv"] and path[3] in cell
+        assert any(line.split()[0].lower() == path[2] and line.split()[-1] == "div23_tspc"
+                   for line in divider.splitlines() if line.strip())
+
+
 def test_ring_counts_known_and_a_slip_caught():
     period = 200e-12
     ring = np.arange(100) * period

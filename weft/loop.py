@@ -65,6 +65,17 @@ LOOP_METHOD = "gear"
 # default iteration limits solved it.
 LOOP_SHUNT = "1e10"
 
+# Precharged nodes of the two TSPC cells, held high while a transistor run's operating point
+# is solved
+# Their weak keepers latch them. With these nodes free, the locating and transistor decks of
+# the CI run of commit 8bf461c found no operating point at ff with n1 low, at shunts of 1e9,
+# 1e10 and 1e11 and with the sparse solver, and solved only with n1 held high at 1e11 or 1e9,
+# a setting that failed at tt (1e11) and ss (1e9). With the hold, both decks solved on their
+# first setting at tt, ss and ff in 20 to 27 CPU s, and at tt and ss the divided clock and n3
+# left the operating point within 20 uV of the decks without it.
+PRECHARGED_HIGH = ".ic " + " ".join(f"v(xcore.xdiv.xcell{cell}.{node})={{vdd}}"
+                                    for cell in (0, 1) for node in ("ta", "tm"))
+
 # Settings tried in turn when a loop run finds no operating point or first step
 # At ff the transistor run's operating point failed with 1e10 and 1e9 shunts, with and without
 # iteration limits of 1000, and solved with 1e11. With the DAC written with m, the locating run at
@@ -328,6 +339,7 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
         "* latches have no clean state with the ring at its balance point.",
         N1_LOW + " ".join(f"v({node})={value:.5f}"
                                        for node, value in start_levels(presets, "xcore").items()),
+        PRECHARGED_HIGH,
         decks.initial_levels(line_levels(presets, trim, code, used + ["cp_en"] * (not pump)),
                              corner.vdd),
         ".control",
