@@ -214,9 +214,10 @@ def test_band_scan_windows_and_choice(tmp_path, monkeypatch):
     monkeypatch.setattr(presets, "fit_band", fit_band)
     corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     found = presets.measure(corner, tmp_path)
-    # ln(9.26 / 5) / 0.0817 is 7.55, so bands 7 to 9 run and band 8 lies nearest 5 GHz
-    assert [r[0] for r in ran] == ["bands_coarse_0", "bands_coarse_15", "bands_fine_7",
-                                   "bands_fine_8", "bands_fine_9", "fit"]
+    # ln(9.26 / 5) / 0.0817 is 7.55, so band 8 runs first, and at 4.82 GHz it lies below
+    # 5 GHz, so band 7 (5.23 GHz) is the only neighbour run, and band 8 lies nearest
+    assert [r[0] for r in ran] == ["bands_coarse_0", "bands_coarse_15", "bands_fine_8",
+                                   "bands_fine_7", "fit"]
     assert ran[0][3:] == pytest.approx((1.5e-9, 3.0e-9))
     assert ran[1][3:] == pytest.approx((1.5e-9, 5.0e-9))
     assert ran[2][3:] == pytest.approx((1.5e-9, 3.5e-9))
@@ -231,3 +232,36 @@ def test_pump_retries_only_lighten_the_shunt(tmp_path):
         for new in edits.values():
             shunt = float(new.split("=")[1])
             assert shunt > 1e9, label
+
+
+@pytest.mark.parametrize("step", [0.0817, 0.05])
+def test_band_scan_finds_the_nearest_band_with_two_candidate_runs(tmp_path, monkeypatch, step):
+    print(f"band choice against the nearest of all 16 bands, {step} in ln f a band")
+
+    def f_band(band):
+        return 9.26e9 * math.exp(-step * band)
+
+    def run_case(corner, folder, case, name):
+        ran.append(name)
+        return Point(case.band, case.code, f_band(case.band), 0.4, 2e-5), {}
+
+    def fit_band(corner, folder, band, target, settle_s, trim=None):
+        found = presets.Presets(band=band, code=500, vctl_v=0.4, alpha=0.3, pump_k_a=2.6e-5,
+                                icp_a=2.7e-5, ictl_a=2.5e-5, gm_s=3.9e-4, g_dac_s=2e-5,
+                                c_vctl_f=6e-13, c_dac_f=5e-14)
+        return found, Point(band, 500, target, 0.4, 2.5e-5)
+
+    monkeypatch.setattr(presets, "run_case", run_case)
+    monkeypatch.setattr(presets, "fit_band", fit_band)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+    # Place targets on both sides of each band's frequency, and just past each midpoint
+    targets = [f_band(band) * math.exp(shift * step) for band in range(1, 15)
+               for shift in (-0.49, -0.2, 0.2, 0.49, 0.51)]
+    for target in targets:
+        ran = []
+        ratio = target / presets.F_REF_HZ
+        found = presets.measure(corner, tmp_path, ratio=ratio)
+        nearest = min(range(16), key=lambda band: abs(math.log(f_band(band) / target)))
+        assert found.band == nearest, f"{target / 1e9:.4f} GHz"
+        assert len([name for name in ran if name.startswith("bands_fine_")]) == 2

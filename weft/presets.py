@@ -574,6 +574,12 @@ def fit_band(corner, folder, band, target, settle_s, trim=None):
     return presets, final
 
 
+def run_fine_band(corner, folder, band):
+    """The oscillator's point in one candidate band at the centre code."""
+    return run_case(corner, folder, case_at(band, CENTRE_CODE, BAND_SETTLE_S, CANDIDATE_WINDOW_S),
+                    f"bands_fine_{band}")[0]
+
+
 def measure(corner, folder, ratio=RATIO, trim=None):
     """Find the band and code that hold ratio x f_ref, and fit the ring there."""
     target = ratio * F_REF_HZ
@@ -581,17 +587,22 @@ def measure(corner, folder, ratio=RATIO, trim=None):
 
     # Scan the bands at the centre code
     # The two end bands give the mean step in ln f a band, which places the guess, and the
-    # three bands about it decide. Runs at bands 5 and 10 took part in neither. Each window
+    # guess with one neighbour decides. Runs at bands 5 and 10 took part in neither. Each window
     # ends soon after its sixth rise, since no level of the band runs is kept.
     coarse = [run_case(corner, folder, case_at(band, CENTRE_CODE, BAND_SETTLE_S, window),
                        f"bands_coarse_{band}")[0]
               for band, window in ((0, FAST_BAND_WINDOW_S), (15, BAND_WINDOW_S))]
     step = (math.log(coarse[0].f_hz) - math.log(coarse[-1].f_hz)) / 15
-    guess = int(round(math.log(coarse[0].f_hz / target) / step))
-    candidates = sorted({max(0, min(15, b)) for b in (guess - 1, guess, guess + 1)})
-    fine = [run_case(corner, folder, case_at(band, CENTRE_CODE, BAND_SETTLE_S,
-                                             CANDIDATE_WINDOW_S), f"bands_fine_{band}")[0]
-            for band in candidates]
+    guess = max(0, min(15, int(round(math.log(coarse[0].f_hz / target) / step))))
+    fine = [run_fine_band(corner, folder, guess)]
+
+    # Run only the neighbour on the target's side of the guess
+    # The frequency falls as the band rises, so the neighbour on the other side lies farther
+    # from the target than the guess and cannot win. The choice is the one that the guess and
+    # both neighbours gave, with one run fewer.
+    neighbour = guess + 1 if fine[0].f_hz >= target else guess - 1
+    if 0 <= neighbour <= 15:
+        fine.append(run_fine_band(corner, folder, neighbour))
     band = nearest_band(fine, target)
     settle_s = FIT_SETTLE_S
 
