@@ -94,8 +94,9 @@ LOOP_RETRIES = (
 )
 
 # Settings tried in turn when a transistor run fails
-# The first retry is the shunt that solved ff. Gear at 2 ps, the transistor runs' former
-# setting, comes next, so that a trapezoidal run stopped by a short step is run again as before.
+# The first retry is the shunt that solved ff before the precharged nodes were held. Gear at
+# 2 ps, the transistor runs' former setting, comes next, so that a trapezoidal run stopped by a
+# short step is run again as before.
 GEAR_CHECK = ("gear at a 2 ps cap", {f"method={CHECK_METHOD}": f"method={LOOP_METHOD}",
                                      f" 0 {CHECK_MAX_STEP}\n": " 0 2p\n"})
 TRANSISTOR_RETRIES = LOOP_RETRIES[:1] + (GEAR_CHECK,) + LOOP_RETRIES[1:]

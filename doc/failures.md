@@ -201,4 +201,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Detector knee fitted over the whole sweep.** With the sweep's far points paired, the knee's least-squares fit over plus and minus 1.5 ns ran to 0 ps at tt and stopped the model bench (model bench run of commit 09c11d3), because the large points' 2% ripple, about 30 ps at 1.5 ns, outweighs the knee's offset of about 1 ps. The fit now spans plus and minus 60 ps, where it gave 5.1 ps on the same sweep.
 - **Detector sweep without an operating point at ss after the vbn leg went.** With the bias's `vbn` leg removed, the pfdcp deck's operating point at ss went to nan through gmin and source stepping, so the pfdcp bench and the model bench failed at ss (CI run of commit 8bf461c). The same deck with the old bias solved at once, with `vbp` at 0.40 V. A `.nodeset` of `vbp` at 0.6 of the supply now starts the solve there.
 - **Loop transistor run at ff without an operating point.** In the CI run of commit 8bf461c the loop's locating and transistor runs at ff stopped at their first timepoint three times each, with trapezoidal steps and with gear steps alike. The bench's fourth, built-in retry (n1 held high) solved both, and the loop locked (static phase error 5.14 ps, spur -63.9 dBc). The cause was not found. It came after the bias lost its `vbn` leg, as the detector sweep's failure at ss did, but that link was not tested.
-- **Loop transistor runs at ff held up by the TSPC keepers.** The locating and transistor decks of the CI run of commit 8bf461c were run again for 0.3 ns each. At ff they found no operating point with n1 held low at shunts of 1e9, 1e10 and 1e11, with the sparse solver, or with the ring's other nodes guessed at the levels that n1 low gives. With n1 held high they solved at ff and failed at tt or ss. The free nodes were the precharged nodes `ta` and `tm` of the two TSPC cells, which their weak keepers latch. Held high while the operating point is solved, as the oscillator deck already holds the first cell's, both decks solved on their first setting at tt, ss and ff, and at tt and ss the divided clock and `n3` started within 20 uV of the decks without the hold.
+- **Loop transistor runs at ff held up by the TSPC keepers.** The locating and transistor decks of the CI run of commit 8bf461c were run again for 0.3 ns each. At ff they found no operating point with n1 held low at shunts of 1e9, 1e10 and 1e11, with the sparse solver, or with the ring's other nodes guessed at the levels that n1 low gives. With n1 held high they solved at ff and failed at tt or ss. The free nodes were the precharged nodes `ta` and `tm` of the two TSPC cells, which their weak keepers latch. Held high while the operating point is solved, as the oscillator deck already holds the first cell's, both decks solved on their first setting at tt, ss and ff, and at tt and ss the divided clock and `n3` started within 20 uV of the decks without the hold. In the loop bench runs of commit 8764131 both decks solved on their first setting at tt, ss and ff, and at ff the locating run took 1.8 minutes and the transistor run 15.6, against 4.7 and 26.4 in the CI run.
