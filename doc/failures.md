@@ -203,3 +203,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Loop transistor run at ff without an operating point.** In the CI run of commit 8bf461c the loop's locating and transistor runs at ff stopped at their first timepoint three times each, with trapezoidal steps and with gear steps alike. The bench's fourth, built-in retry (n1 held high) solved both, and the loop locked (static phase error 5.14 ps, spur -63.9 dBc). The cause was not found. It came after the bias lost its `vbn` leg, as the detector sweep's failure at ss did, but that link was not tested.
 - **Detector sweep with a bare current source for the DAC.** With the DAC and bias replaced by a DC source of their 24.28 uA at tt, every charge above 25 ps in the sweep fell by 0.15 to 0.45% against the DAC and bias, K by 0.31% and the gain error from 4.29% to 4.12% (runs of the branch h15_pfd decks at tt). The DAC's drains and dump gates put 61 fF on `vctl`, so without them each pulse moved `vctl` further and the pump's output gave up more current. A conductance and capacitance read at 1 MHz with the current now stand in beside the source, and the charges then stay within 0.07% of the DAC and bias.
 - **Matching run's operating point by source stepping.** The operating point of the 31 detector and pump copies takes about 150 s of the matching run's 260 s at tt, in gmin stepping that meets singular matrices at the one-fin devices' internal nodes. With gmin stepping turned off, source stepping ran for over 160 s without an answer and was stopped. An operating point by transient alone (`optran 0 0 0 1n 1u 0`, and to 100 ns) stopped on a too-small step within 12 s at the same singular nodes. Holding each copy's clock and detector outputs at their rest levels as well left the solve in gmin stepping for over 200 s. Gmin stepping from the held detector states stays.
+- **Loop transistor runs at ff held up by the TSPC keepers.** The locating and transistor decks of the CI run of commit 8bf461c were run again for 0.3 ns each. At ff they found no operating point with n1 held low at shunts of 1e9, 1e10 and 1e11, with the sparse solver, or with the ring's other nodes guessed at the levels that n1 low gives. With n1 held high they solved at ff and failed at tt or ss. The free nodes were the precharged nodes `ta` and `tm` of the two TSPC cells, which their weak keepers latch. Held high while the operating point is solved, as the oscillator deck already holds the first cell's, both decks solved on their first setting at tt, ss and ff, and at tt and ss the divided clock and `n3` started within 20 uV of the decks without the hold. In the loop bench runs of commit 8764131 both decks solved on their first setting at tt, ss and ff, and at ff the locating run took 1.8 minutes and the transistor run 15.6, against 4.7 and 26.4 in the CI run.
