@@ -47,6 +47,75 @@ def write_wave(path, t, *signals):
     np.savetxt(path, np.column_stack(columns))
 
 
+def dac_text(cells=3, odd=None):
+    """A DAC subcircuit of five binary bits and cells unary cells, cell odd with one more fin."""
+    units = " ".join(f"unitb{i}" for i in range(1, cells + 1))
+    lines = [f".subckt dac bitb0 bitb1 bitb2 bitb3 bitb4 {units} vbp vctl vdd vss",
+             "* base leg",
+             "Nbase vctl vbp vdd vdd pmos_rvt l=20n nfin=104 m=8  ; base"]
+    for bit in range(5):
+        lines += [f"Nsrc{bit} src{bit} vbp vdd vdd pmos_rvt l=20n nfin=1 m={2 ** bit}",
+                  f"Nsteer{bit} vctl bitb{bit} src{bit} vdd pmos_rvt l=20n nfin=1"]
+    for i in range(1, cells + 1):
+        fins = 9 if i == odd else 8
+        lines += [f"Ncell{i}_a cell{i} vbp vdd vdd pmos_rvt l=20n nfin={fins}",
+                  f"+ m=3",
+                  f"Nsteer_cell{i} vctl unitb{i} cell{i} vdd pmos_rvt l=20n nfin=1",
+                  f"Cw_cell{i} cell{i} vss {{cwire*cfac}}"]
+    return "\n".join(lines + [".ends dac", ""])
+
+
+def cells(folder, text=None):
+    """A netlist file in folder holding a DAC subcircuit."""
+    path = Path(folder) / "cells.spice"
+    path.write_text(".subckt buf in out vdd vss\n.ends buf\n" + (text or dac_text()))
+    return path
+
+
+def test_folded_dac_merges_the_unary_cells(tmp_path):
+    text = div.folded_dac(cells(tmp_path, dac_text(cells=4)))
+    print(text)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt dac_full_code bitb0 bitb1 bitb2 bitb3 bitb4 unitb1 vbp vctl vdd vss"
+    assert lines[-1] == ".ends dac_full_code"
+    assert "Ncell1_a cell1 vbp vdd vdd pmos_rvt l=20n nfin=8 m=12" in lines
+    assert "Nsteer_cell1 vctl unitb1 cell1 vdd pmos_rvt l=20n nfin=1 m=4" in lines
+    assert "Cw_cell1 cell1 vss {cwire*cfac} m=4" in lines
+    assert "Nsrc3 src3 vbp vdd vdd pmos_rvt l=20n nfin=1 m=8" in lines
+    assert "Nsteer3 vctl bitb3 src3 vdd pmos_rvt l=20n nfin=1" in lines
+    assert "Nbase vctl vbp vdd vdd pmos_rvt l=20n nfin=104 m=8" in lines
+    assert not re.search(r"cell[2-9]|unitb[2-9]|;", text)
+    assert len(lines) == 2 + 1 + 10 + 3
+
+
+def test_folded_dac_refuses_unequal_cells(tmp_path):
+    with pytest.raises(WaveError):
+        div.folded_dac(cells(tmp_path, dac_text(cells=4, odd=3)))
+
+
+def test_folded_dac_needs_the_subcircuit(tmp_path):
+    with pytest.raises(WaveError):
+        div.folded_dac(cells(tmp_path, dac_text().replace("dac", "idac")))
+    with pytest.raises(WaveError):
+        div.folded_dac(cells(tmp_path, dac_text().replace(".ends dac", "")))
+    with pytest.raises(WaveError):
+        div.folded_dac(cells(tmp_path, dac_text(cells=1)))
+    with pytest.raises(OSError):
+        div.folded_dac(tmp_path / "none.spice")
+
+
+def test_ring_deck_drives_every_port_of_the_folded_dac(tmp_path):
+    corner = spice.Corner("tt", 0.7, 25.0, Path("/h/header.spice"), cells(tmp_path), tmp_path)
+    text = div.deck(corner, "pilot", div.pilot_segments())
+    ports = [line for line in text.splitlines() if line.startswith(".subckt dac_full_code")]
+    instance = [line for line in text.splitlines() if line.startswith("Xdac ")]
+    assert len(ports) == 1 and len(instance) == 1
+    assert instance[0].split()[-1] == "dac_full_code"
+    assert len(instance[0].split()) - 2 == len(ports[0].split()) - 2
+    assert ".options klu " in text
+    assert ".options klu" not in div.deck(corner, "source", div.source_segments())
+
+
 def test_divide_by_n_counts_exactly_n():
     t, vin = square(INPUT_HZ, 6 * 17 / INPUT_HZ)
     vout = divided(t, 17, 8)
@@ -268,27 +337,27 @@ def test_source_segments_known():
     first, locked, second = segments[:3]
     print(f"first segments {first} {locked} {second}")
     assert (first.ratio, first.rate, first.start) == (13, "fast", 0.0)
-    assert first.count == 2 * 13 + 3 + 13 + 4 * 13 + 4
-    assert first.after == pytest.approx(29 / INPUT_HZ)
+    assert first.count == 13 + 3 + 13 + 4 * 13 + 3
+    assert first.after == pytest.approx(16 / INPUT_HZ)
     assert (locked.ratio, locked.rate) == (13, "locked")
     assert locked.period == pytest.approx(1 / (13 * 312.5e6))
-    assert locked.start == pytest.approx(98 / INPUT_HZ)
-    assert locked.count == 3 + 13 + 11 + 1
+    assert locked.start == pytest.approx(84 / INPUT_HZ)
+    assert locked.count == 3 + 13 + 9 + 1
     assert locked.after == pytest.approx(locked.start + 3 * locked.period)
     assert (second.ratio, second.rate) == (14, "fast")
     assert second.start == pytest.approx(locked.stop)
-    assert second.count == 3 + 15 + 4 * 14 + 4
+    assert second.count == 3 + 15 + 4 * 14 + 3
     assert second.after - second.start == pytest.approx(3 / INPUT_HZ)
     last = segments[-1]
     assert (last.ratio, last.rate) == (24, "locked")
-    assert last.count == 3 + 2 * 24 + math.ceil(2.5e-9 * 24 * 312.5e6) + 1
+    assert last.count == 3 + 2 * 24 + math.ceil(2.2e-9 * 24 * 312.5e6) + 1
     assert [segment.ratio for segment in segments[::2]] == list(range(13, 25))
     assert all(later.start == pytest.approx(earlier.stop)
                for earlier, later in zip(segments, segments[1:]))
 
 
 def test_switch_wait_covers_the_mixed_period():
-    assert div.switch_wait(0, 13, 0) == 29 + 13
+    assert div.switch_wait(0, 13, 0) == 16 + 13
     assert div.switch_wait(1, 14, 13) == 3 + 15
     assert div.switch_wait(1, 13, 14) == 3 + 15
     assert div.switch_wait(5, 18, 17) == 3 + 19
@@ -296,20 +365,20 @@ def test_switch_wait_covers_the_mixed_period():
     assert div.switch_wait(3, 16, 15) == 3 + 31
     assert div.switch_wait(3, 15, 16) == 3 + 31
     assert div.switch_wait(4, 17, 16) == 3 + 17
-    assert div.switch_guard(0, 13) == 29 and div.switch_guard(4, 17) == 3
+    assert div.switch_guard(0, 13) == 16 and div.switch_guard(4, 17) == 3
 
 
 def test_fastest_segments_are_sized_from_the_ring():
     segments = div.fastest_segments(10e9)
-    period = 1.03 / 10e9
+    period = 1.01 / 10e9
     first, second = segments[:2]
     print(f"first ring segments {first} {second}, stop {segments[-1].stop * 1e9:.2f} ns")
     assert len(segments) == 12 and {segment.rate for segment in segments} == {"ring"}
     assert first.period == pytest.approx(period)
-    assert first.guard == pytest.approx((5 + 20 + 29) * period)
-    assert first.count == 5 + 20 + 29 + 13 + 4 * 13 + 4
+    assert first.guard == pytest.approx((5 + 10 + 16) * period)
+    assert first.count == 5 + 10 + 16 + 13 + 4 * 13 + 3
     assert second.start == pytest.approx(first.stop)
-    assert second.count == 3 + 15 + 4 * 14 + 4
+    assert second.count == 3 + 15 + 4 * 14 + 3
     assert second.guard == pytest.approx(3 * period)
     assert div.fastest_segments(5e9)[-1].stop > 1.9 * segments[-1].stop
 
@@ -317,8 +386,8 @@ def test_fastest_segments_are_sized_from_the_ring():
 def test_pilot_holds_enough_ring_periods_to_judge_settling():
     pilot = div.pilot_segments()
     assert len(pilot) == 1
-    assert pilot[0].stop * div.PILOT_FLOOR_HZ >= 0.5e-9 * div.PILOT_FLOOR_HZ + 40
-    assert pilot[0].stop < 7e-9
+    assert pilot[0].stop * div.PILOT_FLOOR_HZ >= 0.5e-9 * div.PILOT_FLOOR_HZ + 30
+    assert pilot[0].stop < 5e-9
 
 
 def test_segments_reject_a_guard_past_their_end():
@@ -377,13 +446,13 @@ def test_clock_source_rejects_a_period_shorter_than_its_edges():
 
 
 def test_decks_include_the_netlist_and_have_no_switch(tmp_path):
-    corner = spice.Corner("tt", 0.7, 25.0, Path("/h/header.spice"), Path("/n/cells.spice"), tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, Path("/h/header.spice"), cells(tmp_path), tmp_path)
     source = div.source_segments()
     fastest = div.fastest_segments(10e9)
     for name, segments in (("source", source), ("fastest", fastest), ("pilot", div.pilot_segments())):
         text = div.deck(corner, name, segments)
         assert text.startswith(f"* divider {name} run")
-        assert ".include /n/cells.spice" in text
+        assert f".include {tmp_path / 'cells.spice'}" in text
         assert ".include /h/header.spice" in text
         assert text.rstrip().endswith(".end")
         assert f"echo {spice.DONE}" in text
@@ -401,7 +470,7 @@ def test_decks_include_the_netlist_and_have_no_switch(tmp_path):
 
 
 def test_fastest_deck_holds_only_n1(tmp_path):
-    corner = spice.Corner("ss", 0.665, -40.0, Path("/h/header.spice"), Path("/n/cells.spice"),
+    corner = spice.Corner("ss", 0.665, -40.0, Path("/h/header.spice"), cells(tmp_path),
                           tmp_path)
     segments = div.fastest_segments(9e9)
     text = div.deck(corner, "fastest", segments)
@@ -417,7 +486,7 @@ def test_fastest_deck_holds_only_n1(tmp_path):
 
 
 def test_failed_start_tries_the_next_setting(tmp_path, monkeypatch):
-    corner = spice.Corner("ff", 0.735, 125.0, Path("/h/header.spice"), Path("/n/cells.spice"),
+    corner = spice.Corner("ff", 0.735, 125.0, Path("/h/header.spice"), cells(tmp_path),
                           tmp_path)
     tried = []
 
@@ -441,7 +510,7 @@ def test_failed_start_tries_the_next_setting(tmp_path, monkeypatch):
 
 
 def test_source_run_has_no_start_retries(tmp_path, monkeypatch):
-    corner = spice.Corner("tt", 0.7, 25.0, Path("/h/header.spice"), Path("/n/cells.spice"),
+    corner = spice.Corner("tt", 0.7, 25.0, Path("/h/header.spice"), cells(tmp_path),
                           tmp_path)
     tried = []
 

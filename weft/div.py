@@ -1,6 +1,7 @@
 """Divider ratio counts, high time and power."""
 
 import math
+import re
 import sys
 import time
 from dataclasses import dataclass
@@ -37,35 +38,41 @@ EDGE_S = 30e-12
 # output select and an edge that left the chain at the old rate. The chain's delay is up to
 # 192 ps at tt and 241 ps at ss, two periods at 8.25 GHz. The run's first segment starts
 # from uic or a held ring and waits START_OUTPUTS output periods. The spare periods cover the
-# chain's delay.
+# chain's delay with a period to spare.
+# One start output is enough, because in the CI run of commit 8bf461c every run at tt, ss and ff
+# counted its ratio from the second output period on, after a first one of 7 to 13 periods.
 GUARD_PERIODS = 3
 EXTENSION_BIT = 4
 LONGEST_PERIOD = 31
-START_OUTPUTS = 2
-SPARE_PERIODS = 4
+START_OUTPUTS = 1
+SPARE_PERIODS = 3
 
 # Locked segments
 # After its count at 8.25 GHz each ratio runs at its locked rate with the ratio unchanged. High
 # pulses and chain delays count from LOCKED_GUARD_PERIODS after the rate switch, longer than the
 # chain's delay, and the segment holds one output period and HIGH_WINDOW_S for a whole pulse.
 # The power ratio's segment holds one more output period, for a whole period of current.
+# The window covers the chain's delay and the longest high pulse, 241 ps and 1.871 ns at ss in the
+# CI run of commit 8bf461c, with 0.09 ns to spare before the extra input period.
 LOCKED_GUARD_PERIODS = 3
-HIGH_WINDOW_S = 2.5e-9
+HIGH_WINDOW_S = 2.2e-9
 
 # Fastest-ring run lengths
 # A short pilot run measures the settled ring, and the stepped run's segments are sized from
 # that frequency with RING_MARGIN, so no corner pays for a guess. The pilot is sized for a ring
-# as slow as PILOT_FLOOR_HZ.
+# as slow as PILOT_FLOOR_HZ. In the CI run of commit 8bf461c the stepped ring ran within 0.03% of
+# its pilot at tt, ss and ff, so a 1% margin holds every count.
 RING_START_S = 0.5e-9
 PILOT_FLOOR_HZ = 7.5e9
-RING_MARGIN = 1.03
+RING_MARGIN = 1.01
 
 # Ring settling
 # Counting starts at the first output edge after every later ring period lies within
 # SETTLE_TOLERANCE of the run's last periods. A ring that takes longer than SETTLE_PERIODS of its
 # periods fails the run, and the first segment waits that long before its guard.
+# In the CI run of commit 8bf461c the ring settled within 5 of its periods at tt, ss and ff.
 SETTLE_TOLERANCE = 0.01
-SETTLE_PERIODS = 20
+SETTLE_PERIODS = 10
 FINAL_PERIODS = 10
 PILOT_PERIODS = SETTLE_PERIODS + FINAL_PERIODS + 10
 
@@ -163,8 +170,7 @@ Xdrive_en enb en vdd_logic 0 drive
 Vsteer steer 0 {vdd}
 Xdrive_steer steer steerb vdd_logic 0 drive
 Xbias en vbp vdd_ring 0 bias
-Xdac steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb
-+ steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb steerb vbp vctl vdd_ring 0 dac
+Xdac steerb steerb steerb steerb steerb steerb vbp vctl vdd_ring 0 dac_full_code
 Xvco vctl seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off seg_off
 + seg_off seg_off seg_off seg_off n1 n2 n3 vdd_ring 0 vco
 Cw_en en 0 {cwire*cfac}
@@ -179,10 +185,74 @@ Cw_n2 n2 0 {cwire*cfac}
 * from its balance point. The bias lines and vctl take guesses only, so that they start at the
 * corner's own levels. Holding them at the typical levels left the ss ring settling for 12 ns.
 * The divider's latch loops need a shunt on every node, and even 100 MOhm leaks under 8 nA.
+* KLU took a fifth off the pilot's time at tt against ngspice's default solver, with the ring's
+* frequency equal to seven digits. The source run's smaller matrix gained nothing from it.
 .ic v(n1)={hold}
 .nodeset v(vbp)=0.48 v(vctl)=0.43
-.options itl1=1000 itl6=1000 rshunt={shunt}
+.options klu itl1=1000 itl6=1000 rshunt={shunt}
 """
+
+
+# Unary DAC cells folded into one
+# At full code every unary cell of the DAC steers into vctl with the same gates, so the ring runs
+# use one cell whose devices and wires carry m times the cell count. That is the same circuit
+# while the cells match, and it spares the solver 180 of the ring deck's devices.
+UNARY = re.compile(r"(cell|unitb)\d+")
+
+
+def folded_dac(netlist, name="dac", folded="dac_full_code"):
+    """The DAC subcircuit with its identical unary cells folded into cell 1, renamed folded.
+
+    Every unary cell and steer port is renamed to cell 1's, identical lines are merged with m
+    multiplied by their number, and the ports keep one unary steer line. Raises unless every
+    renamed line occurs once for each unary cell, since only identical cells fold.
+    """
+    lines = Path(netlist).read_text().splitlines()
+    heads = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(heads) != 1:
+        raise WaveError(f"{len(heads)} subcircuits named {name} in {netlist}")
+    head = heads[0]
+    ends = [i for i in range(head + 1, len(lines)) if lines[i].split()[:1] == [".ends"]]
+    if not ends:
+        raise WaveError(f"subcircuit {name} in {netlist} has no end")
+    body = []
+    for line in lines[head + 1:ends[0]]:
+        if line.startswith("+") and body:
+            body[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            body.append(line.split(";")[0].strip())
+
+    ports = lines[head].split()[2:]
+    cells = len({port for port in ports if UNARY.fullmatch(port)})
+    if cells < 2:
+        raise WaveError(f"subcircuit {name} has {cells} unary steer ports, nothing to fold")
+    counts, order = {}, []
+    for line in body:
+        renamed = UNARY.sub(lambda match: match.group(1) + "1", line)
+        if renamed not in counts:
+            order.append((renamed, bool(UNARY.search(line))))
+        counts[renamed] = counts.get(renamed, 0) + 1
+
+    merged = []
+    for renamed, unary in order:
+        count = counts[renamed]
+        if count != (cells if unary else 1):
+            raise WaveError(f"line {renamed!r} occurs {count} times over {cells} unary cells")
+        if unary:
+            fields = renamed.split()
+            given = [i for i, field in enumerate(fields) if field.lower().startswith("m=")]
+            if given:
+                fields[given[0]] = f"m={int(fields[given[0]][2:]) * cells}"
+            else:
+                fields.append(f"m={cells}")
+            renamed = " ".join(fields)
+        merged.append(renamed)
+    names = [line.split()[0].lower() for line in merged]
+    if len(set(names)) != len(names):
+        raise WaveError(f"folding {name} leaves two elements of one name")
+    kept = list(dict.fromkeys(UNARY.sub(lambda match: match.group(1) + "1", port)
+                              for port in ports))
+    return "\n".join([f".subckt {folded} " + " ".join(kept), *merged, f".ends {folded}"]) + "\n"
 
 
 @dataclass(frozen=True)
@@ -333,7 +403,7 @@ def deck(corner, name, segments, setting=0):
         probes = "v(n3) v(fb) i(vdiv) i(vbuf) v(xdiv.out0) v(xdiv.out1) v(xdiv.out2)"
     elif name in ("pilot", "fastest"):
         _, hold, shunt = STARTS[setting]
-        parts += [f".include {ROOT / 'levels/vco.sp'}", "",
+        parts += [f".include {ROOT / 'levels/vco.sp'}", "", folded_dac(corner.netlist),
                   RING.replace("{hold}", hold).replace("{shunt}", shunt)]
         start, limit, probes = "", STEP, "v(n3) v(fb)"
     else:
@@ -345,6 +415,7 @@ option method=trap
 * run and write the waves
 * The source run starts from uic, because the divider's latch loops have no clean operating
 * point. The ring runs start from the operating point with n1 held.
+save {probes}
 tran {STEP} {segments[-1].stop:.6e} 0 {limit}{start}
 wrdata {name}.txt {probes}
 echo {spice.DONE}
@@ -566,16 +637,23 @@ def pilot_frequency(waves):
     return frequency(t, vin, level, periods=FINAL_PERIODS, after=settled)
 
 
-def simulate(corner):
+def simulate(corner, timers=None):
     """Run the pilot, the stepped ring run and the source run, one at a time.
 
-    Returns {name: (segments, waves)}.
+    Returns {name: (segments, waves)}. timers, when given, gets each run's wall and CPU
+    minutes as NAME_minutes and NAME_cpu_minutes.
     """
     start = time.monotonic()
+    timers = {} if timers is None else timers
+    marks = [time.monotonic(), spice.cpu_minutes()]
 
     def done(name, segments):
+        now, cpu = time.monotonic(), spice.cpu_minutes()
+        timers[f"{name}_minutes"] = (now - marks[0]) / 60
+        timers[f"{name}_cpu_minutes"] = cpu - marks[1]
+        marks[:] = [now, cpu]
         print(f"{name} run done, {segments[-1].stop * 1e9:.1f} ns simulated, after "
-              f"{time.monotonic() - start:.0f} s", flush=True)
+              f"{now - start:.0f} s, {timers[f'{name}_cpu_minutes']:.2f} CPU min", flush=True)
 
     pilot = pilot_segments()
     waves, setting = run_one(corner, "pilot", pilot)
@@ -656,10 +734,16 @@ def main():
     print(f"div at {corner.name}: a pilot, a stepped ring run and a stepped source run",
           flush=True)
     start = time.monotonic()
-    results = simulate(corner)
+    timers = {}
+    results = simulate(corner, timers)
     print(f"runs took {(time.monotonic() - start) / 60:.2f} min", flush=True)
     for name, value in figures(results, corner.vdd).items():
         print(f"{name} = {value:.6g}")
+
+    # Print the split of the bench's time
+    for name, value in timers.items():
+        print(f"{name} = {value:.3f}")
+    print(f"wall_minutes = {(time.monotonic() - start) / 60:.3f}")
     print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
 
 
