@@ -185,8 +185,8 @@ Cw_n2 n2 0 {cwire*cfac}
 * from its balance point. The bias lines and vctl take guesses only, so that they start at the
 * corner's own levels. Holding them at the typical levels left the ss ring settling for 12 ns.
 * The divider's latch loops need a shunt on every node, and even 100 MOhm leaks under 8 nA.
-* KLU took a fifth off the pilot's time at tt against ngspice's default solver, with the ring's
-* frequency equal to seven digits. The source run's smaller matrix gained nothing from it.
+* KLU took the tt pilot from 48 s to 38 s against ngspice's default solver, with the ring's
+* frequency equal to seven digits. A source run of ratios 23 and 24 gained nothing from it.
 .ic v(n1)={hold}
 .nodeset v(vbp)=0.48 v(vctl)=0.43
 .options klu itl1=1000 itl6=1000 rshunt={shunt}
@@ -196,7 +196,11 @@ Cw_n2 n2 0 {cwire*cfac}
 # Unary DAC cells folded into one
 # At full code every unary cell of the DAC steers into vctl with the same gates, so the ring runs
 # use one cell whose devices and wires carry m times the cell count. That is the same circuit
-# while the cells match, and it spares the solver 180 of the ring deck's devices.
+# while the cells match, and it spares the solver 180 of the ring deck's devices. At tt the folded
+# DAC's current into vctl matched the whole DAC's to 1e-7 of its swing, at 0.43 V and 0.2 V and
+# under a 10 GHz swing of 0.1 V on vctl. The tt pilot took 48 s in place of 59 s, and its ring
+# ran 0.08% faster, which is the spread of the solver's path (the stepped run's segments spread
+# over 0.04% in the CI run of commit 8bf461c).
 UNARY = re.compile(r"(cell|unitb)\d+")
 
 
