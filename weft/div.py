@@ -54,6 +54,8 @@ SPARE_PERIODS = 3
 # The power ratio's segment holds one more output period, for a whole period of current.
 # The window covers the chain's delay and the longest high pulse, 241 ps and 1.871 ns at ss in the
 # CI run of commit 8bf461c, with 0.09 ns to spare before the extra input period.
+# At ratios 13 to 15 the high pulses differ by up to 12 ps from one to the next (ratio 14 at ss in
+# that run), so the least high time moves by that much with the pulses that a window holds.
 LOCKED_GUARD_PERIODS = 3
 HIGH_WINDOW_S = 2.2e-9
 
@@ -198,9 +200,10 @@ Cw_n2 n2 0 {cwire*cfac}
 # use one cell whose devices and wires carry m times the cell count. That is the same circuit
 # while the cells match, and it spares the solver 180 of the ring deck's devices. At tt the folded
 # DAC's current into vctl matched the whole DAC's to 1e-7 of its swing, at 0.43 V and 0.2 V and
-# under a 10 GHz swing of 0.1 V on vctl. The tt pilot took 48 s in place of 59 s, and its ring
-# ran 0.08% faster, which is the spread of the solver's path (the stepped run's segments spread
-# over 0.04% in the CI run of commit 8bf461c).
+# under a 10 GHz swing of 0.1 V on vctl. The tt pilot took 48 s in place of 59 s. The stepped
+# ring ran 0.08% faster at tt and 0.12% at ss than in the CI run of commit 8bf461c. Since the
+# currents are equal, that is put down to the solver's tolerance (reltol of 1e-3), but no run at
+# a tighter tolerance was made to show it.
 UNARY = re.compile(r"(cell|unitb)\d+")
 
 
