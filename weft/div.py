@@ -200,10 +200,11 @@ Cw_n2 n2 0 {cwire*cfac}
 # use one cell whose devices and wires carry m times the cell count. That is the same circuit
 # while the cells match, and it spares the solver 180 of the ring deck's devices. At tt the folded
 # DAC's current into vctl matched the whole DAC's to 1e-7 of its swing, at 0.43 V and 0.2 V and
-# under a 10 GHz swing of 0.1 V on vctl. The tt pilot took 48 s in place of 59 s. The stepped
-# ring ran 0.08% faster at tt and 0.12% at ss than in the CI run of commit 8bf461c. Since the
-# currents are equal, that is put down to the solver's tolerance (reltol of 1e-3), but no run at
-# a tighter tolerance was made to show it.
+# under a 10 GHz swing of 0.1 V on vctl, without node shunts. The tt pilot took 48 s in place of
+# 59 s. The fold also drops the shunts of 90 internal nodes, which leaked 0.15 uA from the whole
+# DAC with 1 GOhm shunts and 1.5 uA with 100 MOhm (operating points at ff). So the stepped ring
+# ran faster than in the CI run of commit 8bf461c by 0.08% at tt, 0.12% at ss and 0.46% at ff,
+# where it starts with 100 MOhm shunts, and every other figure stayed within its noise.
 UNARY = re.compile(r"(cell|unitb)\d+")
 
 
