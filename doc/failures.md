@@ -201,3 +201,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Detector knee fitted over the whole sweep.** With the sweep's far points paired, the knee's least-squares fit over plus and minus 1.5 ns ran to 0 ps at tt and stopped the model bench (model bench run of commit 09c11d3), because the large points' 2% ripple, about 30 ps at 1.5 ns, outweighs the knee's offset of about 1 ps. The fit now spans plus and minus 60 ps, where it gave 5.1 ps on the same sweep.
 - **Detector sweep without an operating point at ss after the vbn leg went.** With the bias's `vbn` leg removed, the pfdcp deck's operating point at ss went to nan through gmin and source stepping, so the pfdcp bench and the model bench failed at ss (CI run of commit 8bf461c). The same deck with the old bias solved at once, with `vbp` at 0.40 V. A `.nodeset` of `vbp` at 0.6 of the supply now starts the solve there.
 - **Loop transistor run at ff without an operating point.** In the CI run of commit 8bf461c the loop's locating and transistor runs at ff stopped at their first timepoint three times each, with trapezoidal steps and with gear steps alike. The bench's fourth, built-in retry (n1 held high) solved both, and the loop locked (static phase error 5.14 ps, spur -63.9 dBc). The cause was not found. It came after the bias lost its `vbn` leg, as the detector sweep's failure at ss did, but that link was not tested.
+- **Divider bench's ring slowed by node shunts in the DAC.** The ring runs give every node a shunt so that the divider's latches have an operating point, and the whole DAC's 90 internal nodes of its unary cells leaked 0.15 uA through 1 GOhm shunts and 1.5 uA through 100 MOhm (operating points at ff). The fastest ring at ff, which starts with 100 MOhm, therefore ran 0.46% slow in the CI run of commit 8bf461c. The ring runs now fold the identical unary cells into one cell with m set to the cell count, which drops those shunts and 180 devices, and the ring ran 0.08%, 0.12% and 0.46% faster at tt, ss and ff (div bench runs of commit 3782347).
