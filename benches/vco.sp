@@ -6,262 +6,154 @@
 Vring vdd_ring 0 {vdd}
 Vaux vdd_aux 0 {vdd}
 Vload vdd_load 0 {vdd}
-Vdrive vdd_drive 0 {vdd}
 
-* logic-level driver
-.subckt drive in out vdd vss
-Np out in vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; stands in for an ASAP7 inverter
-Nn out in vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; stands in for an ASAP7 inverter
-.ends drive
-
-* static controls
-* Each driver inverts, so every source below holds the complement of its control bit. The levels
-* are parameters that each run's deck sets. The DAC lines step from their level to their after
-* level at step_at, which lies past the end of every run but the pole run.
+* control lines
+* Each line is held by a source at the level its driving inverter gives, vdd less the
+* parameter, so every parameter holds the complement of its line. The levels are
+* parameters that each run's deck sets. The DAC lines step from their level to their after
+* level at step_at, which lies past the end of every run but the pole run. A source in
+* place of each static inverter removes 104 of the deck's 476 devices, and the lines sit at
+* the rails either way.
 .param step_at = 1
-Venb enb 0 0
-Xdrive_en enb en vdd_drive 0 drive
-Cw_en en 0 {cwire*cfac}
+Ven en 0 {vdd}
 .param bit_level0 = 0
 .param bit_after0 = 0
-Vbit0 bit0 0 pwl(0 {bit_level0} {step_at} {bit_level0} {step_at + 2e-11} {bit_after0})
-Xdrive_bitb0 bit0 bitb0 vdd_drive 0 drive
-Cw_bitb0 bitb0 0 {cwire*cfac}
+Vbitb0 bitb0 0 pwl(0 {vdd - bit_level0} {step_at} {vdd - bit_level0} {step_at + 2e-11} {vdd - bit_after0})
 .param bit_level1 = 0
 .param bit_after1 = 0
-Vbit1 bit1 0 pwl(0 {bit_level1} {step_at} {bit_level1} {step_at + 2e-11} {bit_after1})
-Xdrive_bitb1 bit1 bitb1 vdd_drive 0 drive
-Cw_bitb1 bitb1 0 {cwire*cfac}
+Vbitb1 bitb1 0 pwl(0 {vdd - bit_level1} {step_at} {vdd - bit_level1} {step_at + 2e-11} {vdd - bit_after1})
 .param bit_level2 = 0
 .param bit_after2 = 0
-Vbit2 bit2 0 pwl(0 {bit_level2} {step_at} {bit_level2} {step_at + 2e-11} {bit_after2})
-Xdrive_bitb2 bit2 bitb2 vdd_drive 0 drive
-Cw_bitb2 bitb2 0 {cwire*cfac}
+Vbitb2 bitb2 0 pwl(0 {vdd - bit_level2} {step_at} {vdd - bit_level2} {step_at + 2e-11} {vdd - bit_after2})
 .param bit_level3 = 0
 .param bit_after3 = 0
-Vbit3 bit3 0 pwl(0 {bit_level3} {step_at} {bit_level3} {step_at + 2e-11} {bit_after3})
-Xdrive_bitb3 bit3 bitb3 vdd_drive 0 drive
-Cw_bitb3 bitb3 0 {cwire*cfac}
+Vbitb3 bitb3 0 pwl(0 {vdd - bit_level3} {step_at} {vdd - bit_level3} {step_at + 2e-11} {vdd - bit_after3})
 .param bit_level4 = 0
 .param bit_after4 = 0
-Vbit4 bit4 0 pwl(0 {bit_level4} {step_at} {bit_level4} {step_at + 2e-11} {bit_after4})
-Xdrive_bitb4 bit4 bitb4 vdd_drive 0 drive
-Cw_bitb4 bitb4 0 {cwire*cfac}
+Vbitb4 bitb4 0 pwl(0 {vdd - bit_level4} {step_at} {vdd - bit_level4} {step_at + 2e-11} {vdd - bit_after4})
 .param unit_level1 = 0
 .param unit_after1 = 0
-Vunit1 unit1 0 pwl(0 {unit_level1} {step_at} {unit_level1} {step_at + 2e-11} {unit_after1})
-Xdrive_unitb1 unit1 unitb1 vdd_drive 0 drive
-Cw_unitb1 unitb1 0 {cwire*cfac}
+Vunitb1 unitb1 0 pwl(0 {vdd - unit_level1} {step_at} {vdd - unit_level1} {step_at + 2e-11} {vdd - unit_after1})
 .param unit_level2 = 0
 .param unit_after2 = 0
-Vunit2 unit2 0 pwl(0 {unit_level2} {step_at} {unit_level2} {step_at + 2e-11} {unit_after2})
-Xdrive_unitb2 unit2 unitb2 vdd_drive 0 drive
-Cw_unitb2 unitb2 0 {cwire*cfac}
+Vunitb2 unitb2 0 pwl(0 {vdd - unit_level2} {step_at} {vdd - unit_level2} {step_at + 2e-11} {vdd - unit_after2})
 .param unit_level3 = 0
 .param unit_after3 = 0
-Vunit3 unit3 0 pwl(0 {unit_level3} {step_at} {unit_level3} {step_at + 2e-11} {unit_after3})
-Xdrive_unitb3 unit3 unitb3 vdd_drive 0 drive
-Cw_unitb3 unitb3 0 {cwire*cfac}
+Vunitb3 unitb3 0 pwl(0 {vdd - unit_level3} {step_at} {vdd - unit_level3} {step_at + 2e-11} {vdd - unit_after3})
 .param unit_level4 = 0
 .param unit_after4 = 0
-Vunit4 unit4 0 pwl(0 {unit_level4} {step_at} {unit_level4} {step_at + 2e-11} {unit_after4})
-Xdrive_unitb4 unit4 unitb4 vdd_drive 0 drive
-Cw_unitb4 unitb4 0 {cwire*cfac}
+Vunitb4 unitb4 0 pwl(0 {vdd - unit_level4} {step_at} {vdd - unit_level4} {step_at + 2e-11} {vdd - unit_after4})
 .param unit_level5 = 0
 .param unit_after5 = 0
-Vunit5 unit5 0 pwl(0 {unit_level5} {step_at} {unit_level5} {step_at + 2e-11} {unit_after5})
-Xdrive_unitb5 unit5 unitb5 vdd_drive 0 drive
-Cw_unitb5 unitb5 0 {cwire*cfac}
+Vunitb5 unitb5 0 pwl(0 {vdd - unit_level5} {step_at} {vdd - unit_level5} {step_at + 2e-11} {vdd - unit_after5})
 .param unit_level6 = 0
 .param unit_after6 = 0
-Vunit6 unit6 0 pwl(0 {unit_level6} {step_at} {unit_level6} {step_at + 2e-11} {unit_after6})
-Xdrive_unitb6 unit6 unitb6 vdd_drive 0 drive
-Cw_unitb6 unitb6 0 {cwire*cfac}
+Vunitb6 unitb6 0 pwl(0 {vdd - unit_level6} {step_at} {vdd - unit_level6} {step_at + 2e-11} {vdd - unit_after6})
 .param unit_level7 = 0
 .param unit_after7 = 0
-Vunit7 unit7 0 pwl(0 {unit_level7} {step_at} {unit_level7} {step_at + 2e-11} {unit_after7})
-Xdrive_unitb7 unit7 unitb7 vdd_drive 0 drive
-Cw_unitb7 unitb7 0 {cwire*cfac}
+Vunitb7 unitb7 0 pwl(0 {vdd - unit_level7} {step_at} {vdd - unit_level7} {step_at + 2e-11} {vdd - unit_after7})
 .param unit_level8 = 0
 .param unit_after8 = 0
-Vunit8 unit8 0 pwl(0 {unit_level8} {step_at} {unit_level8} {step_at + 2e-11} {unit_after8})
-Xdrive_unitb8 unit8 unitb8 vdd_drive 0 drive
-Cw_unitb8 unitb8 0 {cwire*cfac}
+Vunitb8 unitb8 0 pwl(0 {vdd - unit_level8} {step_at} {vdd - unit_level8} {step_at + 2e-11} {vdd - unit_after8})
 .param unit_level9 = 0
 .param unit_after9 = 0
-Vunit9 unit9 0 pwl(0 {unit_level9} {step_at} {unit_level9} {step_at + 2e-11} {unit_after9})
-Xdrive_unitb9 unit9 unitb9 vdd_drive 0 drive
-Cw_unitb9 unitb9 0 {cwire*cfac}
+Vunitb9 unitb9 0 pwl(0 {vdd - unit_level9} {step_at} {vdd - unit_level9} {step_at + 2e-11} {vdd - unit_after9})
 .param unit_level10 = 0
 .param unit_after10 = 0
-Vunit10 unit10 0 pwl(0 {unit_level10} {step_at} {unit_level10} {step_at + 2e-11} {unit_after10})
-Xdrive_unitb10 unit10 unitb10 vdd_drive 0 drive
-Cw_unitb10 unitb10 0 {cwire*cfac}
+Vunitb10 unitb10 0 pwl(0 {vdd - unit_level10} {step_at} {vdd - unit_level10} {step_at + 2e-11} {vdd - unit_after10})
 .param unit_level11 = 0
 .param unit_after11 = 0
-Vunit11 unit11 0 pwl(0 {unit_level11} {step_at} {unit_level11} {step_at + 2e-11} {unit_after11})
-Xdrive_unitb11 unit11 unitb11 vdd_drive 0 drive
-Cw_unitb11 unitb11 0 {cwire*cfac}
+Vunitb11 unitb11 0 pwl(0 {vdd - unit_level11} {step_at} {vdd - unit_level11} {step_at + 2e-11} {vdd - unit_after11})
 .param unit_level12 = 0
 .param unit_after12 = 0
-Vunit12 unit12 0 pwl(0 {unit_level12} {step_at} {unit_level12} {step_at + 2e-11} {unit_after12})
-Xdrive_unitb12 unit12 unitb12 vdd_drive 0 drive
-Cw_unitb12 unitb12 0 {cwire*cfac}
+Vunitb12 unitb12 0 pwl(0 {vdd - unit_level12} {step_at} {vdd - unit_level12} {step_at + 2e-11} {vdd - unit_after12})
 .param unit_level13 = 0
 .param unit_after13 = 0
-Vunit13 unit13 0 pwl(0 {unit_level13} {step_at} {unit_level13} {step_at + 2e-11} {unit_after13})
-Xdrive_unitb13 unit13 unitb13 vdd_drive 0 drive
-Cw_unitb13 unitb13 0 {cwire*cfac}
+Vunitb13 unitb13 0 pwl(0 {vdd - unit_level13} {step_at} {vdd - unit_level13} {step_at + 2e-11} {vdd - unit_after13})
 .param unit_level14 = 0
 .param unit_after14 = 0
-Vunit14 unit14 0 pwl(0 {unit_level14} {step_at} {unit_level14} {step_at + 2e-11} {unit_after14})
-Xdrive_unitb14 unit14 unitb14 vdd_drive 0 drive
-Cw_unitb14 unitb14 0 {cwire*cfac}
+Vunitb14 unitb14 0 pwl(0 {vdd - unit_level14} {step_at} {vdd - unit_level14} {step_at + 2e-11} {vdd - unit_after14})
 .param unit_level15 = 0
 .param unit_after15 = 0
-Vunit15 unit15 0 pwl(0 {unit_level15} {step_at} {unit_level15} {step_at + 2e-11} {unit_after15})
-Xdrive_unitb15 unit15 unitb15 vdd_drive 0 drive
-Cw_unitb15 unitb15 0 {cwire*cfac}
+Vunitb15 unitb15 0 pwl(0 {vdd - unit_level15} {step_at} {vdd - unit_level15} {step_at + 2e-11} {vdd - unit_after15})
 .param unit_level16 = 0
 .param unit_after16 = 0
-Vunit16 unit16 0 pwl(0 {unit_level16} {step_at} {unit_level16} {step_at + 2e-11} {unit_after16})
-Xdrive_unitb16 unit16 unitb16 vdd_drive 0 drive
-Cw_unitb16 unitb16 0 {cwire*cfac}
+Vunitb16 unitb16 0 pwl(0 {vdd - unit_level16} {step_at} {vdd - unit_level16} {step_at + 2e-11} {vdd - unit_after16})
 .param unit_level17 = 0
 .param unit_after17 = 0
-Vunit17 unit17 0 pwl(0 {unit_level17} {step_at} {unit_level17} {step_at + 2e-11} {unit_after17})
-Xdrive_unitb17 unit17 unitb17 vdd_drive 0 drive
-Cw_unitb17 unitb17 0 {cwire*cfac}
+Vunitb17 unitb17 0 pwl(0 {vdd - unit_level17} {step_at} {vdd - unit_level17} {step_at + 2e-11} {vdd - unit_after17})
 .param unit_level18 = 0
 .param unit_after18 = 0
-Vunit18 unit18 0 pwl(0 {unit_level18} {step_at} {unit_level18} {step_at + 2e-11} {unit_after18})
-Xdrive_unitb18 unit18 unitb18 vdd_drive 0 drive
-Cw_unitb18 unitb18 0 {cwire*cfac}
+Vunitb18 unitb18 0 pwl(0 {vdd - unit_level18} {step_at} {vdd - unit_level18} {step_at + 2e-11} {vdd - unit_after18})
 .param unit_level19 = 0
 .param unit_after19 = 0
-Vunit19 unit19 0 pwl(0 {unit_level19} {step_at} {unit_level19} {step_at + 2e-11} {unit_after19})
-Xdrive_unitb19 unit19 unitb19 vdd_drive 0 drive
-Cw_unitb19 unitb19 0 {cwire*cfac}
+Vunitb19 unitb19 0 pwl(0 {vdd - unit_level19} {step_at} {vdd - unit_level19} {step_at + 2e-11} {vdd - unit_after19})
 .param unit_level20 = 0
 .param unit_after20 = 0
-Vunit20 unit20 0 pwl(0 {unit_level20} {step_at} {unit_level20} {step_at + 2e-11} {unit_after20})
-Xdrive_unitb20 unit20 unitb20 vdd_drive 0 drive
-Cw_unitb20 unitb20 0 {cwire*cfac}
+Vunitb20 unitb20 0 pwl(0 {vdd - unit_level20} {step_at} {vdd - unit_level20} {step_at + 2e-11} {vdd - unit_after20})
 .param unit_level21 = 0
 .param unit_after21 = 0
-Vunit21 unit21 0 pwl(0 {unit_level21} {step_at} {unit_level21} {step_at + 2e-11} {unit_after21})
-Xdrive_unitb21 unit21 unitb21 vdd_drive 0 drive
-Cw_unitb21 unitb21 0 {cwire*cfac}
+Vunitb21 unitb21 0 pwl(0 {vdd - unit_level21} {step_at} {vdd - unit_level21} {step_at + 2e-11} {vdd - unit_after21})
 .param unit_level22 = 0
 .param unit_after22 = 0
-Vunit22 unit22 0 pwl(0 {unit_level22} {step_at} {unit_level22} {step_at + 2e-11} {unit_after22})
-Xdrive_unitb22 unit22 unitb22 vdd_drive 0 drive
-Cw_unitb22 unitb22 0 {cwire*cfac}
+Vunitb22 unitb22 0 pwl(0 {vdd - unit_level22} {step_at} {vdd - unit_level22} {step_at + 2e-11} {vdd - unit_after22})
 .param unit_level23 = 0
 .param unit_after23 = 0
-Vunit23 unit23 0 pwl(0 {unit_level23} {step_at} {unit_level23} {step_at + 2e-11} {unit_after23})
-Xdrive_unitb23 unit23 unitb23 vdd_drive 0 drive
-Cw_unitb23 unitb23 0 {cwire*cfac}
+Vunitb23 unitb23 0 pwl(0 {vdd - unit_level23} {step_at} {vdd - unit_level23} {step_at + 2e-11} {vdd - unit_after23})
 .param unit_level24 = 0
 .param unit_after24 = 0
-Vunit24 unit24 0 pwl(0 {unit_level24} {step_at} {unit_level24} {step_at + 2e-11} {unit_after24})
-Xdrive_unitb24 unit24 unitb24 vdd_drive 0 drive
-Cw_unitb24 unitb24 0 {cwire*cfac}
+Vunitb24 unitb24 0 pwl(0 {vdd - unit_level24} {step_at} {vdd - unit_level24} {step_at + 2e-11} {vdd - unit_after24})
 .param unit_level25 = 0
 .param unit_after25 = 0
-Vunit25 unit25 0 pwl(0 {unit_level25} {step_at} {unit_level25} {step_at + 2e-11} {unit_after25})
-Xdrive_unitb25 unit25 unitb25 vdd_drive 0 drive
-Cw_unitb25 unitb25 0 {cwire*cfac}
+Vunitb25 unitb25 0 pwl(0 {vdd - unit_level25} {step_at} {vdd - unit_level25} {step_at + 2e-11} {vdd - unit_after25})
 .param unit_level26 = 0
 .param unit_after26 = 0
-Vunit26 unit26 0 pwl(0 {unit_level26} {step_at} {unit_level26} {step_at + 2e-11} {unit_after26})
-Xdrive_unitb26 unit26 unitb26 vdd_drive 0 drive
-Cw_unitb26 unitb26 0 {cwire*cfac}
+Vunitb26 unitb26 0 pwl(0 {vdd - unit_level26} {step_at} {vdd - unit_level26} {step_at + 2e-11} {vdd - unit_after26})
 .param unit_level27 = 0
 .param unit_after27 = 0
-Vunit27 unit27 0 pwl(0 {unit_level27} {step_at} {unit_level27} {step_at + 2e-11} {unit_after27})
-Xdrive_unitb27 unit27 unitb27 vdd_drive 0 drive
-Cw_unitb27 unitb27 0 {cwire*cfac}
+Vunitb27 unitb27 0 pwl(0 {vdd - unit_level27} {step_at} {vdd - unit_level27} {step_at + 2e-11} {vdd - unit_after27})
 .param unit_level28 = 0
 .param unit_after28 = 0
-Vunit28 unit28 0 pwl(0 {unit_level28} {step_at} {unit_level28} {step_at + 2e-11} {unit_after28})
-Xdrive_unitb28 unit28 unitb28 vdd_drive 0 drive
-Cw_unitb28 unitb28 0 {cwire*cfac}
+Vunitb28 unitb28 0 pwl(0 {vdd - unit_level28} {step_at} {vdd - unit_level28} {step_at + 2e-11} {vdd - unit_after28})
 .param unit_level29 = 0
 .param unit_after29 = 0
-Vunit29 unit29 0 pwl(0 {unit_level29} {step_at} {unit_level29} {step_at + 2e-11} {unit_after29})
-Xdrive_unitb29 unit29 unitb29 vdd_drive 0 drive
-Cw_unitb29 unitb29 0 {cwire*cfac}
+Vunitb29 unitb29 0 pwl(0 {vdd - unit_level29} {step_at} {vdd - unit_level29} {step_at + 2e-11} {vdd - unit_after29})
 .param unit_level30 = 0
 .param unit_after30 = 0
-Vunit30 unit30 0 pwl(0 {unit_level30} {step_at} {unit_level30} {step_at + 2e-11} {unit_after30})
-Xdrive_unitb30 unit30 unitb30 vdd_drive 0 drive
-Cw_unitb30 unitb30 0 {cwire*cfac}
+Vunitb30 unitb30 0 pwl(0 {vdd - unit_level30} {step_at} {vdd - unit_level30} {step_at + 2e-11} {vdd - unit_after30})
 .param unit_level31 = 0
 .param unit_after31 = 0
-Vunit31 unit31 0 pwl(0 {unit_level31} {step_at} {unit_level31} {step_at + 2e-11} {unit_after31})
-Xdrive_unitb31 unit31 unitb31 vdd_drive 0 drive
-Cw_unitb31 unitb31 0 {cwire*cfac}
+Vunitb31 unitb31 0 pwl(0 {vdd - unit_level31} {step_at} {vdd - unit_level31} {step_at + 2e-11} {vdd - unit_after31})
 .param segb_level0 = {vdd}
-Vsegb0 segb0 0 {segb_level0}
-Xdrive_seg0 segb0 seg0 vdd_drive 0 drive
-Cw_seg0 seg0 0 {cwire*cfac}
+Vseg0 seg0 0 {vdd - segb_level0}
 .param segb_level1 = {vdd}
-Vsegb1 segb1 0 {segb_level1}
-Xdrive_seg1 segb1 seg1 vdd_drive 0 drive
-Cw_seg1 seg1 0 {cwire*cfac}
+Vseg1 seg1 0 {vdd - segb_level1}
 .param segb_level2 = {vdd}
-Vsegb2 segb2 0 {segb_level2}
-Xdrive_seg2 segb2 seg2 vdd_drive 0 drive
-Cw_seg2 seg2 0 {cwire*cfac}
+Vseg2 seg2 0 {vdd - segb_level2}
 .param segb_level3 = {vdd}
-Vsegb3 segb3 0 {segb_level3}
-Xdrive_seg3 segb3 seg3 vdd_drive 0 drive
-Cw_seg3 seg3 0 {cwire*cfac}
+Vseg3 seg3 0 {vdd - segb_level3}
 .param segb_level4 = {vdd}
-Vsegb4 segb4 0 {segb_level4}
-Xdrive_seg4 segb4 seg4 vdd_drive 0 drive
-Cw_seg4 seg4 0 {cwire*cfac}
+Vseg4 seg4 0 {vdd - segb_level4}
 .param segb_level5 = {vdd}
-Vsegb5 segb5 0 {segb_level5}
-Xdrive_seg5 segb5 seg5 vdd_drive 0 drive
-Cw_seg5 seg5 0 {cwire*cfac}
+Vseg5 seg5 0 {vdd - segb_level5}
 .param segb_level6 = {vdd}
-Vsegb6 segb6 0 {segb_level6}
-Xdrive_seg6 segb6 seg6 vdd_drive 0 drive
-Cw_seg6 seg6 0 {cwire*cfac}
+Vseg6 seg6 0 {vdd - segb_level6}
 .param segb_level7 = {vdd}
-Vsegb7 segb7 0 {segb_level7}
-Xdrive_seg7 segb7 seg7 vdd_drive 0 drive
-Cw_seg7 seg7 0 {cwire*cfac}
+Vseg7 seg7 0 {vdd - segb_level7}
 .param segb_level8 = {vdd}
-Vsegb8 segb8 0 {segb_level8}
-Xdrive_seg8 segb8 seg8 vdd_drive 0 drive
-Cw_seg8 seg8 0 {cwire*cfac}
+Vseg8 seg8 0 {vdd - segb_level8}
 .param segb_level9 = {vdd}
-Vsegb9 segb9 0 {segb_level9}
-Xdrive_seg9 segb9 seg9 vdd_drive 0 drive
-Cw_seg9 seg9 0 {cwire*cfac}
+Vseg9 seg9 0 {vdd - segb_level9}
 .param segb_level10 = {vdd}
-Vsegb10 segb10 0 {segb_level10}
-Xdrive_seg10 segb10 seg10 vdd_drive 0 drive
-Cw_seg10 seg10 0 {cwire*cfac}
+Vseg10 seg10 0 {vdd - segb_level10}
 .param segb_level11 = {vdd}
-Vsegb11 segb11 0 {segb_level11}
-Xdrive_seg11 segb11 seg11 vdd_drive 0 drive
-Cw_seg11 seg11 0 {cwire*cfac}
+Vseg11 seg11 0 {vdd - segb_level11}
 .param segb_level12 = {vdd}
-Vsegb12 segb12 0 {segb_level12}
-Xdrive_seg12 segb12 seg12 vdd_drive 0 drive
-Cw_seg12 seg12 0 {cwire*cfac}
+Vseg12 seg12 0 {vdd - segb_level12}
 .param segb_level13 = {vdd}
-Vsegb13 segb13 0 {segb_level13}
-Xdrive_seg13 segb13 seg13 vdd_drive 0 drive
-Cw_seg13 seg13 0 {cwire*cfac}
+Vseg13 seg13 0 {vdd - segb_level13}
 .param segb_level14 = {vdd}
-Vsegb14 segb14 0 {segb_level14}
-Xdrive_seg14 segb14 seg14 vdd_drive 0 drive
-Cw_seg14 seg14 0 {cwire*cfac}
+Vseg14 seg14 0 {vdd - segb_level14}
 
 * bias, DAC and oscillator
 Xbias en vbp vdd_aux 0 bias
@@ -302,7 +194,7 @@ Ikick 0 n1 pulse(0 500u 0 5p 5p 20p 1)
 * before, and those cost about a third of each run. With the segmented DAC these settings found
 * no operating point at band 9, code 0, at tt, where a 1 GOhm shunt, KLU or the default
 * iteration limits each did, so weft.vco tries those in turn when a run fails.
-.nodeset v(en)={vdd} v(vbp)=0.48 v(vctl)=0.4 v(n1)={vdd/2} v(n2)={vdd/2} v(n3)={vdd/2}
+.nodeset v(vbp)=0.48 v(vctl)=0.4 v(n1)={vdd/2} v(n2)={vdd/2} v(n3)={vdd/2}
 * The divider cell's keepers latch its precharged nodes, and with its clock at the ring's balance
 * point that latch left no operating point at ff. Holding both precharged nodes high, their state
 * at a clock edge, solves it.
