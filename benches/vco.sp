@@ -185,7 +185,7 @@ Ikick 0 n1 pulse(0 500u 0 5p 5p 20p 1)
 
 * solver settings
 * Holding n1 with .ic fails the operating point at some band and code at every corner, low at ff
-* code 0 and high at ss code 396. Guesses on the enable and bias nets at the typical point, with a
+* code 0 and high at ss code 396. Guesses on the bias and control nets at the typical point, with a
 * 100 MOhm shunt on every node and the default sparse solver, solve the band and code cases.
 * Once the starving devices grew, KLU left no operating point at code 524 at ff with this shunt,
 * and a 1 GOhm shunt none at code 460 at ff and code 396 at tt. The shunt draws under 5 nA from
