@@ -33,8 +33,10 @@ NOISE_CODE = 301
 
 # Step limit of the start-up run
 # Against the 20 ps limit at tt, a 100 ps limit moved settle_ns by 0.005 ns and the step at the
-# opening by 0.0002 points, and cut the run from 160 to 35 s.
-RUN_STEP = "100p"
+# opening by 0.0002 points, and cut the run from 160 to 35 s. In the start-up run alone at tt,
+# a 200 ps limit gave settle_ns 37.4700 against 37.4739 and the step -0.02035 against -0.02026%,
+# in 27 s against 50 s. A 300 ps limit moved them twice as far, to 37.4663 and -0.02000%.
+RUN_STEP = "200p"
 KLU_RETRY = (("KLU", {"method=trap ": "method=trap klu "}),)
 FILTER_RESISTOR = re.compile(r"^Rfilt\s+vin\s+vout\s+\{([0-9.eE+-]+)k\*rfac\}", re.MULTILINE)
 FILTER_CAPACITOR = re.compile(r"^Cfilt\s+vout\s+vdd\s+\{([0-9.eE+-]+)p\*cfac\}", re.MULTILINE)
@@ -403,10 +405,20 @@ def enable_run(corner, band, stop_s=STOP_S, probed=()):
             "line_offset_mv": final["line_offset"] * 1e3}
 
 
+def part_timer(name, started):
+    """Print the CPU minutes since started under name, and return the new start."""
+    now = spice.cpu_minutes()
+    print(f"  {name}: {now - started:.2f} CPU minutes", flush=True)
+    return now
+
+
 def figures(corner):
+    started = spice.cpu_minutes()
     band = pick_band(corner)
+    started = part_timer("band_probes", started)
     print(f"start-up run and windows at band {band}", flush=True)
     results = enable_run(corner, band, probed=(CODE,))
+    part_timer("enable_run", started)
 
     # filter at the corner's passive spread
     resistor, capacitor = filter_values(corner.netlist.read_text())
@@ -431,7 +443,9 @@ def main():
     try:
         results = figures(corner)
         if corner.name == "tt":
+            started = spice.cpu_minutes()
             results.update(noise_figures(corner))
+            part_timer("noise", started)
     except (spice.SpiceError, WaveError, OSError) as error:
         print(f"startup failed: {error}", file=sys.stderr)
         return 1
