@@ -225,3 +225,21 @@ def test_enable_run_reads_the_probed_window(monkeypatch, tmp_path):
     with pytest.raises(WaveError):
         startup.enable_run(SimpleNamespace(folder=tmp_path, vdd=0.7), 8, probed=(startup.CODE,))
     assert asked == [(396, 524)]
+
+
+def test_noise_decks_hold_one_circuit_each():
+    corner = SimpleNamespace(name="tt", vdd=0.7, header="header.spice", netlist="cells.spice")
+    levels = startup.noise_deck_text(corner)
+    assert "Xdac_op" in levels and "noise v(" not in levels
+    assert 'echo "noise_vctl = $&level_vctl"' in levels
+    filtered = startup.noise_deck_text(corner, "f", 0.401, 0.482)
+    assert "Xfilt_f" in filtered and "Xdac_op" not in filtered and "Xdac_u" not in filtered
+    assert ".param hold_vctl=0.401 hold_vbp=0.482" in filtered
+    assert "noise v(sense_f) vhold_f dec 10 100k 100meg" in filtered
+    diode = startup.noise_deck_text(corner, "g", 0.401, 0.482)
+    assert "Ndiode_a_g out_g out_g" in diode and "Xdac" not in diode
+    assert "noopiter" in diode and "\n.nodeset" not in diode
+    held = startup.noise_deck_text(corner, "d", 0.401, 0.482)
+    assert "Vbp_d vbp_d 0 {hold_vbp}" in held and "Xbias" not in held
+    with pytest.raises(WaveError):
+        startup.noise_deck_text(corner, "x")

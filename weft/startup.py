@@ -245,16 +245,24 @@ def pick_band(corner, probes=8):
     return min(seen, key=lambda b: abs(math.log(seen[b] / TARGET_HZ)))
 
 
-def noise_deck_text(corner):
-    """Short-circuit current noise into vctl from four separate circuits at code 301.
+NOISE_CASES = "fudg"
 
-    Each circuit drives a held vctl, and a current-controlled source turns the held
-    current into the output voltage, one volt per ampere. The circuits share only the
-    ideal supply, so each output sees its own devices alone. The kit's cards have no
+
+def noise_deck_text(corner, case=None, hold_vctl=0.4, hold_vbp=0.48):
+    """Short-circuit current noise into vctl from one of four circuits at code 301.
+
+    Without a case the deck solves the bias, filter, DAC and control diode together and
+    prints vctl and vbp, the levels that the four circuits hold. Each circuit drives a held
+    vctl, and a current-controlled source turns the held current into the output voltage,
+    one volt per ampere. Case f is the filtered bias line with its DAC, u the unfiltered one,
+    d the DAC alone on a held vbp, and g the control diode alone. The kit's cards have no
     noise section, so BSIM-CMG's default flicker parameters apply.
     """
-    guesses = {node: 0.48 for node in ("raw_op", "vbp_op", "raw_f", "vbp_f", "vbp_u")}
-    lines = decks.header(corner, "weft bias line noise", nodeset={**guesses, "vctl_op": 0.4},
+    if case is not None and case not in NOISE_CASES:
+        raise WaveError(f"unknown noise case {case!r}")
+    guesses = {"raw_op": 0.48, "vbp_op": 0.48, "vctl_op": 0.4} if case is None else {
+        "f": {"raw_f": 0.48, "vbp_f": 0.48}, "u": {"vbp_u": 0.48}}.get(case, {})
+    lines = decks.header(corner, f"weft bias line noise {case or 'levels'}", nodeset=guesses,
                          solver="sparse")
 
     # Go straight to gmin stepping, because the direct solution spent its 1000 iterations
@@ -263,8 +271,9 @@ def noise_deck_text(corner):
     # mean current by 0.3%.
     lines = [line.replace("itl1=1000", "noopiter itl1=1000") if line.startswith(".options")
              else line for line in lines]
-    lines = [line.replace("v(vbp)=0.4800 v(vctl)=0.4000 ", "") for line in lines]
-    lines += [f".param hold_vctl=0.4 hold_vbp=0.48",
+    lines = [line.replace("v(vbp)=0.4800 v(vctl)=0.4000", "") for line in lines]
+    lines = [line for line in lines if line.strip() != ".nodeset"]
+    lines += [f".param hold_vctl={hold_vctl:.9g} hold_vbp={hold_vbp:.9g}",
               "Ven en 0 {vdd}", "Vlow low 0 0"]
     lines += [f"V{line} {line} 0 {{vdd*{value}}}"
               for line, value in decks.code_bits(NOISE_CODE).items()]
@@ -273,36 +282,37 @@ def noise_deck_text(corner):
              " psej=3.4e-08 pdej=3.38e-07",
              "Ndiode_b{s} dmid{s} {n} 0 0 nmos_rvt l=20n nfin=10 asej=9.18e-15 adej=4.59e-15"
              " psej=3.38e-07 pdej=3.4e-08"]
+    circuits = {
+        "f": ["Xbias_f en raw_f vdd 0 bias", "Xfilt_f low raw_f vbp_f vdd 0 biasfilt",
+              f"Xdac_f {codes} vbp_f out_f vdd 0 dac"],
+        "u": ["Xbias_u en vbp_u vdd 0 bias", f"Xdac_u {codes} vbp_u out_u vdd 0 dac"],
+        "d": ["Vbp_d vbp_d 0 {hold_vbp}", f"Xdac_d {codes} vbp_d out_d vdd 0 dac"],
+        "g": [line.format(s="_g", n="out_g") for line in diode]}
 
-    # operating point: bias, filter, DAC and the ring's control diode
-    lines += ["Xbias_op en raw_op vdd 0 bias", "Xfilt_op low raw_op vbp_op vdd 0 biasfilt",
-              f"Xdac_op {codes} vbp_op vctl_op vdd 0 dac"]
-    lines += [line.format(s="_op", n="vctl_op") for line in diode]
+    # levels: bias, filter, DAC and the ring's control diode
+    if case is None:
+        lines += ["Xbias_op en raw_op vdd 0 bias", "Xfilt_op low raw_op vbp_op vdd 0 biasfilt",
+                  f"Xdac_op {codes} vbp_op vctl_op vdd 0 dac"]
+        lines += [line.format(s="_op", n="vctl_op") for line in diode]
+        control = [".control", "set noaskquit", "op",
+                   "let level_vctl = v(vctl_op)", "let level_vbp = v(vbp_op)",
+                   'echo "noise_vctl = $&level_vctl"', 'echo "noise_vbp = $&level_vbp"',
+                   f'echo "{spice.DONE}"', ".endc", ".end"]
+        return "\n".join(lines + control) + "\n"
 
-    # filtered and unfiltered bias line, the DAC alone and the diode alone
-    lines += ["Xbias_f en raw_f vdd 0 bias", "Xfilt_f low raw_f vbp_f vdd 0 biasfilt",
-              f"Xdac_f {codes} vbp_f out_f vdd 0 dac",
-              "Xbias_u en vbp_u vdd 0 bias", f"Xdac_u {codes} vbp_u out_u vdd 0 dac",
-              "Vbp_d vbp_d 0 {hold_vbp}", f"Xdac_d {codes} vbp_d out_d vdd 0 dac"]
-    lines += [line.format(s="_g", n="out_g") for line in diode]
-    for case in "fudg":
-        lines += [f"Vhold_{case} out_{case} 0 dc {{hold_vctl}} ac 1",
-                  f"Hsense_{case} sense_{case} 0 Vhold_{case} 1"]
-
-    control = [".control", "set noaskquit", "op",
-               "let level_vctl = v(vctl_op)", "let level_vbp = v(vbp_op)",
-               'echo "noise_vctl = $&level_vctl"', 'echo "noise_vbp = $&level_vbp"',
-               "alterparam hold_vctl = $&level_vctl", "alterparam hold_vbp = $&level_vbp",
-               "reset"]
-    for number, case in enumerate("fudg"):
-        control += [f"noise v(sense_{case}) vhold_{case} dec 10 100k 100meg",
-                    f"setplot noise{2 * number + 1}",
-                    f"wrdata startup_noise_{case}.txt onoise_spectrum"]
-        for frequency in NOISE_FREQUENCIES:
-            index = round(10 * math.log10(frequency / 1e5))
-            control += [f"let density = onoise_spectrum[{index}]",
-                        f"let at = real(frequency[{index}])",
-                        f'echo "noise_{case}_{frequency / 1e6:g}m = $&density at $&at"']
+    # one circuit on its held vctl
+    lines += circuits[case]
+    lines += [f"Vhold_{case} out_{case} 0 dc {{hold_vctl}} ac 1",
+              f"Hsense_{case} sense_{case} 0 Vhold_{case} 1"]
+    control = [".control", "set noaskquit",
+               f"noise v(sense_{case}) vhold_{case} dec 10 100k 100meg",
+               "setplot noise1",
+               f"wrdata startup_noise_{case}.txt onoise_spectrum"]
+    for frequency in NOISE_FREQUENCIES:
+        index = round(10 * math.log10(frequency / 1e5))
+        control += [f"let density = onoise_spectrum[{index}]",
+                    f"let at = real(frequency[{index}])",
+                    f'echo "noise_{case}_{frequency / 1e6:g}m = $&density at $&at"']
     control += [f'echo "{spice.DONE}"', ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -334,12 +344,19 @@ def noise_figures(corner):
     print("the kit's cards have no noise section, so BSIM-CMG's default flicker parameters apply",
           flush=True)
     folder = spice.prepare(corner.folder)
+
+    # solve the levels, then each circuit on its own
+    # A deck a circuit solves each noise analysis's operating point on that circuit alone,
+    # where one deck of all four solved all of them for each of its five operating points.
     deck = folder / "startup_noise.sp"
     deck.write_text(noise_deck_text(corner))
-    log = spice.run(deck, folder)
-    names = [f"noise_{case}_{frequency / 1e6:g}m" for case in "fudg"
-             for frequency in NOISE_FREQUENCIES]
-    found = spice.values(log, names)
+    levels = spice.values(spice.run(deck, folder), ["noise_vctl", "noise_vbp"])
+    found = {}
+    for case in NOISE_CASES:
+        deck = folder / f"startup_noise_{case}.sp"
+        deck.write_text(noise_deck_text(corner, case, levels["noise_vctl"], levels["noise_vbp"]))
+        names = [f"noise_{case}_{frequency / 1e6:g}m" for frequency in NOISE_FREQUENCIES]
+        found.update(spice.values(spice.run(deck, folder), names))
     results = {}
     for frequency in NOISE_FREQUENCIES:
         tag = f"{frequency / 1e6:g}mhz"
