@@ -6,14 +6,20 @@
 Vring vdd_ring 0 {vdd}
 Vaux vdd_aux 0 {vdd}
 Vload vdd_load 0 {vdd}
+Vdrive vdd_drive 0 {vdd}
 
-* control lines
-* Each line is held by a source at the level its driving inverter gives, vdd less the
-* parameter, so every parameter holds the complement of its line. The levels are
-* parameters that each run's deck sets. The DAC lines step from their level to their after
-* level at step_at, which lies past the end of every run but the pole run. A source in
-* place of each static inverter removes 104 of the deck's 476 devices, and the lines sit at
-* the rails either way.
+* logic-level driver
+.subckt drive in out vdd vss
+Np out in vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; stands in for an ASAP7 inverter
+Nn out in vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07  ; stands in for an ASAP7 inverter
+.ends drive
+
+* DAC and enable lines
+* A source holds each line at the level its driving inverter gives, vdd less the parameter, so
+* every parameter holds the complement of its line. The levels are parameters that each run's
+* deck sets. The DAC lines step from their level to their after level at step_at, which lies
+* past the end of every run but the pole run. Sources in place of these 37 inverters remove 74
+* of the deck's 476 devices. In band 0 at code 1023 at tt they moved the frequency by 15 ppm.
 .param step_at = 1
 Ven en 0 {vdd}
 .param bit_level0 = 0
@@ -124,36 +130,70 @@ Vunitb30 unitb30 0 pwl(0 {vdd - unit_level30} {step_at} {vdd - unit_level30} {st
 .param unit_level31 = 0
 .param unit_after31 = 0
 Vunitb31 unitb31 0 pwl(0 {vdd - unit_level31} {step_at} {vdd - unit_level31} {step_at + 2e-11} {vdd - unit_after31})
+
+* segment lines
+* The segment lines keep their inverters. With sources on them, band 0 at code 1023 ran 370 ppm
+* faster at tt (10.0331 against 10.0294 GHz), through the off switches' gates.
 .param segb_level0 = {vdd}
-Vseg0 seg0 0 {vdd - segb_level0}
+Vsegb0 segb0 0 {segb_level0}
+Xdrive_seg0 segb0 seg0 vdd_drive 0 drive
+Cw_seg0 seg0 0 {cwire*cfac}
 .param segb_level1 = {vdd}
-Vseg1 seg1 0 {vdd - segb_level1}
+Vsegb1 segb1 0 {segb_level1}
+Xdrive_seg1 segb1 seg1 vdd_drive 0 drive
+Cw_seg1 seg1 0 {cwire*cfac}
 .param segb_level2 = {vdd}
-Vseg2 seg2 0 {vdd - segb_level2}
+Vsegb2 segb2 0 {segb_level2}
+Xdrive_seg2 segb2 seg2 vdd_drive 0 drive
+Cw_seg2 seg2 0 {cwire*cfac}
 .param segb_level3 = {vdd}
-Vseg3 seg3 0 {vdd - segb_level3}
+Vsegb3 segb3 0 {segb_level3}
+Xdrive_seg3 segb3 seg3 vdd_drive 0 drive
+Cw_seg3 seg3 0 {cwire*cfac}
 .param segb_level4 = {vdd}
-Vseg4 seg4 0 {vdd - segb_level4}
+Vsegb4 segb4 0 {segb_level4}
+Xdrive_seg4 segb4 seg4 vdd_drive 0 drive
+Cw_seg4 seg4 0 {cwire*cfac}
 .param segb_level5 = {vdd}
-Vseg5 seg5 0 {vdd - segb_level5}
+Vsegb5 segb5 0 {segb_level5}
+Xdrive_seg5 segb5 seg5 vdd_drive 0 drive
+Cw_seg5 seg5 0 {cwire*cfac}
 .param segb_level6 = {vdd}
-Vseg6 seg6 0 {vdd - segb_level6}
+Vsegb6 segb6 0 {segb_level6}
+Xdrive_seg6 segb6 seg6 vdd_drive 0 drive
+Cw_seg6 seg6 0 {cwire*cfac}
 .param segb_level7 = {vdd}
-Vseg7 seg7 0 {vdd - segb_level7}
+Vsegb7 segb7 0 {segb_level7}
+Xdrive_seg7 segb7 seg7 vdd_drive 0 drive
+Cw_seg7 seg7 0 {cwire*cfac}
 .param segb_level8 = {vdd}
-Vseg8 seg8 0 {vdd - segb_level8}
+Vsegb8 segb8 0 {segb_level8}
+Xdrive_seg8 segb8 seg8 vdd_drive 0 drive
+Cw_seg8 seg8 0 {cwire*cfac}
 .param segb_level9 = {vdd}
-Vseg9 seg9 0 {vdd - segb_level9}
+Vsegb9 segb9 0 {segb_level9}
+Xdrive_seg9 segb9 seg9 vdd_drive 0 drive
+Cw_seg9 seg9 0 {cwire*cfac}
 .param segb_level10 = {vdd}
-Vseg10 seg10 0 {vdd - segb_level10}
+Vsegb10 segb10 0 {segb_level10}
+Xdrive_seg10 segb10 seg10 vdd_drive 0 drive
+Cw_seg10 seg10 0 {cwire*cfac}
 .param segb_level11 = {vdd}
-Vseg11 seg11 0 {vdd - segb_level11}
+Vsegb11 segb11 0 {segb_level11}
+Xdrive_seg11 segb11 seg11 vdd_drive 0 drive
+Cw_seg11 seg11 0 {cwire*cfac}
 .param segb_level12 = {vdd}
-Vseg12 seg12 0 {vdd - segb_level12}
+Vsegb12 segb12 0 {segb_level12}
+Xdrive_seg12 segb12 seg12 vdd_drive 0 drive
+Cw_seg12 seg12 0 {cwire*cfac}
 .param segb_level13 = {vdd}
-Vseg13 seg13 0 {vdd - segb_level13}
+Vsegb13 segb13 0 {segb_level13}
+Xdrive_seg13 segb13 seg13 vdd_drive 0 drive
+Cw_seg13 seg13 0 {cwire*cfac}
 .param segb_level14 = {vdd}
-Vseg14 seg14 0 {vdd - segb_level14}
+Vsegb14 segb14 0 {segb_level14}
+Xdrive_seg14 segb14 seg14 vdd_drive 0 drive
+Cw_seg14 seg14 0 {cwire*cfac}
 
 * bias, DAC and oscillator
 Xbias en vbp vdd_aux 0 bias
