@@ -20,6 +20,9 @@ Nn out in vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-0
 * deck sets. The DAC lines step from their level to their after level at step_at, which lies
 * past the end of every run but the pole run. Sources in place of these 37 inverters remove 74
 * of the deck's 476 devices. In band 0 at code 1023 at tt they moved the frequency by 15 ppm.
+* In the pole run they moved the fitted vctl capacitance from 547.14 to 547.53 fF at tt, so
+* weft.vco puts the inverters back on every DAC line of a run whose lines step, which gave
+* 547.14 fF again.
 .param step_at = 1
 Ven en 0 {vdd}
 .param bit_level0 = 0

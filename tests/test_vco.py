@@ -352,6 +352,20 @@ def test_bench_netlist_has_every_parameter():
     assert ".control" not in netlist
 
 
+def test_inverters_on_dac_lines_only_when_a_line_steps():
+    netlist = vco.NETLIST.read_text()
+    values = {**vco.band_levels(5), **vco.code_levels(396, 460), "step_at": "1"}
+    driven = vco.drive_lines(vco.set_params(netlist, values), values)
+    assert driven.count("Xdrive_unitb") == 31 and driven.count("Xdrive_bitb") == 5
+    assert "Xdrive_unitb13 unit13 unitb13 vdd_drive 0 drive" in driven
+    assert "Vunit13 unit13 0 pwl(0 {unit_level13} {step_at} {unit_level13}" in driven
+    assert "Vunitb" not in driven and "Vbitb" not in driven
+    static = {**vco.band_levels(5), **vco.code_levels(460)}
+    assert vco.drive_lines(netlist, static) == netlist
+    with pytest.raises(WaveError):
+        vco.drive_lines(netlist.replace("Vunitb13 ", "Vother13 "), values)
+
+
 def test_estimate_from_edges(tmp_path):
     t = np.linspace(0, 3e-9, 30001)
     n3 = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * t)

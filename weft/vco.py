@@ -312,9 +312,34 @@ def run_sizes(f_slow, f_fast, hold_s=SETTLE_S, periods=6.5):
     return hold_s + periods / f_slow, min(STEP_CAP_S, 1 / (STEPS_PER_PERIOD * f_fast))
 
 
+def drive_lines(netlist, values):
+    """The netlist with an inverter on every DAC line, as the logic drives them, when any steps.
+
+    A run whose lines all hold still keeps the sources.
+    """
+    lines = [LINE.fullmatch(name.replace("_level", "b")) for name in values if "_level" in name]
+    lines = [match.groups() for match in lines if match]
+    if all(values[f"{kind}_level{index}"] == values[f"{kind}_after{index}"]
+           for kind, index in lines):
+        return netlist
+    for kind, index in lines:
+        level, after = f"{kind}_level{index}", f"{kind}_after{index}"
+        pattern = re.compile(rf"^V{kind}b{index} .*$", re.M)
+        driven = "\n".join([
+            f"V{kind}{index} {kind}{index} 0 pwl(0 {{{level}}} {{step_at}} {{{level}}} "
+            f"{{step_at + 2e-11}} {{{after}}})",
+            f"Xdrive_{kind}b{index} {kind}{index} {kind}b{index} vdd_drive 0 drive",
+            f"Cw_{kind}b{index} {kind}b{index} 0 {{cwire*cfac}}"])
+        netlist, count = pattern.subn(lambda _: driven, netlist)
+        if count != 1:
+            raise WaveError(f"the oscillator netlist has {count} sources for line {kind}b{index}")
+    return netlist
+
+
 def write_deck(corner, path, name, values, stop_s, cap_s):
     """One oscillator run's deck around the bench netlist."""
     netlist = set_params(NETLIST.read_text().replace("$ROOT", str(ROOT)), values)
+    netlist = drive_lines(netlist, values)
     Path(path).write_text("\n".join([
         f"* oscillator run {name}",
         f".include {corner.header}",
