@@ -201,3 +201,10 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Detector knee fitted over the whole sweep.** With the sweep's far points paired, the knee's least-squares fit over plus and minus 1.5 ns ran to 0 ps at tt and stopped the model bench (model bench run of commit 09c11d3), because the large points' 2% ripple, about 30 ps at 1.5 ns, outweighs the knee's offset of about 1 ps. The fit now spans plus and minus 60 ps, where it gave 5.1 ps on the same sweep.
 - **Detector sweep without an operating point at ss after the vbn leg went.** With the bias's `vbn` leg removed, the pfdcp deck's operating point at ss went to nan through gmin and source stepping, so the pfdcp bench and the model bench failed at ss (CI run of commit 8bf461c). The same deck with the old bias solved at once, with `vbp` at 0.40 V. A `.nodeset` of `vbp` at 0.6 of the supply now starts the solve there.
 - **Loop transistor run at ff without an operating point.** In the CI run of commit 8bf461c the loop's locating and transistor runs at ff stopped at their first timepoint three times each, with trapezoidal steps and with gear steps alike. The bench's fourth, built-in retry (n1 held high) solved both, and the loop locked (static phase error 5.14 ps, spur -63.9 dBc). The cause was not found. It came after the bias lost its `vbn` leg, as the detector sweep's failure at ss did, but that link was not tested.
+
+## Oscillator and start-up bench run time
+
+- **Segment lines on sources.** With ideal sources in place of the inverters on every control line of the oscillator bench, band 0 at code 1023 ran 370 ppm faster at tt (10.0331 against 10.0294 GHz, vco bench run of commit 1a08f2a), and the band figures moved less the more segments were on. The off capacitor switches' gates see a ground through the inverter's channel, not an ideal one. The segment lines keep their inverters, and only the DAC and enable lines are held by sources, which moved that band by 15 ppm in a single run of that case. In the pole run at tt those sources still moved the fitted vctl capacitance from 547.14 to 547.53 fF (vctl_pole_mhz 99.7 to 99.6), with or without inverters on the two lines that step, so the pole run keeps the inverters on all 36 DAC lines, which gave 547.14 fF again.
+- **Band runs that end before the ring settles.** In every band run of the oscillator bench the period still lengthens over the periods that are measured. In band 0 at code 0 at tt the last five periods run from 124.38 to 124.84 ps while vctl falls by about 0.03 mV a period (CI run of commit 8bf461c), because vctl starts from the operating point with the ring at its balance point and then settles with the control node's time constant. A shorter run, or one run that steps through the bands at one code, therefore moves the band figures by up to about 0.5%, so neither was taken. Not fixed.
+- **Larger steps in the slow bands.** A 5 ps step limit in place of 3 ps cut band 15 at code 0 at tt from 1370 to 831 time points, but moved its frequency by 225 ppm (2.29962 against 2.30014 GHz). Not taken.
+- **Start-up windows at the default charge tolerance.** Without the start-up deck's charge tolerance of 1e-18, the window at code 460 in band 8 at tt took 15 s against 27 s, but its frequency moved by 240 ppm. At a tolerance of 1e-16 its mean current moved by 830 ppm, which is more than `window_gap_pct` itself. The windows keep the tolerance.
