@@ -22,7 +22,8 @@ Nn out in vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-0
 * of the deck's 476 devices. In band 0 at code 1023 at tt they moved the frequency by 15 ppm.
 * In the pole run they moved the fitted vctl capacitance from 547.14 to 547.53 fF at tt, so
 * weft.vco puts the inverters back on every DAC line of a run whose lines step, which gave
-* 547.14 fF again.
+* 547.14 fF again. Against the CI run of commit 8bf461c, the bench runs of commit 91fd8c3 moved
+* no figure by more than 60 ppm at tt, 170 ppm at ss and 150 ppm at ff.
 .param step_at = 1
 Ven en 0 {vdd}
 .param bit_level0 = 0
