@@ -195,8 +195,8 @@ def test_enable_run_refuses_a_run_that_stops_before_the_opening(monkeypatch):
 def test_deck_stops_the_long_run_where_asked():
     corner = SimpleNamespace(name="tt", vdd=0.7, header="header.spice", netlist="cells.spice")
     text = startup.deck_text(corner, 8, True, 300e-9)
-    assert "tran 0.1n 3.0000e-07 0 200p" in text
-    assert "tran 0.1n 6.0000e-07 0 200p" in startup.deck_text(corner, 8, True)
+    assert "tran 0.1n 3.0000e-07 0 100p" in text
+    assert "tran 0.1n 6.0000e-07 0 100p" in startup.deck_text(corner, 8, True)
 
 
 def test_probe_holds_one_window_and_the_long_run_the_rest():

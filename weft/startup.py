@@ -33,10 +33,9 @@ NOISE_CODE = 301
 
 # Step limit of the start-up run
 # Against the 20 ps limit at tt, a 100 ps limit moved settle_ns by 0.005 ns and the step at the
-# opening by 0.0002 points, and cut the run from 160 to 35 s. In the start-up run alone at tt,
-# a 200 ps limit gave settle_ns 37.4700 against 37.4739 and the step -0.02035 against -0.02026%,
-# in 27 s against 50 s. A 300 ps limit moved them twice as far, to 37.4663 and -0.02000%.
-RUN_STEP = "200p"
+# opening by 0.0002 points, and cut the run from 160 to 35 s. A 200 ps limit halved the run
+# again, but at ss it moved settle_ns from 68.227 to 68.386 ns.
+RUN_STEP = "100p"
 KLU_RETRY = (("KLU", {"method=trap ": "method=trap klu "}),)
 FILTER_RESISTOR = re.compile(r"^Rfilt\s+vin\s+vout\s+\{([0-9.eE+-]+)k\*rfac\}", re.MULTILINE)
 FILTER_CAPACITOR = re.compile(r"^Cfilt\s+vout\s+vdd\s+\{([0-9.eE+-]+)p\*cfac\}", re.MULTILINE)
