@@ -208,4 +208,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Band runs that end before the ring settles.** In every band run of the oscillator bench the period still lengthens over the periods that are measured. In band 0 at code 0 at tt the last five periods run from 124.38 to 124.84 ps while vctl falls by about 0.03 mV a period (CI run of commit 8bf461c), because vctl starts from the operating point with the ring at its balance point and then settles with the control node's time constant. A shorter run, or one run that steps through the bands at one code, therefore moves the band figures by up to about 0.5%, so neither was taken. Not fixed.
 - **Larger steps in the slow bands.** A 5 ps step limit in place of 3 ps cut band 15 at code 0 at tt from 1370 to 831 time points, but moved its frequency by 225 ppm (2.29962 against 2.30014 GHz). Not taken.
 - **Start-up windows at the default charge tolerance.** Without the start-up deck's charge tolerance of 1e-18, the window at code 460 in band 8 at tt took 15 s against 27 s, but its frequency moved by 240 ppm. At a tolerance of 1e-16 its mean current moved by 830 ppm, which is more than `window_gap_pct` itself. The windows keep the tolerance.
-- **Start-up run at 200 ps steps.** A 200 ps step limit in the start-up run moved `settle_ns` by 0.004 ns at tt and 0.009 ns at ff, but by 0.16 ns at ss (68.386 against 68.227 ns, startup bench runs of commit e21e946 against the CI run of commit 8bf461c), where the ring's frequency nears the 1% band slowly. The run keeps its 100 ps limit.
+- **Start-up run at 200 ps steps.** A 200 ps step limit in the start-up run moved `settle_ns` by 0.004 ns at tt and 0.009 ns at ff, but by 0.16 ns at ss (68.386 against 68.227 ns, startup bench run of the code of commit c8c8e89 against the CI run of commit 8bf461c), where the ring's frequency nears the 1% band slowly. The run keeps its 100 ps limit.
