@@ -312,9 +312,34 @@ def run_sizes(f_slow, f_fast, hold_s=SETTLE_S, periods=6.5):
     return hold_s + periods / f_slow, min(STEP_CAP_S, 1 / (STEPS_PER_PERIOD * f_fast))
 
 
+def drive_lines(netlist, values):
+    """The netlist with an inverter on every DAC line, as the logic drives them, when any steps.
+
+    A run whose lines all hold still keeps the sources.
+    """
+    lines = [LINE.fullmatch(name.replace("_level", "b")) for name in values if "_level" in name]
+    lines = [match.groups() for match in lines if match]
+    if all(values[f"{kind}_level{index}"] == values[f"{kind}_after{index}"]
+           for kind, index in lines):
+        return netlist
+    for kind, index in lines:
+        level, after = f"{kind}_level{index}", f"{kind}_after{index}"
+        pattern = re.compile(rf"^V{kind}b{index} .*$", re.M)
+        driven = "\n".join([
+            f"V{kind}{index} {kind}{index} 0 pwl(0 {{{level}}} {{step_at}} {{{level}}} "
+            f"{{step_at + 2e-11}} {{{after}}})",
+            f"Xdrive_{kind}b{index} {kind}{index} {kind}b{index} vdd_drive 0 drive",
+            f"Cw_{kind}b{index} {kind}b{index} 0 {{cwire*cfac}}"])
+        netlist, count = pattern.subn(lambda _: driven, netlist)
+        if count != 1:
+            raise WaveError(f"the oscillator netlist has {count} sources for line {kind}b{index}")
+    return netlist
+
+
 def write_deck(corner, path, name, values, stop_s, cap_s):
     """One oscillator run's deck around the bench netlist."""
     netlist = set_params(NETLIST.read_text().replace("$ROOT", str(ROOT)), values)
+    netlist = drive_lines(netlist, values)
     Path(path).write_text("\n".join([
         f"* oscillator run {name}",
         f".include {corner.header}",
@@ -347,8 +372,16 @@ def run_case(corner, name, values, stop_s, cap_s):
     return corner.folder / f"{name}.txt"
 
 
+def part_timer(name, started):
+    """Print the CPU minutes since started under name, and return the new start."""
+    now = spice.cpu_minutes()
+    print(f"  {name}: {now - started:.2f} CPU minutes", flush=True)
+    return now
+
+
 def simulate(corner):
     """Every band at both DAC ends, then the centre runs of the band holding 5 GHz."""
+    started = spice.cpu_minutes()
     spice.prepare(corner.folder)
     level = corner.vdd / 2
     slow_low, fast_low = FIRST_SLOW_HZ, FIRST_FAST_HZ
@@ -374,6 +407,7 @@ def simulate(corner):
         if best is None or distance < best[0]:
             best = (distance, band, centre)
     _, band, centre = best
+    started = part_timer("band_runs", started)
     print(f"band holding 5 GHz: {band}", flush=True)
     hold_s, cap_s = run_sizes(0.9 * centre, 1.1 * centre, periods=8.5)
     low, middle, high = CENTRE_CODES
@@ -382,6 +416,7 @@ def simulate(corner):
     run_case(corner, step_file(corner.folder, band).stem,
              {**band_levels(band), **code_levels(low, middle), "step_at": f"{hold_s:.6e}"},
              hold_s + STEP_RUN_S, cap_s)
+    part_timer("centre_runs", started)
 
 
 def main():

@@ -205,3 +205,11 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Matching run's operating point by source stepping.** The operating point of the 31 detector and pump copies takes about 150 s of the matching run's 260 s at tt, in gmin stepping that meets singular matrices at the one-fin devices' internal nodes. With gmin stepping turned off, source stepping ran for over 160 s without an answer and was stopped. An operating point by transient alone (`optran 0 0 0 1n 1u 0`, and to 100 ns) stopped on a too-small step within 12 s at the same singular nodes. Holding each copy's clock and detector outputs at their rest levels as well left the solve in gmin stepping for over 200 s. Gmin stepping from the held detector states stays.
 - **Loop transistor runs at ff held up by the TSPC keepers.** The locating and transistor decks of the CI run of commit 8bf461c were run again for 0.3 ns each. At ff they found no operating point with n1 held low at shunts of 1e9, 1e10 and 1e11, with the sparse solver, or with the ring's other nodes guessed at the levels that n1 low gives. With n1 held high they solved at ff and failed at tt or ss. The free nodes were the precharged nodes `ta` and `tm` of the two TSPC cells, which their weak keepers latch. Held high while the operating point is solved, as the oscillator deck already holds the first cell's, both decks solved on their first setting at tt, ss and ff, and at tt and ss the divided clock and `n3` started within 20 uV of the decks without the hold. In the loop bench runs of commit 8764131 both decks solved on their first setting at tt, ss and ff, and at ff the locating run took 1.8 minutes and the transistor run 15.6, against 4.7 and 26.4 in the CI run.
 - **Divider bench's ring slowed by node shunts in the DAC.** The ring runs give every node a shunt so that the divider's latches have an operating point, and the whole DAC's 90 internal nodes of its unary cells leaked 0.15 uA through 1 GOhm shunts and 1.5 uA through 100 MOhm (operating points at ff). The fastest ring at ff, which starts with 100 MOhm, therefore ran 0.46% slow in the CI run of commit 8bf461c. The ring runs now fold the identical unary cells into one cell with m set to the cell count, which drops those shunts and 180 devices, and the ring ran 0.08%, 0.12% and 0.46% faster at tt, ss and ff (div bench runs of commit 3782347).
+
+## Oscillator and start-up bench run time
+
+- **Segment lines on sources.** With ideal sources in place of the inverters on every control line of the oscillator bench, band 0 at code 1023 ran 370 ppm faster at tt (10.0331 against 10.0294 GHz, vco bench run of commit 1a08f2a), and the band figures moved less the more segments were on. The off capacitor switches' gates see a ground through the inverter's channel, not an ideal one. The segment lines keep their inverters, and only the DAC and enable lines are held by sources, which moved that band by 15 ppm in a single run of that case. In the pole run at tt those sources still moved the fitted vctl capacitance from 547.14 to 547.53 fF (vctl_pole_mhz 99.7 to 99.6), with or without inverters on the two lines that step, so the pole run keeps the inverters on all 36 DAC lines, which gave 547.14 fF again.
+- **Band runs that end before the ring settles.** In every band run of the oscillator bench the period still lengthens over the periods that are measured. In band 0 at code 0 at tt the last five periods run from 124.38 to 124.84 ps while vctl falls by about 0.03 mV a period (CI run of commit 8bf461c), because vctl starts from the operating point with the ring at its balance point and then settles with the control node's time constant. A shorter run, or one run that steps through the bands at one code, therefore moves the band figures by up to about 0.5%, so neither was taken. Not fixed.
+- **Larger steps in the slow bands.** A 5 ps step limit in place of 3 ps cut band 15 at code 0 at tt from 1370 to 831 time points, but moved its frequency by 225 ppm (2.29962 against 2.30014 GHz). Not taken.
+- **Start-up windows at the default charge tolerance.** Without the start-up deck's charge tolerance of 1e-18, the window at code 460 in band 8 at tt took 15 s against 27 s, but its frequency moved by 240 ppm. At a tolerance of 1e-16 its mean current moved by 830 ppm, which is more than `window_gap_pct` itself. The windows keep the tolerance.
+- **Start-up run at 200 ps steps.** A 200 ps step limit in the start-up run moved `settle_ns` by 0.004 ns at tt and 0.009 ns at ff, but by 0.16 ns at ss (68.386 against 68.227 ns, startup bench run of the code of commit c8c8e89 against the CI run of commit 8bf461c), where the ring's frequency nears the 1% band slowly. The run keeps its 100 ps limit.
