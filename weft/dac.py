@@ -464,6 +464,7 @@ def main():
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"spot_error_lsb = {error:.4g}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
     if error > SPOT_LIMIT_LSB:
         raise WaveError(f"the composed current is {error:.3g} LSB off the simulated one at code "
                         f"{codes[column]} of {'seed ' + str(worst) if copy else 'the drawn DAC'}")

@@ -50,8 +50,7 @@ STEPS_PER_CYCLE = 55
 # Band sweep timing
 # The pole run steps the DAC by POLE_STEP_LSB at STEP_S and measures its one band SETTLE_S
 # later, which must hold four time constants of the vctl pole (2.4 ns at tt and 3.1 ns at
-# ss). The band sweeps start measuring SETTLE_MARGIN times four measured time constants
-# after the ring's start. A band switch leaves vctl where it was, since the control current
+# ss). A band switch leaves vctl where it was, since the control current
 # does not change, so each later band waits only for the ring's own amplitude. The
 # centre-code sweep's windows grow band by band, so that band 15 holds five periods down to
 # 1.1 GHz (at ss a slow band ran below 1.9 GHz in a first run).
@@ -70,8 +69,20 @@ LEAST_PERIODS = 5
 LEAST_STEPS_PER_CYCLE = 50
 POLE_FIT_DELAY_S = 0.3e-9
 SETTLED_TIME_CONSTANTS = 4
-SETTLE_MARGIN = 1.1
-START_S = 0.5e-9
+
+# vctl hold of the DC source's runs
+# A switch holds vctl at the code's operating point until HOLD_RELEASE_S. It takes up the kick
+# that the ring's start gives vctl (1.7 mV at tt, which took 4.4 time constants to settle), and
+# the run measures from RELEASE_TIME_CONSTANTS after the release. At 500 Ohm the ring's ripple
+# on vctl stays as it is, while 100 Ohm flattened it and left a 0.07 mV step at the release.
+# Against the unheld start at tt (code 64, bands 2 to 11), bands 3 to 11 moved by at most
+# 45 ppm, and band 2, which the unheld start measured 0.02 mV above its settled vctl, by
+# 160 ppm. The kick runs' ISF rms moved by 1.4% and 4% and their cycle jitter by 0.5% and
+# 1.6%, against 5% and 2% from shifting the unheld kicks by 0.1 ns.
+HOLD_RELEASE_S = 1.5e-9
+HOLD_EDGE_S = 20e-12
+HOLD_OHM = 500
+RELEASE_TIME_CONSTANTS = 1.0
 
 # DC control source
 # The band sweeps and the kicks take each code's current from a DC source in place of the
@@ -415,14 +426,17 @@ def level_source(line, times_levels):
     return f"V{line} {line} 0 pwl(" + " ".join(points) + ")"
 
 
-def ring_loads(ictl_a=None):
+def ring_loads(ictl_a=None, hold_v=None):
     """The oscillator with its real loads: bias, DAC through a sense source, divider, buffer.
 
     With ictl_a given, a DC source of that current takes the place of the bias and DAC.
+    With hold_v also given, a switch holds vctl at that level until HOLD_RELEASE_S.
     The pump's idle load on vctl, the drains of its two six-fin main switches and its 2 MOhm
     sense filter, is left out.
     """
     if ictl_a is None:
+        if hold_v is not None:
+            raise ValueError("vctl is held only on a DC source")
         control = ["Vbias_en bias_en 0 {vdd}",
                    "Xbias bias_en vbp vdd 0 bias",
                    "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
@@ -431,6 +445,18 @@ def ring_loads(ictl_a=None):
         if not ictl_a > 0:
             raise WaveError(f"the control current {ictl_a} A must be positive")
         control = [f"Ictl vdd vctl dc {ictl_a:.6e}"]
+        if hold_v is not None:
+            if not 0 < hold_v < 1.5:
+                raise WaveError(f"vctl cannot be held at {hold_v} V")
+            release = HOLD_RELEASE_S
+            control += [
+                "* Hold vctl at the code's operating point while the ring starts, so that",
+                "* the start's kick into vctl does not have to settle through the pole.",
+                f"Vhold vctl_hold 0 dc {hold_v:.6f}",
+                f"Vrelease release 0 pwl(0 1 {release:.4e} 1 {release + HOLD_EDGE_S:.4e} 0)",
+                "Shold vctl vctl_hold release 0 hold",
+                f".model hold sw vt=0.5 vh=0.1 ron={HOLD_OHM:g} roff=1e15",
+            ]
     return control + [
         "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
         "Xdiv n3 0 0 vdd div_out div_modout vdd 0 div23_tspc",
@@ -449,15 +475,15 @@ def step_cap_s(f_max_hz, cap_s=MAX_STEP_S):
     return min(cap_s, 1 / (STEPS_PER_CYCLE * f_max_hz))
 
 
-def settled_start_s(tau_s):
-    """First measured time of a run that starts the ring at zero, from the pole's tau."""
+def held_start_s(tau_s):
+    """First measured time of a run whose vctl is held until HOLD_RELEASE_S."""
     if not tau_s > 0:
         raise WaveError(f"no settling from a time constant of {tau_s} s")
-    return START_S + SETTLE_MARGIN * SETTLED_TIME_CONSTANTS * tau_s
+    return HOLD_RELEASE_S + RELEASE_TIME_CONSTANTS * tau_s
 
 
 def sweep_deck(corner, code, windows, path, step_from=None, max_step_s=MAX_STEP_S,
-               ictl_a=None):
+               ictl_a=None, hold_v=None):
     """The oscillator swept over bands at one DAC code, with a code step at STEP_S.
 
     With ictl_a given, the code's current comes from a DC source and the code lines are left
@@ -478,7 +504,7 @@ def sweep_deck(corner, code, windows, path, step_from=None, max_step_s=MAX_STEP_
         saved = "v(n3) v(vctl)"
     for line, bits in zip(decks.SEG, zip(*[decks.band_bits(w.band).values() for w in windows])):
         lines.append(level_source(line, [(w.switch_s, bit) for w, bit in zip(windows, bits)]))
-    lines += ring_loads(ictl_a)
+    lines += ring_loads(ictl_a, hold_v)
     lines += [
         ".control",
         "set noaskquit",
@@ -528,7 +554,8 @@ def kick_times(first_s, period_s, kicks=KICKS, spacing=KICK_SPACING_PERIODS):
                      for k in range(kicks)])
 
 
-def kick_deck(corner, band, code, starts, path, max_step_s=MAX_STEP_S, ictl_a=None):
+def kick_deck(corner, band, code, starts, path, max_step_s=MAX_STEP_S, ictl_a=None,
+              hold_v=None):
     """The oscillator at one band and code, with small charge kicks into n1.
 
     With ictl_a given, the code's current comes from a DC source.
@@ -548,7 +575,7 @@ def kick_deck(corner, band, code, starts, path, max_step_s=MAX_STEP_S, ictl_a=No
     lines.append("Ikick 0 n1 pwl(" + points[0])
     lines += [f"+ {point}" for point in points[1:]]
     lines[-1] += ")"
-    lines += ring_loads(ictl_a)
+    lines += ring_loads(ictl_a, hold_v)
     stop = starts[-1] + (KICK_SPACING_PERIODS + 1) * (starts[1] - starts[0]) / KICK_SPACING_PERIODS
     lines += [
         ".control",
@@ -867,11 +894,12 @@ def run_sweep(corner, folder, control, tau_s, bands=range(BANDS), centre=None):
 
     Without centre, this is the centre-code sweep, whose windows grow band by band. With
     the centre-code sweep given, the windows and the step cap come from its frequencies.
-    Each sweep measures from SETTLED_TIME_CONSTANTS of the pole after the ring's start.
+    Each sweep holds vctl at the code's operating point while the ring starts, and measures
+    from RELEASE_TIME_CONSTANTS of the pole after the release.
     """
     folder = spice.prepare(folder)
     code = control.code
-    start = settled_start_s(tau_s)
+    start = held_start_s(tau_s)
     if centre is None:
         windows = band_schedule(bands, start)
         cap = CENTRE_MAX_STEP_S
@@ -879,7 +907,7 @@ def run_sweep(corner, folder, control, tau_s, bands=range(BANDS), centre=None):
         windows = band_schedule(bands, start, centre_hz=centre.f_hz)
         cap = step_cap_s(FASTEST_SHARE * max(centre.f_hz[band] for band in bands))
     deck = sweep_deck(corner, code, windows, folder / "sweep.sp", max_step_s=cap,
-                      ictl_a=control.ictl_a)
+                      ictl_a=control.ictl_a, hold_v=control.vctl_v)
     print(f"  sweep at code {code}: bands {list(bands)}, {windows[-1].stop_s * 1e9:.1f} ns",
           flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
@@ -939,10 +967,10 @@ def run_kicks(corner, folder, band, control, period_s, tau_s):
     """The ring's ISF at one band, the code's current from a DC source."""
     folder = spice.prepare(folder)
     code = control.code
-    quiet_start = settled_start_s(tau_s)
+    quiet_start = held_start_s(tau_s)
     starts = kick_times(quiet_start + QUIET_S, period_s)
     deck = kick_deck(corner, band, code, starts, folder / "kicks.sp",
-                     step_cap_s(FASTEST_SHARE / period_s), control.ictl_a)
+                     step_cap_s(FASTEST_SHARE / period_s), control.ictl_a, control.vctl_v)
     print(f"  kicks at band {band} code {code}: {KICKS} kicks to {starts[-1] * 1e9:.1f} ns",
           flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
