@@ -113,10 +113,10 @@ def ideal_sources():
 
 def log_of(base, sources, gates=None):
     gates = np.zeros_like(sources) if gates is None else gates
-    names = [f"i(vbase{i}) = {value:.9e}" for i, value in enumerate(base)]
-    names += [f"i(vs{i}_{source}) = {value:.9e}" for i, row in enumerate(sources)
+    names = [f"vbase{i}#branch = {value:.9e}" for i, value in enumerate(base)]
+    names += [f"vs{i}_{source}#branch = {value:.9e}" for i, row in enumerate(sources)
               for source, value in zip(dac.SOURCES, row)]
-    names += [f"i(vd{i}_{source}) = {value:.9e}" for i, row in enumerate(gates)
+    names += [f"vd{i}_{source}#branch = {value:.9e}" for i, row in enumerate(gates)
               for source, value in zip(dac.SOURCES, row)]
     return "\n".join(names) + "\n"
 
@@ -209,9 +209,9 @@ def test_missing_or_garbled_source_print_fails():
     base, sources = ideal_sources()
     log = log_of([base], sources[None, :])
     lines = log.splitlines()
-    for name in ("i(vs0_cell17)", "i(vd0_bit2)"):
+    for name in ("vs0_cell17#branch", "vd0_bit2#branch"):
         missing = "\n".join(line for line in lines if not line.startswith(name))
-        with pytest.raises(spice.SpiceError, match=name.replace("(", "\\(").replace(")", "\\)")):
+        with pytest.raises(spice.SpiceError, match=name):
             dac.read_sources(missing, 1, 0.4)
     garbled = log.replace(lines[4].split("=")[1], " abc")
     with pytest.raises(spice.SpiceError):
@@ -220,6 +220,15 @@ def test_missing_or_garbled_source_print_fails():
         dac.read_sources(log.replace(lines[2].split("=")[1], " nan"), 1, 0.4)
     with pytest.raises(spice.SpiceError):
         dac.read_sources(log, 2, 0.4)
+
+
+def test_sense_deck_prints_once(tmp_path):
+    print("two sensed copies are printed by one statement for every vector")
+    cell = dac.sensed(dac.subcircuit("\n".join(CELL), "dac"), "dac_sensed")
+    path = dac.sense_deck("header.sp", "cells.sp", [cell, cell], 0.4, 0.48, 1023,
+                          tmp_path / "sense.sp")
+    prints = [line for line in path.read_text().splitlines() if line.startswith("print")]
+    assert prints == ["print all"]
 
 
 def test_steer_drains_become_ports():

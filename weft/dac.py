@@ -180,7 +180,6 @@ def sense_deck(header, netlist, cells, vctl, vbp, code, path):
     lines = copies_prelude(f"* DAC source currents at code {code}, one copy a seed",
                            header, netlist, cells, vctl, vbp, code)
     codes = " ".join(decks.CODE)
-    prints = []
     for i, cell_lines in enumerate(cells):
         senses = " ".join(f"{node}{i}_{source}" for node in ("s", "d") for source in SOURCES)
         lines += [f"Xdac{i} {codes} vbp out{i} vdd 0 {senses} {cell_lines[0].split()[1]}",
@@ -188,10 +187,12 @@ def sense_deck(header, netlist, cells, vctl, vbp, code, path):
                   f"Cw_out{i} out{i} 0 {{cwire*cfac}}"]
         lines += [f"V{node}{i}_{source} {node}{i}_{source} vctl 0"
                   for node in ("s", "d") for source in SOURCES]
-        prints.append(f"print i(vbase{i}) " + " ".join(f"i(vs{i}_{source})"
-                                                      for source in SOURCES))
-        prints.append("print " + " ".join(f"i(vd{i}_{source})" for source in SOURCES))
-    lines += control(prints, klu=True)
+
+    # Print every vector in one statement
+    # Each print statement cost ngspice about 0.6 s in a deck of 31 copies, whatever it
+    # printed, so the 62 statements of one print a copy and a state took 44 s of a 47 s run
+    # at tt, against 3.5 s for one print of all (the same currents to the printed digit).
+    lines += control(["print all"], klu=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 
@@ -204,14 +205,14 @@ def read_sources(log, copies, vctl):
     so that current is added back. The cell's own vctl sits on the output, whose one shunt
     the base current already carries.
     """
-    names = [f"i(vbase{i})" for i in range(copies)]
-    names += [f"i(v{node}{i}_{source})" for i in range(copies) for node in ("s", "d")
+    names = [f"vbase{i}#branch" for i in range(copies)]
+    names += [f"v{node}{i}_{source}#branch" for i in range(copies) for node in ("s", "d")
               for source in SOURCES]
-    found = spice.values(log, names)
+    found = spice.values(log, set(names))
     if not all(np.isfinite(value) for value in found.values()):
         raise spice.SpiceError("the sense deck printed a current that is not finite")
-    base = np.array([found[f"i(vbase{i})"] for i in range(copies)])
-    sources = np.array([[found[f"i(vs{i}_{source})"] + found[f"i(vd{i}_{source})"]
+    base = np.array([found[f"vbase{i}#branch"] for i in range(copies)])
+    sources = np.array([[found[f"vs{i}_{source}#branch"] + found[f"vd{i}_{source}#branch"]
                          for source in SOURCES] for i in range(copies)]) + 2 * vctl / RSHUNT
     return base, sources
 
