@@ -802,3 +802,30 @@ def test_pole_run_reruns_at_its_own_step_cap(monkeypatch, tmp_path, f_hz, caps):
     print(f"pole run at {f_hz / 1e9:g} GHz used caps {used}")
     assert used == pytest.approx(caps, rel=1e-3)
     assert pole.f_hz[8] == f_hz
+
+
+def test_dac_step_deck_alters_only_the_changed_lines(tmp_path):
+    print("the code lines hold each code at its op, altered only where they change")
+    path = mb.dac_step_deck(FakeSpiceCorner(), [(0.40, [459, 460, 461]), (0.41, [100])], 0.48,
+                            tmp_path / "dac.sp")
+    lines = path.read_text().splitlines()
+    control = lines[lines.index(".control"):]
+    level = {line: 0 for line in mb.decks.CODE}
+    level.update({line: bit for line, bit in mb.decks.code_bits(0).items()})
+    held, alters = [], []
+    count = 0
+    for line in control:
+        if line.startswith("alter V") and not line.startswith("alter Vhold"):
+            name, value = line.split()[1][1:], float(line.split()[-1])
+            level[name] = round(value / 0.7)
+            count += 1
+        elif line.startswith("print i_"):
+            code = int(line.split("_")[-1])
+            assert level == mb.decks.code_bits(code), code
+            held.append(code)
+            alters.append(count)
+            count = 0
+    assert held == [0, 1023, 459, 460, 461, 0, 1023, 100]
+    # 460 to 461 sets binary bit 0 alone, and 461 back to 0 clears bits 0, 2 and 3 and
+    # unary cells 1 to 14
+    assert alters[4] == 1 and alters[5] == 17

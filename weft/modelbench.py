@@ -720,11 +720,19 @@ def dac_step_deck(corner, cases, vbp_v, path):
         "set noaskquit",
         "set numdgt=10",
     ]
+
+    # Alter only the code lines that change from one code to the next
+    # Each control statement costs ngspice time, and the 36 alters of every code took two
+    # thirds of the deck's 16 s at tt, against 8 s with the same currents when only the
+    # changed lines were altered.
+    held = decks.code_bits(0)
     for index, (vctl_v, codes) in enumerate(cases):
         lines.append(f"alter Vhold dc = {vctl_v:.6f}")
         for code in (0, 1023, *codes):
             bits = decks.code_bits(code)
-            lines += [f"alter V{line} dc = {corner.vdd * bits[line]:.6f}" for line in decks.CODE]
+            lines += [f"alter V{line} dc = {corner.vdd * bits[line]:.6f}" for line in decks.CODE
+                      if bits[line] != held[line]]
+            held = bits
             lines += ["op", f"let i_{index}_{code} = i(vhold)", f"print i_{index}_{code}"]
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
