@@ -204,17 +204,33 @@ def simulate(params, cycles, phase0_ps, drift0_ps=0.0, code0=CENTRE_CODE, seed=1
     else:
         levels = [float(level) for level in params.dac_levels_lsb]
 
-    phase_ps = np.empty(cycles)
-    code_lsb = np.empty(cycles)
-    dac_code = np.empty(cycles, dtype=int)
-    sign = np.empty(cycles, dtype=int)
-    step_lsb = np.zeros(cycles)
+    # Keep the records in lists and the loop's constants in locals
+    # The step limit cycles run this loop for millions of cycles, and numpy's per-element
+    # access and the attribute lookups took two thirds of its time. The arithmetic is the
+    # same, term for term, so the records are too.
+    phase_ps = [0.0] * cycles
+    code_lsb = [0.0] * cycles
+    dac_code = [0] * cycles
+    sign = [0] * cycles
+    step_lsb = [0.0] * cycles
+    noise_ps = noise_ps.tolist()
+    fraction_bits = params.fraction_bits
+    lsb_ps = params.lsb_ps
+    offset_ps = params.offset_ps
+    gain = params.g
+    slope = params.detector_slope
+    knee = params.detector_knee_ps
+    bend = (1 - slope) * knee
+    most_changes = max(params.acquire_changes, default=0)
+    stages = list(zip(params.acquire_changes, acquire_steps))
+    kept = 1 - decay
 
     earlier = [int(value) for value in earlier_signs]
     if earlier and (len(earlier) != latency or any(value not in (-1, 1) for value in earlier)):
         raise ValueError(f"earlier_signs must hold {latency} decisions of +1 or -1")
 
-    dac0 = accumulator >> params.fraction_bits
+    dac0 = accumulator >> fraction_bits
+    level0 = levels[dac0]
     error = float(phase0_ps)
     stored = 0.0
     drive_before = 0.0
@@ -229,33 +245,36 @@ def simulate(params, cycles, phase0_ps, drift0_ps=0.0, code0=CENTRE_CODE, seed=1
             reversal = bool(previous_sign) and decision != previous_sign
             previous_sign = decision
             centre = False
-            if reversal and changes < max(params.acquire_changes, default=0):
+            if reversal and changes < most_changes:
                 changes += 1
-                code_now = accumulator >> params.fraction_bits
+                code_now = accumulator >> fraction_bits
                 centre = changes in params.acquire_changes and turn_code is not None
                 if centre:
                     accumulator = ((turn_code + code_now) // 2) * unit + unit // 2
                 turn_code = code_now
             step = lock_step
-            for limit, acquire_step in zip(params.acquire_changes, acquire_steps):
+            for limit, acquire_step in stages:
                 if changes < limit:
                     step = acquire_step
                     break
             if not centre:
                 accumulator = min(max(accumulator + decision * step, 0), full_scale)
                 step_lsb[n] = step / unit
-        dac = accumulator >> params.fraction_bits
+        dac = accumulator >> fraction_bits
 
         # Deliver the DAC and pump through the vctl pole
-        drive = params.lsb_ps * (levels[dac] - levels[dac0])
+        drive = lsb_ps * (levels[dac] - level0)
         stored -= (drive - drive_before) * ratio
-        stored += detector_charge_ps(params, error)
-        delivered = drive + (1 - decay) * stored
+        if abs(error) <= knee:
+            stored += gain * slope * error
+        else:
+            stored += gain * (error - math.copysign(bend, error))
+        delivered = drive + kept * stored
         stored *= decay
         drive_before = drive
 
         # Sample the sign at this edge
-        sign[n] = 1 if error - params.offset_ps + noise_ps[n] >= 0 else -1
+        sign[n] = 1 if error - offset_ps + noise_ps[n] >= 0 else -1
         phase_ps[n] = error
         code_lsb[n] = accumulator / unit
         dac_code[n] = dac
@@ -263,6 +282,11 @@ def simulate(params, cycles, phase0_ps, drift0_ps=0.0, code0=CENTRE_CODE, seed=1
         # Advance to the next edge
         error += drift0_ps - delivered
 
+    phase_ps = np.array(phase_ps, dtype=float)
+    code_lsb = np.array(code_lsb, dtype=float)
+    dac_code = np.array(dac_code, dtype=int)
+    sign = np.array(sign, dtype=int)
+    step_lsb = np.array(step_lsb, dtype=float)
     return LoopRun(phase_ps, code_lsb, dac_code, sign, step_lsb)
 
 
