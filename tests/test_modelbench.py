@@ -241,11 +241,26 @@ def test_largest_step_in_both_orders():
 
 
 def test_pump_ratio_per_trim(monkeypatch, tmp_path):
-    monkeypatch.setattr(presets, "pump_current",
-                        lambda corner, folder, vctl_v, trim: (5 + trim) * 1e-6)
-    ratios = mb.run_pump(None, tmp_path, 0.4, 20e-6)
-    assert len(ratios) == 16
-    assert ratios[0] == pytest.approx(0.25) and ratios[15] == pytest.approx(1.0)
+    print("one pump deck gives every trim's ratio, and a missing trim fails")
+    lines = []
+    for trim in range(16):
+        lines += [f"up_0_{trim} = {(5 + trim) * 1e-6:.6e}",
+                  f"dn_0_{trim} = {-(5 + trim) * 1.2e-6:.6e}"]
+    log = "\n".join(lines)
+    decks = []
+
+    def run(deck, folder, retries, read):
+        decks.append(deck.read_text())
+        return read(log)
+
+    monkeypatch.setattr(mb.spice, "run_with_retries", run)
+    ratios = mb.run_pump(FakeSpiceCorner(), tmp_path, 0.4, 20e-6)
+    assert len(ratios) == 16 and len(decks) == 1
+    assert ratios[0] == pytest.approx(0.275) and ratios[15] == pytest.approx(1.1)
+    assert "Vvctl vctl 0 0.400000" in decks[0]
+    log = log.replace("dn_0_15", "dn_0_16")
+    with pytest.raises(mb.spice.SpiceError):
+        mb.run_pump(FakeSpiceCorner(), tmp_path, 0.4, 20e-6)
 
 
 def test_flop_sigma_from_white_input_noise():
