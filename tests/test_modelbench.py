@@ -300,6 +300,10 @@ def test_step_cap_and_settled_start():
     assert mb.step_cap_s(5e9) == pytest.approx(2e-12)
     assert mb.step_cap_s(10.2e9) == pytest.approx(1 / (mb.STEPS_PER_CYCLE * 10.2e9))
     assert 1 / (10.2e9 * mb.step_cap_s(10.2e9)) >= mb.LEAST_STEPS_PER_CYCLE
+    start = mb.settled_start_s(2.4e-9)
+    assert start >= 4 * 2.4e-9 and start == pytest.approx(0.5e-9 + 1.1 * 4 * 2.4e-9)
+    with pytest.raises(WaveError):
+        mb.settled_start_s(math.nan)
     held = mb.held_start_s(2.4e-9)
     assert held == pytest.approx(mb.HOLD_RELEASE_S + mb.RELEASE_TIME_CONSTANTS * 2.4e-9)
     assert mb.held_start_s(4.8e-9) - held == pytest.approx(mb.RELEASE_TIME_CONSTANTS * 2.4e-9)

@@ -50,7 +50,8 @@ STEPS_PER_CYCLE = 55
 # Band sweep timing
 # The pole run steps the DAC by POLE_STEP_LSB at STEP_S and measures its one band SETTLE_S
 # later, which must hold four time constants of the vctl pole (2.4 ns at tt and 3.1 ns at
-# ss). A band switch leaves vctl where it was, since the control current
+# ss). The band sweeps start measuring SETTLE_MARGIN times four measured time constants
+# after the ring's start. A band switch leaves vctl where it was, since the control current
 # does not change, so each later band waits only for the ring's own amplitude. The
 # centre-code sweep's windows grow band by band, so that band 15 holds five periods down to
 # 1.1 GHz (at ss a slow band ran below 1.9 GHz in a first run).
@@ -69,16 +70,19 @@ LEAST_PERIODS = 5
 LEAST_STEPS_PER_CYCLE = 50
 POLE_FIT_DELAY_S = 0.3e-9
 SETTLED_TIME_CONSTANTS = 4
+SETTLE_MARGIN = 1.1
+START_S = 0.5e-9
 
-# vctl hold of the DC source's runs
+# vctl hold of the kick runs
 # A switch holds vctl at the code's operating point until HOLD_RELEASE_S. It takes up the kick
 # that the ring's start gives vctl (1.7 mV at tt, which took 4.4 time constants to settle), and
 # the run measures from RELEASE_TIME_CONSTANTS after the release. At 500 Ohm the ring's ripple
 # on vctl stays as it is, while 100 Ohm flattened it and left a 0.07 mV step at the release.
-# Against the unheld start at tt (code 64, bands 2 to 11), bands 3 to 11 moved by at most
-# 45 ppm, and band 2, which the unheld start measured 0.02 mV above its settled vctl, by
-# 160 ppm. The kick runs' ISF rms moved by 1.4% and 4% and their cycle jitter by 0.5% and
-# 1.6%, against 5% and 2% from shifting the unheld kicks by 0.1 ns.
+# At tt the kick runs' ISF rms moved by 1.4% and 4% and their cycle jitter by 0.5% and 1.6%,
+# against 5% and 2% from shifting the unheld kicks by 0.1 ns. The band sweeps keep the
+# unheld start, because the ring's period drifts for several nanoseconds after the start
+# with vctl held flat: at ss band 0 at code 460 came out 470 ppm fast 3.9 ns after the
+# start, against 105 ppm from the unheld start at 11 ns and a 25 ns start.
 HOLD_RELEASE_S = 1.5e-9
 HOLD_EDGE_S = 20e-12
 HOLD_OHM = 500
@@ -480,6 +484,13 @@ def step_cap_s(f_max_hz, cap_s=MAX_STEP_S):
     return min(cap_s, 1 / (STEPS_PER_CYCLE * f_max_hz))
 
 
+def settled_start_s(tau_s):
+    """First measured time of a run that starts the ring at zero, from the pole's tau."""
+    if not tau_s > 0:
+        raise WaveError(f"no settling from a time constant of {tau_s} s")
+    return START_S + SETTLE_MARGIN * SETTLED_TIME_CONSTANTS * tau_s
+
+
 def held_start_s(tau_s):
     """First measured time of a run whose vctl is held until HOLD_RELEASE_S."""
     if not tau_s > 0:
@@ -488,7 +499,7 @@ def held_start_s(tau_s):
 
 
 def sweep_deck(corner, code, windows, path, step_from=None, max_step_s=MAX_STEP_S,
-               ictl_a=None, hold_v=None):
+               ictl_a=None):
     """The oscillator swept over bands at one DAC code, with a code step at STEP_S.
 
     With ictl_a given, the code's current comes from a DC source and the code lines are left
@@ -509,7 +520,7 @@ def sweep_deck(corner, code, windows, path, step_from=None, max_step_s=MAX_STEP_
         saved = "v(n3) v(vctl)"
     for line, bits in zip(decks.SEG, zip(*[decks.band_bits(w.band).values() for w in windows])):
         lines.append(level_source(line, [(w.switch_s, bit) for w, bit in zip(windows, bits)]))
-    lines += ring_loads(ictl_a, hold_v)
+    lines += ring_loads(ictl_a)
     lines += [
         ".control",
         "set noaskquit",
@@ -907,12 +918,11 @@ def run_sweep(corner, folder, control, tau_s, bands=range(BANDS), centre=None):
 
     Without centre, this is the centre-code sweep, whose windows grow band by band. With
     the centre-code sweep given, the windows and the step cap come from its frequencies.
-    Each sweep holds vctl at the code's operating point while the ring starts, and measures
-    from RELEASE_TIME_CONSTANTS of the pole after the release.
+    Each sweep measures from SETTLED_TIME_CONSTANTS of the pole after the ring's start.
     """
     folder = spice.prepare(folder)
     code = control.code
-    start = held_start_s(tau_s)
+    start = settled_start_s(tau_s)
     if centre is None:
         windows = band_schedule(bands, start)
         cap = CENTRE_MAX_STEP_S
@@ -920,7 +930,7 @@ def run_sweep(corner, folder, control, tau_s, bands=range(BANDS), centre=None):
         windows = band_schedule(bands, start, centre_hz=centre.f_hz)
         cap = step_cap_s(FASTEST_SHARE * max(centre.f_hz[band] for band in bands))
     deck = sweep_deck(corner, code, windows, folder / "sweep.sp", max_step_s=cap,
-                      ictl_a=control.ictl_a, hold_v=control.vctl_v)
+                      ictl_a=control.ictl_a)
     print(f"  sweep at code {code}: bands {list(bands)}, {windows[-1].stop_s * 1e9:.1f} ns",
           flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
