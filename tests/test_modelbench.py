@@ -304,12 +304,6 @@ def test_step_cap_and_settled_start():
     assert start >= 4 * 2.4e-9 and start == pytest.approx(0.5e-9 + 1.1 * 4 * 2.4e-9)
     with pytest.raises(WaveError):
         mb.settled_start_s(math.nan)
-    held = mb.held_start_s(2.4e-9)
-    assert held == pytest.approx(mb.HOLD_RELEASE_S + mb.RELEASE_TIME_CONSTANTS * 2.4e-9)
-    assert mb.held_start_s(4.8e-9) - held == pytest.approx(mb.RELEASE_TIME_CONSTANTS * 2.4e-9)
-    for bad in (0.0, math.nan):
-        with pytest.raises(WaveError):
-            mb.held_start_s(bad)
     with pytest.raises(WaveError):
         mb.step_cap_s(0.0)
 
@@ -510,19 +504,6 @@ def test_ring_loads_on_a_dc_source():
     assert not any(line.startswith(("Xdac", "Xbias", "Vsense")) for line in lines)
     with pytest.raises(WaveError):
         mb.ring_loads(-1e-6)
-    assert not any(line.startswith(("Shold", "Vhold")) for line in lines)
-
-    # Hold vctl at the given level until the release
-    held = mb.ring_loads(21e-6, 0.4123)
-    assert "Vhold vctl_hold 0 dc 0.412300" in held
-    assert "Shold vctl vctl_hold release 0 hold" in held
-    release = next(line for line in held if line.startswith("Vrelease"))
-    assert f"{mb.HOLD_RELEASE_S:.4e} 1 {mb.HOLD_RELEASE_S + mb.HOLD_EDGE_S:.4e} 0)" in release
-    for bad in (math.nan, 0.0, -0.4):
-        with pytest.raises(WaveError):
-            mb.ring_loads(21e-6, bad)
-    with pytest.raises(ValueError):
-        mb.ring_loads(None, 0.41)
     with pytest.raises(ValueError):
         mb.sweep_deck(FakeSpiceCorner(), 460, mb.band_schedule([0]), Path("/nowhere/s.sp"),
                       step_from=444, ictl_a=21e-6)

@@ -73,21 +73,6 @@ SETTLED_TIME_CONSTANTS = 4
 SETTLE_MARGIN = 1.1
 START_S = 0.5e-9
 
-# vctl hold of the kick runs
-# A switch holds vctl at the code's operating point until HOLD_RELEASE_S. It takes up the kick
-# that the ring's start gives vctl (1.7 mV at tt, which took 4.4 time constants to settle), and
-# the run measures from RELEASE_TIME_CONSTANTS after the release. At 500 Ohm the ring's ripple
-# on vctl stays as it is, while 100 Ohm flattened it and left a 0.07 mV step at the release.
-# At tt the kick runs' ISF rms moved by 1.4% and 4% and their cycle jitter by 0.5% and 1.6%,
-# against 5% and 2% from shifting the unheld kicks by 0.1 ns. The band sweeps keep the
-# unheld start, because the ring's period drifts for several nanoseconds after the start
-# with vctl held flat: at ss band 0 at code 460 came out 470 ppm fast 3.9 ns after the
-# start, against 105 ppm from the unheld start at 11 ns and a 25 ns start.
-HOLD_RELEASE_S = 1.5e-9
-HOLD_EDGE_S = 20e-12
-HOLD_OHM = 500
-RELEASE_TIME_CONSTANTS = 1.0
-
 # DC control source
 # The band sweeps and the kicks take each code's current from a DC source in place of the
 # bias and DAC, whose 466 devices took the centre sweep from 1.5 to 10.9 CPU minutes at tt.
@@ -108,7 +93,12 @@ KICK_WIDTH_S = 4e-12
 # The kick runs take the step cap of their own carrier, not MAX_STEP_S. At tt band 10's run
 # (4.07 GHz) went from 2 to 4.1 ps. Its ISF rms moved from 0.02498 to 0.02477 rad/fC and its
 # cycle jitter from 0.6803 to 0.6821 ps, within the 5% and 2% that a 0.1 ns shift of the kicks
-# gives. Its carrier moved by 590 ppm, and the run took 0.34 CPU minutes, not 0.59.
+# gives. Its carrier moved by 590 ppm, and the run took 0.34 CPU minutes, not 0.59. At ff both
+# kick runs' ISF rms and cycle jitter stayed within 1.7% of the 2 ps runs.
+# The kick runs keep the settled start. Holding vctl at the code's operating point while the
+# ring started let the kicks start 4 ns sooner, but raised the cycle jitter by up to 1.7% at
+# tt and 3% at ff, because the ring's period still drifts for several nanoseconds after its
+# start.
 KICK_MAX_STEP_S = 5e-12
 QUIET_S = 1.5e-9
 BIAS_POINTS = 12
@@ -435,17 +425,14 @@ def level_source(line, times_levels):
     return f"V{line} {line} 0 pwl(" + " ".join(points) + ")"
 
 
-def ring_loads(ictl_a=None, hold_v=None):
+def ring_loads(ictl_a=None):
     """The oscillator with its real loads: bias, DAC through a sense source, divider, buffer.
 
     With ictl_a given, a DC source of that current takes the place of the bias and DAC.
-    With hold_v also given, a switch holds vctl at that level until HOLD_RELEASE_S.
     The pump's idle load on vctl, the drains of its two six-fin main switches and its 2 MOhm
     sense filter, is left out.
     """
     if ictl_a is None:
-        if hold_v is not None:
-            raise ValueError("vctl is held only on a DC source")
         control = ["Vbias_en bias_en 0 {vdd}",
                    "Xbias bias_en vbp vdd 0 bias",
                    "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
@@ -454,18 +441,6 @@ def ring_loads(ictl_a=None, hold_v=None):
         if not ictl_a > 0:
             raise WaveError(f"the control current {ictl_a} A must be positive")
         control = [f"Ictl vdd vctl dc {ictl_a:.6e}"]
-        if hold_v is not None:
-            if not 0 < hold_v < 1.5:
-                raise WaveError(f"vctl cannot be held at {hold_v} V")
-            release = HOLD_RELEASE_S
-            control += [
-                "* Hold vctl at the code's operating point while the ring starts, so that",
-                "* the start's kick into vctl does not have to settle through the pole.",
-                f"Vhold vctl_hold 0 dc {hold_v:.6f}",
-                f"Vrelease release 0 pwl(0 1 {release:.4e} 1 {release + HOLD_EDGE_S:.4e} 0)",
-                "Shold vctl vctl_hold release 0 hold",
-                f".model hold sw vt=0.5 vh=0.1 ron={HOLD_OHM:g} roff=1e15",
-            ]
     return control + [
         "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
         "Xdiv n3 0 0 vdd div_out div_modout vdd 0 div23_tspc",
@@ -489,13 +464,6 @@ def settled_start_s(tau_s):
     if not tau_s > 0:
         raise WaveError(f"no settling from a time constant of {tau_s} s")
     return START_S + SETTLE_MARGIN * SETTLED_TIME_CONSTANTS * tau_s
-
-
-def held_start_s(tau_s):
-    """First measured time of a run whose vctl is held until HOLD_RELEASE_S."""
-    if not tau_s > 0:
-        raise WaveError(f"no settling from a time constant of {tau_s} s")
-    return HOLD_RELEASE_S + RELEASE_TIME_CONSTANTS * tau_s
 
 
 def sweep_deck(corner, code, windows, path, step_from=None, max_step_s=MAX_STEP_S,
@@ -570,8 +538,7 @@ def kick_times(first_s, period_s, kicks=KICKS, spacing=KICK_SPACING_PERIODS):
                      for k in range(kicks)])
 
 
-def kick_deck(corner, band, code, starts, path, max_step_s=MAX_STEP_S, ictl_a=None,
-              hold_v=None):
+def kick_deck(corner, band, code, starts, path, max_step_s=MAX_STEP_S, ictl_a=None):
     """The oscillator at one band and code, with small charge kicks into n1.
 
     With ictl_a given, the code's current comes from a DC source.
@@ -591,7 +558,7 @@ def kick_deck(corner, band, code, starts, path, max_step_s=MAX_STEP_S, ictl_a=No
     lines.append("Ikick 0 n1 pwl(" + points[0])
     lines += [f"+ {point}" for point in points[1:]]
     lines[-1] += ")"
-    lines += ring_loads(ictl_a, hold_v)
+    lines += ring_loads(ictl_a)
     stop = starts[-1] + (KICK_SPACING_PERIODS + 1) * (starts[1] - starts[0]) / KICK_SPACING_PERIODS
     lines += [
         ".control",
@@ -990,11 +957,10 @@ def run_kicks(corner, folder, band, control, period_s, tau_s):
     """The ring's ISF at one band, the code's current from a DC source."""
     folder = spice.prepare(folder)
     code = control.code
-    quiet_start = held_start_s(tau_s)
+    quiet_start = settled_start_s(tau_s)
     starts = kick_times(quiet_start + QUIET_S, period_s)
     deck = kick_deck(corner, band, code, starts, folder / "kicks.sp",
-                     step_cap_s(FASTEST_SHARE / period_s, KICK_MAX_STEP_S), control.ictl_a,
-                     control.vctl_v)
+                     step_cap_s(FASTEST_SHARE / period_s, KICK_MAX_STEP_S), control.ictl_a)
     print(f"  kicks at band {band} code {code}: {KICKS} kicks to {starts[-1] * 1e9:.1f} ns",
           flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
