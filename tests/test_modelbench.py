@@ -241,11 +241,26 @@ def test_largest_step_in_both_orders():
 
 
 def test_pump_ratio_per_trim(monkeypatch, tmp_path):
-    monkeypatch.setattr(presets, "pump_current",
-                        lambda corner, folder, vctl_v, trim: (5 + trim) * 1e-6)
-    ratios = mb.run_pump(None, tmp_path, 0.4, 20e-6)
-    assert len(ratios) == 16
-    assert ratios[0] == pytest.approx(0.25) and ratios[15] == pytest.approx(1.0)
+    print("one pump deck gives every trim's ratio, and a missing trim fails")
+    lines = []
+    for trim in range(16):
+        lines += [f"up_0_{trim} = {(5 + trim) * 1e-6:.6e}",
+                  f"dn_0_{trim} = {-(5 + trim) * 1.2e-6:.6e}"]
+    log = "\n".join(lines)
+    decks = []
+
+    def run(deck, folder, retries, read):
+        decks.append(deck.read_text())
+        return read(log)
+
+    monkeypatch.setattr(mb.spice, "run_with_retries", run)
+    ratios = mb.run_pump(FakeSpiceCorner(), tmp_path, 0.4, 20e-6)
+    assert len(ratios) == 16 and len(decks) == 1
+    assert ratios[0] == pytest.approx(0.275) and ratios[15] == pytest.approx(1.1)
+    assert "Vvctl vctl 0 0.400000" in decks[0]
+    log = log.replace("dn_0_15", "dn_0_16")
+    with pytest.raises(mb.spice.SpiceError):
+        mb.run_pump(FakeSpiceCorner(), tmp_path, 0.4, 20e-6)
 
 
 def test_flop_sigma_from_white_input_noise():
@@ -787,3 +802,30 @@ def test_pole_run_reruns_at_its_own_step_cap(monkeypatch, tmp_path, f_hz, caps):
     print(f"pole run at {f_hz / 1e9:g} GHz used caps {used}")
     assert used == pytest.approx(caps, rel=1e-3)
     assert pole.f_hz[8] == f_hz
+
+
+def test_dac_step_deck_alters_only_the_changed_lines(tmp_path):
+    print("the code lines hold each code at its op, altered only where they change")
+    path = mb.dac_step_deck(FakeSpiceCorner(), [(0.40, [459, 460, 461]), (0.41, [100])], 0.48,
+                            tmp_path / "dac.sp")
+    lines = path.read_text().splitlines()
+    control = lines[lines.index(".control"):]
+    level = {line: 0 for line in mb.decks.CODE}
+    level.update({line: bit for line, bit in mb.decks.code_bits(0).items()})
+    held, alters = [], []
+    count = 0
+    for line in control:
+        if line.startswith("alter V") and not line.startswith("alter Vhold"):
+            name, value = line.split()[1][1:], float(line.split()[-1])
+            level[name] = round(value / 0.7)
+            count += 1
+        elif line.startswith("print i_"):
+            code = int(line.split("_")[-1])
+            assert level == mb.decks.code_bits(code), code
+            held.append(code)
+            alters.append(count)
+            count = 0
+    assert held == [0, 1023, 459, 460, 461, 0, 1023, 100]
+    # 460 to 461 sets binary bit 0 alone, and 461 back to 0 clears bits 0, 2 and 3 and
+    # unary cells 1 to 14
+    assert alters[4] == 1 and alters[5] == 17

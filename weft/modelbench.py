@@ -90,6 +90,16 @@ KICKS = 24
 KICK_SPACING_PERIODS = 3
 KICK_CHARGE_C = 1e-15
 KICK_WIDTH_S = 4e-12
+# The kick runs take the step cap of their own carrier, not MAX_STEP_S. At tt band 10's run
+# (4.07 GHz) went from 2 to 4.1 ps. Its ISF rms moved from 0.02498 to 0.02477 rad/fC and its
+# cycle jitter from 0.6803 to 0.6821 ps, within the 5% and 2% that a 0.1 ns shift of the kicks
+# gives. Its carrier moved by 590 ppm, and the run took 0.34 CPU minutes, not 0.59. At ff both
+# kick runs' ISF rms and cycle jitter stayed within 1.7% of the 2 ps runs.
+# The kick runs keep the settled start. Holding vctl at the code's operating point while the
+# ring started let the kicks start 4 ns sooner, but raised the cycle jitter by up to 1.7% at
+# tt and 3% at ff, because the ring's period still drifts for several nanoseconds after its
+# start.
+KICK_MAX_STEP_S = 5e-12
 QUIET_S = 1.5e-9
 BIAS_POINTS = 12
 
@@ -693,11 +703,19 @@ def dac_step_deck(corner, cases, vbp_v, path):
         "set noaskquit",
         "set numdgt=10",
     ]
+
+    # Alter only the code lines that change from one code to the next
+    # Each control statement costs ngspice time, and the 36 alters of every code took two
+    # thirds of the deck's 16 s at tt, against 8 s with the same currents when only the
+    # changed lines were altered.
+    held = decks.code_bits(0)
     for index, (vctl_v, codes) in enumerate(cases):
         lines.append(f"alter Vhold dc = {vctl_v:.6f}")
         for code in (0, 1023, *codes):
             bits = decks.code_bits(code)
-            lines += [f"alter V{line} dc = {corner.vdd * bits[line]:.6f}" for line in decks.CODE]
+            lines += [f"alter V{line} dc = {corner.vdd * bits[line]:.6f}" for line in decks.CODE
+                      if bits[line] != held[line]]
+            held = bits
             lines += ["op", f"let i_{index}_{code} = i(vhold)", f"print i_{index}_{code}"]
     lines += [f'echo "{spice.DONE}"', ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
@@ -942,7 +960,7 @@ def run_kicks(corner, folder, band, control, period_s, tau_s):
     quiet_start = settled_start_s(tau_s)
     starts = kick_times(quiet_start + QUIET_S, period_s)
     deck = kick_deck(corner, band, code, starts, folder / "kicks.sp",
-                     step_cap_s(FASTEST_SHARE / period_s), control.ictl_a)
+                     step_cap_s(FASTEST_SHARE / period_s, KICK_MAX_STEP_S), control.ictl_a)
     print(f"  kicks at band {band} code {code}: {KICKS} kicks to {starts[-1] * 1e9:.1f} ns",
           flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
@@ -1034,11 +1052,19 @@ def run_flop(corner, folder):
 
 
 def run_pump(corner, folder, vctl_v, ictl_a):
-    """I_cp / I_ctl at every trim code, the pump on vctl held at vctl_v."""
-    ratios = []
-    for trim in range(TRIMS):
-        ratios.append(presets.pump_current(corner, folder, vctl_v, trim) / ictl_a)
-    return tuple(ratios)
+    """I_cp / I_ctl at every trim code, the pump on vctl held at vctl_v.
+
+    Every trim runs in the code points' one pump deck, whose operating points go straight to
+    gmin stepping. Against a deck a trim at tt, every ratio came out 27 to 31 ppm lower, and
+    the part took 0.12 CPU minutes, not 0.50.
+    """
+    folder = spice.prepare(folder)
+    trims = range(TRIMS)
+    deck = codepoints.pump_ratio_deck(corner, [vctl_v], trims, folder / "pump.sp")
+    names = [f"{kind}_0_{trim}" for trim in trims for kind in ("up", "dn")]
+    found = spice.run_with_retries(deck, folder, presets.PUMP_RETRIES,
+                                   read=lambda log: spice.values(log, names))
+    return codepoints.pump_ratios(found, 0, ictl_a, trims)
 
 
 def run_dac_steps(corner, folder, points, vbp_v):
