@@ -54,7 +54,7 @@ def test_folded_dac_keeps_every_cells_devices_and_the_ports():
     unary = lambda lines: sum(multiplier(line) for line in lines if "cell" in line.split()[0])
     assert unary(kept) == unary(devices(whole)) == 31 * 10
     assert len([line for line in text.splitlines() if line.startswith("Cw_unitb")]) == 31
-    assert len(kept) == 4 * 4 + 2 + 5 * 6
+    assert len(kept) == 5 * 4 + 2 + 5 * 6
 
 
 def test_garbled_dac_fails(tmp_path):
