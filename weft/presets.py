@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from weft import decks, fold, spice
+from weft import decks, spice
 
 F_REF_HZ = 312.5e6
 F_REF_PERIOD_S = 1 / F_REF_HZ
@@ -124,13 +124,12 @@ def oscillator_lines(corner, title, band, code, solver="klu"):
     ring = {node: vdd / 2 for node in ("n2", "n3")}
     lines = decks.header(corner, title, ["vco"], nodeset=ring, solver=solver)
     lines += decks.level({**decks.code_bits(code), **decks.band_bits(band)})
-    lines += fold.grouped_dac(corner.netlist, fold.fixed_groups(code)).splitlines()
     lines += [
         "Vbias_en bias_en 0 {vdd}",
         "Vbias_fast bias_fast 0 0",
         "Xbias bias_en vbp_raw vdd 0 bias",
         "Xfilt bias_fast vbp_raw vbp vdd 0 biasfilt",
-        "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac_grouped",
+        "Xdac " + " ".join(decks.CODE) + " vbp vctl_dac vdd 0 dac",
         "Vsense vctl_dac vctl 0",
         "Xvco vctl " + " ".join(decks.SEG) + " n1 n2 n3 vdd 0 vco",
         "* The chain's first cell is its only load on n3, and the whole chain has no clean",
