@@ -204,3 +204,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Detector sweep with a bare current source for the DAC.** With the DAC and bias replaced by a DC source of their 24.28 uA at tt, every charge above 25 ps in the sweep fell by 0.15 to 0.45% against the DAC and bias, K by 0.31% and the gain error from 4.29% to 4.12% (runs of the branch h15_pfd decks at tt). The DAC's drains and dump gates put 61 fF on `vctl`, so without them each pulse moved `vctl` further and the pump's output gave up more current. A conductance and capacitance read at 1 MHz with the current now stand in beside the source, and the charges then stay within 0.07% of the DAC and bias.
 - **Matching run's operating point by source stepping.** The operating point of the 31 detector and pump copies takes about 150 s of the matching run's 260 s at tt, in gmin stepping that meets singular matrices at the one-fin devices' internal nodes. With gmin stepping turned off, source stepping ran for over 160 s without an answer and was stopped. An operating point by transient alone (`optran 0 0 0 1n 1u 0`, and to 100 ns) stopped on a too-small step within 12 s at the same singular nodes. Holding each copy's clock and detector outputs at their rest levels as well left the solve in gmin stepping for over 200 s. Gmin stepping from the held detector states stays.
 - **Loop transistor runs at ff held up by the TSPC keepers.** The locating and transistor decks of the CI run of commit 8bf461c were run again for 0.3 ns each. At ff they found no operating point with n1 held low at shunts of 1e9, 1e10 and 1e11, with the sparse solver, or with the ring's other nodes guessed at the levels that n1 low gives. With n1 held high they solved at ff and failed at tt or ss. The free nodes were the precharged nodes `ta` and `tm` of the two TSPC cells, which their weak keepers latch. Held high while the operating point is solved, as the oscillator deck already holds the first cell's, both decks solved on their first setting at tt, ss and ff, and at tt and ss the divided clock and `n3` started within 20 uV of the decks without the hold. In the loop bench runs of commit 8764131 both decks solved on their first setting at tt, ss and ff, and at ff the locating run took 1.8 minutes and the transistor run 15.6, against 4.7 and 26.4 in the CI run.
+- **Folded DAC stronger in the oscillator runs.** With the DAC's unary cells folded into an on cell and an off cell, the presets' oscillator runs carried 0.25% more DAC current at tt (code 410: 22.798 uA against 22.741 uA), ran 0.08% faster and moved the preset code from 568 to 563 at tt and from 619 to 615 at ff (loop bench runs of commit 466d5ed against those of commit f2b06a2). A run at a relative tolerance of 1e-4 gave the same currents, and the folded DAC alone matched the whole DAC to 1e-6 at DC, in an ac sweep to 10 GHz and under a 5 GHz swing on `vctl` and on `vbp`. The cause is the deck's shunt on every node (`rshunt`), which the fold removes from the folded cells' nodes and from their devices' internal nodes: with shunts of 1e9 the whole DAC gave 22.662 uA and the folded DAC 22.722 uA at code 410, and with 1e10 shunts 22.731 and 22.737 uA. Shunts added on the folded cells' own nodes closed only a fifth of the gap, since most of it is on the devices' internal nodes. The oscillator runs keep the whole DAC.
