@@ -10,8 +10,6 @@ from weft import decks, loop, model, phase, spice
 from weft.presets import Point, Presets
 from weft.wave import WaveError
 
-DAC_CELL = decks.ROOT / "cells/dac.sp"
-
 LOG = """weft_cosim: boot done at 0.193 ns, band 8 trim 14 code 301 ratio 16 step 1/32
 cycle 0 code 301 state 4 early 0
 cycle 1 code 309 state 4 early 1
@@ -106,7 +104,7 @@ def test_regular_start_fails_without_an_edge_clear_of_the_early_pulse(edges):
 def test_locating_run_holds_the_pump_off(tmp_path):
     print("locating deck without the pump's enable from the logic")
     found = replace(presets_at(), nodeset={"vbp": 0.45})
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", DAC_CELL, tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
     off = loop.check_deck(corner, found, tmp_path / "off.sp", 8, 325, 1.0, 7e-9,
                           pump=False).read_text()
     on = loop.check_deck(corner, found, tmp_path / "on.sp", 8, 325, 1.0, 7e-9).read_text()
@@ -118,7 +116,7 @@ def test_locating_run_holds_the_pump_off(tmp_path):
 def test_transistor_decks_hold_the_tspc_cells_precharged(tmp_path):
     print("precharged TSPC nodes held high in the locating and transistor decks")
     found = replace(presets_at(), nodeset={"vbp": 0.45})
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", DAC_CELL, tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
     for pump in (False, True):
         lines = loop.check_deck(corner, found, tmp_path / f"deck{pump}.sp", 8, 325, 1.0, 7e-9,
                                 pump=pump).read_text().splitlines()
@@ -328,7 +326,7 @@ def synthetic_runs(monkeypatch, tmp_path, gain_scale=1.0):
     monkeypatch.setattr(loop, "run_settling", lambda *args: settling)
     monkeypatch.setattr(flop, "offsets_ps", lambda *args: np.linspace(-1.0, 1.0, 30))
     monkeypatch.setattr(loop, "run_check", lambda *args: check)
-    return spice.Corner("tt", 0.7, 25.0, tmp_path / "h", DAC_CELL, tmp_path)
+    return spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
 
 
 def test_bench_figures_from_known_runs(monkeypatch, tmp_path):
@@ -365,7 +363,7 @@ def test_settle_cycles_cover_three_time_constants():
 
 def transistor_deck(tmp_path):
     found = replace(presets_at(), nodeset={"vbp": 0.45, "vbn": 0.3})
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", DAC_CELL, tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
     return loop.check_deck(corner, found, tmp_path / "check.sp", 8, 325, 1.0, 7e-9).read_text()
 
 
@@ -399,7 +397,7 @@ def settling_text(tmp_path):
     presets = Presets(band=8, code=301, vctl_v=0.4, lnf_per_vctl=(0.0, 0.0, math.log(5e9)),
                       c_vctl_f=700e-15, c_diode_f=1e-15, c_dac_f=200e-15, gm_s=300e-6,
                       nodeset={"vbp": 0.45, "vbn": 0.3})
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", DAC_CELL, tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path)
     return loop.settling_deck(corner, presets, tmp_path / "settling.sp", 8,
                               loop.Divider(95e-12, 1.6e-9)).read_text()
 

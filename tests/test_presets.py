@@ -81,7 +81,7 @@ def test_trim_for_known_scale():
 
 
 def test_admittance_run_uses_the_sparse_solver_and_opens_the_divider_link(tmp_path):
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", decks.ROOT / "cells/dac.sp", tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     case = presets.case_at(8, 410, presets.BAND_SETTLE_S, presets.BAND_WINDOW_S)
     plain = presets.oscillator_deck(corner, case, tmp_path / "plain.sp").read_text()
     probe = presets.admittance_deck(corner, 8, 410, tmp_path / "probe.sp").read_text()
@@ -93,7 +93,7 @@ def test_admittance_run_uses_the_sparse_solver_and_opens_the_divider_link(tmp_pa
 
 
 def test_header_rejects_an_unknown_solver(tmp_path):
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", decks.ROOT / "cells/dac.sp", tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     with pytest.raises(ValueError):
         decks.header(corner, "title", solver="gmres")
 
@@ -115,7 +115,7 @@ def test_ring_gain_is_local():
 
 
 def test_oscillator_deck_measures_in_its_window(tmp_path):
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", decks.ROOT / "cells/dac.sp", tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     case = presets.case_at(8, 250, presets.FIT_SETTLE_S, presets.FIT_WINDOW_S)
     text = presets.oscillator_deck(corner, case, tmp_path / "fit.sp").read_text()
     assert "tran 1p 1.4000e-08 0 2p" in text
@@ -154,7 +154,7 @@ def test_interpolate_a_known_quadratic():
 
 
 def test_run_case_fails_on_a_missing_value(tmp_path, monkeypatch):
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", decks.ROOT / "cells/dac.sp", tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     case = presets.case_at(7, 250, 12e-9, 2e-9)
     good = "\n".join(f"{key}_0 = {value}" for key, value in case_values(5e9, 0.4, 2e-5).items())
     monkeypatch.setattr(spice, "run", lambda deck, folder: good)
@@ -184,7 +184,7 @@ def test_fit_runs_the_preset_only_outside_the_fit_codes(tmp_path, monkeypatch):
     monkeypatch.setattr(presets, "run_admittance", lambda *args: admittance)
     monkeypatch.setattr(presets, "pump_current", lambda *args: 27e-6)
     monkeypatch.setattr(presets, "pump_charge_gain", lambda *args: 26e-6)
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", decks.ROOT / "cells/dac.sp", tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     for code, runs in ((330, [250, 410, 570]), (620, [250, 410, 570, 620])):
         ran.clear()
         found, final = presets.fit_band(corner, tmp_path, 8, math.exp(curve(code)), 12e-9)
@@ -212,7 +212,7 @@ def test_band_scan_windows_and_choice(tmp_path, monkeypatch):
 
     monkeypatch.setattr(presets, "run_case", run_case)
     monkeypatch.setattr(presets, "fit_band", fit_band)
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", decks.ROOT / "cells/dac.sp", tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     found = presets.measure(corner, tmp_path)
     # ln(9.26 / 5) / 0.0817 is 7.55, so band 8 runs first, and at 4.82 GHz it lies below
     # 5 GHz, so band 7 (5.23 GHz) is the only neighbour run, and band 8 lies nearest
@@ -225,7 +225,7 @@ def test_band_scan_windows_and_choice(tmp_path, monkeypatch):
 
 
 def test_pump_retries_only_lighten_the_shunt(tmp_path):
-    corner = spice.Corner("ss", 0.665, -40.0, tmp_path / "header.spice", decks.ROOT / "cells/dac.sp", tmp_path)
+    corner = spice.Corner("ss", 0.665, -40.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     text = presets.pump_deck(corner, 0.41332, 6, tmp_path / "pump.sp").read_text()
     for label, edits in presets.PUMP_RETRIES:
         assert all(old in text for old in edits), label
@@ -253,7 +253,7 @@ def test_band_scan_finds_the_nearest_band_with_two_candidate_runs(tmp_path, monk
 
     monkeypatch.setattr(presets, "run_case", run_case)
     monkeypatch.setattr(presets, "fit_band", fit_band)
-    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", decks.ROOT / "cells/dac.sp", tmp_path)
+    corner = spice.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
     # Place targets on both sides of each band's frequency, and just past each midpoint
     targets = [f_band(band) * math.exp(shift * step) for band in range(1, 15)

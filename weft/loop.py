@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from weft import decks, fold, phase, spice, wave
+from weft import decks, phase, spice, wave
 from weft.wave import WaveError
 from weft.presets import F_REF_HZ, RATIO, SERIALIZER_LOAD
 
@@ -106,10 +106,6 @@ TRANSISTOR_RETRIES = LOOP_RETRIES[:1] + (GEAR_CHECK,) + LOOP_RETRIES[1:]
 # 480 MB by its cycle 110 at tt, so each run keeps only the vectors that it writes out.
 SETTLING_VECTORS = "v(ref_a) v(fb_a) v(xfit.advance) v(vctl)"
 CHECK_VECTORS = "v(ref_a) v(fb) v(xcore.n3)"
-
-# Unary DAC cells of the settling run kept single on each side of the cell at the preset code's
-# nearest unary boundary
-SETTLING_SPREAD = 1
 
 STATES = {0: "RESET", 1: "BIAS", 2: "SEARCH", 3: "TRIM", 4: "ACQUIRE", 5: "LOCKED"}
 
@@ -236,21 +232,14 @@ def line_levels(presets, trim, code, used):
     return {line: levels[line] for line in used}
 
 
-def settling_deck(corner, presets, path, trim, divider, groups=None):
-    """Detector, pump, DAC, bias and flop on transistors, ring and divider fitted.
-
-    With groups, the DAC's unary cells are folded in those groups.
-    """
+def settling_deck(corner, presets, path, trim, divider):
+    """Detector, pump, DAC, bias and flop on transistors, ring and divider fitted."""
     used = decks.CODE + decks.TRIM + ["cp_en", "bias_en", "bias_fast"]
     hold_s, first_fb_s, first_edge_s = settling_times(presets, divider)
     lines = decks.header(corner, "weft loop settling run", nodeset=presets.nodeset,
                          method=LOOP_METHOD, shunt=LOOP_SHUNT, iteration_limits=False)
     lines[-1] += " " + LOOP_OPTIONS
     lines += fit_subcircuit(presets, divider, first_fb_s, hold_s, corner.vdd)
-    dac = "dac"
-    if groups:
-        dac = "dac_grouped"
-        lines += fold.grouped_dac(corner.netlist, groups).splitlines()
     lines += decks.reference(first_edge_s)
     lines += [
         "Xfit vctl fbb 0 ring_divider_fit",
@@ -261,7 +250,7 @@ def settling_deck(corner, presets, path, trim, divider, groups=None):
         "Xbbpd ref_a fb_a early vdd 0 bbpd",
         "Xbias bias_en vbp_raw vdd 0 bias",
         "Xfilt bias_fast vbp_raw vbp vdd 0 biasfilt",
-        "Xdac " + " ".join(decks.CODE) + f" vbp vctl vdd 0 {dac}",
+        "Xdac " + " ".join(decks.CODE) + " vbp vctl vdd 0 dac",
     ]
     lines += decks.logic(used)
     stop = first_edge_s + (SETTLING_CYCLES + 0.5) * T_REF_S
@@ -291,29 +280,14 @@ def write_preset(folder, presets, trim, code=None, hold=False):
 
 
 def run_settling(corner, presets, folder, trim, divider):
-    """Run the settling form with the DAC folded and return its trace.
-
-    A run whose code splits a folded group is run again with the whole DAC.
-    """
-    groups = fold.moving_groups(presets.code, SETTLING_SPREAD)
+    """Run the settling form and return its trace."""
+    write_preset(folder, presets, trim)
+    deck = settling_deck(corner, presets, folder / "settling.sp", trim, divider)
+    print(f"settling run: {SETTLING_CYCLES} cycles, ring and divider fitted, "
+          f"step cap {SETTLING_MAX_STEP}", flush=True)
     start = time.monotonic()
-    for attempt in (groups, None):
-        write_preset(folder, presets, trim)
-        deck = settling_deck(corner, presets, folder / "settling.sp", trim, divider, attempt)
-        shape = (f"unary cells folded as {[f'{g[0]}-{g[-1]}' for g in attempt]}" if attempt
-                 else "whole DAC")
-        print(f"settling run: {SETTLING_CYCLES} cycles, ring and divider fitted, "
-              f"step cap {SETTLING_MAX_STEP}, {shape}", flush=True)
-        spice.run_with_retries(deck, folder, LOOP_RETRIES)
-        trace = read_settling(folder, corner.vdd, time.monotonic() - start)
-        if not attempt:
-            return trace
-        try:
-            fold.check_codes(trace.codes, attempt)
-            return trace
-        except fold.FoldError as error:
-            print(f"settling run failed: {error}; running it again with the whole DAC",
-                  flush=True)
+    spice.run_with_retries(deck, folder, LOOP_RETRIES)
+    return read_settling(folder, corner.vdd, time.monotonic() - start)
 
 
 def read_settling(folder, vdd, seconds):
@@ -345,13 +319,11 @@ def check_deck(corner, presets, path, trim, code, first_edge_s, stop_s, step=Non
     used = decks.CODE + decks.SEG + decks.TRIM + ["bias_en", "bias_fast"] + decks.RATIO
     if pump:
         used.append("cp_en")
-    lines = decks.header(corner, "weft loop transistor run", ["vco", "divider"],
+    lines = decks.header(corner, "weft loop transistor run", ["vco", "divider", "pll_core"],
                          nodeset={**presets.nodeset, **{f"xcore.n{i}": corner.vdd / 2
                                                          for i in (1, 2, 3)}},
                          method=CHECK_METHOD, shunt=LOOP_SHUNT, iteration_limits=False)
     lines[-1] += " " + LOOP_OPTIONS
-    lines += fold.core_with("dac_grouped", decks.ROOT / "levels" / "pll_core.sp").splitlines()
-    lines += fold.grouped_dac(corner.netlist, fold.fixed_groups(code)).splitlines()
     lines += decks.reference(first_edge_s, step=step)
     lines += [
         "Xcore ref_a fb early clkout vctl " + " ".join(decks.CODE) + " "
