@@ -90,16 +90,6 @@ KICKS = 24
 KICK_SPACING_PERIODS = 3
 KICK_CHARGE_C = 1e-15
 KICK_WIDTH_S = 4e-12
-# The kick runs take the step cap of their own carrier, not MAX_STEP_S. At tt band 10's run
-# (4.07 GHz) went from 2 to 4.1 ps. Its ISF rms moved from 0.02498 to 0.02477 rad/fC and its
-# cycle jitter from 0.6803 to 0.6821 ps, within the 5% and 2% that a 0.1 ns shift of the kicks
-# gives. Its carrier moved by 590 ppm, and the run took 0.34 CPU minutes, not 0.59. At ff both
-# kick runs' ISF rms and cycle jitter stayed within 1.7% of the 2 ps runs.
-# The kick runs keep the settled start. Holding vctl at the code's operating point while the
-# ring started let the kicks start 4 ns sooner, but raised the cycle jitter by up to 1.7% at
-# tt and 3% at ff, because the ring's period still drifts for several nanoseconds after its
-# start.
-KICK_MAX_STEP_S = 5e-12
 QUIET_S = 1.5e-9
 BIAS_POINTS = 12
 
@@ -960,7 +950,7 @@ def run_kicks(corner, folder, band, control, period_s, tau_s):
     quiet_start = settled_start_s(tau_s)
     starts = kick_times(quiet_start + QUIET_S, period_s)
     deck = kick_deck(corner, band, code, starts, folder / "kicks.sp",
-                     step_cap_s(FASTEST_SHARE / period_s, KICK_MAX_STEP_S), control.ictl_a)
+                     step_cap_s(FASTEST_SHARE / period_s), control.ictl_a)
     print(f"  kicks at band {band} code {code}: {KICKS} kicks to {starts[-1] * 1e9:.1f} ns",
           flush=True)
     return spice.run_with_retries(deck, folder, oscillator_retries(corner),
