@@ -19,7 +19,12 @@ def cpu_minutes(text):
     lines = [line.split() for line in text.strip().splitlines()]
     if len(lines) != 2 or any(len(fields) != 2 for fields in lines):
         raise ValueError(f"times gave {len(lines)} lines, expected two of two fields")
-    return sum(seconds(field) for fields in lines for field in fields) / 60
+    minutes = sum(seconds(field) for fields in lines for field in fields) / 60
+
+    # Refuse a zero, which is what times gives when it runs in a subshell
+    if minutes <= 0:
+        raise ValueError("times gave no CPU time, so it did not run in the CI shell")
+    return minutes
 
 
 def main():

@@ -23,3 +23,8 @@ def test_field_seconds():
 def test_garbled_times_fail(text):
     with pytest.raises(ValueError):
         cpu_minutes(text)
+
+
+def test_zero_time_fails():
+    with pytest.raises(ValueError, match="no CPU time"):
+        cpu_minutes("0m0.000s 0m0.000s\n0m0.000s 0m0.000s\n")

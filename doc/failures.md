@@ -216,3 +216,4 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Folded DAC stronger in the oscillator runs.** With the DAC's unary cells folded into an on cell and an off cell, the presets' oscillator runs carried 0.25% more DAC current at tt (code 410: 22.798 uA against 22.741 uA), ran 0.08% faster and moved the preset code from 568 to 563 at tt and from 619 to 615 at ff (loop bench runs of commit 466d5ed against those of commit f2b06a2). A run at a relative tolerance of 1e-4 gave the same currents, and the folded DAC alone matched the whole DAC to 1e-6 at DC, in an ac sweep to 10 GHz and under a 5 GHz swing on `vctl` and on `vbp`. The cause is the deck's shunt on every node (`rshunt`), which the fold removes from the folded cells' nodes and from their devices' internal nodes: with shunts of 1e9 the whole DAC gave 22.662 uA and the folded DAC 22.722 uA at code 410, and with 1e10 shunts 22.731 and 22.737 uA. Shunts added on the folded cells' own nodes closed only a fifth of the gap, since most of it is on the devices' internal nodes. The oscillator runs keep the whole DAC.
 - **Folded DAC in the settling and transistor runs moved the loop's figures.** With the presets' oscillator runs on the whole DAC, the settling run's unary cells folded into an on group, an off group and three single cells about the preset code's nearest boundary, and the locating and transistor runs' cells folded into an on and an off group, the loop bench at ss kept its presets, divider timing and settled code (392) and took 24.7 CPU minutes against 33.6 (settling run 6.3 against 11.9, transistor run 10.3 against 13.9). Its code record lagged the whole-DAC run's by 1 LSB for 12 cycles after each integral step from cycle 73, and the figures moved: static phase error 10.60 ps against 10.75, spur -59.53 dBc against -59.29, limit tone -38.08 dBc against -37.25, model error 6.84% against 4.77% (loop bench run of commit 6eed05b at ss against that of commit f2b06a2). The limit tone and the model error moved beyond the runs' noise. At ff (commit 8f4a13e, whose loop bench code is that of 6eed05b) the static phase error went to 5.01 ps against 5.25, the spur to -65.85 dBc against -63.95 and the limit tone to -43.27 dBc against -41.53, and at tt the figures stayed within the noise (7.73 ps, -58.66 dBc, model error 4.43%). In those runs the presets, the locating run and the flop, which were not folded, also ran 20 to 35% faster than in the runs of commit f2b06a2, so part of the settling and transistor runs' saving was the machine's load. The one difference found between the folded and the whole DAC is the shunt of 1e10 on every node, which leaves the folded DAC's current 0.026% above the whole DAC's at code 410. Whether that alone moves the model error by 2% was not tested, and these runs keep the whole DAC.
 - **Ring noise at ss after the kick runs' larger step cap.** With the kick runs at their own carrier's step cap (5 ps) and the settled start, the model bench at ss stopped in the ring's noise deck with a too-small time step (`ring_7g5`, model bench run of commit 12f8062), while tt passed. The ring noise deck takes its bias points from the kick run, and the larger cap moved them. The kick runs went back to the model's 2 ps cap, as in the CI run of commit a3c82ea, which passed at ss.
+- **CI's CPU minutes printed as zero.** The CI run of commit 19d74c9 ended with `ci cpu minutes: 0.0`, because `.ci/run` piped `times` into the script, and bash runs a builtin in a pipeline in a subshell that has no children. `times` now writes to a file in the CI shell, and the script refuses a zero.
