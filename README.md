@@ -25,42 +25,43 @@ The loop is a hybrid. A reset-free detector drives a proportional charge pump in
 
 ## Results
 
-The figures below come from the CI run of 2026-12-22 on a clean clone of commit 36060e9 (`.ci/run` with an empty HOME on this 8-core machine), which took 37 minutes and whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failing row is on the pending list, and the planted detector and accumulator faults were both caught. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
+The figures below come from the CI run of 2026-12-23 on a clean clone of commit 19d74c9 (`.ci/run` with an empty HOME on this 8-core machine), which took 48 wall minutes and whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failing row is on the pending list, and the planted detector and accumulator faults were both caught. Each figure names its bench and its source. A row that is not met yet is listed, with its reason, in `signoff/pending`.
 
-These tables predate the repairs of the third landing's review (the logic's lock, watchdog and acquisition limit, the DAC's worst seed in the jitter, the pump and detector matching, the per-code pole, the new jitter sources and the detector sweep's paired points), and no whole CI run of those repairs has finished yet. The figures that the repairs moved are given, each with the run that made it, in the review's table in `doc/design_review.rst` and in `signoff/pending`: the jitter rows are now missed at every corner with the worst DAC seed (28.9 ps at 4.0625 GHz at tt), and the bandwidth rows move out further with the pump ratio's end seeds.
+The jitter rows hold the limit cycle across the worst of the `dac` bench's 30 mismatch seeds, placed at each ratio's lock code, and the bandwidth rows hold the pump ratio's end seeds, so both are missed at every corner. `rj_4g0625_ps` splits into 7.11 ps of device noise and 27.68 ps of limit cycle at tt (7.01 and 39.39 at ss, 6.72 and 19.12 at ff).
 
-The `vctl_pole_mhz` row is the `vco` bench's fit in the running ring. The model uses the pole at each code from an operating point there, which it prints as `model_pole_mhz_code64`, `_code460` and `_code959` (83.1, 100.4 and 117.1 MHz at tt, model bench run of commit a40927b).
+The `vctl_pole_mhz` row is the `vco` bench's fit in the running ring. The model uses the pole at each code from an operating point there, which it prints as `model_pole_mhz_code64`, `_code460` and `_code959` (83.3, 100.6 and 117.4 MHz at tt in the same run).
 
 | Bench | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | `vco` | `fmin_ghz` | 2.300 | 1.466 | 3.689 | at most 4.0 GHz |
-| `vco` | `fmax_ghz` | 10.029 | 8.262 | 11.766 | at least 7.5 GHz |
+| `vco` | `fmax_ghz` | 10.029 | 8.262 | 11.765 | at least 7.5 GHz |
 | `vco` | `overlap_pct` | 66.43 | 61.33 | 66.69 | at least 10 % |
 | `vco` | `vctl_pole_mhz` (running ring) | 99.7 | 76.5 | 131.4 | |
 | `div` | `wrong_ratios`, `wrong_at_fastest` | 0, 0 | 0, 0 | 0, 0 | at most 0 |
-| `div` | divided clock high time (ns) | 1.289 to 1.793 | 1.301 to 1.871 | 1.230 to 1.733 | 1.2 to 2.0 ns |
-| `pfdcp` | `gain_err_pct` | 7.06 | 8.29 | 9.70 | at most 20 % |
-| `pfdcp` | `reversals` | 0 | 0 | 0 | at most 0 |
-| `pfdcp` | `slope_small_ratio` | 0.934 | 0.858 | 1.012 | at least 0.8 |
-| `pfdcp` | `off_charge_ratio` | 0.00050 | 0.00048 | 0.00091 | at most 0.01 |
-| `pfdcp` | `overlap_ps` | 27.7 | 34.4 | 23.5 | |
-| `startup` | `settle_ns` | 37.6 | 68.3 | 16.7 | at most 102 ns |
+| `div` | divided clock high time (ns) | 1.289 to 1.793 | 1.296 to 1.871 | 1.229 to 1.733 | 1.2 to 2.0 ns |
+| `pfdcp` | `gain_err_pct` | 4.25 | 9.06 | 5.87 | at most 20 % |
+| `pfdcp` | `reversals`, `points` | 0, 31 | 0, 31 | 0, 31 | at most 0, at least 21 |
+| `pfdcp` | `slope_small_ratio` | 0.902 | 0.850 | 0.969 | at least 0.8 |
+| `pfdcp` | `off_charge_ratio` | 0.00051 | 0.00038 | 0.00115 | at most 0.01 |
+| `pfdcp` | `overlap_ps` | 27.7 | 34.4 | 23.4 | |
+| `startup` | `settle_ns` | 37.5 | 68.2 | 16.7 | at most 102 ns |
 | `dac` | `max_step_lsb` | 29.00 | 38.40 | 21.31 | at most 1.7 LSB |
 | `dac` | `max_reversal_lsb` | 18.90 | 24.58 | 13.94 | |
 | `loop` | `locked` | 1 | 1 | 1 | at least 1 |
-| `loop` | `spe_ps` | 7.85 | 10.88 | 5.28 | at most 15 ps (stretch 8) |
-| `loop` | `spur_dbc` (locked cycles) | -58.5 (170) | -58.9 (170) | -64.0 (169) | at most -35 dBc |
-| `loop` | `model_err_pct` (100 ps step on transistors) | 4.18 | 5.79 | 5.96 | at most 20 % |
-| `loop` | `limit_tone_dbc` | -39.9 at 9.2 MHz | -37.6 at 9.2 MHz | -41.6 at 9.2 MHz | |
-| `model` | `bw_min_mhz` | 11.47 | 10.53 | 10.94 | at least 12 MHz |
-| `model` | `bw_max_mhz` | 26.25 | 26.93 | 23.28 | at most 25 MHz |
-| `model` | `peaking_db` | 2.16 | 2.17 | 2.28 | at most 1.5 dB |
-| `model` | `rj_4g0625_ps` (estimate) | 3.91 | 4.25 | 3.65 | at most 5 ps (stretch 4) |
-| `model` | `rj_7g5_ps` (estimate) | 3.26 | 4.25 | 2.95 | at most 5 ps (stretch 4) |
-| `model` | `limit_cycle_ps`, `dac_swing_lsb` | 2.98, 1 | 3.49, 1 | 2.98, 1 | |
-| `model` | `cold_start_us` (RTL around the model, worst ratio) | 2.01 (19) | 2.41 (19) | 2.01 (16) | at most 3 us |
-| `model` | `rate_up_us`, `rate_down_us` | 1.64, 1.64 | 1.65, 1.63 | 1.91, 1.44 | at most 3 us |
-| `logic` | `failures`, `cases` (RTL around the model at tt) | 0, 22 | | | at most 0, at least 8 |
+| `loop` | `spe_ps` | 7.70 | 10.75 | 5.25 | at most 15 ps (stretch 8) |
+| `loop` | `spur_dbc` (locked cycles) | -58.4 (170) | -59.3 (170) | -64.0 (169) | at most -35 dBc |
+| `loop` | `model_err_pct` (100 ps step on transistors) | 4.76 | 4.77 | 6.21 | at most 20 % |
+| `loop` | `limit_tone_dbc` | -39.7 at 9.2 MHz | -37.3 at 11.0 MHz | -41.5 at 9.2 MHz | |
+| `model` | `bw_min_mhz` (pump ratio's low seed) | 10.09 | 9.29 | 9.72 | at least 12 MHz |
+| `model` | `bw_max_mhz` (pump ratio's high seed) | 28.85 | 31.16 | 24.93 | at most 25 MHz |
+| `model` | `peaking_db` | 2.31 | 2.41 | 2.29 | at most 1.5 dB |
+| `model` | `rj_4g0625_ps` (estimate, worst DAC seed) | 28.57 | 40.01 | 20.27 | at most 5 ps (stretch 4) |
+| `model` | `rj_7g5_ps` (estimate, worst DAC seed) | 21.74 | 39.85 | 14.65 | at most 5 ps (stretch 4) |
+| `model` | `limit_cycle_pp_ps` (worst DAC seed) | 78.3 | 113.2 | 53.2 | |
+| `model` | `limit_cycle_ps`, `dac_swing_lsb` (drawn DAC) | 3.05, 1 | 3.56, 1 | 3.05, 1 | |
+| `model` | `cold_start_us` (RTL around the model, worst ratio) | 1.81 | 2.41 | 2.01 | at most 3 us |
+| `model` | `rate_up_us`, `rate_down_us` | 1.63, 1.64 | 1.87, 1.85 | 1.92, 1.44 | at most 3 us |
+| `logic` | `failures`, `cases` (RTL around the model at tt) | 0, 33 | | | at most 0, at least 8 |
 | `reset` | `unknown_outputs`, `checked_outputs` | 0, 51908 | | | at most 0, at least 1 |
 
 The table that follows gives every row at tt from the same run.
@@ -70,22 +71,22 @@ The table that follows gives every row at tt from the same run.
 |---|---|---|---|---|
 | `lock_tt` | 1 | at least 1 | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
 | `lock` | 1 | at least 1 | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `static_phase_error` | 7.851 | at most 15 ps | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `static_phase_error_stretch` | 7.851 | at most 8 ps | met at tt, missed at ss | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `ref_spur` | -58.49 | at most -35 dBc | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `model_agreement` | 4.181 | at most 20 % | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
-| `bandwidth_min` | 11.47 | at least 12 MHz | not met at tt, missed at ss and ff, pending | `model`, model from this corner's transistor block runs |
-| `bandwidth_max` | 26.25 | at most 25 MHz | not met at tt, missed at ss, pending | `model`, model from this corner's transistor block runs |
-| `peaking` | 2.155 | at most 1.5 dB | not met at tt, missed at ss and ff, pending | `model`, model from this corner's transistor block runs |
-| `jitter_4g0625` | 3.908 | at most 5 ps | met | `model`, model from this corner's transistor block runs |
-| `jitter_7g5` | 3.257 | at most 5 ps | met | `model`, model from this corner's transistor block runs |
-| `jitter_4g0625_stretch` | 3.908 | at most 4 ps | met at tt, missed at ss | `model`, model from this corner's transistor block runs |
-| `jitter_7g5_stretch` | 3.257 | at most 4 ps | met at tt, missed at ss | `model`, model from this corner's transistor block runs |
-| `cold_start` | 2.01 | at most 3 us | met | `model`, model from this corner's transistor block runs |
-| `rate_up` | 1.642 | at most 3 us | met | `model`, model from this corner's transistor block runs |
+| `static_phase_error` | 7.703 | at most 15 ps | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `static_phase_error_stretch` | 7.703 | at most 8 ps | met at tt, missed at ss | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `ref_spur` | -58.35 | at most -35 dBc | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `model_agreement` | 4.757 | at most 20 % | met | `loop`, settling run (transistor detector, pump, DAC, bias and flop, fitted ring) and transistor run |
+| `bandwidth_min` | 10.09 | at least 12 MHz | not met at tt, missed at ss and ff, pending | `model`, model from this corner's transistor block runs |
+| `bandwidth_max` | 28.85 | at most 25 MHz | not met at tt, missed at ss, pending | `model`, model from this corner's transistor block runs |
+| `peaking` | 2.307 | at most 1.5 dB | not met at tt, missed at ss and ff, pending | `model`, model from this corner's transistor block runs |
+| `jitter_4g0625` | 28.57 | at most 5 ps | not met at tt, missed at ss and ff, pending | `model`, model from this corner's transistor block runs |
+| `jitter_7g5` | 21.74 | at most 5 ps | not met at tt, missed at ss and ff, pending | `model`, model from this corner's transistor block runs |
+| `jitter_4g0625_stretch` | 28.57 | at most 4 ps | not met at tt, missed at ss and ff | `model`, model from this corner's transistor block runs |
+| `jitter_7g5_stretch` | 21.74 | at most 4 ps | not met at tt, missed at ss and ff | `model`, model from this corner's transistor block runs |
+| `cold_start` | 1.808 | at most 3 us | met | `model`, model from this corner's transistor block runs |
+| `rate_up` | 1.632 | at most 3 us | met | `model`, model from this corner's transistor block runs |
 | `rate_down` | 1.638 | at most 3 us | met | `model`, model from this corner's transistor block runs |
 | `logic_failures` | 0 | at most 0 | met | `logic`, RTL in Verilator around the model at tt |
-| `logic_cases` | 22 | at least 8 | met | `logic`, RTL in Verilator around the model at tt |
+| `logic_cases` | 33 | at least 8 | met | `logic`, RTL in Verilator around the model at tt |
 | `reset_unknown` | 0 | at most 0 | met | `reset`, RTL in Icarus and Yosys |
 | `reset_checked` | 5.191e+04 | at least 1 | met | `reset`, RTL in Icarus and Yosys |
 | `flow_violations` | none | at most 0 | not measured | `flow`, model or bench not built yet |
@@ -95,9 +96,9 @@ The table that follows gives every row at tt from the same run.
 | `setup_slack_fast` | none | at least 0 ps | not measured | `flow`, model or bench not built yet |
 | `hold_slack_fast` | none | at least 0 ps | not measured | `flow`, model or bench not built yet |
 | `power` | none | at most 12 mW | not measured | `power`, model or bench not built yet |
-| `pfdcp_linearity` | 7.065 | at most 20 % | met | `pfdcp`, transistors |
+| `pfdcp_linearity` | 4.251 | at most 20 % | met | `pfdcp`, transistors |
 | `pfdcp_monotonic` | 0 | at most 0 | met | `pfdcp`, transistors |
-| `pfdcp_points` | 21 | at least 21 | met | `pfdcp`, transistors |
+| `pfdcp_points` | 31 | at least 21 | met | `pfdcp`, transistors |
 | `divider_ratios` | 0 | at most 0 | met | `div`, transistors |
 | `divider_fastest` | 0 | at most 0 | met | `div`, transistors |
 | `divider_ratios_run` | 12 | at least 12 | met | `div`, transistors |
@@ -106,13 +107,13 @@ The table that follows gives every row at tt from the same run.
 | `vco_overlap` | 66.43 | at least 10 % | met | `vco`, transistors |
 | `div_fb_high_min` | 1.289 | at least 1.2 ns | met | `div`, transistors |
 | `div_fb_high_max` | 1.793 | at most 2.0 ns | met | `div`, transistors |
-| `pfdcp_small_slope` | 0.9336 | at least 0.8 | met | `pfdcp`, transistors |
-| `pfdcp_pump_off` | 0.0005023 | at most 0.01 | met | `pfdcp`, transistors |
-| `bias_settle` | 37.62 | at most 102 ns | met | `startup`, transistors |
+| `pfdcp_small_slope` | 0.9016 | at least 0.8 | met | `pfdcp`, transistors |
+| `pfdcp_pump_off` | 0.0005057 | at most 0.01 | met | `pfdcp`, transistors |
+| `bias_settle` | 37.47 | at most 102 ns | met | `startup`, transistors |
 | `dac_step` | 29 | at most 1.7 LSB | not met at tt, missed at ss and ff, pending | `dac`, transistors, 30 fixed mismatch seeds |
 | `dac_seeds` | 30 | at least 30 | met | `dac`, transistors, 30 fixed mismatch seeds |
 
-Figures from the CI run of 2026-12-22 on a clean clone of commit 36060e9.
+Figures from the CI run of 2026-12-23 on a clean clone of commit 19d74c9.
 
 | Loop figure at tt | Value |
 |---|---|
@@ -121,19 +122,19 @@ Figures from the CI run of 2026-12-22 on a clean clone of commit 36060e9.
 | `first_state` | 4 |
 | `fine_step_cycle` | 0 |
 | `spur_cycles` | 170 |
-| `limit_tone_dbc` | -39.92 |
-| `settling_model_err_pct` | 6.643 |
-| `step_rate_err_pct` | 4.177 |
-| `step_gap_pct` | 4.181 |
+| `limit_tone_dbc` | -39.73 |
+| `settling_model_err_pct` | 6.922 |
+| `step_rate_err_pct` | 4.757 |
+| `step_gap_pct` | 4.293 |
 | `check_count_ok` | 1 |
 | `check_sign_ok` | 1 |
 | `preset_band` | 8 |
 | `preset_code` | 568 |
 | `preset_trim` | 9 |
-| `model_g` | 0.2725 |
+| `model_g` | 0.2724 |
 | `model_pole_mhz` | 102.1 |
-| `settling_minutes` | 7.705 |
-| `check_minutes` | 13.68 |
+| `settling_minutes` | 11.99 |
+| `check_minutes` | 14.31 |
 <!-- end of results table -->
 
 ## Status
@@ -191,6 +192,18 @@ The settling run takes gear steps of at most 15 ps, and the transistor runs take
 
 The bias line filter's resistor is shorted by a switch while the logic is in `RESET` and `BIAS` (line `bias_fast`), so that the line settles within the 32-cycle wait, and it opens when the search starts.
 
-In the CI run named under Results (37 minutes on 8 cores), each bench took these minutes a corner: 27 to 30 for `loop`, 12 to 13 for `model`, 18 to 19 for `div`, 6 to 7 for `vco`, 5 to 6 for `pfdcp`, 4 for `startup`, 1 for `dac` and under 1 for `logic` and `reset`, and the planted faults' reruns took 5 minutes after them. `div` and `pfdcp` are still over their budgets of 3 minutes, the loop at all three corners over its 25 minutes and `vco` over its 5, which `signoff/pending` records. `.ci/run` prints each bench's minutes at its end.
+Every simulation bench prints its CPU minutes as `cpu_minutes`, and `.ci/run` lists them with each run's wall minutes. In the CI run named under Results (48 wall minutes on 8 cores), each bench took these CPU minutes a corner:
 
-Every simulation bench but `dac` now prints its CPU minutes as `cpu_minutes`, and `.ci/run` lists them. Run alone at tt with `signoff sim signoff/pll.toml loop --corner tt` on this machine while other engineers' runs loaded it, the bench of commit 1d1a86b took 32.3 CPU minutes and 32.6 wall minutes (settling run 9.8, transistor run 13.0), against 42.8 CPU minutes and 46.7 wall minutes for commit 6b7d5f6 (settling run 12.3, transistor run 26.6). At ss the bench of commit f6d7fc2 took 33.8 CPU minutes. These are over the loop's share of about 12 CPU minutes a corner.
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` | 36.8 | 36.6 | 37.9 |
+| `model` | 21.8 | 25.0 | 20.5 |
+| `div` | 21.7 | 23.9 | 20.2 |
+| `vco` | 8.0 | 9.6 | 8.2 |
+| `pfdcp` | 3.7 | 3.2 | 3.3 |
+| `startup` | 2.3 | 2.8 | 2.9 |
+| `dac` | 0.3 | 0.9 | 0.2 |
+
+`logic` and `reset` print no CPU figure, and took 1.7 and under 0.1 wall minutes.
+
+The benches add to about 292 CPU minutes. With the planted faults' reruns (3 wall minutes after them) and the unit tests, the run took about 300 CPU minutes by this sum, against the 200 that CI allows. That run printed `ci cpu minutes: 0.0`, because `times` ran in a pipeline's subshell. `.ci/run` now takes `times` in its own shell, and no whole CI run has printed that figure since. The loop's settling and transistor runs, the divider's four counted periods at each ratio and the oscillator's band runs set most of the time. `signoff/pending` keeps the run time as an open row.
