@@ -38,6 +38,13 @@ def cpu_minutes(usage=resource.getrusage):
     return total / 60
 
 
+def part_timer(name, started):
+    """Print the CPU minutes since started under name, and return the new start."""
+    now = cpu_minutes()
+    print(f"  {name}: {now - started:.2f} CPU minutes", flush=True)
+    return now
+
+
 @dataclass(frozen=True)
 class Corner:
     """The corner that the sign-off harness hands to a command bench."""

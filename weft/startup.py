@@ -421,20 +421,13 @@ def enable_run(corner, band, stop_s=STOP_S, probed=()):
             "line_offset_mv": final["line_offset"] * 1e3}
 
 
-def part_timer(name, started):
-    """Print the CPU minutes since started under name, and return the new start."""
-    now = spice.cpu_minutes()
-    print(f"  {name}: {now - started:.2f} CPU minutes", flush=True)
-    return now
-
-
 def figures(corner):
     started = spice.cpu_minutes()
     band = pick_band(corner)
-    started = part_timer("band_probes", started)
+    started = spice.part_timer("band_probes", started)
     print(f"start-up run and windows at band {band}", flush=True)
     results = enable_run(corner, band, probed=(CODE,))
-    part_timer("enable_run", started)
+    spice.part_timer("enable_run", started)
 
     # filter at the corner's passive spread
     resistor, capacitor = filter_values(corner.netlist.read_text())
@@ -461,7 +454,7 @@ def main():
         if corner.name == "tt":
             started = spice.cpu_minutes()
             results.update(noise_figures(corner))
-            part_timer("noise", started)
+            spice.part_timer("noise", started)
     except (spice.SpiceError, WaveError, OSError) as error:
         print(f"startup failed: {error}", file=sys.stderr)
         return 1

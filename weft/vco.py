@@ -372,13 +372,6 @@ def run_case(corner, name, values, stop_s, cap_s):
     return corner.folder / f"{name}.txt"
 
 
-def part_timer(name, started):
-    """Print the CPU minutes since started under name, and return the new start."""
-    now = spice.cpu_minutes()
-    print(f"  {name}: {now - started:.2f} CPU minutes", flush=True)
-    return now
-
-
 def simulate(corner):
     """Every band at both DAC ends, then the centre runs of the band holding 5 GHz."""
     started = spice.cpu_minutes()
@@ -407,7 +400,7 @@ def simulate(corner):
         if best is None or distance < best[0]:
             best = (distance, band, centre)
     _, band, centre = best
-    started = part_timer("band_runs", started)
+    started = spice.part_timer("band_runs", started)
     print(f"band holding 5 GHz: {band}", flush=True)
     hold_s, cap_s = run_sizes(0.9 * centre, 1.1 * centre, periods=8.5)
     low, middle, high = CENTRE_CODES
@@ -416,7 +409,7 @@ def simulate(corner):
     run_case(corner, step_file(corner.folder, band).stem,
              {**band_levels(band), **code_levels(low, middle), "step_at": f"{hold_s:.6e}"},
              hold_s + STEP_RUN_S, cap_s)
-    part_timer("centre_runs", started)
+    spice.part_timer("centre_runs", started)
 
 
 def main():
