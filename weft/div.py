@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from weft import spice
+from weft.flop import subcircuit
 from weft.wave import WaveError, crossings, edge_counts, frequency, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -215,22 +216,14 @@ def folded_dac(netlist, name="dac", folded="dac_full_code"):
     multiplied by their number, and the ports keep one unary steer line. Raises unless every
     renamed line occurs once for each unary cell, since only identical cells fold.
     """
-    lines = Path(netlist).read_text().splitlines()
-    heads = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
-    if len(heads) != 1:
-        raise WaveError(f"{len(heads)} subcircuits named {name} in {netlist}")
-    head = heads[0]
-    ends = [i for i in range(head + 1, len(lines)) if lines[i].split()[:1] == [".ends"]]
-    if not ends:
-        raise WaveError(f"subcircuit {name} in {netlist} has no end")
-    body = []
-    for line in lines[head + 1:ends[0]]:
-        if line.startswith("+") and body:
-            body[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.lstrip().startswith("*"):
-            body.append(line.split(";")[0].strip())
+    try:
+        lines = subcircuit(Path(netlist).read_text(), name)
+    except spice.SpiceError as error:
+        raise WaveError(f"{error} in {netlist}") from error
+    body = [line.split(";")[0].strip() for line in lines[1:-1]
+            if line.strip() and not line.lstrip().startswith("*")]
 
-    ports = lines[head].split()[2:]
+    ports = lines[0].split()[2:]
     cells = len({port for port in ports if UNARY.fullmatch(port)})
     if cells < 2:
         raise WaveError(f"subcircuit {name} has {cells} unary steer ports, nothing to fold")
