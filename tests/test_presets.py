@@ -193,6 +193,14 @@ def test_fit_runs_the_preset_only_outside_the_fit_codes(tmp_path, monkeypatch):
         assert [p.code for p in found.points] == [250, 410, 570, code]
 
 
+def fitted(band, target):
+    """A band fit's presets and point at code 500, as a stand-in for the oscillator runs."""
+    found = presets.Presets(band=band, code=500, vctl_v=0.4, alpha=0.3, pump_k_a=2.6e-5,
+                            icp_a=2.7e-5, ictl_a=2.5e-5, gm_s=3.9e-4, g_dac_s=2e-5,
+                            c_vctl_f=6e-13, c_dac_f=5e-14)
+    return found, Point(band, 500, target, 0.4, 2.5e-5)
+
+
 def test_band_scan_windows_and_choice(tmp_path, monkeypatch):
     print("the band runs end soon after their sixth rise, and the nearest candidate wins")
     ran = []
@@ -205,10 +213,7 @@ def test_band_scan_windows_and_choice(tmp_path, monkeypatch):
 
     def fit_band(corner, folder, band, target, settle_s, trim=None):
         ran.append(("fit", band, settle_s))
-        found = presets.Presets(band=band, code=500, vctl_v=0.4, alpha=0.3, pump_k_a=2.6e-5,
-                                icp_a=2.7e-5, ictl_a=2.5e-5, gm_s=3.9e-4, g_dac_s=2e-5,
-                                c_vctl_f=6e-13, c_dac_f=5e-14)
-        return found, Point(band, 500, target, 0.4, 2.5e-5)
+        return fitted(band, target)
 
     monkeypatch.setattr(presets, "run_case", run_case)
     monkeypatch.setattr(presets, "fit_band", fit_band)
@@ -246,10 +251,7 @@ def test_band_scan_finds_the_nearest_band_with_two_candidate_runs(tmp_path, monk
         return Point(case.band, case.code, f_band(case.band), 0.4, 2e-5), {}
 
     def fit_band(corner, folder, band, target, settle_s, trim=None):
-        found = presets.Presets(band=band, code=500, vctl_v=0.4, alpha=0.3, pump_k_a=2.6e-5,
-                                icp_a=2.7e-5, ictl_a=2.5e-5, gm_s=3.9e-4, g_dac_s=2e-5,
-                                c_vctl_f=6e-13, c_dac_f=5e-14)
-        return found, Point(band, 500, target, 0.4, 2.5e-5)
+        return fitted(band, target)
 
     monkeypatch.setattr(presets, "run_case", run_case)
     monkeypatch.setattr(presets, "fit_band", fit_band)
