@@ -139,7 +139,7 @@ Figures from the CI run of 2026-12-23 on a clean clone of commit 19d74c9.
 
 ## Status
 
-Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The logic decodes the DAC code into its 36 steer lines in flops, so the DAC cell holds only its sources, steers and dumps. The control logic searches the band in five counts, trims the pump from its table, acquires within a time limit, locks and detects loss of lock from the count, the rail margin, one-sided sign windows and a watchdog of the reference on the divided clock, and takes a ratio write at any time after `BIAS` through a pending register handed to the divider at a divided-clock edge. Every output but the read port and the ratio comes from a flop. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts, and it runs the RTL around the model for the lock times. The logic bench runs the RTL around the model at the typical corner's parameters through its cases, and `doc/timing.md` gives the register-level steps of a cold start and of a rate change each way. The rows that are not met yet, and every part of the specification that is not built yet (the power bench, the flow, two of the four planted faults, the wire-load study, the crossing runs, the drift row, the plots, the datasheet and the packaged model), are listed with their reasons in `signoff/pending`. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
+Every analog block is transistors with junction areas on every device, the control logic acts in the loop through `d_cosim`, and a preset start enters acquisition at the fine step. The logic decodes the DAC code into its 36 steer lines in flops, so the DAC cell holds only its sources, steers and dumps. The control logic searches the band in five counts, trims the pump from its table, acquires within a time limit, locks and detects loss of lock from the count, the rail margin, one-sided sign windows and a watchdog of the reference on the divided clock, and takes a ratio write at any time after `BIAS` through a pending register handed to the divider at a divided-clock edge. Every output but the read port and the ratio comes from a flop. The model bench measures the blocks at each corner and runs the phase-domain model in `weft/model/`, which imports nothing from the bench scripts, and it runs the RTL around the model for the lock times. The logic bench runs the RTL around the model at the typical corner's parameters through its cases, and `doc/timing.md` gives the register-level steps of a cold start and of a rate change each way. The rows that are not met yet, and every part of the specification that is not built yet (the power bench, the flow, two of the four planted faults, the wire-load study, the crossing runs, the drift row, the plots, the datasheet and the packaged model), are listed with their reasons in `signoff/pending`. The oscillator's range misses 7.5 GHz at slow transistors, 0.665 V and 125 °C, so ratio 24 does not lock there, and the other crossing runs are not run yet. Design failures met on the way are in `doc/failures.md`, and attempts at missed rows in `doc/attempts/`.
 
 The random jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards have no noise section, so BSIM-CMG's default flicker parameters apply to every noise figure. The jitter holds the current noise into `vctl`, the ring, the flop, the divider, the detector's delay to the pump switches and the output buffer, and the model bench prints each of them. The reference is the customer's input and is left out.
 

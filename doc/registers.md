@@ -19,7 +19,7 @@
 | `seg` | out | 15 | Capacitor segments. Band b switches in `seg[b-1:0]`, so band 0 has none and is the fastest. |
 | `trim` | out | 4 | Pump trim, always `trim[band]` of the band in use |
 | `cp_en` | out | 1 | Pump enable, high in ACQUIRE and LOCKED |
-| `bias_en` | out | 1 | Bias enable, high outside RESET |
+| `bias_en` | out | 1 | Bias enable, high outside RESET. Taking it low stops the bias only if it has not yet run. |
 | `bias_fast` | out | 1 | Shorts the bias line filter in RESET and BIAS |
 | `ratio` | out | 5 | Divider ratio, binary 13 to 24. It changes only at a rising edge of `fbclk`, except in RESET. |
 | `lock` | out | 1 | Asserted in LOCKED, and cleared at once by the reference watchdog |
@@ -37,7 +37,7 @@ When `enable` is cleared the sequencer is held in RESET, and you can write every
 
 | Code | State | Action | Leaves when |
 |---|---|---|---|
-| 0 | RESET | Accumulator holds the CODE register, pump and bias off, `ratio` follows RATIO | `enable` set |
+| 0 | RESET | Accumulator holds the CODE register, pump off and `bias_en` low (a bias that has already run keeps running, and so does the ring), `ratio` follows RATIO | `enable` set |
 | 1 | BIAS | Bias on with its line filter shorted, waits 32 reference cycles | count done. With `preset` set it goes to ACQUIRE at the fine step and loads the band from BAND and the code from CODE. Otherwise it goes to SEARCH. |
 | 2 | SEARCH | Pump off, code 460, five counts of the divided clock (see Band search) | band chosen, to TRIM, or no band in range, to FAIL |
 | 3 | TRIM | Code 460, pump off for one cycle while the trim of the new band settles | next cycle |
@@ -283,7 +283,7 @@ The reset test's own tests apply deliberate test bugs to a copy of the RTL: `res
 
 `verilator --lint-only -Wall --top-module weft_ctrl` runs without a warning or a waiver, and `yosys -p 'read_slang ... --top weft_ctrl; synth -top weft_ctrl; check -assert'` runs clean. `tests/test_rtl.py` runs both on the product sources, which are `weft_pkg.sv`, `weft_accum.sv`, `weft_fbcount.sv`, `weft_lock.sv`, `weft_regs.sv`, `weft_ratio.sv`, `weft_dac_decode.sv` and `weft_ctrl.sv`, in that order.
 
-The divided-clock flops of the counter, the watchdog and the ratio handover take `rst_n` directly, without a reset synchroniser in their domain. RESET turns the bias off, so hold `rst_n` low until the ring has stopped, and its release then meets no divided-clock edge.
+The divided-clock flops of the counter, the watchdog and the ratio handover take `rst_n` directly, without a reset synchroniser in their domain. RESET does not stop a bias that has already run, so the ring and the divided clock can still run when `rst_n` is released, and the release can meet a divided-clock edge.
 
 Two flops have an asynchronous control other than `rst_n` alone. `lock` is cleared by `rst_n` or `reference_lost`. `lol` is an asynchronous-load flop that loads 0 while `rst_n` is low and 1 while the watchdog holds `lock_lost`, so that a stopped reference can set it. The flop check allows this one `$aldff` and no other.
 
