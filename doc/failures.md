@@ -217,3 +217,8 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 - **Folded DAC in the settling and transistor runs moved the loop's figures.** With the presets' oscillator runs on the whole DAC, the settling run's unary cells folded into an on group, an off group and three single cells about the preset code's nearest boundary, and the locating and transistor runs' cells folded into an on and an off group, the loop bench at ss kept its presets, divider timing and settled code (392) and took 24.7 CPU minutes against 33.6 (settling run 6.3 against 11.9, transistor run 10.3 against 13.9). Its code record lagged the whole-DAC run's by 1 LSB for 12 cycles after each integral step from cycle 73, and the figures moved: static phase error 10.60 ps against 10.75, spur -59.53 dBc against -59.29, limit tone -38.08 dBc against -37.25, model error 6.84% against 4.77% (loop bench run of commit 6eed05b at ss against that of commit f2b06a2). The limit tone and the model error moved beyond the runs' noise. At ff (commit 8f4a13e, whose loop bench code is that of 6eed05b) the static phase error went to 5.01 ps against 5.25, the spur to -65.85 dBc against -63.95 and the limit tone to -43.27 dBc against -41.53, and at tt the figures stayed within the noise (7.73 ps, -58.66 dBc, model error 4.43%). In those runs the presets, the locating run and the flop, which were not folded, also ran 20 to 35% faster than in the runs of commit f2b06a2, so part of the settling and transistor runs' saving was the machine's load. The one difference found between the folded and the whole DAC is the shunt of 1e10 on every node, which leaves the folded DAC's current 0.026% above the whole DAC's at code 410. Whether that alone moves the model error by 2% was not tested, and these runs keep the whole DAC.
 - **Ring noise at ss after the kick runs' larger step cap.** With the kick runs at their own carrier's step cap (5 ps) and the settled start, the model bench at ss stopped in the ring's noise deck with a too-small time step (`ring_7g5`, model bench run of commit 12f8062), while tt passed. The ring noise deck takes its bias points from the kick run, and the larger cap moved them. The kick runs went back to the model's 2 ps cap, as in the CI run of commit a3c82ea, which passed at ss.
 - **CI's CPU minutes printed as zero.** The CI run of commit 19d74c9 ended with `ci cpu minutes: 0.0`, because `.ci/run` piped `times` into the script, and bash runs a builtin in a pipeline in a subshell that has no children. `times` now writes to a file in the CI shell, and the script refuses a zero.
+
+## Range when hot and RESET after a run
+
+- **Range short of 7.5 GHz when slow and hot.** At slow transistors, 0.665 V and 125 °C, with the slow corner's passives and 0.15 fF on each local net, band 0 at code 959 (the top of the lock margin) ran below the 7.5 GHz that ratio 24 needs. The oscillator was run with its bias, filter, DAC, divider and buffer as in `pll_core`, outside the project's oscillator bench. The oscillator bench runs only at the three sign-off corners, where the slow corner is cold, so it did not show this. No fix yet, and the `crossing-runs` row on the pending list keeps it open.
+- **RESET leaves a bias that has run running.** Taking `bias_en` low with `bias_fast` high leaves the threshold-referenced core running once it has started, because its one-fin power-down devices lose to the core's own mirrors and follower. The DAC then keeps driving `vctl`, and the ring runs on through RESET. Re-enabling brings the bias back to its operating point within the 32-cycle BIAS wait. No requirement sets a power-down figure, so the circuit is unchanged. The register guide says what RESET does, and that the release of `rst_n` can meet a divided-clock edge.
