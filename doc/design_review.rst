@@ -360,4 +360,4 @@ The landed logic, model and netlists were read again once the loop locked throug
      - A quiet whole CI run took 81 wall and 520 CPU minutes on 8 cores.
      - high
      - Each bench prints its CPU minutes, and ``.ci/run`` prints its wall and CPU minutes. The loop's transistor runs use trapezoidal steps to 4 ps and its settling run a 15 ps cap, the startup bench a 100 ps cap and one probe less, and the benches keep only the vectors they read. The detector sweep's charge runs take the DAC and bias's measured equivalent at ``vctl``, the divider's ring runs fold the DAC's unary cells at full code and use KLU, the oscillator's static lines are sources, the loop's TSPC nodes are held for the operating point so that no transistor run retries at ff, the presets scan one band fewer, the DAC sense decks print all vectors at once, and the pump is read at every trim from one deck.
-     - Met, not gated. The CI run of commit 84b8157 on a quiet clean clone took 24 wall and 147.7 CPU minutes (the loop about 17 a corner, the model 10 to 12, the divider 10 to 11). The README gives each bench's minutes. ``.ci/run`` does not fail on a miss, so the ``bench-time`` row on the pending list keeps it open.
+     - Wall met, CPU not met. The CI run of commit 19d74c9 took 48 wall minutes, and its benches' figures add to about 292 CPU minutes (the loop about 37 a corner, the model 21 to 25, the divider 20 to 24). The README gives each bench's minutes, and the ``bench-time`` row on the pending list keeps it open.

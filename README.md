@@ -192,18 +192,18 @@ The settling run takes gear steps of at most 15 ps, and the transistor runs take
 
 The bias line filter's resistor is shorted by a switch while the logic is in `RESET` and `BIAS` (line `bias_fast`), so that the line settles within the 32-cycle wait, and it opens when the search starts.
 
-Every simulation bench prints its CPU minutes as `cpu_minutes`, and `.ci/run` lists them with each run's wall minutes. In the CI run of 2026-12-23 on a quiet clean clone of commit 84b8157 (24 wall minutes on 8 cores), a later run than the one named under Results, each bench took these CPU minutes a corner:
+Every simulation bench prints its CPU minutes as `cpu_minutes`, and `.ci/run` lists them with each run's wall minutes. In the CI run named under Results (48 wall minutes on 8 cores), each bench took these CPU minutes a corner:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 17.0 | 16.6 | 17.6 |
-| `model` | 10.3 | 12.4 | 10.1 |
-| `div` | 10.5 | 11.4 | 10.3 |
-| `vco` | 4.1 | 4.7 | 4.1 |
-| `pfdcp` | 1.6 | 1.6 | 1.7 |
-| `startup` | 1.1 | 1.4 | 1.3 |
-| `dac` | 0.1 | 0.5 | 0.1 |
+| `loop` | 36.8 | 36.6 | 37.9 |
+| `model` | 21.8 | 25.0 | 20.5 |
+| `div` | 21.7 | 23.9 | 20.2 |
+| `vco` | 8.0 | 9.6 | 8.2 |
+| `pfdcp` | 3.7 | 3.2 | 3.3 |
+| `startup` | 2.3 | 2.8 | 2.9 |
+| `dac` | 0.3 | 0.9 | 0.2 |
 
-`logic` and `reset` print no CPU figure, and took 0.6 and under 0.1 wall minutes.
+`logic` and `reset` print no CPU figure, and took 1.7 and under 0.1 wall minutes.
 
-The benches add to 138.5 CPU minutes, and the run printed `ci cpu minutes: 147.7` with the planted faults' reruns and the unit tests, within the 60 wall and 200 CPU minutes that CI allows. The CI run of commit 19d74c9 read about twice these bench figures (loop about 37 a corner). The loop's settling and transistor runs, the divider's four counted periods at each ratio and the oscillator's band runs set most of the time. `.ci/run` prints its minutes but does not fail on a miss, so `signoff/pending` keeps the run time as an open row.
+The benches add to about 292 CPU minutes. With the planted faults' reruns (3 wall minutes after them) and the unit tests, the run took about 300 CPU minutes by this sum, against the 200 that CI allows. That run printed `ci cpu minutes: 0.0`, because `times` ran in a pipeline's subshell. `.ci/run` now takes `times` in its own shell, and no whole CI run has printed that figure since. The loop's settling and transistor runs, the divider's four counted periods at each ratio and the oscillator's band runs set most of the time. `signoff/pending` keeps the run time as an open row.
