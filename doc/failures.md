@@ -220,5 +220,5 @@ Each entry is a failure met while the blocks were designed and the loop was clos
 
 ## Range when hot and RESET after a run
 
-- **Range short of 7.5 GHz when slow and hot.** At slow transistors, 0.665 V and 125 °C, with the slow corner's passives and 0.15 fF on each local net, band 0 at code 959 (the top of the lock margin) ran below the 7.5 GHz that ratio 24 needs. The oscillator was run with its bias, filter, DAC, divider and buffer as in `pll_core`, outside the project's oscillator bench. The oscillator bench runs only at the three sign-off corners, where the slow corner is cold, so it did not show this. No fix yet, and the `crossing-runs` row on the pending list keeps it open.
+- **Range short of 7.5 GHz when slow and hot.** At slow transistors, 0.665 V and 125 °C, with the slow corner's passives and 0.15 fF on each local net, band 0 at code 959 (the top of the lock margin) ran below the 7.5 GHz that ratio 24 needs. The oscillator was run with its bias, filter, DAC, divider and buffer as in `pll_core`, outside the project's oscillator bench. The oscillator bench runs only at the three sign-off corners, where the slow corner is cold, so it did not show this. Which part sets the top of the range there (the ring's drive, the DAC's top current or the bias) was not analysed. No fix yet, and the `crossing-runs` row on the pending list keeps it open.
 - **RESET leaves a bias that has run running.** Taking `bias_en` low with `bias_fast` high leaves the threshold-referenced core running once it has started, because its one-fin power-down devices lose to the core's own mirrors and follower. The DAC then keeps driving `vctl`, and the ring runs on through RESET. Re-enabling brings the bias back to its operating point within the 32-cycle BIAS wait. No requirement sets a power-down figure, so the circuit is unchanged. "weft_ctrl registers and control logic", under Sequencer and under Synthesis and lint, says what RESET does, and that the release of `rst_n` can meet a divided-clock edge.
